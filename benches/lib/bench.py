@@ -1,0 +1,126 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = [
+    "ref_buf", "ref_div4", "pfd", "cp", "loop_filter",
+    "vco_core", "coil", "tail_inductor", "vco_buf",
+    "cml_div2", "cml2cmos", "tspc_div4", "tspc_div8",
+    "out_buf", "bandgap", "ldo", "cmp",
+]
+PARENTS = ["circuits/vco.spice", "circuits/nakar.spice"]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MEASURE = ROOT / "build/bin/nakar_measure"
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"{Path(sys.argv[0]).name}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Corner:
+    """The corner that signoff gives through SIGNOFF_*, or a standalone corner by name."""
+
+    def __init__(self, name, bench):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddh = float(os.environ["SIGNOFF_VDDH"])
+            self.rundir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.name = name
+            self.rundir = ROOT / "build" / bench / name
+            self.rundir.mkdir(parents=True, exist_ok=True)
+            header = subprocess.run(["bash", str(ROOT / "benches/lib/header.sh"), name],
+                                    check=True, capture_output=True, text=True)
+            self.header = header.stdout
+            self.vdd = float(re.search(r"\.param vdd=(\S+)", self.header).group(1))
+            self.vddh = float(re.search(r"\.param vddh=(\S+)", self.header).group(1))
+            netlist = "".join((ROOT / f"circuits/{cell}.spice").read_text() + "\n" for cell in CELLS)
+        self.netlist = netlist
+        subprocess.run(["bash", str(ROOT / "benches/lib/spiceinit.sh"), str(self.rundir)], check=True)
+        (self.rundir / "header.spice").write_text(self.header)
+
+    def write_cells(self, extra=()):
+        """cells.spice: the blocks, the parents, bench models, and every kit cell that they use."""
+        text = self.netlist
+        for path in list(PARENTS) + list(extra):
+            text += "\n" + (ROOT / path).read_text()
+        text += kit_cells(text)
+        (self.rundir / "cells.spice").write_text(text)
+
+
+def kit_cells(text):
+    """Kit standard cells called in text but not defined there, copied from the kit at run time."""
+    library = {}
+    name = None
+    for line in STDCELLS.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            library[name] = [line]
+        elif name:
+            library[name].append(line)
+            if words and words[0].lower() == ".ends":
+                name = None
+    defined = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    wanted = set()
+    pending = [text]
+    while pending:
+        body = pending.pop()
+        for line in body.splitlines():
+            words = line.split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            for word in words[1:]:
+                key = word.lower()
+                if key in library and key not in defined and key not in wanted:
+                    wanted.add(key)
+                    pending.append("\n".join(library[key]))
+    return "".join("\n" + "\n".join(library[key]) + "\n" for key in sorted(wanted))
+
+
+def write_params(rundir, filename, params):
+    lines = [f".param {key}={value:.12g}" if isinstance(value, float) else f".param {key}={value}"
+             for key, value in params.items()]
+    (rundir / filename).write_text("\n".join(lines) + "\n")
+
+
+def ngspice(rundir, deck, tag):
+    """Runs one deck from benches/ in the run folder; any error voids the run."""
+    text = (ROOT / "benches" / deck).read_text()
+    (rundir / deck).write_text(text)
+    log = rundir / f"{tag}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=out, stderr=subprocess.STDOUT)
+    content = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix|could not find).*$", content)
+    if result.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
+        raise BenchError(f"ngspice {deck} ({tag}) failed: {reason}; log in {log}")
+    return content
+
+
+def measure(*args):
+    """Runs nakar_measure and returns its figures."""
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing; run make measure")
+    result = subprocess.run([str(MEASURE), *map(str, args)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"nakar_measure {' '.join(map(str, args))}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"nakar_measure printed an unparsed line: {line!r}")
+        figures[match.group(1)] = float(match.group(2))
+    return figures

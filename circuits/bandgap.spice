@@ -1,0 +1,54 @@
+.subckt bandgap vddh vbg ibias vss
+
+* brokaw core, 1 to 8 emitters
+xq1 c1 core emit1 vss npn13G2 Nx=1 $ unit emitter
+xq2a c2 core emit2 vss npn13G2 Nx=1 $ eight unit emitters for the vbe difference
+xq2b c2 core emit2 vss npn13G2 Nx=1
+xq2c c2 core emit2 vss npn13G2 Nx=1
+xq2d c2 core emit2 vss npn13G2 Nx=1
+xq2e c2 core emit2 vss npn13G2 Nx=1
+xq2f c2 core emit2 vss npn13G2 Nx=1
+xq2g c2 core emit2 vss npn13G2 Nx=1
+xq2h c2 core emit2 vss npn13G2 Nx=1
+xr1 emit2 emit1 vss rppd w=1u l=10u b=0 $ 2.7 kohm sets 20 uA a branch from vt ln 8
+xr2 emit1 vss vss rppd w=1u l=28u b=0 $ sets the ptat share of the core voltage
+
+* collector mirror, diode on the wide side
+xm1 col1 col2 vddh vddh sg13_hv_pmos w=4u l=2u $ long channel for mirror accuracy
+xm2 col2 col2 vddh vddh sg13_hv_pmos w=4u l=2u
+xcc col1 vss cap_cmim w=25u l=25u $ dominant pole of the core loop
+
+* collector cascodes, held at the driver's diode voltage to keep both cores near vce 0.5 to 1.2 V
+xmca col1 fdrn c1 vss sg13_hv_nmos w=40u l=1u ng=4 $ wide so its vgs stays low at slow
+xmcb col2 fdrn c2 vss sg13_hv_nmos w=40u l=1u ng=4
+
+* base driver
+* the core sits at its own zero-tc point near 1.04 V, and the tap lifts the output to 1.2 V
+xmf fdrn col1 vref vss sg13_hv_nmos w=8u l=1u ng=2 $ follower for 40 uA
+xmfd fdrn fdrn vddh vddh sg13_hv_pmos w=12u l=2u ng=3 $ three times the sink copy
+xr3a vref core vss rppd w=1u l=14.6u b=0 $ tap ratio lifts 1.04 V to 1.2 V
+xr3b core vss vss rppd w=1u l=100u b=0 $ 26 kohm, 40 uA of driver current
+
+* start-up
+xmpu start vss vddh vddh sg13_hv_pmos w=0.5u l=20u $ weak pull-up, about 2 uA
+xmkill start core vss vss sg13_hv_nmos w=2u l=1u $ strong enough to hold start low at 1 V
+xmst col2 start vss vss sg13_hv_nmos w=1u l=1u $ small, only has to kick the mirror
+
+* output filter
+xrf vref vbg vss rppd w=1u l=190u b=0 $ 50 kohm
+xcf vbg vss cap_cmim w=60u l=60u $ 5.4 pF, corner near 600 kHz
+
+* bias sink
+* a third of the driver current plus a third of the ptat branch, so the sink rises with
+* temperature by about as much as rppd does
+xmbv bsum fdrn vddh vddh sg13_hv_pmos w=4u l=2u $ 13 uA from the driver
+xmbp bsum col2 vddh vddh sg13_hv_pmos w=1.33u l=2u $ 7 uA from the ptat branch
+xmbn bsum bsum vss vss sg13_hv_nmos w=16u l=2u $ wide for 0.3 V compliance of the sink
+xmsink ibias bsum vss vss sg13_hv_nmos w=16u l=2u
+
+* wiring
+xcw1 col1 vss cparasitic c=10f
+xcw2 vbg vss cparasitic c=50f
+xcw3 ibias vss cparasitic c=20f
+
+.ends bandgap

@@ -1,0 +1,11 @@
+#include "measure.hpp"
+
+#include <iostream>
+#include <string>
+#include <vector>
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    return nakar::measure::run(args, std::cout, std::cerr);
+}
