@@ -1,0 +1,78 @@
+.subckt cmp clk sample sel0 sel1 vctrl vbg out vdd vss
+
+* thresholds, 3/8 and 5/8 of vbg, 8 ua from vbg
+xr1 vbg ra vss rppd w=0.5u l=36u
+xr2 ra rb vss rppd w=0.5u l=36u
+xr3 rb t75 vss rppd w=0.5u l=36u
+xr4 t75 rc vss rppd w=0.5u l=36u
+xr5 rc t45 vss rppd w=0.5u l=36u
+xr6 t45 rd vss rppd w=0.5u l=36u
+xr7 rd re vss rppd w=0.5u l=36u
+xr8 re vss vss rppd w=0.5u l=36u
+
+* threshold select, sel = 11 is not used
+xs0b sel0_n sel0 vdd vss sg13g2_inv_1
+xs1b sel1_n sel1 vdd vss sg13g2_inv_1
+xt45n t45 sel0 vth vss sg13_lv_nmos w=0.3u l=0.13u
+xt45p t45 sel0_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
+xt75n t75 sel1 vth vss sg13_lv_nmos w=0.3u l=0.13u
+xt75p t75 sel1_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* phases
+* auto-zero follows sample in trim mode and the delayed clock in window mode
+* the delay lets the output flip-flop take its data before auto-zero starts
+xwin win sel0 sel1 vdd vss sg13g2_or2_1
+xclkd clkd clk vdd vss sg13g2_buf_1
+xaz az sample clkd win vdd vss sg13g2_mux2_1
+* the second stage opens after the first so that it stores the first's charge injection
+* in trim mode it waits for the second clk edge after sample falls, because the first stage takes
+* several ns to settle to that injection, so vctrl must not step before then
+xazd1 azd1 az vdd vss sg13g2_buf_1
+xs1 smp1 smp1_n clk sample high vdd vss sg13g2_dfrbp_1
+xs2 smp2 smp2_n clk smp1 high vdd vss sg13g2_dfrbp_1
+xazx azx smp2 azd1 win vdd vss sg13g2_mux2_1
+xaz2 az2 az azx vdd vss sg13g2_or2_1
+* the left plate moves to vctrl only after both stages have opened
+xazd2 azd2 azd1 vdd vss sg13g2_buf_1
+xazl azl az azd2 vdd vss sg13g2_or2_1
+xpl pl win azl vdd vss sg13g2_and2_1
+xplb pl_n pl vdd vss sg13g2_inv_1
+xaz1b az_n az vdd vss sg13g2_inv_1
+xaz2b az2_n az2 vdd vss sg13g2_inv_1
+
+* left plate, vth during auto-zero in window mode, vctrl otherwise
+xlvn vctrl pl_n lp vss sg13_lv_nmos w=0.3u l=0.13u
+xlvp vctrl pl lp vdd sg13_lv_pmos w=0.3u l=0.13u
+xltn vth pl lp vss sg13_lv_nmos w=0.3u l=0.13u
+xltp vth pl_n lp vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* sampling capacitor, about 0.1 pf
+xc1 lp x1 cap_cmim w=8u l=8u
+
+* first auto-zeroed inverter, channels of 0.5 um for gain
+xi1p y1 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.5u
+xi1n y1 x1 vss vss sg13_lv_nmos w=1.2u l=0.5u
+xa1n x1 az y1 vss sg13_lv_nmos w=0.15u l=0.13u
+xa1p x1 az_n y1 vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* second stage
+xc2 y1 x2 cap_cmim w=5u l=5u
+xi2p y2 x2 vdd vdd sg13_lv_pmos w=1.2u l=0.5u
+xi2n y2 x2 vss vss sg13_lv_nmos w=0.6u l=0.5u
+xa2n x2 az2 y2 vss sg13_lv_nmos w=0.15u l=0.13u
+xa2p x2 az2_n y2 vdd sg13_lv_pmos w=0.15u l=0.13u
+
+* third stage, not auto-zeroed, small so that its idle current stays low
+xi3p y3 y2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xi3n y3 y2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+xi4 d y3 vdd vss sg13g2_inv_1
+
+* decision on the rising clock edge
+xtie high vdd vss sg13g2_tiehi
+xff out out_n clk d high vdd vss sg13g2_dfrbp_1
+
+* wire loads
+xwlp lp vss cparasitic c=5f
+xwx1 x1 vss cparasitic c=2f
+
+.ends cmp
