@@ -1,0 +1,34 @@
+* tspc divide-by-4
+.subckt tspc_div4 clk out vdd vss
+
+* first toggle stage, 2 ghz clock
+* Each stage is an inverting tspc flip-flop with its output fed back to its input.
+xp11 pstack1 q1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
+xp12 a1 clk pstack1 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
+xn11 a1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
+xp13 b1 clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
+xn12 b1 a1 nstack1 vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
+xn13 nstack1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
+xp14 q1 b1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
+xn14 q1 clk ostack1 vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
+xn15 ostack1 b1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
+
+* second toggle stage
+xp21 pstack2 q2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u $ twice the nmos
+xp22 a2 q1 pstack2 vdd sg13_lv_pmos w=0.84u l=0.13u $ twice the nmos
+xn21 a2 q2 vss vss sg13_lv_nmos w=0.42u l=0.13u $ small, half-rate or slower clock
+xp23 b2 q1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u $ twice the nmos
+xn22 b2 a2 nstack2 vss sg13_lv_nmos w=0.42u l=0.13u $ small, half-rate or slower clock
+xn23 nstack2 q1 vss vss sg13_lv_nmos w=0.42u l=0.13u $ small, half-rate or slower clock
+xp24 q2 b2 vdd vdd sg13_lv_pmos w=0.84u l=0.13u $ twice the nmos
+xn24 q2 q1 ostack2 vss sg13_lv_nmos w=0.42u l=0.13u $ small, half-rate or slower clock
+xn25 ostack2 b2 vss vss sg13_lv_nmos w=0.42u l=0.13u $ small, half-rate or slower clock
+
+* output buffer for the pfd clock pin and the divide-by-8
+xbuf out q2 vdd vss sg13g2_buf_2 $ drives the pfd clock pin and the divide-by-8
+
+* wire loads
+xcq1 q1 vss cparasitic c=2f
+xcq2 q2 vss cparasitic c=2f
+xcout out vss cparasitic c=6f
+.ends tspc_div4
