@@ -1,14 +1,10 @@
-.subckt cmp clk sample sel0 sel1 vctrl vbg out vdd vss
+.subckt cmp clk sample sel0 sel1 vctrl vdda out vdd vss
 
-* thresholds, 3/8 and 5/8 of vbg, 8 ua from vbg
-xr1 vbg ra vss rppd w=0.5u l=36u
-xr2 ra rb vss rppd w=0.5u l=36u
-xr3 rb t75 vss rppd w=0.5u l=36u
-xr4 t75 rc vss rppd w=0.5u l=36u
-xr5 rc t45 vss rppd w=0.5u l=36u
-xr6 t45 rd vss rppd w=0.5u l=36u
-xr7 rd re vss rppd w=0.5u l=36u
-xr8 re vss vss rppd w=0.5u l=36u
+* thresholds, 0.30 and 0.18 of the regulated 2.5 V, 10 ua from vdda
+* taken from vdda rather than the bandgap, whose 50 kohm output filter cannot carry a divider
+xrtop vdda t75 vss rppd w=0.5u l=50u b=6 ; 35 units of 10 um, folded in seven
+xrmid t75 t45 vss rppd w=0.5u l=60u ; 6 units
+xrbot t45 vss vss rppd w=0.5u l=90u ; 9 units
 
 * threshold select, sel = 11 is not used
 xs0b sel0_n sel0 vdd vss sg13g2_inv_1

@@ -473,6 +473,7 @@ const char* const usage_text =
     "  correction FILE REF FB VCTRL VC1 --icp A --c1 F --c2 F --from T --cycles N [--threshold V]\n"
     "  power FILE --supply LABEL=VOLTS:NAME [--supply ...] [--from T] [--to T]\n"
     "  edges FILE SIGNAL --count N [--threshold V] [--from T]\n"
+    "  extremes FILE SIGNAL [SIGNAL ...] [--from T] [--to T]\n"
     "A differential signal is written A-B with two vector names from the header.\n";
 
 class Arguments {
@@ -671,6 +672,39 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
                  " asked for");
         for (int k = 0; k < *count; ++k)
             print(out, "edge_" + std::to_string(k + 1) + "_s", edges[k]);
+        return;
+    }
+
+    if (command == "extremes") {
+        if (args.size() < 3)
+            fail("extremes: expected FILE and at least one signal");
+        std::vector<std::string> rest(args.begin(), args.end());
+        std::size_t signals = 0;
+        for (std::size_t i = 1; i < rest.size(); ++i) {
+            if (rest[i].rfind("--", 0) == 0)
+                ++i;
+            else
+                ++signals;
+        }
+        Arguments arguments(args, signals, {"from", "to"});
+        auto window = arguments.window();
+        auto wave = Waveform::load(arguments.positional(0));
+        const auto& time = wave.time();
+        for (std::size_t k = 1; k < signals; ++k) {
+            auto value = wave.signal(arguments.positional(k));
+            double high = -std::numeric_limits<double>::infinity();
+            double low = std::numeric_limits<double>::infinity();
+            for (std::size_t i = 0; i < time.size(); ++i) {
+                if (time[i] < window.from || time[i] > window.to)
+                    continue;
+                high = std::max(high, value[i]);
+                low = std::min(low, value[i]);
+            }
+            if (!(high >= low))
+                fail("extremes: no sample of " + arguments.positional(k) + " inside the window");
+            print(out, "max_" + std::to_string(k), high);
+            print(out, "min_" + std::to_string(k), low);
+        }
         return;
     }
 

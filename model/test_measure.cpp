@@ -293,6 +293,32 @@ void test_edges()
     expect_failure(outcome, "edges without --count fails", "--count is required");
 }
 
+void test_extremes()
+{
+    auto time = grid(2e-9, 1e-12);
+    std::vector<double> high(time.size());
+    std::vector<double> low(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double phase = 2.0 * std::numbers::pi * 16e9 * time[i];
+        high[i] = 2.5 + 0.55 * std::sin(phase);
+        low[i] = 1.7 - 0.30 * std::sin(phase);
+    }
+    auto path = write_wave("extremes.dat", time, {{"v(c)", high}, {"v(b)", low}});
+
+    // collector to base peaks where the two swing apart, at 2.5 + 0.55 - (1.7 - 0.30)
+    auto outcome = measure({"extremes", path, "v(c)-v(b)", "v(b)-v(c)"});
+    expect(outcome, "extremes collector above base", "max_1", 1.65, 1e-4);
+    expect(outcome, "extremes collector above base, least", "min_1", -0.05, 1e-4);
+    expect(outcome, "extremes base above collector, order swapped", "max_2", 0.05, 1e-4);
+    expect(outcome, "extremes base above collector, order swapped, least", "min_2", -1.65, 1e-4);
+
+    outcome = measure({"extremes", path, "v(c)", "--from", "3e-9"});
+    expect_failure(outcome, "extremes with an empty window fails", "inside the window");
+
+    outcome = measure({"extremes", path, "v(e)"});
+    expect_failure(outcome, "extremes of an unknown vector fails", "v(e)");
+}
+
 // phase
 
 std::vector<double> reference_starts(int count)
@@ -657,6 +683,7 @@ int main(int argc, char** argv)
     test_frequency_clock_duty();
     test_frequency_hand_written();
     test_edges();
+    test_extremes();
     test_phase_sign();
     test_phase_worst();
     test_phase_noise();

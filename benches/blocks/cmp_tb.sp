@@ -5,8 +5,8 @@ clocked comparator bench, window and trim modes
 
 vdd vdd 0 {vdd}
 * bandgap output behind its own output resistance
-vbg bgsrc 0 1.2
-rbg bgsrc vbg 1k
+vvdda vddasrc 0 2.5
+rvdda vddasrc vdda 1
 
 * 125 mhz logic clock, 100 ps edges, 50 ohm
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
@@ -26,7 +26,7 @@ vvc vcsrc 0 pwl(0n 0.4500 2n 0.4500 2.5n 0.4510 34n 0.4510 34.5n 0.4490 66n 0.44
 rvc vcsrc vctrl 100
 xc2 vctrl 0 cap_cmim w=30.7u l=30.7u
 
-xcmp clk sample sel0 sel1 vctrl vbg out vdd 0 cmp
+xcmp clk sample sel0 sel1 vctrl vdda out vdd 0 cmp
 * logic input load
 xload outb out vdd 0 sg13g2_inv_1
 
@@ -98,10 +98,10 @@ if abs(trim_m10/vddm - 0) < 0.2
 end
 echo cmp_pass_count = $&ok of 12
 meas tran ivdd avg i(vdd) from=2n to=514n
-meas tran ivbg avg i(vbg) from=2n to=514n
+meas tran ivbg avg i(vvdda) from=2n to=514n
 let idd = -ivdd*1e6
 let ibg = -ivbg*1e6
 echo cmp_idd_ua = $&idd
-echo cmp_ivbg_ua = $&ibg
+echo cmp_ivdda_ua = $&ibg
 .endc
 .end

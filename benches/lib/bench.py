@@ -20,6 +20,10 @@ class BenchError(Exception):
     pass
 
 
+# transient seconds and time points of every run, for the datasheet's cost table
+COST = {"seconds": 0.0, "steps": 0}
+
+
 def fail(message):
     print(f"{Path(sys.argv[0]).name}: {message}", file=sys.stderr)
     sys.exit(1)
@@ -107,7 +111,25 @@ def ngspice(rundir, deck, tag):
     if result.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
         raise BenchError(f"ngspice {deck} ({tag}) failed: {reason}; log in {log}")
+    seconds = re.search(r"Transient analysis time = (\S+)", content)
+    steps = re.search(r"Transient timepoints = (\d+)", content)
+    if seconds and steps:
+        COST["seconds"] += float(seconds.group(1))
+        COST["steps"] += int(steps.group(1))
     return content
+
+
+def bias_point(corner):
+    """Regulator node voltages from its own operating point, which the larger decks hold in theirs."""
+    log = ngspice(corner.rundir, "bias.sp", "bias")
+    values = dict(re.findall(r"^(bias_\w+) = (\S+)$", log, re.M))
+    names = ("bias_core", "bias_vbg", "bias_vdda")
+    if set(names) - set(values):
+        raise BenchError(f"bias.sp printed no {', '.join(sorted(set(names) - set(values)))}")
+    point = {name: float(values[name]) for name in names}
+    if not 1.1 < point["bias_vbg"] < 1.3 or not 2.4 < point["bias_vdda"] < 2.6:
+        raise BenchError(f"the regulator does not start: vbg {point['bias_vbg']:.3f} V, vdda {point['bias_vdda']:.3f} V")
+    return point
 
 
 def measure(*args):

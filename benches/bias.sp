@@ -1,0 +1,21 @@
+NAKAR regulator operating point, for the initial conditions of the larger decks
+
+.include header.spice
+.include cells.spice
+
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+xbg vddh vbg ibias 0 bandgap
+xldo vddh vbg vdda 0 ldo
+* about the oscillator, buffers and dividers
+rload vdda 0 100
+rbias vdd ibias 20k
+
+.control
+op
+echo "bias_core = $&v(xbg.core)"
+echo "bias_vbg = $&v(vbg)"
+echo "bias_vdda = $&v(vdda)"
+quit
+.endc
+.end

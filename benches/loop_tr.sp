@@ -1,0 +1,69 @@
+NAKAR ten reference cycles on transistors alone, started near lock with the reference leading
+
+.include header.spice
+.include cells.spice
+.include tr_params.spice
+
+vvddh vddh_pin 0 {vddh}
+rvddh vddh_pin vddh 0.1
+vvdd vdd_pin 0 {vdd}
+rvdd vdd_pin vdd 0.1
+
+* reference through 50 ohm, 50 ps edges
+vref ref_src 0 pulse(0 {vdd} {tref - 25p} 50p 50p {0.5/fref - 50p} {1/fref})
+rref ref_src ref 50
+
+* the logic's outputs, behind their drive resistance
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+vb3 b3 0 {band3*vdd}
+vb4 b4 0 {band4*vdd}
+rb0 b0 band0 1k
+rb1 b1 band1 1k
+rb2 b2 band2 1k
+rb3 b3 band3 1k
+rb4 b4 band4 1k
+vhigh high 0 {vdd}
+vlow low 0 0
+rcs0 low cs0 1k
+rcs1 low cs1 1k
+rcs2 low cs2 1k
+rcs3 low cs3 1k
+rcs4 high cs4 1k
+rtsel0 high tsel0 1k
+rtsel1 high tsel1 1k
+rrst high rst_n 1k
+rcmp_clk low cmp_clk 1k
+rcmp_sample low cmp_sample 1k
+rcmp_sel0 low cmp_sel0 1k
+rcmp_sel1 low cmp_sel1 1k
+ven en_src 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
+ren en_src pfd_en 1k
+
+xtop ref outp outn band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1
++ pfd_en rst_n cmp_clk cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd 0 nakar
+
+* serializer clock load
+cloadp outp load_bias 50f
+cloadn outn load_bias 50f
+rloadp outp load_bias 10k
+rloadn outn load_bias 10k
+vload load_bias 0 0.6
+
+* the regulator held at its own operating point, which a large deck can miss
+.ic v(xtop.vctrl)={vctrl0} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)=1.71 v(xtop.xvco.xcore.basen)=1.69
++ v(xtop.xbg.core)={bias_core} v(xtop.vbg)={bias_vbg} v(xtop.vdda)={bias_vdda}
+* dynamic TSPC nodes float at DC, so every node gets 1 Gohm to ground for the operating point
+.options method=trap maxord=2 reltol=1e-4 rshunt=1e9
+.tran 1.25p {tstop} 0 1.25p
+
+.control
+run
+rusage trantime tranpoints
+set wr_singlescale
+set wr_vecnames
+wrdata tr_wave.txt v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) i(vvddh) i(vvdd)
+quit
+.endc
+.end

@@ -1,0 +1,43 @@
+# NAKAR
+
+NAKAR is a 16 GHz transmit-clock PLL for a 32 Gb/s half-rate serializer on IHP SG13G2, delivered as hard IP with its own supply regulator. It is an integer-N charge-pump loop around an npn13G2 cross-coupled LC oscillator with a switched-capacitor band bank and a Hegazi-Abidi tail filter, whose emitter-node capacitance is trimmed by a 5-bit C_S bank. A 500 MHz reference (487.5 to 512.5 MHz) is multiplied by 32 to 15.6 to 16.4 GHz.
+
+```
+ ref ──► ref_buf ──► pfd ──► cp ──► loop_filter ──vctrl──► vco ──► vco_buf ──┬──► out_buf ──► clk_out_p/n (50 fF a side)
+          │           ▲                               band[4:0]▲ ▲cs[4:0] ▲tsel[1:0]
+          ▼           └── tspc_div4 ◄── cml2cmos ◄── cml_div2 x3 ◄───────────────────┘
+       ref_div4                      └──► tspc_div8 ──fb8──► nakar_ctrl (ref/4)
+          └──────────── clk (ref/4) ────────────────►   ▲ cmp_out ◄── cmp ◄── vctrl
+ vddh 3.3 V ──► bandgap ──► ldo ──► vdda 2.5 V (vco, vco_buf, cml_div2, out_buf)
+```
+
+Every block is a hand-written ngspice subcircuit in `circuits/`, one block a file, built from the kit's devices. `circuits/vco.spice` and `circuits/nakar.spice` are the two parents. The control logic (nakar_ctrl), the C++ loop model and the drawn oscillator core are not built yet, and `signoff/pending` lists them with every row that they carry.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the sign-off command `signoff` (installed on the machine, read `signoff help`), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, g++ with C++20, GNU make and Python 3. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+The main job, the loop bench at the typical corner:
+
+    make loop
+
+The tests, as CI runs them (the measurement code's tests, then `signoff run` on the whole configuration):
+
+    make test
+
+`make bench BENCH=osc CORNER=slow` runs one bench at one corner. Longer runs are make targets whose results are recorded in the datasheet: `make fi-sweep` (the oscillator's f(I) sweep) and `make loop-single` (the whole transistor loop for 0.6 us).
+
+## Contents
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one block a file, and the parents vco and nakar |
+| benches/ | the sign-off benches (loop, osc), their decks, and block testbenches in benches/blocks |
+| model/ | the C++20 measurement code and its tests |
+| signoff/ | nakar.limits.toml (locked copy), nakar.toml, pending |
+| doc/ | datasheet, design review, failure log |
+| tests/ | cases/, fixtures/, faults/ |
