@@ -27,6 +27,8 @@ SETTLE_LAST = 20
 TR_ENABLE = 4.0e-9
 TR_LEAD = 100e-12
 TR_CYCLES = 10
+# the run goes a little past the last window, so that no window ends on the record's last point
+TR_TAIL = 0.2e-9
 
 # single whole-transistor run, a make target
 SINGLE_LEAD = 300e-12
@@ -92,21 +94,26 @@ def transistor_params(corner, fit, tref, ten, tstop):
             "vctrl0": fit["v0"], "tstop": tstop}
 
 
-def first_feedback_edge(corner, fit):
-    """Where the feedback edges fall with the detector held off."""
+def probe_edges(corner, fit):
+    """With the detector held off: the first feedback edge after the enable time, and the reference buffer's delay."""
     period = 1 / FREF
+    probe_tref = 1e-9
     write_params(corner.rundir, "tr_params.spice",
-                 transistor_params(corner, fit, 1e-9, 1.0, TR_ENABLE + 3 * period))
+                 transistor_params(corner, fit, probe_tref, 1.0, TR_ENABLE + 3 * period))
     ngspice(corner.rundir, "loop_tr.sp", "tr_probe")
-    edges = measure("edges", corner.rundir / "tr_wave.txt", "v(xtop.fb)",
-                    "--threshold", corner.vdd / 2, "--from", TR_ENABLE + 0.4 * period, "--count", 1)
-    return edges["edge_1_s"]
+    wave = corner.rundir / "tr_wave.txt"
+    threshold = corner.vdd / 2
+    feedback = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold,
+                       "--from", TR_ENABLE + 0.4 * period, "--count", 1)
+    reference = measure("edges", wave, "v(xtop.refb)", "--threshold", threshold, "--from", TR_ENABLE, "--count", 1)
+    delay = (reference["edge_1_s"] - probe_tref) % period
+    return feedback["edge_1_s"], delay
 
 
-def start_times(first_fb, lead):
-    """The reference leads the first feedback edge, and the detector opens mid-period before it."""
+def start_times(first_fb, delay, lead):
+    """The buffered reference leads the first feedback edge, and the detector opens mid-period before it."""
     period = 1 / FREF
-    tref = first_fb - lead
+    tref = first_fb - lead - delay
     while tref - period > 0.2e-9:
         tref -= period
     return tref, first_fb - lead - 0.5 * period
@@ -114,10 +121,10 @@ def start_times(first_fb, lead):
 
 def transistor_run(corner, fit):
     period = 1 / FREF
-    first_fb = first_feedback_edge(corner, fit)
-    tref, ten = start_times(first_fb, TR_LEAD)
+    first_fb, delay = probe_edges(corner, fit)
+    tref, ten = start_times(first_fb, delay, TR_LEAD)
     tstop = first_fb + TR_CYCLES * period
-    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, tstop))
+    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, tstop + TR_TAIL))
     ngspice(corner.rundir, "loop_tr.sp", "tr")
     wave = corner.rundir / "tr_wave.txt"
     threshold = corner.vdd / 2
@@ -134,8 +141,8 @@ def transistor_run(corner, fit):
 
 def single_run(corner, fit):
     """The whole transistor loop from a phase error until it settles."""
-    first_fb = first_feedback_edge(corner, fit)
-    tref, ten = start_times(first_fb, SINGLE_LEAD)
+    first_fb, delay = probe_edges(corner, fit)
+    tref, ten = start_times(first_fb, delay, SINGLE_LEAD)
     write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, SINGLE_TSTOP))
     steps_before = COST["steps"]
     seconds_before = COST["seconds"]
@@ -157,7 +164,7 @@ def main():
     parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
     parser.add_argument("--single", action="store_true", help="the 0.6 us whole-transistor run alone")
     args = parser.parse_args()
-    corner = Corner(args.corner, "loop")
+    corner = Corner(args.corner, "loop_single" if args.single else "loop")
     corner.write_cells(["benches/lib/osc_divider_pd.spice"])
 
     try:

@@ -96,7 +96,7 @@ def main():
         write_params(corner.rundir, "osc_params.spice", {**bias_point(corner), "tstop": stop})
         (corner.rundir / "osc_control.spice").write_text(
             ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            "rusage trantime tranpoints\nwrdata osc_tank.txt v(tankp) v(tankn) v(vctrl)\n"
+            "rusage trantime tranpoints\nwrdata osc_tank.txt v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)\n"
             "wrdata osc_nets.txt " + " ".join(f"v({n})" for n in nets) + "\nquit\n.endc\n")
         ngspice(corner.rundir, "osc.sp", "osc")
         wave = corner.rundir / "osc_tank.txt"
@@ -113,11 +113,18 @@ def main():
             first = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
             last = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", half, "--to", end)
             segment["amplitude"] = (last["max_1"] - last["min_1"]) / 2
+            if segment["kind"] == "tail":
+                buffer = measure("extremes", wave, "v(bufp)-v(bufn)", "--from", half, "--to", end)
+                segment["buffer"] = (buffer["max_1"] - buffer["min_1"]) / 4
             segment["amplitude_change"] = abs((last["max_1"] - last["min_1"]) / (first["max_1"] - first["min_1"]) - 1)
 
         bands = [s for s in plan if s["kind"] == "band"]
         low = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[0]}
         high = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[1]}
+        with open(corner.rundir / "osc_bands.csv", "w") as table:
+            table.write("band,f_low_hz,f_high_hz\n")
+            for band in range(32):
+                table.write(f"{band},{low[band]:.6e},{high[band]:.6e}\n")
         for band in range(32):
             if high[band] <= low[band]:
                 raise BenchError(f"band {band}: frequency does not rise with vctrl "
@@ -149,7 +156,8 @@ def main():
         print(f"tail_shift_i1_mhz = {(tail['I1']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
         print(f"tail_shift_i2_mhz = {(tail['I2']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
         for name in ("I1", "I2", "I3"):
-            print(f"amplitude_{name.lower()}_v = {tail[name]['amplitude']:.4g}")
+            print(f"tank_diff_amplitude_{name.lower()}_v = {tail[name]['amplitude']:.4g}")
+            print(f"buffer_side_amplitude_{name.lower()}_v = {tail[name]['buffer']:.4g}")
 
         # parasitic modes and squegging show as uneven periods or a moving envelope
         print(f"period_spread_max_ps = {max(s['spread'] for s in plan) * 1e12:.4g}")

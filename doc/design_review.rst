@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases R1 to R5. The last column names the run or test that shows the fix, or says that the part that carries it is not built yet, in which case the item stands in ``signoff/pending``.
+The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases R1 to R5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The last column names the run or test that shows the fix, or says that the part that carries it is not built yet, in which case the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - costs margin
      - Design at x = 5 (C1 36.5 pF, C2 1.52 pF, R 4.36 kohm) for 64 degrees after delay and loading, and model the delays.
      - model rows bandwidth and phase_margin at typical. Not built yet.
+   * - R1
+     - The loop locks cold with vctrl high in the window, and the die then warms. An LC oscillator with junction, diffusion and MOS capacitance drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
+     - loses lock
+     - The case holds. ``benches/drift.py`` locks at -40 C and warms to 125 C at typical process with the codes held: band 19 locks at 0.706 V cold and needs 0.88 V hot, outside the 0.35 to 0.85 V window. The fix (temperature-compensated varactor bias, a wider fine range, or re-centring in service) is not made yet.
+     - ``benches/drift.py``, recorded in the datasheet. Listed in ``signoff/pending`` as still open.
+   * - R2
+     - The trim needs the loop locked at I1 and I2, near oscillator start-up, where the tank swing is a tenth of that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
+     - misses trim_rule
+     - The first divider's least input at 16 GHz is 23 mV a side at typical, 32 mV at slow and 18 mV at fast (divider block bench). The osc bench prints the buffer's amplitude at I1 for comparison. The ten-cycle transistor run at I1 at every corner and both ends of the range is not built yet, and I1 and I2 are not final.
+     - Listed in ``signoff/pending`` until the run at I1 exists.
+   * - R3
+     - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.
+     - blocks trim
+     - Re-centre after entering I1 and after every discarded reading, then repeat the reading, with a bounded retry count that flags a failure and fits the 40 us budget.
+     - Logic bench case with vctrl just inside the window at I3. The logic is not written yet, and the rule stands in its ``signoff/pending`` row.
+   * - R4
+     - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic would then flag a failure and keep the old codes, so the part does not use the code that the row judged.
+     - misses trim_rule
+     - Choose I1, I2 and the tail network so that the sign changes inside the code range at every corner. osc_trim must use the logic's search and failure rules and fail without a crossing.
+     - The f(I) sweep at typical shows whether the sign changes. osc_trim is not built yet, and the rule stands in its ``signoff/pending`` row.
+   * - R5
+     - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
+     - misses static_phase_error
+     - Run the pump bench in lock at both ends of the window with mismatch, and report the larger error and spur, with the highest oscillator gain of the corner for the spur.
+     - The pump bench is not built yet, and the rule stands in its ``signoff/pending`` rows.

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <numbers>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -276,12 +277,33 @@ RatioResult measure_ratio(const Waveform& wave, const std::string& fast, const s
         fail("ratio: no rising crossing of " + fast + " through " + number_text(threshold_fast) + " V" +
              window_text(window));
 
-    // a fast edge that coincides with a slow edge is counted in the cycle that it opens
+    // A divider's output edge keeps a fixed delay after the input edge that caused it, and that delay can put
+    // it within femtoseconds of another input edge, where supply ripple alone flips the count between 31 and 33.
+    // Each slow edge is therefore moved by the same share of a fast period, so that on average it falls midway
+    // between two fast edges; a missed or extra fast cycle still moves the count by one.
+    double sine = 0.0;
+    double cosine = 0.0;
+    for (double edge : slow_edges) {
+        auto next = std::upper_bound(fast_edges.begin(), fast_edges.end(), edge);
+        if (next == fast_edges.begin() || next == fast_edges.end())
+            continue;
+        double share = (edge - *std::prev(next)) / (*next - *std::prev(next));
+        sine += std::sin(2.0 * std::numbers::pi * share);
+        cosine += std::cos(2.0 * std::numbers::pi * share);
+    }
+    double mean_share = std::atan2(sine, cosine) / (2.0 * std::numbers::pi);
+    double mean_period = fast_edges.size() > 1
+                             ? (fast_edges.back() - fast_edges.front()) / static_cast<double>(fast_edges.size() - 1)
+                             : 0.0;
+    std::vector<double> bounds;
+    for (double edge : slow_edges)
+        bounds.push_back(edge + (0.5 - mean_share) * mean_period);
+
     RatioResult result{};
-    result.slow_cycles = static_cast<int>(slow_edges.size() - 1);
-    for (std::size_t k = 0; k + 1 < slow_edges.size(); ++k) {
-        auto first = std::lower_bound(fast_edges.begin(), fast_edges.end(), slow_edges[k]);
-        auto last = std::lower_bound(fast_edges.begin(), fast_edges.end(), slow_edges[k + 1]);
+    result.slow_cycles = static_cast<int>(bounds.size() - 1);
+    for (std::size_t k = 0; k + 1 < bounds.size(); ++k) {
+        auto first = std::lower_bound(fast_edges.begin(), fast_edges.end(), bounds[k]);
+        auto last = std::lower_bound(fast_edges.begin(), fast_edges.end(), bounds[k + 1]);
         int count = static_cast<int>(last - first);
         result.ratio_min = k == 0 ? count : std::min(result.ratio_min, count);
         result.ratio_max = k == 0 ? count : std::max(result.ratio_max, count);

@@ -465,6 +465,30 @@ void test_ratio()
 
     outcome = measure({"ratio", path, "v(vco_p)-v(vco_n)", "v(div)", "--threshold-slow", "0.6", "--to", "6e-9"});
     expect_failure(outcome, "ratio with 2 slow cycles fails", "at least 4");
+
+    // slow edges on top of fast edges, 0.1 ps early and late in turn, as a divider's delay can place them
+    std::vector<double> aligned;
+    for (int k = 0; k < 4; ++k)
+        aligned.push_back(fast_starts[32 * k + 20] + 5e-12 - 10e-12 + (k % 2 == 0 ? -0.1e-12 : 0.1e-12));
+    auto on_edge = pulses(time, aligned, 1e-9, 20e-12, 0.0, 1.2);
+    auto plus = pulses(time, fast_starts, 30e-12, 10e-12, 0.8, 1.2);
+    std::vector<double> minus(plus.size());
+    for (std::size_t i = 0; i < plus.size(); ++i)
+        minus[i] = 2.0 - plus[i];
+    path = write_wave("ratio_on_edge.dat", time, {{"v(vco_p)", plus}, {"v(vco_n)", minus}, {"v(div)", on_edge}});
+    outcome = measure({"ratio", path, "v(vco_p)-v(vco_n)", "v(div)", "--threshold-slow", "0.6"});
+    expect(outcome, "ratio with slow edges on fast edges", "ratio_min", 32, 0);
+    expect(outcome, "ratio with slow edges on fast edges", "ratio_max", 32, 0);
+
+    auto skipped = fast_starts;
+    skipped.erase(skipped.begin() + 60);
+    plus = pulses(time, skipped, 30e-12, 10e-12, 0.8, 1.2);
+    for (std::size_t i = 0; i < plus.size(); ++i)
+        minus[i] = 2.0 - plus[i];
+    path = write_wave("ratio_on_edge_dropped.dat", time, {{"v(vco_p)", plus}, {"v(vco_n)", minus}, {"v(div)", on_edge}});
+    outcome = measure({"ratio", path, "v(vco_p)-v(vco_n)", "v(div)", "--threshold-slow", "0.6"});
+    expect(outcome, "ratio with slow edges on fast edges and one fast edge dropped", "ratio_min", 31, 0);
+    expect(outcome, "ratio with slow edges on fast edges and one fast edge dropped", "ratio_max", 32, 0);
 }
 
 // correction

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# generator of doc/tuning.png and doc/lock.png from the run folders that the osc and loop benches leave in build/
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "slow", "fast")
+
+
+def tuning():
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    found = False
+    for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        table = ROOT / "build/osc" / corner / "osc_bands.csv"
+        if not table.exists():
+            continue
+        found = True
+        with open(table) as source:
+            rows = list(csv.DictReader(source))
+        bands = [int(row["band"]) for row in rows]
+        low = [float(row["f_low_hz"]) / 1e9 for row in rows]
+        high = [float(row["f_high_hz"]) / 1e9 for row in rows]
+        axis.vlines(bands, low, high, colors=colour, linewidth=3, label=corner)
+    if not found:
+        sys.exit("plots.py: no build/osc/*/osc_bands.csv; run the osc bench first")
+    axis.axhspan(15.6, 16.4, color="0.85", zorder=0, label="15.6 to 16.4 GHz")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency over vctrl 0.35 to 0.85 V (GHz)")
+    axis.set_title("Oscillator bands, osc bench, schematic")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/tuning.png")
+
+
+def rising(time, value, threshold):
+    index = np.where((value[:-1] < threshold) & (value[1:] >= threshold))[0]
+    return time[index] + (threshold - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+
+def lock():
+    wave = ROOT / "build/loop/tt/settle_wave.txt"
+    if not wave.exists():
+        sys.exit("plots.py: no build/loop/tt/settle_wave.txt; run python3 benches/loop.py --corner tt first")
+    data = np.loadtxt(wave, skiprows=1)
+    time, reference, feedback, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    threshold = 0.6
+    ref_edges = rising(time, reference, threshold)
+    fb_edges = rising(time, feedback, threshold)
+    error = [fb_edges[np.argmin(abs(fb_edges - edge))] - edge for edge in ref_edges]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    top.plot(ref_edges * 1e9, np.array(error) * 1e12, color="tab:blue")
+    top.axhspan(-25, 25, color="0.85", zorder=0)
+    top.set_ylabel("phase error (ps)")
+    top.set_title("Settling run at tt, loop bench (transistor PFD, pump, filter)")
+    top.grid(alpha=0.3)
+    bottom.plot(time * 1e9, control, color="tab:red", linewidth=0.6)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/lock.png")
+
+
+if __name__ == "__main__":
+    tuning()
+    lock()
