@@ -119,7 +119,7 @@ def start_times(first_fb, delay, lead):
     return tref, first_fb - lead - 0.5 * period
 
 
-def transistor_run(corner, fit):
+def transistor_run(corner, fit, lock_offset):
     period = 1 / FREF
     first_fb, delay = probe_edges(corner, fit)
     tref, ten = start_times(first_fb, delay, TR_LEAD)
@@ -132,7 +132,8 @@ def transistor_run(corner, fit):
                     "--threshold-slow", threshold, "--from", ten, "--to", tstop)
     correction = measure("correction", wave, "v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)",
                          "v(xtop.xlf.mid)", "--icp", ICP, "--c1", C1, "--c2", C2,
-                         "--from", ten, "--cycles", TR_CYCLES, "--threshold", threshold)
+                         "--from", ten, "--cycles", TR_CYCLES, "--threshold", threshold,
+                         "--offset", lock_offset)
     power = measure("power", wave, "--supply", f"vddh={corner.vddh}:i(vvddh)",
                     "--supply", f"vdd={corner.vdd}:i(vvdd)", "--from", ten, "--to", tstop)
     worst = max((ratio["ratio_min"], ratio["ratio_max"]), key=lambda count: abs(count - RATIO))
@@ -178,7 +179,8 @@ def main():
         settle = settling_run(corner, fit)
         print(f"settle_error_ps = {settle['phase_error_last_max_ps']:.4g}")
         print(f"settle_mean_error_ps = {settle['phase_error_last_mean_ps']:.4g}")
-        tr = transistor_run(corner, fit)
+        # the settled error of the same detector and pump is the lock point that the correction counts from
+        tr = transistor_run(corner, fit, settle["phase_error_last_mean_ps"] * 1e-12)
         print(f"tr_divide_ratio = {tr['ratio']:.0f}")
         print(f"tr_correction_ratio = {tr['correction']['correction_ratio']:.4g}")
         print(f"power_mw = {tr['power']['power_mw']:.4g}")

@@ -404,7 +404,7 @@ CorrectionResult measure_correction(const Waveform& wave, const CorrectionSetup&
 
     double error_sum = 0.0;
     for (std::size_t k = 0; k < cycles; ++k)
-        error_sum += paired_error(edges[k], setup.feedback);
+        error_sum += paired_error(edges[k], setup.feedback) - setup.offset_s;
 
     // sample in mid-period, where the pump is off and its charge has landed
     const auto& first = edges.front();
@@ -492,7 +492,7 @@ const char* const usage_text =
     "  freq FILE SIGNAL [--threshold V] [--from T] [--to T]\n"
     "  ratio FILE FAST SLOW [--threshold-fast V] [--threshold-slow V] [--from T] [--to T]\n"
     "  phase FILE REF FB [--threshold V] [--from T] [--last N]\n"
-    "  correction FILE REF FB VCTRL VC1 --icp A --c1 F --c2 F --from T --cycles N [--threshold V]\n"
+    "  correction FILE REF FB VCTRL VC1 --icp A --c1 F --c2 F --from T --cycles N [--threshold V] [--offset S]\n"
     "  power FILE --supply LABEL=VOLTS:NAME [--supply ...] [--from T] [--to T]\n"
     "  edges FILE SIGNAL --count N [--threshold V] [--from T]\n"
     "  extremes FILE SIGNAL [SIGNAL ...] [--from T] [--to T]\n"
@@ -642,7 +642,7 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
     }
 
     if (command == "correction") {
-        Arguments arguments(args, 5, {"icp", "c1", "c2", "from", "cycles", "threshold"});
+        Arguments arguments(args, 5, {"icp", "c1", "c2", "from", "cycles", "threshold", "offset"});
         CorrectionSetup setup;
         setup.reference = arguments.positional(1);
         setup.feedback = arguments.positional(2);
@@ -657,6 +657,7 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
             fail("correction: option --cycles is required");
         setup.cycles = *cycles;
         setup.threshold = arguments.number("threshold", 0.0);
+        setup.offset_s = arguments.number("offset", 0.0);
         auto wave = Waveform::load(arguments.positional(0));
         auto result = measure_correction(wave, setup);
         print(out, "correction_ratio", result.ratio);

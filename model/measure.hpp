@@ -106,6 +106,8 @@ struct CorrectionSetup {
     double from_s = 0.0;
     int cycles = 0;
     double threshold = 0.0;
+    // the settled phase error, at which the pump's net charge is zero
+    double offset_s = 0.0;
 };
 
 struct CorrectionResult {

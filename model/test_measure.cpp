@@ -562,6 +562,18 @@ void test_correction()
     expect(outcome, "correction from a known pump charge", "dv_predicted_v", predicted, 1e-9);
     expect(outcome, "correction from a known pump charge", "dv_measured_v", predicted, 1e-6);
 
+    // an offset of the lock point is taken off every error before the sum, ten edges of 10 ps
+    auto shifted = measure({"correction", path, "v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.vc1)", "--icp",
+                            "200e-6", "--c1", "20e-12", "--c2", "2e-12", "--from", "1e-9", "--cycles", "10",
+                            "--threshold", "0.6", "--offset", "10e-12"});
+    expect(shifted, "correction with a 10 ps lock offset", "phase_error_sum_ps", 215.0, 1e-3);
+    expect(shifted, "correction with a 10 ps lock offset", "correction_ratio", 315.0 / 215.0, 1e-3);
+    shifted = measure({"correction", path, "v(xdut.ref)", "v(xdut.fb)", "v(xdut.vctrl)", "v(xdut.vc1)", "--icp",
+                       "200e-6", "--c1", "20e-12", "--c2", "2e-12", "--from", "1e-9", "--cycles", "10",
+                       "--threshold", "0.6", "--offset", "-10e-12"});
+    expect(shifted, "correction with a -10 ps lock offset", "phase_error_sum_ps", 415.0, 1e-3);
+    expect(shifted, "correction with a -10 ps lock offset", "correction_ratio", 315.0 / 415.0, 1e-3);
+
     outcome = correction(path, "v(xdut.vc1)", "v(xdut.vctrl)");
     bool off = outcome.status == 0 && std::abs(outcome.figure("correction_ratio") - 1.0) > 0.05;
     char detail[96];
