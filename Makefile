@@ -33,7 +33,8 @@ plots:
 signoff: measure
 	$(SIGNOFF) run $(CONFIG)
 
-test: test-measure signoff
+# the unit tests run last, so that their count closes the log
+test: signoff test-measure
 
 clean:
 	rm -rf build

@@ -15,7 +15,20 @@ Every block is a hand-written ngspice subcircuit in `circuits/`, one block a fil
 
 ## Results
 
-RESULTS_TABLE
+All figures come from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) through the sign-off benches, and each names its bench. Rows that the specification holds but that have no figure yet are listed in `signoff/pending`.
+
+| Row | Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|---|
+| lock_tt_settle, lock_settle | largest phase error, last 20 cycles (ps) | RES_SETTLE | settling run, loop bench |
+| lock_tt_count, lock_count | oscillator cycles per feedback cycle | RES_COUNT | ten-cycle transistor run, loop bench |
+| lock_tt_correction, lock_correction | vctrl change against prediction | RES_CORR | ten-cycle transistor run, loop bench |
+| power | both rails (mW) | RES_POWER | ten-cycle transistor run, loop bench |
+| range_low | lowest frequency of all bands (GHz) | RES_FMIN | osc bench |
+| range_high | highest frequency of all bands (GHz) | RES_FMAX | osc bench |
+| band_overlap | least overlap of adjacent bands (% of the local step) | RES_OVERLAP | osc bench |
+| osc_device_limits | least margin to a device's voltage limit (V) | RES_SOA | osc bench |
+
+The datasheet (`doc/datasheet.rst`) has the rest: block figures, the tail trim's f(I) sweep, the temperature drift study, the whole-loop transistor run and the cost of each bench.
 
 ## Running it
 
