@@ -6,8 +6,8 @@ xpref ibias ibias vdd vdd sg13_lv_pmos w=4.8u l=0.4u
 xpnb nb ibias vdd vdd sg13_lv_pmos w=4.8u l=0.4u
 xnnb nb nb vss vss sg13_lv_nmos w=1.56u l=0.4u
 
-* up gate: a diode fed by a fixed 20 ua sink
-* the diode is 7 % wider than a source finger, which nulls the net charge of the overlap pulses at typical
+* up gate: a diode fed by a fixed 20 ua sink, trimmed by the replica amplifier
+* the diode is 7 % wider than a source finger, which keeps the trim current small at typical
 xpg g g vdd vdd sg13_lv_pmos w=5.15u l=0.4u
 xng0 g nb vss vss sg13_lv_nmos w=1.6u l=0.4u
 xcg g vdd cparasitic c=20f
@@ -23,6 +23,39 @@ xnsw vctrl dn cd vss sg13_lv_nmos w=8u l=0.13u ng=20
 xnsd dum dnb cd vss sg13_lv_nmos w=8u l=0.13u ng=20
 * down source, 20 fingers of the bias diode
 xnsrc cd nb vss vss sg13_lv_nmos w=32u l=0.4u ng=20
+
+* replica reference, vctrl through a 0.6 us low-pass
+* the replica must not follow the filter's ripple or an acquisition transient, because an up current
+* that rises with vctrl adds charge as vctrl moves and the loop runs away
+xrf vctrl vf vss rppd w=0.5u l=60u b=7 ; 244 kohm, folded in eight
+xcf vf vss cap_cmim w=40u l=40u ; 2.4 pf
+
+* replica branch at 1/20, switches held on
+xprs cur g vdd vdd sg13_lv_pmos w=4.8u l=0.4u
+xprw vrep vss cur vdd sg13_lv_pmos w=1u l=0.13u
+xnrw vrep vdd cdr vss sg13_lv_nmos w=0.4u l=0.13u
+xnrs cdr nb vss vss sg13_lv_nmos w=1.6u l=0.4u
+* dominant pole of the replica loop
+xcrep vrep vss cap_cmim w=40u l=40u ; 2.4 pf
+
+* replica amplifier, complementary input pairs for the whole control window
+* vrep above vf sources current into g and lowers the up current
+* the 5 ua tails bound the trim current into g to half the diode current
+* wide input pairs, near weak inversion, give the most gain those tails allow
+xrtp rsp ibias vdd vdd sg13_lv_pmos w=1.2u l=0.4u ; 5 ua
+xrpa rna vrep rsp rsp sg13_lv_pmos w=12u l=0.3u
+xrpb rnb vf rsp rsp sg13_lv_pmos w=12u l=0.3u
+xrtn rsn nb vss vss sg13_lv_nmos w=0.4u l=0.4u ; 5 ua
+xrna rpa vrep rsn vss sg13_lv_nmos w=6u l=0.3u
+xrnb rpb vf rsn vss sg13_lv_nmos w=6u l=0.3u
+xrdpa rpa rpa vdd vdd sg13_lv_pmos w=2.4u l=0.4u
+xrdpb rpb rpb vdd vdd sg13_lv_pmos w=2.4u l=0.4u
+xrdna rna rna vss vss sg13_lv_nmos w=0.8u l=0.4u
+xrdnb rnb rnb vss vss sg13_lv_nmos w=0.8u l=0.4u
+xrmp rna rpb vdd vdd sg13_lv_pmos w=2.4u l=0.4u
+xrmn rpa rnb vss vss sg13_lv_nmos w=0.8u l=0.4u
+xrop g rpa vdd vdd sg13_lv_pmos w=2.4u l=0.4u
+xron g rna vss vss sg13_lv_nmos w=0.8u l=0.4u
 
 * equaliser, a complementary-input follower from vctrl to dum
 xetp esp ibias vdd vdd sg13_lv_pmos w=2.4u l=0.4u

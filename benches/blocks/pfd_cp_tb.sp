@@ -64,17 +64,36 @@ dc vs 0.35 0.85 0.05
 let iup = i(vsu)
 let idn = i(vsd)
 let mis = (iup-idn)/idn
+let off = (v(xsu.vrep)-v(vs))*1e3
 let k = 0
 while k < length(iup)
   let vc = v(vs)[k]
   let a = -iup[k]*1e6
   let b = -idn[k]*1e6
   let m = mis[k]*100
-  echo vctrl = $&vc iup_ua = $&a idn_ua = $&b mismatch_pct = $&m
+  let r = off[k]
+  echo vctrl = $&vc iup_ua = $&a idn_ua = $&b mismatch_pct = $&m replica_offset_mv = $&r
   let k = k + 1
 end
 let worst = vecmax(abs(mis))*100
 echo mismatch_max_pct = $&worst
+destroy all
+
+* replica trim range, vctrl swept past both ends of the window
+* the up gate must stay within a few tens of mV wherever the replica cannot balance
+dc vs 0 1.2 0.1
+let iup = -i(vsu)*1e6
+let vg = v(xsu.g)
+let k = 0
+while k < length(vg)
+  let vc = v(vs)[k]
+  let a = iup[k]
+  let b = vg[k]
+  echo vctrl = $&vc iup_ua = $&a up_gate_v = $&b
+  let k = k + 1
+end
+let span = (vecmax(vg)-vecmin(vg))*1e3
+echo up_gate_span_mv = $&span
 destroy all
 
 * charge into vctrl per cycle, held vctrl, positive is up
