@@ -29,8 +29,9 @@ xcvgate vgate vss cap_cmim w=20u l=20u ; 600 ff decoupling
 xcfix colp coln cap_cmim w=4.8u l=4.8u ; centres band 16 at 16 ghz at typical
 
 * band bank, a bit at 1 adds capacitance
-xcbp0 colp bandp0 cap_cmim w=2.9u l=2.9u m=1 ; 1 units of 13 ff, a unit moves the carrier by about 0.6%
-xcbn0 coln bandn0 cap_cmim w=2.9u l=2.9u m=1 ; matches xcbp0
+* every bit node carries about 8 ff of its bias divider whatever the bit weight, so the lower bits have larger plates to keep the steps binary
+xcbp0 colp bandp0 cap_cmim w=3.14u l=3.14u m=1 ; 1 unit of 15.3 ff, above 13 ff to make up for the divider capacitance
+xcbn0 coln bandn0 cap_cmim w=3.14u l=3.14u m=1 ; matches xcbp0
 xsb0 bandp0 band0 bandn0 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1 ; q near 25 at 16 ghz when on
 xpbp0 bandp0 band0 vss vss sg13_lv_nmos w=4u l=0.13u m=1 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
 xpbn0 bandn0 band0 vss vss sg13_lv_nmos w=4u l=0.13u m=1 ; matches xpbp0
@@ -39,8 +40,8 @@ xrbdp0 bandp0 vss vss rppd w=0.5u l=80u ; lower leg
 xrbun0 vdd bandn0 vss rppd w=0.5u l=80u ; as xrbup0
 xrbdn0 bandn0 vss vss rppd w=0.5u l=80u ; lower leg
 
-xcbp1 colp bandp1 cap_cmim w=2.9u l=2.9u m=2 ; 2 units of 13 ff, a unit moves the carrier by about 0.6%
-xcbn1 coln bandn1 cap_cmim w=2.9u l=2.9u m=2 ; matches xcbp1
+xcbp1 colp bandp1 cap_cmim w=3.025u l=3.025u m=2 ; 2 units of 14.2 ff, above 13 ff to make up for the divider capacitance
+xcbn1 coln bandn1 cap_cmim w=3.025u l=3.025u m=2 ; matches xcbp1
 xsb1 bandp1 band1 bandn1 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=2 ; q near 25 at 16 ghz when on
 xpbp1 bandp1 band1 vss vss sg13_lv_nmos w=4u l=0.13u m=2 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
 xpbn1 bandn1 band1 vss vss sg13_lv_nmos w=4u l=0.13u m=2 ; matches xpbp1
@@ -49,8 +50,8 @@ xrbdp1 bandp1 vss vss rppd w=0.5u l=80u ; lower leg
 xrbun1 vdd bandn1 vss rppd w=0.5u l=80u ; as xrbup1
 xrbdn1 bandn1 vss vss rppd w=0.5u l=80u ; lower leg
 
-xcbp2 colp bandp2 cap_cmim w=2.9u l=2.9u m=4 ; 4 units of 13 ff, a unit moves the carrier by about 0.6%
-xcbn2 coln bandn2 cap_cmim w=2.9u l=2.9u m=4 ; matches xcbp2
+xcbp2 colp bandp2 cap_cmim w=2.955u l=2.955u m=4 ; 4 units of 13.6 ff, above 13 ff to make up for the divider capacitance
+xcbn2 coln bandn2 cap_cmim w=2.955u l=2.955u m=4 ; matches xcbp2
 xsb2 bandp2 band2 bandn2 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=4 ; q near 25 at 16 ghz when on
 xpbp2 bandp2 band2 vss vss sg13_lv_nmos w=4u l=0.13u m=4 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
 xpbn2 bandn2 band2 vss vss sg13_lv_nmos w=4u l=0.13u m=4 ; matches xpbp2
@@ -59,8 +60,8 @@ xrbdp2 bandp2 vss vss rppd w=0.5u l=80u ; lower leg
 xrbun2 vdd bandn2 vss rppd w=0.5u l=80u ; as xrbup2
 xrbdn2 bandn2 vss vss rppd w=0.5u l=80u ; lower leg
 
-xcbp3 colp bandp3 cap_cmim w=2.9u l=2.9u m=8 ; 8 units of 13 ff, a unit moves the carrier by about 0.6%
-xcbn3 coln bandn3 cap_cmim w=2.9u l=2.9u m=8 ; matches xcbp3
+xcbp3 colp bandp3 cap_cmim w=2.92u l=2.92u m=8 ; 8 units of 13.3 ff, above 13 ff to make up for the divider capacitance
+xcbn3 coln bandn3 cap_cmim w=2.92u l=2.92u m=8 ; matches xcbp3
 xsb3 bandp3 band3 bandn3 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=8 ; q near 25 at 16 ghz when on
 xpbp3 bandp3 band3 vss vss sg13_lv_nmos w=4u l=0.13u m=8 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
 xpbn3 bandn3 band3 vss vss sg13_lv_nmos w=4u l=0.13u m=8 ; matches xpbp3
@@ -69,8 +70,8 @@ xrbdp3 bandp3 vss vss rppd w=0.5u l=80u ; lower leg
 xrbun3 vdd bandn3 vss rppd w=0.5u l=80u ; as xrbup3
 xrbdn3 bandn3 vss vss rppd w=0.5u l=80u ; lower leg
 
-xcbp4 colp bandp4 cap_cmim w=2.9u l=2.9u m=16 ; 16 units of 13 ff, a unit moves the carrier by about 0.6%
-xcbn4 coln bandn4 cap_cmim w=2.9u l=2.9u m=16 ; matches xcbp4
+xcbp4 colp bandp4 cap_cmim w=2.88u l=2.88u m=16 ; 16 units of 12.9 ff, a third of a step short, because after a carry into this bit the lower bits read low for some nanoseconds while their nodes recover
+xcbn4 coln bandn4 cap_cmim w=2.88u l=2.88u m=16 ; matches xcbp4
 xsb4 bandp4 band4 bandn4 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=16 ; q near 25 at 16 ghz when on
 xpbp4 bandp4 band4 vss vss sg13_lv_nmos w=4u l=0.13u m=16 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
 xpbn4 bandn4 band4 vss vss sg13_lv_nmos w=4u l=0.13u m=16 ; matches xpbp4
@@ -114,14 +115,15 @@ xrtf tailref tailgate vss rppd w=0.5u l=40u ; 20 kohm with xctf filters the refe
 xctf tailgate vss cap_cmim w=25u l=25u ; about 0.95 pf
 
 * tail legs, a leg is 0.25 ma
-* tsel 01 selects I1 (6 legs), 10 selects I2 (8 legs) and 11 selects all 16 legs for I3. I1 and I2 are changed by moving legs between the three groups, keeping 16 in all.
-xmlow tail tailgate lowsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=6 ; 6 legs, 1.5 ma
-xslow lowsource tsel0 vss vss sg13_lv_nmos w=8u l=0.13u m=6 ; about 20 mv drop a leg
-xmhigh tail tailgate highsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=8 ; 8 legs, 2.0 ma
-xshigh highsource tsel1 vss vss sg13_lv_nmos w=8u l=0.13u m=8 ; as xslow
-xmrest tail tailgate restsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=2 ; the remaining 2 legs, on only with both selects
-xsrest0 restsource tsel0 restmid vss sg13_lv_nmos w=16u l=0.13u m=2 ; doubled for two in series
-xsrest1 restmid tsel1 vss vss sg13_lv_nmos w=16u l=0.13u m=2 ; as xsrest0
+* tsel 01 selects I1 (5 legs), 10 selects I2 (6 legs) and 11 selects all 16 legs for I3, as the f(I) sweep chose
+* I1 and I2 are changed by moving legs between the three groups, keeping 16 in all
+xmlow tail tailgate lowsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=5 ; 5 legs, 1.25 ma, the least that settles within 0.25 mhz after a code change
+xslow lowsource tsel0 vss vss sg13_lv_nmos w=8u l=0.13u m=5 ; about 20 mv drop a leg
+xmhigh tail tailgate highsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=6 ; 6 legs, 1.5 ma
+xshigh highsource tsel1 vss vss sg13_lv_nmos w=8u l=0.13u m=6 ; as xslow
+xmrest tail tailgate restsource vss sg13_hv_nmos w=40u l=0.9u ng=8 m=5 ; the remaining 5 legs, on only with both selects
+xsrest0 restsource tsel0 restmid vss sg13_lv_nmos w=16u l=0.13u m=5 ; doubled for two in series
+xsrest1 restmid tsel1 vss vss sg13_lv_nmos w=16u l=0.13u m=5 ; as xsrest0
 
 * wiring
 xwp colp vss cparasitic c=10f

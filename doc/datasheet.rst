@@ -180,16 +180,21 @@ These figures come from the block testbenches in ``benches/blocks`` on the schem
      - 5.2 / 3.3 / 2.6
      - 4.8 / 3.1 / 2.5
      - 5.6 / 3.5 / 2.8
-   * - pfd and cp, pfd_cp_tb.sp (with the replica loop since removed)
-     - Icp up / down at vctrl 0.6 V (uA)
-     - 401 / 400
-     - 379 / 378
-     - 428 / 426
+   * - cp, pfd_cp_tb.sp
+     - largest DC up-down mismatch, vctrl 0.35 to 0.85 V (%)
+     - 0.75
+     - 1.79
+     - 1.05
    * - pfd and cp, pfd_cp_tb.sp
      - reset overlap (ps)
      - 341
      - 486
      - 250
+   * - pfd, cp, filter, settling deck
+     - settled phase error at vctrl 0.4 / 0.6 / 0.8 V (ps)
+     - 2.1 / 3.5 / 2.2
+     - 4.3 / 6.7 / 11.5
+     - 1.4 / 2.6 / 0.3
    * - bandgap, ldo_tb.sp
      - vbg (V)
      - 1.207
@@ -221,7 +226,7 @@ These figures come from the block testbenches in ``benches/blocks`` on the schem
      - yes
      - yes
 
-The LDO droops by 170 to 225 mV under a 5 mA load step with 50 ps edges, because its loop crosses over at 0.35 to 1.1 MHz. Its start-up is over the 3 us allowed to the regulator at tt and slow. The comparator's window mode resolves 10 mV but not 1 mV.
+The settled errors in the last row come from the loop bench's settling deck with the oscillator gain of tt at every corner, run by hand for the three control voltages. The LDO droops by 170 to 225 mV under a 5 mA load step with 50 ps edges, because its loop crosses over at 0.35 to 1.1 MHz. Its start-up is over the 3 us allowed to the regulator at tt and slow. The comparator's window mode resolves 10 mV but not 1 mV.
 
 Power
 -----
@@ -267,7 +272,7 @@ The calibration picks the C_S code by the bias-step rule of "Dependence of LC VC
      - 16156.81
      - 16152.04
 
-Two legs do not oscillate and three are still starting. Four legs oscillate at 0.14 V, but the carrier still drifts by up to 0.8 MHz inside the measuring window after a large code change, against a one-LSB signal near 1 MHz, so the sweep accepts a setting only if its drift stays under 0.25 MHz. Five legs (1.27 mA) is the lowest such setting. With I1 at 5 legs and I2 at 6 legs, f(I2) - f(I1) runs from -7.07 MHz at code 0 to +10.67 MHz at code 31 and changes sign once, between codes 21 (-0.75 MHz) and 22 (+0.46 MHz). The one-LSB signal there is 0.98 MHz, or about 1.8 mV of vctrl at the 536 MHz/V of the loop bench. Halving the step to 0.3125 ps moves the difference by at most 0.07 of its one-LSB value, within the tenth that the plan asks, and leaves the sign change at code 21. Every pair within 4 to 6 legs crosses at 21/22, pairs with 12 legs cross at 23 to 27, and 10 against 12 legs never crosses, so the diffusion capacitance moves the rule's code with the currents chosen. The present circuit still has I1 at 6 legs and I2 at 8 legs. Eight legs fail the drift check (0.50 MHz), for a reason not found yet.
+Two legs do not oscillate and three are still starting. Four legs oscillate at 0.14 V, but the carrier still drifts by up to 0.8 MHz inside the measuring window after a large code change, against a one-LSB signal near 1 MHz, so the sweep accepts a setting only if its drift stays under 0.25 MHz. Five legs (1.27 mA) is the lowest such setting. With I1 at 5 legs and I2 at 6 legs, f(I2) - f(I1) runs from -7.07 MHz at code 0 to +10.67 MHz at code 31 and changes sign once, between codes 21 (-0.75 MHz) and 22 (+0.46 MHz). The one-LSB signal there is 0.98 MHz, or about 1.8 mV of vctrl at the 536 MHz/V of the loop bench. Halving the step to 0.3125 ps moves the difference by at most 0.07 of its one-LSB value, within the tenth that the plan asks, and leaves the sign change at code 21. Every pair within 4 to 6 legs crosses at 21/22, pairs with 12 legs cross at 23 to 27, and 10 against 12 legs never crosses, so the diffusion capacitance moves the rule's code with the currents chosen. The circuit now has I1 at 5 legs and I2 at 6 legs. Eight legs fail the drift check (0.50 MHz), for a reason not found yet.
 
 A first estimate of phase noise at 100 kHz at I3 was made by hand for every code from charge kicks at 12 points of the cycle (impulse sensitivity) with the tank loss, collector shot noise and the tail's .noise at 100 kHz as sources. It is an estimate, not a measurement, and it is not part of any bench. The tail's low-frequency noise dominates, through a df/dI at I3 that falls from -30 MHz/mA at code 0 to -10 MHz/mA at code 31 without reaching zero. The estimate is -78 dBc/Hz at codes 0 to 12 and -85.7 dBc/Hz at code 31, so the best code lies at the end of the bank and not at the rule's code 21. If that holds, the register offset would be about +10 codes and the bank would need more range. The slow and fast corners have not been swept.
 

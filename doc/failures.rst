@@ -34,7 +34,7 @@ Amplitude against vctrl
    Varactors 0.5 um long swung the amplitude by 30 % over the window through their channel resistance. They are 0.25 um long.
 
 Band steps at the carries
-   The steps at the bit-3 and bit-4 carries are about 2.5 LSB, partly from about 5 fF of rppd capacitance on every switch node. Shorter bias resistors helped only in part. This limits the band overlap (see the datasheet).
+   The steps at the binary carries grew to 1.3, 1.6 and 1.9 mean steps at the bit-2, bit-3 and bit-4 carries, and at slow bands 15 and 16 did not meet (overlap -4.8 % of the step). The cause is the rppd bias divider, which puts the same 7.7 fF on every switch node whatever the bit weight. In series with the MIM it takes a larger share of the small bits, so bit 0 switched only 0.80 of its binary share. An .ac of the bank with ideal bias resistors gave equal steps. The MIM plate of every bit is now sized so that a unit steps like a bit-4 unit, and bit 4 is a third of a step short on purpose, because an off switch node recovers from its charge kick through 21 kohm in about 6 ns at slow and the bands after a carry read low until then. The least overlap is now 87 % of the step.
 
 Dividers
 --------
@@ -61,7 +61,10 @@ Both steering switches off
    The complementary drives crossed at mid-rail, so both switches of a steering pair were off together and the source nodes collapsed, giving -20 fC a cycle at zero phase error. The final drivers are skewed, the complement goes through a pass gate for equal delay, and a weaker dn pull-down nulls the net charge.
 
 Replica loop in positive feedback
-   The replica amplifier compared its replica with vctrl and drove the up-source gate. In the closed loop it followed the filter's proportional ripple, and because a higher vctrl raised the up current, the pump's net charge grew with every excursion. The settling run oscillated between 0.25 and 1.05 V from a 50 ps start. The replica loop was taken out and the up-source diode was trimmed to null the net charge at typical. A replica loop that sees a filtered vctrl is being designed.
+   The replica amplifier compared its replica with vctrl and drove the up-source gate. In the closed loop it followed the filter's proportional ripple, and because a higher vctrl raised the up current, the pump's net charge grew with every excursion. The settling run oscillated between 0.25 and 1.05 V from a 50 ps start. The replica now sees vctrl through a 0.6 us low-pass of rppd and cap_cmim, and the amplifier's tails are cut to 5 uA, so its trim current into the up-source gate stays within 10 uA either way. The up-source diode is trimmed so that the trim current is small at typical.
+
+Replica amplifier short of gain
+   The first bounded amplifier scaled its output mirrors to a quarter. At slow and 0.85 V only its NMOS pair conducts, and the replica sat 61 mV off its reference, for 3.75 % of mismatch. Smaller tails with 1:1 mirrors and wider input pairs bring the worst DC mismatch to 1.79 %.
 
 Comparator too slow at slow
    Stages of L = 1 um at a few uA and delay cells used up the 4 ns evaluation half at slow. The stages are 0.5 um long and wider.
