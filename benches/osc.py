@@ -161,7 +161,11 @@ def main():
 
         # parasitic modes and squegging show as uneven periods or a moving envelope
         print(f"period_spread_max_ps = {max(s['spread'] for s in plan) * 1e12:.4g}")
-        print(f"envelope_change_max_pct = {100 * max(s['amplitude_change'] for s in plan):.4g}")
+        steady = [s for s in plan if s["kind"] != "tail"]
+        print(f"envelope_change_max_pct = {100 * max(s['amplitude_change'] for s in steady):.4g}")
+        # the tail settings change the bias, so their envelope is still moving after the settle time
+        for name in ("I1", "I2", "I3"):
+            print(f"envelope_change_{name.lower()}_pct = {100 * tail[name]['amplitude_change']:.4g}")
 
         # every device over the whole run
         signals = []

@@ -26,7 +26,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The pair's diffusion capacitance grows with the tail current and shifts the frequency by tens of MHz at every code, while the tail resonance moves it by about 1 MHz per LSB. f(I2) - f(I1) may never change sign, and one LSB gives microvolts on vctrl.
      - misses trim_rule
      - Measure f(I) for all 32 C_S codes at every corner first. Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl. Hold the comparator's error below a quarter of that signal. Add a register code offset where the sign never changes.
-     - The f(I) sweep at typical (``make fi-sweep``, recorded in the datasheet). osc_trim at every corner is not built yet.
+     - The f(I) sweep at typical (``make fi-sweep``, recorded in the datasheet): the sign changes at codes 21/22 with I1 and I2 at 5 and 6 legs, and one LSB gives about 1.8 mV of vctrl. osc_trim at every corner is not built yet.
    * - L4
      - Bank switches are thin-oxide devices. Gates driven from the 2.5 V rail see 2.5 V, an off drain at vdd reaches 1.73 V with the tank swing, and one at ground conducts every cycle.
      - damages a device
@@ -46,7 +46,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
      - Run both currents at one fixed step and show by halving it that the difference moves by less than a tenth of its one-LSB value. Give the logic bench a comparator with the budgeted offset and noise.
-     - f(I) sweep convergence figure in the datasheet. The noisy-comparator logic case is not built yet.
+     - f(I) sweep: at 1.25 ps the difference did not converge, and at 0.625 ps halving the step moves it by 0.07 of its one-LSB value (datasheet). The noisy-comparator logic case is not built yet.
    * - B1
      - At 50 steps a 16 GHz cycle, 0.6 us of the whole transistor loop is 480,000 steps, an hour or more a corner.
      - breaks CI time
@@ -86,7 +86,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic would then flag a failure and keep the old codes, so the part does not use the code that the row judged.
      - misses trim_rule
      - Choose I1, I2 and the tail network so that the sign changes inside the code range at every corner. osc_trim must use the logic's search and failure rules and fail without a crossing.
-     - The f(I) sweep at typical shows whether the sign changes. osc_trim is not built yet, and the rule stands in its ``signoff/pending`` row.
+     - The f(I) sweep at typical (``make fi-sweep``) shows one sign change, between codes 21 and 22, with I1 and I2 at 5 and 6 legs, which the circuit now uses. A first phase-noise estimate puts the best code at 31, which a code offset of about 10 would reach. Slow and fast are not swept, osc_trim is not built, and the rule stands in its ``signoff/pending`` row.
    * - R5
      - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
      - misses static_phase_error

@@ -268,7 +268,8 @@ RatioResult measure_ratio(const Waveform& wave, const std::string& fast, const s
 {
     check_window(window);
     auto slow_edges = rising_crossings(wave.time(), wave.signal(slow), threshold_slow, window);
-    auto fast_edges = rising_crossings(wave.time(), wave.signal(fast), threshold_fast, window);
+    // fast edges over the whole record, because a moved slow edge at the window's end may look past it
+    auto fast_edges = rising_crossings(wave.time(), wave.signal(fast), threshold_fast);
     if (slow_edges.size() < 4)
         fail("ratio: " + std::to_string(slow_edges.size()) + " rising crossings of " + slow + " through " +
              number_text(threshold_slow) + " V" + window_text(window) +
@@ -292,6 +293,8 @@ RatioResult measure_ratio(const Waveform& wave, const std::string& fast, const s
         cosine += std::cos(2.0 * std::numbers::pi * share);
     }
     double mean_share = std::atan2(sine, cosine) / (2.0 * std::numbers::pi);
+    if (mean_share < 0.0)
+        mean_share += 1.0;
     double mean_period = fast_edges.size() > 1
                              ? (fast_edges.back() - fast_edges.front()) / static_cast<double>(fast_edges.size() - 1)
                              : 0.0;

@@ -489,6 +489,22 @@ void test_ratio()
     outcome = measure({"ratio", path, "v(vco_p)-v(vco_n)", "v(div)", "--threshold-slow", "0.6"});
     expect(outcome, "ratio with slow edges on fast edges and one fast edge dropped", "ratio_min", 31, 0);
     expect(outcome, "ratio with slow edges on fast edges and one fast edge dropped", "ratio_max", 32, 0);
+
+    // slow edges just past the middle of a fast period, and a window that ends right after the last one
+    std::vector<double> late;
+    for (int k = 0; k < 4; ++k)
+        late.push_back(fast_starts[32 * k + 20] + 5e-12 - 10e-12 + 0.53 * 62.5e-12);
+    auto past_middle = pulses(time, late, 1e-9, 20e-12, 0.0, 1.2);
+    plus = pulses(time, fast_starts, 30e-12, 10e-12, 0.8, 1.2);
+    for (std::size_t i = 0; i < plus.size(); ++i)
+        minus[i] = 2.0 - plus[i];
+    path = write_wave("ratio_past_middle.dat", time,
+                      {{"v(vco_p)", plus}, {"v(vco_n)", minus}, {"v(div)", past_middle}});
+    char end[32];
+    std::snprintf(end, sizeof end, "%.9g", late.back() + 10e-12 + 5e-12);
+    outcome = measure({"ratio", path, "v(vco_p)-v(vco_n)", "v(div)", "--threshold-slow", "0.6", "--to", end});
+    expect(outcome, "ratio with slow edges past mid-period, window ending at the last", "ratio_min", 32, 0);
+    expect(outcome, "ratio with slow edges past mid-period, window ending at the last", "ratio_max", 32, 0);
 }
 
 // correction
