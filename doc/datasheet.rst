@@ -73,7 +73,7 @@ Loop
 
 The loop bench (``benches/loop.py``) first finds, at the corner, the band and control voltage at which the transistor oscillator runs at 16.0 GHz on the regulator with its real loads, and the oscillator gain there. The settling run then drives the transistor reference buffer, PFD, pump, filter, comparator and bandgap with a phase-domain oscillator and divider fitted to those values, from a 100 ps feedback lag and 10 mV off the lock voltage, for 1.2 us. The transistor run is the whole loop on transistors (``circuits/nakar.spice``): the detector is held off while the oscillator and dividers start, then opens with the buffered reference 100 ps ahead of the first feedback edge, and the run lasts ten reference cycles. The correction ratio is the change of the charge-weighted control voltage over those cycles against what 400 uA and 38.0 pF predict from the measured phase errors, counted from the settled error of the settling run. Power is averaged over the same ten cycles.
 
-.. list-table:: Loop bench, standalone runs ``python3 benches/loop.py --corner C`` (schematic)
+.. list-table:: Loop bench, in the signoff run of commit ff454ba in a fresh clone (schematic)
    :header-rows: 1
 
    * - Figure
@@ -83,28 +83,28 @@ The loop bench (``benches/loop.py``) first finds, at the corner, the band and co
      - Limit
    * - band for 16.0 GHz
      - 18
-     - 13
-     - 26
+     - 12
+     - 25
      -
    * - vctrl at 16.0 GHz (V)
-     - 0.582
-     - 0.700
-     - 0.669
+     - 0.614
+     - 0.650
+     - 0.571
      - 0.35 to 0.85
    * - Kvco there (MHz/V)
-     - 536
-     - 454
-     - 614
+     - 534
+     - 457
+     - 621
      -
    * - settle_error_ps, settling run
-     - 1.3
-     - 15.2
-     - 4.9
+     - 3.5
+     - 7.0
+     - 2.7
      - at most 25
    * - settled (static) phase error, settling run (ps)
-     - -1.3
-     - +15.2
-     - -4.9
+     - +3.5
+     - +7.0
+     - +2.7
      -
    * - tr_divide_ratio, transistor run
      - 32
@@ -112,33 +112,106 @@ The loop bench (``benches/loop.py``) first finds, at the corner, the band and co
      - 32
      - 32
    * - tr_correction_ratio, transistor run
-     - 1.00
-     - LOOP_SLOW_CORRECTION
-     - LOOP_FAST_CORRECTION
+     - 0.98
+     - 0.75
+     - 1.32
      - 0.5 to 2
    * - power_mw, transistor run
      - 92.4
      - 83.3
-     - 102.4
+     - 102.3
      - at most 120 at tt
    * - of which vddh / vdd (mW)
-     - 90.7 / 1.6
+     - 90.7 / 1.7
      - 81.9 / 1.4
-     - 100.3 / 2.1
+     - 100.2 / 2.1
      -
 
-The settled error follows the pump. At slow the up current falls short of the down current in the overlap of the reset pulses, so the feedback settles 15 ps late. The correction ratio differs from 1 mostly through the corner's pump current (378 uA at slow, 428 uA at fast) and filter capacitance (plus 10 % at slow, minus 10 % at fast), which the prediction holds at their design values.
+A positive settled error is a feedback edge that lags the reference. The pump's replica loop holds it within 7 ps at these control voltages, and the pump's block bench puts the slow corner at 0.8 V at 11.5 ps. The correction ratio differs from 1 mostly through the corner's pump current (378 uA at slow, 428 uA at fast) and filter capacitance (plus 10 % at slow, minus 10 % at fast), which the prediction holds at their design values.
 
 Oscillator
 ----------
 
 The osc bench (``benches/osc.py``) runs the oscillator on the regulator with its real loads (vco_buf, the first two dividers, out_buf into 50 fF a side) in one transient with stepped codes: every band at vctrl 0.35 V and 0.85 V, C_S at 0, 31 and 16 in band 16, and the three tail settings. It also takes the largest voltage across every pair of terminals of every device of the oscillator and its buffer.
 
-OSC_TABLE
+.. list-table:: osc bench, in the signoff run of commit ff454ba in a fresh clone (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - fmin_ghz, lowest frequency of all bands
+     - 14.61
+     - 14.02
+     - 15.29
+     - at most 15.6
+   * - fmax_ghz, highest frequency of all bands
+     - 18.41
+     - 17.70
+     - 19.15
+     - at least 16.4
+   * - overlap_pct, least overlap of adjacent bands (% of the local step)
+     - 107
+     - 87
+     - 151
+     - at least 30
+   * - band step, least / largest (MHz)
+     - 79 / 155
+     - 76 / 153
+     - 76 / 155
+     -
+   * - Kvco over the window, least / largest band (MHz/V)
+     - 418 / 783
+     - 332 / 711
+     - 527 / 929
+     -
+   * - df/dC_S in band 16 (MHz per LSB)
+     - 6.2
+     - 3.5
+     - 9.7
+     -
+   * - shift from I3 to I1 / I2 in band 16 (MHz)
+     - +30.1 / +29.8
+     - +12.8 / +12.9
+     - +43.8 / +38.9
+     -
+   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
+     - 0.44 / 0.50 / 0.78
+     - 0.33 / 0.38 / 0.67
+     - 0.52 / 0.57 / 0.83
+     -
+   * - buffer output amplitude a side, I1 / I2 / I3 (V)
+     - 0.17 / 0.20 / 0.30
+     - 0.11 / 0.13 / 0.22
+     - 0.23 / 0.25 / 0.36
+     -
+   * - period spread within a segment, largest (ps)
+     - 0.14
+     - 0.04
+     - 0.31
+     -
+   * - envelope change within a segment, largest (%)
+     - 16.6
+     - 10.9
+     - 8.9
+     -
+   * - soa_margin_v, least margin to a device limit (V)
+     - 0.12
+     - 0.21
+     - 0.063
+     - at least 0 (project row)
+   * - npn_vce_max_v, largest collector-emitter voltage (V)
+     - 2.06
+     - 2.08
+     - 2.05
+     - see below
+
 
 .. image:: tuning.png
 
-The band overlap is short at the carries of the binary bank. The steps at bands 7/8 and 15/16 are two to two and a half times the mean step, while a band spans about 2.4 mean steps over the window, so at slow bands 15 and 16 do not meet. Note that overlap_pct is taken against the local step between the two bands. OVERLAP_STATUS
+overlap_pct is taken against the local step between the two bands, which is the stricter reading at the carries of a binary bank. The bank's MIM plates are sized per bit for equal steps (see the failure log). The least overlap now falls at a bit-3 carry, where an off switch node is still recovering from its charge kick when the bench reads the band 2 ns after the code change. The largest envelope changes fall in the first bands at vctrl 0.85 V, 0.3 ns after the control step, while the varactor gate bias (20 kohm to the AC-coupled gate) is still moving. They are settling of the bench's steps, and no squegging or parasitic mode showed (the period spread inside a segment stays below 0.4 ps). The tightest device is a varactor, gate to bulk, at 1.44 V at fast. At I1 the buffer still gives 110 mV a side at slow, against the 32 mV that the first divider needs there (divider block bench).
 
 The pair's collector-emitter voltage reaches about 2.1 V, above the model's vce_max of 1.6 V. The bases are driven through 40 fF from the opposite collectors and biased through 600 ohm from a decoupled divider. Whether that counts as a low-impedance base drive, under which the kit allows the excursion, is open, and the figure is printed (npn_vce_max_v) but gates nothing.
 
@@ -231,7 +304,7 @@ The settled errors in the last row come from the loop bench's settling deck with
 Power
 -----
 
-At tt the transistor run draws 92.4 mW, 90.7 mW of it from vddh through the regulator (27.5 mA) and 1.6 mW from vdd. The block testbenches put the largest shares in the output buffer (9.9 mA), the dividers (11.1 mA with references and followers) and the oscillator with its buffer (6.8 mA).
+At tt the ten-cycle transistor run draws 92.4 mW, 90.7 mW of it from vddh through the regulator (27.5 mA) and 1.7 mW from vdd. The block testbenches put the largest shares in the output buffer (9.9 mA), the dividers (11.1 mA with references and followers) and the oscillator with its buffer (6.8 mA).
 
 Tail trim
 ---------
@@ -279,25 +352,25 @@ A first estimate of phase noise at 100 kHz at I3 was made by hand for every code
 Whole-loop transistor run
 -------------------------
 
-SINGLE_RUN
+``make loop-single`` runs the whole loop on transistors at tt for 0.6 us, from the buffered reference 300 ps ahead of the first feedback edge, with the same start as the ten-cycle run. It was run once at commit 240e230, whose pump had no replica loop and whose band bank and tail legs came before the changes above. It ended with a phase error of at most 6.6 ps over the last 20 reference cycles, after 756,812 time points and 3,018 s of ngspice time (4.0 ms a point). SINGLE_SECOND
 
 Run cost
 --------
 
-.. list-table:: ngspice transient time and time points, one thread
+.. list-table:: ngspice transient time and time points, one thread, signoff run of commit ff454ba
    :header-rows: 1
 
    * - Bench
      - tt
      - slow
      - fast
-   * - loop (all runs of one corner)
-     - 559 s, 208,488 points
-     - 554 s, 196,415 points
-     - 667 s, 210,659 points
+   * - loop (every run of one corner)
+     - 349 s, 207,872 points
+     - 330 s, 196,494 points
+     - 403 s, 211,591 points
    * - osc
-     - OSC_COST_TT
-     - OSC_COST_SLOW
-     - OSC_COST_FAST
+     - 145 s, 144,245 points
+     - 136 s, 120,981 points
+     - 187 s, 154,508 points
 
-``signoff run`` runs the corners side by side, so CI takes about as long as the slowest corner of the loop bench, near 12 minutes on 8 cores.
+The spec check of that ``signoff run`` took 421 s on 8 cores, because signoff runs the corners and benches side by side. A loop bench time point costs about 1.7 ms on average, and about 4 ms in the whole transistor loop. ``make fi-sweep`` spent 1,655 s of ngspice time at tt (eleven transients of 151,000 to 303,000 points), and the drift study about 4.5 minutes.

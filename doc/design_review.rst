@@ -75,7 +75,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
    * - R2
      - The trim needs the loop locked at I1 and I2, near oscillator start-up, where the tank swing is a tenth of that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
      - misses trim_rule
-     - The first divider's least input at 16 GHz is 23 mV a side at typical, 32 mV at slow and 18 mV at fast (divider block bench). The osc bench prints the buffer's amplitude at I1 for comparison. The ten-cycle transistor run at I1 at every corner and both ends of the range is not built yet, and I1 and I2 are not final.
+     - The first divider's least input at 16 GHz is 23 mV a side at typical, 32 mV at slow and 18 mV at fast (divider block bench). The osc bench gives the buffer's output at I1 (5 legs) as 170, 110 and 230 mV a side at typical, slow and fast, three times or more what the divider needs. The ten-cycle transistor run at I1 at every corner and both ends of the range is not built yet.
      - Listed in ``signoff/pending`` until the run at I1 exists.
    * - R3
      - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.

@@ -95,3 +95,12 @@ Loop benches
 
 Wrong bandgap state in large decks
    The operating point of the whole loop settled the bandgap at 0.91 V, and forcing the tank nodes with .ic held vdda up through the coil, so the regulator was off at the start of the transient. The decks now start the oscillator from a small imbalance on its bases, and hold the regulator nodes at their values from a separate operating point of the regulator alone.
+
+Reference lead lost in the buffer
+   The ten-cycle run placed the reference source 100 ps ahead of the first feedback edge, but the errors are read at the PFD input, after ref_buf. At slow the buffer's 106 ps took the whole lead, the run summed only 14 ps of error and the correction ratio read -6.7. The bench now measures the buffer's delay in its first pass and places the buffered edge.
+
+Divide count of 31 and 33
+   A feedback edge that falls within femtoseconds of an oscillator edge is counted in one period or the next as the supply ripples, so a correct divider read 33 at fast. The count now moves every feedback edge by the same share of an oscillator period to the middle between two oscillator edges. The first version of that shift took the circular mean in (-0.5, 0.5] and moved the last edge past the window at slow, which read 31. The mean is now taken in [0, 1) and the oscillator edges are taken over the whole record.
+
+Correction counted from zero error
+   The correction ratio compared the control-voltage change with the pump charge of the raw phase errors, but the pump's charge is zero at the settled error, not at zero. At slow the 15 ps settled error took 15 % off the ratio. The prediction now counts each error from the settled error of the settling run.

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-# generator of doc/tuning.png and doc/lock.png from the run folders that the osc and loop benches leave in build/
+# generator of doc/tuning.png and doc/lock.png from the run folders of the osc and loop benches
+# usage: plots.py [OSC_FOLDER] [LOOP_TT_FOLDER], by default build/osc and build/loop/tt of standalone runs,
+# or build/signoff/nakar/spec/osc and build/signoff/nakar/spec/loop/tt of a signoff run
 import csv
 import sys
 from pathlib import Path
@@ -14,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow", "fast")
 
 
-def tuning():
+def tuning(folder):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     found = False
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
-        table = ROOT / "build/osc" / corner / "osc_bands.csv"
+        table = folder / corner / "osc_bands.csv"
         if not table.exists():
             continue
         found = True
@@ -29,7 +31,7 @@ def tuning():
         high = [float(row["f_high_hz"]) / 1e9 for row in rows]
         axis.vlines(bands, low, high, colors=colour, linewidth=3, label=corner)
     if not found:
-        sys.exit("plots.py: no build/osc/*/osc_bands.csv; run the osc bench first")
+        sys.exit(f"plots.py: no osc_bands.csv under {folder}; run the osc bench first")
     axis.axhspan(15.6, 16.4, color="0.85", zorder=0, label="15.6 to 16.4 GHz")
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency over vctrl 0.35 to 0.85 V (GHz)")
@@ -45,10 +47,10 @@ def rising(time, value, threshold):
     return time[index] + (threshold - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
 
 
-def lock():
-    wave = ROOT / "build/loop/tt/settle_wave.txt"
+def lock(folder):
+    wave = folder / "settle_wave.txt"
     if not wave.exists():
-        sys.exit("plots.py: no build/loop/tt/settle_wave.txt; run python3 benches/loop.py --corner tt first")
+        sys.exit(f"plots.py: no {wave}; run the loop bench at tt first")
     data = np.loadtxt(wave, skiprows=1)
     time, reference, feedback, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     threshold = 0.6
@@ -71,5 +73,6 @@ def lock():
 
 
 if __name__ == "__main__":
-    tuning()
-    lock()
+    arguments = [Path(argument).resolve() for argument in sys.argv[1:]]
+    tuning(arguments[0] if arguments else ROOT / "build/osc")
+    lock(arguments[1] if len(arguments) > 1 else ROOT / "build/loop/tt")

@@ -15,18 +15,18 @@ Every block is a hand-written ngspice subcircuit in `circuits/`, one block a fil
 
 ## Results
 
-All figures come from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) through the sign-off benches, and each names its bench. Rows that the specification holds but that have no figure yet are listed in `signoff/pending`.
+All figures come from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted), from one `signoff run signoff/nakar.toml` in a fresh clone as CI runs it, and each names its bench. The run ended `SIGNOFF OPEN`: every failing item is on the pending list.
 
 | Row | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|---|
-| lock_tt_settle, lock_settle | largest phase error, last 20 cycles (ps) | RES_SETTLE | settling run, loop bench |
-| lock_tt_count, lock_count | oscillator cycles per feedback cycle | RES_COUNT | ten-cycle transistor run, loop bench |
-| lock_tt_correction, lock_correction | vctrl change against prediction | RES_CORR | ten-cycle transistor run, loop bench |
-| power | both rails (mW) | RES_POWER | ten-cycle transistor run, loop bench |
-| range_low | lowest frequency of all bands (GHz) | RES_FMIN | osc bench |
-| range_high | highest frequency of all bands (GHz) | RES_FMAX | osc bench |
-| band_overlap | least overlap of adjacent bands (% of the local step) | RES_OVERLAP | osc bench |
-| osc_device_limits | least margin to a device's voltage limit (V) | RES_SOA | osc bench |
+| lock_tt_settle, lock_settle | largest phase error, last 20 cycles (ps) | 3.5 | 7.0 | 2.7 | at most 25 | settling run, loop bench |
+| lock_tt_count, lock_count | oscillator cycles per feedback cycle | 32 | 32 | 32 | exactly 32 | ten-cycle transistor run, loop bench |
+| lock_tt_correction, lock_correction | vctrl change against prediction | 0.98 | 0.75 | 1.32 | 0.5 to 2 | ten-cycle transistor run, loop bench |
+| power | both rails (mW) | 92.4 | 83.3 | 102.3 | at most 120 at tt | ten-cycle transistor run, loop bench |
+| range_low | lowest frequency of all bands (GHz) | 14.61 | 14.02 | 15.29 | at most 15.6 | osc bench |
+| range_high | highest frequency of all bands (GHz) | 18.41 | 17.70 | 19.15 | at least 16.4 | osc bench |
+| band_overlap | least overlap of adjacent bands (% of the local step) | 107 | 87 | 151 | at least 30 | osc bench |
+| osc_device_limits | least margin to a device's voltage limit (V) | 0.12 | 0.21 | 0.063 | at least 0 (project row) | osc bench |
 
 The datasheet (`doc/datasheet.rst`) has the rest: block figures, the tail trim's f(I) sweep, the temperature drift study, the whole-loop transistor run and the cost of each bench.
 
