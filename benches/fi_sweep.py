@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import PARENTS, ROOT, BenchError, Corner, fail, kit_cells, measure, ngspice  # noqa: E402
+from bench import PARENTS, ROOT, BenchError, Corner, fail, kit_cells, measure, ngspice, pwl  # noqa: E402
 
 BAND = 18
 VCTRL = 0.577
@@ -35,10 +35,6 @@ WORKERS = 2
 
 def code_start(code):
     return START + code * (SETTLE + WINDOW)
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
 def code_sources(vdd):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import COST, BenchError, Corner, bias_point, fail, measure, ngspice, write_params  # noqa: E402
+from bench import COST, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, write_params  # noqa: E402
 
 RATIO = 32
 FREF = 500e6
@@ -189,8 +189,7 @@ def main():
         print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.4g}")
         print(f"lock_band = {fit['band']}")
         print(f"lock_vctrl_v = {fit['v0']:.4g}")
-        print(f"cpu_s = {COST['seconds']:.4g}")
-        print(f"time_steps = {COST['steps']}")
+        print_cost()
     except BenchError as error:
         fail(str(error))
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import COST, BenchError, Corner, bias_point, fail, measure, ngspice, write_params  # noqa: E402
+from bench import BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, pwl, write_params  # noqa: E402
 from devices import difference, flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
 
 WINDOW = (0.35, 0.85)
@@ -40,10 +40,6 @@ def segments():
         segment["start"] = start
         start += segment["length"]
     return plan, start
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
 def stepped(plan, level):
@@ -187,8 +183,7 @@ def main():
         print(f"# npn13G2 vce_max is {NPN_VCE_MAX} V; devices above it need a base driven from a low impedance")
         print(f"# {len(devices)} devices of {len({m for _, m, _ in devices})} kinds checked: "
               + ", ".join(sorted({m for _, m, _ in devices} & set(KIT_DEVICES))))
-        print(f"cpu_s = {COST['seconds']:.4g}")
-        print(f"time_steps = {COST['steps']}")
+        print_cost()
     except BenchError as error:
         fail(str(error))
 

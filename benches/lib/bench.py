@@ -93,6 +93,15 @@ def kit_cells(text):
     return "".join("\n" + "\n".join(library[key]) + "\n" for key in sorted(wanted))
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def print_cost():
+    print(f"cpu_s = {COST['seconds']:.4g}")
+    print(f"time_steps = {COST['steps']}")
+
+
 def write_params(rundir, filename, params):
     lines = [f".param {key}={value:.12g}" if isinstance(value, float) else f".param {key}={value}"
              for key, value in params.items()]
