@@ -127,6 +127,12 @@ The loop bench (``benches/loop.py``) first finds, at the corner, the band and co
      - 100.2 / 2.1
      -
 
+Note that these runs start near lock, so they show settling, not acquisition.
+
+.. figure:: lock.png
+
+   Settling run at tt, signoff run of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folders.
+
 A positive settled error is a feedback edge that lags the reference. The pump's replica loop holds it within 7 ps at these control voltages, and the pump's block bench puts the slow corner at 0.8 V at 11.5 ps. The correction ratio differs from 1 mostly through the corner's pump current (378 uA at slow, 428 uA at fast) and filter capacitance (plus 10 % at slow, minus 10 % at fast), which the prediction holds at their design values.
 
 Oscillator
@@ -209,7 +215,9 @@ The osc bench (``benches/osc.py``) runs the oscillator on the regulator with its
      - see below
 
 
-.. image:: tuning.png
+.. figure:: tuning.png
+
+   Band ends over the control window, osc bench, signoff run of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folders.
 
 overlap_pct is taken against the local step between the two bands, which is the stricter reading at the carries of a binary bank. The bank's MIM plates are sized per bit for equal steps (see the failure log). The least overlap now falls at a bit-3 carry, where an off switch node is still recovering from its charge kick when the bench reads the band 2 ns after the code change. The largest envelope changes fall in the first bands at vctrl 0.85 V, 0.3 ns after the control step, while the varactor gate bias (20 kohm to the AC-coupled gate) is still moving. They are settling of the bench's steps, and no squegging or parasitic mode showed (the period spread inside a segment stays below 0.4 ps). The tightest device is a varactor, gate to bulk, at 1.44 V at fast. At I1 the buffer still gives 110 mV a side at slow, against the 32 mV that the first divider needs there (divider block bench).
 

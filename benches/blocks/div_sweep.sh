@@ -8,7 +8,7 @@ mode=${1:?usage: div_sweep.sh run|sens|range|self|leak CORNER [FREQ] [AMP] [TSTO
 corner=${2:?corner missing}
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-base=${DIV_RUNS:-/tmp/nakar/div}
+base=${DIV_RUNS:-$root/build/blocks/div}
 vcm=${DIV_VCM:-1.6}
 
 # one bench run in its own folder, prints the figures and the user cpu time per simulated ns
@@ -17,8 +17,8 @@ bench() {
   mkdir -p "$dir"
   bash "$here/../lib/header.sh" "$corner" > "$dir/header.spice"
   bash "$here/../lib/spiceinit.sh" "$dir"
-  sed -e "s/^\.param fin=.*/.param fin=$freq amp=$amp vcm=$vcm tstop=$tstop tstart=6n/" \
-    -e "s|/work/main/circuits/|$root/circuits/|" "$here/div_tb.sp" > "$dir/div_tb.sp"
+  for cell in cml_div2 cml2cmos tspc_div4 tspc_div8; do echo ".include $root/circuits/$cell.spice"; done > "$dir/netlist.spice"
+  sed -e "s/^\.param fin=.*/.param fin=$freq amp=$amp vcm=$vcm tstop=$tstop tstart=6n/" "$here/div_tb.sp" > "$dir/div_tb.sp"
   local cpu
   cpu=$( { TIMEFORMAT=%U; time (cd "$dir" && ngspice -b div_tb.sp > div_tb.log 2>&1 || true); } 2>&1 )
   grep -E '^[a-z_0-9]+ += ' "$dir/div_tb.log" | sed 's/ from=.*//; s/ at=.*//' > "$dir/figures.txt" || true

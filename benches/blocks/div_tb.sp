@@ -1,9 +1,6 @@
 feedback divider chain, three cml divide-by-2 stages, converter, tspc divide-by-4 and divide-by-8
 .include header.spice
-.include /work/main/circuits/cml_div2.spice
-.include /work/main/circuits/cml2cmos.spice
-.include /work/main/circuits/tspc_div4.spice
-.include /work/main/circuits/tspc_div8.spice
+.include netlist.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fin=16g amp=0.3 vcm=1.6 tstop=60n tstart=6n

@@ -17,7 +17,7 @@ setup() {
 
 if [ "${2:?band code or tail}" = tail ]; then
   cs=${3:-16}
-  run=${4:-/tmp/nakar/osc/$corner-tail-c$cs}
+  run=${4:-$root/build/blocks/osc/$corner-tail-c$cs}
   lx=$(awk '$1 == "lx" {sub(/n$/, "e-9", $4); print $4}' "$root/circuits/tail_inductor.spice")
   setup "$run"
   # the parent is written out here so that a current can be injected at the emitter node
@@ -67,7 +67,7 @@ band=$2
 vctrl=${3:?control voltage}
 cs=${4:-16}
 tsel=${5:-3}
-run=${6:-/tmp/nakar/osc/$corner-b$band-v$vctrl-c$cs-t$tsel}
+run=${6:-$root/build/blocks/osc/$corner-b$band-v$vctrl-c$cs-t$tsel}
 setup "$run"
 sed -e "s/^\.param band=.*/.param band=$band cs=$cs tsel=$tsel vctrl=$vctrl/" \
   "$here/vco_tb.sp" > "$run/vco_tb.sp"
