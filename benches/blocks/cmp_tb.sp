@@ -1,10 +1,10 @@
 clocked comparator bench, window and trim modes
 .include header.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../circuits/cmp.spice
+.include netlist.spice
 
 vdd vdd 0 {vdd}
-* bandgap output behind its own output resistance
+* regulated rail for the thresholds
 vvdda vddasrc 0 2.5
 rvdda vddasrc vdda 1
 

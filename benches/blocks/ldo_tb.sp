@@ -1,7 +1,6 @@
 * ldo and bandgap testbench
 .include header.spice
-.include ../../circuits/bandgap.spice
-.include ../../circuits/ldo.spice
+.include netlist.spice
 
 .param rload=100 istep=5m
 .options method=trap

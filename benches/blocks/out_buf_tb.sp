@@ -1,6 +1,6 @@
 * output buffer testbench
 .include header.spice
-.include ../../circuits/out_buf.spice
+.include netlist.spice
 
 .param fclk=16g vcm=1.6 vamp=0.2
 .options method=trap

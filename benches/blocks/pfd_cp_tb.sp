@@ -1,11 +1,7 @@
 pfd, charge pump and loop filter bench
 .include header.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../circuits/ref_buf.spice
-.include ../../circuits/ref_div4.spice
-.include ../../circuits/pfd.spice
-.include ../../circuits/cp.spice
-.include ../../circuits/loop_filter.spice
+.include netlist.spice
 
 * fb lags ref by phase (negative: fb leads)
 .param phase=0

@@ -42,7 +42,7 @@ The tests, as CI runs them (the measurement code's tests, then `signoff run` on 
 
     make test
 
-`make bench BENCH=osc CORNER=slow` runs one bench at one corner. Longer runs are make targets whose results are recorded in the datasheet: `make fi-sweep` (the oscillator's f(I) sweep) and `make loop-single` (the whole transistor loop for 0.6 us).
+`make bench BENCH=osc CORNER=slow` runs one sign-off bench at one corner, and `bash benches/blocks/run.sh cmp_tb tt` one block testbench. Longer runs are make targets whose results are recorded in the datasheet: `make fi-sweep` (the oscillator's f(I) sweep) and `make loop-single` (the whole transistor loop for 0.6 us).
 
 ## Contents
 
