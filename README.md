@@ -15,7 +15,7 @@ Every block is a hand-written ngspice subcircuit in `circuits/`, one block a fil
 
 ## Results
 
-All figures come from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted), from one `signoff run signoff/nakar.toml` in a fresh clone as CI runs it, and each names its bench. The run ended `SIGNOFF OPEN`: every failing item is on the pending list.
+All figures come from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted), from one `signoff run signoff/nakar.toml` in a fresh clone of commit ff454ba as CI runs it, and each names its bench. The run ended `SIGNOFF OPEN`: every failing item is on the pending list.
 
 | Row | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|---|
