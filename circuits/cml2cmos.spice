@@ -2,7 +2,7 @@
 .subckt cml2cmos inp inn out vdd vss
 
 * input coupling and self bias
-* The bias settles within 1.5 ns of power-up, short beside a 25 ns loop run.
+* the bias settles within 1.5 ns of power-up, short beside a 25 ns loop run.
 xcp inp gp cap_cmim w=6.3u l=6.3u $ 60 ff, ten times the gate load
 xcn inn gn cap_cmim w=6.3u l=6.3u $ 60 ff, ten times the gate load
 xrp gp dp vss rppd w=0.5u l=48u $ 25 kohm, corner far below 2 ghz
@@ -15,7 +15,7 @@ xn1n dn gn vss vss sg13_lv_nmos w=0.8u l=0.13u $ gain at 2 ghz for a 150 mv inpu
 xp1n dn gn vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ twice the nmos
 
 * second stage
-* Same p to n ratio as the first stage, so that its threshold sits on the bias point and the duty cycle stays near 50%.
+* same p to n ratio as the first stage, so that its threshold sits on the bias point and the duty cycle stays near 50%.
 xn2p ep dp vss vss sg13_lv_nmos w=0.8u l=0.13u $ same as first stage
 xp2p ep dp vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ same as first stage
 xn2n en dn vss vss sg13_lv_nmos w=0.8u l=0.13u $ same as first stage

@@ -14,13 +14,13 @@
 .param ief='itail/10'
 
 * bias reference
-* Every rppd length takes off the 70 ohm um of its two heads.
+* every rppd length takes off the 70 ohm um of its two heads.
 xrref vdda bref vss rppd w=1u l='((2.5-0.9-0.15)/iref-70)/260*1u' $ sets iref from vdda
 xqref bref bref eref vss npn13G2 Nx=1 $ unit device of the 1:8 mirror
 xreref eref vss vss rppd w=1u l='(rdegen*ntail-70)/260*1u' $ same 0.15 v degeneration as the tails
 
 * master latch
-* One master load is 2% longer, because a noiseless simulation would otherwise hold both latches balanced.
+* one master load is 2% longer, because a noiseless simulation would otherwise hold both latches balanced.
 xrmp vdda mp vss rppd w=wload l='(1.02*rload-70e-6/wload)/260*wload' $ 300 mv swing, 1 ma per um
 xrmn vdda mn vss rppd w=wload l='(rload-70e-6/wload)/260*wload' $ 300 mv swing, 1 ma per um
 xqma mp sp mtrack vss npn13G2 Nx=nsw $ about 1 ma per emitter, near peak ft
@@ -45,7 +45,7 @@ xqst stail bref est vss npn13G2 Nx=ntail $ 8 times the reference device
 xrest est vss vss rppd w=wdegen l='(rdegen-70e-6/wdegen)/260*wdegen' $ 0.15 v degeneration
 
 * output followers
-* The follower drop puts the output common mode at 1.45 to 1.65 v, where the next clock pair expects it.
+* the follower drop puts the output common mode at 1.45 to 1.65 v, where the next clock pair expects it.
 xqefp vdda sp outp vss npn13G2 Nx=2 $ low current density lifts the output common mode
 xqefn vdda sn outn vss npn13G2 Nx=2 $ low current density lifts the output common mode
 xrefp outp vss vss rppd w=1u l='(1.5/ief-70)/260*1u' $ itail/10 at 1.5 v

@@ -2,7 +2,7 @@
 .subckt tspc_div4 clk out vdd vss
 
 * first toggle stage, 2 ghz clock
-* Each stage is an inverting tspc flip-flop with its output fed back to its input.
+* each stage is an inverting tspc flip-flop with its output fed back to its input.
 xp11 pstack1 q1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
 xp12 a1 clk pstack1 vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the nmos for the pmos stack
 xn11 a1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u $ 2 ghz toggling at the slow corner
