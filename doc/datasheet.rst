@@ -360,7 +360,11 @@ A first estimate of phase noise at 100 kHz at I3 was made by hand for every code
 Whole-loop transistor run
 -------------------------
 
-``make loop-single`` runs the whole loop on transistors at tt for 0.6 us, from the buffered reference 300 ps ahead of the first feedback edge, with the same start as the ten-cycle run. It was run once at commit 240e230, whose pump had no replica loop and whose band bank and tail legs came before the changes above. It ended with a phase error of at most 6.6 ps over the last 20 reference cycles, after 756,812 time points and 3,018 s of ngspice time (4.0 ms a point). SINGLE_SECOND
+``make loop-single`` runs the whole loop on transistors at tt for 0.6 us, from the buffered reference 300 ps ahead of the first feedback edge, with the same start as the ten-cycle run. It was run once at commit 240e230, whose pump had no replica loop and whose band bank and tail legs came before the changes above. It ended with a phase error of at most 6.6 ps over the last 20 reference cycles, after 756,812 time points and 3,018 s of ngspice time (4.0 ms a point). It was run again on the circuits of commit ff454ba, the ones in the tables above. The loop pulled the 300 ps error through a 100 ps overshoot and ended with a phase error of at most 2.5 ps over the last 20 reference cycles, after 762,061 time points and 2,630 s of ngspice time (3.5 ms a point). The oscillator, buffers and dividers are transistors throughout, on the regulator, so this run also shows the PFD, pump and filter closing the loop without any behavioural block.
+
+.. figure:: single.png
+
+   Whole loop on transistors at tt, ``make loop-single`` on the circuits of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folder.
 
 Run cost
 --------

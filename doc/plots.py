@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# generator of doc/tuning.png and doc/lock.png from the run folders of the osc and loop benches
-# usage: plots.py [OSC_FOLDER] [LOOP_TT_FOLDER], by default build/osc and build/loop/tt of standalone runs,
-# or build/signoff/nakar/spec/osc and build/signoff/nakar/spec/loop/tt of a signoff run
+# generator of doc/tuning.png, doc/lock.png and doc/single.png from the run folders of the osc and loop benches
+# usage: plots.py [OSC_FOLDER] [LOOP_TT_FOLDER] [SINGLE_FOLDER], by default build/osc, build/loop/tt and
+# build/loop_single/tt of standalone runs, or the spec folders of a signoff run for the first two
 import csv
 import sys
 from pathlib import Path
@@ -72,7 +72,39 @@ def lock(folder):
     figure.savefig(ROOT / "doc/lock.png")
 
 
+def single(folder):
+    wave = folder / "tr_wave.txt"
+    if not wave.exists():
+        print(f"plots.py: no {wave}, so no single.png; run make loop-single first", file=sys.stderr)
+        return
+    names = wave.open().readline().split()
+    data = np.loadtxt(wave, skiprows=1, usecols=[0] + [names.index(n) for n in ("v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)")])
+    time, reference, feedback, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    threshold = 0.6
+    ref_edges = rising(time, reference, threshold)
+    fb_edges = rising(time, feedback, threshold)
+    # edges before the detector opened are left out
+    params = dict(line.split()[1].split("=") for line in (folder / "tr_params.spice").read_text().splitlines())
+    ref_edges = ref_edges[ref_edges > float(params["ten"])]
+    error = [fb_edges[np.argmin(abs(fb_edges - edge))] - edge for edge in ref_edges]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    top.plot(ref_edges * 1e9, np.array(error) * 1e12, color="tab:blue")
+    top.axhspan(-25, 25, color="0.85", zorder=0)
+    top.set_ylabel("phase error (ps)")
+    top.set_title("Whole loop on transistors at tt, make loop-single")
+    top.grid(alpha=0.3)
+    keep = slice(None, None, max(1, len(time) // 20000))
+    bottom.plot(time[keep] * 1e9, control[keep], color="tab:red", linewidth=0.6)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/single.png")
+
+
 if __name__ == "__main__":
     arguments = [Path(argument).resolve() for argument in sys.argv[1:]]
     tuning(arguments[0] if arguments else ROOT / "build/osc")
     lock(arguments[1] if len(arguments) > 1 else ROOT / "build/loop/tt")
+    single(arguments[2] if len(arguments) > 2 else ROOT / "build/loop_single/tt")
