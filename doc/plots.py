@@ -47,14 +47,11 @@ def rising(time, value, threshold):
     return time[index] + (threshold - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
 
 
-def lock(folder):
-    wave = folder / "settle_wave.txt"
-    if not wave.exists():
-        sys.exit(f"plots.py: no {wave}; run the loop bench at tt first")
-    data = np.loadtxt(wave, skiprows=1)
-    time, reference, feedback, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+def settling_plot(time, reference, feedback, control, start, title, name):
+    """Phase error at each reference edge after start, over the control voltage."""
     threshold = 0.6
     ref_edges = rising(time, reference, threshold)
+    ref_edges = ref_edges[ref_edges > start]
     fb_edges = rising(time, feedback, threshold)
     error = [fb_edges[np.argmin(abs(fb_edges - edge))] - edge for edge in ref_edges]
 
@@ -62,14 +59,24 @@ def lock(folder):
     top.plot(ref_edges * 1e9, np.array(error) * 1e12, color="tab:blue")
     top.axhspan(-25, 25, color="0.85", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Settling run at tt, loop bench (transistor PFD, pump, filter)")
+    top.set_title(title)
     top.grid(alpha=0.3)
-    bottom.plot(time * 1e9, control, color="tab:red", linewidth=0.6)
+    keep = slice(None, None, max(1, len(time) // 20000))
+    bottom.plot(time[keep] * 1e9, control[keep], color="tab:red", linewidth=0.6)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/lock.png")
+    figure.savefig(ROOT / "doc" / name)
+
+
+def lock(folder):
+    wave = folder / "settle_wave.txt"
+    if not wave.exists():
+        sys.exit(f"plots.py: no {wave}; run the loop bench at tt first")
+    data = np.loadtxt(wave, skiprows=1)
+    settling_plot(data[:, 0], data[:, 1], data[:, 2], data[:, 3], 0.0,
+                  "Settling run at tt, loop bench (transistor PFD, pump, filter)", "lock.png")
 
 
 def single(folder):
@@ -78,29 +85,12 @@ def single(folder):
         print(f"plots.py: no {wave}, so no single.png; run make loop-single first", file=sys.stderr)
         return
     names = wave.open().readline().split()
-    data = np.loadtxt(wave, skiprows=1, usecols=[0] + [names.index(n) for n in ("v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)")])
-    time, reference, feedback, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    threshold = 0.6
-    ref_edges = rising(time, reference, threshold)
-    fb_edges = rising(time, feedback, threshold)
+    columns = [0] + [names.index(n) for n in ("v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)")]
+    data = np.loadtxt(wave, skiprows=1, usecols=columns)
     # edges before the detector opened are left out
     params = dict(line.split()[1].split("=") for line in (folder / "tr_params.spice").read_text().splitlines())
-    ref_edges = ref_edges[ref_edges > float(params["ten"])]
-    error = [fb_edges[np.argmin(abs(fb_edges - edge))] - edge for edge in ref_edges]
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    top.plot(ref_edges * 1e9, np.array(error) * 1e12, color="tab:blue")
-    top.axhspan(-25, 25, color="0.85", zorder=0)
-    top.set_ylabel("phase error (ps)")
-    top.set_title("Whole loop on transistors at tt, make loop-single")
-    top.grid(alpha=0.3)
-    keep = slice(None, None, max(1, len(time) // 20000))
-    bottom.plot(time[keep] * 1e9, control[keep], color="tab:red", linewidth=0.6)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (ns)")
-    bottom.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/single.png")
+    settling_plot(data[:, 0], data[:, 1], data[:, 2], data[:, 3], float(params["ten"]),
+                  "Whole loop on transistors at tt, make loop-single", "single.png")
 
 
 if __name__ == "__main__":

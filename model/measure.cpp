@@ -702,21 +702,21 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
     }
 
     if (command == "extremes") {
-        if (args.size() < 3)
-            fail("extremes: expected FILE and at least one signal");
-        std::vector<std::string> rest(args.begin(), args.end());
-        std::size_t signals = 0;
-        for (std::size_t i = 1; i < rest.size(); ++i) {
-            if (rest[i].rfind("--", 0) == 0)
+        // FILE and every signal are positional, each option takes one value
+        std::size_t positional = 0;
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            if (args[i].rfind("--", 0) == 0)
                 ++i;
             else
-                ++signals;
+                ++positional;
         }
-        Arguments arguments(args, signals, {"from", "to"});
+        if (positional < 2)
+            fail("extremes: expected FILE and at least one signal");
+        Arguments arguments(args, positional, {"from", "to"});
         auto window = arguments.window();
         auto wave = Waveform::load(arguments.positional(0));
         const auto& time = wave.time();
-        for (std::size_t k = 1; k < signals; ++k) {
+        for (std::size_t k = 1; k < positional; ++k) {
             auto value = wave.signal(arguments.positional(k));
             double high = -std::numeric_limits<double>::infinity();
             double low = std::numeric_limits<double>::infinity();

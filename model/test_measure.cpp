@@ -317,6 +317,9 @@ void test_extremes()
 
     outcome = measure({"extremes", path, "v(e)"});
     expect_failure(outcome, "extremes of an unknown vector fails", "v(e)");
+
+    outcome = measure({"extremes", path, "--from", "1e-9"});
+    expect_failure(outcome, "extremes without a signal fails", "at least one signal");
 }
 
 // phase
