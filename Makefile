@@ -6,7 +6,9 @@ CONFIG := signoff/nakar.toml
 
 all: measure
 
-include model/rules.mk
+include model/measure/rules.mk
+include model/loop/rules.mk
+include tb/rules.mk
 
 # the loop at one corner, through signoff
 loop: measure

@@ -6,15 +6,15 @@ MEASURE_OBJ := build/measure
 
 measure: build/bin/nakar_measure
 
-$(MEASURE_OBJ)/measure.o: model/measure.cpp model/measure.hpp
+$(MEASURE_OBJ)/measure.o: model/measure/measure.cpp model/measure/measure.hpp
 	@mkdir -p $(@D)
 	$(MEASURE_CXX) $(MEASURE_CXXFLAGS) -c $< -o $@
 
-$(MEASURE_OBJ)/measure_main.o: model/measure_main.cpp model/measure.hpp
+$(MEASURE_OBJ)/measure_main.o: model/measure/measure_main.cpp model/measure/measure.hpp
 	@mkdir -p $(@D)
 	$(MEASURE_CXX) $(MEASURE_CXXFLAGS) -c $< -o $@
 
-$(MEASURE_OBJ)/test_measure.o: model/test_measure.cpp model/measure.hpp
+$(MEASURE_OBJ)/test_measure.o: model/measure/test_measure.cpp model/measure/measure.hpp
 	@mkdir -p $(@D)
 	$(MEASURE_CXX) $(MEASURE_CXXFLAGS) -c $< -o $@
 
