@@ -1,0 +1,25 @@
+LOGIC_OBJ := build/logic
+
+.PHONY: logic-bench
+
+$(LOGIC_OBJ)/logic_bench.o: tb/logic_bench.cpp $(MODEL_HEADERS)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(LOOP_CXXFLAGS) -c $< -o $@
+
+build/bin/logic_bench: $(LOGIC_OBJ)/logic_bench.o $(LOOP_OBJECTS) $(LOOP_LIBRARIES)
+	@mkdir -p $(@D)
+	$(MODEL_CXX) $(LOOP_CXXFLAGS) $< $(LOOP_OBJECTS) $(LOOP_LIBRARIES) -pthread -o $@
+
+$(LOGIC_OBJ)/reset_test.vvp: tb/reset_test.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/reset_test.sv $(RTL)
+
+# the same test with one output forced unknown, which it must count
+$(LOGIC_OBJ)/reset_test_self.vvp: tb/reset_test.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFORCE_UNKNOWN -o $@ tb/reset_test.sv $(RTL)
+
+logic-bench: build/bin/logic_bench $(LOGIC_OBJ)/reset_test.vvp $(LOGIC_OBJ)/reset_test_self.vvp
+	vvp -n $(LOGIC_OBJ)/reset_test_self.vvp | grep -q '^reset_unknown_outputs = [1-9]'
+	build/bin/logic_bench tests/cases/logic/typical.params
+	vvp -n $(LOGIC_OBJ)/reset_test.vvp
