@@ -1,4 +1,4 @@
-.subckt bandgap vddh vbg ibias vss
+.subckt bandgap vddh vbg ibias iptat vss
 
 * brokaw core, 1 to 8 emitters
 xq1 c1 core emit1 vss npn13G2 Nx=1 $ unit emitter
@@ -35,8 +35,8 @@ xmkill start core vss vss sg13_hv_nmos w=2u l=1u $ strong enough to hold start l
 xmst col2 start vss vss sg13_hv_nmos w=1u l=1u $ small, only has to kick the mirror
 
 * output filter
-xrf vref vbg vss rppd w=1u l=190u b=0 $ 50 kohm
-xcf vbg vss cap_cmim w=60u l=60u $ 5.4 pF, corner near 600 kHz
+xrf vref vbg vss rppd w=1u l=76u b=0 $ 20 kohm, so that vbg settles within the start-up budget
+xcf vbg vss cap_cmim w=60u l=60u $ 5.4 pF, corner near 1.5 MHz
 
 * bias sink
 * a third of the driver current plus a third of the ptat branch, so the sink rises with
@@ -46,9 +46,13 @@ xmbp bsum col2 vddh vddh sg13_hv_pmos w=1.33u l=2u $ 7 uA from the ptat branch
 xmbn bsum bsum vss vss sg13_hv_nmos w=16u l=2u $ wide for 0.3 V compliance of the sink
 xmsink ibias bsum vss vss sg13_hv_nmos w=16u l=2u
 
+* ptat output
+xmpt iptat col2 vddh vddh sg13_hv_pmos w=1.86u l=2u $ half the core branch, 10 uA at 27 c
+
 * wiring
 xcw1 col1 vss cparasitic c=10f
 xcw2 vbg vss cparasitic c=50f
 xcw3 ibias vss cparasitic c=20f
+xcw4 iptat vss cparasitic c=20f
 
 .ends bandgap

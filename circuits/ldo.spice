@@ -4,30 +4,48 @@
 xrbias vddh ncas vss rppd w=1u l=50u b=0 $ about 33 uA at 3.3 V
 xmcasd ncas ncas nbias vss sg13_hv_nmos w=2u l=2u $ puts the cascode gates near 2.9 V
 xmbias nbias nbias vss vss sg13_hv_nmos w=4u l=2u
-* hold the cascode gates still, since their ripple reaches the pass gate through the miller capacitor
-xcncas ncas vss cap_cmim w=80u l=80u $ 9.6 pF
+xcncas ncas vss cap_cmim w=80u l=80u $ 9.6 pF, sets the share of supply ripple on the cascode gates
+xmpbn pbias nbias vss vss sg13_hv_nmos w=4u l=2u
+xmpb pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u
 
 * error amplifier
-xmtail tail nbias vss vss sg13_hv_nmos w=12u l=2u $ 100 uA, three times the bias
-xmin1 cas1 fb tail vss sg13_hv_nmos w=20u l=1u
-xmin2 cas2 vbg tail vss sg13_hv_nmos w=20u l=1u
-xmc1 load ncas cas1 vss sg13_hv_nmos w=20u l=0.5u $ short, low vgs for headroom
-xmc2 gate ncas cas2 vss sg13_hv_nmos w=20u l=0.5u
-xml1 load load vddh vddh sg13_hv_pmos w=10u l=1u
-xml2 gate load vddh vddh sg13_hv_pmos w=10u l=1u
+xmtail tail nbias vss vss sg13_hv_nmos w=36u l=2u $ 300 uA, for the cascode gm that the miller path needs in a load step
+xmin1 cas1 fb tail vss sg13_hv_nmos w=60u l=1u
+xmin2 cas2 vbg tail vss sg13_hv_nmos w=60u l=1u
+xmc1 load ncas cas1 vss sg13_hv_nmos w=60u l=0.5u $ short, low vgs for headroom
+xmc2 gate ncas cas2 vss sg13_hv_nmos w=60u l=0.5u
+xml1 load load vddh vddh sg13_hv_pmos w=30u l=1u
+xml2 gate load vddh vddh sg13_hv_pmos w=30u l=1u
 
 * compensation
 * the miller current enters at the cascode source so that the gate is not tied to vdda and
-* keeps following vddh, and the gate capacitor to vddh holds the source-gate ripple down at 10 MHz
-xcm cas2 vdda cap_cmim w=140u l=140u $ 29 pF, sets the loop crossover
-xcg gate vddh cap_cmim w=250u l=250u $ 94 pF
+* follows vddh through the pass device's own gate-source capacitance. A gate capacitor to vddh
+* is left out because its charge slows the response to a load step.
+xcm cas2 vdda cap_cmim w=240u l=240u $ 86 pF, sets the loop crossover
+* a little supply ripple into the cascode source lifts the gate slightly more than vddh, which
+* offsets the ripple that the pass device's output conductance lets through
+xcff cas2 vddh cap_cmim w=65u l=65u $ 6.3 pF, sized for the best worst corner at 10 MHz
+
+* start-up
+* the pass device's gate capacitance drags its gate up with a rising vddh, and the amplifier alone
+* brings vdda within 2 % only 2.9 us after the ramp starts at slow. This branch adds about 800 uA to
+* the amplifier's output side until vdda passes 94 % of its final value, and the miller capacitor
+* then limits the slew.
+xmst stail pbias vddh vddh sg13_hv_pmos w=1.2u l=2u $ 10 uA, speed does not matter here
+xms1 sout fbhi stail vddh sg13_hv_pmos w=10u l=1u
+xms2 smir vbg stail vddh sg13_hv_pmos w=10u l=1u
+xms3 smir smir vss vss sg13_hv_nmos w=2u l=1u
+xms4 sout smir vss vss sg13_hv_nmos w=2u l=1u
+xmsw cas2 sout slim vss sg13_hv_nmos w=4u l=0.5u
+xmsl slim nbias vss vss sg13_hv_nmos w=96u l=2u
 
 * pass device, long channel for low output conductance
 xmpass vdda gate vddh vddh sg13_hv_pmos w=8000u l=1.2u ng=400 $ 30 mA at 0.6 V dropout, slow and 125 C
 
-* feedback divider
-xrtop vdda fb vss rppd w=1u l=12.45u b=0 $ 400 uA, also the minimum load
-xrbot fb vss vss rppd w=1u l=11.5u b=0
+* feedback divider, with a tap for the start-up release
+xrtop vdda fbhi vss rppd w=2u l=23.4u b=0 $ 400 uA, also the minimum load
+xrtap fbhi fb vss rppd w=2u l=1.1u b=0
+xrbot fb vss vss rppd w=2u l=23u b=0
 
 * output decoupling, 375 pF
 xco1 vdda vss cap_cmim w=224u l=224u $ 75 pF each
@@ -39,5 +57,8 @@ xco5 vdda vss cap_cmim w=224u l=224u
 * wiring
 xcw1 gate vss cparasitic c=200f
 xcw2 vdda vss cparasitic c=1p
+xcw3 cas2 vss cparasitic c=50f
+xcw4 fbhi vss cparasitic c=5f
+xcw5 sout vss cparasitic c=5f
 
 .ends ldo

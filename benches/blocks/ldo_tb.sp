@@ -12,7 +12,8 @@ rsup sup1 vddh 0.2
 vbgsup vddh vddh_bg 0
 vldosup vddh vddh_ldo 0
 
-xbg vddh_bg vbg ibias 0 bandgap
+xbg vddh_bg vbg ibias iptat 0 bandgap
+xriptat iptat 0 0 rppd w=1u l=230u b=0
 xldo vddh_ldo vbg vdda 0 ldo
 
 * 25 mA load and a 5 mA step
@@ -25,10 +26,11 @@ vrail rail 0 {vdd}
 vsink rail_m ibias 0
 xpd rail_m rail_m rail rail sg13_lv_pmos w=4u l=1u
 
-* sink compliance on a second bandgap
+* sink and ptat compliance on a second bandgap
 vsupc vddhc 0 dc {vddh}
-xbgc vddhc vbgc ibiasc 0 bandgap
+xbgc vddhc vbgc ibiasc iptatc 0 bandgap
 vdrain ibiasc 0 dc 0.6
+vptat iptatc 0 dc 0.6
 
 .control
 op
@@ -51,11 +53,23 @@ let isink_high = isink[1]
 echo "ibias_ua_at_0v3 = $&isink_low"
 echo "ibias_ua_at_1v0 = $&isink_high"
 
+dc vptat 0.3 1.6 1.3
+let iptat_low = i(vptat)[0]*1e6
+let iptat_high = i(vptat)[1]*1e6
+echo "iptat_ua_at_0v3 = $&iptat_low"
+echo "iptat_ua_at_1v6 = $&iptat_high"
+
 ac dec 20 100k 100meg
+meas ac psrr_1meg_db find vdb(vdda) at=1e6
 meas ac psrr_10meg_db find vdb(vdda) at=10e6
 
+* output noise, 10 kHz to 100 MHz
+* the integrated noise is the current plot after the analysis
+noise v(vdda) vsup dec 20 10k 100meg
+let vdda_noise_uv = onoise_total*1e6
+echo "vdda_noise_uv = $&vdda_noise_uv"
+
 tran 1n 32u 0 1n
-meas tran vdda_start when v(vdda)=2.45 rise=1
 meas tran vdda_25ma avg v(vdda) from=13u to=15u
 meas tran vdda_30ma avg v(vdda) from=19u to=20u
 meas tran step_min min v(vdda) from=15u to=20u
@@ -64,8 +78,6 @@ meas tran rip_pp pp v(vdda) from=31u to=32u
 meas tran sup_pp pp v(vddh) from=31u to=32u
 meas tran rel_min min v(vdda) from=20.3u to=25u
 meas tran vdda_settled avg v(vdda) from=24u to=25u
-let startup_us = vdda_start*1e6
-echo "startup_us = $&startup_us"
 let droop_mv = (vdda_25ma - step_min)*1000
 let overshoot_mv = (step_max - vdda_25ma)*1000
 let rej_db = 20*log10(sup_pp/rip_pp)
@@ -74,5 +86,19 @@ echo "overshoot_mv = $&overshoot_mv"
 let undershoot_after_release_mv = (vdda_settled - rel_min)*1000
 echo "undershoot_after_release_mv = $&undershoot_after_release_mv"
 echo "ripple_rejection_db = $&rej_db"
+
+* ptat output across temperature, last because it leaves the corner's own
+option temp=-40
+op
+let iptat_ua = i(vptat)*1e6
+echo "iptat_ua_m40c = $&iptat_ua"
+option temp=27
+op
+let iptat_ua = i(vptat)*1e6
+echo "iptat_ua_27c = $&iptat_ua"
+option temp=125
+op
+let iptat_ua = i(vptat)*1e6
+echo "iptat_ua_125c = $&iptat_ua"
 .endc
 .end
