@@ -1,48 +1,132 @@
 #!/usr/bin/env python3
+import argparse
+import copy
+import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import BenchError, Corner, bias_point, fail  # noqa: E402
-from loop import FREF, RATIO, WINDOW, fit_oscillator, oscillator  # noqa: E402
+from bench import ROOT, BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
+from design import RECENTRE, WINDOW  # noqa: E402
+from osc import (BAND_SETTLE, MID, SEGMENT, SETTLE, TARGETS, band_settle, frequencies, segment,  # noqa: E402
+                 simulate, timed)
 
-COLD = -40
-HOT = 125
-
-
-def at_temperature(temp, tag):
-    corner = Corner("tt", f"drift/{tag}")
-    corner.header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", corner.header)
-    (corner.rundir / "header.spice").write_text(corner.header)
-    corner.write_cells()
-    corner.bias = bias_point(corner)
-    return corner
+TEMPERATURES = {"cold": -40, "hot": 125}
+COARSE = (0, 8, 16, 24, 31)
+POINTS = (WINDOW[0], MID, WINDOW[1])
 
 
-def control_after_drift(start, end):
-    """Locks at one temperature, then finds the control voltage that holds the carrier at the other."""
-    fit = fit_oscillator(start, RATIO * FREF)
-    low = oscillator(end, fit["band"], WINDOW[0])
-    high = oscillator(end, fit["band"], WINDOW[1])
-    target = RATIO * FREF
-    # linear between the window ends, which is enough to tell inside from outside
-    needed = WINDOW[0] + (target - low) / (high - low) * (WINDOW[1] - WINDOW[0])
-    return fit, low, high, needed
+def at_temperature(corner, tag):
+    """A copy of the corner in its own folder, with the header's temperature replaced."""
+    moved = copy.copy(corner)
+    moved.rundir = corner.rundir / tag
+    moved.rundir.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["bash", str(ROOT / "benches/lib/spiceinit.sh"), str(moved.rundir)], check=True)
+    header, count = re.subn(r"(?m)^\.temp .*$", f".temp {TEMPERATURES[tag]}", corner.header)
+    if count != 1:
+        raise BenchError(f"the header has {count} .temp lines, one is needed")
+    moved.header = header
+    (moved.rundir / "header.spice").write_text(header)
+    moved.write_cells()
+    moved.bias = bias_point(moved)
+    return moved
+
+
+def coarse_bands(corner):
+    plan, stop = timed([segment("band", band, MID, SEGMENT - SETTLE + BAND_SETTLE, BAND_SETTLE) for band in COARSE])
+    wave, _ = simulate(corner, plan, stop, "coarse", [], corner.bias)
+    frequencies(plan, wave)
+    return {s["band"]: s["freq"] for s in plan}
+
+
+def estimate(coarse, target):
+    """Band code for the target at mid window, from 1/f^2 (the tank capacitance) between the coarse bands."""
+    codes = sorted(coarse)
+    load = [1 / coarse[b] ** 2 for b in codes]
+    wanted = 1 / target ** 2
+    for k in range(len(codes) - 1):
+        if min(load[k], load[k + 1]) <= wanted <= max(load[k], load[k + 1]):
+            return codes[k] + (wanted - load[k]) / (load[k + 1] - load[k]) * (codes[k + 1] - codes[k])
+    raise BenchError(f"{target / 1e9:.1f} GHz lies outside bands {codes[0]} to {codes[-1]} at mid window")
+
+
+def tuning(corner, bands):
+    """Three control voltages in each band, up and down on alternate bands so that vctrl never steps with the
+    band."""
+    plan = []
+    previous = None
+    for index, band in enumerate(bands):
+        points = POINTS if index % 2 == 0 else POINTS[::-1]
+        settle = BAND_SETTLE if previous is None else band_settle(previous, band)
+        plan.append(segment("band", band, points[0], SEGMENT - SETTLE + settle, settle))
+        for vctrl in points[1:]:
+            plan.append(segment("band", band, vctrl, SEGMENT, SETTLE))
+        previous = band
+    plan, stop = timed(plan)
+    wave, _ = simulate(corner, plan, stop, "tuning", [], corner.bias)
+    frequencies(plan, wave)
+    return {band: [next(s["freq"] for s in plan if s["band"] == band and s["vctrl"] == v) for v in POINTS]
+            for band in bands}
+
+
+def needed(curve, target):
+    """Control voltage for the target on a band's curve, linear beyond the window ends."""
+    for k in range(len(POINTS) - 1):
+        if curve[k + 1] <= curve[k]:
+            raise BenchError("a band's frequency does not rise with vctrl")
+    k = 0 if target < curve[1] else 1
+    return POINTS[k] + (target - curve[k]) / (curve[k + 1] - curve[k]) * (POINTS[k + 1] - POINTS[k])
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
+    args = parser.parse_args()
+    base = Corner(args.corner, "drift")
+
     try:
-        cold = at_temperature(COLD, "cold")
-        hot = at_temperature(HOT, "hot")
-        for name, start, end in (("warming", cold, hot), ("cooling", hot, cold)):
-            fit, low, high, needed = control_after_drift(start, end)
-            print(f"# {name}: band {fit['band']} locks at vctrl {fit['v0']:.3f} V; after the drift the band spans "
-                  f"{low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window")
-            print(f"{name}_lock_vctrl_v = {fit['v0']:.4g}")
-            print(f"{name}_needed_vctrl_v = {needed:.4g}")
-            print(f"{name}_inside_window = {int(WINDOW[0] <= needed <= WINDOW[1])}")
+        corners = {tag: at_temperature(base, tag) for tag in TEMPERATURES}
+
+        # candidate bands around each target, from a few bands at the cold end
+        coarse = coarse_bands(corners["cold"])
+        candidates = set()
+        for target in TARGETS:
+            below = math.floor(estimate(coarse, target))
+            # the oscillator slows as it warms, so the hot end may need the band above
+            candidates |= {b for b in (below - 1, below, below + 1) if 0 <= b <= 31}
+        bands = sorted(candidates)
+        curves = {tag: tuning(corner, bands) for tag, corner in corners.items()}
+        for tag, curve in curves.items():
+            for band in bands:
+                print(f"# band {band} at {TEMPERATURES[tag]} C: "
+                      + ", ".join(f"{f / 1e9:.4f}" for f in curve[band]) + " GHz at "
+                      + ", ".join(f"{v:.3f}" for v in POINTS) + " V")
+
+        # lock at one end, hold the codes, read the other end
+        margins = []
+        moves = []
+        for start, end in (("cold", "hot"), ("hot", "cold")):
+            for target in TARGETS:
+                locks = [(abs(needed(curves[start][b], target) - MID), b) for b in bands]
+                _, band = min(locks)
+                lock = needed(curves[start][band], target)
+                if not RECENTRE[0] <= lock <= RECENTRE[1]:
+                    raise BenchError(f"no candidate band holds {target / 1e9:.1f} GHz between the re-centring "
+                                     f"thresholds at {TEMPERATURES[start]} C")
+                after = needed(curves[end][band], target)
+                margin = min(after - WINDOW[0], WINDOW[1] - after)
+                margins.append(margin)
+                moves.append(after - lock)
+                print(f"# {target / 1e9:.1f} GHz: band {band} locks at {lock:.3f} V at {TEMPERATURES[start]} C "
+                      f"and needs {after:.3f} V at {TEMPERATURES[end]} C")
+        print(f"# bands measured: {', '.join(map(str, bands))}, C_S held at code 16, tail at I3")
+        print(f"vctrl_move_max_v = {max(moves, key=abs):.4g}")
+        print(f"window_margin_v = {min(margins):.4g}")
+        print("# the held C_S code's phase-noise penalty at the far end is not computed")
+        print_cost()
     except BenchError as error:
         fail(str(error))
 

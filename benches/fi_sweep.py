@@ -56,7 +56,7 @@ def core_with_legs(netlist, legs):
     if not match:
         raise BenchError("vco_core is missing from the netlist")
     core = match.group(0)
-    for device in ("xmlow", "xslow"):
+    for device in ("xmlow", "xdlow", "xslow0", "xslow1"):
         core, count = re.subn(rf"(?im)^(\s*{device}\s[^;\n]*?\bm=)\d+", rf"\g<1>{legs}", core)
         if count != 1:
             raise BenchError(f"vco_core has no single {device} with m=")

@@ -5,7 +5,10 @@ NAKAR oscillator frequency against tail current, every trim code in one transien
 .include fi_core.spice
 .include fi_sources.spice
 
-* supplies
+* supplies, and the bandgap for the varactor bias's ptat current
+vvddh vddh 0 {vddh}
+xbg vddh vbg ibias iptat 0 bandgap
+rbias vdd ibias 20k
 vvdda vdda_pin 0 2.5
 rvdda vdda_pin vdda 0.1
 vvdd vdd_pin 0 {vdd}
@@ -37,7 +40,7 @@ rt0 t0 tsel0 1k
 rt1 t1 tsel1 1k
 rctrl vctrl_src vctrl 50
 
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 vdda vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 iptat vdda vdd 0 vco
 xbuf tankp tankn bufp bufn vdda 0 vco_buf
 xdiv bufp bufn divp divn vdda 0 cml_div2 itail=4m
 xout bufp bufn outp outn vdda 0 out_buf
@@ -50,6 +53,8 @@ rloadn outn load_bias 10k
 vload load_bias 0 0.6
 
 .ic v(tankp)=2.45 v(tankn)=2.55
+* a noiseless run holds the divider latches balanced, so the master node gets a 3 fc kick
+ikick xdiv.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 .options method=trap maxord=2 reltol=1e-4
 .tran {tstep} {tstop} 0 {tstep}
 

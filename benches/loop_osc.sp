@@ -1,4 +1,4 @@
-NAKAR oscillator at one band and control voltage, on the regulator, with its real loads
+NAKAR oscillator at one band, stepped between two control voltages, on the regulator, with its real loads
 
 .include header.spice
 .include cells.spice
@@ -9,7 +9,7 @@ rvddh vddh_pin vddh 0.1
 vvdd vdd 0 {vdd}
 
 * regulator
-xbg vddh vbg ibias 0 bandgap
+xbg vddh vbg ibias iptat 0 bandgap
 xldo vddh vbg vdda 0 ldo
 rbias vdd ibias_load 20k
 rbias_sink ibias_load ibias 1k
@@ -34,12 +34,14 @@ rcs4 cs_level cs4 1k
 vtsel tsel_level 0 {vdd}
 rtsel0 tsel_level tsel0 1k
 rtsel1 tsel_level tsel1 1k
+rpre 0 pre 1k
 
-* control voltage through the filter resistor's value
-vctrl vctrl_src 0 {vctrl}
-rctrl vctrl_src vctrl 4.36k
+* control voltage, ramped from vstart to vstop
+* the filter's c2 shunts vctrl at the carrier in the loop, and 100 ohm stands in for it here
+vctrl vctrl_src 0 pwl(0 {vstart} {tramp} {vstart} {tramp + ramp} {vstop})
+rctrl vctrl_src vctrl 100
 
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 vdda vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd 0 vco
 xbuf tankp tankn bufp bufn vdda 0 vco_buf
 xdiv bufp bufn divp divn vdda 0 cml_div2 itail=4m
 xdiv2 divp divn div2p div2n vdda 0 cml_div2 itail=2.5m
@@ -52,11 +54,27 @@ rloadp outp load_bias 10k
 rloadn outn load_bias 10k
 vload load_bias 0 0.6
 
+* the top level's wire loads on these nets
+xwire_iptat iptat 0 cparasitic c=30f
+xwire_vdda vdda 0 cparasitic c=200f
+xwire_vctrl vctrl 0 cparasitic c=20f
+xwire_tankp tankp 0 cparasitic c=3f
+xwire_tankn tankn 0 cparasitic c=3f
+xwire_bufp bufp 0 cparasitic c=15f
+xwire_bufn bufn 0 cparasitic c=15f
+xwire_divp divp 0 cparasitic c=5f
+xwire_divn divn 0 cparasitic c=5f
+
+* a kick into each divider's master latch, since a noiseless run would hold it balanced
+ikick1 xdiv.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+ikick2 xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+
 * a small imbalance on the bases starts the oscillator, and leaves the supply to the regulator
 * the regulator held at its own operating point, which a large deck can miss
 .ic v(xvco.xcore.basep)=1.71 v(xvco.xcore.basen)=1.69
 + v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
-.options method=trap maxord=2 reltol=1e-4
+* trtol lets the 1.25 ps limit set most steps, 50 a carrier cycle
+.options method=trap maxord=2 reltol=1e-4 trtol=25
 .tran 1.25p {tstop} 0 1.25p
 
 .control
@@ -64,7 +82,7 @@ run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata osc_wave.txt v(tankp) v(tankn)
+wrdata osc_wave.txt v(tankp) v(tankn) v(vctrl) i(vctrl)
 quit
 .endc
 .end

@@ -33,16 +33,32 @@ rcs3 low cs3 1k
 rcs4 high cs4 1k
 rtsel0 high tsel0 1k
 rtsel1 high tsel1 1k
+vicp0 icp0_level 0 {icp0*vdd}
+vicp1 icp1_level 0 {icp1*vdd}
+vicp2 icp2_level 0 {icp2*vdd}
+ricp0 icp0_level icp0 1k
+ricp1 icp1_level icp1 1k
+ricp2 icp2_level icp2 1k
+rhold low hold 1k
+rtail_pre low tail_pre 1k
 rrst high rst_n 1k
-rcmp_clk low cmp_clk 1k
+
+* comparator idle, as in lock
 rcmp_sample low cmp_sample 1k
-rcmp_sel0 low cmp_sel0 1k
-rcmp_sel1 low cmp_sel1 1k
+vcmp_sel0 cmp_sel0_level 0 {sel0*vdd}
+vcmp_sel1 cmp_sel1_level 0 {sel1*vdd}
+rcmp_sel0 cmp_sel0_level cmp_sel0 1k
+rcmp_sel1 cmp_sel1_level cmp_sel1 1k
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 ren en_src pfd_en 1k
 
 xtop ref outp outn band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1
-+ pfd_en rst_n cmp_clk cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd 0 nakar
++ icp0 icp1 icp2 hold tail_pre pfd_en rst_n cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd 0 nakar
+
+* the logic's inputs
+ccmp_out cmp_out 0 5f
+cclk_ctrl clk_ctrl 0 5f
+cfb8 fb8 0 5f
 
 * serializer clock load
 cloadp outp load_bias 50f
@@ -51,11 +67,19 @@ rloadp outp load_bias 10k
 rloadn outn load_bias 10k
 vload load_bias 0 0.6
 
+* a kick into each divider's master latch, since a noiseless run would hold it balanced
+ikick1 xtop.xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+ikick2 xtop.xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+
 * the regulator held at its own operating point, which a large deck can miss
 .ic v(xtop.vctrl)={vctrl0} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)=1.71 v(xtop.xvco.xcore.basen)=1.69
 + v(xtop.xbg.core)={bias_core} v(xtop.vbg)={bias_vbg} v(xtop.vdda)={bias_vdda}
+* the solution with vctrl driven by a source, as a start for the operating point
+.include loop_tr_nodeset.spice
 * dynamic TSPC nodes float at DC, so every node gets 1 Gohm to ground for the operating point
-.options method=trap maxord=2 reltol=1e-4 rshunt=1e9
+* trtol lets the 1.25 ps limit set most steps, 50 a carrier cycle
+.options method=trap maxord=2 reltol=1e-4 rshunt=1e9 trtol=25
 .tran 1.25p {tstop} 0 1.25p
 
 .control
@@ -63,7 +87,7 @@ run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata tr_wave.txt v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) i(vvddh) i(vvdd)
+wrdata tr_wave.txt v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g) i(vvddh) i(vvdd)
 quit
 .endc
 .end

@@ -5,70 +5,237 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, pwl, write_params  # noqa: E402
+from bench import (BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost, pwl,  # noqa: E402
+                   write_params)
+from design import RATIO, RECENTRE, WINDOW  # noqa: E402
 from devices import difference, flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
 
-WINDOW = (0.35, 0.85)
-MID = 0.6
+MID = (WINDOW[0] + WINDOW[1]) / 2
 CS_MID = 16
 START = 2.5e-9
-SEGMENT = 0.9e-9
-SETTLE = 0.3e-9
-# an off bank switch recharges to its 0.6 V bias through 21 kohm, so a new band needs longer
+# a control step moves the ac-coupled varactor gates with a 0.7 ns time constant
+SEGMENT = 1.6e-9
+SETTLE = 1.2e-9
+# a bank switch that turns off leaves its node to recharge to 0.6 V through 21 kohm, which takes longer on the
+# larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off
 BAND_SETTLE = 2.0e-9
+OFF_SETTLE = (2.0e-9, 2.5e-9, 3.0e-9, 5.0e-9, 8.0e-9)
+ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9
 EDGE = 20e-12
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
+TARGETS = (15.6e9, 16.0e9, 16.4e9)
+# supply steps downwards keep every rail inside its range
+PUSH_STEP = -0.05
+# the base bias follows vdda with a 3.3 ns time constant, which the vdda step mostly waits out
+PUSH_VDD_SETTLE = 2.0e-9
+PUSH_VDDA_SETTLE = 5.0e-9
+# the count runs through the tail step itself
+RATIO_SETTLE = 0.5e-9
+# four feedback edges at 2 ns give three whole counts
+RATIO_WINDOW = 8.5e-9
+DEVICE_LINES = r"x(vco|buf|out|div\d)\s"
+KICK = "pulse(0 100u 0 10p 10p 20p 1)"
+# the sweep runs with the second divider as the first one's load, to keep its time points cheap
+LOAD_CHAIN = f"""xdiv2 div1p div1n div2p div2n vdda 0 cml_div2 itail=2.5m
+ikick2 xdiv2.mp 0 {KICK}
+"""
+# the tspc nodes float at dc, so every node gets 1 gohm for the operating point
+FULL_CHAIN = f"""xdiv2 div1p div1n div2p div2n vdda 0 cml_div2 itail=2.5m
+xdiv3 div2p div2n div3p div3n vdda 0 cml_div2 itail=2m
+xconv div3p div3n clk2g vdd 0 cml2cmos
+xtspc4 clk2g fb vdd 0 tspc_div4
+xtspc8 fb fb8 vdd 0 tspc_div8
+xpfdload pfd_q pfd_qn fb pfd_qn vdd vdd 0 sg13g2_dfrbp_1
+xwire_fb fb 0 cparasitic c=10f
+xwire_clk2g clk2g 0 cparasitic c=5f
+ikick2 xdiv2.mp 0 {KICK}
+ikick3 xdiv3.mp 0 {KICK}
+.options rshunt=1e9
+"""
 
 
-def segments():
-    """Code, control and tail settings in order, with their lengths."""
-    plan = []
-    for band in range(32):
-        plan.append(dict(kind="band", band=band, cs=CS_MID, tsel=3, vctrl=WINDOW[0],
-                         length=SEGMENT - SETTLE + BAND_SETTLE, settle=BAND_SETTLE))
-        plan.append(dict(kind="band", band=band, cs=CS_MID, tsel=3, vctrl=WINDOW[1], length=SEGMENT, settle=SETTLE))
-    for cs in (0, 31, CS_MID):
-        plan.append(dict(kind="cs", band=16, cs=cs, tsel=3, vctrl=MID,
-                         length=SEGMENT - SETTLE + BAND_SETTLE, settle=BAND_SETTLE))
-    for name in ("I1", "I2", "I3"):
-        plan.append(dict(kind="tail", name=name, band=16, cs=CS_MID, tsel=TSEL[name], vctrl=MID,
-                         length=TAIL_SEGMENT, settle=TAIL_SETTLE))
+def segment(kind, band, vctrl, length, settle, **extra):
+    entry = dict(kind=kind, band=band, cs=CS_MID, tsel=3, vctrl=vctrl, pre=0, vdd_step=0.0, vdda_step=0.0,
+                 length=length, settle=settle)
+    entry.update(extra)
+    return entry
+
+
+def timed(plan):
     start = START
-    for segment in plan:
-        segment["start"] = start
-        start += segment["length"]
+    for entry in plan:
+        entry["start"] = start
+        start += entry["length"]
     return plan, start
+
+
+def band_settle(previous, band):
+    turned_off = previous & ~band
+    if turned_off:
+        return OFF_SETTLE[turned_off.bit_length() - 1]
+    return ON_SETTLE
+
+
+def sweep_plan():
+    """Every band at both window ends, the trim bank, pushing and the tail settings at band 16."""
+    plan = []
+    previous = 0
+    for step in range(32):
+        band = step ^ (step >> 1)
+        settle = band_settle(previous, band) if step else BAND_SETTLE
+        # the control voltage runs up and down on alternate bands, so that it never steps with the band
+        first, second = WINDOW if step % 2 == 0 else WINDOW[::-1]
+        plan.append(segment("band", band, first, SEGMENT - SETTLE + settle, settle))
+        plan.append(segment("band", band, second, SEGMENT, SETTLE))
+        previous = band
+    for cs in (0, 31, CS_MID):
+        plan.append(segment("cs", 16, MID, SEGMENT - SETTLE + BAND_SETTLE, BAND_SETTLE, cs=cs))
+    plan.append(segment("push_vdd", 16, MID, PUSH_VDD_SETTLE + SEGMENT - SETTLE, PUSH_VDD_SETTLE,
+                        vdd_step=PUSH_STEP))
+    plan.append(segment("push_vdda", 16, MID, PUSH_VDDA_SETTLE + SEGMENT - SETTLE, PUSH_VDDA_SETTLE,
+                        vdda_step=PUSH_STEP))
+    # pre shorts the tail reference filter, as the logic does after each tail change
+    for name in ("I1", "I2", "I3"):
+        plan.append(segment("tail", 16, MID, TAIL_SEGMENT, TAIL_SETTLE, name=name, tsel=TSEL[name], pre=1))
+    return timed(plan)
+
+
+def carrier_plan(locks):
+    """The divide count at I1 and I2 at the bands for both ends of the output range, with vctrl at the
+    re-centring threshold beyond the target, since the trim discards readings outside them and the linear
+    estimate of the lock voltage is coarse."""
+    # near its threshold at the slow corner the tank starts too slowly at I1, so it starts at I3
+    plan = [segment("start", locks[TARGETS[0]][0], RECENTRE[0], SEGMENT, SETTLE)]
+    for target, vctrl in ((TARGETS[0], RECENTRE[0]), (TARGETS[-1], RECENTRE[1])):
+        band, _ = locks[target]
+        for name in ("I1", "I2"):
+            plan.append(segment("ratio", band, vctrl, RATIO_SETTLE + RATIO_WINDOW, RATIO_SETTLE, name=name,
+                                tsel=TSEL[name], pre=1, target=target))
+    return timed(plan)
 
 
 def stepped(plan, level):
     """Piecewise-linear source that holds level(segment) through each segment."""
     points = [(0.0, level(plan[0]))]
-    for segment in plan:
-        value = level(segment)
+    for entry in plan:
+        value = level(entry)
         if value != points[-1][1]:
-            points.append((segment["start"], points[-1][1]))
-            points.append((segment["start"] + EDGE, value))
+            points.append((entry["start"], points[-1][1]))
+            points.append((entry["start"] + EDGE, value))
     return pwl(points)
 
 
 def sources(plan, vdd):
+    """Codes at the logic's level, which follows vdd and its step."""
+    def bit(field, k):
+        return lambda s: (vdd + s["vdd_step"]) * ((s[field] >> k) & 1)
+
     lines = []
-    for bit in range(5):
-        lines.append(f"vb{bit} b{bit} 0 " + stepped(plan, lambda s, bit=bit: vdd * ((s["band"] >> bit) & 1)))
-        lines.append(f"vc{bit} c{bit} 0 " + stepped(plan, lambda s, bit=bit: vdd * ((s["cs"] >> bit) & 1)))
-    for bit in range(2):
-        lines.append(f"vt{bit} t{bit} 0 " + stepped(plan, lambda s, bit=bit: vdd * ((s["tsel"] >> bit) & 1)))
+    for k in range(5):
+        lines.append(f"vb{k} b{k} 0 " + stepped(plan, bit("band", k)))
+        lines.append(f"vc{k} c{k} 0 " + stepped(plan, bit("cs", k)))
+    for k in range(2):
+        lines.append(f"vt{k} t{k} 0 " + stepped(plan, bit("tsel", k)))
+    lines.append("vp0 p0 0 " + stepped(plan, bit("pre", 0)))
     lines.append("vctrl vctrl_src 0 " + stepped(plan, lambda s: s["vctrl"]))
+    lines.append("vvdd vdd 0 " + stepped(plan, lambda s: vdd + s["vdd_step"]))
+    lines.append("vpush vdda vdda_reg " + stepped(plan, lambda s: s["vdda_step"]))
     return "\n".join(lines) + "\n"
 
 
-def oscillator_devices(corner):
-    deck = (Path(__file__).resolve().parent / "osc.sp").read_text()
-    tops = [line for line in deck.splitlines() if re.match(r"x(vco|buf)\s", line)]
-    return flatten(corner.netlist + "\n" + (Path(__file__).resolve().parents[1] / "circuits/vco.spice").read_text(),
-                   tops)
+def checked_devices(corner, chain):
+    """Kit devices under the deck's blocks, with the nets that the limit check reads."""
+    deck = (Path(__file__).resolve().parent / "osc.sp").read_text() + chain
+    tops = [line for line in deck.splitlines() if re.match(DEVICE_LINES, line)]
+    devices = flatten(corner.netlist + "\n" + (Path(__file__).resolve().parents[1] / "circuits/vco.spice").read_text(),
+                      tops)
+    if not devices:
+        raise BenchError("no kit device found in the oscillator, buffers and dividers")
+    pairs = list(terminal_pairs(devices))
+    npn_ce = [(name, nodes[0], nodes[2]) for name, model, nodes in devices if model == "npn13g2"]
+    nets = sorted({n for _, _, a, b, _ in pairs for n in (a, b) if n != "0"}
+                  | {n for _, c, e in npn_ce for n in (c, e) if n != "0"} | {"vdda", "vdd"})
+    return dict(devices=devices, pairs=pairs, npn_ce=npn_ce, nets=nets)
+
+
+def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN):
+    (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
+    (corner.rundir / "osc_chain.spice").write_text(chain)
+    write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop})
+    wave = corner.rundir / f"osc_{tag}_tank.txt"
+    nets_wave = corner.rundir / f"osc_{tag}_nets.txt"
+    for old in (wave, nets_wave):
+        old.unlink(missing_ok=True)
+    signals = "v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)" + (" v(fb)" if chain == FULL_CHAIN else "")
+    control = (".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+               f"rusage trantime tranpoints\nwrdata {wave.name} {signals}\n")
+    if nets:
+        control += f"wrdata {nets_wave.name} " + " ".join(f"v({n})" for n in nets) + "\n"
+    (corner.rundir / "osc_control.spice").write_text(control + "quit\n.endc\n")
+    ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
+    for path in (wave, nets_wave) if nets else (wave,):
+        if not path.exists():
+            raise BenchError(f"ngspice wrote no {path.name}")
+    return wave, nets_wave
+
+
+def frequencies(plan, wave):
+    for entry in plan:
+        begin = entry["start"] + entry["settle"]
+        end = entry["start"] + entry["length"]
+        figures = measure("freq", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", end)
+        entry["freq"] = figures["freq_hz"]
+        entry["spread"] = figures["period_spread_s"]
+        half = (begin + end) / 2
+        first = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
+        last = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", half, "--to", end)
+        entry["amplitude"] = (last["max_1"] - last["min_1"]) / 2
+        buffer = measure("extremes", wave, "v(bufp)-v(bufn)", "--from", half, "--to", end)
+        entry["buffer"] = (buffer["max_1"] - buffer["min_1"]) / 4
+        entry["amplitude_change"] = abs((last["max_1"] - last["min_1"]) / (first["max_1"] - first["min_1"]) - 1)
+
+
+def supply(wave, name, entry):
+    """Mean of a rail over a segment's measuring window, from its extremes."""
+    figures = measure("extremes", wave, f"v({name})", "--from", entry["start"] + entry["settle"],
+                      "--to", entry["start"] + entry["length"])
+    return (figures["max_1"] + figures["min_1"]) / 2
+
+
+def lock_points(low, high):
+    """For each target, the band whose crossing lies nearest mid window, and that crossing."""
+    locks = {}
+    for target in TARGETS:
+        best = None
+        for band in range(32):
+            vctrl = WINDOW[0] + (target - low[band]) / (high[band] - low[band]) * (WINDOW[1] - WINDOW[0])
+            if WINDOW[0] <= vctrl <= WINDOW[1] and (best is None or abs(vctrl - MID) < abs(best[1] - MID)):
+                best = (band, vctrl)
+        if best is None:
+            raise BenchError(f"no band reaches {target / 1e9:.1f} GHz inside the control window")
+        locks[target] = best
+    return locks
+
+
+def device_margins(runs):
+    """Least margin to a device limit and the largest npn collector-emitter voltage over the runs."""
+    worst = None
+    vce = None
+    for checked, wave in runs:
+        signals = [(name, pair, difference(a, b) if a != "0" else difference(b, a), limit)
+                   for name, pair, a, b, limit in checked["pairs"]]
+        npn_signals = [difference(c, e) if e != "0" else f"v({c})" for _, c, e in checked["npn_ce"]]
+        figures = measure("extremes", wave, *[s for _, _, s, _ in signals], "--from", START)
+        for k, (name, pair, signal, limit) in enumerate(signals, 1):
+            peak = max(figures[f"max_{k}"], -figures[f"min_{k}"])
+            if worst is None or limit - peak < worst[0]:
+                worst = (limit - peak, name, pair, peak, limit)
+        figures = measure("extremes", wave, *npn_signals, "--from", START)
+        peak = max(figures[f"max_{k}"] for k in range(1, len(npn_signals) + 1))
+        vce = peak if vce is None else max(vce, peak)
+    return worst, vce
 
 
 def main():
@@ -77,57 +244,35 @@ def main():
     args = parser.parse_args()
     corner = Corner(args.corner, "osc")
     corner.write_cells()
-    plan, stop = segments()
+    cells = corner.rundir / "cells.spice"
+    cells.write_text(cells.read_text() + kit_cells(cells.read_text() + FULL_CHAIN))
 
     try:
-        devices = oscillator_devices(corner)
-        if not devices:
-            raise BenchError("no kit device found in vco and vco_buf")
-        pairs = list(terminal_pairs(devices))
-        npn_ce = [(name, nodes[0], nodes[2]) for name, model, nodes in devices if model == "npn13g2"]
-        nets = sorted({n for _, _, a, b, _ in pairs for n in (a, b) if n != "0"}
-                      | {n for _, c, e in npn_ce for n in (c, e) if n != "0"}
-                      | {"tankp", "tankn", "vctrl"})
-        (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
-        write_params(corner.rundir, "osc_params.spice", {**bias_point(corner), "tstop": stop})
-        (corner.rundir / "osc_control.spice").write_text(
-            ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            "rusage trantime tranpoints\nwrdata osc_tank.txt v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)\n"
-            "wrdata osc_nets.txt " + " ".join(f"v({n})" for n in nets) + "\nquit\n.endc\n")
-        ngspice(corner.rundir, "osc.sp", "osc")
-        wave = corner.rundir / "osc_tank.txt"
-        nets_wave = corner.rundir / "osc_nets.txt"
+        sweep_devices = checked_devices(corner, LOAD_CHAIN)
+        carrier_devices = checked_devices(corner, FULL_CHAIN)
+        bias = bias_point(corner)
 
-        # frequency and amplitude of each segment
-        for segment in plan:
-            begin = segment["start"] + segment["settle"]
-            end = segment["start"] + segment["length"]
-            figures = measure("freq", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", end)
-            segment["freq"] = figures["freq_hz"]
-            segment["spread"] = figures["period_spread_s"]
-            half = (begin + end) / 2
-            first = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
-            last = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", half, "--to", end)
-            segment["amplitude"] = (last["max_1"] - last["min_1"]) / 2
-            if segment["kind"] == "tail":
-                buffer = measure("extremes", wave, "v(bufp)-v(bufn)", "--from", half, "--to", end)
-                segment["buffer"] = (buffer["max_1"] - buffer["min_1"]) / 4
-            segment["amplitude_change"] = abs((last["max_1"] - last["min_1"]) / (first["max_1"] - first["min_1"]) - 1)
+        # band sweep, trim bank, pushing and tail settings
+        plan, stop = sweep_plan()
+        wave, sweep_nets = simulate(corner, plan, stop, "sweep", sweep_devices["nets"], bias)
+        frequencies(plan, wave)
 
         bands = [s for s in plan if s["kind"] == "band"]
         low = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[0]}
         high = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[1]}
+        kvco = {b: (high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)}
         with open(corner.rundir / "osc_bands.csv", "w") as table:
-            table.write("band,f_low_hz,f_high_hz\n")
+            table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v\n")
             for band in range(32):
-                table.write(f"{band},{low[band]:.6e},{high[band]:.6e}\n")
+                table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e}\n")
         for band in range(32):
             if high[band] <= low[band]:
                 raise BenchError(f"band {band}: frequency does not rise with vctrl "
                                  f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
-            print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz")
+            print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz, "
+                  f"{kvco[band] / 1e6:.0f} MHz/V")
 
-        # adjacent bands: a higher code sits lower
+        # adjacent bands, a higher code sits lower
         overlaps = []
         steps = []
         for band in range(31):
@@ -141,9 +286,8 @@ def main():
         print(f"overlap_pct = {min(overlaps):.4g}")
         print(f"band_step_min_mhz = {min(steps) / 1e6:.4g}")
         print(f"band_step_max_mhz = {max(steps) / 1e6:.4g}")
-        kvco = [(high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)]
-        print(f"kvco_min_mhz_per_v = {min(kvco) / 1e6:.4g}")
-        print(f"kvco_max_mhz_per_v = {max(kvco) / 1e6:.4g}")
+        print(f"kvco_min_mhz_per_v = {min(kvco.values()) / 1e6:.4g}")
+        print(f"kvco_max_mhz_per_v = {max(kvco.values()) / 1e6:.4g}")
 
         # trim bank and tail settings at band 16, mid window
         cs = {s["cs"]: s["freq"] for s in plan if s["kind"] == "cs"}
@@ -157,30 +301,55 @@ def main():
 
         # parasitic modes and squegging show as uneven periods or a moving envelope
         print(f"period_spread_max_ps = {max(s['spread'] for s in plan) * 1e12:.4g}")
-        steady = [s for s in plan if s["kind"] != "tail"]
+        steady = [s for s in plan if s["kind"] in ("band", "cs")]
         print(f"envelope_change_max_pct = {100 * max(s['amplitude_change'] for s in steady):.4g}")
         # the tail settings change the bias, so their envelope is still moving after the settle time
         for name in ("I1", "I2", "I3"):
             print(f"envelope_change_{name.lower()}_pct = {100 * tail[name]['amplitude_change']:.4g}")
 
-        # every device over the whole run
-        signals = []
-        for name, pair, a, b, limit in pairs:
-            signals.append((name, pair, difference(a, b) if a != "0" else difference(b, a), limit))
-        worst = None
-        figures = measure("extremes", nets_wave, *[s for _, _, s, _ in signals], "--from", START)
-        for k, (name, pair, signal, limit) in enumerate(signals, 1):
-            peak = max(figures[f"max_{k}"], -figures[f"min_{k}"])
-            margin = limit - peak
-            if worst is None or margin < worst[0]:
-                worst = (margin, name, pair, peak, limit)
+        # pushing, 5 ns after a step down of vdda and 2 ns after one of vdd, against the last trim bank segment
+        nominal = next(s for s in plan if s["kind"] == "cs" and s["cs"] == CS_MID)
+        for kind, name in (("push_vdda", "vdda"), ("push_vdd", "vdd")):
+            stepped_segment = next(s for s in plan if s["kind"] == kind)
+            change = supply(sweep_nets, name, stepped_segment) - supply(sweep_nets, name, nominal)
+            if abs(change) < abs(PUSH_STEP) / 2:
+                raise BenchError(f"the {name} step moved the rail by only {1e3 * change:.1f} mV")
+            pushing = (stepped_segment["freq"] - nominal["freq"]) / change
+            print(f"# {name} moved by {1e3 * change:.1f} mV")
+            print(f"pushing_{name}_mhz_per_v = {pushing / 1e6:.4g}")
+
+        # divide count near the range ends
+        locks = lock_points(low, high)
+        for target, (band, vctrl) in locks.items():
+            print(f"# {target / 1e9:.1f} GHz: band {band}, near vctrl {vctrl:.2f} V on the chord of its window ends")
+        band16, _ = locks[16.0e9]
+        print(f"band_16ghz = {band16}")
+        print(f"kvco_16ghz_mhz_per_v = {kvco[band16] / 1e6:.4g}")
+        carrier, stop = carrier_plan(locks)
+        carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
+                                              FULL_CHAIN)
+        frequencies(carrier, carrier_wave)
+
+        counts = []
+        for entry in (s for s in carrier if s["kind"] == "ratio"):
+            begin = entry["start"] + entry["settle"]
+            end = entry["start"] + entry["length"]
+            figures = measure("ratio", carrier_wave, "v(tankp)-v(tankn)", "v(fb)",
+                              "--threshold-slow", corner.vdd / 2, "--from", begin, "--to", end)
+            low_count, high_count = int(figures["ratio_min"]), int(figures["ratio_max"])
+            print(f"# {entry['target'] / 1e9:.1f} GHz at {entry['name']}: band {entry['band']}, "
+                  f"{entry['freq'] / 1e9:.4f} GHz, buffer {1e3 * entry['buffer']:.0f} mV a side, "
+                  f"{int(figures['slow_cycles'])} counts of {low_count} to {high_count}")
+            counts += [low_count, high_count]
+        print(f"trim_divide_ratio = {max(counts, key=lambda count: abs(count - RATIO))}")
+
+        # every device over both runs
+        worst, vce = device_margins(((sweep_devices, sweep_nets), (carrier_devices, carrier_nets)))
         print(f"# tightest device: {worst[1]} {worst[2]} reaches {worst[3]:.3f} V of {worst[4]} V")
         print(f"soa_margin_v = {worst[0]:.4g}")
-        figures = measure("extremes", nets_wave, *[difference(c, e) if e != "0" else f"v({c})"
-                                                   for _, c, e in npn_ce], "--from", START)
-        vce = max(figures[f"max_{k}"] for k in range(1, len(npn_ce) + 1))
         print(f"npn_vce_max_v = {vce:.4g}")
         print(f"# npn13G2 vce_max is {NPN_VCE_MAX} V; devices above it need a base driven from a low impedance")
+        devices = carrier_devices["devices"]
         print(f"# {len(devices)} devices of {len({m for _, m, _ in devices})} kinds checked: "
               + ", ".join(sorted({m for _, m, _ in devices} & set(KIT_DEVICES))))
         print_cost()

@@ -6,20 +6,29 @@ xrtop vdda t75 vss rppd w=0.5u l=50u b=6 ; 35 units of 10 um, folded in seven
 xrmid t75 t45 vss rppd w=0.5u l=60u ; 6 units
 xrbot t45 vss vss rppd w=0.5u l=90u ; 9 units
 
-* threshold select, sel = 11 is not used
+* mode decode, 00 trim, 01 and 10 window, 11 idle
 xs0b sel0_n sel0 vdd vss sg13g2_inv_1
 xs1b sel1_n sel1 vdd vss sg13g2_inv_1
-xt45n t45 sel0 vth vss sg13_lv_nmos w=0.3u l=0.13u
-xt45p t45 sel0_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
-xt75n t75 sel1 vth vss sg13_lv_nmos w=0.3u l=0.13u
-xt75p t75 sel1_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
+xwin win sel0 sel1 vdd vss sg13g2_xor2_1
+xidle idle sel0 sel1 vdd vss sg13g2_and2_1
+
+* threshold select
+xs45 s45 sel0_n sel1 vdd vss sg13g2_nor2_1
+xs75 s75 sel1_n sel0 vdd vss sg13g2_nor2_1
+xs45b s45_n s45 vdd vss sg13g2_inv_1
+xs75b s75_n s75 vdd vss sg13g2_inv_1
+xt45n t45 s45 vth vss sg13_lv_nmos w=0.3u l=0.13u
+xt45p t45 s45_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
+xt75n t75 s75 vth vss sg13_lv_nmos w=0.3u l=0.13u
+xt75p t75 s75_n vth vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * phases
 * auto-zero follows sample in trim mode and the delayed clock in window mode
 * the delay lets the output flip-flop take its data before auto-zero starts
-xwin win sel0 sel1 vdd vss sg13g2_or2_1
+* idle holds both stages in auto-zero with the left plate on vctrl, so nothing switches on vctrl
 xclkd clkd clk vdd vss sg13g2_buf_1
-xaz az sample clkd win vdd vss sg13g2_mux2_1
+xazm azm sample clkd win vdd vss sg13g2_mux2_1
+xaz az azm idle vdd vss sg13g2_or2_1
 * the second stage opens after the first so that it stores the first's charge injection
 * in trim mode it waits for the second clk edge after sample falls, because the first stage takes
 * several ns to settle to that injection, so vctrl must not step before then

@@ -1,14 +1,17 @@
 .subckt loop_filter vctrl vss
 
-* zero
-xr vctrl mid vss rppd w=1.5u l=25.1u b=0
-* four 78 um squares give 36.5 pF
-xc1a mid vss cap_cmim w=78u l=78u
-xc1b mid vss cap_cmim w=78u l=78u
-xc1c mid vss cap_cmim w=78u l=78u
-xc1d mid vss cap_cmim w=78u l=78u
+* zero, 3.62 kohm
+xr vctrl mid vss rppd w=1.5u l=20.8u b=0
+* four 85.6 um squares give 44.0 pF
+xc1a mid vss cap_cmim w=85.6u l=85.6u
+xc1b mid vss cap_cmim w=85.6u l=85.6u
+xc1c mid vss cap_cmim w=85.6u l=85.6u
+xc1d mid vss cap_cmim w=85.6u l=85.6u
 
-* ripple pole, less the vctrl loading of pump, comparator and varactors
-xc2 vctrl vss cap_cmim w=30.7u l=30.7u
+* ripple pole, 1.83 pf less the vctrl loading of pump, comparator, varactors and wire
+xc2 vctrl vss cap_cmim w=31.4u l=31.4u
+
+* wire load
+xwmid mid vss cparasitic c=20f
 
 .ends loop_filter

@@ -11,10 +11,10 @@ module nakar_ctrl (
 
   // pump current code per band, band 31 first
   localparam logic [95:0] ICP_TABLE = {
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3,
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3,
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3,
-    3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3
+    3'd7, 3'd7, 3'd7, 3'd7, 3'd6, 3'd7, 3'd7, 3'd6,
+    3'd6, 3'd6, 3'd6, 3'd5, 3'd6, 3'd5, 3'd5, 3'd5,
+    3'd5, 3'd5, 3'd5, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,
+    3'd4, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd2
   };
 
   localparam logic [8:0] HALF_WINDOW = 9'd128;

@@ -6,10 +6,9 @@ feedback divider chain, three cml divide-by-2 stages, converter, tspc divide-by-
 .param fin=16g amp=0.3 vcm=1.6 tstop=60n tstart=6n
 
 * supplies, each block through its own ammeter
-* The supplies ramp from zero and the run skips the operating point, because the tspc nodes float at dc.
-vdda_source vdda_raw 0 pwl(0 0 0.5n 2.5)
+vdda_source vdda_raw 0 2.5
 rdda vdda_raw vdda 0.5
-vdd_source vdd_raw 0 pwl(0 0 0.5n 'vdd')
+vdd_source vdd_raw 0 'vdd'
 rdd vdd_raw vdd 0.5
 vdiv1 vdda vdda1 0
 vdiv2 vdda vdda2 0
@@ -36,8 +35,15 @@ xpfd pfd_q pfd_qn fb pfd_qn vdd vdd 0 sg13g2_dfrbp_1
 xlogic log_q log_qn fb8 log_qn vdd vdd 0 sg13g2_dfrbp_1
 
 .csparam fin=fin amp=amp vdd=vdd tstart=tstart tstop=tstop
-.options method=trap maxord=2
-.tran 1.25p 'tstop' 0 1.25p uic
+* a noiseless run can hold the latches balanced, so a 3 fc kick into each master node starts them
+* an .ic on that node made the operating point fail with the tspc dividers in the deck
+ikick1 x1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+ikick2 x2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+ikick3 x3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
+
+* the tspc nodes float at dc, so every node gets 1 gohm for the operating point
+.options method=trap maxord=2 rshunt=1e9
+.tran 1.25p 'tstop' 0 1.25p
 
 .control
 run

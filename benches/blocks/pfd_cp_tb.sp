@@ -7,6 +7,8 @@ pfd, charge pump and loop filter bench
 .param phase=0
 .param vhold=0.6
 .param rhold=10
+* pump code 4, about 430 ua
+.param code0=0 code1=0 code2=1
 
 * separate supplies give each block's current
 vdd vdd 0 {vdd}
@@ -16,6 +18,16 @@ vdp vdp 0 {vdd}
 vdc vdc 0 {vdd}
 ven en 0 {vdd}
 iref ibias 0 20u
+
+* code and hold pins behind the logic's 1 kohm
+vc0 c0src 0 {code0*vdd}
+vc1 c1src 0 {code1*vdd}
+vc2 c2src 0 {code2*vdd}
+rc0 c0src icp0 1k
+rc1 c1src icp1 1k
+rc2 c2src icp2 1k
+vhl hlsrc 0 0
+rhl hlsrc hold_in 1k
 
 * reference and feedback sources, 500 mhz, 50 ohm, 50 ps edges
 vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
@@ -32,7 +44,7 @@ xfbload fb vdd fb4 vdd 0 ref_div4
 xclkload clk4b clk4 vdd 0 sg13g2_inv_4
 
 xpfd ref fb en up upb dn dnb vdp 0 pfd
-xcp up upb dn dnb vctrl ibias vdc 0 cp
+xcp up upb dn dnb vctrl ibias icp0 icp1 icp2 hold_in vdc 0 cp
 xlf vctrl 0 loop_filter
 * varactor and comparator load on vctrl
 xwv vctrl 0 cparasitic c=100f
@@ -44,10 +56,10 @@ rh hold vctrl {rhold}
 
 * static pump currents, switches held
 vs vs 0 0.6
-xsu vdd 0 0 vdd vsu ibias2 vdd 0 cp
+xsu vdd 0 0 vdd vsu ibias2 icp0 icp1 icp2 hold_in vdd 0 cp
 isu ibias2 0 20u
 vsu vs vsu 0
-xsd 0 vdd vdd 0 vsd ibias3 vdd 0 cp
+xsd 0 vdd vdd 0 vsd ibias3 icp0 icp1 icp2 hold_in vdd 0 cp
 isd ibias3 0 20u
 vsd vsd vs 0
 
@@ -73,7 +85,33 @@ while k < length(iup)
 end
 let worst = vecmax(abs(mis))*100
 echo mismatch_max_pct = $&worst
+let inom = -(iup[5]+idn[5])/2
+set icp_nominal = $&inom
+let supply = v(vdd)[0]
+set supply = $&supply
 destroy all
+
+* current per code at 0.6 v, mean of up and down
+let code = 0
+while code < 8
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4)
+  let a0 = b0*$supply
+  let a1 = b1*$supply
+  let a2 = b2*$supply
+  alter vc0 = $&a0
+  alter vc1 = $&a1
+  alter vc2 = $&a2
+  op
+  let icode = -(i(vsu)+i(vsd))/2*1e6
+  echo code = $&code icp_ua = $&icode
+  destroy all
+  let code = code + 1
+end
+alter vc0 = 0
+alter vc1 = 0
+alter vc2 = $supply
 
 * replica trim range, vctrl swept past both ends of the window
 * the up gate must stay within a few tens of mV wherever the replica cannot balance
@@ -124,7 +162,7 @@ foreach vc 0.35 0.6 0.85
       echo vctrl = $vc iref_buf_ua = $&a1 iref_div4_ua = $&a2 ipfd_ua = $&a3 icp_ua = $&a4
       let ov = (wupb+wdn)/2*1e12
       let sk = skew*1e12
-      let tstat = q/2/400u*1e12
+      let tstat = q/2/$icp_nominal*1e12
       echo vctrl = $vc overlap_ps = $&ov skew_ps = $&sk static_error_ps = $&tstat
     end
     destroy all
@@ -149,5 +187,17 @@ let h = v(vdd)[0]/2
 meas tran tdiv trig v(clk4) val=$&h rise=1 targ v(clk4) val=$&h rise=2
 let td = tdiv*1e9
 echo ref_div4_period_ns = $&td
+destroy all
+
+* hold from 0.4 v with the detector disabled
+alter ven = 0
+alter vhl = $supply
+alterparam vhold = 0.4
+reset
+tran 50p 2u 0 50p
+meas tran vh find v(vctrl) at=2u
+meas tran th when v(vctrl)=0.59 rise=1
+let tsettle = th*1e6
+echo hold_vctrl_v = $&vh hold_settle_us = $&tsettle
 .endc
 .end

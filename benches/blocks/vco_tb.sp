@@ -7,7 +7,10 @@
 .csparam band={band} cs={cs} tsettle={tsettle} tstop={tstop}
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
-* supplies, the oscillator branch metered on its own
+* supplies, the oscillator branch metered on its own, and the bandgap for the varactor bias's ptat current
+vvddh vddh 0 {vddh}
+xbg vddh vbg ibias iptat 0 bandgap
+rbias vdd ibias 20k
 vvdda vddasrc 0 dc 2.5
 rvdda vddasrc vdda 0.2
 vmeter vdda vddavco dc 0
@@ -42,7 +45,7 @@ rtsel0 t0 tsel0 1k
 rtsel1 t1 tsel1 1k
 
 * oscillator and buffer
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 vddavco vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 iptat vddavco vdd 0 vco
 xbuf tankp tankn clkp clkn vdda 0 vco_buf
 
 * divider clock pair, 4 ma

@@ -51,16 +51,46 @@ class Corner:
             self.vddh = float(re.search(r"\.param vddh=(\S+)", self.header).group(1))
             netlist = "".join((ROOT / f"circuits/{cell}.spice").read_text() + "\n" for cell in CELLS)
         self.netlist = netlist
+        temp = re.search(r"(?im)^\.temp\s+(\S+)", self.header)
+        self.temp = float(os.environ.get("SIGNOFF_TEMP") or (temp.group(1) if temp else "nan"))
         subprocess.run(["bash", str(ROOT / "benches/lib/spiceinit.sh"), str(self.rundir)], check=True)
         (self.rundir / "header.spice").write_text(self.header)
 
     def write_cells(self, extra=()):
-        """cells.spice: the blocks, the parents, bench models, and every kit cell that they use."""
+        """cells.spice: the blocks, the parents, bench models, and every kit cell that they use, each once."""
         text = self.netlist
         for path in list(PARENTS) + list(extra):
             text += "\n" + (ROOT / path).read_text()
         text += kit_cells(text)
-        (self.rundir / "cells.spice").write_text(text)
+        (self.rundir / "cells.spice").write_text(unique_subcircuits(text))
+
+
+def unique_subcircuits(text):
+    """Drops repeated copies of a subcircuit. The signoff netlist carries a kit cell once for every block that uses it."""
+    kept = []
+    seen = {}
+    body = None
+    for line in text.splitlines():
+        words = line.split()
+        if body is None and words and words[0].lower() == ".subckt":
+            body = [line]
+            continue
+        if body is not None:
+            body.append(line)
+            if words and words[0].lower() == ".ends":
+                name = body[0].split()[1].lower()
+                definition = "\n".join(body)
+                if name not in seen:
+                    seen[name] = definition
+                    kept.extend(body)
+                elif seen[name].lower().split() != definition.lower().split():
+                    raise BenchError(f"subcircuit {name} is defined twice, differently")
+                body = None
+            continue
+        kept.append(line)
+    if body is not None:
+        raise BenchError(f"subcircuit {body[0].split()[1]} has no .ends")
+    return "\n".join(kept) + "\n"
 
 
 def kit_cells(text):
@@ -108,18 +138,78 @@ def write_params(rundir, filename, params):
     (rundir / filename).write_text("\n".join(lines) + "\n")
 
 
-def ngspice(rundir, deck, tag):
-    """Runs one deck from benches/ in the run folder; any error voids the run."""
-    text = (ROOT / "benches" / deck).read_text()
-    (rundir / deck).write_text(text)
-    log = rundir / f"{tag}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=out, stderr=subprocess.STDOUT)
-    content = log.read_text(errors="replace")
+def waveform_files(text):
+    """The files that a deck's wrdata lines write."""
+    return re.findall(r"(?im)^\s*wrdata\s+(\S+)", text)
+
+
+# ngspice prints this once when VBIC's thermal-node limiter gets NaN. npn13G2 is VBIC with self-heating, and
+# a Newton iterate of the operating point that leaves an HBT near zero base-emitter voltage gives it.
+THERMAL_NAN = "The temperature limiting function received NaN"
+TRANSIENT_START = "Initial Transient Solution"
+
+
+def check_log(content):
+    """The reason that a log voids its run, or None."""
     bad = re.search(r"(?im)^.*(error|fatal|aborted|timestep too small|singular matrix|could not find).*$", content)
-    if result.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
+    if bad:
+        return bad.group(0).strip()
+    nan = content.find(THERMAL_NAN)
+    start = content.find(TRANSIENT_START)
+    if nan >= 0 and 0 <= start < nan:
+        return "the thermal limiter received NaN inside the transient, not in the operating point"
+    return None
+
+
+def merge_repeated_times(path):
+    """Keeps the last of the rows that wrdata prints with one time.
+
+    Where ngspice cuts its step to around 1e-18 s at a breakpoint, several solutions print with the same
+    11-digit time, and the measurement tool rightly refuses a time that does not increase.
+    """
+    lines = path.read_text().splitlines()
+    kept = lines[:1]
+    last = None
+    for line in lines[1:]:
+        time = line.split()[0] if line.split() else None
+        if time is not None and time == last:
+            kept[-1] = line
+        else:
+            kept.append(line)
+        last = time
+    if len(lines) - len(kept) > len(lines) // 100:
+        raise BenchError(f"{path.name}: {len(lines) - len(kept)} of {len(lines)} rows repeat a time")
+    if len(kept) != len(lines):
+        path.write_text("\n".join(kept) + "\n")
+
+
+def ngspice(rundir, deck, tag):
+    """Runs a deck from benches/, or from an absolute path, in the run folder.
+
+    Any error voids the run, and so does a waveform file that the run did not write itself.
+    """
+    source = Path(deck) if Path(deck).is_absolute() else ROOT / "benches" / deck
+    deck = source.name
+    text = source.read_text()
+    (rundir / deck).write_text(text)
+    waves = [rundir / name for name in waveform_files(text)]
+    for wave in waves:
+        wave.unlink(missing_ok=True)
+    log = rundir / f"{tag}.log"
+
+    # line buffering keeps ngspice's stderr notes in order with its stdout
+    with open(log, "w") as out:
+        result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck], cwd=rundir,
+                                stdout=out, stderr=subprocess.STDOUT)
+    content = log.read_text(errors="replace")
+    reason = check_log(content) or (None if result.returncode == 0 else f"exit {result.returncode}")
+    if reason:
         raise BenchError(f"ngspice {deck} ({tag}) failed: {reason}; log in {log}")
+    for wave in waves:
+        if not wave.exists() or wave.stat().st_size == 0:
+            raise BenchError(f"ngspice {deck} ({tag}) wrote no {wave.name}; log in {log}")
+        merge_repeated_times(wave)
+
     seconds = re.search(r"Transient analysis time = (\S+)", content)
     steps = re.search(r"Transient timepoints = (\d+)", content)
     if seconds and steps:

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# model header for a standalone block run, the same lines that signoff writes for a corner
 set -euo pipefail
 corner=${1:?usage: header.sh tt|slow|fast}
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models

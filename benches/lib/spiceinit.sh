@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# writes .spiceinit into the run folder given: one thread, the kit's OSDI models
 set -euo pipefail
 dir=${1:?usage: spiceinit.sh RUNDIR}
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi

@@ -1,0 +1,95 @@
+import math
+from pathlib import Path
+
+
+class TimingError(Exception):
+    pass
+
+
+def latest_before(edges, time):
+    """The last edge at or before time."""
+    earlier = [edge for edge in edges if edge <= time]
+    if not earlier:
+        raise TimingError(f"no edge before {time:.6g} s")
+    return max(earlier)
+
+
+def chain_delay(fb_edge, stages):
+    """Delay from the oscillator edge that a feedback edge comes from to that edge.
+
+    stages runs from the feedback back to the oscillator: each entry holds the crossings of a stage's input
+    in the polarity that clocks that stage. Every stage must be faster than its input period.
+    """
+    time = fb_edge
+    for edges in stages:
+        time = latest_before(edges, time)
+    return fb_edge - time
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback minus reference time at each reference edge whose feedback edge lies within half a period."""
+    if not reference or not feedback:
+        raise TimingError("no edges to pair")
+    errors = []
+    for edge in reference:
+        nearest = min(feedback, key=lambda other: abs(other - edge))
+        if abs(nearest - edge) < period / 2:
+            errors.append((edge, nearest - edge))
+    return errors
+
+
+def period_frequency(edges, index):
+    """Frequency of the period that starts at edges[index]."""
+    if index < 0:
+        index += len(edges) - 1
+    if not 0 <= index < len(edges) - 1:
+        raise TimingError(f"period {index} lies outside {len(edges)} edges")
+    span = edges[index + 1] - edges[index]
+    if span <= 0:
+        raise TimingError("edges out of order")
+    return 1 / span
+
+
+def gain_ratio(run, probe, kvco, ratio):
+    """Change of feedback frequency over the run, net of the probe's drift, against kvco * delta vctrl / ratio.
+
+    run and probe each give (f_first, f_last, v_first, v_last): the feedback frequency and mean vctrl of the
+    first and last feedback periods.
+    """
+    measured = (run[1] - run[0]) - (probe[1] - probe[0])
+    control = (run[3] - run[2]) - (probe[3] - probe[2])
+    if abs(control) < 1e-4:
+        raise TimingError(f"vctrl moved by {control * 1e3:.3f} mV only, too little to judge the gain")
+    return measured / (kvco * control / ratio)
+
+
+def read_step_response(path):
+    """Rows of `cycle time_s error_s` from nakar_model step."""
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        try:
+            cycle, time, error = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise TimingError(f"{path}:{number}: not `cycle time_s error_s`: {line!r}") from None
+        if len(words) != 3 or not all(map(math.isfinite, (time, error))):
+            raise TimingError(f"{path}:{number}: not `cycle time_s error_s`: {line!r}")
+        rows.append((cycle, time, error))
+    if not rows:
+        raise TimingError(f"{path} holds no rows")
+    return rows
+
+
+def response_error(run, model, step):
+    """Largest difference of two phase-error responses, both as lists by cycle after the step, as a share of it."""
+    count = min(len(run), len(model))
+    if count < 10:
+        raise TimingError(f"only {count} cycles to compare")
+    if run[0] * step <= 0 or model[0] * step <= 0:
+        raise TimingError("a response does not start on the side of the step")
+    return max(abs(a - b) for a, b in zip(run[:count], model[:count])) / abs(step)

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import phase_noise as pn  # noqa: E402
+from bench import ROOT, BenchError  # noqa: E402
+import osc_trim  # noqa: E402
+
+CASES = ROOT / "tests/cases/trim"
+failures = []
+count = 0
+
+
+def check(name, condition):
+    global count
+    count += 1
+    if not condition:
+        failures.append(name)
+
+
+def close(name, value, expected, tolerance):
+    check(f"{name}: {value!r} against {expected!r}", abs(value - expected) <= tolerance * abs(expected))
+
+
+def fails(name, action, text=""):
+    try:
+        action()
+    except BenchError as error:
+        check(name, text in str(error))
+        return
+    check(name + " (no failure)", False)
+
+
+# waveform files
+columns = pn.read_columns(CASES / "wave.txt")
+close("sample between the first points", pn.sample(columns, "v(tankp)", 0.5e-12), 2.25, 1e-12)
+close("sample between the last points", pn.sample(columns, "v(tankn)", 1.5e-12), 2.25, 1e-12)
+close("sample on a point", pn.sample(columns, "v(tankp)", 2e-12), 3.0, 1e-12)
+fails("sample outside the record", lambda: pn.sample(columns, "v(tankp)", 3e-12), "outside")
+fails("garbled waveform", lambda: pn.read_columns(CASES / "wave_garbled.txt"), "not numeric")
+fails("short row", lambda: pn.read_columns(CASES / "wave_short_row.txt"), "columns")
+fails("nan in a waveform", lambda: pn.read_columns(CASES / "wave_nan.txt"), "nan")
+fails("empty waveform", lambda: pn.read_columns(CASES / "empty.txt"), "empty")
+fails("missing waveform", lambda: pn.read_columns(CASES / "absent.txt"), "missing")
+
+# noise spectra, written by ngspice as root densities
+points = pn.spectrum(CASES / "noise.txt")
+close("spectrum squares the root density", pn.at_frequency(points, 1e3), 4e-18, 1e-9)
+close("log-log interpolation", pn.at_frequency(points, 1e3 * math.sqrt(10)), 2e-18, 1e-9)
+fails("frequency outside the sweep", lambda: pn.at_frequency(points, 1e6), "outside")
+fails("negative density", lambda: pn.spectrum(CASES / "noise_negative.txt"), "negative")
+fails("file without a noise spectrum", lambda: pn.spectrum(CASES / "noise_no_spectrum.txt"), "no noise spectrum")
+
+# phase noise from densities
+close("white phase-rate density", pn.phase_noise_db(2 * (2 * math.pi * 1e5) ** 2 * 1e-9, 1e5), -90.0, 1e-9)
+close("frequency density", pn.fm_phase_noise_db(20.0, 1e5), -90.0, 1e-9)
+check("a white source falls 20 dB a decade",
+      abs(pn.phase_noise_db(1.0, 1e6) - pn.phase_noise_db(1.0, 1e5) + 20) < 1e-9)
+
+# Fourier terms of unevenly sampled periodic functions
+phases = [(k + 0.3 * math.sin(k)) / 20 for k in range(20)]
+samples = [(x, 3 + 2 * math.cos(2 * math.pi * x) + 0.5 * math.sin(4 * math.pi * x)) for x in phases]
+terms = pn.fourier(samples, 1.0, range(3))
+close("mean term", abs(terms[0]), 3.0, 0.02)
+close("first harmonic", abs(terms[1]), 1.0, 0.03)
+close("second harmonic", abs(terms[2]), 0.25, 0.05)
+emit = [(k / 20, "emit", 1 + math.cos(4 * math.pi * k / 20)) for k in range(10)]
+tank = [(k / 20, "tankp", math.cos(2 * math.pi * k / 20)) for k in range(20)]
+terms = pn.isf_terms(tank + emit)
+close("emitter mean term", terms["emit"][0], 1.0, 0.01)
+close("emitter term at twice the carrier", terms["emit"][2], 0.25, 0.02)
+check("emitter has no odd terms", terms["emit"][1] == 0.0 and terms["emit"][3] == 0.0)
+close("tank first term", terms["tank"][1], 0.25, 0.02)
+
+
+# kicks: crossings of a drifting oscillator with known phase steps
+def kicked_edges(sensitivity, charge, drift):
+    f0, t0 = 16e9, 1e-9
+    period = 1 / f0
+    spacing = (pn.KICK_SPACING + 1 / pn.TANK_KICKS) * period
+    first = t0 + (pn.ISF_REFERENCE + 1) * period + 0.37 * period
+    kicks = [(first + k * spacing, "tankp" if k < 20 else "emit", charge) for k in range(30)]
+    steps = []
+    edges = []
+    phase_steps = 0.0
+    n = 0
+    time = t0
+    end = kicks[-1][0] + spacing + (pn.ISF_REFERENCE + 1) * period
+    while time < end:
+        # solve f0 (t - t0) + drift (t - t0)^2 / 2 + kicked phase / 2 pi = n
+        target = n
+        t = time
+        for _ in range(50):
+            applied = sum(s for k, s in steps if k + pn.KICK_WIDTH / 2 <= t)
+            value = f0 * (t - t0) + 0.5 * drift * (t - t0) ** 2 + applied / (2 * math.pi) - target
+            t -= value / (f0 + drift * (t - t0))
+        edges.append(t)
+        time = t
+        n += 1
+        for kick_time, node, q in kicks:
+            if edges[-1] < kick_time + pn.KICK_WIDTH / 2 <= edges[-1] + period and all(k != kick_time for k, _ in steps):
+                phase = (kick_time + pn.KICK_WIDTH / 2 - edges[-1]) / period
+                steps.append((kick_time, sensitivity(phase, node) * q))
+        phase_steps = sum(s for _, s in steps)
+    reference_end = kicks[0][0]
+    final_begin = kicks[-1][0] + spacing
+    return edges, kicks, spacing, reference_end, final_begin, phase_steps
+
+
+def known(phase, node):
+    return 2e12 * math.cos(2 * math.pi * phase) + 3e11 if node == "tankp" else 1e12 * math.cos(4 * math.pi * phase)
+
+
+for drift in (0.0, 2e15):
+    edges, kicks, spacing, reference_end, final_begin, _ = kicked_edges(known, 4e-15, drift)
+    results, seen = pn.isf_from_crossings(edges, kicks, spacing, reference_end, final_begin)
+    errors = [abs(value - known(phase, node)) for phase, node, value in results]
+    check(f"kick responses recovered with a drift of {drift:g} Hz/s (worst error {max(errors):.3g} rad/C)",
+          max(errors) < 0.02 * 2e12)
+    check(f"the kick phases span a cycle with a drift of {drift:g} Hz/s",
+          max(p for p, n, _ in results if n == "tankp") - min(p for p, n, _ in results if n == "tankp") > 0.9)
+edges, kicks, spacing, reference_end, final_begin, _ = kicked_edges(lambda p, n: -known(p, n), 4e-15, 0.0)
+results, _ = pn.isf_from_crossings(edges, kicks, spacing, reference_end, final_begin)
+check("a reversed sensitivity reads reversed", all(abs(v + known(p, n)) < 0.02 * 2e12 for p, n, v in results))
+edges, kicks, spacing, reference_end, final_begin, _ = kicked_edges(known, 4e-15, 0.0)
+fails("too few reference crossings", lambda: pn.isf_from_crossings(edges[20:], kicks, spacing, reference_end,
+                                                                   final_begin), "reference")
+
+# white sources from kicks and held noise
+held = [dict(tank=[(1e9, 2e-22), (1e11, 2e-22)], other=[(1e9, 2e-22), (1e11, 2e-22)],
+             emit=[(1e9, 5e-22), (1e11, 5e-22)], tail=[(1e9, 1e-22), (1e11, 1e-22)]) for _ in range(10)]
+held_points = [dict(phase=k / 20) for k in range(10)]
+tank = [(k / 20, "tankp", 2e12 * math.cos(2 * math.pi * k / 20)) for k in range(20)]
+emit = [(k / 20, "emit", 1e12 * math.cos(4 * math.pi * k / 20)) for k in range(10)]
+rates = pn.white_rates(tank + emit, held_points, held, 16e9)
+close("both tank sides", rates["tank_white"], (2e12) ** 2 * 2e-22, 0.02)
+close("emitter node without the tail", rates["pair_emitter_white"], 0.5 * (1e12) ** 2 * 4e-22, 0.02)
+close("tail through the emitter terms", rates["tail_2f0"], 2 * 0.25 * (1e12) ** 2 * 1e-22, 0.02)
+
+
+# the logic's search
+def search(zero, slope, place=lambda code: (18, 0.6)):
+    return osc_trim.trim_search(lambda code, number, band, vctrl: dict(code=code, band=band,
+                                                                       difference=slope * (code - zero)), place)
+
+
+result = search(21.4, 0.9e6)
+check(f"search ends below a zero at 21.4 ({result['final']})", result["final"] == 21 and not result["failure"])
+result = search(5.6, 0.9e6)
+check(f"search ends below a zero at 5.6 ({result['final']})", result["final"] == 5)
+check("search reads five codes", len(result["readings"]) == 5)
+result = search(21.4, -0.9e6)
+check("a reversed sign never changes and is flagged", result["final"] is None and "never changes" in result["failure"])
+result = search(40.0, 0.9e6)
+check("a zero beyond the bank is flagged", result["final"] is None)
+calls = []
+result = search(21.4, 0.9e6, place=lambda code: calls.append(code) or (18 if len(calls) == 1 else 19, 0.6))
+check(f"a band step after the first decision restarts the steps ({[r['code'] for r in result['readings']]})",
+      [r["code"] for r in result["readings"]] == [16, 24, 16, 20, 22, 21] and result["final"] == 21)
+result = search(21.4, 0.9e6, place=lambda code: (18 if code <= 20 else 19, 0.6))
+check("a band that moves with every decision fails after two restarts", result["final"] is None
+      and "more than twice" in result["failure"])
+result = search(21.4, 0.9e6, place=lambda code: None)
+check("no band for a code fails", result["final"] is None and "no band" in result["failure"])
+readings = [dict(code=16, difference=-4e6), dict(code=24, difference=2e6), dict(code=20, difference=-1e6),
+            dict(code=22, difference=0.8e6), dict(code=21, difference=-0.2e6)]
+close("one-code signal", osc_trim.one_code_signal(readings), 1e6, 1e-9)
+close("one-code signal in the other order", osc_trim.one_code_signal(list(reversed(readings))), 1e6, 1e-9)
+check("no signal without both signs", osc_trim.one_code_signal(readings[:1] + readings[2:3]) is None)
+measured = {0: {"a": 1.0}, 16: {"a": 100.0}}
+close("interpolation is log-linear", osc_trim.interpolated(measured, 8)["a"], 10.0, 1e-9)
+
+# tuning curves
+curve = [(0.3, 15.8e9), (0.5, 16.0e9), (0.7, 16.1e9)]
+close("inverse inside the curve", osc_trim.inverse(curve, 15.9e9), 0.4, 1e-9)
+close("inverse past the top", osc_trim.inverse(curve, 16.2e9), 0.9, 1e-9)
+close("inverse below the bottom", osc_trim.inverse(curve, 15.7e9), 0.2, 1e-9)
+parabola = [(v, 16e9 + 1e9 * v - 0.5e9 * v * v) for v in (0.3, 0.5, 0.7, 0.9)]
+close("gain of a parabola", osc_trim.slope(parabola, 0.6), 1e9 - 0.6e9, 1e-6)
+close("gain inside the last segment", osc_trim.slope(parabola, 0.85), 1e9 - 0.85e9, 1e-6)
+close("gain past the top", osc_trim.slope(parabola, 1.0), (parabola[3][1] - parabola[2][1]) / 0.2, 1e-9)
+close("gain below the bottom", osc_trim.slope(parabola, 0.1), (parabola[1][1] - parabola[0][1]) / 0.2, 1e-9)
+
+print(f"cases = {count}")
+print(f"failed_cases = {len(failures)}")
+for name in failures:
+    print(f"# failed: {name}")
+sys.exit(1 if failures else 0)

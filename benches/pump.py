@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+import argparse
+import cmath
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import design  # noqa: E402
+from bench import COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, write_params  # noqa: E402
+
+PERIOD = 1 / design.FREF
+TARGET = design.RATIO * design.FREF
+
+# the top band has the least fixed capacitance, so the largest gain
+TOP_BAND = 0
+# oscillator run: started at the first level, then a step to each level, each read over a window
+OSC_LEVELS = (0.35, 0.45, 0.75, 0.85)
+OSC_START = 2.0e-9
+OSC_RAMP = 0.3e-9
+OSC_SETTLE = 0.2e-9
+OSC_WINDOW = 0.6e-9
+
+# at each window end: a charge balance with vctrl held, then the loop started at the balanced phase
+LOCK_V = (0.4, 0.8)
+TREF = 1e-9
+BALANCE_CYCLES = (2, 4)
+LOCK_CYCLES = 28
+LAST = 20
+MAX_STEP = 20e-12
+# the mean error may move by this much between the two halves of the read window
+SETTLED_PS = 2.0
+
+# filter: crossover at tt, and x = wc/wz = wp/wc
+CROSSOVER = 5.0e6
+RATIO_X = 5.0
+# vctrl loading beside the filter's own C2: varactors of the top band, pump, idle comparator and wire
+VCTRL_LOAD = 0.35e-12
+
+CASES = ROOT / "tests/cases/pump"
+
+
+def band_bits(code):
+    return {f"band{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def icp_bits(code):
+    return {f"icp{bit}": (code >> bit) & 1 for bit in range(3)}
+
+
+def icp_code(band):
+    table = getattr(design, "ICP_TABLE", None)
+    if not table or len(table) != 32:
+        raise BenchError("benches/lib/design.py has no ICP_TABLE of 32 codes")
+    return table[band]
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file with vector names, by name; a missing, short or garbled file fails."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds {len(lines)} lines")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)}")
+    columns = {name: [] for name in ["time", *names]}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise BenchError(f"{path} line {number} has {len(words)} values for {len(header)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
+        if columns["time"] and values[0] < columns["time"][-1]:
+            raise BenchError(f"{path} line {number} goes back in time")
+        columns["time"].append(values[0])
+        for name in names:
+            columns[name].append(values[header.index(name)])
+    return columns
+
+
+def interpolate(times, values, at):
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            span = times[index] - times[index - 1]
+            share = (at - times[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BenchError(f"the record ends at {times[-1]:.4g} s, before {at:.4g} s")
+
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of the component at frequency over [start, stop], which must hold whole periods."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise BenchError(f"the window holds {periods:.4f} periods of {frequency:.4g} Hz")
+    if times[0] > start or times[-1] < stop:
+        raise BenchError(f"the record spans {times[0]:.4g} to {times[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    points = [(start, interpolate(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, interpolate(times, values, stop)))
+
+    # exact for the straight lines between points, so that the large mean adds nothing over whole periods
+    omega = 2 * math.pi * frequency
+    total = 0j
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 <= t0:
+            continue
+        slope = (v1 - v0) / (t1 - t0)
+
+        def primitive(t, v):
+            turn = cmath.exp(-1j * omega * t)
+            return v * turn / (-1j * omega) + slope * turn / omega ** 2
+
+        total += primitive(t1, v1) - primitive(t0, v0)
+    return 2 / (stop - start) * abs(total)
+
+
+def spur_dbc(kvco, ripple, fref):
+    """Narrowband FM sideband of a ripple of peak amplitude ripple at fref."""
+    if kvco <= 0 or ripple <= 0:
+        raise BenchError(f"no spur from a gain of {kvco:.4g} Hz/V and a ripple of {ripple:.4g} V")
+    return 20 * math.log10(kvco * ripple / (2 * fref))
+
+
+def larger_error(errors):
+    """The error of largest magnitude, with its sign."""
+    if not errors:
+        raise BenchError("no static error to compare")
+    return max(errors, key=abs)
+
+
+def oscillator(corner):
+    """Frequencies at each level in the top band, and the charge per volt that vctrl took on the first step."""
+    steps = [OSC_START + OSC_WINDOW + index * (OSC_RAMP + OSC_SETTLE + OSC_WINDOW) for index in range(3)]
+    tstop = steps[-1] + OSC_RAMP + OSC_SETTLE + OSC_WINDOW
+    write_params(corner.rundir, "osc_params.spice", {
+        **band_bits(TOP_BAND), **corner.bias, **{f"v{index + 1}": level for index, level in enumerate(OSC_LEVELS)},
+        **{f"t{index + 2}": time for index, time in enumerate(steps)}, "ramp": OSC_RAMP, "tstop": tstop})
+    ngspice(corner.rundir, "pump_osc.sp", "osc")
+    wave = corner.rundir / "osc_wave.txt"
+    ends = [OSC_START + OSC_WINDOW] + [time + OSC_RAMP + OSC_SETTLE + OSC_WINDOW for time in steps]
+    frequencies = [measure("freq", wave, "v(tankp)-v(tankn)", "--from", end - OSC_WINDOW, "--to", end)["freq_hz"]
+                   for end in ends]
+
+    # the mean current of a 1 V supply is minus its power
+    def mean_current(start, stop):
+        return measure("power", wave, "--supply", "ctrl=1:i(vctrl)", "--from", start, "--to", stop)["power_ctrl_mw"] * 1e-3
+
+    charge = (mean_current(steps[0], steps[0] + OSC_RAMP) - mean_current(OSC_START, steps[0])) * OSC_RAMP
+    return frequencies, charge / (OSC_LEVELS[1] - OSC_LEVELS[0])
+
+
+def gains(corner):
+    """Gain at each end of the window in the top band, and the oscillator's load on vctrl."""
+    frequencies, load = oscillator(corner)
+    if not 0 < load < 2e-12:
+        raise BenchError(f"the oscillator's load on vctrl reads {load * 1e15:.1f} fF")
+    ends = []
+    for first in (0, 2):
+        kvco = (frequencies[first + 1] - frequencies[first]) / (OSC_LEVELS[first + 1] - OSC_LEVELS[first])
+        if kvco <= 0:
+            raise BenchError(f"oscillator gain is not positive from {OSC_LEVELS[first]} to {OSC_LEVELS[first + 1]} V "
+                             f"in band {TOP_BAND}")
+        ends.append(kvco)
+    return ends, load
+
+
+def pump_run(corner, params, tag):
+    write_params(corner.rundir, "pump_params.spice", {**corner.bias, **params})
+    ngspice(corner.rundir, "pump_lock.sp", tag)
+    return corner.rundir / "pump_wave.txt"
+
+
+def lock_end(corner, side, vlock, kvco, load, code):
+    """Static error and ripple at fref, locked at vlock from the phase that balances the pump's charge."""
+    common = {**icp_bits(code), "f0": TARGET, "fref": design.FREF, "tref": TREF, "ten": TREF + 0.5 * PERIOD,
+              "v0": vlock, "kvco": kvco, "cvar": load, "tmax": MAX_STEP}
+
+    # net charge per cycle into vctrl, held at vlock, with the feedback at the fitted frequency
+    start, stop = (TREF + cycles * PERIOD - 0.5 * PERIOD for cycles in BALANCE_CYCLES)
+
+    def balance(theta, tag):
+        wave = pump_run(corner, {**common, "rclamp": 10.0, "theta0": theta, "tstop": stop + 0.1e-9}, tag)
+        power = measure("power", wave, "--supply", "clamp=1:i(vclamp)", "--from", start, "--to", stop)
+        return -power["power_clamp_mw"] * 1e-3 * PERIOD
+
+    # up charge means the feedback lags, and a larger phase moves its edge earlier
+    # a second balance at the first estimate gives the pump's own slope, then the secant
+    charge = balance(0.0, f"balance_{side}")
+    theta = charge / design.ICP_PER_CODE[code] * design.FREF
+    second = balance(theta, f"balance_{side}_2")
+    if second != charge:
+        theta -= second * theta / (second - charge)
+
+    tstop = TREF + (LOCK_CYCLES + 0.25) * PERIOD
+    wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta, "tstop": tstop}, f"lock_{side}")
+    threshold = corner.vdd / 2
+    whole = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST)
+    half = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST // 2)
+    error = whole["phase_error_last_mean_ps"]
+    drift = 2 * (half["phase_error_last_mean_ps"] - error)
+    columns = read_columns(wave, ["v(vctrl)"])
+    end = TREF + (LOCK_CYCLES - 0.25) * PERIOD
+    ripple = tone_amplitude(columns["time"], columns["v(vctrl)"], design.FREF, end - LAST * PERIOD, end)
+    return {"error_ps": error, "drift_ps": drift, "ripple": ripple, "balance_fc": charge * 1e15}
+
+
+def crossover(icp, kvco, r, c1, c2):
+    """Unity-gain frequency of the open loop with the filter r, c1 and c2, by bisection on a log scale."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        return abs(icp * kvco * impedance / (design.RATIO * s))
+
+    low, high = 1e5, 1e9
+    if not gain(low) > 1 > gain(high):
+        raise BenchError(f"no crossover between {low:.3g} and {high:.3g} Hz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def filter_for(product, load):
+    """R, C1 and the filter's own C2 for the design crossover at a pump current times gain of product."""
+    omega = 2 * math.pi * CROSSOVER
+    total = product * RATIO_X / (design.RATIO * omega ** 2)
+    c2 = total / RATIO_X ** 2
+    c1 = total - c2
+    return {"r": RATIO_X / (omega * c1), "c1": c1, "c2": c2, "c2_own": c2 - load}
+
+
+def icp_plan(kvcos, load):
+    """The filter and the code per band that keep every band's crossover nearest the design value."""
+    best = None
+    for step in range(401):
+        product = 200e-6 * min(kvcos) * (600 / 200 * max(kvcos) / min(kvcos)) ** (step / 400)
+        loop = filter_for(product, load)
+        codes, crossovers = [], []
+        for kvco in kvcos:
+            options = [(abs(math.log(crossover(icp, kvco, loop["r"], loop["c1"], loop["c2"]) / CROSSOVER)), code)
+                       for code, icp in enumerate(design.ICP_PER_CODE)]
+            code = min(options)[1]
+            codes.append(code)
+            crossovers.append(crossover(design.ICP_PER_CODE[code], kvco, loop["r"], loop["c1"], loop["c2"]))
+        worst = max(abs(math.log(value / CROSSOVER)) for value in crossovers)
+        if best is None or worst < best[0] - 1e-9:
+            best = (worst, product, loop, codes, crossovers)
+    return best[1:]
+
+
+def icp_table(path):
+    """Prints the code table and filter from the osc bench's band table at tt."""
+    rows = Path(path).read_text().splitlines()
+    if not rows or rows[0].split(",") != ["band", "f_low_hz", "f_high_hz", "kvco_hz_per_v"]:
+        raise BenchError(f"{path} is not an osc_bands.csv")
+    kvcos = {}
+    for row in rows[1:]:
+        band, _, _, kvco = row.split(",")
+        kvcos[int(band)] = float(kvco)
+    if sorted(kvcos) != list(range(32)) or min(kvcos.values()) <= 0:
+        raise BenchError(f"{path} does not hold a positive gain for each of the 32 bands")
+    gains = [kvcos[band] for band in range(32)]
+    product, loop, codes, crossovers = icp_plan(gains, VCTRL_LOAD)
+    print(f"# {path}")
+    for band in range(32):
+        print(f"# band {band:2d}: {gains[band] / 1e6:6.1f} MHz/V, code {codes[band]}, "
+              f"{crossovers[band] / 1e6:.3f} MHz")
+    print(f"icp_kvco_product = {product:.6g}")
+    print(f"crossover_min_mhz = {min(crossovers) / 1e6:.4g}")
+    print(f"crossover_max_mhz = {max(crossovers) / 1e6:.4g}")
+    print(f"r_ohm = {loop['r']:.5g}")
+    print(f"c1_f = {loop['c1']:.5g}")
+    print(f"c2_f = {loop['c2']:.5g}")
+    print(f"c2_own_f = {loop['c2_own']:.5g}")
+    print(f"ICP_TABLE = {codes}")
+
+
+def self_test():
+    """Known answers for the tone, spur and worst-of code, and inputs that must fail."""
+    failures = []
+    cases = []
+
+    def check(name, got, want, tolerance):
+        cases.append(name)
+        if abs(got - want) > tolerance:
+            failures.append(f"{name}: {got:.6g}, expected {want:.6g}")
+
+    # 1 mV at fref on 0.6 V with 3 mV at twice fref and an unrelated 0.2 mV at 37 MHz, on an uneven grid
+    times, values = [], []
+    t = 0.0
+    while t <= 61e-9:
+        times.append(t)
+        values.append(0.6 + 1e-3 * math.sin(2 * math.pi * 500e6 * t + 0.4)
+                      + 3e-3 * math.cos(2 * math.pi * 1e9 * t) + 2e-4 * math.sin(2 * math.pi * 37e6 * t))
+        t += 5e-12 if int(t / 1e-9) % 2 else 13e-12
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "tone.txt"
+        path.write_text("time v(vctrl)\n" + "".join(f"{a:.12e} {b:.12e}\n" for a, b in zip(times, values)))
+        columns = read_columns(path, ["v(vctrl)"])
+    amplitude = tone_amplitude(columns["time"], columns["v(vctrl)"], 500e6, 20e-9, 60e-9)
+    check("tone 1 mV at 500 MHz", amplitude * 1e3, 1.0, 0.02)
+    second = tone_amplitude(columns["time"], columns["v(vctrl)"], 1e9, 20e-9, 60e-9)
+    check("tone 3 mV at 1 GHz", second * 1e3, 3.0, 0.05)
+
+    # 600 MHz/V and 1 mV at 500 MHz: 20 log10(6e-4) = -64.437 dBc
+    check("spur of 1 mV at 600 MHz/V", spur_dbc(600e6, 1e-3, 500e6), -64.437, 0.01)
+    check("spur of 0.1 mV at 600 MHz/V", spur_dbc(600e6, 1e-4, 500e6), -84.437, 0.01)
+
+    check("larger error, positive first", larger_error([3.0, -7.0]), -7.0, 0)
+    check("larger error, negative first", larger_error([-7.0, 3.0]), -7.0, 0)
+    check("larger error, smaller second", larger_error([9.0, -2.0]), 9.0, 0)
+
+    def must_fail(name, action):
+        cases.append(name)
+        try:
+            action()
+        except BenchError:
+            return
+        failures.append(f"{name}: accepted")
+
+    must_fail("missing file", lambda: read_columns(CASES / "absent.txt", ["v(vctrl)"]))
+    must_fail("garbled row", lambda: read_columns(CASES / "garbled.txt", ["v(vctrl)"]))
+    must_fail("header only", lambda: read_columns(CASES / "header_only.txt", ["v(vctrl)"]))
+    must_fail("wrong column", lambda: read_columns(CASES / "no_vctrl.txt", ["v(vctrl)"]))
+    must_fail("window of 2.5 periods", lambda: tone_amplitude(times, values, 500e6, 20e-9, 25e-9))
+    must_fail("window past the record", lambda: tone_amplitude(times, values, 500e6, 40e-9, 80e-9))
+    must_fail("spur of no ripple", lambda: spur_dbc(600e6, 0.0, 500e6))
+
+    for failure in failures:
+        print(f"failed: {failure}")
+    print(f"pump_measure_cases = {len(cases)}")
+    print(f"pump_measure_failed = {len(failures)}")
+    return not failures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
+    parser.add_argument("--test", action="store_true", help="the measurement code's own cases")
+    parser.add_argument("--icp-table", metavar="CSV", help="the code table and filter from an osc_bands.csv")
+    args = parser.parse_args()
+    if args.test:
+        sys.exit(0 if self_test() else 1)
+    if args.icp_table:
+        try:
+            icp_table(args.icp_table)
+        except BenchError as error:
+            fail(str(error))
+        return
+
+    corner = Corner(args.corner, "pump")
+    corner.write_cells(["benches/lib/osc_divider_pd.spice"])
+    try:
+        corner.bias = bias_point(corner)
+        kvcos, load = gains(corner)
+        code = icp_code(TOP_BAND)
+        locks = [lock_end(corner, side, vlock, kvco, load, code)
+                 for side, vlock, kvco in zip(("low", "high"), LOCK_V, kvcos)]
+
+        for side, kvco, lock in zip(("low", "high"), kvcos, locks):
+            print(f"kvco_{side}_mhz_per_v = {kvco / 1e6:.4g}")
+            print(f"balance_{side}_fc = {lock['balance_fc']:.4g}")
+            print(f"static_error_{side}_ps = {lock['error_ps']:.4g}")
+            print(f"settle_drift_{side}_ps = {lock['drift_ps']:.4g}")
+            print(f"ripple_{side}_uv = {lock['ripple'] * 1e6:.4g}")
+        for side, lock in zip(("low", "high"), locks):
+            if abs(lock["drift_ps"]) > SETTLED_PS:
+                raise BenchError(f"the static error at the {side} end moved by {lock['drift_ps']:.2f} ps between the "
+                                 f"halves of the last {LAST} cycles, so the loop has not settled")
+
+        worst = max(range(2), key=lambda index: kvcos[index])
+        print(f"icp_code = {code}")
+        print(f"varactor_load_ff = {load * 1e15:.4g}")
+        print(f"ref_spur_dbc = {spur_dbc(kvcos[worst], locks[worst]['ripple'], design.FREF):.4g}")
+        print(f"static_phase_error_ps = {abs(larger_error([lock['error_ps'] for lock in locks])):.4g}")
+        print_cost()
+    except BenchError as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
