@@ -4,7 +4,7 @@ import statistics
 import subprocess
 
 import design
-from bench import COST, ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl
+from bench import ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl
 
 MODEL = ROOT / "build/bin/nakar_model"
 
