@@ -643,8 +643,9 @@ void manual_override(Bench& bench)
         failures.push_back("no lock");
     run.monitor.codes_may_change = true;
     const Controls locked = run.loop.controls();
-    if (locked.icp != 3)
-        failures.push_back("icp not 3 from the table");
+    if (locked.icp != bench.base.icp_code[locked.band])
+        failures.push_back(format("icp %d, not the table's %d for band %d", locked.icp,
+                                  bench.base.icp_code[locked.band], locked.band));
 
     run.write(reg_band_manual, 5);
     run.write(reg_cs_manual, 7);

@@ -19,7 +19,12 @@ $(LOGIC_OBJ)/reset_test_self.vvp: tb/reset_test.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -DFORCE_UNKNOWN -o $@ tb/reset_test.sv $(RTL)
 
-logic-bench: build/bin/logic_bench $(LOGIC_OBJ)/reset_test.vvp $(LOGIC_OBJ)/reset_test_self.vvp
+# the parameters follow the logic's pump table, so they are written at build time
+$(LOGIC_OBJ)/typical.params: tests/cases/logic/make_params.py rtl/nakar_ctrl.sv
+	@mkdir -p $(@D)
+	python3 tests/cases/logic/make_params.py $@
+
+logic-bench: build/bin/logic_bench $(LOGIC_OBJ)/typical.params $(LOGIC_OBJ)/reset_test.vvp $(LOGIC_OBJ)/reset_test_self.vvp
 	vvp -n $(LOGIC_OBJ)/reset_test_self.vvp | grep -q '^reset_unknown_outputs = [1-9]'
-	build/bin/logic_bench tests/cases/logic/typical.params
+	build/bin/logic_bench $(LOGIC_OBJ)/typical.params
 	vvp -n $(LOGIC_OBJ)/reset_test.vvp

@@ -1,5 +1,7 @@
 import math
 import pathlib
+import re
+import sys
 
 RATIO = 32
 ICP_PER_CODE = [200e-6 + code * 400e-6 / 7 for code in range(8)]
@@ -37,6 +39,18 @@ def band_frequency(band, vctrl):
     return centre + kvco * x * (1 - 0.25 * x)
 
 
+def icp_table():
+    """The pump code of every band, from the logic's table (band 31 first there)."""
+    text = (pathlib.Path(__file__).resolve().parents[3] / "rtl/nakar_ctrl.sv").read_text()
+    match = re.search(r"ICP_TABLE\s*=\s*\{([^}]*)\}", text)
+    if not match:
+        raise SystemExit("rtl/nakar_ctrl.sv holds no ICP_TABLE")
+    codes = [int(code) for code in re.findall(r"3'd(\d)", match.group(1))]
+    if len(codes) != 32:
+        raise SystemExit(f"ICP_TABLE holds {len(codes)} codes, not 32")
+    return codes[::-1]
+
+
 def numbers(values):
     return " ".join(f"{v:.9g}" for v in values)
 
@@ -54,7 +68,7 @@ def main():
         lines.append(f"pump_up_a_{code} = {numbers(icp * s for s in UP_SHAPE)}")
         lines.append(f"pump_down_a_{code} = {numbers(icp * s for s in DOWN_SHAPE)}")
     lines += [
-        "icp_code = " + " ".join(["3"] * 32),
+        "icp_code = " + " ".join(str(code) for code in icp_table()),
         "noise_offset_hz = 1e4 1e5 1e6 1e7 1e8",
         "pump_noise_a2_per_hz = 1e-22 1e-22 1e-22 1e-22 1e-22",
         "filter_r_ohm = 4360",
@@ -84,9 +98,10 @@ def main():
         "reference_source_dbc_per_hz = -150",
         "ldo_start_s = 2.5e-6",
     ]
-    path = pathlib.Path(__file__).with_name("typical.params")
-    path.write_text("\n".join(lines) + "\n")
+    pathlib.Path(sys.argv[1]).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: make_params.py OUTPUT")
     main()
