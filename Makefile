@@ -2,41 +2,57 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 CONFIG := signoff/nakar.toml
 
-.PHONY: all test signoff loop bench fi-sweep loop-single drift plots clean
+.PHONY: all test unit-tests signoff loop bench fi-sweep loop-single trim-full plots clean
 
-all: measure
+all: measure model build/bin/logic_bench
 
 include model/measure/rules.mk
 include model/loop/rules.mk
 include tb/rules.mk
 
 # the loop at one corner, through signoff
-loop: measure
+loop: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # one bench at one corner
-bench: measure
+bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # recorded runs, outside CI
-fi-sweep: measure
+fi-sweep: all
 	python3 benches/fi_sweep.py --corner $(CORNER)
 
-loop-single: measure
+loop-single: all
 	python3 benches/loop.py --corner $(CORNER) --single
 
-drift: measure
-	python3 benches/drift.py
+trim-full: all
+	python3 benches/osc_trim.py --corner $(CORNER) --full
 
 # needs matplotlib, and the run folders that osc and loop leave in build/
 plots:
 	python3 doc/plots.py
 
-signoff: measure
+signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# the unit tests run last, so that their count closes the log
-test: signoff test-measure
+# the unit tests run last, and their summed count closes the log
+test: signoff unit-tests
+
+UNIT_TESTS := \
+	"build/bin/test_measure tests/cases/measure $(MEASURE_OBJ)/scratch" \
+	"build/bin/test_model tests/cases/model $(MODEL_OBJ)/scratch" \
+	"python3 benches/lib/test_bench.py" \
+	"python3 benches/lib/test_phase_noise.py"
+
+unit-tests: build/bin/test_measure build/bin/test_model
+	@status=0; : > build/unit.log; \
+	for test in $(UNIT_TESTS); do \
+	  $$test > build/unit.part 2>&1 || status=1; \
+	  cat build/unit.part; cat build/unit.part >> build/unit.log; \
+	done; \
+	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { passed += $$1; failed += $$3 } \
+	     END { printf "%d passed, %d failed\n", passed, failed }' build/unit.log; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -360,6 +360,8 @@ def code_noise(rates, row, low, kvco):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
+    parser.add_argument("--full", action="store_true",
+                        help="go on to the phase-noise sweep after a failed search, for the record")
     args = parser.parse_args()
     corner = Corner(args.corner, "osc_trim")
     problems = []
@@ -398,6 +400,9 @@ def main():
             worst = max(abs(((r["a1"] + r["a2"]) / 2 - TARGET) / gain(calibration, "I1", r["vctrl"]))
                         for r in search["readings"])
             print(f"# the I1 readings sit within {worst * 1e3:.1f} mV of the vctrl that holds {TARGET / 1e9:g} GHz")
+        # without a rule code the row has no figure, so the phase-noise sweep would only cost time
+        if search["failure"] and not args.full:
+            raise BenchError(search["failure"])
         trim_band = search.get("band") or band
         places = []
         for code in range(CODES):
@@ -439,6 +444,9 @@ def main():
                 print(f"half_step_change_lsb = {moved:.3g}")
                 if moved >= CONVERGENCE_SHARE:
                     problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
+
+        if problems and not args.full:
+            raise BenchError("; ".join(problems))
 
         # the sweep's own frequencies move each code's control voltage onto the target for the kicked runs
         errors = [(row["f"] - TARGET) / gain(calibration, "I3", row["vctrl"]) for row in sweep]

@@ -184,8 +184,7 @@ close("gain inside the last segment", osc_trim.slope(parabola, 0.85), 1e9 - 0.85
 close("gain past the top", osc_trim.slope(parabola, 1.0), (parabola[3][1] - parabola[2][1]) / 0.2, 1e-9)
 close("gain below the bottom", osc_trim.slope(parabola, 0.1), (parabola[1][1] - parabola[0][1]) / 0.2, 1e-9)
 
-print(f"cases = {count}")
-print(f"failed_cases = {len(failures)}")
 for name in failures:
     print(f"# failed: {name}")
+print(f"{count - len(failures)} passed, {len(failures)} failed")
 sys.exit(1 if failures else 0)
