@@ -42,7 +42,8 @@ UNIT_TESTS := \
 	"build/bin/test_measure tests/cases/measure $(MEASURE_OBJ)/scratch" \
 	"build/bin/test_model tests/cases/model $(MODEL_OBJ)/scratch" \
 	"python3 benches/lib/test_bench.py" \
-	"python3 benches/lib/test_phase_noise.py"
+	"python3 benches/lib/test_phase_noise.py" \
+	"python3 benches/pump.py --test"
 
 unit-tests: build/bin/test_measure build/bin/test_model
 	@status=0; : > build/unit.log; \

@@ -107,7 +107,7 @@ echo "$figures"
 echo "cpu_s = $cpu"
 
 # a figure resting on an aborted analysis or a failed measure is no figure
-problems=$(grep -Ei 'timestep too small|simulation\(s\) aborted|measure .*fail|out of interval|error' "$deck.log" || true)
+problems=$(grep -Ei 'timestep too small|simulation\(s\) aborted|measure .*fail|out of interval|\berror\b' "$deck.log" || true)
 if [ $status -ne 0 ] || [ -z "$figures" ] || [ -n "$problems" ]; then
   [ -z "$problems" ] || echo "$problems" | head -5 >&2
   echo "crossings.sh: $deck at $crossing did not run cleanly (ngspice status $status), see $run/$deck.log" >&2

@@ -65,8 +65,11 @@ xwire_dnb dnb 0 cparasitic c=3f
 xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_fb fb 0 cparasitic c=10f
 
-* started at the lock voltage, the bandgap held at its own operating point
-.ic v(vctrl)={v0} v(xlf.mid)={v0} v(xosc.theta)={theta0} v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
+* started at the lock voltage
+* the regulator is only led to its own operating point, since holding it there fails the operating point of some
+* mismatch samples at slow
+.ic v(vctrl)={v0} v(xlf.mid)={v0} v(xosc.theta)={theta0}
+.nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
 .options method=trap maxord=2
 .tran {tmax} {tstop} 0 {tmax}
 
