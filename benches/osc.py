@@ -169,10 +169,13 @@ def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN):
     for old in (wave, nets_wave):
         old.unlink(missing_ok=True)
     signals = "v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)" + (" v(fb)" if chain == FULL_CHAIN else "")
-    control = (".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    net_signals = " ".join(f"v({n})" for n in nets)
+    kept = " ".join(dict.fromkeys((signals + " " + net_signals).split()))
+    # storing only the written vectors saves transient time and changes no value
+    control = (f".control\nsave {kept}\nrun\nset wr_singlescale\nset wr_vecnames\n"
                f"rusage trantime tranpoints\nwrdata {wave.name} {signals}\n")
     if nets:
-        control += f"wrdata {nets_wave.name} " + " ".join(f"v({n})" for n in nets) + "\n"
+        control += f"wrdata {nets_wave.name} {net_signals}\n"
     (corner.rundir / "osc_control.spice").write_text(control + "quit\n.endc\n")
     ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
     for path in (wave, nets_wave) if nets else (wave,):
