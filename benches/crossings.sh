@@ -7,31 +7,10 @@ set -euo pipefail
 usage="usage: crossings.sh DECK CROSSING [NAME=VALUE ...] or crossings.sh --header CROSSING"
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
-models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 header() {
-  local mos res cap hbt vdd vddh temp
-  case $1 in
-    ss_cold)                mos=ss; res=wcs; cap=wcs; hbt=wcs; vdd=1.14; vddh=3.135; temp=-40 ;;
-    ff_hot_low)             mos=ff; res=bcs; cap=bcs; hbt=bcs; vdd=1.14; vddh=3.135; temp=125 ;;
-    slow_mos_fast_passives) mos=ss; res=bcs; cap=bcs; hbt=wcs; vdd=1.14; vddh=3.135; temp=125 ;;
-    fast_mos_slow_passives) mos=ff; res=wcs; cap=wcs; hbt=bcs; vdd=1.26; vddh=3.465; temp=-40 ;;
-    tt|slow|fast) bash "$root/benches/lib/header.sh" "$1"; return ;;
-    *) echo "crossings.sh: unknown crossing $1" >&2; return 2 ;;
-  esac
-  cat <<TEXT
-* $1
-.lib $models/cornerMOSlv.lib mos_$mos
-.lib $models/cornerMOShv.lib mos_$mos
-.lib $models/cornerRES.lib res_$res
-.lib $models/cornerCAP.lib cap_$cap
-.lib $models/cornerHBT.lib hbt_$hbt
-.lib $models/cornerDIO.lib dio_$mos
-.temp $temp
-.param vdd=$vdd
-.param vddh=$vddh
-TEXT
+  bash "$root/benches/lib/header.sh" "$1"
 }
 
 if [ "${1:-}" = --header ]; then
