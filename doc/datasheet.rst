@@ -1,12 +1,59 @@
 NAKAR datasheet
 ===============
 
-NAKAR multiplies a 487.5 to 512.5 MHz reference by 32 to make the 15.6 to 16.4 GHz transmit clock of a 32 Gb/s half-rate serializer on IHP SG13G2. An npn13G2 cross-coupled LC oscillator with a 5-bit band bank, AC-coupled MOS varactors and a Hegazi-Abidi tail filter is locked by a tri-state PFD of kit flip-flops and a cascoded current-steering pump into a second-order filter. Three HBT CML divide-by-2 stages, an AC-coupled converter and a TSPC divide-by-4 close the loop. A bandgap and an LDO with an sg13_hv_pmos pass device make the 2.5 V analog rail (vdda) from the 3.3 V supply. An HBT CML buffer drives the serializer's clock load of 50 fF a side through coupling capacitors.
+NAKAR multiplies a 487.5 to 512.5 MHz reference by 32 to make the 15.6 to 16.4 GHz transmit clock of a 32 Gb/s half-rate serializer on IHP SG13G2. It is hard IP with its own supply regulator. An npn13G2 cross-coupled LC oscillator with a 5-bit band bank, AC-coupled MOS varactors and a Hegazi-Abidi tail filter is locked by a tri-state PFD of transistor latches and a cascoded current-steering pump with a 3-bit current setting into a second-order filter. Three HBT CML divide-by-2 stages, an AC-coupled converter and a TSPC divide-by-4 close the loop. A bandgap and an LDO with an sg13_hv_pmos pass device make the 2.5 V analog rail (vdda) from the 3.3 V supply. An HBT CML buffer drives the serializer's clock load of 50 fF a side through coupling capacitors.
 
-Every figure below comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, and names the run that made it. Nothing has been extracted yet. Random jitter and phase noise are not given, because the noise estimate (impulse sensitivity and .noise) is not built yet. The control logic, the C++ loop model and the drawn oscillator core do not exist yet, so cold start, calibration, jitter, ripple and loop dynamics have no figures. ``signoff/pending`` lists every row that is open.
+The tail filter is the design's special technique. The tail inductor resonates with the emitter-node capacitance near twice the carrier, and a 5-bit C_S bank at that node is trimmed at start-up by the bias-step rule of "Dependence of LC VCO Oscillation Frequency on Bias Current" (Section IV). With the loop locked, the tail steps between two small currents I1 and I2, and the code is kept at which the carrier does not move. The control logic nakar_ctrl (SystemVerilog, clocked at ref/4) runs this trim together with the start-up sequence, the band search, re-centring of the control voltage, lock detection and a serial register port. A clocked comparator on vctrl gives the logic the trim's sign and the window tests.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Supply
+   * - ref_buf, ref_div4
+     - reference input buffer, and the ref/4 logic clock clk_ctrl
+     - vdd
+   * - pfd
+     - tri-state PFD of true single-phase latches
+     - vdd
+   * - cp
+     - current-steering pump in eight codes, with an equaliser and a replica loop
+     - vdd
+   * - loop_filter
+     - R, C1 and C2 of rppd and cap_cmim
+     -
+   * - cmp
+     - clocked comparator on vctrl, with a trim mode, two window modes and idle
+     - vdd, thresholds from vdda
+   * - vco_core, coil, tail_inductor, vco
+     - oscillator with band and C_S banks, tail legs and varactor bias, and its pi-model inductors
+     - vdda, vdd
+   * - vco_buf
+     - emitter followers that isolate the tank
+     - vdda
+   * - cml_div2
+     - three HBT CML divide-by-2 stages of 4.0, 2.5 and 2.0 mA
+     - vdda
+   * - cml2cmos, tspc_div4, tspc_div8
+     - AC-coupled converter at 2 GHz, the last divide-by-4 and the divide-by-8 for the band count
+     - vdd
+   * - out_buf
+     - HBT CML output buffer
+     - vdda
+   * - bandgap, ldo
+     - 1.2 V reference with the pump bias and a PTAT current, and the 2.5 V regulator
+     - vddh
+   * - nakar_ctrl
+     - control logic (``rtl/``)
+     - vdd
+
+Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The runs were made on the uncommitted work tree of 2026-12-22 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. Each table gives its state. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
 
 Operating conditions
 --------------------
+
+The reference is a 1.2 V CMOS clock of 487.5 to 512.5 MHz. The supplies are 3.3 V (vddh) and 1.2 V (vdd), each within 5 %, over -40 to 125 C. The sign-off corners move process, supplies and temperature together.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +79,12 @@ Operating conditions
      - 3.465 V
      - -40 C
 
-Ports
------
+Four further crossings of these ranges are run outside CI (see Corner crossings).
+
+Top-level ports
+---------------
+
+These are the ports of ``circuits/nakar.spice``. Every control input is a logic level on vdd driven by nakar_ctrl, whose own ports (serial port, lock and cal_fail among them) are listed under Control logic.
 
 .. list-table::
    :header-rows: 1
@@ -50,97 +101,458 @@ Ports
    * - clk_out_p, clk_out_n
      - output
      - 16 GHz differential, AC-coupled into 50 fF a side
-   * - band0 to band4, cs0 to cs4, tsel0, tsel1
+   * - band0 to band4
      - input
-     - band code (a higher code is a lower frequency), C_S code at the emitter node, tail setting (11 for I3 = 4 mA, 01 for I1, 10 for I2, 00 off)
+     - band code, a higher code adds capacitance and lowers the frequency
+   * - cs0 to cs4
+     - input
+     - C_S code at the emitter node, a higher code adds capacitance and lowers the tail resonance
+   * - tsel0, tsel1
+     - input
+     - tail setting, 11 for I3 (16 legs, 4 mA), 01 for I1 (8 legs, 2.0 mA), 10 for I2 (10 legs, 2.5 mA), 00 off
+   * - icp0 to icp2
+     - input
+     - pump current code, 0 to 7
+   * - hold
+     - input
+     - high forces vctrl to vdd/2 (0.6 V) through about 10 kohm while the PFD is disabled
+   * - tail_pre
+     - input
+     - high precharges the tail reference filter, must be low in lock
    * - pfd_en
      - input
-     - low holds both PFD flip-flops in reset
+     - low holds the PFD in reset
    * - rst_n
      - input
      - reset of the ref/4 divider
-   * - cmp_clk, cmp_sample, cmp_sel0, cmp_sel1, cmp_out
-     - input, output
-     - clocked comparator on vctrl (window thresholds 0.45 and 0.75 V from vdda, or a sample-and-compare on one capacitor)
-   * - clk_ctrl, fb8
+   * - cmp_sample, cmp_sel0, cmp_sel1
+     - input
+     - comparator sample and mode (see Comparator)
+   * - cmp_out
      - output
-     - ref/4 logic clock and the feedback divided by 8
+     - comparator decision, taken on the rising clk_ctrl edge
+   * - clk_ctrl
+     - output
+     - ref/4, the logic clock and the comparator's clock
+   * - fb8
+     - output
+     - feedback divided by 8, 62.5 MHz in lock at 500 MHz
 
-These are the ports of ``circuits/nakar.spice``. The codes and controls come from nakar_ctrl once it exists.
+Control logic
+-------------
 
-Loop
-----
+nakar_ctrl (``rtl/nakar_ctrl.sv`` with ``rtl/nakar_spi.sv`` and ``rtl/nakar_fbcount.sv``) is synthesisable SystemVerilog clocked at ref/4, 121.9 to 128.1 MHz over the reference range. Every output is registered. rst_n is asserted asynchronously and released through two flip-flops, and sclk, csn, mosi and cmp_out each pass two flip-flops into clk. fb8 clocks its own 9-bit Gray counter, which crosses into clk through two flip-flops and is differenced there, so a window count needs no handshake.
 
-The loop bench (``benches/loop.py``) first finds, at the corner, the band and control voltage at which the transistor oscillator runs at 16.0 GHz on the regulator with its real loads, and the oscillator gain there. The settling run then drives the transistor reference buffer, PFD, pump, filter, comparator and bandgap with a phase-domain oscillator and divider fitted to those values, from a 100 ps feedback lag and 10 mV off the lock voltage, for 1.2 us. The transistor run is the whole loop on transistors (``circuits/nakar.spice``): the detector is held off while the oscillator and dividers start, then opens with the buffered reference 100 ps ahead of the first feedback edge, and the run lasts ten reference cycles. The correction ratio is the change of the charge-weighted control voltage over those cycles against what 400 uA and 38.0 pF predict from the measured phase errors, counted from the settled error of the settling run. Power is averaged over the same ten cycles.
+.. list-table::
+   :header-rows: 1
 
-.. list-table:: Loop bench, in the signoff run of commit ff454ba in a fresh clone (schematic)
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - ref/4 (clk_ctrl)
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - fb8
+     - input
+     - feedback divided by 8
+   * - cmp_out
+     - input
+     - comparator decision
+   * - sclk, csn, mosi, miso
+     - serial
+     - register port, SPI mode 0, sclk at most 10 MHz
+   * - band[4:0], cs[4:0], tsel[1:0]
+     - output
+     - band code, C_S code and tail setting
+   * - icp[2:0]
+     - output
+     - pump current code of the band, from ICP_TABLE
+   * - hold, pfd_en
+     - output
+     - vctrl forced with the PFD off, or the loop closed, always complementary
+   * - tail_pre
+     - output
+     - asserted during the bias wait and for 13 clk cycles after every change of tsel
+   * - cmp_sample, cmp_sel[1:0]
+     - output
+     - comparator sample and mode
+   * - lock, cal_fail
+     - output
+     - lock detected, calibration failed
+
+Registers
+~~~~~~~~~
+
+Frames are 16 bits with csn low, MSB first. Bit 15 is 1 for a read, bits 14 to 8 are the address and bits 7 to 0 the data. mosi is sampled on the rising sclk edge. miso changes after the falling edge, three clk cycles late through the synchronisers, during the eight data bits of a read. A read of an unused address returns 0. Waits are in units of four clk cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x00
+     - state
+     - read
+     - 0
+     - sequencer state, 19 in lock
+   * - 0x01
+     - flags
+     - read
+     - 0
+     - bit 0 lock, 1 cal_fail, 2 re-centring failed, 3 no sign change or wrong sign at a range end, 4 retries exhausted, 5 restarts exhausted, 6 lock lost since reset, 7 a trim has succeeded
+   * - 0x02
+     - band
+     - read
+     - 16
+     - band code of the sequencer
+   * - 0x03
+     - cs
+     - read
+     - 16
+     - C_S code of the sequencer
+   * - 0x04
+     - trim_result
+     - read
+     - 0
+     - last search result, before the offset
+   * - 0x05
+     - attempts
+     - read
+     - 0
+     - bits 1:0 retries, bits 5:4 restarts of the last trim
+   * - 0x06
+     - last_count
+     - read
+     - 0
+     - count of the last window, 255 at most
+   * - 0x07
+     - relocks
+     - read
+     - 0
+     - relocks after a loss of lock, 255 at most
+   * - 0x10
+     - bias_wait
+     - read, write
+     - 97
+     - bias wait after reset or restart
+   * - 0x11
+     - band_settle
+     - read, write
+     - 4
+     - wait after a band change in the search
+   * - 0x12
+     - acquire_wait
+     - read, write
+     - 25
+     - wait after the loop closes, after a re-centring step and after I3 returns
+   * - 0x13
+     - trim_settle
+     - read, write
+     - 16
+     - wait in each tail state of a reading
+   * - 0x14
+     - cs_offset
+     - read, write
+     - 0
+     - signed code offset added to the search result
+   * - 0x15
+     - cs_default
+     - read, write
+     - 16
+     - C_S code before any successful trim, bits 4:0
+   * - 0x16
+     - windows
+     - read, write
+     - 0x22
+     - bits 3:0 lock_windows, bits 7:4 loss_windows
+   * - 0x17
+     - loss_tolerance
+     - read, write
+     - 2
+     - summed count error allowed in lock
+   * - 0x20
+     - override
+     - read, write
+     - 0
+     - bit 0 band, 1 cs, 2 tsel, 3 icp from the registers below, bit 4 loop held open
+   * - 0x21 to 0x24
+     - manual codes
+     - read, write
+     - 16, 16, 3, 3
+     - band, cs, tsel and icp when overridden
+   * - 0x25
+     - restart
+     - write
+     -
+     - bit 0 restarts the sequence from the bias wait
+
+ICP_TABLE, a localparam of ``rtl/nakar_ctrl.sv`` with band 31 first, holds one 3-bit pump code for each band. The same table is kept in ``benches/lib/design.py`` for the benches, and the model bench fails if the two differ. Its derivation is given under Loop filter and pump code.
+
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+After reset the tail is at I3 with tail_pre asserted, and vctrl is held at mid window. The steps and their durations at the 487.5 MHz reference below come from the cold_487_5 case of the logic bench on the C++ loop model (run before 00:05 UTC, when ICP_TABLE held code 3 in every band). They are model figures, on the first cut's oscillator tables described under Logic bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Time at 487.5 MHz (us)
+   * - bias wait
+     - 388 clk cycles with tail_pre asserted (3.03 us at 128.125 MHz)
+     - 3.2
+   * - band search
+     - five windows of 256 cycles, each after 16 cycles of settling, with vctrl held
+     - 11.2
+   * - acquisition
+     - loop closed, 100 cycles, then a window test
+     - 0.9
+   * - tail trim
+     - tail to I1, five readings, one search restart after a band step in this run
+     - 8.9
+   * - hand-over
+     - I3 restored, 100 cycles, window test, two lock windows
+     - 5.2
+   * - total
+     -
+     - 29.4
+
+The regulator starts within the bias wait (1.96 to 2.38 us, see Regulator), so it adds nothing at the three corners. The model bench's own cold starts with the characterised blocks are given under Loop model. A reading with its window tests takes about 1.5 us. The worst sequence that the retry limits allow (two restarts after the fourth decision and three retries, with their band steps) adds about 20 us and would exceed the specification's 40 us. No case of the logic bench reaches it.
+
+Band search
+~~~~~~~~~~~
+
+fb8 edges are counted over W = 256 clk cycles. In lock the count is 128 at any reference frequency, and a count above 128 means the oscillator is fast, so the trial bit is kept and the band code rises. The five trials leave the counts of the two bands around the target, the last kept trial (above 128) and the last cleared one (at or below 128), and the nearer of the two is taken without another window. Band 0 is never a trial code, so when every trial is cleared one more window counts band 0. One count is 0.78 % of the carrier, more than one band step, so the choice can be one band off, and re-centring corrects it.
+
+Re-centring
+~~~~~~~~~~~
+
+The window test compares vctrl with 0.45 V (cmp_sel = 01) and 0.75 V (cmp_sel = 10) and reads each decision six clk cycles after the mode is set. Below 0.45 V the band code rises by one, above 0.75 V it falls by one, and the test repeats after the acquisition wait. After three steps, or when the band is already at 0 or 31, cal_fail is flagged. The test runs after the loop closes, after the tail enters I1, after each C_S decision at I1, after each pair of tail states at I2 (where it only accepts or discards the reading) and after I3 is restored. The comparator is idle (cmp_sel = 11) during waits, during the band search and from the hand-over on, because its window mode kicks vctrl.
+
+Note that at slow the comparator's upper window needs up to 14 clk cycles after a 0.3 V step of vctrl and a switch from the lower window before it decides right (see Comparator), so the first decisions of such a re-centring can be wrong there.
+
+Tail trim
+~~~~~~~~~
+
+A reading is taken at I1 with cmp_sel = 00 and cmp_sample high for four cycles. cmp_sample then falls, tsel steps to I2, and after the trim settling time the decision is read. out = 1 means vctrl rose, so f(I2) < f(I1), the tail resonance lies above twice the carrier and C_S must grow. The search starts at code 16 and steps by 8, 4, 2 and 1 toward the decided sign, saturating at 0 and 31. The fifth reading keeps the last code if it says grow and takes the code below otherwise, which gives the result of a 5-bit successive approximation. The signed cs_offset is then added, saturating at 0 and 31.
+
+A reading whose window test at I2 fails is discarded, and the band steps by one away from the crossed threshold before the reading is repeated at I1. Any band step after the first decision restarts the search from the current code with steps of 8, 4, 2 and 1, because the zero of f(I2) - f(I1) follows vctrl. Three retries and two restarts are allowed.
+
+cal_fail is flagged, C_S returns to the last good code and the loop is still closed when the retries or restarts run out, when re-centring fails, when the readings never change sign, or when a reading at code 31 says grow or one at code 0 says shrink. The last good code is the result of the last successful trim, or cs_default before any.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+After the hand-over, windows of 256 cycles run back to back. Lock is asserted after lock_windows (2) windows in a row with a count within one of 128. Because the windows are contiguous, the sum of the count errors since lock equals the fb8 phase, which stays within about one count in lock and grows with any average frequency error. Loss of lock is declared after loss_windows (2) windows in a row with that sum beyond loss_tolerance (2 counts), which also catches a loop railed less than one count off. A relock restarts the sequence at the band search, with the trim, and counts in the relocks register. While any override is enabled, a loss only returns the detector to its wait.
+
+Logic bench
+~~~~~~~~~~~
+
+``make -s logic-bench`` builds the Verilated logic into the C++ loop model and runs ``tb/logic_bench.cpp`` on a parameter file that ``tests/cases/logic/make_params.py`` writes at build time. Its bank and tail tables are the first cut's tt figures (the osc bench of commit ff454ba with 534 MHz/V near 16 GHz, and the f(I) sweep at 5, 6 and 16 legs, whose f(I2) - f(I1) crosses zero at code 21.62), and its pump codes are read from ICP_TABLE. The bench then runs the reset test in Icarus, after checking that the same test counts an output that is forced unknown. Every case also checks, every 20 ns, that hold and pfd_en are complementary, that the comparator is idle with vctrl held and in lock, that tail_pre stays high for 90 to 140 ns after every change of tsel, that the codes stay put in lock, and that vctrl lies within the thresholds (10 mV allowed for settling) whenever cmp_sample is high.
+
+.. list-table:: Logic bench, ``signoff sim signoff/nakar.toml logic``, uncommitted work tree of 2026-12-22, before 00:05 UTC, ICP_TABLE at code 3 in every band (model)
+   :header-rows: 1
+
+   * - Case
+     - Condition
+     - Result
+   * - cold_487_5, cold_500, cold_512_5
+     - cold start at each reference
+     - lock at 29.38, 28.64 and 26.68 us in bands 22, 18 and 14, C_S 21 against a zero at 21.62
+   * - band_edge_one_count
+     - target 0.9 of a count below band 17
+     - search chose band 17, re-centring moved to band 18, lock at 27.36 us
+   * - range_end_band_0, range_end_band_31
+     - target in band 0, and in band 31 at vctrl 0.7 V
+     - lock at 28.64 and 26.46 us
+   * - range_end_band_31_no_step
+     - target at mid window of band 31, where I1 takes vctrl below 0.45 V
+     - cal_fail with the re-centring flag, C_S 16, lock at 22.84 us
+   * - noisy_comparator
+     - offset 0.34 mV and 0.04 mV rms of noise (seed 7), a quarter of the 1.8 mV one-LSB signal at 3 sigma
+     - C_S 21, lock at 28.64 us
+   * - discarded_reading
+     - I1-to-I2 step six times larger, bands 20 MHz lower
+     - one reading discarded, C_S 21, lock at 30.22 us
+   * - trial_leaves_window
+     - df/dC_S three times the sweep's
+     - two band steps inside the trim, C_S 21, lock at 30.46 us
+   * - band_step_restarts_search
+     - zero moves six codes with every band step inside the trim
+     - one restart, C_S 27 against a zero at 27.62
+   * - cannot_succeed_high, cannot_succeed_low
+     - f(I2) - f(I1) of one sign at every code
+     - cal_fail, C_S 16, lock at 29.56 and 26.46 us
+   * - cannot_succeed_keeps_last_good
+     - trimmed once, then restarted by register with no sign change
+     - cal_fail, C_S kept at 21, lock 28.44 us after the restart
+   * - loss_of_lock_relock
+     - reference steps from 500 to 512.5 MHz in lock
+     - lock lost after 6.04 us, relock 23.64 us later on band 14
+   * - loss_near_target
+     - reference steps to 507 MHz, the loop slips 0.57 counts a window
+     - lock lost after 10.16 us, relock 25.80 us later on band 16
+   * - code_offset
+     - offset -3 and +20
+     - C_S 18 and 31 from a result of 21
+   * - manual_override
+     - manual codes and the loop held open, in lock
+     - outputs follow, then return to the sequencer and lock again
+   * - serial_port
+     - 13 registers written and read back
+     - all equal
+
+.. list-table:: Logic bench figures, same run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - cases
+     - 19
+     - at least 6
+   * - failed_cases
+     - 0
+     - 0
+   * - reset_unknown_outputs
+     - 0
+     - 0
+   * - cpu_s (logic_bench process, no ngspice)
+     - 2.46
+     -
+
+Yosys 0.69 (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesises the logic into 2005 generic cells, 341 of them flip-flops, with no latch, warning or error. The OpenROAD flow of the logic is not set up, so its routing and slack rows stand in ``signoff/pending``. The model's tail tables hold f(I) at one band and one vctrl, so the band_step_restarts_search case moves the tables itself whenever the band steps inside the trim. The planted fault ``tests/faults/trim_sign.patch`` inverts the trim's reading, and on a patched copy the logic bench reports 15 failed cases of 19.
+
+Oscillator
+----------
+
+The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through 40 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by two AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor joins the tail node (3 pF to ground) to the emitter node, which carries the 5-bit C_S bank that the trim sets.
+
+Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd. The vco subcircuit's ports are those of the top level's oscillator controls, with pre on tail_pre, iptat from the bandgap, and the tank nodes outp and outn to vco_buf.
+
+Tail current and its filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degeneration and an sg13_lv_nmos switch. The low group of 8 legs is on with either select, the high group of 2 legs with tsel1 and the rest group of 6 legs with both, which gives I1 = 8 legs, I2 = 10 legs and I3 = 16 legs. A reference leg of the same build is fed with (vdda - Vbe)/6.6 kohm through an npn and hv PMOS mirror, and its gate voltage reaches the legs through a 2 Mohm and 40 pF filter (2 kHz).
+
+Switching legs off kicks the gate voltage, and the filter would hold that error for tens of microseconds. pre shorts the filter resistor with an sg13_lv_pmos switch, so the logic raises it during the bias phase and for about 0.1 us after each change of the tail setting. pre must be low in lock, because the filter is bypassed while it is high.
+
+.. list-table:: Tail noise and settling at tt (schematic, block testbenches)
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Now
+     - Run
+   * - tail noise current into the emitter node at 100 kHz (nA/sqrt(Hz))
+     - 0.591
+     - 0.057 (20.4 dB less)
+     - ``benches/blocks/vco_tail_noise.sp``
+   * - tail current change from 0.5 to 1.6 us after a step, pre high for 0.1 us (uA)
+     -
+     - +0.20 to +0.27
+     - ``benches/blocks/vco_tail_step.sp``
+
+The tail noise at 100 kHz is 0.057 nA/sqrt(Hz) at slow and 0.063 nA/sqrt(Hz) at fast in the same testbench. The step testbench holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The precharge of 0.1 us leaves part of each kick. I1 entered from I3 reads 2.021 mA and I1 entered from I2 reads 2.016 mA, a difference of 0.23 %, which a longer precharge would reduce.
+
+Varactor gate bias
+~~~~~~~~~~~~~~~~~~
+
+The varactor gates are biased from a divider on vdda (a 10 kohm source at 0.88 V) from which an NMOS mirror draws the bandgap's PTAT current, and then through 10 kohm and 10 pF and 2 kohm to each gate. The bias is 0.8 V at -40 C and falls by about 0.3 mV/K, because the tank slows as it warms. It is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the bias at -40 C is nearly the same at every process corner.
+
+.. list-table:: Varactor gate bias (V), operating point of vco_core with the bandgap (schematic)
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.798
+     - 0.778
+     - 0.745
+   * - ss, wcs (slow supplies)
+     - 0.801
+     - 0.782
+     - 0.743
+   * - ff, bcs (fast supplies)
+     - 0.796
+     - 0.776
+     - 0.743
+
+Coil and tail inductor models
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm.
+
+.. list-table:: Inductor models, ``benches/blocks/vco_coil_q.sp`` (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt (27 C)
+     - slow (125 C)
+     - fast (-40 C)
+   * - coil Q at 16 GHz
+     - 11.9
+     - 8.7
+     - 15.9
+   * - coil inductance at 16 GHz (nH)
+     - 0.406
+     -
+     -
+   * - tail inductor Q at 32 GHz
+     - 11.9
+     - 8.7
+     - 16.0
+
+Dividers
+~~~~~~~~
+
+cml_div2 is symmetric, and a noiseless run can hold its latches balanced. Every bench therefore gives the master node mp of each stage a 3 fC current kick at t = 0 (for example ``ikick1 xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)``). An .ic on that node made the operating point fail whenever the TSPC dividers were in the deck.
+
+.. list-table:: Divider chain, ``bash benches/crossings.sh div_tb C``, 16 GHz sine of 32 mV a side, circuits of commit 3413d3a (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
-     - Limit
-   * - band for 16.0 GHz
-     - 18
-     - 12
-     - 25
-     -
-   * - vctrl at 16.0 GHz (V)
-     - 0.614
-     - 0.650
-     - 0.571
-     - 0.35 to 0.85
-   * - Kvco there (MHz/V)
-     - 534
-     - 457
-     - 621
-     -
-   * - settle_error_ps, settling run
-     - 3.5
-     - 7.0
-     - 2.7
-     - at most 25
-   * - settled (static) phase error, settling run (ps)
-     - +3.5
-     - +7.0
-     - +2.7
-     -
-   * - tr_divide_ratio, transistor run
+   * - chain ratio to fb
      - 32
      - 32
      - 32
-     - 32
-   * - tr_correction_ratio, transistor run
-     - 0.98
-     - 0.75
-     - 1.32
-     - 0.5 to 2
-   * - power_mw, transistor run
-     - 92.4
-     - 83.3
-     - 102.3
-     - at most 120 at tt
-   * - of which vddh / vdd (mW)
-     - 90.7 / 1.7
-     - 81.9 / 1.4
-     - 100.2 / 2.1
-     -
+   * - TSPC divide-by-8 ratio
+     - 8
+     - 8
+     - 8
+   * - third stage swing, peak to peak (mV)
+     - 343
+     - 333
+     - 345
+   * - CML stage currents with references and followers (mA)
+     - 5.2 / 3.3 / 2.6
+     - 4.8 / 3.1 / 2.5
+     - 5.6 / 3.5 / 2.8
+   * - converter supply current (uA)
+     - 160
+     - 132
+     - 193
 
-Note that these runs start near lock, so they show settling, not acquisition.
+Oscillator bench
+~~~~~~~~~~~~~~~~
 
-.. figure:: lock.png
+The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. The bench waits 1.2 ns after a band bit turns on, 2 to 5 ns after one turns off (by the bit) and 1.2 ns after a control step. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-   Settling run at tt, signoff run of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folders.
+Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
-A positive settled error is a feedback edge that lags the reference. The pump's replica loop holds it within 7 ps at these control voltages, and the pump's block bench puts the slow corner at 0.8 V at 11.5 ps. The correction ratio differs from 1 mostly through the corner's pump current (378 uA at slow, 428 uA at fast) and filter capacitance (plus 10 % at slow, minus 10 % at fast), which the prediction holds at their design values.
-
-Oscillator
-----------
-
-The osc bench (``benches/osc.py``) runs the oscillator on the regulator with its real loads (vco_buf, the first two dividers, out_buf into 50 fF a side) in one transient with stepped codes: every band at vctrl 0.35 V and 0.85 V, C_S at 0, 31 and 16 in band 16, and the three tail settings. It also takes the largest voltage across every pair of terminals of every device of the oscillator and its buffer.
-
-.. list-table:: osc bench, in the signoff run of commit ff454ba in a fresh clone (schematic)
+.. list-table:: osc bench, ``signoff sim signoff/nakar.toml osc``, uncommitted work tree of 2026-12-22, runs between 00:53 and 01:54 UTC (schematic)
    :header-rows: 1
 
    * - Figure
@@ -149,240 +561,1345 @@ The osc bench (``benches/osc.py``) runs the oscillator on the regulator with its
      - fast
      - Limit
    * - fmin_ghz, lowest frequency of all bands
-     - 14.61
-     - 14.02
-     - 15.29
+     - 14.63
+     - 14.03
+     - 15.31
      - at most 15.6
    * - fmax_ghz, highest frequency of all bands
-     - 18.41
-     - 17.70
-     - 19.15
+     - 18.38
+     - 17.68
+     - 19.12
      - at least 16.4
    * - overlap_pct, least overlap of adjacent bands (% of the local step)
-     - 107
-     - 87
-     - 151
+     - 119.8
+     - 70.8
+     - 162.4
      - at least 30
    * - band step, least / largest (MHz)
-     - 79 / 155
-     - 76 / 153
-     - 76 / 155
+     - 70 / 153
+     - 68 / 153
+     - 70 / 149
      -
    * - Kvco over the window, least / largest band (MHz/V)
-     - 418 / 783
-     - 332 / 711
-     - 527 / 929
+     - 452 / 884
+     - 346 / 715
+     - 542 / 1080
+     -
+   * - band for 16 GHz, and its Kvco over the window (MHz/V)
+     - 17, 612
+     - 11, 499
+     - 24, 622
      -
    * - df/dC_S in band 16 (MHz per LSB)
-     - 6.2
-     - 3.5
-     - 9.7
+     - 4.03
+     - 1.83
+     - 6.17
      -
    * - shift from I3 to I1 / I2 in band 16 (MHz)
-     - +30.1 / +29.8
-     - +12.8 / +12.9
-     - +43.8 / +38.9
+     - +28.1 / +25.3
+     - +13.4 / +12.0
+     - +53.5 / +47.2
      -
    * - tank amplitude, differential peak, I1 / I2 / I3 (V)
-     - 0.44 / 0.50 / 0.78
-     - 0.33 / 0.38 / 0.67
-     - 0.52 / 0.57 / 0.83
+     - 0.42 / 0.51 / 0.81
+     - 0.22 / 0.30 / 0.54
+     - 0.55 / 0.67 / 1.03
      -
    * - buffer output amplitude a side, I1 / I2 / I3 (V)
-     - 0.17 / 0.20 / 0.30
-     - 0.11 / 0.13 / 0.22
-     - 0.23 / 0.25 / 0.36
+     - 0.152 / 0.184 / 0.270
+     - 0.066 / 0.091 / 0.156
+     - 0.224 / 0.268 / 0.382
+     -
+   * - pushing_vdda_mhz_per_v
+     - 48.1
+     - 49.1
+     - 42.5
+     -
+   * - pushing_vdd_mhz_per_v
+     - -21.2
+     - -47.5
+     - -13.6
+     -
+   * - trim_divide_ratio, count furthest from 32
+     - 32
+     - 32
+     - 32
+     - 32 (project row)
+   * - least buffer amplitude a side in the count segments (mV)
+     - 121
+     - 44
+     - 181
      -
    * - period spread within a segment, largest (ps)
-     - 0.14
-     - 0.04
-     - 0.31
+     - 0.046
+     - 0.074
+     - 0.125
      -
-   * - envelope change within a segment, largest (%)
-     - 16.6
-     - 10.9
-     - 8.9
+   * - envelope change within a band or code segment, largest (%)
+     - 4.7
+     - 4.0
+     - 12.8
      -
    * - soa_margin_v, least margin to a device limit (V)
-     - 0.12
-     - 0.21
-     - 0.063
+     - 0.206
+     - 0.266
+     - 0.146
      - at least 0 (project row)
    * - npn_vce_max_v, largest collector-emitter voltage (V)
-     - 2.06
-     - 2.08
-     - 2.05
-     - see below
+     - 2.03
+     - 1.98
+     - 2.10
+     -
 
+The band table of each run (``osc_bands.csv``, with both band ends and the Kvco over the window) is in its run folder. Kvco in this table is the chord over the window. The tuning curve is far from linear. Most of a band's range lies between 0.35 and 0.6 V, and at slow a band gains only about 28 MHz from 0.6 to 0.85 V (drift bench), because the varactor is depleted there. The gain at a band's lock voltage therefore differs from the chord by up to ten times, which matters for the pump table (see Loop model).
 
-.. figure:: tuning.png
+The tank at I1 dies at vctrl 0.35 V in the band for 15.6 GHz at slow and holds 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. The tightest device is a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
 
-   Band ends over the control window, osc bench, signoff run of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folders.
+At the settles that the band sweep uses, the frequency is still moving when a read starts, by a median of -15.8 MHz over the 0.4 ns before a read after a control step down to 0.35 V, and by -34.7 MHz after band bit 4 turns on (osc band sweep at tt, ``signoff sim`` of 2026-12-22 with output folder ``build/signoff/budget-osc-tt``). The frequency at the bottom of the window therefore reads high by several MHz in every band, so fmin_ghz and overlap_pct are slightly pessimistic and the least Kvco slightly low.
 
-overlap_pct is taken against the local step between the two bands, which is the stricter reading at the carries of a binary bank. The bank's MIM plates are sized per bit for equal steps (see the failure log). The least overlap now falls at a bit-3 carry, where an off switch node is still recovering from its charge kick when the bench reads the band 2 ns after the code change. The largest envelope changes fall in the first bands at vctrl 0.85 V, 0.3 ns after the control step, while the varactor gate bias (20 kohm to the AC-coupled gate) is still moving. They are settling of the bench's steps, and no squegging or parasitic mode showed (the period spread inside a segment stays below 0.4 ps). The tightest device is a varactor, gate to bulk, at 1.44 V at fast. At I1 the buffer still gives 110 mV a side at slow, against the 32 mV that the first divider needs there (divider block bench).
+Tail trim and phase-noise estimate
+----------------------------------
 
-The pair's collector-emitter voltage reaches about 2.1 V, above the model's vce_max of 1.6 V. The bases are driven through 40 fF from the opposite collectors and biased through 600 ohm from a decoupled divider. Whether that counts as a low-impedance base drive, under which the kit allows the excursion, is open, and the figure is printed (npn_vce_max_v) but gates nothing.
+``benches/osc_trim.py`` repeats the logic's search on transistors and judges the chosen code by its phase noise at 100 kHz against the best code of a full sweep, which the specification's trim_rule row holds within 1 dB at every corner. The search follows nakar_ctrl's rules (start at 16, steps of 8, 4, 2 and 1, the offset at its reset value, a failure when the sign never changes, the search ends on a range end, re-centring finds no band within three steps, or a band step restarts the search a third time). Every figure is from the schematic, and the phase-noise figures are estimates from impulse sensitivity and .noise, never from a noise transient.
+
+The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre is held low, as the sequencer leaves it after its precharge pulse, and iptat is fed by the bandgap as in the top level.
+
+.. list-table:: Runs of one corner
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Time step
+   * - band search at I3, code 16, 0.6 V, and both neighbours
+     - 6 to 8 held runs of 2.5 ns
+     - 1.0 ps
+   * - tuning curves at code 16
+     - I3 at 0.35, 0.5, 0.6, 0.7 and 0.85 V, I1 at 0.4, 0.5 and 0.6 V after 4 ns at I1
+     - 1.0 ps
+   * - code shifts at the lock voltage
+     - codes 0, 8, 16, 24 and 31 at I3 and I1 in one transient
+     - 1.0 ps
+   * - trim readings
+     - one run a code, I3 start, then I2, I1, I2, I1 with 2.2 ns of settling and 0.6 ns of reading each
+     - 0.625 ps, and 0.3125 ps once at the rule's code
+   * - df/dI at I3
+     - every code in one transient, 16 and 15 legs in two runs with the same code sequence
+     - 1.25 ps
+   * - impulse sensitivity
+     - one run a code, 20 kicks of 8 fC over a cycle on one tank side and 10 of 2 fC over half a cycle at the emitter node, at codes 0, 16 and 31, the rule's and the best codes and one check code, and half the kick and half the step once at code 16
+     - 1.25 ps, 0.625 ps for the step check
+   * - .noise
+     - the operating point for the tail current and the varactor gate nodes (1 kHz to 100 MHz), and the pair, tank sides and emitter node held at 10 bias points of the cycle for the white sources at f0 to 4 f0
+     -
+
+Each reading is taken at the band and vctrl that hold 16.0 GHz at I1 for that code, as the loop holds it. That vctrl comes from the tuning curves, the code shifts and the band steps, and every reading adds its own point to the I1 curve. The two I1 readings of a code must agree within a tenth of the one-code signal of f(I2) - f(I1) (reading_drift_lsb), and the rule's code is read again at half the step, where the difference must move by less than a tenth of that signal (half_step_change_lsb).
+
+Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate. Codes between kicked codes take log-linear interpolated white sources and their own df/dI and control gain.
+
+.. list-table:: osc_trim, ``signoff sim signoff/nakar.toml osc_trim``, uncommitted work tree of 2026-12-22, circuits of 01:05 UTC (schematic, phase noise estimated)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lock band, vctrl at code 16
+     - 18, 0.548 V
+     - 12, 0.579 V
+     - 25, 0.535 V
+   * - trim search
+     - fails, the band moved more than twice
+     - ends on code 26, readings fail (drift 4.5, step 0.27 of the one-code signal)
+     - fails, the sign never changes
+   * - rule_code
+     - none
+     - 26 (not printed, readings failed)
+     - none
+   * - best_code (estimate)
+     - 8, -72.56 dBc/Hz at 100 kHz
+     - not reached, time-out in the held-noise run
+     - 11, -72.51 dBc/Hz at 100 kHz
+   * - rule_penalty_db (estimate)
+     - not printed
+     - not printed
+     - not printed
+   * - tail_noise_na_per_rthz (.noise)
+     - 0.0651
+     - not reached
+     - 0.0694
+   * - cpu_s, time_steps
+     - 874 s, 325,199
+     - time-out after 25 minutes
+     - 1,274 s, 425,925
+
+The trim_rule row is not met at any corner and stands in ``signoff/pending``. At tt the readings go to code 16 (band 18, vctrl 0.481 V, f(I2) - f(I1) = -16.37 MHz, grow), 24 (re-centred into band 19 at 0.606 V, +1.36 MHz, shrink) and 16 (band 18, 0.470 V, -16.83 MHz, grow). The zero follows vctrl. At the low vctrl of band 18 the difference stays negative up to code 31, and in band 19 it changes sign near code 21. The logic bounces between the bands in the same way and flags a failure. df/dI at I3 stays between -17 and -26 MHz/mA at every code, so the tail resonance lies above twice the carrier at every code at I3 as well.
+
+At slow (125 C) the readings go to codes 16 (-4.52 MHz, grow), 24 (-1.01 MHz, grow), 28 (+0.68 MHz, shrink), 26 (-0.25 MHz, grow) and 27 (+0.003 MHz, shrink), all in band 12 between 0.49 and 0.51 V, so the search ends on code 26. The one-code signal is only 0.255 MHz, or 0.23 mV of vctrl, far below the 1 mV per code that the comparator needs. The second I1 reading of every code sits about 1.1 MHz above the first (4.5 times the one-code signal), and halving the step to 0.3125 ps moves f(I2) - f(I1) at code 26 from -0.251 to -0.320 MHz (0.27 of the signal). Both checks fail, so no rule code is printed. The bench then stopped at signoff's 25-minute limit in the held-noise run of code 0, whose operating point at one bias point did not converge by gmin or source stepping and fell back to ngspice's transient operating point.
+
+At fast (-40 C) the readings go to code 16 (band 25, -18.93 MHz), 24 (band 26, -16.76 MHz) and then code 31 four times (band 26, -10.24 to -10.83 MHz), all grow, so the sign never changes and the search ends on the range end. The second I1 reading sits 0.8 to 1.4 MHz below the first.
+
+.. list-table:: Phase noise at 100 kHz by source at the best code (8) at tt, same run (estimate)
+   :header-rows: 1
+
+   * - Source
+     - dBc/Hz
+   * - varactor gate bias (vgate 81 nV/sqrt(Hz) at 100 kHz)
+     - -73.29
+   * - tank sides, white
+     - -81.33
+   * - pair into the emitter node, white
+     - -91.31
+   * - tail near 2 f0 and 4 f0
+     - -94.23
+   * - tail, low frequency, through df/dI
+     - -100.37
+   * - total
+     - -72.56
+
+At fast the phase noise at 100 kHz runs from -69.0 dBc/Hz (code 26) to -72.5 dBc/Hz (code 11), again led by the varactor gate bias (-72.95 dBc/Hz at code 11), with the tank sides at -83.96, the pair into the emitter node at -90.73, the tail near 2 f0 at -93.93 and the tail through df/dI at -97.79 dBc/Hz. The varactor gate bias sets the phase noise at 100 kHz at every code. Its noise is not filtered at 100 kHz, and it acts through the control gain, which falls from about 1.2 GHz/V at 0.4 V to below 0.1 GHz/V above 0.7 V. The spread over codes (-66.6 to -72.6 dBc/Hz at tt) therefore follows the vctrl at which each code holds 16 GHz more than it follows the tail resonance. The tail noise current of 0.065 nA/sqrt(Hz) at 100 kHz is 19 dB below the first cut's.
+
+.. list-table:: Checks of the estimate, same runs
+   :header-rows: 1
+
+   * - Check
+     - tt
+     - fast
+   * - interpolation, kicked at one more code
+     - code 23, 0.02 dB from the interpolated value
+     - code 11, 0.04 dB
+   * - half the kick at code 16
+     - responses within 8 % of the peak, phase noise 0.015 dB
+     - within 15 %, 0.03 dB
+   * - half the step (0.625 ps) at code 16
+     - responses within 18 % of the peak, phase noise 0.02 dB
+     - within 26 %, 0.007 dB
+   * - drift of a kicked run between its reference windows
+     - at most 30 ppm
+     - at most 150 ppm
+
+Three attempts on the trim_rule row at tt, each with what was changed and what it gave, are recorded in Design failures (Tail trim bench). A register code offset can only act on a search that ends, so it was not tried. ``make trim-full`` runs osc_trim's full phase-noise sweep after a failed search. The f(I) sweep of every code at several tail currents (``make fi-sweep``) has been updated for the present ports and leg groups but not rerun, so its first-cut record (I1 and I2 at 5 and 6 legs, sign change at codes 21/22) no longer describes the circuit.
 
 Temperature drift
 -----------------
 
-``make drift`` (``benches/drift.py``, typical process, schematic) locks the oscillator at one temperature end and holds the codes while the die goes to the other. Locked at -40 C, band 19 sits at vctrl 0.706 V. At 125 C the same band reaches only 15.976 GHz at the top of the window, so lock is lost as the die warms. Locked at 125 C, band 18 sits at 0.660 V and cooling to -40 C needs about 0.67 V, which the window holds. The fix is not made yet.
+The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from five bands at -40 C, measures those bands and their neighbours at 0.35, 0.6 and 0.85 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
 
-Blocks
-------
+.. list-table:: drift bench, ``signoff sim signoff/nakar.toml drift``, uncommitted work tree of 2026-12-22, tt and fast between 00:53 and 01:54 UTC, slow at 02:26 UTC (schematic)
+   :header-rows: 1
 
-These figures come from the block testbenches in ``benches/blocks`` on the schematics, as run once while each block was designed. They are not rerun in CI.
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - window_margin_v
+     - 0.211
+     - -0.164
+     - 0.205
+     - at least 0
+   * - vctrl_move_max_v, largest change of the needed vctrl
+     - +0.037
+     - +0.417
+     - -0.043
+     -
+   * - worst case
+     - band 18, 0.579 V at -40 C, 0.611 V at 125 C
+     - band 16, 0.597 V at -40 C, 1.014 V at 125 C (extrapolated)
+     - band 25, 0.573 V at -40 C, 0.555 V at 125 C
+     -
+
+The temperature_hold row is met at tt and fast and missed at slow, where it stands in ``signoff/pending``. An earlier slow run, started at 00:53 UTC before the coil, tail inductor and regulator changes, gave -0.167 V. At slow a lock above the varactor's knee has no room at the far temperature, and three attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
+
+Regulator
+---------
+
+The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of one and eight npn13G2 emitters sits at the device's zero-slope point near 1.045 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
+
+The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass device (8000/1.2 um) and a cascoded NMOS error amplifier with a 300 uA tail. The Miller capacitor (86 pF) returns vdda to the cascode source, so the pass gate is not tied to vdda and follows vddh through the pass device's own gate capacitance. A 6.3 pF capacitor from vddh to the same cascode source lifts the gate slightly more than vddh, which offsets the ripple that the pass device's output conductance passes at 10 MHz. The output carries 375 pF of cap_cmim, and the 400 uA feedback divider is the minimum load.
+
+During a supply ramp the pass device's gate capacitance drags its gate up with vddh. A start-up branch (a small comparator of vbg against a divider tap at 94 % of vdda) therefore adds about 800 uA to the amplifier's output side until vdda passes the tap, and the Miller capacitor limits the slew from there. The branch is off in normal operation and during a load step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block, testbench
-     - Figure
+   * - Block
+     - Port
+     - Direction
+     - Description
+   * - bandgap
+     - vddh, vss
+     - supply
+     - 3.3 V and ground
+   * - bandgap
+     - vbg
+     - output
+     - 1.2 V reference behind the 20 kohm filter, for gates only
+   * - bandgap
+     - ibias
+     - output
+     - about 20 uA sink into the pump's mirror diode, 0.3 to 1.0 V
+   * - bandgap
+     - iptat
+     - output
+     - PTAT current of about 10 uA at 27 C sourced into a node at 0.3 to 1.6 V
+   * - ldo
+     - vddh, vss
+     - supply
+     - 3.3 V and ground
+   * - ldo
+     - vbg
+     - input
+     - reference from the bandgap
+   * - ldo
+     - vdda
+     - output
+     - 2.5 V for the oscillator, its buffer, the CML dividers and the output buffer
+
+The figures below come from the schematic in the uncommitted work tree of 2026-12-22, 01:20 UTC. ``bash benches/blocks/run.sh ldo_tb CORNER`` loads vdda with 100 ohm (25 mA) and steps a further 5 mA with 50 ps edges. ``benches/ldo_start.sp`` ramps vddh from zero in 2 us with 100 ohm on vdda and is also run by the model bench. The iptat figures at 0.3 and 1.6 V are at the corner's own temperature.
+
+.. list-table:: Regulator (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Run
      - tt
      - slow
      - fast
-   * - cml_div2 chain, div_tb.sp
-     - division ratio, 15 to 17 GHz input at 0.2 V a side
-     - 32
-     - 32
-     - 32
-   * - cml_div2 stage 1, div_tb.sp
-     - least input at 16 GHz, a side (mV)
-     - 23
-     - 32
-     - 18
-   * - cml_div2 stage 1, div_tb.sp
-     - self-oscillation with no input (GHz)
-     - 23.9
-     - 17.7
-     - 31.8
-   * - cml_div2 x3, div_tb.sp
-     - supply current, 4.0 / 2.5 / 2.0 mA stages with reference and followers (mA)
-     - 5.2 / 3.3 / 2.6
-     - 4.8 / 3.1 / 2.5
-     - 5.6 / 3.5 / 2.8
-   * - cp, pfd_cp_tb.sp
-     - largest DC up-down mismatch, vctrl 0.35 to 0.85 V (%)
-     - 0.75
-     - 1.79
-     - 1.05
-   * - pfd and cp, pfd_cp_tb.sp
-     - reset overlap (ps)
-     - 341
-     - 486
-     - 250
-   * - pfd, cp, filter, settling deck
-     - settled phase error at vctrl 0.4 / 0.6 / 0.8 V (ps)
-     - 2.1 / 3.5 / 2.2
-     - 4.3 / 6.7 / 11.5
-     - 1.4 / 2.6 / 0.3
-   * - bandgap, ldo_tb.sp
-     - vbg (V)
-     - 1.207
-     - 1.200
-     - 1.200
-   * - ldo, ldo_tb.sp
-     - vdda at 25 mA (V)
-     - 2.511
-     - 2.497
-     - 2.496
-   * - ldo, ldo_tb.sp
-     - rejection of vddh ripple at 10 MHz, 25 mA (dB)
-     - 24.8
-     - 21.3
-     - 22.9
-   * - ldo, ldo_tb.sp
-     - start-up to 2 % from a 2 us vddh ramp (us)
-     - 4.0
-     - 5.8
-     - 3.1
-   * - out_buf, out_buf_tb.sp
-     - amplitude at the 50 fF load, a side, 200 mV drive (mV)
-     - 358
-     - 312
-     - 396
-   * - cmp, cmp_tb.sp
-     - sample-and-compare resolves 1 mV of either sign
-     - yes
-     - yes
-     - yes
+   * - vbg (V)
+     - ldo_tb
+     - 1.2068
+     - 1.1998
+     - 1.1998
+   * - vdda at 25 mA (V)
+     - ldo_tb
+     - 2.506
+     - 2.488
+     - 2.494
+   * - rejection of vddh ripple at 1 MHz, AC (dB)
+     - ldo_tb
+     - 10.8
+     - 9.1
+     - 13.3
+   * - rejection of 20 mV peak-to-peak vddh ripple at 10 MHz, transient (dB)
+     - ldo_tb
+     - 29.5
+     - 22.3
+     - 23.0
+   * - vdda noise, 10 kHz to 100 MHz, .noise estimate (uV rms)
+     - ldo_tb
+     - 145
+     - 121
+     - 141
+   * - start-up, last time outside 2 % of the final vdda after a 2 us vddh ramp from zero (us)
+     - ldo_start.sp
+     - 1.96
+     - 2.38
+     - 2.10
+   * - peak vdda during start-up (V)
+     - ldo_start.sp
+     - 2.526
+     - 2.488
+     - 2.560
+   * - droop under a 5 mA load step (mV)
+     - ldo_tb
+     - 77
+     - 94
+     - 67
+   * - overshoot when the step is released (mV)
+     - ldo_tb
+     - 88
+     - 106
+     - 74
+   * - LDO supply current, the divider's 400 uA included (uA)
+     - ldo_tb
+     - 741
+     - 586
+     - 939
+   * - bandgap supply current, both outputs loaded (uA)
+     - ldo_tb
+     - 116
+     - 119
+     - 115
+   * - ibias sink at 0.3 V and 1.0 V (uA)
+     - ldo_tb
+     - 20.2 / 21.1
+     - 19.8 / 20.8
+     - 20.7 / 21.8
+   * - iptat at 0.3 V and 1.6 V (uA)
+     - ldo_tb
+     - 10.06 / 10.03
+     - 11.82 / 11.77
+     - 8.70 / 8.67
+   * - iptat at -40, 27 and 125 C, 0.6 V (uA)
+     - ldo_tb
+     - 7.85 / 10.05 / 13.16
+     - 7.15 / 9.12 / 11.81
+     - 8.70 / 11.14 / 14.63
 
-The settled errors in the last row come from the loop bench's settling deck with the oscillator gain of tt at every corner, run by hand for the three control voltages. The LDO droops by 170 to 225 mV under a 5 mA load step with 50 ps edges, because its loop crosses over at 0.35 to 1.1 MHz. Its start-up is over the 3 us allowed to the regulator at tt and slow. The comparator's window mode resolves 10 mV but not 1 mV.
+The ratio of iptat at 125 C to that at -40 C is 1.68 at tt, 1.65 at slow and 1.68 at fast, against 1.71 for a current exactly proportional to absolute temperature. Its process spread (9.1 to 11.1 uA at 27 C) follows the sheet resistance of rppd.
 
-Power
------
+The ripple budget is held at 10 MHz, where the rejection is at least 22.3 dB against the 20 dB budgeted. Below 10 MHz the loop gain is small and the rejection falls to 9 to 13 dB near 1 MHz at every corner. An AC sweep at slow, run once by hand and not part of any bench, gives 15.5 to 16 dB between 12.6 and 16 MHz, because the feed-forward capacitor cancels best near 8 MHz at that corner. The specification's ripple_jitter row needs the regulator-and-oscillator ripple run in the model bench, which is not built, and it stands in ``signoff/pending``.
 
-At tt the ten-cycle transistor run draws 92.4 mW, 90.7 mW of it from vddh through the regulator (27.5 mA) and 1.7 mW from vdd. The block testbenches put the largest shares in the output buffer (9.9 mA), the dividers (11.1 mA with references and followers) and the oscillator with its buffer (6.8 mA).
+The start-up deck run by hand with only the divider as load settles within 2 % in 2.08, 2.34 and 2.10 us at tt, slow and fast and peaks at 2.73, 2.72 and 2.69 V. A 20 us ramp at slow leaves vdda within 2 % 0.8 us before the ramp ends, so vdda follows a slower supply. The load-step droop stays above its 50 mV design target, and three attempts are recorded in Design failures (Regulator, second round). It stands in ``signoff/pending`` as ldo_load_step. In service the tail changes through its 10 kHz reference filter, so the load on vdda moves far more slowly than in this step. ``benches/ldo_start.sp`` takes 3,011 time points and 1.2 to 1.3 s of transient time at each corner.
 
-Tail trim
----------
+Phase detector, pump, filter and comparator
+-------------------------------------------
 
-The calibration picks the C_S code by the bias-step rule of "Dependence of LC VCO Oscillation Frequency on Bias Current" (Section IV): the carrier must not move between two small tail currents I1 and I2. The f(I) sweep (``make fi-sweep``, ``benches/fi_sweep.py``, typical corner only, schematic, band 18 at vctrl 0.577 V) runs all 32 C_S codes in one transient with stepped codes for each tail current, from 2 to 16 legs of 0.25 mA, at one fixed step of 0.625 ps. At 1.25 ps the trapezoidal error at twice the carrier detuned the tail resonance by about a third of an LSB and the difference of the two currents did not converge, so the step was halved.
+Phase detector
+~~~~~~~~~~~~~~
 
-.. list-table:: Carrier against C_S code (MHz), f(I) sweep at tt
+The detector (``pfd``) is built from two true single-phase latches, one clocked by the buffered reference and one by the feedback clock. In each latch a precharged node follows the clock low, and a static NAND of that node and the clock forms the active-low output. One OAI gate resets both latches when both outputs are active or en is low, so the overlap in lock is the delay of that gate, the latch's reset and its output. Weak keepers hold the precharged nodes high, because the falling output otherwise couples them down and the pulse is cleared before it reaches the rail. Each output feeds an inverter pair and a pass gate with an inverter, which give the true and complement switch drives with equal delay. The up drivers pull down harder than they pull up and the down drivers the reverse, so that neither steering pair is ever fully off. The width of the down driver's pull-down sets the end of the down pulse and trims the net charge in lock.
+
+Charge pump
+~~~~~~~~~~~
+
+The pump (``cp``) steers a current built from units of 28.6 uA, seven fixed units and 2, 4 and 8 units switched by icp0 to icp2. Every unit, the bias diodes and the replica included, has its own source switch, so that all units carry the same drop. The units are long (6.4/1.6 um n, 13.6/0.8 um p) because the one-unit replica sets the up-down match. A replica branch of one unit a side is held at a 0.6 us low-pass copy of vctrl, and its amplifier trims the up gate until the replica's up and down currents are equal. A complementary follower (the equaliser) holds the dummy node at vctrl, so that the steering pairs share no charge when they switch. hold closes a pass gate from a vdd/2 divider of two equal rppd resistors (about 10 kohm seen from the tap) onto vctrl, so about 2 us must be allowed from 0.4 V.
+
+.. list-table:: Pump ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - up, upb, dn, dnb
+     - input
+     - up and down requests and their complements, from the detector
+   * - vctrl
+     - output
+     - control voltage, into the loop filter
+   * - ibias
+     - input
+     - 20 uA reference sink from the bandgap
+   * - icp0, icp1, icp2
+     - input
+     - current code, 0 to 7
+   * - hold
+     - input
+     - high forces vctrl to vdd/2 while the detector is disabled
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Loop filter and pump code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter is designed for a 5.0 MHz crossover at tt with x = wc/wz = 5, so C1/C2 = 24 and C1 + C2 = Icp Kvco x / (N wc^2) with N = 32. The pump code of each band is chosen so that the product of current and band gain stays near 289 uA GHz/V. The total C2 includes about 0.35 pF of vctrl loading (varactors of the top band, pump, idle comparator and wire), so the filter's own capacitor is 1.48 pF.
+
+.. list-table:: Filter
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Device
+   * - R
+     - 3.62 kohm
+     - rppd, 1.5 by 20.8 um
+   * - C1
+     - 44.0 pF
+     - four cap_cmim of 85.6 um square
+   * - C2 on vctrl
+     - 1.83 pF
+     - cap_cmim of 31.4 um square (1.48 pF) and the vctrl loading
+
+The code table was derived by ``python3 benches/pump.py --icp-table`` from the band table of the osc bench at tt (``signoff sim signoff/nakar.toml osc --corner tt``, uncommitted work tree of 2026-12-22 at 01:29 UTC), with the band gain taken as the chord over the control window. The crossover per band below is the linear loop formula with that gain and the design current of each code, not a model run. The model bench shows that the gain at a band's lock voltage differs from that chord by up to ten times (see Loop model), so this table does not hold the bandwidth row.
+
+.. list-table:: Pump code per band at tt (linear formula)
+   :header-rows: 1
+
+   * - Bands
+     - Gain, chord (MHz/V)
+     - Code
+     - Crossover (MHz)
+   * - 0
+     - 884
+     - 2
+     - 4.82
+   * - 1 to 6
+     - 764 to 823
+     - 3
+     - 4.91 to 5.26
+   * - 7 to 12
+     - 651 to 721
+     - 4
+     - 4.83 to 5.31
+   * - 13 to 18, 20
+     - 585 to 633
+     - 5
+     - 4.92 to 5.29
+   * - 19, 21 to 24, 27
+     - 509 to 552
+     - 6
+     - 4.79 to 5.17
+   * - 25, 26, 28 to 31
+     - 452 to 498
+     - 7
+     - 4.70 to 5.15
+
+Comparator
+~~~~~~~~~~
+
+The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. It samples vctrl in both tail states onto one capacitor, so that its offset cancels in the trim, and compares vctrl with two thresholds taken from vdda in its window modes. In idle both auto-zero switches stay closed and the left plate stays on vctrl, so nothing switches on vctrl. The logic uses idle in lock and the window modes only during calibration.
+
+.. list-table:: Comparator modes
+   :header-rows: 1
+
+   * - cmp_sel1, cmp_sel0
+     - Mode
+   * - 00
+     - trim, cmp_sample high stores vctrl, and out = 1 when vctrl after cmp_sample falls is above it
+   * - 01
+     - window low, out = 1 when vctrl > 0.45 V
+   * - 10
+     - window high, out = 1 when vctrl > 0.75 V
+   * - 11
+     - idle
+
+``cmp_tb`` makes twelve decisions (window low and high at 1 and 10 mV either side of 0.45 and 0.75 V, and the trim mode with a 1 and 10 mV step either way). At tt, slow and fast (``bash benches/crossings.sh cmp_tb C``, circuits of commit 3413d3a, schematic) it makes 10 right decisions of 12. The window mode reads 1 mV below either threshold as above it, and decides right at 10 mV, which stands in ``signoff/pending`` as cmp_window_resolution. The trim mode decides right at 1 mV of either sign. The model bench's threshold runs (work tree of 2026-12-22, 01:08 to 01:45 UTC, schematic) put the thresholds as decided at 0.4476 and 0.7436 V at tt, 0.4436 and 0.7396 V at slow and 0.4475 and 0.7435 V at fast. At slow the upper window reports 1 at 30 mV below its threshold for 2 to 6 ref/4 cycles after a 0.3 V step of vctrl and a switch from the lower window, and decides right after 14 cycles. At tt it needs about 6.
+
+Block figures
+~~~~~~~~~~~~~
+
+These come from ``benches/blocks/pfd_cp_tb.sp`` (``bash benches/blocks/run.sh pfd_cp_tb tt``) on the schematic, uncommitted work tree of 2026-12-22 at 01:33 UTC, before the bias mirror was widened by 3.5 %, so the currents read about 3.5 % low. The overlap is the mean width of the upb and dn pulses at half supply with the inputs in phase. The slow and fast runs of this testbench on the final netlist were not made.
+
+.. list-table:: Pump current per code, tt, vctrl 0.6 V, mean of up and down
    :header-rows: 1
 
    * - Code
-     - 4 legs (1.01 mA)
-     - 5 legs (1.27 mA)
-     - 6 legs (1.52 mA)
-     - 8 legs (2.04 mA)
-     - 16 legs (4.13 mA)
-   * - 0
-     - 16089.28
-     - 16080.67
-     - 16073.60
-     - 16060.46
-     - 16000.74
-   * - 21
-     - 16100.09
-     - 16099.21
-     - 16098.46
-     - 16095.47
-     - 16057.67
-   * - 22
-     - 16102.16
-     - 16102.75
-     - 16103.21
-     - 16102.01
-     - 16067.63
-   * - 31
-     - 16118.81
-     - 16132.15
-     - 16142.82
-     - 16156.81
-     - 16152.04
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Current (uA)
+     - 196
+     - 251
+     - 306
+     - 361
+     - 415
+     - 470
+     - 524
+     - 578
 
-Two legs do not oscillate and three are still starting. Four legs oscillate at 0.14 V, but the carrier still drifts by up to 0.8 MHz inside the measuring window after a large code change, against a one-LSB signal near 1 MHz, so the sweep accepts a setting only if its drift stays under 0.25 MHz. Five legs (1.27 mA) is the lowest such setting. With I1 at 5 legs and I2 at 6 legs, f(I2) - f(I1) runs from -7.07 MHz at code 0 to +10.67 MHz at code 31 and changes sign once, between codes 21 (-0.75 MHz) and 22 (+0.46 MHz). The one-LSB signal there is 0.98 MHz, or about 1.8 mV of vctrl at the 536 MHz/V of the loop bench. Halving the step to 0.3125 ps moves the difference by at most 0.07 of its one-LSB value, within the tenth that the plan asks, and leaves the sign change at code 21. Every pair within 4 to 6 legs crosses at 21/22, pairs with 12 legs cross at 23 to 27, and 10 against 12 legs never crosses, so the diffusion capacitance moves the rule's code with the currents chosen. The circuit now has I1 at 5 legs and I2 at 6 legs. Eight legs fail the drift check (0.50 MHz), for a reason not found yet.
+.. list-table:: Detector and pump at tt, code 4, same run
+   :header-rows: 1
 
-A first estimate of phase noise at 100 kHz at I3 was made by hand for every code from charge kicks at 12 points of the cycle (impulse sensitivity) with the tank loss, collector shot noise and the tail's .noise at 100 kHz as sources. It is an estimate, not a measurement, and it is not part of any bench. The tail's low-frequency noise dominates, through a df/dI at I3 that falls from -30 MHz/mA at code 0 to -10 MHz/mA at code 31 without reaching zero. The estimate is -78 dBc/Hz at codes 0 to 12 and -85.7 dBc/Hz at code 31, so the best code lies at the end of the bank and not at the rule's code 21. If that holds, the register offset would be about +10 codes and the bank would need more range. The slow and fast corners have not been swept.
+   * - Figure
+     - Value
+   * - overlap at vctrl 0.35, 0.6, 0.85 V
+     - 206, 205, 206 ps
+   * - DC up-down mismatch over 0.35 to 0.85 V, nominal
+     - at most 0.85 %
+   * - detector supply current
+     - 203 uA
+   * - pump supply current
+     - 696 to 735 uA
+
+The DC up-down mismatch over 8 mismatch seeds at slow was at most 2.8 % in a scratch deck outside the repository.
+
+Pump bench
+~~~~~~~~~~
+
+``benches/pump.py`` runs the reference buffer, detector, pump, filter, ref_div4 and the idle comparator as they are connected in the top level, on the bandgap and regulator, around the phase-domain oscillator and divider of ``benches/lib/osc_divider_pd.spice``. One oscillator run in the top band (band 0, the least fixed capacitance) steps vctrl through 0.35, 0.45, 0.75 and 0.85 V on the real oscillator with its buffer, dividers and output load, and gives the gain at each window end and the oscillator's load on vctrl for the phase-domain block. At 0.4 and 0.8 V two short runs with vctrl held give the net charge per cycle at two feedback phases, and the loop is then started free at the phase where the secant through them gives zero charge. It runs 28 reference cycles, and the static error is the mean over the last 20 (40 ns). A run fails when that mean moves by more than 3 ps between the two halves of the window. The pump code is the top band's. The spur is 20 log10(Kvco A / (2 fref)) at the end with the larger gain, where A is the ripple of vctrl at fref over the same 40 ns. ``python3 benches/pump.py --test`` checks the tone, spur and worst-of code on known signals and garbled inputs.
+
+.. list-table:: Pump bench, nominal runs, ``signoff sim signoff/nakar.toml pump -j 2``, uncommitted work tree of 2026-12-22 at 01:42 UTC (schematic with the phase-domain oscillator)
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.4 / 0.8 V (MHz/V)
+     - Static error at 0.4 / 0.8 V (ps)
+     - Ripple at fref, 0.4 V (uV)
+     - ref_spur_dbc
+     - cpu_s
+   * - tt
+     - 1696 / 222
+     - 0.8 / 0.9
+     - 1023
+     - -55.2
+     - 87
+   * - slow
+     - 1693 / 127
+     - -8.4 / 4.1
+     - 1534
+     - -51.7
+     - 85
+   * - fast
+     - 1730 / 351
+     - 4.1 / 1.6
+     - 756
+     - -57.7
+     - 84
+
+.. list-table:: Pump bench, static error with 12 mismatch samples, same runs except slow, from ``signoff sim signoff/nakar.toml pump --corner slow -j 2`` at 02:13 UTC (schematic with the phase-domain oscillator)
+   :header-rows: 1
+
+   * - Corner
+     - Samples measured
+     - static_phase_error_ps, worst magnitude
+     - Range at 0.4 V (ps)
+     - Range at 0.8 V (ps)
+   * - tt
+     - 12 of 12
+     - 8.1
+     - -4.1 to 5.1
+     - -3.9 to 8.1
+   * - slow
+     - 12 of 12
+     - 14.8
+     - -14.8 to -1.1
+     - -4.5 to 13.9
+   * - fast
+     - 11 of 12
+     - 8.3
+     - 1.8 to 8.3
+     - 0.8 to 7.2
+
+The static error is positive when the feedback lags. The static_phase_error row is met at tt and slow. At fast sample 7 failed the settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. The check is now 3 ps and fast has not been run again, so the row stands in ``signoff/pending`` for that corner. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches several hundred picoseconds and the lock does not settle, so the bench exits with an error and the ref_spur row is not measured, which signoff counts as a failure of the row.
+
+Loop model
+----------
+
+The loop model (``model/loop``) is an event-driven C++20 simulator of the whole PLL around the Verilated nakar_ctrl. It advances from one edge to the next (reference edges, feedback edges after the divider's latency, the PFD's set and reset events, the ref/4 logic clock, fb8 and the comparator's decisions). Between two events the pump current is constant and the filter's state is updated in closed form. The oscillator phase is the integral of f(vctrl) over the filter's exact control voltage. The model takes every figure from block runs at the corner, which ``benches/lib/characterise.py`` writes into a parameter file. Loading that file fails on a missing key, a garbled line, a repeated key or an unknown one.
+
+.. list-table:: Parameters and the runs that give them (schematic, at the corner)
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+   * - pfd_delay_s, pfd_overlap_s
+     - PFD, pump and filter with reference and feedback in phase through two ref_buf, 10 ns transient
+   * - pump_up_a_N, pump_down_a_N, hold_v
+     - pump DC sweeps of vctrl from 0.05 to 1.15 V with the switches held, every code, and the hold level at the operating point
+   * - filter_r_ohm, filter_c1_f, filter_c2_f
+     - admittance of ``circuits/loop_filter.spice`` at 1 kHz and 5 MHz, checked at 20 MHz
+   * - osc_band_hz_N, osc_vctrl_v
+     - every band at the hold level in one transient (Gray-code order), and the lock band's curve at five control voltages
+   * - tail_i1_hz, tail_i2_hz, tail_i3_hz, tail_codes
+     - lock band at the hold level, C_S codes 0, 8, 16, 24 and 31 at I3, I1 and I2
+   * - vctrl_load_f
+     - charge of the control steps in the lock band, and an AC run of the pump (switches off) and idle comparator
+   * - divider_delay_s
+     - oscillator with the whole feedback divider, one band held, stage by stage
+   * - cmp_threshold_low_v, cmp_threshold_high_v
+     - comparator on the regulator, vctrl ramped past each window threshold at 2 mV a decision
+   * - noise_offset_hz, pump_noise_a2_per_hz
+     - .noise of the pump with both switches on
+   * - reference_jitter_s2_per_hz, divider_jitter_s2_per_hz
+     - .noise of ref_buf at its threshold and of cml2cmos at its bias point, over the slope of the edge
+   * - ldo_start_s
+     - ``benches/ldo_start.sp``
+   * - icp_code
+     - ICP_TABLE in ``rtl/nakar_ctrl.sv``
+
+The oscillator decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
+
+``build/bin/nakar_model MODE PARAMS`` prints ``name = number`` lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Figures
+   * - loop
+     - bandwidth_mhz (open-loop unity-gain frequency), phase_margin_deg and peaking_db at the lock band, and crossover_band_N_mhz for every band with its pump code
+   * - cold
+     - cold_lock_us, the worst of 487.5, 500 and 512.5 MHz from reset to lock with the logic, plus any excess of the regulator's start-up over the bias wait, not printed if the regulator needs more than 3 us
+   * - jitter
+     - jitter_rms_ps from 10 kHz to 100 MHz and a line for each source, and with ``--table FILE`` the phase noise by source against offset
+   * - step
+     - the phase error at each reference edge after a reference phase step, codes fixed and no logic, into a file
+
+The loop delay is the pump's half-period sampling lag, the PFD's clock-to-output and the divider's latency.
+
+The jitter is an estimate. The oscillator's free-running phase noise comes from impulse sensitivity and .noise (``benches/lib/phase_noise.py``) at the band, C_S code and control voltage that the model's cold start at 500 MHz ends on, and is shaped by 1/(1+G). The pump, the reference path, the divider and the reference source are shaped by N G/(1+G), and the filter resistor's noise by 1/(1+G) through the oscillator's gain. The reference source is taken as -150 dBc/Hz, a figure assumed for the source outside the IP and not a run. The divider's noise is that of the converter alone, and the CML stages and the TSPC divider are not included.
+
+.. list-table:: Model bench, ``signoff sim signoff/nakar.toml model --corner C``, uncommitted work tree of 2026-12-22, tt at 01:45 UTC, slow at 01:38 UTC, fast at 02:00 UTC (model, jitter estimated)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - lock band, vctrl (V)
+     - 17, 0.505
+     - 11, 0.483
+     - 25, 0.594
+     -
+   * - Kvco at the lock voltage (MHz/V)
+     - 923
+     - 929
+     - 633
+     -
+   * - pump code and current (uA)
+     - 5, 498
+     - 3, 352
+     - 7, 667
+     -
+   * - loop delay (ns)
+     - 1.76
+     - 1.83
+     - 1.54
+     -
+   * - bandwidth_mhz
+     - 7.59
+     - 7.04
+     - 6.45
+     - 4.5 to 5.5 at tt
+   * - phase_margin_deg
+     - 59.5
+     - 56.3
+     - 62.6
+     - at least 60 at tt
+   * - peaking_db
+     - 1.00
+     - 1.00
+     - 1.28
+     - at most 2 (stretch)
+   * - crossover over all bands (MHz)
+     - 1.17 to 10.8
+     - 1.24 to 13.5
+     - 1.27 to 10.3
+     -
+   * - least phase margin over all bands (deg)
+     - 46.0
+     - 39.1
+     - 42.4
+     -
+   * - cold_lock_us, worst of three references
+     - 30.5
+     - 27.1
+     - 32.6
+     - at most 40
+   * - jitter_rms_ps, estimate
+     - 0.42
+     - 0.53
+     - 0.29
+     - at most 1.5 (1.0 stretch)
+   * - cpu_s
+     - 265
+     - 323
+     - 354
+     -
+
+The circuits changed between these runs, so the corners are not one design. At tt and fast ICP_TABLE held the table above and the filter 3.62 kohm, 44.0 pF and 1.83 pF. At slow every band had code 3 and the filter was the first cut's 4.36 kohm, 36.5 pF and 1.52 pF. The bandwidth and phase_margin rows are missed at tt and stand in ``signoff/pending``. The crossover spreads over bands because the varactor's gain is about 900 MHz/V near 0.5 V and under 100 MHz/V above 0.75 V, and a band's lock voltage falls anywhere on that curve. At tt crossover_band_N_mhz reads 9.5 to 10.8 MHz in bands 0 to 16, 7.6 MHz in band 17 and 1.2 to 1.6 MHz in bands 18 to 31. A pump table derived from each band's gain at its lock voltage is needed to bring the bands within 4.5 to 5.5 MHz.
+
+Every cold start locks, but at tt f(I2) - f(I1) keeps one sign over all C_S codes in the lock band (-19 to -3 MHz), so the logic flags a calibration failure and keeps code 16. The cold-start time therefore includes the trim's attempts and not a trimmed result, and the cold_start row is met on that basis.
+
+.. list-table:: Jitter by source at tt, 10 kHz to 100 MHz, same run (estimate, ps rms)
+   :header-rows: 1
+
+   * - Source
+     - ps
+   * - pump
+     - 0.404
+   * - oscillator, tank white noise
+     - 0.078
+   * - divider (converter)
+     - 0.059
+   * - reference source (-150 dBc/Hz, assumed)
+     - 0.057
+   * - oscillator, varactor bias
+     - 0.037
+   * - filter resistor
+     - 0.033
+   * - oscillator, pair and emitter white noise
+     - 0.026
+   * - oscillator, tail at twice the carrier
+     - 0.018
+   * - reference buffer
+     - 0.011
+   * - oscillator, tail low-frequency noise
+     - 0.002
+   * - total
+     - 0.42
+
+The bench writes the phase noise by source against offset to ``phase_noise_by_source.txt`` in its run folder.
+
+.. list-table:: Block figures that the model took at tt, same run (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - filter R, C1, C2 from its admittance
+     - 3623 ohm, 44.04 pF, 1.49 pF
+   * - vctrl load (oscillator, pump, comparator, wire)
+     - 508 fF
+   * - hold level
+     - 0.600 V
+   * - PFD clock-to-output, reset overlap
+     - 0.19 ns, 0.21 ns
+   * - divider latency (three CML stages, converter, TSPC)
+     - 17.6 + 12.9 + 14.0 + 212.8 + 313.1 ps
+   * - comparator thresholds as decided
+     - 0.4476 V, 0.7436 V (4 mV steps)
+   * - regulator start-up
+     - 1.96 us
+
+The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resistor to a tenth. On a patched copy of the 01:45 tree at tt the bench read R as 365 ohm and gave a phase margin of 13.6 deg, against 59.5 deg on the clean tree. Because the phase_margin row also fails on the clean tree, the fault cannot show a catch until the row is met, and it stands in ``signoff/pending``.
+
+``make test-model`` builds ``build/bin/test_model`` and runs it on ``tests/cases/model``. It checks a second-order loop's step response against its closed form (within 3 % of the step) and the crossover and phase margin of a type-2 loop against theirs, and each comparison is also made with a doubled pump current, which must fail it. A reversed oscillator gain and a reversed pump must be flagged by the analysis and must not lock. A missing file, a garbled line, a missing, repeated or unknown key, a list of the wrong length and trailing text in a number must fail. The exact filter update is compared with a fine-step integration, and the detector's pulse widths, the jitter integral of a flat spectrum and cold starts at both reference ends are checked too.
+
+Loop bench
+----------
+
+The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition.
+
+The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A binary search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
+
+The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
+
+A probe run with the detector held off gives the first feedback edge after 2.5 ns, the reference buffer's delay, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold and tail_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Both transistor decks start from an operating point solved first with vctrl driven by a source at the lock voltage and handed to ngspice as .nodeset.
+
+When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
+
+.. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, uncommitted work tree of 2026-12-22, slow started 01:49 UTC, tt 01:52 UTC, fast 01:16 UTC
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - band for 16.0 GHz (lock_band), fit
+     - 17
+     - 11
+     - 25
+     -
+   * - lock voltage, fit (V)
+     - 0.502
+     - 0.488
+     - 0.633
+     - 0.35 to 0.85
+   * - Kvco at the lock voltage, +-30 mV (MHz/V)
+     - 824
+     - 746
+     - 442
+     -
+   * - Kvco, secant from 0.6 V to the threshold (MHz/V)
+     - 828
+     - 664
+     - 380
+     -
+   * - varactor load on vctrl (fF)
+     - 200
+     - 191
+     - 190
+     -
+   * - divider delay, tank to fb (ps)
+     - 581
+     - 820
+     - 405
+     -
+   * - top level against the fit, probe run (MHz at the carrier)
+     - +19.4
+     - +52.2
+     - +7.4
+     -
+   * - settle_error_ps, settling run (schematic with the phase-domain block)
+     - 7.5
+     - 14.5
+     - 7.4
+     - at most 25
+   * - settled phase error before the step (ps)
+     - -5.7
+     - -12.5
+     - -1.5
+     -
+   * - model_error_pct, settling run against nakar_model step
+     - 18.6
+     - 17.4
+     - 19.0
+     - at most 20
+   * - tr_divide_ratio, ten-cycle run (schematic)
+     - 32
+     - 32
+     - 32
+     - 32
+   * - tr_correction_ratio, ten-cycle run
+     - 1.70
+     - 1.33
+     - 2.31 (2.45 with code 7), missed
+     - 0.5 to 2
+   * - charge-weighted vctrl change, measured / predicted (mV)
+     - 12.3 / 7.2
+     - 9.6 / 7.2
+     - 18.1 / 7.8
+     -
+   * - tr_gain_ratio, ten-cycle run
+     - 0.80
+     - 0.69
+     - 0.60 (0.478 with code 7, missed)
+     - 0.5 to 2
+   * - change of the period-mean vctrl over the ten cycles (mV)
+     - 48.4
+     - 58.0
+     - 57.2
+     -
+   * - drift of the feedback frequency, probe run (kHz)
+     - +205
+     - -1046
+     - +292
+     -
+   * - power_mw, ten-cycle run
+     - 101.2
+     - 84.5
+     - 122.2
+     - at most 120 at tt
+   * - of which vddh / vdd (mW)
+     - 99.5 / 1.7
+     - 83.1 / 1.4
+     - 120.2 / 2.0
+     -
+   * - cpu_s, whole bench
+     - 732
+     - 698
+     - 1,137
+     -
+
+A negative settled error is a feedback edge that leads the reference. The fast run was made on the tree of 01:16 UTC, before the pump changed at 01:42 UTC. tr_correction_ratio is missed there (2.31). Per reference cycle the charge-weighted control voltage moves by about 1.9 times what the pump's DC current at the lock point (403 uA at code 3, measured by the bench) and the corner's 34.2 pF predict, in proportion to the phase error, so the pump delivers about twice its DC current in short up pulses. A rerun at fast on the tree of 02:05 UTC with pump code 7, the table's code for band 25, gave tr_correction_ratio 2.45 and tr_gain_ratio 0.478, so both lock_correction and lock_gain are missed at fast and stand in ``signoff/pending``. The oscillator's own drift with the detector off is about 0.3 MHz at the feedback in that run, and the larger pump step of code 7 has not been looked into. The drift in the probe run is the oscillator's own drift with the detector held off, whose cause was not traced. At slow it is of the same order as the pump's effect, which is why tr_gain_ratio is taken net of it.
+
+The planted fault ``tests/faults/control_pin_open.patch`` leaves the oscillator's control pin open in the top level. On a patched copy of the work tree (``signoff sim`` at tt) tr_gain_ratio read 0.0003 and the project row lock_tt_gain failed, while tr_divide_ratio (32) and tr_correction_ratio (0.96) still passed.
+
+.. list-table:: ngspice transient time (cpu_s) and time points of the loop bench, same runs
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - fit, 8 oscillator runs
+     - 68 s, 25,697 points
+     - 66 s, 24,006 points
+     - 97 s, 28,830 points
+   * - probe, detector off, 25 ns
+     - 278 s, 21,551 points
+     - 267 s, 20,580 points
+     - 436 s, 24,414 points
+   * - settling run, 281 ns
+     - 106 s, 15,708 points
+     - 112 s, 15,708 points
+     - 125 s, 15,949 points
+   * - ten-cycle run
+     - 280 s, 21,363 points
+     - 253 s, 19,819 points
+     - 479 s, 23,008 points
+
+The operating points, the pump and filter run and nakar_model take a few seconds more and are not counted in cpu_s. These runs shared the 8 cores with seven other jobs, and a transistor time point cost 10 to 20 ms.
 
 Whole-loop transistor run
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make loop-single`` runs the whole loop on transistors at tt for 0.6 us, from the buffered reference 300 ps ahead of the first feedback edge, with the same start as the ten-cycle run. It was run once at commit 240e230, whose pump had no replica loop and whose band bank and tail legs came before the changes above. It ended with a phase error of at most 6.6 ps over the last 20 reference cycles, after 756,812 time points and 3,018 s of ngspice time (4.0 ms a point). It was run again on the circuits of commit ff454ba, the ones in the tables above. The loop pulled the 300 ps error through a 100 ps overshoot and ended with a phase error of at most 2.5 ps over the last 20 reference cycles, after 762,061 time points and 2,630 s of ngspice time (3.5 ms a point). The oscillator, buffers and dividers are transistors throughout, on the regulator, so this run also shows the PFD, pump and filter closing the loop without any behavioural block.
+``make loop-single`` runs the whole loop on transistors at tt for 0.6 us, from the buffered reference 300 ps ahead of the first feedback edge. Its only record is on the first cut's circuits (commit ff454ba), which had a PFD of kit flip-flops, a fixed 400 uA pump and the first oscillator. The loop pulled the 300 ps error through a 100 ps overshoot and ended with a phase error of at most 2.5 ps over the last 20 reference cycles, after 762,061 time points and 2,630 s of ngspice time. It has not been rerun on the present circuits, and its path through the present probe run has not been exercised.
 
 .. figure:: single.png
 
-   Whole loop on transistors at tt, ``make loop-single`` on the circuits of commit ff454ba. Drawn by ``doc/plots.py`` from the run's folder.
+   Whole loop on transistors at tt, ``make loop-single`` on the first cut's circuits (commit ff454ba), not the present ones. Drawn by ``doc/plots.py`` from the run's folder.
+
+Corner crossings
+----------------
+
+The three sign-off corners move process, supply and temperature together. The shortest bench of each block is also run once outside CI at four crossings of the specification's ranges. The diode library follows the MOS corner, as in the sign-off header.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - HBT
+     - R and C
+     - vdd (V)
+     - vddh (V)
+     - Temperature (C)
+   * - ss_cold
+     - ss
+     - wcs
+     - wcs
+     - 1.14
+     - 3.135
+     - -40
+   * - ff_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 1.14
+     - 3.135
+     - 125
+   * - slow_mos_fast_passives
+     - ss
+     - wcs
+     - bcs
+     - 1.14
+     - 3.135
+     - 125
+   * - fast_mos_slow_passives
+     - ff
+     - bcs
+     - wcs
+     - 1.26
+     - 3.465
+     - -40
+
+``bash benches/crossings.sh DECK CROSSING [NAME=VALUE ...]`` writes the crossing's header and runs one deck in ``build/crossings/DECK/CROSSING``. DECK is a block testbench in ``benches/blocks``, a deck in ``benches`` or a python bench, which then receives the crossing the way signoff hands over a corner. NAME=VALUE replaces a ``.param`` of the deck. The script also takes tt, slow and fast. It prints the deck's figures and cpu_s, and exits non-zero when ngspice fails, prints no figure, or logs an aborted analysis or a failed measure. All figures below are from the schematic, run once with ngspice 45 on one thread on the circuits of commit 3413d3a (unchanged for these blocks in the work tree of 2026-12-22 between 01:25 and 01:55 UTC). Missed figures are in bold.
+
+.. list-table:: Regulator at the crossings, ``ldo_tb`` and ``ldo_start`` (vdda within 1 % of 2.5 V, start within 3 us, at least 20 dB at 10 MHz)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - vbg (V)
+     - 1.2086
+     - 1.1896
+     - 1.1897
+     - 1.1954
+   * - vdda at 25 mA (V)
+     - 2.5089
+     - **2.4697**
+     - **2.4696**
+     - 2.4818
+   * - vdda against 2.5 V (%)
+     - +0.35
+     - **-1.21**
+     - **-1.22**
+     - -0.73
+   * - rejection of 10 MHz ripple, transient (dB)
+     - 40.1
+     - 30.3
+     - 25.1
+     - 29.0
+   * - start-up to 2 % (us)
+     - 2.07
+     - 2.08
+     - 2.28
+     - 2.12
+   * - peak vdda during start-up (V)
+     - 2.509
+     - 2.470
+     - 2.470
+     - 2.539
+   * - droop / overshoot under the 5 mA step (mV)
+     - 72 / 84
+     - 93 / 104
+     - 100 / 113
+     - 63 / 70
+   * - vdda noise, 10 kHz to 100 MHz, .noise estimate (uV rms)
+     - 123
+     - 141
+     - 109
+     - 134
+   * - ibias sink at 0.3 and 1.0 V (uA)
+     - 17.0 / 17.9
+     - 24.1 / 25.4
+     - 23.8 / 25.1
+     - 16.9 / 17.9
+   * - iptat at 0.3 and 1.6 V (uA)
+     - 7.15 / 7.13
+     - 14.49 / 14.42
+     - 14.15 / 14.08
+     - 7.16 / 7.13
+
+Start-up and rejection hold at every crossing. vdda misses its 1 % band at both hot crossings with bcs resistors, where vbg sits about 10 mV lower than at the slow corner. Over the three corners and four crossings vdda spans 2.4696 to 2.5089 V (1.6 %), which fits a 2 % band only when centred. Raising the set point by about 0.45 % (the feedback divider's xrtop from 23.4 to about 23.6 um) would give roughly 2.481 to 2.520 V, but this was not simulated.
+
+.. list-table:: Comparator at the crossings, ``cmp_tb``, twelve decisions that must all be right
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - right decisions (of 12)
+     - **10**
+     - **10**
+     - **10**
+     - **10**
+   * - window low, 0.449 V (expects 0)
+     - right
+     - wrong
+     - wrong
+     - wrong
+   * - window high, 0.749 V (expects 0)
+     - wrong
+     - wrong
+     - wrong
+     - wrong
+   * - trim, vctrl 1 mV higher (expects 1)
+     - **wrong**
+     - right
+     - right
+     - right
+   * - cpu_s
+     - 69.6
+     - 63.3
+     - 65.0
+     - 66.1
+
+The window mode's 1 mV misses are its known limit (cmp_window_resolution in ``signoff/pending``), and it decides right at 10 mV at every crossing. The trim mode decides right at 1 mV everywhere except ss_cold, where a rise of 1, 2 or 5 mV reads as no rise and 10 mV reads right (probe copies of the testbench in ``build/crossings/cmp_probe``, not kept as benches). At ss_cold the trim mode's error therefore lies between 5 and 10 mV, far above a quarter of the trim's signal of about 1 mV per code, so its readings near the zero cannot be trusted there. The upper threshold sits between 0.740 and 0.745 V at that crossing, and the thresholds' offsets change sign with the crossing.
+
+.. list-table:: Dividers at the crossings, ``div_tb``, 16 GHz sine of 32 mV a side
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - first stage ratio
+     - 2
+     - 2
+     - **1.20**
+     - 2
+   * - chain ratio to fb
+     - **no fb edge**
+     - 32
+     - **no fb edge**
+     - 32
+   * - TSPC divide-by-8 ratio
+     - **no fb8 edge**
+     - 8
+     - **no fb8 edge**
+     - 8
+   * - converter supply current (uA)
+     - 36
+     - 185
+     - 71
+     - 193
+
+The CML-to-CMOS converter gives no clock to the TSPC divider at ss_cold and at slow_mos_fast_passives, whatever the input amplitude, so the loop has no feedback clock there. Driven alone at 2 GHz with 334 mV peak to peak a side, it gives 4 mV at its output at ss_cold and 507 mV at slow_mos_fast_passives, against 1118 mV at slow. Its self-biased inverters sit near 0.58 V, where both devices are close to threshold at ss with vdd 1.14 V. At ss and -40 C it also fails with vdd at 1.2 V and works at 1.26 V. The TSPC dividers alone divide by 4 at both crossings. The converter needs more gain at that corner, from more stages or a current-biased first stage, and the crossings must then be rerun.
+
+The first CML stage does not divide 32 mV at slow_mos_fast_passives. Its least input at 16 GHz there lies between 32 and 44 mV a side, and it free-runs at 20.1 GHz with no input. The oscillator's buffer gives 66 mV a side at I1 at slow (osc bench), so this narrows the margin but does not fail in service as long as the buffer's output at the crossing stays near that.
+
+.. list-table:: PFD and pump at ss_cold, ``pfd_cp_tb`` at code 4, circuits of commit 3115bbf (work tree of 2026-12-22, 02:15 UTC), against the tt run made before the last change to the pump
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - reset overlap at vctrl 0.35 / 0.6 / 0.85 V (ps)
+     - 206 / 205 / 206
+     - **295 / 294 / 296**
+   * - largest DC up-down mismatch, 0.35 to 0.85 V, nominal pump (%)
+     - 0.85
+     - 1.27
+   * - skew, upb fall to dn rise (ps)
+     - -38
+     - -48
+   * - static phase error of the nominal pump in this testbench at 0.35 / 0.6 / 0.85 V (ps)
+     - 10.8 / 16.0 / 4.1
+     - 16.8 / 20.0 / 1.6
+
+The overlap at ss_cold is 295 ps, over the 0.25 ns allowed at slow-like corners. The transistor PFD's reset path slows at ss, -40 C and vdd 1.14 V, and its delay must be shortened for that corner while it stays above the pump switches' turn-on at fast. This stands in ``signoff/pending`` as pfd_overlap_crossings. The run at ss_cold was stopped in its last analysis (vctrl pulled from 0.4 V by hold over 2 us) after 15 minutes of CPU time, so it gives no hold figure and no cost. The other three crossings of this testbench were not run.
+
+The osc bench was not run at the crossings, because it costs 690 to 950 s of ngspice time a corner. The block testbench ``vco_tb`` was run instead on the circuits of commit 3115bbf (work tree of 2026-12-22, 02:30 UTC). It holds vdda at 2.5 V through 0.2 ohm, loads the buffer with a divider pair and an output pair on current sinks, and reads 20 cycles after 3 ns, at C_S code 16 and I3, in band 0 at 0.85 V and band 31 at 0.35 V. It checks the oscillator and its buffer only, not cml_div2 or out_buf.
+
+.. list-table:: Oscillator at the ends of the tuning range, ``vco_tb`` (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ss_cold
+     - ff_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - band 0 at 0.85 V (GHz)
+     - 18.36
+     - 17.67
+     - 19.05
+     - 17.79
+     - 18.98
+     - 18.74
+     - 17.95
+   * - band 31 at 0.35 V (GHz)
+     - 14.61
+     - 14.01
+     - 15.28
+     - 14.03
+     - 15.29
+     - 15.33
+     - 13.95
+   * - tank amplitude, band 0 / band 31 (V)
+     - 0.48 / 0.31
+     - 0.35 / 0.18
+     - 0.62 / 0.41
+     - 0.49 / 0.32
+     - 0.47 / 0.28
+     - 0.45 / 0.26
+     - 0.79 / 0.31
+   * - buffer amplitude, band 0 / band 31 (V)
+     - 0.36 / 0.28
+     - 0.23 / 0.14
+     - 0.52 / 0.41
+     - 0.33 / 0.28
+     - 0.40 / 0.26
+     - 0.30 / 0.22
+     - 0.62 / 0.31
+   * - oscillator current from vdda, band 0 (mA)
+     - 5.4
+     - 5.0
+     - 5.9
+     - 4.8
+     - 6.2
+     - 6.0
+     - 4.6
+   * - largest varactor gate voltage (V)
+     - 1.24
+     - 1.05
+     - 1.39
+     - 1.30
+     - 1.16
+     - 1.11
+     - 1.39
+   * - largest pair vbe (V)
+     - 1.03
+     - 0.93
+     - 1.06
+     - 1.11
+     - 0.92
+     - 0.96
+     - 1.07
+   * - largest pair vce (V)
+     - 2.11
+     - 1.99
+     - 2.28
+     - 2.17
+     - 2.01
+     - 2.10
+     - 2.21
+   * - largest buffer follower vce (V)
+     - 1.29
+     - 0.99
+     - 1.61
+     - 1.26
+     - 1.28
+     - 1.08
+     - 1.50
+   * - off switch drains, least to largest (V)
+     - 0.19 to 0.92
+     - 0.34 to 0.80
+     - 0.11 to 1.02
+     - 0.15 to 0.95
+     - 0.23 to 0.88
+     - 0.31 to 0.84
+     - 0.08 to 1.04
+
+The range 15.6 to 16.4 GHz is covered at every crossing. The device figures stay within those of the sign-off corners except the pair's vbe, which reaches 1.11 V at ss_cold, still 0.49 V under its limit. The buffer follower's collector-emitter voltage reaches 1.61 V at fast, above the npn13G2's vce_max of 1.6 V, at a sign-off corner and not at a crossing. Short runs at I1 at slow and slow_mos_fast_passives gave no figure, because from the testbench's 10 mV start the oscillation grows too slowly near I1 for 7.5 ns.
 
 Run cost
 --------
 
-.. list-table:: ngspice transient time and time points, one thread, signoff run of commit ff454ba
+Each bench prints cpu_s, its ngspice transient seconds summed, and time_steps. The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes. The same deck's transient time varies by a factor of 2 to 4 with the load on the machine, so only time points compare exactly between runs. The sections above give the cost of the runs that made their figures.
+
+The osc and drift runs store only the vectors they write (a ``save`` line ahead of ``run``), because ngspice otherwise keeps every node voltage and branch current at every time point. The change leaves the time points and every printed figure as they were. Two copies of the first 10 ns of the divider-chain deck run side by side at tt took 57.6 s with every vector stored and 48.7 s with the written ones only, and wrote identical waveforms. Under the load of a shared machine that gain is of the size of the load's own scatter, as the table shows.
+
+.. list-table:: osc and drift cpu_s and time points, ``signoff sim signoff/nakar.toml BENCH --corner C``, uncommitted work tree of 2026-12-22 (schematic)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before the change, 00:53 to 01:54 UTC
+     - After the change
+     - Share
+   * - osc
+     - tt
+     - 788 s, 225,399 points
+     - 670 s, 225,399 points
+     - 400 s
+   * - osc
+     - slow
+     - 692 s, 189,160 points
+     - 708 s, 189,160 points
+     - 400 s
+   * - osc
+     - fast
+     - 950 s, 249,573 points
+     - 1041 s, 249,573 points
+     - 400 s
+   * - drift
+     - tt
+     - 561 s, 151,894 points
+     - 484 s, 151,894 points
+     - 250 s
+   * - drift
+     - slow
+     - 549 s, 157,540 points
+     - 533 s, 146,291 points
+     - 250 s
+   * - drift
+     - fast
+     - 480 s, 150,570 points
+     - 531 s, 150,570 points
+     - 250 s
+
+Every printed figure of the later runs equals that of the earlier ones with the same time points, except drift at slow, whose earlier run came before the coil, tail inductor and regulator changes. Neither bench reaches its share. The osc band sweep simulates 146 ns, of which 31 ns are read, and the divider-chain run 40 ns at about twice the cost of a sweep time point. The settles cannot be shortened at equal accuracy, because the tank frequency is still moving when a read starts (see Oscillator bench). Three cuts were measured and not taken, because each moves a printed figure or breaks a measure.
+
+.. list-table:: Cuts measured and not taken (schematic, tt)
+   :header-rows: 1
+
+   * - Cut
+     - Saving
+     - Effect on the figures
+   * - reltol 1e-3 in place of 1e-4, 10 ns of the divider-chain deck
+     - 9 % of the time points, 17 % of the Newton iterations
+     - settled reads within 0.01 MHz, the start-up read 0.6 MHz lower
+   * - drift with the two bands around each estimate at -40 C and the lock band and its neighbours at 125 C
+     - 9 % of the time points
+     - lock voltages moved by up to 23 mV (band 18 at 0.602 V instead of 0.579 V at -40 C), window_margin_v 0.2186 V instead of 0.2112 V
+   * - count window of 6.5 ns in place of 8.5 ns
+     - 8 ns of the 40 ns divider-chain run
+     - not possible, because the ratio measure needs four feedback edges
+
+.. list-table:: cpu_s of the sign-off run
    :header-rows: 1
 
    * - Bench
      - tt
      - slow
      - fast
-   * - loop (every run of one corner)
-     - 349 s, 207,872 points
-     - 330 s, 196,494 points
-     - 403 s, 211,591 points
+     - total
    * - osc
-     - 145 s, 144,245 points
-     - 136 s, 120,981 points
-     - 187 s, 154,508 points
-
-The spec check of that ``signoff run`` took 421 s on 8 cores, because signoff runs the corners and benches side by side. A loop bench time point costs about 1.7 ms on average, and about 4 ms in the whole transistor loop. ``make fi-sweep`` spent 1,655 s of ngspice time at tt (eleven transients of 151,000 to 303,000 points), and the drift study about 4.5 minutes.
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - osc_trim
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - drift
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - pump
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - model
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - loop
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - logic
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+   * - faults
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run
+     - to be filled from the sign-off run

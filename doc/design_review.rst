@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases R1 to R5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The last column names the run or test that shows the fix, or says that the part that carries it is not built yet, in which case the item stands in ``signoff/pending``.
+The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases R1 to R5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
 
 .. list-table::
    :header-rows: 1
@@ -15,80 +15,185 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
    * - O1, L1
      - A binary band search leaves the target up to one band step from mid window, and a one-count error adds more. At 600 MHz/V the loop reaches only about 180 MHz either way, so vctrl rails in a large share of cold starts.
      - blocks lock
-     - End the search on the nearer band with one more count window. Re-centre after the loop closes by comparing vctrl with 0.45 and 0.75 V and stepping the band at most three times, then flag. A 5-bit band bank halves the step.
-     - Logic bench cases at a band edge with a one-count error and at both ends of the reference range. Not built yet.
+     - End the search on the nearer of the last two bands. Re-centre after the loop closes by comparing vctrl with 0.45 and 0.75 V and stepping the band at most three times, then flag. A 5-bit band bank halves the step.
+     - Logic bench on the loop model: band_edge_one_count (target 0.9 of a count below band 17, re-centred to band 18), cold_487_5 and cold_512_5, range_end_band_0 and range_end_band_31.
    * - L2, O1
      - The trim moves the carrier. One C_S LSB and the change of diffusion capacitance between I3 and I1 move it by hundreds of MHz, past the loop's reach, so readings come from a railed vctrl.
      - blocks lock
      - The osc bench measures df/dC_S and the shift between tail settings, and the model uses both. Re-centre after each C_S decision and after I3 returns. Readings outside the window are discarded.
-     - osc bench figures for df/dC_S and the tail shifts; model cold start at every corner (model not built yet).
+     - osc bench at every corner (df/dC_S 4.03, 1.83 and 6.17 MHz per LSB at tt, slow and fast, and the shifts from I3 to I1 and I2). The model's cold start locks at every corner (30.5, 27.1 and 32.6 us), with cal_fail at tt because f(I2) - f(I1) keeps one sign in the lock band. Logic bench cases trial_leaves_window and discarded_reading.
    * - L3, O3
      - The pair's diffusion capacitance grows with the tail current and shifts the frequency by tens of MHz at every code, while the tail resonance moves it by about 1 MHz per LSB. f(I2) - f(I1) may never change sign, and one LSB gives microvolts on vctrl.
      - misses trim_rule
-     - Measure f(I) for all 32 C_S codes at every corner first. Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl. Hold the comparator's error below a quarter of that signal. Add a register code offset where the sign never changes.
-     - The f(I) sweep at typical (``make fi-sweep``, recorded in the datasheet): the sign changes at codes 21/22 with I1 and I2 at 5 and 6 legs, and one LSB gives about 1.8 mV of vctrl. osc_trim at every corner is not built yet.
+     - Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl, and hold the comparator's error below a quarter of that signal. I1 and I2 are now 8 and 10 legs, because the tank stops at 5 and 6 legs at slow.
+     - Not met. osc_trim runs the logic's search at every corner and fails without a sign change. It gives no rule code at any corner (tt band bounce, slow 0.23 mV of vctrl per code with failed drift and step checks, fast no sign change). The comparator's trim mode errs by 5 to 10 mV at the ss_cold crossing. trim_rule stands in ``signoff/pending``.
    * - L4
      - Bank switches are thin-oxide devices. Gates driven from the 2.5 V rail see 2.5 V, an off drain at vdd reaches 1.73 V with the tank swing, and one at ground conducts every cycle.
      - damages a device
      - Drive bank gates from vdd and bias every off drain near 0.6 V through at least 20 kohm of rppd.
-     - osc bench, largest voltage across any device at every corner.
+     - osc bench device-limit check at every corner (soa_margin_v 0.206, 0.266 and 0.146 V at tt, slow and fast). ``vco_tb`` at the four crossings keeps the off switch drains within 0.08 to 1.04 V.
    * - L5
      - The rule reads the tail resonance at a mean tail current of 1.75 mA, but the oscillator runs at 4 mA, where the diffusion capacitance is 17 to 18 fF larger. The resonance then lies 5 to 6% below twice the carrier.
      - misses trim_rule
-     - Centre the C_S bank on C_P at I3. Add a register code offset after the search, and report the rule's code, the best code at I3 and their difference at both temperature ends.
-     - osc_trim at slow and fast. Not built yet.
+     - Add a register code offset after the search (cs_offset), and report the rule's code, the best code at I3 and their difference at both temperature ends.
+     - Not met. osc_trim prints rule_code, best_code and rule_penalty_db at slow (125 C) and fast (-40 C), but no valid rule code was found at either, so no penalty is printed. trim_rule stands in ``signoff/pending``.
    * - O2, B4
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
-     - Budget the error as mismatch times the measured overlap. Match up and down within 3.3% at slow over the window with a cascoded pump, an equaliser and a replica loop. Run the pump bench for 1 us and read the last 40 ns.
-     - pump bench with 12 mismatch samples at each corner. Not built yet. The loop bench's settling run reports the error without mismatch.
+     - A PFD of true single-phase latches (205 ps of overlap at tt), a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
+     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. The worst static error is 8.1 ps at tt and 14.8 ps at slow, and 8.3 ps at fast in 11 of 12 samples, where sample 7 failed the settling check and the corner has not been rerun (static_phase_error in ``signoff/pending`` for fast). At the ss_cold crossing the overlap is 295 ps (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
      - Run both currents at one fixed step and show by halving it that the difference moves by less than a tenth of its one-LSB value. Give the logic bench a comparator with the budgeted offset and noise.
-     - f(I) sweep: at 1.25 ps the difference did not converge, and at 0.625 ps halving the step moves it by 0.07 of its one-LSB value (datasheet). The noisy-comparator logic case is not built yet.
+     - Partly met. osc_trim reads every code at 0.625 ps and the rule's code again at half the step, and that check fails at slow (0.27 of the one-code signal). The logic bench's noisy_comparator case (0.34 mV offset, 0.04 mV rms) ends on code 21 against a zero at 21.62.
    * - B1
      - At 50 steps a 16 GHz cycle, 0.6 us of the whole transistor loop is 480,000 steps, an hour or more a corner.
      - breaks CI time
      - Use the two-run scheme at every corner: a settling run with a phase-domain oscillator and divider fitted at the corner, and ten reference cycles on transistors started near lock. Keep the single run as a recorded make target.
-     - loop bench rows lock_* at every corner; ``make loop-single`` and its record.
+     - Loop bench rows lock_* at every corner, all met except lock_correction at fast (2.31 with pump code 3, 2.45 with code 7) and lock_gain at fast with code 7 (0.478), both in ``signoff/pending``. ``make loop-single`` is recorded on the first cut's circuits only and was not rerun on the present ones.
    * - B2
      - Phase noise of 32 codes by 20 to 50 kicks each costs 1.6 to 3.5 million steps a corner.
      - breaks CI time
-     - Put all codes in one transient with stepped codes, use 10 kicks over half a cycle, and budget 20,000 steps a code. The 50-kick sweep is a recorded make target.
-     - osc_trim CPU time in the datasheet. Not built yet.
+     - One kicked transient a code at a few codes, 20 kicks on one tank side and 10 at the emitter node, interpolated between and checked at one more code.
+     - Not met at slow. osc_trim cost 874 s at tt and 1,274 s at fast, and at slow it ran past the 25-minute limit in a held-noise operating point (datasheet, Tail trim).
    * - B3
      - The bench table summed to 430 to 480 CPU minutes with planted faults, 54 minutes or more on 8 cores.
      - breaks CI aim
      - Count every job in steps times a measured cost a step, cap each job at 25 minutes and keep the loop bench's characterisation to what the comparison needs.
-     - CPU time of each bench in the datasheet.
+     - Every bench prints cpu_s and time_steps, and the datasheet's Run cost section holds them. The loop, osc, drift and osc_trim runs named in the datasheet exceed their shares.
    * - B5
      - 64 degrees was a continuous-time figure. About 1.5 ns of loop delay and 0.1 pF of vctrl loading take it to 60.6 degrees.
      - costs margin
-     - Design at x = 5 (C1 36.5 pF, C2 1.52 pF, R 4.36 kohm) for 64 degrees after delay and loading, and model the delays.
-     - model rows bandwidth and phase_margin at typical. Not built yet.
+     - Design at x = 5 for 5.0 MHz at tt (now 3.62 kohm, 44.0 pF and 1.83 pF with the vctrl loading), and model the delays.
+     - Not met. The model bench's loop mode, with the measured delays (1.76 ns at tt) and vctrl load, gives 59.5 deg at 7.59 MHz at tt, because the pump table follows the window chord of the gain. bandwidth and phase_margin stand in ``signoff/pending``.
    * - R1
-     - The loop locks cold with vctrl high in the window, and the die then warms. An LC oscillator with junction, diffusion and MOS capacitance drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
+     - The loop locks cold with vctrl high in the window, and the die then warms. The oscillator drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
      - loses lock
-     - The case holds. ``benches/drift.py`` locks at -40 C and warms to 125 C at typical process with the codes held: band 19 locks at 0.706 V cold and needs 0.88 V hot, outside the 0.35 to 0.85 V window. The fix (temperature-compensated varactor bias, a wider fine range, or re-centring in service) is not made yet.
-     - ``benches/drift.py``, recorded in the datasheet. Listed in ``signoff/pending`` as still open.
+     - A varactor gate bias that falls by about 0.3 mV/K from 0.8 V at -40 C, taken from the bandgap's PTAT current, and the metal's coefficient in the inductor models.
+     - The drift bench's row temperature_hold is met at tt (0.211 V) and fast (0.205 V) and missed at slow (-0.164 V), where it stands in ``signoff/pending``.
    * - R2
-     - The trim needs the loop locked at I1 and I2, near oscillator start-up, where the tank swing is a tenth of that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
+     - The trim needs the loop locked at I1 and I2, where the tank swing is far below that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
      - misses trim_rule
-     - The first divider's least input at 16 GHz is 23 mV a side at typical, 32 mV at slow and 18 mV at fast (divider block bench). The osc bench gives the buffer's output at I1 (5 legs) as 170, 110 and 230 mV a side at typical, slow and fast, three times or more what the divider needs. The ten-cycle transistor run at I1 at every corner and both ends of the range is not built yet.
-     - Listed in ``signoff/pending`` until the run at I1 exists.
+     - I1 at 8 legs, and a divide count at the trim currents read at the re-centring thresholds, where the trim reads.
+     - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz at every corner, with at least 44 mV a side from the buffer at slow. The ten-cycle loop run at I1 is not built. At the ss_cold and slow_mos_fast_passives crossings the converter gives no feedback clock (not mended).
    * - R3
      - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.
      - blocks trim
-     - Re-centre after entering I1 and after every discarded reading, then repeat the reading, with a bounded retry count that flags a failure and fits the 40 us budget.
-     - Logic bench case with vctrl just inside the window at I3. The logic is not written yet, and the rule stands in its ``signoff/pending`` row.
+     - Re-centre after entering I1, and step the band away from the crossed threshold after every discarded reading before repeating it, with three retries before a failure.
+     - Logic bench case discarded_reading (one reading discarded, C_S 21, lock at 30.22 us).
    * - R4
-     - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic would then flag a failure and keep the old codes, so the part does not use the code that the row judged.
+     - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic then flags a failure and keeps the old codes.
      - misses trim_rule
-     - Choose I1, I2 and the tail network so that the sign changes inside the code range at every corner. osc_trim must use the logic's search and failure rules and fail without a crossing.
-     - The f(I) sweep at typical (``make fi-sweep``) shows one sign change, between codes 21 and 22, with I1 and I2 at 5 and 6 legs, which the circuit now uses. A first phase-noise estimate puts the best code at 31, which a code offset of about 10 would reach. Slow and fast are not swept, osc_trim is not built, and the rule stands in its ``signoff/pending`` row.
+     - The logic flags cal_fail, keeps the last good code and still closes the loop. osc_trim uses the logic's search and failure rules and fails without a crossing. The tail network must give a sign change inside the code range at every corner.
+     - Logic bench cases cannot_succeed_high, cannot_succeed_low and cannot_succeed_keeps_last_good. osc_trim fails at fast with no sign change. No corner gives a valid sign change yet, and trim_rule stands in ``signoff/pending``.
    * - R5
      - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
      - misses static_phase_error
-     - Run the pump bench in lock at both ends of the window with mismatch, and report the larger error and spur, with the highest oscillator gain of the corner for the spur.
-     - The pump bench is not built yet, and the rule stands in its ``signoff/pending`` rows.
+     - Run the pump bench in lock near both ends of the window with mismatch, and report the larger error, and the spur at the larger gain.
+     - Pump bench at 0.4 and 0.8 V with 12 samples at each corner, reporting the larger error (8.1, 14.8 and 8.3 ps at tt, slow and fast). ref_spur is -55.2, -51.7 and -57.7 dBc in the nominal runs.
+   * - F1
+     - The pump's replica and bias are one finger each. Twelve samples at slow give up to 11.8 % between up and down, which with the 0.44 to 0.49 ns overlap is 52 to 57 ps of static error, and the spur nears -44 dBc.
+     - misses static_phase_error, ref_spur
+     - Long source, replica and bias units (6.4/1.6 um n, 13.6/0.8 um p) with a source switch each, an enlarged equaliser, and a transistor-latch PFD.
+     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.1 ps at tt and 14.8 ps at slow, and 8.3 ps at fast in 11 of 12 samples (one failed the settling check, not rerun). ref_spur is at most -51.7 dBc. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
+   * - F2
+     - The tail reference filter (20 kohm, 0.95 pF) has its corner at 8.4 MHz, so 0.59 nA/sqrt(Hz) of tail noise at 100 kHz reaches the phase noise through df/dI at I3.
+     - misses trim_rule
+     - A 2 Mohm and 40 pF filter (2 kHz) with a precharge switch, and 500 ohm of degeneration in every leg.
+     - ``benches/blocks/vco_tail_noise.sp`` gives 0.057 nA/sqrt(Hz) at tt (20.4 dB less), 0.057 at slow and 0.063 at fast. osc_trim prints tail_noise_na_per_rthz (0.0651 at tt, 0.0694 at fast) and the phase noise by source, now led by the varactor gate bias. The trim_rule row itself is not met.
+   * - F3
+     - The f(I) sweep's I3 column does not reproduce with held codes, so the hand estimate that put the best code at 31 is unsupported, and df/dI at I3 moves by about five codes between vctrl 0.58 and 0.45 V.
+     - row unmeasurable
+     - Read the rule with held codes and an A-B-A repeat at the vctrl that re-centring leaves, and estimate phase noise per code from impulse sensitivity and .noise.
+     - Not met. osc_trim does so at tt and fast, but its two I1 readings of a code differ by 2 to 45 times the allowed tenth of the one-code signal. The f(I) sweep was not rerun with held codes on the present oscillator.
+   * - F4
+     - Locked at -40 C, the oscillator needs more than 0.85 V at 125 C with the codes held, and the inductor models carry no temperature coefficient.
+     - loses lock in service
+     - A falling temperature slope on the varactor gate bias from the bandgap's PTAT current, and the metal's 3800 ppm/K in the inductor models.
+     - The drift bench's row temperature_hold is met at tt and fast and missed at slow (-0.164 V) after three recorded attempts at the slope, and stands in ``signoff/pending``.
+   * - F5
+     - A loop broken on the oscillator side passes both transistor-run rows. With the control pin open or the gain reversed, the count stays 32 and the pump's charge still matches its prediction.
+     - a broken loop signs off
+     - tr_gain_ratio, the change of the feedback period over the ten cycles against Kvco times the change of vctrl over 32, net of the detector-off drift, within 0.5 to 2.
+     - Project rows lock_gain and lock_tt_gain (0.80, 0.69 and 0.60 at tt, slow and fast, and 0.478 at fast in a rerun with pump code 7, which misses lock_gain and stands in ``signoff/pending``). The planted fault control_pin_open gave 0.0003 on a patched copy at tt and failed lock_tt_gain, while the count and the correction still passed.
+   * - F6
+     - The varactor gate bias and the bank drain bias come from vdd through a divider with a 38 MHz corner, about 0.36 GHz/V of pushing, so 10 mV of vdd noise at 10 MHz gives about 7 ps peak to peak.
+     - misses ripple_jitter
+     - Both biases are taken from vdda or the bandgap through filters.
+     - osc bench pushing at every corner, 48.1, 49.1 and 42.5 MHz/V from vdda and -21.2, -47.5 and -13.6 MHz/V from vdd. The ripple run behind ripple_jitter is not built, and the row stands in ``signoff/pending``.
+   * - F7
+     - The crossover at tt is 4.50 MHz, on the bandwidth row's lower edge, and 2.8 to 8.0 MHz across bands and corners. The pump's current setting is not built.
+     - misses bandwidth
+     - A 3-bit pump current (196 to 578 uA at tt), a code per band in ICP_TABLE, and the filter re-derived for 5.0 MHz at tt.
+     - Not met. The model bench gives 7.59 MHz at tt in band 17 and 1.17 to 10.8 MHz over the bands, because the table follows the window chord of the gain while the gain at lock differs from it by up to ten times. bandwidth stands in ``signoff/pending``.
+   * - F8
+     - The comparator's window mode switches about 24 fF between a threshold and vctrl every ref/4 cycle. Running in lock it adds about 2 ps of static error and a 125 MHz spur of -46 to -50 dBc (estimate).
+     - costs spur margin
+     - An idle mode (sel = 11) with both auto-zero switches closed and nothing switching on vctrl, used by the logic in lock, with the window modes only during calibration.
+     - Pump bench with the comparator connected and idle. The logic bench checks at every sample that the comparator is idle in lock. The comparator testbench has no idle case.
+   * - F9
+     - The coil's halves are uncoupled and its substrate has no loss, so the common-mode inductance at twice the carrier, which enters f(I) and the trim, is wrong.
+     - misjudges trim_rule
+     - Halves coupled with k = 0.4, 8 fF and 400 ohm of substrate at each end, and the metal's coefficient.
+     - ``benches/blocks/vco_coil_q.sp`` (Q 11.9, 8.7 and 15.9 at tt, slow and fast). osc and drift were rerun at every corner on the new models, and osc_trim at tt and fast (slow timed out).
+   * - F10
+     - The settling run's phase-domain block has no divider delay and no varactor load on vctrl, and its Kvco is a secant at 0.5 and 0.7 V, so the settling run and the model comparison are flattered.
+     - misjudges model_agreement
+     - Divider delay measured stage by stage in the probe run and applied through an all-pass, varactor load from the charge on a ramp, and Kvco as a symmetric difference of 30 mV either side of the lock voltage.
+     - Loop bench, model_agreement 18.6, 17.4 and 19.0 % at tt, slow and fast against at most 20.
+   * - F11
+     - Runs at a fixed 1.25 ps step take 42 steps a cycle at 19 GHz, below the 50 that frequency needs.
+     - misjudges range rows
+     - A maximum step of 1.0 ps in the osc and drift decks.
+     - osc bench, mean step near 0.88 ps in the tt band sweep.
+   * - F12
+     - Fit and probe runs reuse one waveform file, so a run that ends without writing it is measured on the previous run's data.
+     - a broken run reads as good
+     - ``benches/lib/bench.py`` deletes every file that a deck's wrdata lines name before the run and fails the run if it was not written.
+     - ``benches/lib/test_bench.py`` runs a deck that quits before its wrdata with a stale copy in place, and that case must fail.
+   * - F13
+     - Wire loads are missing on the PFD outputs, most top-level nets, the filter's mid node and the reference path, and the pump bench drives nothing through them.
+     - flatters skew
+     - Estimated wire loads on the detector's latch and drive nets, the pump's internal nets, the reference buffer, every net between blocks of ``circuits/nakar.spice``, and the top-level nets of the pump bench's deck.
+     - Pump bench and loop bench. The filter's mid node has no separate wire load yet.
+   * - F14
+     - The device-limit check covers the oscillator and its buffer only, not cml_div2 and out_buf.
+     - damages a device unseen
+     - Extend the check to the three cml_div2 stages and out_buf.
+     - osc bench, row osc_device_limits, at every corner over both transients. It was not run at the crossings, where ``vco_tb`` checks the oscillator and its buffer only.
+   * - A1
+     - With the window mode forbidden in lock, re-centring during the trim had no comparator. At fast an 8-code trial moves vctrl by 0.15 V, past 0.85 V, and the reading comes from a railed loop.
+     - blocks calibration
+     - The window mode runs through calibration, trim included, and stops at the hand-over to the lock detector. The window is tested after each pair of tail states.
+     - Logic bench case trial_leaves_window (df/dC_S three times the sweep's, two band steps inside the trim), with vctrl checked inside the thresholds at every sample. Pump bench with the comparator idle.
+   * - A2
+     - When re-centring steps a band in the middle of the search, the trim's zero jumps 5 to 11 codes while the bits already decided stay, so the search can end up to 11 codes off. osc_trim, holding band and vctrl, cannot show it.
+     - misses trim_rule
+     - Restart the search from the current code with steps of 8, 4, 2 and 1 after a band step, at most twice. osc_trim moves band and vctrl with the code as the loop does.
+     - Logic bench case band_step_restarts_search (C_S 27 against a zero at 27.62). osc_trim re-centres each reading and restarts as the logic does (tests in ``benches/lib/test_phase_noise.py``), and at tt it shows the band bouncing and fails.
+   * - A3
+     - A kit flip-flop takes 0.38 ns from reset to output in the slow Liberty, so 0.25 ns of overlap at slow is out of reach with kit cells, and 0.45 to 0.49 ns with 6% mismatch gives 32 to 34 ps.
+     - misses static_phase_error
+     - A PFD of true single-phase latches with weak keepers and one OAI reset gate.
+     - Not shown at slow. ``benches/blocks/pfd_cp_tb.sp`` gives 205 ps of overlap at tt and 295 ps at the ss_cold crossing (pfd_overlap_crossings in ``signoff/pending``), and its slow and fast runs on the final netlist were not made. The pump bench's static error with 12 samples covers overlap times mismatch at every corner (at most 14.8 ps).
+   * - A4
+     - Twenty kicks at three nodes for all 32 codes is 3.8 M points a corner, 32 to 64 minutes, against the 25-minute job cap.
+     - breaks CI time
+     - Kick one tank side and the emitter node at half the count, at a few codes interpolated between and checked at one more.
+     - Not met at slow. osc_trim cost 874 s at tt and 1,274 s at fast, and at slow it passed the 25-minute limit in a held-noise operating point.
+   * - A5
+     - A temperature slope centred on 0.8 V lifts the gate bias past the varactor's 1.5 V gate-to-bulk limit at -40 C at fast, and the held code ends about 7 codes off at the far temperature end.
+     - damages a device, costs phase noise
+     - Hold the bias at 0.8 V at -40 C and let it fall with temperature. The drift bench prints the held code's phase-noise penalty at the far end.
+     - The gate bias is 0.796 to 0.801 V at -40 C at every process corner, and the osc bench's device-limit check at fast (0.146 V of margin, the tightest device now a tail switch) covers the varactor, and ``vco_tb`` keeps the varactor gate at or under 1.39 V at the four crossings. The drift bench does not print the phase-noise penalty yet.
+   * - Note, tail precharge
+     - Switching eleven legs off at I1 shifts the tail reference, which a 10 kHz filter holds for about 16 us.
+     - noted
+     - tail_pre closes the precharge switch for 13 clk cycles (about 0.1 us) after every change of tsel.
+     - ``benches/blocks/vco_tail_step.sp`` (tail current within +0.20 to +0.27 uA from 0.5 to 1.6 us after each step), and the logic bench checks tail_pre high for 90 to 140 ns after every change of tsel.
+   * - Note, regulator start
+     - The regulator's 5.8 us start-up at slow and the trim's retries take the cold-start budget to about 35 us of the 40 allowed, so the regulator must start within 3 us.
+     - noted
+     - A start-up branch in the LDO, no gate capacitor to vddh, and a 20 kohm bandgap filter.
+     - ``benches/ldo_start.sp`` gives 1.96, 2.38 and 2.10 us at tt, slow and fast and 2.07 to 2.28 us at the four crossings. The model bench adds any excess over the bias wait to cold_lock_us.

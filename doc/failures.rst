@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor cut of every block was built and the loop was closed, with its cause and the fix. Figures are from schematic simulation.
+Each entry is a design failure with its cause and the fix, or the reason that it is not fixed. The sections from Oscillator to Loop benches hold the failures met while the first transistor cut of every block was built and the loop was first closed. The later sections hold those met in the second round of work, part by part. Figures are from schematic simulation or from the loop model, as each entry says.
 
 Oscillator
 ----------
@@ -104,3 +104,232 @@ Divide count of 31 and 33
 
 Correction counted from zero error
    The correction ratio compared the control-voltage change with the pump charge of the raw phase errors, but the pump's charge is zero at the settled error, not at zero. At slow the 15 ps settled error took 15 % off the ratio. The prediction now counts each error from the settled error of the settling run.
+
+Oscillator, second round
+------------------------
+
+Tail noise above target with a larger filter alone
+   The 20 kohm resistor of the tail reference filter is the main source at 100 kHz, and its noise on the capacitor falls only as the square root of the resistance. In .noise at tt, 20 kohm with 95 pF still gave 0.37 nA/sqrt(Hz), and 2 Mohm with 95 pF gave 0.071 nA/sqrt(Hz) above a floor of about 0.06 nA/sqrt(Hz) from the legs themselves. The filter is now 2 Mohm and 40 pF, and every leg has 500 ohm of rppd degeneration, which halves the gain from gate noise to tail current, for 0.057 nA/sqrt(Hz) at tt (20.4 dB below the first cut).
+
+Divider latch initial condition broke the operating point
+   With the start-up asymmetry moved out of cml_div2, an .ic on the master node mp made the operating point fail whenever the TSPC dividers were in the deck, and the .ic on the regulator nodes and tank bases failed in the same way once the whole chain was in the osc deck. The benches now start the latches and the tank with a 3 fC current kick at t = 0 and guide the regulator with .nodeset.
+
+Gate bias slope too steep
+   The first PTAT gate bias fell by 1.1 mV/K (0.79 V at -40 C to 0.61 V at 125 C), and the drift bench at tt then showed vctrl falling by up to 0.12 V as the die warmed. The lower bias at 27 C also cut Kvco by about 40 %, because the varactor then worked away from the steep part of its C-V curve. The divider source was cut from 36 kohm to 21 kohm and then to 10 kohm, with 0.8 V kept at -40 C.
+
+Temperature hold missed at slow
+   The temperature_hold row (drift bench) was attempted three times, each time with another gate bias slope. The cause is the varactor and not the slope. At slow its C-V knee sits near vctrl 0.6 V, so a band gains only about 28 MHz from 0.6 to 0.85 V, and a lock above the knee at -40 C finds no headroom at 125 C. The row stays in ``signoff/pending``, and a fix needs a higher gate bias at the slow corner with less gate swing, a bias that tracks the varactor's threshold, or lower re-centring thresholds.
+
+   1. 1.1 mV/K (36 kohm source) gave 0.085 V of margin at tt in a standalone run of ``benches/drift.py``.
+   2. 0.64 mV/K (21 kohm) gave 0.21 V at tt and -0.052 V at fast, and at slow no measured band held 16.4 GHz at 125 C between the re-centring thresholds (standalone runs).
+   3. 0.33 mV/K (10 kohm, with the coil Q at 11.9 and I1 and I2 at 8 and 10 legs) gave 0.211 V at tt, 0.205 V at fast and -0.167 V at slow (``signoff sim`` runs), and -0.164 V at slow when rerun on the work tree of 02:26 UTC.
+
+Oscillation lost at I1 at slow
+   With the metal's coefficient in the coil model its Q falls from 11 at 27 C to 8.1 at 125 C, and at slow the tank stopped oscillating at 5 and 6 legs. The coil and tail inductor were set to Q 11.9 at 27 C, and I1 and I2 moved to 8 and 10 legs, with the low group on for either select. Band 15 at I1 still dies at vctrl 0.35 V at slow and holds 0.17 V at 0.45 V, so the divide count is read at the re-centring thresholds, where the trim reads.
+
+Varactor gates slow to follow a control step
+   The AC-coupled varactor gates were biased through 20 kohm (7 ns), and the benches read band ends 0.3 ns after each control step, so the drift bench saw curves that fell between 0.35 and 0.6 V at slow. The gate resistors are now 2 kohm (0.7 ns, for about 3 % of the tank's Q), and the benches wait 1.2 ns after a control step and step vctrl up and down on alternate bands.
+
+Band overlap read low after bank carries
+   The osc bench read band 16 about 50 MHz low 1 ns after the 15 to 16 carry and still 22 MHz low after 3.5 ns, because the nodes of the switches that turn off recharge to 0.6 V through 21 kohm, and the least overlap read 26.6 % at tt. The bench now visits the bands in Gray-code order and waits 1.2 ns after a bit turns on and 2 to 5 ns after one turns off, by the bit.
+
+Divider chain doubled the cost of a time point
+   With three CML stages, the converter and both TSPC dividers in the deck, a time point cost about twice as much. The band sweep keeps the second divider alone as the first one's load, and only the short divide-count run carries the whole chain.
+
+Tail trim bench
+---------------
+
+A-B-A readings drifted apart on the first tail reference
+   With the first cut's tail reference filter (20 kohm, 0.95 pF) the second I1 reading of a code sat 1.8 MHz above the first, against a one-code signal near 1 MHz, because each tail step kicked the leg gates and the filter took tens of nanoseconds to recover. The reference now has a 40 pF filter capacitor, and the bench holds pre low through every transient, as the sequencer leaves it after its precharge pulse.
+
+Operating point lost at some bands
+   The transient's operating point with the regulator's initial conditions failed at band 19 at tt ("Transient op failed", with the VBIC thermal limiter reporting NaN), while the neighbouring bands started. A slightly different tank imbalance finds the operating point, so ``phase_noise.transient`` retries with two other imbalances and fails on any other error.
+
+Kicks under a settling code change
+   With several codes kicked in one transient, each code change stepped the control voltage, and the varactor gate was still settling under the kicks, so the later codes' responses carried offsets of the order of the responses themselves. Every code is now kicked in a transient of its own, started at that code and control voltage.
+
+Kick responses compared by index
+   The first linearity and convergence checks compared the kicks of two runs one by one and reported changes of twice the peak response, because the carrier phase at a given kick time differs between runs. The comparison now interpolates the reference response at the other run's kick phases.
+
+Control voltage predicted from a secant gain
+   The tuning curve of the revised varactor bias is strongly compressed (about 1.2 GHz/V at 0.4 V and below 0.1 GHz/V above 0.7 V at tt), so the control voltage predicted from the secant over 0.5 to 0.7 V missed the target by up to 100 MHz at the high codes. The bench now interpolates tuning curves measured at five control voltages at I3 and three at I1, takes the local gain from a parabola through the nearest three points, and adds every trim reading to the I1 curve.
+
+Tail steps ring for over a nanosecond
+   After a step between I1 and I2 the carrier rings with a period near 1 ns and an initial swing of 40 MHz, and it comes within 0.1 MHz of its final value only about 1.5 ns later. The readings now wait 2.2 ns after every tail step, and an I2 segment of the same length precedes the first I1 reading so that both I1 readings follow the same step.
+
+One picosecond is too coarse for the rule
+   With the readings at 1 ps, halving the step moved f(I2) - f(I1) at the rule's code by 1.6 times the one-code signal at tt (0.38 MHz). The readings went back to 0.625 ps, the step that the first f(I) sweep had settled on. At slow, where the one-code signal is only 0.25 MHz, even 0.625 ps moves it by 0.27 of the signal when halved, so the step check still fails there.
+
+The two I1 readings drift apart
+   The second I1 reading of a code sits 0.2 to 0.5 MHz above the first at tt and about 1.1 MHz above it at slow, always upward, against one-code signals of 0.25 to 0.4 MHz, so the readings fail the drift check by a factor of 2 to 45 although the A-B-A order cancels a linear drift. The drift is slower than the 13 ns reading and was not traced to one node. The base bias (about 12 ns) and the varactor gate coupling (about 6 ns) both settle on that scale after the start from the operating point.
+
+Held bias point without an operating point
+   At slow the operating point of the noise deck, with the tank sides, bases and emitter node held at one bias point of code 0, failed by gmin and source stepping, and ngspice fell back to a 10 us transient operating point of the whole deck, which ran past signoff's 25-minute limit. It is not fixed. The held-noise runs need a bounded fallback, or bias points taken nearer the operating point.
+
+Trim rule gives no rule code
+   osc_trim gives no valid rule code at any corner (circuits of 01:05 UTC), because the zero of f(I2) - f(I1) follows vctrl, the one-code signal at slow is 0.23 mV of vctrl, and at fast the sign never changes. The trim_rule row stays in ``signoff/pending``. The three attempts, all at tt on the uncommitted work tree of 2026-12-22 with standalone runs of ``benches/osc_trim.py`` and the change made outside the repository, were the following. A register code offset can only act on a search that ends, so it was not tried.
+
+   1. No change, circuits of 00:53 UTC. Re-centring found no band for code 16 at I1, because band 18 reaches 16 GHz at I1 only near 0.44 V and band 19 only above 0.75 V.
+   2. Readings accepted anywhere in the control window (0.35 to 0.85 V) instead of between the re-centring thresholds, circuits of 01:05 UTC. The sign never changed, with f(I2) - f(I1) of -16.0, -11.1, -6.7, -5.0 and -4.4 MHz at codes 16, 24, 28, 30 and 31 (vctrl 0.48 to 0.43 V), and the I1 readings drifted by up to 0.34 MHz.
+   3. Readings taken one band higher, at vctrl 0.61 to 0.72 V, circuits of 01:05 UTC. The sign changed between codes 20 and 21 and the search ended on code 20, but the one-code signal was only 0.38 MHz, the I1 readings drifted by 1.23 of it, and halving the step from 1 ps to 0.5 ps moved the difference at code 20 by 1.62 of it.
+
+Phase detector, pump and pump bench
+-----------------------------------
+
+Pump mismatch from a one-finger replica
+   The replica and bias devices were single short fingers, so the replica alone set the up-down match (about 5 % sigma). The source, replica and bias units were rebuilt as long devices with a source switch each, for about 1.2 % sigma of DC mismatch at slow over 8 seeds.
+
+Detector latch outputs stopped short of the rail
+   With the slow edge of the buffered reference, the falling latch output coupled the precharged node down through the gate of its pull-down, so the reset fired before the output reached ground and the dummy switch gate rose only to 0.84 V. Weak keepers on both precharged nodes hold them high, and the pulses now reach the rails without a delay chain in the reset.
+
+Equaliser thrown into a wrong state at start
+   Starting the pump bench with the detector enabled and the feedback clock at mid-level made a first pulse that drove the dummy node to 1.0 V, where it stayed and gave about 120 fC of extra up charge a cycle. The bench now enables the detector mid-period with both inputs low, and the equaliser got twice the bias and four times the capacitance on the dummy node.
+
+Equaliser offset dominated the mismatch spread
+   The equaliser's small input pairs and mirrors (up to 7 mV of offset sigma) held the dummy node off vctrl, and the switches then shared charge on every pulse, for about 8 ps sigma of static error at slow. The pairs and mirrors were enlarged about eightfold in area.
+
+Static error moving with the window end
+   With equal DC currents the locked error still ran from -22 ps at 0.4 V to -2 ps at 0.8 V at slow, from the switching transients of the steering pairs. The pull-down of the dn driver trims the width of the down pulse and centres the error, to within about 9 ps nominal at every corner and both window ends.
+
+Lock too slow to settle at the high window end
+   The top band's gain falls to 120 to 300 MHz/V at 0.8 V, so a lock started at zero phase error had not settled after 300 ns. Each lock is now started at the phase where a run with vctrl held gives zero net charge, found by a secant through two short held runs.
+
+Bandgap operating point failed in one mismatch sample
+   The lock deck held vdda at the bias deck's loaded value with no load of its own, and one slow sample's operating point failed on the bandgap's HBT. The deck now loads vdda with the same 100 ohm as the bias deck.
+
+Planted equaliser swap fails the run, not the figure
+   With the equaliser's inputs swapped the static error reaches several hundred picoseconds and the lock does not settle, so the bench exits with an error. The ref_spur row is then not measured at any corner, which signoff counts as a failure of the row.
+
+Control logic
+-------------
+
+Retries spent on one reading
+   With vctrl at I1 just inside a threshold that the I2 state crossed, re-centring at I1 found vctrl inside again, so every retry repeated the same discarded reading and the trim failed (10 of 31 band offsets on the loop model with the I1-to-I2 step twelve times the f(I) sweep's). A discarded reading now steps the band by one away from the crossed threshold before it is repeated. No offset fails at six times the sweep's step, while at twelve times (about 0.24 V at code 31) 6 of 31 still run out of restarts.
+
+Loss of lock missed with the loop railed near the target
+   With the trim sign inverted, a 2.5 % reference step left the loop railed about half a count a window short, so every window read within one count and lock stayed asserted while the loop slipped cycles. The detector now sums the count errors of contiguous windows, which stays within a count in lock, and declares loss on that sum (loss_near_target case).
+
+Relock started by manual codes
+   Manual codes written in lock broke the loop, and the detector restarted the calibration while the override was still set, so the locked codes were lost on release. With any override enabled, a loss now only returns the detector to its wait.
+
+Band 31 cannot be re-centred
+   With the target at mid window of band 31, the I1 state and a trial take vctrl below 0.45 V and no slower band exists, so the trim ends with cal_fail and C_S at its default. That target is 14.7 GHz at tt, outside the product's range, and the case range_end_band_31_no_step holds this behaviour.
+
+Band bounce with an oversized step
+   A band moved 93 MHz on its own made a 197 MHz step (0.37 V at 534 MHz/V), wider than the 0.3 V between the thresholds, so re-centring stepped back and forth and flagged cal_fail after three steps. The bank's steps must stay below 0.3 V of vctrl in every band, and the band-edge case now moves all bands together.
+
+Loop model
+----------
+
+Phase integral missed a fast ripple pole
+   The model's step response disagreed with the closed form of a second-order loop by 8.7 % of the step when C2 was made small, because five-point Gauss-Legendre over a whole 2 ns interval cannot follow a 45 ps filter time constant. The phase integral is now taken in pieces of half the filter's time constant, and the same test passes within 3 %.
+
+Whole top level in the oscillator decks
+   The first band deck ran the whole top level and had used 14 CPU-minutes at tt without finishing. The band and tail decks now keep only the blocks that load the tank (regulator, oscillator, buffer, the first two dividers and the output buffer), and the divider's latency comes from a separate 5.5 ns run with the converter and the TSPC divider.
+
+Readings depended on the direction of the vctrl step
+   With every band read at three control voltages in 0.2 ns steps, bands read upwards gave about 20 % more gain than bands read downwards, because the bank switch nodes and the varactor bias had not settled. All bands are now read at the hold level in Gray-code order after 1.0 ns, and the control curve is read only in the lock band, with 0.4 ns after each step.
+
+Singular matrix in the pump sweep
+   After the current code changed between DC sweeps, ngspice reported a singular matrix at the bandgap's filter resistor before gmin stepping recovered, and the bench voids any run with that message. The pump deck now sets rshunt to 1 Gohm, as the other top-level decks do.
+
+Edge search asked for more edges than the record held
+   The divider latency asked the measurement tool for 60 edges of each stage, more than the 2 GHz converter output has in the read window, and the tool failed as it must. Each stage now asks for the two crossings from one and a half input periods before the later stage's edge and takes the last one before it.
+
+Comparator threshold runs read too early
+   The threshold run stepped vctrl by 0.3 V to just below the upper threshold and read the upper ramp two cycles later, when the comparator's left plate and threshold divider had not settled and its auto-zero stored about 0.64 V. At slow the upper window still reported 1 at 30 mV below its threshold within six ref/4 cycles of the step and decided right after 14. The run now waits 14 cycles before the upper ramp, and the slow recovery is left to the comparator and the logic, because a re-centring that switches modes can read its first decisions wrong.
+
+Variable steps voided the trapezoidal correction
+   The band deck took a median step of 0.86 ps against the 1.25 ps asked for, because the truncation-error control shortened it, so the correction for the trapezoidal rule (about 21 MHz at 1.25 ps) was wrong by about half. The oscillator decks now set trtol to 1000, which holds the step at 1.25 ps and also takes fewer points.
+
+Lock band chosen on the flat part of the curve
+   At slow the band nearest 16 GHz at the hold level (band 12, 15.966 GHz at 0.6 V) reached only 15.987 GHz at 0.85 V, so the bench found no lock voltage. The lock band for the curve and the tail table is now the band just above 16 GHz at the hold level, which locks below 0.6 V where the gain is highest.
+
+Read window too short for the slowest band
+   With the band read window cut to 0.2 ns, band 31 at slow (14.17 GHz) showed only two rising crossings in a window, and the measurement tool refused it, as it must. The window is 0.25 ns again, at least three and a half periods at 14 GHz.
+
+Bandwidth and phase margin missed at tt
+   The model bench missed both rows at tt in three runs as the circuits changed. The cause is the pump table, taken from the window secant of the oscillator gain while the gain at a band's lock voltage ranges from about 60 to 930 MHz/V. The fix belongs to the pump table and the varactor's curve, so the rows stay in ``signoff/pending``.
+
+   1. Tree of 00:37 UTC (code 3 everywhere, filter of 4.36 kohm, 36.5 pF and 1.52 pF). Band 18 locked at 0.73 V with 66 MHz/V, for 0.81 MHz and 36 deg.
+   2. Tree of 01:23 UTC (same pump and filter, new oscillator bias). Band 17 locked at 0.51 V with 921 MHz/V, for 6.73 MHz and 58.6 deg.
+   3. Tree of 01:45 UTC (ICP_TABLE filled, filter of 3.62 kohm, 44.0 pF and 1.83 pF). Band 17 got code 5 (498 uA) at 923 MHz/V, for 7.59 MHz and 59.5 deg.
+
+Loop benches, second round
+--------------------------
+
+Kit cells defined up to three times in a run's cell file
+   The netlist that signoff hands to a command bench carries each kit standard cell once for every block that uses it, so sg13g2_dfrbp_1 appeared three times and ngspice warned of ignored redefinitions. ``write_cells`` in ``benches/lib/bench.py`` now keeps the first copy of each subcircuit and fails the run if two copies of one name differ.
+
+Thermal limiter NaN in every log
+   "The temperature limiting function received NaN" comes from ngspice's limiter on the self-heating node of the VBIC model that npn13G2 uses with selft=1. A single npn13G2 held at a base-emitter voltage of 0.1 V or less prints it at the operating point, and in the loop decks the bandgap's HBTs pass through cut-off during the operating-point iterations. The bench accepts the message only before "Initial Transient Solution" and fails the run otherwise, and ngspice runs line-buffered so that the order in the log is the order of events.
+
+Top-level operating point fails with vctrl held by .ic
+   The operating point of the ten-cycle and settling decks failed ("Transient op failed, timestep too small") at some lock voltages whenever vctrl and the filter's mid node were held by .ic, and converged without the comparator, without the pump, without the .ic, or with vctrl driven by a source. The bench now solves that source-driven operating point first and hands its node voltages to the deck as .nodeset. Even the source-driven operating point failed once while the pump and PFD were being changed, so the start of the transistor decks still depends on those blocks converging.
+
+Settling run stalls at one reference edge
+   The settling run cut its step to about 1e-18 s at one reference edge, once until it failed and once until it recovered, and wrdata printed rows with one 11-digit time that the measurement tool refuses. The deck's regulator now carries 100 ohm in place of the blocks it feeds and sits behind 0.1 ohm like the other decks, and the bench keeps the last of any rows that print one time, failing if more than 1 % do. Which change, if either, removes the stall itself was not isolated.
+
+Feedback period alternates from cycle to cycle
+   In the detector-off probe run at tt the feedback period alternated between about 1999.3 and 2000.7 ps, with a slower drift of about 0.06 ps per two cycles. A gain figure from the first and the tenth period alone would read that alternation as a frequency change larger than the pump's, so tr_gain_ratio compares the first two with the last two periods.
+
+Fit runs drove vctrl through 4.36 kohm
+   The oscillator fit drove vctrl through a 4.36 kohm resistor with nothing at the carrier, which leaves the varactors' channel side free to swing at the carrier and twice the carrier, unlike the loop where C2 holds it. The fit now drives vctrl through 100 ohm, which also lets the control ramp settle within about 50 ps, so the gain and the varactor load come from one run around the lock voltage.
+
+Lock voltage at the top of the window with little gain
+   With the new oscillator the band whose frequency at 0.6 V lay nearest 16.0 GHz (band 18 at tt) locked at 0.80 V, and after the symmetric fit at 0.907 V, outside the window, where the gain is about 60 MHz/V. The fit now takes a secant from 0.6 V to the nearer re-centring threshold for the two bands on either side of the target, keeps the one whose lock voltage lies nearer 0.6 V as re-centring would, repeats the symmetric run once if the lock falls outside it, and fails if the final lock voltage is outside the window.
+
+Correction ratio above 2 at fast
+   At fast the ten-cycle run gives tr_correction_ratio 2.31 (work tree of 01:16 UTC), against at most 2.0, while tt gives 1.70 and slow 1.33 after the pump changed at 01:42 UTC. Per reference cycle the charge-weighted control voltage moves by about 1.9 times what the pump's DC current at the lock point (403 uA) and the corner's 34.2 pF predict, in proportion to the phase error, so the pump delivers about twice its DC current in short up pulses at fast. No change was made in the loop bench, and the row stays in ``signoff/pending``.
+
+Regulator, second round
+-----------------------
+
+Start-up held off by the gate capacitor
+   The 94 pF from the pass gate to vddh dragged the gate up with the rising supply, and the 100 uA amplifier tail could not pull it down, so vdda reached 2.45 V only 4.0 us after the ramp began at tt and 5.8 us at slow. A start-up branch now adds about 800 uA to the amplifier's output side until vdda passes 94 % of its final value, the gate capacitor is gone, and the bandgap's output filter is 20 kohm instead of 50 kohm so that vbg settles soon after the ramp.
+
+Start-up branch on the pass gate hunted
+   The first start-up branch pulled the pass gate down directly and released it far too low, so vdda overshot to 2.61 V and then swung between 2.23 and 2.35 V for half a microsecond at tt. The branch now feeds the cascode source, where the Miller capacitor limits the slew, and vdda peaks at most 66 mV above its final value.
+
+Fast droop and overshoot detectors oscillated
+   Two comparators that pulled the pass gate down below about 98 % and up above about 102 % of vdda fought each other, and vdda oscillated with about 0.6 V of swing. A droop detector alone drove vdda to 3.0 V when it pulled the gate directly, or 100 mV high when it fed the cascode source. Both were dropped.
+
+Load-step droop
+   A 5 mA step with 50 ps edges drooped vdda by 170 to 225 mV, set by the charge that the pass gate's 125 pF needs for 5 mA through the cascode's time constant of about 54 ns. The droop is now 67 to 94 mV against a 50 mV design target, so ldo_load_step stays in ``signoff/pending``. Each attempt was run with ``benches/blocks/ldo_tb.sp`` on a modified copy of ``circuits/ldo.spice`` in the work tree of 2026-12-22.
+
+   1. A smaller gate capacitor (47 pF, then none) with the first-cut amplifier gave 164 and 114 mV at tt, but the rejection at 10 MHz fell to 21.1 and 16.3 dB. Filtering the cascode gate bias made it worse (22.4 dB with the full capacitor), since that ripple had been cancelling part of the pass device's own.
+   2. Twice the output capacitance (750 pF) gave 165 mV at tt with the gate capacitor kept, and 118 mV with it at 23 pF, for 0.2 mm2 of extra capacitor. A fast droop detector feeding the cascode source gave no reduction (196 mV at tt).
+   3. Three times the amplifier current and Miller capacitor (300 uA, 86 pF) with a 5.4 pF feed-forward capacitor from vddh to the cascode source gave 134, 162 and 115 mV at tt, slow and fast with 38.9, 22.1 and 23.1 dB of rejection at 10 MHz. Removing the gate capacitor then gave the present 77, 94 and 67 mV with 29.5, 22.3 and 23.0 dB. Four times the amplifier current gave 119, 145 and 102 mV with the gate capacitor kept, but 828 uA at tt, over the 0.8 mA allowed to the LDO.
+
+Rejection tuned near 10 MHz
+   The feed-forward capacitor cancels the pass device's ripple best near 8 MHz at slow and above 12 MHz at tt and fast, so at slow a third more capacitance costs 0.5 dB at 10 MHz and 40 % less costs 1.4 dB, and between 12.6 and 16 MHz at slow the rejection is only 15.5 to 16 dB. It was sized at 6.3 pF for the best worst corner at 10 MHz.
+
+Corner crossings
+----------------
+
+No feedback clock at ss with vdd 1.14 V
+   At ss_cold and slow_mos_fast_passives the CML-to-CMOS converter passes no clock to the TSPC divider, so div_tb counts no fb edge whatever the input amplitude, although the three CML stages divide by 8. Its self-biased inverters sit near 0.58 V, where both devices are close to threshold at ss with vdd 1.14 V, and alone at 2 GHz it gives 4 mV (ss_cold) and 507 mV (slow_mos_fast_passives) at its output for 334 mV in. It is not mended. The converter needs more gain at that corner, from more stages or a current-biased first stage.
+
+vdda below its 1 % band at hot crossings with fast resistors
+   At ff_hot_low and slow_mos_fast_passives vdda is 2.4697 V, 1.2 % low, because vbg falls to 1.1896 V at 125 C with bcs resistors, and over every corner and crossing vdda spans 1.6 %. It is not mended. Raising the LDO's set point by about 0.45 % (the feedback divider's top resistor about 0.2 um longer) should centre it and needs a rerun at every corner.
+
+Comparator trim mode wrong by 5 to 10 mV at ss_cold
+   At ss_cold a rise of vctrl of 1, 2 or 5 mV after sampling reads as no rise, while 10 mV reads right, and the same case is right at tt, slow, fast and the other crossings. It is not mended. The sampling switch's charge injection or the latch's offset at ss and -40 C is the likely cause and must be found in the comparator.
+
+First divider needs more than 32 mV at slow_mos_fast_passives
+   With HBT wcs and bcs resistors at 125 C the first CML stage does not divide a 16 GHz input of 32 mV a side and divides from 44 mV up. The oscillator's buffer gives 66 mV a side at I1 at slow, so this only narrows the margin.
+
+PFD reset overlap of 295 ps at ss_cold
+   pfd_cp_tb at ss_cold gives a reset overlap of 294 to 296 ps over the control window, against the 0.25 ns allowed at slow-like corners (206 ps at tt), because the transistor PFD's reset path slows at ss, -40 C and vdd 1.14 V. It is not mended. The reset delay must be shortened for that corner while it stays above the pump switches' turn-on at fast, and the other three crossings of this testbench were not run.
+
+Run cost of the oscillator benches
+----------------------------------
+
+A shorter count window cannot be measured
+   Cutting the divide-count window from 8.5 ns to 6.5 ns would leave only three feedback edges in some segments, and the ratio measure fails below four edges (three whole counts). The window stays at 8.5 ns, the shortest that always holds four edges of a 2.05 ns feedback period.
+
+Fewer drift bands moved the lock voltages
+   Measuring only the two bands around each estimate at -40 C, and the lock band with its neighbours at 125 C, saved 9 % of the time points at tt, but the lock voltages moved by up to 23 mV against the full candidate set, because each band is read before the control step has settled and the read depends on the band visited before it. The full candidate set was restored.
+
+Looser Newton tolerance moves unsettled reads
+   With reltol 1e-3 in place of 1e-4, a 10 ns run of the divider-chain deck took 17 % fewer Newton iterations and 9 % fewer time points, and settled frequency reads stayed within 0.01 MHz. The read during the tank's start-up moved by 0.6 MHz, and the tail-setting and envelope figures are read before their transients have settled, so the tolerance was kept at 1e-4.
