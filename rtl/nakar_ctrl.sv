@@ -22,8 +22,9 @@ module nakar_ctrl (
   localparam logic [9:0] SAMPLE = 10'd3;
   localparam logic [7:0] BIAS_WAIT = 8'd97;
 
-  // sel change to a decision through the comparator and two flip-flops
-  localparam logic [9:0] DECISION = 10'd5;
+  // sel change to a decision; the comparator's upper window at slow reads wrong for up to
+  // 14 cycles after a switch from the lower one, so every window decision waits 16
+  localparam logic [9:0] DECISION = 10'd16;
 
   localparam logic [1:0] TAIL_I1 = 2'b01, TAIL_I2 = 2'b10, TAIL_I3 = 2'b11;
   localparam logic [1:0] CMP_TRIM = 2'b00, CMP_LOW = 2'b01, CMP_HIGH = 2'b10, CMP_IDLE = 2'b11;
