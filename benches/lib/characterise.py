@@ -587,7 +587,7 @@ def tail_table(corner, band, icp):
 
 # noise
 
-def noise(corner, icp_code, vctrl, timing, chain):
+def noise(corner, bias, icp_code, vctrl, timing, chain):
     """Pump current noise with both switches on, and the edge jitter of the reference buffer and the converter:
     noise referred to the input up to 0.35 over the output rise time (the converter's from the low edge of its
     pass band), over the input slope at the crossing."""
@@ -597,7 +597,9 @@ def noise(corner, icp_code, vctrl, timing, chain):
     deck = ["pump, reference buffer and converter noise", header(), "vvddh vddh 0 {vddh}\nvvdd vdd 0 {vdd}",
             instance(netlist, "bandgap", "xbg", {"vddh": "vddh", "vbg": "vbg", "ibias": "ibias", "iptat": "iptat",
                                                  "vss": "0"}),
-            "xriptat iptat 0 0 rppd w=1u l=230u b=0"]
+            "xriptat iptat 0 0 rppd w=1u l=230u b=0",
+            "* the bandgap guided to its own operating point, without which the slow corner's op needs gmin stepping",
+            f".nodeset v(xbg.core)={bias['bias_core']:.6g} v(vbg)={bias['bias_vbg']:.6g}"]
     for bit in range(3):
         deck.append(f"vicp{bit} icp{bit} 0 {corner.vdd * ((icp_code >> bit) & 1)}")
     deck += [pump_instance(netlist, "xcp", "vctrl", "ibias", (True, True), False),
@@ -714,7 +716,7 @@ def characterise(corner):
     values.update(comparator_thresholds(corner))
     values["hold_v"] = pump["hold_v"]
     values["window_low_v"], values["window_high_v"] = design.WINDOW
-    values.update(noise(corner, icp[band], vctrl, timing, chain))
+    values.update(noise(corner, bias, icp[band], vctrl, timing, chain))
     values["reference_source_dbc_per_hz"] = REFERENCE_SOURCE_DBC
     values["ldo_start_s"] = regulator_start(corner)
 

@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, one bloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. They come from runs of single benches (`signoff sim`) on the uncommitted work tree of 2026-12-22, made while the circuits were still changing, so different rows, and at times different corners of one row, saw different states of the tree. The datasheet names each run and its state. Jitter is an estimate from simulated impulse sensitivity and .noise. A dash marks a row held at tt alone, and a blank figure one that was not produced.
+Every figure below comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. They come from the sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) in a fresh clone of commit 1b70294, except that the model bench at slow stops on a singular matrix, first in its noise deck's operating point (mended since with a .nodeset) and then in the held-bias .noise run of the phase-noise estimate, so jitter, cold start and peaking have no slow figure. The logic's window decisions were lengthened from 5 to 16 cycles after that run, which adds about 3 us to every cold start (the model's cold mode rerun on the same parameter files gives 33.5, 29.3 and 36.0 us at tt, slow and fast). Jitter is an estimate from simulated impulse sensitivity and .noise. A dash marks a row held at tt alone, and a blank figure one that was not produced.
 
 | Row | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -27,25 +27,25 @@ Every figure below comes from ngspice 45 on the schematics (kit junction areas a
 | trim_divide_ratio | cycles per feedback cycle at I1 and I2 | 32 | 32 | 32 | exactly 32 (project row) | osc bench, schematic |
 | temperature_hold | control-voltage margin with codes held over temperature (V) | 0.211 | **-0.164** | 0.205 | at least 0 | drift bench, schematic |
 | trim_rule | phase-noise penalty of the rule's code (dB) | not printed | not printed | not printed | at most 1.0 | osc_trim bench, schematic, estimate |
-| ref_spur | reference spur (dBc) | -55.2 | -51.7 | -57.7 | at most -40 | pump bench, schematic with phase-domain oscillator, nominal runs |
-| static_phase_error | static phase error with mismatch, worst of 12 samples (ps) | 8.1 | 14.8 | 8.3 (11 of 12 samples) | at most 25 | pump bench, schematic with phase-domain oscillator |
-| pump_settled | change of the static error over the read window (ps) | not recorded | not recorded | 2.05 in sample 7, others not recorded | at most 3 (project row) | pump bench, schematic with phase-domain oscillator |
-| jitter | integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.42 | 0.53 | 0.29 | at most 1.5 | model bench, model, estimate |
-| jitter_stretch | the same | 0.42 | 0.53 | 0.29 | at most 1.0 (stretch) | model bench, model, estimate |
+| ref_spur | reference spur (dBc) | -55.2 | -51.7 | -57.7 | at most -40 | pump bench, schematic with phase-domain oscillator |
+| static_phase_error | static phase error with mismatch, worst of 12 samples (ps) | 8.27 | 14.79 | 8.25 | at most 25 | pump bench, schematic with phase-domain oscillator |
+| pump_settled | change of the static error over the read window (ps) | 0.24 | 0.93 | 0.18 | at most 3 (project row) | pump bench, schematic with phase-domain oscillator |
+| jitter | integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.42 | not measured | 0.29 | at most 1.5 | model bench, model, estimate |
+| jitter_stretch | the same | 0.42 | not measured | 0.29 | at most 1.0 (stretch) | model bench, model, estimate |
 | ripple_jitter | deterministic jitter for 20 mV at 10 MHz on vddh (ps) | | | | at most 1.0 | not built |
-| cold_start | cold start to lock, worst of three references (us) | 30.5 | 27.1 | 32.6 | at most 40 | model bench, model |
+| cold_start | cold start to lock, worst of three references (us) | 30.5 | not measured | 32.6 | at most 40 | model bench, model |
 | bandwidth | open-loop unity-gain frequency (MHz) | **7.59** | - | - | 4.5 to 5.5 at tt | model bench, model |
 | phase_margin | phase margin (deg) | **59.5** | - | - | at least 60 at tt | model bench, model |
-| peaking | closed-loop peaking (dB) | 1.00 | 1.00 | 1.28 | at most 2 (stretch) | model bench, model |
+| peaking | closed-loop peaking (dB) | 1.00 | not measured | 1.28 | at most 2 (stretch) | model bench, model |
 | lock_tt_settle | largest phase error, last 20 cycles (ps) | 7.5 | - | - | at most 25 | loop bench settling run, schematic with phase-domain oscillator |
 | lock_tt_count | oscillator cycles per feedback cycle | 32 | - | - | exactly 32 | loop bench ten-cycle run, schematic |
 | lock_tt_correction | vctrl change against prediction | 1.70 | - | - | 0.5 to 2 | loop bench ten-cycle run, schematic |
 | lock_tt_gain | feedback frequency change against Kvco times vctrl change | 0.80 | - | - | 0.5 to 2 (project row) | loop bench ten-cycle run, schematic |
-| lock_settle | largest phase error, last 20 cycles (ps) | 7.5 | 14.5 | 7.4 | at most 25 | loop bench settling run, schematic with phase-domain oscillator |
+| lock_settle | largest phase error, last 20 cycles (ps) | 7.5 | 14.5 | 7.5 | at most 25 | loop bench settling run, schematic with phase-domain oscillator |
 | lock_count | oscillator cycles per feedback cycle | 32 | 32 | 32 | exactly 32 | loop bench ten-cycle run, schematic |
-| lock_correction | vctrl change against prediction | 1.70 | 1.33 | **2.31** (code 3), **2.45** (code 7) | 0.5 to 2 | loop bench ten-cycle run, schematic |
-| lock_gain | feedback frequency change against Kvco times vctrl change | 0.80 | 0.69 | 0.60 (code 3), **0.478** (code 7) | 0.5 to 2 (project row) | loop bench ten-cycle run, schematic |
-| model_agreement | largest model-to-settling-run difference after a phase step (% of the step) | 18.6 | 17.4 | 19.0 | at most 20 | loop bench, model against schematic |
+| lock_correction | vctrl change against prediction | 1.70 | 1.33 | **2.45** | 0.5 to 2 | loop bench ten-cycle run, schematic |
+| lock_gain | feedback frequency change against Kvco times vctrl change | 0.80 | 0.69 | **0.478** | 0.5 to 2 (project row) | loop bench ten-cycle run, schematic |
+| model_agreement | largest model-to-settling-run difference after a phase step (% of the step) | 18.6 | 17.4 | 15.5 | at most 20 | loop bench, model against schematic |
 | power | both rails (mW) | 101.2 | - | - | at most 120 at tt | loop bench ten-cycle run, schematic |
 | logic_bench | failed cases | 0 | - | - | 0 | logic bench, model |
 | logic_cases | cases run | 19 | - | - | at least 6 | logic bench, model |
@@ -54,7 +54,7 @@ Every figure below comes from ngspice 45 on the schematics (kit junction areas a
 | setup_slack_slow, hold_slack_slow | slack at the slow Liberty with 5 % derate (ns) | | - | - | at least 0 | flow not set up |
 | setup_slack_fast, hold_slack_fast | slack at the fast Liberty with 5 % derate (ns) | | - | - | at least 0 | flow not set up |
 
-Missed figures are in bold. The open rows are trim_rule (no corner gives a valid rule code), temperature_hold at slow, static_phase_error at fast (one sample failed the settling check and the corner has not been rerun), ripple_jitter (the ripple run is not built), bandwidth and phase_margin at tt (the pump table follows the window chord of the oscillator gain, while the gain at lock differs from it by up to ten times), lock_correction and lock_gain at fast, and the routing and slack rows of the logic, whose OpenROAD flow is not set up. cold_start is met with a calibration failure flagged at tt, because f(I2) - f(I1) keeps one sign in the lock band. Open parts are the drawn oscillator core, the regulator's load-step droop, the comparator's window resolution, and four misses at the corner crossings (no feedback clock from the converter at ss with vdd 1.14 V, vdda 1.2 % low at 125 C with fast resistors, the comparator's trim mode at ss_cold, and the PFD's overlap at ss_cold). `signoff/pending` lists every open row and part, each with its reason. The datasheet (`doc/datasheet.rst`) holds the block figures, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed figures are in bold. The open rows are trim_rule (no corner gives a valid rule code), temperature_hold at slow, jitter and cold_start at slow (the model bench stops on a singular matrix there), ripple_jitter (the ripple run is not built), bandwidth and phase_margin at tt (the pump table follows the window chord of the oscillator gain, while the gain at lock differs from it by up to ten times), lock_correction and lock_gain at fast, and the routing and slack rows of the logic, whose OpenROAD flow is not set up. cold_start is met with a calibration failure flagged at tt, because f(I2) - f(I1) keeps one sign in the lock band. Open parts are the drawn oscillator core, the regulator's load-step droop, the comparator's window resolution, and four misses at the corner crossings (no feedback clock from the converter at ss with vdd 1.14 V, vdda 1.2 % low at 125 C with fast resistors, the comparator's trim mode at ss_cold, and the PFD's overlap at ss_cold). `signoff/pending` lists every open row and part, each with its reason. The datasheet (`doc/datasheet.rst`) holds the block figures, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
