@@ -1855,7 +1855,7 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - 8 ns of the 40 ns divider-chain run
      - not possible, because the ratio measure needs four feedback edges
 
-.. list-table:: cpu_s of the sign-off run
+.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 1b70294 (pump rows include the 12 mismatch samples of each corner; the tt faults cell includes the equaliser fault's 94 s)
    :header-rows: 1
 
    * - Bench
@@ -1864,42 +1864,42 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - fast
      - total
    * - osc
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 745 s
+     - 693 s
+     - 1,010 s
+     - 2,448 s
    * - osc_trim
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 400 s
+     - 897 s
+     - 694 s
+     - 1,991 s
    * - drift
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 511 s
+     - 496 s
+     - 511 s
+     - 1,518 s
    * - pump
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 1,096 s
+     - 1,157 s
+     - 1,166 s
+     - 3,419 s
    * - model
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 296 s
+     - not printed (the run stopped)
+     - 399 s
+     - 695 s
    * - loop
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 811 s
+     - 803 s
+     - 1,122 s
+     - 2,736 s
    * - logic
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 2 s (no corners)
+     - -
+     - -
+     - 2 s
    * - faults
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
-     - to be filled from the sign-off run
+     - 1,192 s (control pin 874, filter resistor 316, trim sign 2)
+     - 91 s (equaliser)
+     - 110 s (equaliser)
+     - 1,487 s
