@@ -1855,7 +1855,7 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - 8 ns of the 40 ns divider-chain run
      - not possible, because the ratio measure needs four feedback edges
 
-.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 1b70294 (pump rows include the 12 mismatch samples of each corner; the tt faults cell includes the equaliser fault's 94 s)
+.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 1b70294 (pump rows include the 12 mismatch samples of each corner)
    :header-rows: 1
 
    * - Bench
@@ -1899,7 +1899,9 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - -
      - 2 s
    * - faults
-     - 1,192 s (control pin 874, filter resistor 316, trim sign 2)
+     - 1,286 s (control pin 874, filter resistor 316, equaliser 94, trim sign 2)
      - 91 s (equaliser)
      - 110 s (equaliser)
      - 1,487 s
+
+The sign-off run's benches printed 14,296 CPU-seconds in all (238 CPU-minutes), against the project's budget of 150 CPU-minutes, so the budget is missed by more than half. Its spec check took 2,431 s and its fault check 900 s of wall time on 8 cores, with eight jobs side by side. The pump (24 %, most of it the 36 mismatch runs), loop (19 %), osc (17 %), osc_trim (14 %), drift (11 %) and the faults (10 %) carry the cost. Under that load a time point of the loop's transistor runs cost about 10 ms, against 1.7 ms in the first loop's runs, partly from the larger circuits and partly from the load. Until the cost is cut, CI on a machine of 2 cores is not expected to finish within its 120 minutes, and ``signoff/pending`` lists the budget as open.
