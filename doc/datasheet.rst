@@ -1156,7 +1156,7 @@ Pump bench
      - 1.8 to 8.3
      - 0.8 to 7.2
 
-The static error is positive when the feedback lags. The static_phase_error row is met at tt and slow. At fast sample 7 failed the settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. The check is now 3 ps and fast has not been run again, so the row stands in ``signoff/pending`` for that corner. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches several hundred picoseconds and the lock does not settle, so the bench exits with an error and the ref_spur row is not measured, which signoff counts as a failure of the row.
+The static error is positive when the feedback lags. In these runs sample 7 at fast failed the bench's settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. In the sign-off run of commit 1b70294 every sample printed its figure, and the worst static errors were 8.27, 14.79 and 8.25 ps at tt, slow and fast, so the static_phase_error row is met at every corner. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches about 500 ps and the reference spur rises to -31.2 dBc at tt (``signoff sim`` on a patched copy), so the ref_spur row fails, which is the row the fault is aimed at.
 
 Loop model
 ----------

@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
      - A PFD of true single-phase latches (205 ps of overlap at tt), a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
-     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. The worst static error is 8.1 ps at tt and 14.8 ps at slow, and 8.3 ps at fast in 11 of 12 samples, where sample 7 failed the settling check and the corner has not been rerun (static_phase_error in ``signoff/pending`` for fast). At the ss_cold crossing the overlap is 295 ps (pfd_overlap_crossings in ``signoff/pending``).
+     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294 the worst static error is 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast, so the row is met at every corner. At the ss_cold crossing the overlap is 295 ps (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
@@ -96,7 +96,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The pump's replica and bias are one finger each. Twelve samples at slow give up to 11.8 % between up and down, which with the 0.44 to 0.49 ns overlap is 52 to 57 ps of static error, and the spur nears -44 dBc.
      - misses static_phase_error, ref_spur
      - Long source, replica and bias units (6.4/1.6 um n, 13.6/0.8 um p) with a source switch each, an enlarged equaliser, and a transistor-latch PFD.
-     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.1 ps at tt and 14.8 ps at slow, and 8.3 ps at fast in 11 of 12 samples (one failed the settling check, not rerun). ref_spur is at most -51.7 dBc. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
+     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast in the sign-off run of commit 1b70294. ref_spur is at most -51.7 dBc. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
    * - F2
      - The tail reference filter (20 kohm, 0.95 pF) has its corner at 8.4 MHz, so 0.59 nA/sqrt(Hz) of tail noise at 100 kHz reaches the phase noise through df/dI at I3.
      - misses trim_rule
