@@ -333,3 +333,18 @@ Fewer drift bands moved the lock voltages
 
 Looser Newton tolerance moves unsettled reads
    With reltol 1e-3 in place of 1e-4, a 10 ns run of the divider-chain deck took 17 % fewer Newton iterations and 9 % fewer time points, and settled frequency reads stayed within 0.01 MHz. The read during the tank's start-up moved by 0.6 MHz, and the tail-setting and envelope figures are read before their transients have settled, so the tolerance was kept at 1e-4.
+
+Sign-off run
+------------
+
+Model bench stopped at slow on a singular matrix
+   In the sign-off run of commit 1b70294 the model bench's noise deck needed gmin stepping at slow ("singular matrix" at an internal node of the bandgap's filter resistor), and the bench fails any run whose log holds that warning, so jitter and cold start had no slow figure. The noise deck now guides the bandgap to its own operating point with .nodeset, which removes the warning. The rerun then stopped at the held-bias .noise run of the phase-noise estimate, on a singular matrix at the pair's emitter node, and that run is not mended yet, so jitter and cold_start stand in ``signoff/pending`` for slow.
+
+Equaliser fault read as a failed run
+   With the pump's equaliser inputs swapped, the pump bench stopped on its own settling check, and signoff counts a run that stops as an error, which catches no fault. The bench now prints its figures whatever the settling, and the new project row pump_settled judges the settling. On a patched copy at tt the spur then reads -31.2 dBc and ref_spur fails, as the fault needs.
+
+Trim bench spent its time after a failed search
+   osc_trim went on to the impulse-sensitivity and noise runs after a search that gave no rule code, and at slow a held-bias operating point then ran past the 25-minute limit. The bench now stops after a failed search, and ``make trim-full`` keeps the whole sweep for the record.
+
+Window decisions read during the comparator's recovery
+   The logic read a window decision six cycles after changing the comparator's mode, while the model bench found that the upper window at slow needs up to 14 cycles after a switch from the lower one. Every window decision now waits 16 cycles, which adds about 3 us to a cold start (33.5, 29.3 and 36.0 us at tt, slow and fast on the model's parameter files).
