@@ -16,7 +16,7 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, one bloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. They come from the sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) in a fresh clone of commit 1b70294, except that the model bench at slow stops on a singular matrix, first in its noise deck's operating point (mended since with a .nodeset) and then in the held-bias .noise run of the phase-noise estimate, so jitter, cold start and peaking have no slow figure. The logic's window decisions were lengthened from 5 to 16 cycles after that run, which adds about 3 us to every cold start (the model's cold mode rerun on the same parameter files gives 33.5, 29.3 and 36.0 us at tt, slow and fast). Jitter is an estimate from simulated impulse sensitivity and .noise. A dash marks a row held at tt alone, and a blank figure one that was not produced.
+Every figure below comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. They come from the sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) in a fresh clone of commit 1b70294, except that the model bench at slow stops on a singular matrix, first in its noise deck's operating point (mended since with a .nodeset) and then in the held-bias .noise run of the phase-noise estimate, so jitter, cold start and peaking have no slow figure. The logic's window decisions were lengthened from 5 to 16 cycles after that run, which adds about 3 us to every cold start (the model bench rerun at tt and fast on the final commits gives 33.5 and 36.0 us). Jitter is an estimate from simulated impulse sensitivity and .noise. A dash marks a row held at tt alone, and a blank figure one that was not produced.
 
 | Row | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from ngspice 45 on the schematics (kit junction areas a
 | jitter | integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.42 | not measured | 0.29 | at most 1.5 | model bench, model, estimate |
 | jitter_stretch | the same | 0.42 | not measured | 0.29 | at most 1.0 (stretch) | model bench, model, estimate |
 | ripple_jitter | deterministic jitter for 20 mV at 10 MHz on vddh (ps) | | | | at most 1.0 | not built |
-| cold_start | cold start to lock, worst of three references (us) | 30.5 | not measured | 32.6 | at most 40 | model bench, model |
+| cold_start | cold start to lock, worst of three references (us) | 30.5 (33.5 with the 16-cycle wait) | not measured | 32.6 (36.0) | at most 40 | model bench, model; the figures in parentheses from `signoff sim` on commit f560cd9 |
 | bandwidth | open-loop unity-gain frequency (MHz) | **7.59** | - | - | 4.5 to 5.5 at tt | model bench, model |
 | phase_margin | phase margin (deg) | **59.5** | - | - | at least 60 at tt | model bench, model |
 | peaking | closed-loop peaking (dB) | 1.00 | not measured | 1.28 | at most 2 (stretch) | model bench, model |
