@@ -9,13 +9,13 @@ xmpbn pbias nbias vss vss sg13_hv_nmos w=4u l=2u
 xmpb pbias pbias vddh vddh sg13_hv_pmos w=4u l=2u
 
 * error amplifier
-xmtail tail nbias vss vss sg13_hv_nmos w=36u l=2u $ 300 uA, for the cascode gm that the miller path needs in a load step
-xmin1 cas1 fb tail vss sg13_hv_nmos w=60u l=1u
-xmin2 cas2 vbg tail vss sg13_hv_nmos w=60u l=1u
-xmc1 load ncas cas1 vss sg13_hv_nmos w=60u l=0.5u $ short, low vgs for headroom
-xmc2 gate ncas cas2 vss sg13_hv_nmos w=60u l=0.5u
-xml1 load load vddh vddh sg13_hv_pmos w=30u l=1u
-xml2 gate load vddh vddh sg13_hv_pmos w=30u l=1u
+xmtail tail nbias vss vss sg13_hv_nmos w=36u l=2u ng=4 $ 300 uA, for the cascode gm that the miller path needs in a load step
+xmin1 cas1 fb tail vss sg13_hv_nmos w=60u l=1u ng=6
+xmin2 cas2 vbg tail vss sg13_hv_nmos w=60u l=1u ng=6
+xmc1 load ncas cas1 vss sg13_hv_nmos w=60u l=0.5u ng=6 $ short, low vgs for headroom
+xmc2 gate ncas cas2 vss sg13_hv_nmos w=60u l=0.5u ng=6
+xml1 load load vddh vddh sg13_hv_pmos w=30u l=1u ng=4
+xml2 gate load vddh vddh sg13_hv_pmos w=30u l=1u ng=4
 
 * compensation
 * the miller current enters at the cascode source so that the gate is not tied to vdda and
@@ -28,24 +28,27 @@ xcff cas2 vddh cap_cmim w=65u l=65u $ 6.3 pF, sized for the best worst corner at
 
 * start-up
 * the pass device's gate capacitance drags its gate up with a rising vddh, and the amplifier alone
-* brings vdda within 2 % only 2.9 us after the ramp starts at slow. This branch adds about 800 uA to
-* the amplifier's output side until vdda passes 94 % of its final value, and the miller capacitor
-* then limits the slew.
+* is slow to pull it back. This branch adds about 800 uA to the amplifier's output side until vdda
+* passes 94 % of its final value, and the miller capacitor then limits the slew.
 xmst stail pbias vddh vddh sg13_hv_pmos w=1.2u l=2u $ 10 uA, speed does not matter here
 xms1 sout fbhi stail vddh sg13_hv_pmos w=10u l=1u
 xms2 smir vbg stail vddh sg13_hv_pmos w=10u l=1u
 xms3 smir smir vss vss sg13_hv_nmos w=2u l=1u
 xms4 sout smir vss vss sg13_hv_nmos w=2u l=1u
 xmsw cas2 sout slim vss sg13_hv_nmos w=4u l=0.5u
-xmsl slim nbias vss vss sg13_hv_nmos w=96u l=2u
+xmsl slim nbias vss vss sg13_hv_nmos w=96u l=2u ng=10
 
-* pass device, long channel for low output conductance
-xmpass vdda gate vddh vddh sg13_hv_pmos w=8000u l=1.2u ng=400 $ 30 mA at 0.6 V dropout, slow and 125 C
+* pass device
+* the gate charge that a load step needs grows with the square of the channel length, so the
+* channel is the kit's shortest. 30 mA at 0.6 V dropout at slow and 125 C
+xmpass vdda gate vddh vddh sg13_hv_pmos w=680u l=0.4u ng=68 m=4
 
 * feedback divider, with a tap for the start-up release
-xrtop vdda fbhi vss rppd w=2u l=23.4u b=0 $ 400 uA, also the minimum load
-xrtap fbhi fb vss rppd w=2u l=1.1u b=0
-xrbot fb vss vss rppd w=2u l=23u b=0
+* the ratio puts vdda at 2.5 V in the middle of the bandgap's spread over corners, and top and
+* bottom have nearly equal lengths so that their contact resistance drops out of the ratio
+xrtop vdda fbhi vss rppd w=1u l=31.34u b=0 $ 150 uA, also the minimum load
+xrtap fbhi fb vss rppd w=1u l=1.705u b=0 $ release at 94 %
+xrbot fb vss vss rppd w=1u l=30.69u b=0
 
 * output decoupling, 375 pF
 xco1 vdda vss cap_cmim w=224u l=224u $ 75 pF each
@@ -53,6 +56,11 @@ xco2 vdda vss cap_cmim w=224u l=224u
 xco3 vdda vss cap_cmim w=224u l=224u
 xco4 vdda vss cap_cmim w=224u l=224u
 xco5 vdda vss cap_cmim w=224u l=224u
+
+* output damping
+* a little of vdda on the pass gate damps the resonance of the loop's inductive output with the
+* output capacitors at 30 to 60 MHz. More costs rejection at 10 MHz at slow.
+xcx vdda gate cap_cmim w=32u l=32u $ 1.5 pF
 
 * wiring
 xcw1 gate vss cparasitic c=200f
