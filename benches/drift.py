@@ -11,12 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 from bench import ROOT, BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
 from design import RECENTRE, WINDOW  # noqa: E402
-from osc import (BAND_SETTLE, MID, SEGMENT, SETTLE, TARGETS, band_settle, frequencies, segment,  # noqa: E402
+from osc import (BAND_SETTLE, END_READ, MID, TARGETS, band_settle, frequencies, segment,  # noqa: E402
                  simulate, timed)
 
 TEMPERATURES = {"cold": -40, "hot": 125}
-COARSE = (0, 8, 16, 24, 31)
-POINTS = (WINDOW[0], MID, WINDOW[1])
+COARSE = (0, 16, 31)
+# the lock lies between the re-centring thresholds, and the tuning curve is close to linear beyond them
+POINTS = (RECENTRE[0], MID, RECENTRE[1])
+# a 0.15 V control step takes 0.3 ns at the bench's slew, then the varactor gates settle
+STEP_SETTLE = 0.7e-9
 
 
 def at_temperature(corner, tag):
@@ -36,7 +39,7 @@ def at_temperature(corner, tag):
 
 
 def coarse_bands(corner):
-    plan, stop = timed([segment("band", band, MID, SEGMENT - SETTLE + BAND_SETTLE, BAND_SETTLE) for band in COARSE])
+    plan, stop = timed([segment("band", band, MID, BAND_SETTLE + END_READ, BAND_SETTLE) for band in COARSE])
     wave, _ = simulate(corner, plan, stop, "coarse", [], corner.bias)
     frequencies(plan, wave)
     return {s["band"]: s["freq"] for s in plan}
@@ -61,9 +64,9 @@ def tuning(corner, bands):
     for index, band in enumerate(bands):
         points = POINTS if index % 2 == 0 else POINTS[::-1]
         settle = BAND_SETTLE if previous is None else band_settle(previous, band)
-        plan.append(segment("band", band, points[0], SEGMENT - SETTLE + settle, settle))
+        plan.append(segment("band", band, points[0], settle + END_READ, settle))
         for vctrl in points[1:]:
-            plan.append(segment("band", band, vctrl, SEGMENT, SETTLE))
+            plan.append(segment("band", band, vctrl, STEP_SETTLE + END_READ, STEP_SETTLE))
         previous = band
     plan, stop = timed(plan)
     wave, _ = simulate(corner, plan, stop, "tuning", [], corner.bias)
@@ -73,7 +76,7 @@ def tuning(corner, bands):
 
 
 def needed(curve, target):
-    """Control voltage for the target on a band's curve, linear beyond the window ends."""
+    """Control voltage for the target on a band's curve, linear beyond the outer points."""
     for k in range(len(POINTS) - 1):
         if curve[k + 1] <= curve[k]:
             raise BenchError("a band's frequency does not rise with vctrl")
@@ -94,9 +97,10 @@ def main():
         coarse = coarse_bands(corners["cold"])
         candidates = set()
         for target in TARGETS:
+            # the two bands around the estimate hold the lock nearest mid window at either end, because a band's
+            # range spans several steps and the drift over temperature is less than one
             below = math.floor(estimate(coarse, target))
-            # the oscillator slows as it warms, so the hot end may need the band above
-            candidates |= {b for b in (below - 1, below, below + 1) if 0 <= b <= 31}
+            candidates |= {b for b in (below, below + 1) if 0 <= b <= 31}
         bands = sorted(candidates)
         curves = {tag: tuning(corner, bands) for tag, corner in corners.items()}
         for tag, curve in curves.items():

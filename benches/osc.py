@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import bisect
 import re
 import sys
 from pathlib import Path
@@ -13,9 +14,20 @@ from devices import difference, flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MA
 MID = (WINDOW[0] + WINDOW[1]) / 2
 CS_MID = 16
 START = 2.5e-9
-# a control step moves the ac-coupled varactor gates with a 0.7 ns time constant
+# a control step moves the ac-coupled varactor gates with time constants up to 0.25 ns
 SEGMENT = 1.6e-9
 SETTLE = 1.2e-9
+# local gain by symmetric difference, read on the way across the window in every band
+KVCO_POINTS = (0.45, 0.6, 0.75)
+KVCO_HALF = 0.03
+STAIR = (WINDOW[0],) + tuple(round(v + d, 3) for v in KVCO_POINTS for d in (-KVCO_HALF, KVCO_HALF)) + (WINDOW[1],)
+# a read holds three whole cycles at the lowest band's 14 GHz
+STAIR_SETTLE = 0.3e-9
+STAIR_READ = 0.25e-9
+END_READ = 0.25e-9
+# vctrl slews at 0.5 V/ns at most, because a faster step pushes the high-bias varactor gates past 1.5 V before
+# they recover, which the loop's own slew never does
+VCTRL_SLEW = 0.5e9
 # a bank switch that turns off leaves its node to recharge to 0.6 V through 21 kohm, which takes longer on the
 # larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off
 BAND_SETTLE = 2.0e-9
@@ -31,6 +43,7 @@ PUSH_STEP = -0.05
 # the base bias follows vdda with a 3.3 ns time constant, which the vdda step mostly waits out
 PUSH_VDD_SETTLE = 2.0e-9
 PUSH_VDDA_SETTLE = 5.0e-9
+STEP = 1e-12
 # the count runs through the tail step itself
 RATIO_SETTLE = 0.5e-9
 # four feedback edges at 2 ns give three whole counts
@@ -86,9 +99,11 @@ def sweep_plan():
         band = step ^ (step >> 1)
         settle = band_settle(previous, band) if step else BAND_SETTLE
         # the control voltage runs up and down on alternate bands, so that it never steps with the band
-        first, second = WINDOW if step % 2 == 0 else WINDOW[::-1]
-        plan.append(segment("band", band, first, SEGMENT - SETTLE + settle, settle))
-        plan.append(segment("band", band, second, SEGMENT, SETTLE))
+        stair = STAIR if step % 2 == 0 else STAIR[::-1]
+        plan.append(segment("band", band, stair[0], settle + END_READ, settle))
+        for vctrl in stair[1:-1]:
+            plan.append(segment("band", band, vctrl, STAIR_SETTLE + STAIR_READ, STAIR_SETTLE))
+        plan.append(segment("band", band, stair[-1], STAIR_SETTLE + END_READ, STAIR_SETTLE))
         previous = band
     for cs in (0, 31, CS_MID):
         plan.append(segment("cs", 16, MID, SEGMENT - SETTLE + BAND_SETTLE, BAND_SETTLE, cs=cs))
@@ -116,14 +131,15 @@ def carrier_plan(locks):
     return timed(plan)
 
 
-def stepped(plan, level):
+def stepped(plan, level, slew=None):
     """Piecewise-linear source that holds level(segment) through each segment."""
     points = [(0.0, level(plan[0]))]
     for entry in plan:
         value = level(entry)
         if value != points[-1][1]:
+            edge = EDGE if slew is None else max(EDGE, abs(value - points[-1][1]) / slew)
             points.append((entry["start"], points[-1][1]))
-            points.append((entry["start"] + EDGE, value))
+            points.append((entry["start"] + edge, value))
     return pwl(points)
 
 
@@ -139,7 +155,7 @@ def sources(plan, vdd):
     for k in range(2):
         lines.append(f"vt{k} t{k} 0 " + stepped(plan, bit("tsel", k)))
     lines.append("vp0 p0 0 " + stepped(plan, bit("pre", 0)))
-    lines.append("vctrl vctrl_src 0 " + stepped(plan, lambda s: s["vctrl"]))
+    lines.append("vctrl vctrl_src 0 " + stepped(plan, lambda s: s["vctrl"], VCTRL_SLEW))
     lines.append("vvdd vdd 0 " + stepped(plan, lambda s: vdd + s["vdd_step"]))
     lines.append("vpush vdda vdda_reg " + stepped(plan, lambda s: s["vdda_step"]))
     return "\n".join(lines) + "\n"
@@ -160,10 +176,10 @@ def checked_devices(corner, chain):
     return dict(devices=devices, pairs=pairs, npn_ce=npn_ce, nets=nets)
 
 
-def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN):
+def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN, step=STEP):
     (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
     (corner.rundir / "osc_chain.spice").write_text(chain)
-    write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop})
+    write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop, "tstep": step})
     wave = corner.rundir / f"osc_{tag}_tank.txt"
     nets_wave = corner.rundir / f"osc_{tag}_nets.txt"
     for old in (wave, nets_wave):
@@ -184,18 +200,36 @@ def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN):
     return wave, nets_wave
 
 
+def sliced(wave, plan):
+    """One small copy of the waveform per segment, so that each measure reads its own window only."""
+    folder = wave.parent / f"{wave.stem}_slices"
+    folder.mkdir(exist_ok=True)
+    with open(wave) as source:
+        header = source.readline()
+        rows = source.readlines()
+    times = [float(row.split(None, 1)[0]) for row in rows]
+    paths = []
+    for index, entry in enumerate(plan):
+        begin = bisect.bisect_left(times, entry["start"] + entry["settle"]) - 1
+        end = bisect.bisect_right(times, entry["start"] + entry["length"]) + 1
+        path = folder / f"{index}.txt"
+        path.write_text(header + "".join(rows[max(begin, 0):end]))
+        paths.append(path)
+    return paths
+
+
 def frequencies(plan, wave):
-    for entry in plan:
+    for entry, part in zip(plan, sliced(wave, plan)):
         begin = entry["start"] + entry["settle"]
         end = entry["start"] + entry["length"]
-        figures = measure("freq", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", end)
+        figures = measure("freq", part, "v(tankp)-v(tankn)", "--from", begin, "--to", end)
         entry["freq"] = figures["freq_hz"]
         entry["spread"] = figures["period_spread_s"]
         half = (begin + end) / 2
-        first = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
-        last = measure("extremes", wave, "v(tankp)-v(tankn)", "--from", half, "--to", end)
+        first = measure("extremes", part, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
+        last = measure("extremes", part, "v(tankp)-v(tankn)", "--from", half, "--to", end)
         entry["amplitude"] = (last["max_1"] - last["min_1"]) / 2
-        buffer = measure("extremes", wave, "v(bufp)-v(bufn)", "--from", half, "--to", end)
+        buffer = measure("extremes", part, "v(bufp)-v(bufn)", "--from", half, "--to", end)
         entry["buffer"] = (buffer["max_1"] - buffer["min_1"]) / 4
         entry["amplitude_change"] = abs((last["max_1"] - last["min_1"]) / (first["max_1"] - first["min_1"]) - 1)
 
@@ -207,14 +241,28 @@ def supply(wave, name, entry):
     return (figures["max_1"] + figures["min_1"]) / 2
 
 
-def lock_points(low, high):
+def local_gain(curve):
+    """Local gain at each of KVCO_POINTS by symmetric difference."""
+    return [(curve[round(v + KVCO_HALF, 3)] - curve[round(v - KVCO_HALF, 3)]) / (2 * KVCO_HALF) for v in KVCO_POINTS]
+
+
+def crossing(curve, target):
+    """Control voltage for the target on a band's measured curve, or None outside the window."""
+    points = sorted(curve.items())
+    for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if f1 <= target <= f2:
+            return v1 + (target - f1) / (f2 - f1) * (v2 - v1)
+    return None
+
+
+def lock_points(curve):
     """For each target, the band whose crossing lies nearest mid window, and that crossing."""
     locks = {}
     for target in TARGETS:
         best = None
         for band in range(32):
-            vctrl = WINDOW[0] + (target - low[band]) / (high[band] - low[band]) * (WINDOW[1] - WINDOW[0])
-            if WINDOW[0] <= vctrl <= WINDOW[1] and (best is None or abs(vctrl - MID) < abs(best[1] - MID)):
+            vctrl = crossing(curve[band], target)
+            if vctrl is not None and (best is None or abs(vctrl - MID) < abs(best[1] - MID)):
                 best = (band, vctrl)
         if best is None:
             raise BenchError(f"no band reaches {target / 1e9:.1f} GHz inside the control window")
@@ -261,19 +309,25 @@ def main():
         frequencies(plan, wave)
 
         bands = [s for s in plan if s["kind"] == "band"]
-        low = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[0]}
-        high = {s["band"]: s["freq"] for s in bands if s["vctrl"] == WINDOW[1]}
+        curve = {b: {s["vctrl"]: s["freq"] for s in bands if s["band"] == b} for b in range(32)}
+        low = {b: curve[b][WINDOW[0]] for b in range(32)}
+        high = {b: curve[b][WINDOW[1]] for b in range(32)}
         kvco = {b: (high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)}
+        local = {b: local_gain(curve[b]) for b in range(32)}
         with open(corner.rundir / "osc_bands.csv", "w") as table:
-            table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v\n")
+            table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v,"
+                        + ",".join(f"kvco_{v:.2f}_hz_per_v" for v in KVCO_POINTS) + "\n")
             for band in range(32):
-                table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e}\n")
+                table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e},"
+                            + ",".join(f"{k:.6e}" for k in local[band]) + "\n")
         for band in range(32):
-            if high[band] <= low[band]:
+            if high[band] <= low[band] or min(local[band]) <= 0:
                 raise BenchError(f"band {band}: frequency does not rise with vctrl "
                                  f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
             print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz, "
-                  f"{kvco[band] / 1e6:.0f} MHz/V")
+                  f"{kvco[band] / 1e6:.0f} MHz/V over the window, "
+                  + " / ".join(f"{k / 1e6:.0f}" for k in local[band]) + " MHz/V at "
+                  + " / ".join(f"{v:.2f}" for v in KVCO_POINTS) + " V")
 
         # adjacent bands, a higher code sits lower
         overlaps = []
@@ -322,12 +376,19 @@ def main():
             print(f"pushing_{name}_mhz_per_v = {pushing / 1e6:.4g}")
 
         # divide count near the range ends
-        locks = lock_points(low, high)
+        locks = lock_points(curve)
         for target, (band, vctrl) in locks.items():
-            print(f"# {target / 1e9:.1f} GHz: band {band}, near vctrl {vctrl:.2f} V on the chord of its window ends")
+            print(f"# {target / 1e9:.1f} GHz: band {band} at vctrl {vctrl:.3f} V on its measured curve")
         band16, _ = locks[16.0e9]
         print(f"band_16ghz = {band16}")
         print(f"kvco_16ghz_mhz_per_v = {kvco[band16] / 1e6:.4g}")
+        for vctrl, gain in zip(KVCO_POINTS, local[band16]):
+            print(f"kvco_16ghz_{round(100 * vctrl):03d}_mhz_per_v = {gain / 1e6:.4g}")
+        spreads = {b: max(local[b]) / min(local[b]) for b in range(32)}
+        worst = max(spreads, key=spreads.get)
+        print(f"# largest local gain over least at {', '.join(f'{v:.2f}' for v in KVCO_POINTS)} V: "
+              f"band {worst}, table in osc_bands.csv")
+        print(f"kvco_spread = {spreads[worst]:.4g}")
         carrier, stop = carrier_plan(locks)
         carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
                                               FULL_CHAIN)

@@ -61,7 +61,7 @@ ikickb xvco.xcore.basep 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick1 xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 .options method=trap maxord=2 reltol=1e-4
-.tran 1p {tstop} 0 1p
+.tran {tstep} {tstop} 0 {tstep}
 
 * run and write the tank, control and every device net
 .include osc_control.spice

@@ -5,8 +5,8 @@ xqn coln basen emit vss npn13G2 Nx=2 ; matches xqp
 
 * base coupling and bias
 * the coupling is kept near 40 ff because a larger base swing drives the pair into class c, and with the 3 pf tail capacitor the envelope then squegs near 1.3 ghz (seen at 220 ff in every band, and at 55 ff in the top bands at the fast corner)
-xccp coln basep cap_cmim w=5u l=5u ; about 40 ff, half the collector swing reaches the base
-xccn colp basen cap_cmim w=5u l=5u ; matches xccp
+xccp coln basep cap_cmim w=4.5u l=4.5u ; about 33 ff, less than half the collector swing reaches the base, because 40 ff let the top bands squeg at fast with the three varactor groups
+xccn colp basen cap_cmim w=4.5u l=4.5u ; matches xccp
 xrbp basep vbase vss rppd w=1u l=2.3u ; 600 ohm, its loading keeps the top bands at the fast corner within the device limits
 xrbn basen vbase vss rppd w=1u l=2.3u ; matches xrbp
 xrbtop vdda vbase vss rppd w=1u l=31u ; with xrbbot sets 1.7 v at 0.1 ma
@@ -14,24 +14,57 @@ xrbbot vbase vss vss rppd w=1u l=65u ; lower leg of the base divider
 xcbase vbase vss cap_cmim w=20u l=20u ; 600 ff keeps the base bias quiet at the carrier
 
 * varactors
-xcvp colp gatep cap_cmim w=11.3u l=11.3u ; 190 ff, sets the varactor share of the tank
-xcvn coln gaten cap_cmim w=11.3u l=11.3u ; matches xcvp
-xvarp vctrl gatep vctrl vss sg13_lv_nmos w=54u l=0.25u ng=54 rfmode=1 ; about 300 mhz over the control window at 16 ghz
-xvarn vctrl gaten vctrl vss sg13_lv_nmos w=54u l=0.25u ng=54 rfmode=1 ; matches xvarp
-xrvp gatep vgate vss rppd w=0.5u l=3.6u ; 2 kohm, the gate follows a control step within 2 ns and its noise stays low, for about 3 % of the tank's q
+* three groups at staggered gate biases spread the c-v knee over the control window
+* each higher bias has a smaller coupling capacitor, so that its gate peak stays under 1.45 v at fast and -40 c
+xcvp colp gatep cap_cmim w=6.9u l=6.9u ; about 70 ff
+xcvn coln gaten cap_cmim w=6.9u l=6.9u ; matches xcvp
+xvarp vctrl gatep vctrl vss sg13_lv_nmos w=20u l=0.25u ng=20 rfmode=1 ; knee near the bottom of the window
+xvarn vctrl gaten vctrl vss sg13_lv_nmos w=20u l=0.25u ng=20 rfmode=1 ; matches xvarp
+xrvp gatep vgate vss rppd w=0.5u l=3.6u ; 2 kohm, the gate follows a control step within 1 ns
 xrvn gaten vgate vss rppd w=0.5u l=3.6u ; matches xrvp
+xcvbp colp gatebp cap_cmim w=4.9u l=4.9u ; about 37 ff
+xcvbn coln gatebn cap_cmim w=4.9u l=4.9u ; matches xcvbp
+xvarbp vctrl gatebp vctrl vss sg13_lv_nmos w=27u l=0.25u ng=27 rfmode=1 ; knee near mid window
+xvarbn vctrl gatebn vctrl vss sg13_lv_nmos w=27u l=0.25u ng=27 rfmode=1 ; matches xvarbp
+xrvbp gatebp vgateb vss rppd w=0.5u l=1.69u ; 1 kohm, a faster gate for the smaller coupling capacitor at little cost in q
+xrvbn gatebn vgateb vss rppd w=0.5u l=1.69u
+xcvcp colp gatecp cap_cmim w=4u l=4u ; about 25 ff
+xcvcn coln gatecn cap_cmim w=4u l=4u ; matches xcvcp
+xvarcp vctrl gatecp vctrl vss sg13_lv_nmos w=40u l=0.25u ng=40 rfmode=1 ; knee near the top of the window
+xvarcn vctrl gatecn vctrl vss sg13_lv_nmos w=40u l=0.25u ng=40 rfmode=1 ; matches xvarcp
+xrvcp gatecp vgatec vss rppd w=0.5u l=1.69u
+xrvcn gatecn vgatec vss rppd w=0.5u l=1.69u
 
 * varactor gate bias
-* the bias falls with temperature to cancel the tank's drift, and is 0.8 v at -40 c because the gate peak already reaches 1.44 v there at the fast corner
-xrvtop vdda gatediv vss rppd w=0.5u l=54.35u ; 28 kohm, with xrvbot a 10 kohm source at 0.88 v, for -0.3 mv/k
-xrvbot gatediv vss vss rppd w=0.5u l=29.4u ; 15 kohm
+* every tap falls with temperature to cancel the tank's drift, from a copy of the bandgap's ptat current
+* the taps sit at 0.8, 1.1 and 1.17 v at -40 c, each from a 10 kohm source for -0.3 mv/k
 xmptd iptat iptat vss vss sg13_lv_nmos w=2u l=2u ; takes the bandgap's ptat current
+xrvtop vdda gatediv vss rppd w=0.5u l=54.35u ; 28 kohm, with xrvbot a 10 kohm source at 0.88 v
+xrvbot gatediv vss vss rppd w=0.5u l=29.4u ; 15 kohm
 xmptm gatediv iptat vss vss sg13_lv_nmos w=2u l=2u ; pulls the ptat current out of the divider
-xrvf gatediv vgate vss rppd w=0.5u l=20u ; 10 kohm
-xcvgate vgate vss cap_cmim w=80u l=80u ; 10 pf, the bias corner near 0.8 mhz
+xrvf gatediv vgate vss rppd w=0.5u l=1972u ; 1 mohm, with xcvgate a 16 khz corner that cuts the divider's noise at 100 khz
+xcvgate vgate vss cap_cmim w=80u l=80u ; 10 pf
+xrvbtop vdda gatedivb vss rppd w=0.5u l=40.43u ; 20.8 kohm, with xrvbbot a 10 kohm source at 1.18 v
+xrvbbot gatedivb vss vss rppd w=0.5u l=36.04u ; 18.5 kohm
+xmptmb gatedivb iptat vss vss sg13_lv_nmos w=2u l=2u
+xrvbf gatedivb vgateb vss rppd w=0.5u l=1972u
+xcvgateb vgateb vss cap_cmim w=80u l=80u
+xrvctop vdda gatedivc vss rppd w=0.5u l=39.2u ; 20 kohm, with xrvcbot a 10 kohm source at 1.25 v
+xrvcbot gatedivc vss vss rppd w=0.5u l=39.13u ; 20 kohm
+xmptmc gatedivc iptat vss vss sg13_lv_nmos w=2u l=2u
+xrvcf gatedivc vgatec vss rppd w=0.5u l=1972u
+xcvgatec vgatec vss cap_cmim w=80u l=80u
+
+* gate bias precharge
+* the bias filters take 10 us to settle, so pre shorts their resistors in the sequencer's bias phase
+xgsw gatediv gateprebar vgate gatediv sg13_lv_pmos w=1u l=0.13u
+xgswb gatedivb gateprebar vgateb gatedivb sg13_lv_pmos w=1u l=0.13u
+xgswc gatedivc gateprebar vgatec gatedivc sg13_lv_pmos w=1u l=0.13u
+xgpinvn gateprebar pre vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgpinvp gateprebar pre vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * fixed tank capacitance
-xcfix colp coln cap_cmim w=4.8u l=4.8u ; centres band 16 at 16 ghz at typical
+xcfix colp coln cap_cmim w=4.22u l=4.22u ; centres band 16 at 16 ghz at typical
 
 * switch drain bias
 xrbank vdda bankbias vss rppd w=4u l=7u ; 500 ohm
@@ -90,24 +123,24 @@ xrbun4 bankbias bandn4 vss rppd w=0.5u l=154u
 xrbdn4 bandn4 vss vss rppd w=0.5u l=54u
 
 * tail trim bank at the emitter node
-xcs0 emit trim0 cap_cmim w=3.2u l=3.2u m=1 ; 1 units of 16 ff, about 9 ff of swing each, for a 12% move of the tail resonance
-xst0 trim0 cs0 vss vss sg13_lv_nmos w=7u l=0.13u m=1 ; on to off ratio against q, q near 5 at 32 ghz
+xcs0 emit trim0 cap_cmim w=4.53u l=4.53u m=1 ; 32 ff a unit, about 18 ff of swing, for about 3 mhz of f(i2) - f(i1) a code near the zero
+xst0 trim0 cs0 vss vss sg13_lv_nmos w=14u l=0.13u m=1 ; scaled with the unit, q near 5 at 32 ghz
 xrtu0 bankbias trim0 vss rppd w=0.5u l=154u ; as the band switch bias
 xrtd0 trim0 vss vss rppd w=0.5u l=54u
-xcs1 emit trim1 cap_cmim w=3.2u l=3.2u m=2 ; 2 units of 16 ff, about 9 ff of swing each, for a 12% move of the tail resonance
-xst1 trim1 cs1 vss vss sg13_lv_nmos w=7u l=0.13u m=2 ; on to off ratio against q, q near 5 at 32 ghz
+xcs1 emit trim1 cap_cmim w=4.53u l=4.53u m=2
+xst1 trim1 cs1 vss vss sg13_lv_nmos w=14u l=0.13u m=2
 xrtu1 bankbias trim1 vss rppd w=0.5u l=154u
 xrtd1 trim1 vss vss rppd w=0.5u l=54u
-xcs2 emit trim2 cap_cmim w=3.2u l=3.2u m=4 ; 4 units of 16 ff, about 9 ff of swing each, for a 12% move of the tail resonance
-xst2 trim2 cs2 vss vss sg13_lv_nmos w=7u l=0.13u m=4 ; on to off ratio against q, q near 5 at 32 ghz
+xcs2 emit trim2 cap_cmim w=4.53u l=4.53u m=4
+xst2 trim2 cs2 vss vss sg13_lv_nmos w=14u l=0.13u m=4
 xrtu2 bankbias trim2 vss rppd w=0.5u l=154u
 xrtd2 trim2 vss vss rppd w=0.5u l=54u
-xcs3 emit trim3 cap_cmim w=3.2u l=3.2u m=8 ; 8 units of 16 ff, about 9 ff of swing each, for a 12% move of the tail resonance
-xst3 trim3 cs3 vss vss sg13_lv_nmos w=7u l=0.13u m=8 ; on to off ratio against q, q near 5 at 32 ghz
+xcs3 emit trim3 cap_cmim w=4.53u l=4.53u m=8
+xst3 trim3 cs3 vss vss sg13_lv_nmos w=14u l=0.13u m=8
 xrtu3 bankbias trim3 vss rppd w=0.5u l=154u
 xrtd3 trim3 vss vss rppd w=0.5u l=54u
-xcs4 emit trim4 cap_cmim w=3.2u l=3.2u m=16 ; 16 units of 16 ff, about 9 ff of swing each, for a 12% move of the tail resonance
-xst4 trim4 cs4 vss vss sg13_lv_nmos w=7u l=0.13u m=16 ; on to off ratio against q, q near 5 at 32 ghz
+xcs4 emit trim4 cap_cmim w=4.53u l=4.53u m=16
+xst4 trim4 cs4 vss vss sg13_lv_nmos w=14u l=0.13u m=16
 xrtu4 bankbias trim4 vss rppd w=0.5u l=154u
 xrtd4 trim4 vss vss rppd w=0.5u l=54u
 
@@ -131,20 +164,20 @@ xpinvn prebar pre vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpinvp prebar pre vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * tail legs, a leg is 0.25 ma
-* tsel 01 selects I1 (8 legs), 10 selects I2 (10 legs) and 11 selects all 16 legs for I3
+* tsel 01 selects I1 (8 legs), 10 selects I2 (14 legs) and 11 selects all 16 legs for I3
 * the low group is on with either select, so I2 is the low and high groups together
 * a group is resized by changing m on all of its devices together
 xmlow tail tailgate lowleg vss sg13_hv_nmos w=40u l=0.9u ng=8 m=8 ; 8 legs, 2 ma, the least that keeps the slow corner oscillating near 0.3 v
 xdlow lowleg lowsource vss rppd w=2u l=3.6u m=8 ; 500 ohm a leg, halves the gain from gate noise to tail current
 xslow0 lowsource tsel0 vss vss sg13_lv_nmos w=8u l=0.13u m=8 ; about 20 mv drop a leg
 xslow1 lowsource tsel1 vss vss sg13_lv_nmos w=8u l=0.13u m=8
-xmhigh tail tailgate highleg vss sg13_hv_nmos w=40u l=0.9u ng=8 m=2 ; 2 legs, on with tsel1
-xdhigh highleg highsource vss rppd w=2u l=3.6u m=2
-xshigh highsource tsel1 vss vss sg13_lv_nmos w=8u l=0.13u m=2
-xmrest tail tailgate restleg vss sg13_hv_nmos w=40u l=0.9u ng=8 m=6 ; the remaining 6 legs, on only with both selects
-xdrest restleg restsource vss rppd w=2u l=3.6u m=6
-xsrest0 restsource tsel0 restmid vss sg13_lv_nmos w=16u l=0.13u m=6 ; doubled for two in series
-xsrest1 restmid tsel1 vss vss sg13_lv_nmos w=16u l=0.13u m=6
+xmhigh tail tailgate highleg vss sg13_hv_nmos w=40u l=0.9u ng=8 m=6 ; 6 legs, on with tsel1, a step large enough for 2 mv of vctrl per c_s code
+xdhigh highleg highsource vss rppd w=2u l=3.6u m=6
+xshigh highsource tsel1 vss vss sg13_lv_nmos w=8u l=0.13u m=6
+xmrest tail tailgate restleg vss sg13_hv_nmos w=40u l=0.9u ng=8 m=2 ; the remaining 2 legs, on only with both selects
+xdrest restleg restsource vss rppd w=2u l=3.6u m=2
+xsrest0 restsource tsel0 restmid vss sg13_lv_nmos w=16u l=0.13u m=2 ; doubled for two in series
+xsrest1 restmid tsel1 vss vss sg13_lv_nmos w=16u l=0.13u m=2
 
 * wiring
 xwp colp vss cparasitic c=10f
