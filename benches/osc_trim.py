@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,18 +25,23 @@ SEARCH_STEP = 1.0e-12
 SEARCH_LENGTH = 2.5e-9
 SEARCH_FROM = 1.7e-9
 TUNE_POINTS = (0.35, 0.5, 0.6, 0.7, 0.85)
-# I1 is tuned near the lock voltage only, and every trim reading adds a point
-TUNE_POINTS_I1 = (0.4, 0.5, 0.6)
+# I1 is tuned over the re-centring window only, and every trim reading adds a point
+TUNE_POINTS_I1 = (0.45, 0.6, 0.75)
 CALIBRATION_CODES = (0, 8, 16, 24, 31)
 CODE_SETTLE = 1.2e-9
 READ = 0.4e-9
 I1_SETTLE = 4.0e-9
+TUNE_START = 1.5e-9
 RECENTRE_STEPS = 3
 RESTARTS = 2
 
 # trim readings, one transient a code, at one step for both currents
-TRIM_STEP = 0.625e-12
-TRIM_START = 1.5e-9
+# at 0.625 ps halving the step still moved the difference by 0.2 of the one-code signal at tt
+TRIM_STEP = 0.5e-12
+# the regulator output and the base bias creep for some nanoseconds after the start, which moved the second
+# I1 reading 0.5 MHz from the first with a 1.5 ns start and 0.04 MHz with 4.5 ns
+TRIM_START = 4.5e-9
+# the envelope rings near 1 ghz after a 6-leg step, and at 1.8 ns the readings still moved with the step
 TAIL_SETTLE = 2.2e-9
 TAIL_READ = 0.6e-9
 DRIFT_SHARE = 0.1
@@ -43,7 +50,7 @@ CONVERGENCE_SHARE = 0.1
 # df/dI at I3 over every code, 16 legs against 15 in two transients with the same code sequence, so that
 # the settling after each code change is common to both and drops out of the difference
 SWEEP_STEP = 1.25e-12
-SWEEP_START = 2.5e-9
+SWEEP_START = 1.5e-9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
@@ -83,7 +90,7 @@ def band_search(oscillator, bias):
 def tail_run(oscillator, bias, band, code, vctrl, name):
     """Frequency at I1 after a start at I3; the envelope near start-up takes nanoseconds to settle."""
     plan = pn.Plan()
-    plan.hold(TRIM_START, 0.0, band, code, "I3", vctrl)
+    plan.hold(TUNE_START, 0.0, band, code, "I3", vctrl)
     segment = plan.hold(I1_SETTLE + READ, I1_SETTLE, band, code, "I1", vctrl)
     wave = pn.transient(oscillator, bias, plan, SEARCH_STEP, name)
     return pn.frequency(wave, segment["begin"], segment["stop"])
@@ -139,7 +146,8 @@ def calibrate(oscillator, bias, band, seen):
     for tail, segments in (("I3", high), ("I1", low)):
         found = {s["cs"]: pn.frequency(wave, s["begin"], s["stop"]) for s in segments}
         shifts[tail] = [(code, found[code] - found[CS_START]) for code in CALIBRATION_CODES]
-    return dict(band=band, vctrl=vctrl, seen=seen, curves=curves, shifts=shifts)
+    return dict(band=band, vctrl=vctrl, seen=seen, curves=curves, shifts=shifts,
+                tuned={tail: list(curve) for tail, curve in curves.items()})
 
 
 def held_vctrl(calibration, tail, band, code):
@@ -166,6 +174,12 @@ def learn(calibration, tail, band, code, vctrl, frequency):
 
 def gain(calibration, tail, vctrl):
     return slope(calibration["curves"][tail], vctrl)
+
+
+def tuned_gain(calibration, tail, vctrl):
+    """Gain from the tuning runs alone. The learned points carry each reading's error through the code shift,
+    and three of them a few millivolts apart can make a parabola's slope several times too steep."""
+    return slope(calibration["tuned"][tail], vctrl)
 
 
 def lagrange(points, x):
@@ -357,12 +371,44 @@ def code_noise(rates, row, low, kvco):
     return {key: values[0] for key, values in pn.budget(rates, low, row["dfdi"], kvco, [OFFSET_HZ]).items()}
 
 
+def placed_codes(calibration, band):
+    """Band and control voltage of every code at I3, with the codes where re-centring fails."""
+    places, unplaced = [], []
+    for code in range(CODES):
+        placed, centred = operating_place(calibration, band, code)
+        if not centred:
+            unplaced.append((code, placed))
+        places.append(placed)
+    return places, unplaced
+
+
+def sweep_and_spread(corner, oscillator, bias, calibration, places, period, abandon):
+    """The df/dI sweep, then the kicked runs and their held noise at the spread codes, each at the control voltage
+    that the sweep's own frequency puts on the target. It needs no trim reading, so it runs beside the search."""
+    sweep = tail_sweep(corner, bias, places)
+    errors = [(row["f"] - TARGET) / gain(calibration, "I3", row["vctrl"]) for row in sweep]
+    corrected = [(b, v - e) if b == calibration["band"] else (b, v) for (b, v), e in zip(places, errors)]
+    if abandon.is_set():
+        return None
+    spread = sensitivities(oscillator, bias, corrected, [(code, f"isf_cs{code:02d}", pn.ISF_STEP, 1.0)
+                                                         for code in SPREAD_CODES], period)
+    if abandon.is_set():
+        return None
+    with ThreadPoolExecutor(max_workers=len(spread)) as pool:
+        jobs = {entry["code"]: pool.submit(white_rates, oscillator, bias, corrected, entry,
+                                           f"held_cs{entry['code']:02d}") for entry in spread}
+        measured = {code: job.result() for code, job in jobs.items()}
+    return dict(sweep=sweep, errors=errors, places=corrected, spread=spread, measured=measured)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
     parser.add_argument("--full", action="store_true",
                         help="go on to the phase-noise sweep after a failed search, for the record")
     args = parser.parse_args()
+    # two corners can share the two simulator slots of one job
+    pn.SLOTS = threading.BoundedSemaphore(int(os.environ.get("OSC_TRIM_SLOTS", pn.WORKERS)))
     corner = Corner(args.corner, "osc_trim")
     problems = []
     try:
@@ -391,6 +437,12 @@ def main():
             learn(calibration, "I1", at, code, vctrl, (result["a1"] + result["a2"]) / 2)
             return result
 
+        # the sweep and the spread kicks start only after the search and its checks have passed, so that a
+        # failing trim costs no more than its own readings
+        period = 1 / TARGET
+        abandon = threading.Event()
+        background = ThreadPoolExecutor(max_workers=1)
+        places, unplaced = placed_codes(calibration, band)
         search = trim_search(read_low, place_low)
         for read in search["readings"]:
             print(f"# trim reading at code {read['code']}, band {read['band']}, vctrl {read['vctrl']:.4f} V: "
@@ -404,16 +456,13 @@ def main():
         if search["failure"] and not args.full:
             raise BenchError(search["failure"])
         trim_band = search.get("band") or band
-        places = []
-        for code in range(CODES):
-            placed, centred = operating_place(calibration, trim_band, code)
-            if not centred:
-                print(f"# code {code}: re-centring fails at I3, taken in band {placed[0]} at vctrl {placed[1]:.3f} V")
-            places.append(placed)
+        if trim_band != band:
+            places, unplaced = placed_codes(calibration, trim_band)
+        for code, placed in unplaced:
+            print(f"# code {code}: re-centring fails at I3, taken in band {placed[0]} at vctrl {placed[1]:.3f} V")
 
-        # the tail sweep beside the rule's step check, two simulator processes at most
+        # the rule's step check beside the sweep, two simulator processes at most
         with ThreadPoolExecutor(max_workers=2) as pool:
-            sweep_job = pool.submit(tail_sweep, corner, bias, places)
             rule = None
             if search["failure"]:
                 problems.append(search["failure"])
@@ -425,7 +474,6 @@ def main():
                 done = {r["code"]: r for r in search["readings"] if r["band"] == at}
                 full = done.get(rule) or reading(oscillator, bias, at, rule, vctrl, TRIM_STEP, f"rule_cs{rule:02d}")
                 half = half_job.result()
-            sweep = sweep_job.result()
 
         if rule is not None:
             lsb = one_code_signal(search["readings"])
@@ -433,7 +481,7 @@ def main():
                 problems.append("the readings give no one-code signal of the expected sign")
             else:
                 print(f"one_code_signal_mhz = {lsb / 1e6:.4g}")
-                print(f"vctrl_per_lsb_mv = {lsb / gain(calibration, 'I1', full['vctrl']) * 1e3:.4g}")
+                print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', full['vctrl']) * 1e3:.4g}")
                 drift = max(abs(r["drift"]) for r in search["readings"] + [full, half]) / lsb
                 print(f"reading_drift_lsb = {drift:.3g}")
                 if drift >= DRIFT_SHARE:
@@ -448,24 +496,16 @@ def main():
         if problems and not args.full:
             raise BenchError("; ".join(problems))
 
-        # the sweep's own frequencies move each code's control voltage onto the target for the kicked runs
-        errors = [(row["f"] - TARGET) / gain(calibration, "I3", row["vctrl"]) for row in sweep]
-        print(f"# the tail sweep sits within {max(abs(e) for e in errors) * 1e3:.1f} mV of the vctrl that holds "
-              f"{TARGET / 1e9:g} GHz at I3")
-        places = [(b, v - e) if b == band else (b, v) for (b, v), e in zip(places, errors)]
-
-        # impulse sensitivity at codes spread over the bank, white sources at each
-        period = 1 / TARGET
+        # the sweep's own frequencies moved each code's control voltage onto the target for the kicked runs
+        spread_result = background.submit(sweep_and_spread, corner, oscillator, bias, calibration, places, period,
+                                          abandon).result()
+        background.shutdown()
+        sweep, places, spread = spread_result["sweep"], spread_result["places"], spread_result["spread"]
+        measured = spread_result["measured"]
         anchor = rule if rule is not None else CS_START
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            low_job = pool.submit(pn.low_frequency_noise, oscillator, bias, places[anchor][0], anchor,
-                                  places[anchor][1], "low_frequency")
-            spread = sensitivities(oscillator, bias, places, [(code, f"isf_cs{code:02d}", pn.ISF_STEP, 1.0)
-                                                             for code in SPREAD_CODES], period)
-            rate_jobs = {entry["code"]: pool.submit(white_rates, oscillator, bias, places, entry,
-                                                    f"held_cs{entry['code']:02d}") for entry in spread}
-            low = low_job.result()
-            measured = {code: job.result() for code, job in rate_jobs.items()}
+        low = pn.low_frequency_noise(oscillator, bias, places[anchor][0], anchor, places[anchor][1], "low_frequency")
+        print(f"# the tail sweep sits within {max(abs(e) for e in spread_result['errors']) * 1e3:.1f} mV of the vctrl "
+              f"that holds {TARGET / 1e9:g} GHz at I3")
 
         def kvco(row):
             return gain(calibration, "I3", row["vctrl"]) if row["band"] == band else gain(calibration, "I3", lock)

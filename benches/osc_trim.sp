@@ -50,6 +50,8 @@ vload load_bias 0 0.6
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
+* no transient operating point fallback, so that a start without an operating point fails at once
+optran 1 1 1 0 1u 0
 run
 rusage trantime tranpoints
 set wr_singlescale

@@ -29,7 +29,8 @@ ISF_SETTLE = 1.0e-9
 ISF_REFERENCE = 6
 # 50 steps a cycle; halving it once at one code shows what the step costs
 ISF_STEP = 1.25e-12
-TANK_STARTS = (0.05, 0.03, 0.07)
+TANK_STARTS = (0.05, 0.03, 0.07, 0.04, 0.06)
+OP_FAILURES = ("Transient op failed", "operating point could not be simulated")
 BIAS_POINTS = 10
 
 OFFSETS = (1e4, 1e5, 1e6, 1e7)
@@ -67,6 +68,13 @@ def resize(core, device, legs):
     return core
 
 
+def legs_of(core, device):
+    match = re.search(rf"(?im)^\s*{device}\s[^;\n]*?\bm=(\d+)", core)
+    if not match:
+        raise BenchError(f"vco_core has no {device} with m=")
+    return int(match.group(1))
+
+
 class Oscillator:
     """The blocks at a corner, with a vco_core copy that brings out its base nodes and a vco wrapper,
     vco_trim, that brings out the emitter node and senses the tail current."""
@@ -83,9 +91,9 @@ class Oscillator:
                 raise BenchError(f"vco_core has no node {node}")
         if i3_legs is not None:
             # the legs that only I3 adds form one group of a transistor, a resistor and two series switches
+            others = sum(legs_of(core, device) for device in ("xmlow", "xmhigh"))
             for device in ("xmrest", "xdrest", "xsrest0", "xsrest1"):
-                if re.search(rf"(?im)^\s*{device}\s", core):
-                    core = resize(core, device, i3_legs - 11)
+                core = resize(core, device, i3_legs - others)
         lines = core.splitlines()
         header = 1
         while header < len(lines) and lines[header].startswith("+"):
@@ -121,6 +129,7 @@ class Oscillator:
         text = rest + "\n" + core + "\n" + wrapper
         text += kit_cells(text)
         self.text = getattr(bench, "unique_subcircuits", lambda whole: whole)(text)
+        self.varactor_groups = varactor_groups(core)
         self.bandgap_ports = ports(corner.netlist, "bandgap")
         self.has_pre = "pre" in self.vco_ports
         self.has_iptat = "iptat" in self.vco_ports
@@ -212,7 +221,7 @@ def transient(oscillator, bias, plan, step, name):
         except BenchError as error:
             # the operating point with the regulator's initial conditions is fragile, and another tank
             # imbalance at the start usually finds it; any other failure ends the run
-            if "Transient op failed" not in str(error) or attempt == len(TANK_STARTS) - 1:
+            if not any(text in str(error) for text in OP_FAILURES) or attempt == len(TANK_STARTS) - 1:
                 raise
     if not wave.exists():
         raise BenchError(f"{name}: ngspice wrote no waveform")
@@ -426,7 +435,10 @@ def noise_runs(oscillator, bias, band, code, vctrl, name, analyses, holds=None):
             lines.append(f"hsense_{node} sense_{node} 0 vhold_{node} 1")
     (rundir / "noise_holds.spice").write_text("\n".join(lines) + "\n")
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    # the direct iteration at a held bias point can send the pair's thermal node to nan and leave the matrix
+    # singular, so every operating point starts from gmin stepping, and with the transient fallback off a
+    # point that has no solution fails at once
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "optran 0 1 1 0 1u 0"]
     plot = 1
     files = []
     for index, hold in enumerate(holds or [None]):
@@ -449,13 +461,23 @@ def noise_runs(oscillator, bias, band, code, vctrl, name, analyses, holds=None):
     return result
 
 
+def varactor_groups(core):
+    """Gate node suffixes of the varactor groups in vco_core: gate{s}p, gate{s}n and their tap vgate{s}."""
+    groups = [suffix for suffix in ("", "b", "c")
+              if all(re.search(rf"(?im)^\s*x\w+\s[^;\n]*\b{node}\b", core)
+                     for node in (f"gate{suffix}p", f"gate{suffix}n", f"vgate{suffix}"))]
+    if "" not in groups:
+        raise BenchError("vco_core has no varactor gate nodes gatep, gaten and vgate")
+    return groups
+
+
 def low_frequency_noise(oscillator, bias, band, code, vctrl, name):
     """Densities at the operating point from 1 kHz to 100 MHz: the tail current, and the varactor gate nodes."""
     core = f"xvco.{oscillator.core_instance}"
-    analyses = [("tail", "xvco.tailnoise", "dec 10 1k 100meg"),
-                ("gatep", f"{core}.gatep", "dec 10 1k 100meg"),
-                ("gaten", f"{core}.gaten", "dec 10 1k 100meg"),
-                ("vgate", f"{core}.vgate", "dec 10 1k 100meg")]
+    analyses = [("tail", "xvco.tailnoise", "dec 10 1k 100meg")]
+    for suffix in oscillator.varactor_groups:
+        analyses += [(f"{node}{suffix}", f"{core}.{node}{suffix}" if node == "vgate" else f"{core}.gate{suffix}{node[-1]}",
+                      "dec 10 1k 100meg") for node in ("gatep", "gaten", "vgate")]
     return noise_runs(oscillator, bias, band, code, vctrl, name, analyses)[0]
 
 
@@ -526,9 +548,12 @@ def white_rates(results, points, densities, f0):
 def low_frequency_parts(low, dfdi, kvco, offset):
     """Frequency densities (Hz^2/Hz) of the tail and the varactor gate bias at an offset."""
     tail = dfdi ** 2 * at_frequency(low["tail"], offset)
-    # each varactor half carries half the gain, and the common gate bias reaches both
-    gate = kvco ** 2 / 4 * (at_frequency(low["gatep"], offset) + at_frequency(low["gaten"], offset)
-                            + 2 * at_frequency(low["vgate"], offset))
+    # each varactor half carries half of its group's gain, and the group's own tap reaches both halves; the
+    # groups share the gain in proportions that move with vctrl, and the noisiest group at the full gain
+    # bounds their independent sum
+    groups = sorted({key[len("gatep"):] for key in low if key.startswith("gatep")})
+    gate = max(kvco ** 2 / 4 * (at_frequency(low[f"gatep{s}"], offset) + at_frequency(low[f"gaten{s}"], offset)
+                                + 2 * at_frequency(low[f"vgate{s}"], offset)) for s in groups)
     return {"tail_low_frequency": tail, "varactor_bias": gate}
 
 
@@ -590,20 +615,25 @@ def average_current(wave, begin, end):
     return total / (end - begin)
 
 
-def phase_noise(corner, bias, band, code, vctrl, offsets=OFFSETS, name="phase_noise"):
+def phase_noise(corner, bias, band, code, vctrl, offsets=OFFSETS, name="phase_noise", kvco_hz_per_v=None):
     """Phase noise of the oscillator at I3 for one band, C_S code and control voltage at the corner, by source,
-    in dBc/Hz at each offset. An estimate from impulse sensitivity and .noise, never a noise transient."""
+    in dBc/Hz at each offset. An estimate from impulse sensitivity and .noise, never a noise transient.
+    A caller that has measured the control gain at vctrl passes it in kvco_hz_per_v."""
     oscillator = Oscillator(corner)
     fifteen = Oscillator(corner, i3_legs=15)
     with ThreadPoolExecutor(max_workers=4) as pool:
         gain = pool.submit(tail_gain, oscillator, fifteen, bias, band, code, vctrl, f"{name}_dfdi")
-        # the control gain from two held runs, because the varactor gate takes nanoseconds to follow a step
-        below = pool.submit(held_frequency, oscillator, bias, band, code, vctrl - KVCO_SPAN, f"{name}_kvco_low")
-        above = pool.submit(held_frequency, oscillator, bias, band, code, vctrl + KVCO_SPAN, f"{name}_kvco_high")
+        if kvco_hz_per_v is None:
+            # the control gain from two held runs, because the varactor gate takes nanoseconds to follow a step
+            below = pool.submit(held_frequency, oscillator, bias, band, code, vctrl - KVCO_SPAN, f"{name}_kvco_low")
+            above = pool.submit(held_frequency, oscillator, bias, band, code, vctrl + KVCO_SPAN, f"{name}_kvco_high")
         low = pool.submit(low_frequency_noise, oscillator, bias, band, code, vctrl, f"{name}_low")
         run = pool.submit(sensitivity_run, oscillator, bias, band, code, vctrl, 1 / NOMINAL, f"{name}_isf").result()
         dfdi, f16, i16 = gain.result()
-        kvco = (above.result()[0] - below.result()[0]) / (2 * KVCO_SPAN)
+        if kvco_hz_per_v is None:
+            kvco = (above.result()[0] - below.result()[0]) / (2 * KVCO_SPAN)
+        else:
+            kvco = kvco_hz_per_v
         low = low.result()
     held = held_noise(oscillator, bias, band, code, vctrl, run["points"], run["carrier"], f"{name}_held")
     rates = white_rates(run["results"], run["points"], held, run["carrier"])
