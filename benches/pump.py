@@ -24,11 +24,15 @@ OSC_WINDOW = 0.6e-9
 
 # at each window end: a charge balance with vctrl held, then the loop started at the balanced phase
 LOCK_V = (0.4, 0.8)
-TREF = 1e-9
+# the first reference edge, placed so that fb sits low at the operating point for any start phase near lock
+TREF = 0.75e-9
 BALANCE_CYCLES = (2, 4)
+# the balanced phase misses the free loop's by up to about 5 ps, so eight cycles settle before the read window
 LOCK_CYCLES = 28
 LAST = 20
-MAX_STEP = 20e-12
+# the balance needs the finer step, because its charge sets the start and a few fC move it by several ps
+BALANCE_STEP = 20e-12
+MAX_STEP = 40e-12
 # the mean error may move by this much between the two halves of the read window
 SETTLED_PS = 3.0
 
@@ -128,6 +132,11 @@ def spur_dbc(kvco, ripple, fref):
     return 20 * math.log10(kvco * ripple / (2 * fref))
 
 
+def settle_drift(whole, half):
+    """Change of the mean error from the first to the second half of the read window."""
+    return 2 * (half - whole)
+
+
 def larger_error(errors):
     """The error of largest magnitude, with its sign."""
     if not errors:
@@ -180,13 +189,14 @@ def pump_run(corner, params, tag):
 def lock_end(corner, side, vlock, kvco, load, code):
     """Static error and ripple at fref, locked at vlock from the phase that balances the pump's charge."""
     common = {**icp_bits(code), "f0": TARGET, "fref": design.FREF, "tref": TREF, "ten": TREF + 0.5 * PERIOD,
-              "v0": vlock, "kvco": kvco, "cvar": load, "tmax": MAX_STEP}
+              "v0": vlock, "kvco": kvco, "cvar": load}
 
     # net charge per cycle into vctrl, held at vlock, with the feedback at the fitted frequency
     start, stop = (TREF + cycles * PERIOD - 0.5 * PERIOD for cycles in BALANCE_CYCLES)
 
     def balance(theta, tag):
-        wave = pump_run(corner, {**common, "rclamp": 10.0, "theta0": theta, "tstop": stop + 0.1e-9}, tag)
+        wave = pump_run(corner, {**common, "rclamp": 10.0, "theta0": theta, "tmax": BALANCE_STEP,
+                                 "tstop": stop + 0.1e-9}, tag)
         power = measure("power", wave, "--supply", "clamp=1:i(vclamp)", "--from", start, "--to", stop)
         return -power["power_clamp_mw"] * 1e-3 * PERIOD
 
@@ -199,12 +209,13 @@ def lock_end(corner, side, vlock, kvco, load, code):
         theta -= second * theta / (second - charge)
 
     tstop = TREF + (LOCK_CYCLES + 0.25) * PERIOD
-    wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta, "tstop": tstop}, f"lock_{side}")
+    wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta, "tmax": MAX_STEP, "tstop": tstop},
+                    f"lock_{side}")
     threshold = corner.vdd / 2
     whole = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST)
     half = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST // 2)
     error = whole["phase_error_last_mean_ps"]
-    drift = 2 * (half["phase_error_last_mean_ps"] - error)
+    drift = settle_drift(error, half["phase_error_last_mean_ps"])
     columns = read_columns(wave, ["v(vctrl)"])
     end = TREF + (LOCK_CYCLES - 0.25) * PERIOD
     ripple = tone_amplitude(columns["time"], columns["v(vctrl)"], design.FREF, end - LAST * PERIOD, end)
@@ -312,6 +323,13 @@ def self_test():
     # 600 MHz/V and 1 mV at 500 MHz: 20 log10(6e-4) = -64.437 dBc
     check("spur of 1 mV at 600 MHz/V", spur_dbc(600e6, 1e-3, 500e6), -64.437, 0.01)
     check("spur of 0.1 mV at 600 MHz/V", spur_dbc(600e6, 1e-4, 500e6), -84.437, 0.01)
+
+    # errors rising by 0.1 ps a cycle move by 0.1 ps times half the read window between its halves
+    errors = [0.1 * cycle for cycle in range(LAST)]
+    whole = sum(errors) / LAST
+    half = sum(errors[LAST // 2:]) / (LAST // 2)
+    check("drift of a rising error", settle_drift(whole, half), 0.05 * LAST, 1e-9)
+    check("drift of a falling error", settle_drift(-whole, -half), -0.05 * LAST, 1e-9)
 
     check("larger error, positive first", larger_error([3.0, -7.0]), -7.0, 0)
     check("larger error, negative first", larger_error([-7.0, 3.0]), -7.0, 0)

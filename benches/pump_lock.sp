@@ -70,7 +70,8 @@ xwire_fb fb 0 cparasitic c=10f
 * mismatch samples at slow
 .ic v(vctrl)={v0} v(xlf.mid)={v0} v(xosc.theta)={theta0}
 .nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
-.options method=trap maxord=2
+* ten times the default gmin, because at fast the operating point failed for some start phases without it
+.options method=trap maxord=2 gmin=1e-11
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -68,7 +68,7 @@ ikick2 xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 * the regulator held at its own operating point, which a large deck can miss
 .ic v(xvco.xcore.basep)=1.71 v(xvco.xcore.basen)=1.69
 + v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
-.options method=trap maxord=2 reltol=1e-4
+.options method=trap maxord=2
 .tran 1.25p {tstop} 0 1.25p
 
 .control
