@@ -9,13 +9,7 @@ module nakar_ctrl (
   output logic lock, cal_fail
 );
 
-  // pump current code per band, band 31 first
-  localparam logic [95:0] ICP_TABLE = {
-    3'd7, 3'd7, 3'd7, 3'd7, 3'd6, 3'd7, 3'd7, 3'd6,
-    3'd6, 3'd6, 3'd6, 3'd5, 3'd6, 3'd5, 3'd5, 3'd5,
-    3'd5, 3'd5, 3'd5, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,
-    3'd4, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd3, 3'd2
-  };
+  `include "nakar_icp_table.svh"
 
   localparam logic [8:0] HALF_WINDOW = 9'd128;
   localparam logic [3:0] PRECHARGE = 4'd13;

@@ -2,6 +2,7 @@ import math
 import re
 import statistics
 import subprocess
+import threading
 
 import design
 from bench import ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl
@@ -10,19 +11,24 @@ MODEL = ROOT / "build/bin/nakar_model"
 
 # oscillator runs at one fixed step, so that the trapezoidal frequency error is known and taken out
 STEP = 1.25e-12
-START = 2.5e-9
+# the oscillator is within 1 MHz of its final frequency 1.5 ns after the kick, and each first segment settles too
+START = 1.5e-9
 EDGE = 50e-12
 # keeps a read window inside the record, whose last point may fall a rounding error short of the plan
 RECORD_MARGIN = 1e-13
 
 # bands at the hold level, the lock band's curve, trim codes and tail settings
 BAND_SETTLE = 0.8e-9
+# settling after a step of one bank bit, bit 0 first: the two lowest bits are within 3 MHz of their final
+# reading after 0.5 ns, and the two highest still move by tens of MHz after 0.8 ns
+BIT_SETTLE = (0.5e-9, 0.5e-9, 0.8e-9, 1.2e-9, 1.2e-9)
 VCTRL_SETTLE = 0.4e-9
 READ = 0.25e-9
 CURVE_VCTRL = (design.WINDOW[0], design.RECENTRE[0], design.HOLD_V, design.RECENTRE[1], design.WINDOW[1])
 TAIL_CODES = (0, 8, 16, 24, 31)
 TAIL_REFERENCE = 16
-TAIL_SETTLE = 0.9e-9
+# I1 follows the large step down from I3 and still moved by 7 MHz in the last 0.1 ns of a 0.9 ns settle
+TAIL_SETTLE = {"i1": 1.2e-9, "i2": 0.9e-9}
 TAIL_PRECHARGE = 0.5e-9
 TAIL_READ = 0.4e-9
 TSEL = {"i1": 1, "i2": 2, "i3": 3}
@@ -31,6 +37,8 @@ TSEL = {"i1": 1, "i2": 2, "i3": 3}
 OSC_BLOCKS = ("xbg", "xldo", "xvco", "xbuf", "xdiv1", "xdiv2", "xout")
 CHAIN_BLOCKS = OSC_BLOCKS + ("xdiv3", "xconv", "xtspc4")
 CHAIN_SPAN = 2.9e-9
+# at slow the feedback divider gives its second edge only about 4 ns after the kick
+CHAIN_START = 2.5e-9
 SLOPE_SPAN = 0.02
 
 PUMP_VCTRL = [round(0.05 + 0.05 * k, 3) for k in range(23)]
@@ -120,19 +128,11 @@ def regulator(netlist):
 
 
 def icp_table():
-    """The pump code per band that the logic applies, band 0 first."""
-    text = (ROOT / "rtl/nakar_ctrl.sv").read_text()
-    match = re.search(r"ICP_TABLE\s*=\s*\{([^}]*)\}", text)
-    if not match:
-        raise BenchError("rtl/nakar_ctrl.sv holds no ICP_TABLE")
-    codes = [int(value) for value in re.findall(r"3'd(\d)", match.group(1))]
-    if len(codes) != 32:
-        raise BenchError(f"ICP_TABLE holds {len(codes)} codes, not 32")
-    codes.reverse()
-    table = getattr(design, "ICP_TABLE", None)
-    if table is not None and list(table) != codes:
-        raise BenchError("ICP_TABLE differs between rtl/nakar_ctrl.sv and benches/lib/design.py")
-    return codes
+    """The pump code per band that the logic includes, band 0 first."""
+    try:
+        return design.read_icp_table()
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
 
 
 def trapezoid_corrected(frequency):
@@ -252,14 +252,15 @@ def detector_timing(corner):
             "vh hold 0 0.6\nrh hold vctrl 10",
             ".ic v(vctrl)=0.6 v(xlf.mid)=0.6 v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}",
             ".include bias_params.spice",
-            ".control", "set noaskquit", "option method=trap", "tran 2p 7n 0 2p", "rusage trantime tranpoints",
+            # the second edge with a 5 ps ceiling reads within 0.1 ps of the third with 2 ps
+            ".control", "set noaskquit", "option method=trap", "tran 2p 4.4n 0 5p", "rusage trantime tranpoints",
             "let h = v(vdd)[0]/2", "let lo = v(vdd)[0]*0.2", "let hi = v(vdd)[0]*0.8"]
-    deck += ["meas tran up_start trig v(refb) val=$&h rise=3 targ v(upb) val=$&h fall=3",
-             "meas tran dn_start trig v(fb) val=$&h rise=3 targ v(dn) val=$&h rise=3",
-             "meas tran up_width trig v(upb) val=$&h fall=3 targ v(upb) val=$&h rise=3",
-             "meas tran dn_width trig v(dn) val=$&h rise=3 targ v(dn) val=$&h fall=3",
-             "meas tran ref_rise trig v(refb) val=$&lo rise=3 targ v(refb) val=$&hi rise=3",
-             "meas tran in_rise trig v(refin) val=$&lo rise=3 targ v(refin) val=$&hi rise=3",
+    deck += ["meas tran up_start trig v(refb) val=$&h rise=2 targ v(upb) val=$&h fall=2",
+             "meas tran dn_start trig v(fb) val=$&h rise=2 targ v(dn) val=$&h rise=2",
+             "meas tran up_width trig v(upb) val=$&h fall=2 targ v(upb) val=$&h rise=2",
+             "meas tran dn_width trig v(dn) val=$&h rise=2 targ v(dn) val=$&h fall=2",
+             "meas tran ref_rise trig v(refb) val=$&lo rise=2 targ v(refb) val=$&hi rise=2",
+             "meas tran in_rise trig v(refin) val=$&lo rise=2 targ v(refin) val=$&hi rise=2",
              "echo pfd_up_delay = $&up_start", "echo pfd_dn_delay = $&dn_start",
              "echo pfd_up_width = $&up_width", "echo pfd_dn_width = $&dn_width", "echo ref_rise = $&ref_rise",
              "echo in_rise = $&in_rise",
@@ -434,8 +435,7 @@ def stepped(segments, level):
     return pwl(points)
 
 
-def place(segments):
-    start = START
+def place(segments, start=START):
     for segment in segments:
         segment["start"] = start
         start += segment["length"]
@@ -454,8 +454,9 @@ def oscillator_bands(corner, icp):
     segments = []
     for k in range(32):
         band = k ^ (k >> 1)
+        settle = BIT_SETTLE[(band ^ segments[-1]["band"]).bit_length() - 1] if segments else BAND_SETTLE
         segments.append(dict(band=band, cs=TAIL_REFERENCE, tsel=3, icp=icp[band], vctrl=design.HOLD_V,
-                             length=BAND_SETTLE + READ, read=READ))
+                             length=settle + READ, read=READ))
     place(segments)
     run(corner, "bands", oscillator_deck(corner, "NAKAR oscillator, every band at the hold level", segments,
                                          {"bands_wave.txt": ["v(tankp)", "v(tankn)"]}, OSC_BLOCKS))
@@ -477,7 +478,7 @@ def band_table(hold, curve):
 def divider_chain(corner, band, vctrl, icp):
     """The whole top level for one held segment: stage delays of the feedback divider and edge slews."""
     segments = place([dict(band=band, cs=TAIL_REFERENCE, tsel=3, icp=icp, vctrl=vctrl, length=CHAIN_SPAN,
-                           read=CHAIN_SPAN - BAND_SETTLE)])
+                           read=CHAIN_SPAN - BAND_SETTLE)], CHAIN_START)
     waves = {"chain_wave.txt": ["v(tankp)", "v(tankn)", "v(div1p)", "v(div1n)", "v(div2p)", "v(div2n)",
                                 "v(div3p)", "v(div3n)", "v(clk2g)", "v(fb)"]}
     run(corner, "chain", oscillator_deck(corner, "NAKAR oscillator and feedback divider, one band held",
@@ -554,7 +555,7 @@ def tail_table(corner, band, icp):
             segments.append(dict(band=band, cs=code, tsel=TSEL[name], icp=icp, vctrl=design.HOLD_V, name=name,
                                  code=code, pre=1, length=TAIL_PRECHARGE, read=0))
             segments.append(dict(band=band, cs=code, tsel=TSEL[name], icp=icp, vctrl=design.HOLD_V, name=name,
-                                 code=code, length=TAIL_SETTLE - TAIL_PRECHARGE + TAIL_READ, read=TAIL_READ))
+                                 code=code, length=TAIL_SETTLE[name] - TAIL_PRECHARGE + TAIL_READ, read=TAIL_READ))
     place(segments)
     run(corner, "tail", oscillator_deck(corner, f"NAKAR oscillator in band {band}: control curve, trim codes and "
                                         "tail settings", segments,
@@ -763,7 +764,7 @@ def model_bench(corner):
         if name not in ("bandwidth_mhz", "phase_margin_deg", "peaking_db"):
             print(f"{name} = {value:.4g}")
 
-    cold, code, error = model("cold", params)
+    cold, code, error = model("cold", params, "--trace", corner.rundir / "cold_trace.txt")
     for name, value in cold.items():
         print(f"{name} = {value:.4g}")
     if code == 3:
@@ -778,16 +779,20 @@ def model_bench(corner):
 def jitter_figures(corner, params, cold):
     """The oscillator's phase noise at the band, trim code and control voltage that the model's cold start at
     the nominal reference ends on, then the loop's integrated jitter. Both are estimates."""
-    if not {"cold_band_500", "cold_trim_500", "cold_vctrl_500_v"} <= set(cold):
+    if not {"cold_band_500", "cold_trim_500", "cold_vctrl_500_v", "cold_kvco_500_mhz_per_v"} <= set(cold):
         print("# jitter_rms_ps is not printed: the cold start at 500 MHz did not lock")
         return
     import phase_noise
 
-    # the decks of this bench run one after another
-    phase_noise.WORKERS = 1
+    # the decks of this bench run one after another; the module's semaphore is made at import, so it is
+    # replaced rather than its worker count
+    phase_noise.SLOTS = threading.BoundedSemaphore(1)
     band, code, vctrl = int(cold["cold_band_500"]), int(cold["cold_trim_500"]), cold["cold_vctrl_500_v"]
     bias = bias_point(corner)
-    result = phase_noise.phase_noise(corner, bias, band, code, vctrl, offsets=JITTER_OFFSETS, name="jitter")
+    # the control gain comes from the model's curve, which agreed with two held runs within 2 % at tt
+    kvco = cold["cold_kvco_500_mhz_per_v"] * 1e6
+    result = phase_noise.phase_noise(corner, bias, band, code, vctrl, offsets=JITTER_OFFSETS, name="jitter",
+                                     kvco_hz_per_v=kvco)
     sources = [name for name in result["sources"] if name != "total"]
     table = corner.rundir / "oscillator_phase_noise.txt"
     lines = [f"# band {band}, C_S code {code}, vctrl {vctrl:.4f} V: estimate from impulse sensitivity and .noise",
@@ -798,10 +803,12 @@ def jitter_figures(corner, params, cold):
     print(f"# oscillator phase noise at {band}/{code}, {vctrl:.4f} V: " + ", ".join(
         f"{offset:.0e} Hz {total:.1f} dBc/Hz" for offset, total in zip(result["offsets"], result["sources"]["total"])))
 
-    jitter, code, error = model("jitter", params, "--phase-noise", table, "--table",
-                                corner.rundir / "phase_noise_by_source.txt")
+    by_source = corner.rundir / "phase_noise_by_source.txt"
+    jitter, code, error = model("jitter", params, "--phase-noise", table, "--table", by_source)
     if code != 0:
         raise BenchError(f"nakar_model jitter: {error}")
+    rows = [line.split() for line in by_source.read_text().splitlines()]
+    (corner.rundir / "phase_noise.csv").write_text("".join(",".join(row) + "\n" for row in rows))
     print("# jitter and phase noise are estimates from .noise and impulse sensitivity")
     for name, value in jitter.items():
         print(f"{name} = {value:.4g}")

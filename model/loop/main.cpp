@@ -1,5 +1,6 @@
 #include "analysis.hpp"
 #include "logic.hpp"
+#include "oscillator.hpp"
 #include "loop.hpp"
 #include "parameters.hpp"
 
@@ -22,7 +23,7 @@ namespace {
 const char* const usage_text =
     "usage: nakar_model MODE PARAMS [--key value ...]\n"
     "  loop PARAMS [--reference-hz F]\n"
-    "  cold PARAMS [--cmp-noise-v V] [--seed N] [--timeout-us T]\n"
+    "  cold PARAMS [--cmp-noise-v V] [--seed N] [--timeout-us T] [--trace FILE]\n"
     "  jitter PARAMS --phase-noise FILE [--table FILE] [--reference-hz F]\n"
     "  step PARAMS --phase-step-s S --cycles N --out FILE [--band B] [--reference-hz F] [--settle-cycles N]\n";
 
@@ -112,15 +113,17 @@ int loop_mode(const Parameters& p, const Options& options)
     print("kvco_mhz_per_v", point.kvco_hz_per_v / 1e6);
     print("icp_ua", point.icp_a * 1e6);
 
-    // every band where it would carry the carrier, or at the nearer window end
+    // every band where it would carry the carrier, held between the re-centring thresholds, because the logic
+    // moves to the next band when vctrl settles outside them
     const Oscillator oscillator(p);
     double worst_margin = 1e9;
     for (int band = 0; band < band_count; ++band) {
         double vctrl;
         OscillatorCodes codes{band, p.tail_reference_code, Tail::i3};
         if (!oscillator.solve_vctrl(codes, p.ratio * reference, vctrl))
-            vctrl = oscillator.frequency(codes, p.hold_v) > p.ratio * reference ? p.window_low_v : p.window_high_v;
-        vctrl = std::clamp(vctrl, p.window_low_v, p.window_high_v);
+            vctrl = oscillator.frequency(codes, p.hold_v) > p.ratio * reference ? p.cmp_threshold_low_v
+                                                                                : p.cmp_threshold_high_v;
+        vctrl = std::clamp(vctrl, p.cmp_threshold_low_v, p.cmp_threshold_high_v);
         const auto band_figures = loop_figures(operating_point(p, band, vctrl, reference));
         worst_margin = std::min(worst_margin, band_figures.phase_margin_deg);
         print("crossover_band_" + std::to_string(band) + "_mhz", band_figures.crossover_hz / 1e6);
@@ -136,9 +139,10 @@ struct ColdStart {
     int band = -1;
     int trim = -1;
     double vctrl = 0;
+    double kvco_hz_per_v = 0;
 };
 
-ColdStart cold_start(const Parameters& p, double reference, const Options& options)
+ColdStart cold_start(const Parameters& p, double reference, const Options& options, std::ostream* trace = nullptr)
 {
     Loop loop(p, true);
     loop.conditions.reference_hz = reference;
@@ -153,9 +157,17 @@ ColdStart cold_start(const Parameters& p, double reference, const Options& optio
 
     ColdStart result;
     const double step = 10e-9;
+    if (trace)
+        *trace << "time_s vctrl_v frequency_hz band cs tsel lock\n";
     while (loop.time() < reset_s + timeout) {
         loop.run_for(step);
         const Controls controls = loop.controls();
+        if (trace) {
+            char line[128];
+            std::snprintf(line, sizeof line, "%.4e %.6f %.6e %d %d %d %d\n", loop.time() - reset_s, loop.vctrl(),
+                          loop.frequency(), controls.band, controls.cs, controls.tsel, controls.lock ? 1 : 0);
+            *trace << line;
+        }
         if (result.bias_wait_s < 0 && !controls.tail_pre)
             result.bias_wait_s = loop.time() - reset_s;
         if (controls.lock) {
@@ -164,6 +176,7 @@ ColdStart cold_start(const Parameters& p, double reference, const Options& optio
             result.band = controls.band;
             result.trim = controls.cs;
             result.vctrl = loop.vctrl();
+            result.kvco_hz_per_v = Oscillator(p).gain({controls.band, controls.cs, Tail::i3}, result.vctrl);
             break;
         }
     }
@@ -177,8 +190,18 @@ int cold_mode(const Parameters& p, const Options& options)
     const std::vector<std::pair<std::string, double>> references = {
         {"487_5", 487.5e6}, {"500", 500e6}, {"512_5", 512.5e6}};
     double excess = 0;
+    std::ofstream trace;
+    if (const auto path = options.text("trace")) {
+        trace.open(*path);
+        if (!trace)
+            throw std::runtime_error("cannot write " + *path);
+    }
     for (const auto& [label, reference] : references) {
-        const auto result = cold_start(p, reference, options);
+        // the trace follows the nominal reference
+        const bool traced = trace.is_open() && reference == 500e6;
+        const auto result = cold_start(p, reference, options, traced ? &trace : nullptr);
+        if (traced && !trace)
+            throw std::runtime_error("cannot write " + *options.text("trace"));
         if (result.lock_s < 0) {
             std::fprintf(stderr, "nakar_model cold: no lock at %s MHz within the time-out\n", label.c_str());
             ok = false;
@@ -192,6 +215,7 @@ int cold_mode(const Parameters& p, const Options& options)
         print("cold_band_" + label, result.band);
         print("cold_trim_" + label, result.trim);
         print("cold_vctrl_" + label + "_v", result.vctrl);
+        print("cold_kvco_" + label + "_mhz_per_v", result.kvco_hz_per_v / 1e6);
         worst = std::max(worst, result.lock_s);
         if (result.bias_wait_s >= 0)
             excess = std::max(excess, p.ldo_start_s - result.bias_wait_s);
@@ -333,7 +357,7 @@ int main(int argc, char** argv)
         if (mode == "loop")
             known = {"reference-hz"};
         else if (mode == "cold")
-            known = {"cmp-noise-v", "seed", "timeout-us"};
+            known = {"cmp-noise-v", "seed", "timeout-us", "trace"};
         else if (mode == "jitter")
             known = {"phase-noise", "table", "reference-hz"};
         else if (mode == "step")

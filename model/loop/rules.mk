@@ -4,6 +4,7 @@ MODEL_OBJ := build/model
 VERILATED := build/verilated
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
 RTL := $(wildcard rtl/*.sv)
+RTL_INCLUDES := $(wildcard rtl/*.svh)
 
 MODEL_SOURCES := analysis filter loop oscillator parameters pump logic
 MODEL_HEADERS := $(wildcard model/loop/*.hpp)
@@ -18,9 +19,9 @@ LOOP_CXXFLAGS := $(MODEL_CXXFLAGS) -Imodel/loop
 model: build/bin/nakar_model
 
 # the Verilated logic and Verilator's own runtime, built by the makefile that Verilator writes
-$(VERILATED)/Vnakar_ctrl.mk: $(RTL)
+$(VERILATED)/Vnakar_ctrl.mk: $(RTL) $(RTL_INCLUDES)
 	@mkdir -p $(@D)
-	verilator --cc -O2 --top-module nakar_ctrl --Mdir $(VERILATED) $(RTL)
+	verilator --cc -O2 --top-module nakar_ctrl -Irtl --Mdir $(VERILATED) $(RTL)
 
 $(VERILATED)/Vnakar_ctrl__ALL.a $(VERILATED)/libverilated.a &: $(VERILATED)/Vnakar_ctrl.mk
 	$(MAKE) -C $(VERILATED) -f Vnakar_ctrl.mk Vnakar_ctrl__ALL.a libverilated.a

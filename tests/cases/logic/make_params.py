@@ -40,11 +40,11 @@ def band_frequency(band, vctrl):
 
 
 def icp_table():
-    """The pump code of every band, from the logic's table (band 31 first there)."""
-    text = (pathlib.Path(__file__).resolve().parents[3] / "rtl/nakar_ctrl.sv").read_text()
+    """The pump code of every band, from the logic's generated table (band 31 first there)."""
+    text = (pathlib.Path(__file__).resolve().parents[3] / "rtl/nakar_icp_table.svh").read_text()
     match = re.search(r"ICP_TABLE\s*=\s*\{([^}]*)\}", text)
     if not match:
-        raise SystemExit("rtl/nakar_ctrl.sv holds no ICP_TABLE")
+        raise SystemExit("rtl/nakar_icp_table.svh holds no ICP_TABLE")
     codes = [int(code) for code in re.findall(r"3'd(\d)", match.group(1))]
     if len(codes) != 32:
         raise SystemExit(f"ICP_TABLE holds {len(codes)} codes, not 32")
