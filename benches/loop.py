@@ -10,15 +10,15 @@ import design  # noqa: E402
 from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice,  # noqa: E402
                    print_cost, write_params)
 import characterise  # noqa: E402
-from loop_timing import (TimingError, chain_delay, gain_ratio, period_frequency, phase_errors,  # noqa: E402
-                         read_step_response, response_error)
+from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
+                         phase_errors, read_step_response, response_error)
 
 PERIOD = 1 / design.FREF
 TARGET = design.RATIO * design.FREF
 MIDDLE = sum(design.WINDOW) / 2
 
 # oscillator runs: start, a window at vstart, a ramp, a window at vstop
-OSC_START = 2.5e-9
+OSC_START = 1.25e-9
 OSC_WINDOW = 1.0e-9
 OSC_RAMP = 0.5e-9
 OSC_SETTLE = 0.2e-9
@@ -33,21 +33,26 @@ SETTLE_LAST = 20
 COMPARE_CYCLES = 100
 
 # transistor runs
-TR_ENABLE = 2.5e-9
+TR_ENABLE = 1.0e-9
 TR_LEAD = 100e-12
 TR_CYCLES = 10
 # the divider chain is read back over this span before a feedback edge
 DELAY_SPAN = 2.5e-9
 # the run goes a little past the last window, so that no window ends on the record's last point
-TR_TAIL = 0.3 * PERIOD
+TR_TAIL = 0.1 * PERIOD
+
+# the probe leaves out the reference path, the detector, the comparator and the band-count divider,
+# whose transistors take about two thirds of each time point and play no part with the detector held off
+PROBE_LEFT_OUT = ("xrbuf", "xrdiv", "xpfd", "xcmp", "xtspc8",
+                  "xwire_refb", "xwire_clk_ctrl", "xwire_fb8", "xwire_cmp_out")
+# about 9 ff, the gate load of the detector's and the band-count divider's clock pins on fb
+PROBE_FB_LOAD = "xprobe_fb fb vss cap_cmim w=2.4u l=2.4u"
 
 # single whole-transistor run, a make target
 SINGLE_LEAD = 300e-12
 SINGLE_TSTOP = 0.6e-6
 
 MODEL = ROOT / "build/bin/nakar_model"
-MODEL_TEMPLATE = ROOT / "tests/cases/model/typical.params"
-VCTRL_WIRE = 20e-15
 
 # comparator mode in lock
 CMP_IDLE = {"sel0": 1, "sel1": 1}
@@ -62,7 +67,8 @@ def icp_bits(code):
 
 
 def oscillator(corner, code, vstart, vstop=None):
-    """Frequency at vstart, and with vstop also the frequency there and the charge that vctrl took on the ramp."""
+    """Frequency at vstart, and with vstop also the frequency there, the varactor load on the ramp and the
+    charge that vctrl took while the oscillation started."""
     tramp = OSC_START + OSC_WINDOW
     tstop = tramp if vstop is None else tramp + OSC_RAMP + OSC_SETTLE + OSC_WINDOW
     write_params(corner.rundir, "osc_params.spice", {
@@ -81,8 +87,10 @@ def oscillator(corner, code, vstart, vstop=None):
         power = measure("power", wave, "--supply", "ctrl=1:i(vctrl)", "--from", start, "--to", stop)
         return power["power_ctrl_mw"] * 1e-3
 
-    charge = (mean_current(tramp, tramp + OSC_RAMP) - mean_current(OSC_START, tramp)) * OSC_RAMP
-    return first, second, charge / (vstop - vstart)
+    held = mean_current(OSC_START, tramp)
+    charge = (mean_current(tramp, tramp + OSC_RAMP) - held) * OSC_RAMP
+    start = (mean_current(0, OSC_START) - held) * OSC_START
+    return first, second, charge / (vstop - vstart), start
 
 
 def fit_oscillator(corner):
@@ -116,7 +124,7 @@ def fit_oscillator(corner):
 
     # the gain and load by a symmetric difference around the lock voltage, once more if the lock lies outside it
     for _ in range(2):
-        below, above, load = oscillator(corner, band, guess - FIT_V, guess + FIT_V)
+        below, above, load, start = oscillator(corner, band, guess - FIT_V, guess + FIT_V)
         kvco = (above - below) / (2 * FIT_V)
         if kvco <= 0:
             raise BenchError(f"oscillator gain is not positive around {guess:.3f} V in band {band}")
@@ -130,7 +138,7 @@ def fit_oscillator(corner):
         raise BenchError(f"band {band} locks at {v0:.3f} V, outside the control window")
     if not 0 < load < 2e-12:
         raise BenchError(f"the oscillator's load on vctrl reads {load * 1e15:.1f} fF")
-    return {"band": band, "v0": v0, "kvco": kvco, "coarse": coarse, "load": load}
+    return {"band": band, "v0": v0, "kvco": kvco, "coarse": coarse, "load": load, "start_charge": start}
 
 
 def operating_point(corner, deck, forced):
@@ -150,7 +158,14 @@ def operating_point(corner, deck, forced):
             raise BenchError(f"{deck} does not hold exactly one {old.splitlines()[0]!r}")
         text = text.replace(old, new)
     text = re.sub(r"(?m)^\.tran .*$", "", text)
-    text = re.sub(r"v\((xtop\.)?(vctrl|xlf\.mid)\)=\{vctrl0\}\s*", "", text)
+    # the whole top level (and at fast the settling deck) can find no operating point with 1 gohm or no
+    # shunt on every node, while 100 mohm gives a start from which the deck's own operating point converges;
+    # the run keeps its own shunt, because 100 mohm pulls the varactor bias filters' 1 mohm nodes by about 80 mv
+    if "rshunt=" in text:
+        text = text.replace("rshunt=1e9", "rshunt=1e8")
+    else:
+        text = re.sub(r"(?m)^(\.options .*)$", r"\1 rshunt=1e8", text, count=1)
+    text = re.sub(r"v\((xtop\.)?(vctrl|xlf\.mid)\)=\{(vctrl0|vctrl_start)\}\s*", "", text)
     op_deck = corner.rundir / f"{stem}_op.sp"
     op_deck.write_text(text)
     (corner.rundir / f"{stem}_nodeset.spice").write_text("")
@@ -165,8 +180,11 @@ def operating_point(corner, deck, forced):
 
 
 def transistor_params(corner, fit, tref, ten, tstop):
+    """vctrl starts below the filter's mid node by the charge that the varactors give back as the
+    oscillation starts, so that both sit at the lock voltage once it has started."""
     return {**band_bits(fit["band"]), **icp_bits(fit["icp_code"]), **CMP_IDLE, **corner.bias, "fref": design.FREF,
-            "tref": tref, "ten": ten, "vctrl0": fit["v0"], "tstop": tstop}
+            "tref": tref, "ten": ten, "vctrl0": fit["v0"], "vctrl_start": fit["v0"] + fit["start_charge"] / design.C2,
+            "tstop": tstop}
 
 
 def period_figures(wave, fb_edges, delay):
@@ -185,19 +203,45 @@ def period_figures(wave, fb_edges, delay):
     return figures[0][0], figures[1][0], figures[0][1], figures[1][1]
 
 
+def probe_top(corner):
+    """The top level as nakar_probe, without the blocks that the detector-off probe leaves out."""
+    text = (ROOT / "circuits/nakar.spice").read_text()
+    kept = []
+    left_out = set()
+    for line in text.splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in PROBE_LEFT_OUT:
+            left_out.add(name)
+            continue
+        if name == ".subckt" and words[1] == "nakar":
+            line = line.replace(" nakar ", " nakar_probe ", 1)
+        if name == ".ends":
+            kept += ["* the detector's outputs at their levels with the detector held off",
+                     "rprobe_up up vss 1k", "rprobe_upb upb vdd 1k", "rprobe_dn dn vss 1k", "rprobe_dnb dnb vdd 1k",
+                     PROBE_FB_LOAD]
+            line = ".ends nakar_probe"
+        kept.append(line)
+    missing = set(PROBE_LEFT_OUT) - left_out
+    if missing:
+        raise BenchError(f"circuits/nakar.spice holds no {', '.join(sorted(missing))}")
+    (corner.rundir / "probe_top.spice").write_text("\n".join(kept) + "\n")
+
+
 def probe(corner, fit):
-    """With the detector held off: the first feedback edge, the reference buffer's delay, the divider delay, drift."""
-    probe_tref = 1e-9
-    tstop = TR_ENABLE + (TR_CYCLES + 1.5) * PERIOD
-    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, probe_tref, 1.0, tstop))
-    operating_point(corner, "loop_tr.sp", {"xtop.vctrl": fit["v0"]})
-    ngspice(corner.rundir, "loop_tr.sp", "tr_probe")
-    wave = corner.rundir / "tr_wave.txt"
+    """With the detector held off: the first feedback edge, the divider delay, and the drift over ten periods."""
+    # the first feedback edge comes within a period after the search starts, and ten more follow
+    search = TR_ENABLE + 0.4 * PERIOD
+    tstop = search + (TR_CYCLES + 1) * PERIOD + TR_TAIL
+    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, 1.0, 1.0, tstop))
+    probe_top(corner)
+    operating_point(corner, "loop_probe.sp", {"xtop.vctrl": fit["v0"]})
+    ngspice(corner.rundir, "loop_probe.sp", "tr_probe")
+    wave = corner.rundir / "probe_wave.txt"
     threshold = corner.vdd / 2
-    edges = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold,
-                    "--from", TR_ENABLE + 0.4 * PERIOD, "--count", TR_CYCLES + 1)
+    edges = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold, "--from", search,
+                    "--count", TR_CYCLES + 1)
     fb_edges = [edges[f"edge_{k}_s"] for k in range(1, TR_CYCLES + 2)]
-    reference = measure("edges", wave, "v(xtop.refb)", "--threshold", threshold, "--from", TR_ENABLE, "--count", 1)
 
     # stages from the feedback back to the oscillator, each input in the polarity that clocks it:
     # the tspc stages and the converter follow a rising input, a cml stage toggles when its clock pair falls
@@ -216,8 +260,7 @@ def probe(corner, fit):
     ]
     delay = chain_delay(fb_edges[-2], stages)
     drift = period_figures(wave, fb_edges, delay)
-    return {"first_fb": fb_edges[0], "span": fb_edges[-1] - fb_edges[0],
-            "refbuf": (reference["edge_1_s"] - probe_tref) % PERIOD, "divider": delay, "drift": drift}
+    return {"first_fb": fb_edges[0], "span": fb_edges[-1] - fb_edges[0], "divider": delay, "drift": drift}
 
 
 def start_times(first_fb, refbuf, lead):
@@ -243,7 +286,7 @@ def settling_run(corner, fit, probed):
     # the feedback phase is an integrator, so it is held as well
     operating_point(corner, "loop_settle.sp", {"vctrl": fit["v0"], "xosc.theta": theta0})
     ngspice(corner.rundir, "loop_settle.sp", "settle")
-    return settle_figures(corner, tstep, tstop)
+    return {**settle_figures(corner, tstep, tstop), **settle_blocks(corner, tref, tstop)}
 
 
 def settle_figures(corner, tstep, tstop):
@@ -269,60 +312,74 @@ def settle_figures(corner, tstep, tstop):
     return {**figures, "lock_s": lock, "response": [error - lock for error in after]}
 
 
-def blocks(corner, fit):
-    """Pump currents at the lock point and the filter's R, C1 and C2 at the corner."""
-    write_params(corner.rundir, "blocks_params.spice",
-                 {**icp_bits(fit["icp_code"]), **corner.bias, "vlock": fit["v0"]})
-    log = ngspice(corner.rundir, "loop_blocks.sp", "blocks")
-    names = ("pump_up_a", "pump_down_a", "filter_c_total_f", "filter_re_1mhz_ohm", "filter_c_high_f")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
-    if set(names) - set(values):
-        raise BenchError(f"loop_blocks.sp printed no {', '.join(sorted(set(names) - set(values)))}")
-    found = {name: float(values[name]) for name in names}
-    total, c2 = found["filter_c_total_f"], found["filter_c_high_f"]
-    c1 = total - c2
-    # at 1 MHz the filter's real part is R (C1 / (C1 + C2))^2 to within 0.2 %
-    resistance = found["filter_re_1mhz_ohm"] * (total / c1) ** 2
-    if not (found["pump_up_a"] > 0 and found["pump_down_a"] > 0 and 0 < c2 < c1 and resistance > 0):
-        raise BenchError(f"pump or filter figures out of range: {found}")
-    return {"up": found["pump_up_a"], "down": found["pump_down_a"], "r": resistance, "c1": c1, "c2": c2}
+def settle_blocks(corner, tref, tstop):
+    """The reference buffer's delay at the first edge, and the detector's delay and overlap over the last cycles."""
+    wave = corner.rundir / "settle_wave.txt"
+    threshold = corner.vdd / 2
+    first = measure("edges", wave, "v(refb)", "--threshold", threshold, "--from", tref - 0.1e-9, "--count", 1)
+
+    def edges(signal, start, count):
+        found = measure("edges", wave, signal, "--threshold", threshold, "--from", start, "--count", count)
+        return [found[f"edge_{k}_s"] for k in range(1, count + 1)]
+
+    # the last reference edges but one, each with its pulses within half a period
+    start = tstop - (SETTLE_LAST + 1) * PERIOD
+    reference = edges("v(refb)", start, SETTLE_LAST - 1)
+    feedback = edges("v(fb)", start - 0.5 * PERIOD, SETTLE_LAST + 1)
+    up_on = edges("v(vdd)-v(upb)", start, SETTLE_LAST)
+    up_off = edges("v(upb)", start, SETTLE_LAST)
+    down_on = edges("v(dn)", start - 0.5 * PERIOD, SETTLE_LAST + 1)
+    down_off = edges("v(vdd)-v(dn)", start - 0.5 * PERIOD, SETTLE_LAST + 1)
+    delay, overlap = detector_timing(reference, feedback, up_on, up_off, down_on, down_off, PERIOD)
+    return {"refbuf": first["edge_1_s"] - tref, "pfd_delay": delay, "pfd_overlap": overlap}
 
 
-def model_parameters(corner, fit, probed, measured):
-    """The model's parameter file: the loop's own figures from this corner, the rest from the typical set.
+def model_parameters(corner, fit, probed, settle):
+    """The model's parameter file, from this bench's own runs at the corner and the pump, filter and vctrl
+    loads that characterise.py measures.
 
-    A phase step with the codes held reads only the pump, filter, oscillator gain, loads and delays, and those
-    come from this corner's runs. The PFD delay and overlap, the tail table and the noise figures stay typical.
+    A phase step with the codes held reads the pump, the filter, the lock band's gain, the loads and the
+    delays. The other entries hold the values under which the step does not read them, as the file says.
     """
-    lines = {}
-    for line in MODEL_TEMPLATE.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, value = (part.strip() for part in line.split("=", 1))
-            lines[key] = value.split()
-    grid = [float(value) for value in lines["pump_vctrl_v"]]
-    code = fit["icp_code"]
-    for side, current in (("up", measured["up"]), ("down", measured["down"])):
-        # the measured current at the lock point scales the typical curve's shape
-        shape = [float(value) for value in lines[f"pump_{side}_a_{code}"]]
-        inside = max(shape)
-        lines[f"pump_{side}_a_{code}"] = [f"{current * value / inside:.6e}" for value in shape]
-    lines["icp_code"] = [str(code)] * 32
-    lines["filter_r_ohm"] = [f"{measured['r']:.6e}"]
-    lines["filter_c1_f"] = [f"{measured['c1']:.6e}"]
-    lines["filter_c2_f"] = [f"{measured['c2']:.6e}"]
-    lines["vctrl_load_f"] = [f"{fit['load'] + VCTRL_WIRE:.6e}"]
-    lines["divider_delay_s"] = [f"{probed['divider']:.6e}"]
-    lines["temperature_k"] = [f"{corner.temp + 273.15:.2f}"]
-    grid = [float(value) for value in lines["osc_vctrl_v"]]
-    lines[f"osc_band_hz_{fit['band']}"] = [f"{TARGET + fit['kvco'] * (v - fit['v0']):.6e}" for v in grid]
+    (corner.rundir / "bias_params.spice").write_text(
+        "".join(f".param {key}={value:.10g}\n" for key, value in corner.bias.items()))
+    pump = characterise.pump_currents(corner)
+    band, v0, kvco = fit["band"], fit["v0"], fit["kvco"]
+    line = [TARGET + kvco * (v - v0) for v in design.WINDOW]
+    values = {
+        "ratio": design.RATIO, "temperature_k": corner.temp + 273.15,
+        "pfd_delay_s": settle["pfd_delay"], "pfd_overlap_s": settle["pfd_overlap"],
+        **{key: value for key, value in pump.items() if key != "hold_v"},
+        "icp_code": design.ICP_TABLE,
+        "noise_offset_hz": characterise.NOISE_OFFSETS,
+        "pump_noise_a2_per_hz": [0.0] * len(characterise.NOISE_OFFSETS),
+        **characterise.filter_values(corner),
+        "vctrl_load_f": fit["load"] + characterise.vctrl_side_load(corner),
+        "osc_vctrl_v": list(design.WINDOW),
+        **{f"osc_band_hz_{code}": line for code in range(32)},
+        "tail_band": band, "tail_vctrl_v": v0, "tail_reference_code": characterise.TAIL_REFERENCE,
+        "tail_codes": [0, 31], "tail_i1_hz": [TARGET, TARGET], "tail_i2_hz": [TARGET, TARGET],
+        "tail_i3_hz": [TARGET, TARGET],
+        "divider_delay_s": probed["divider"],
+        "cmp_threshold_low_v": design.RECENTRE[0], "cmp_threshold_high_v": design.RECENTRE[1],
+        "hold_v": pump["hold_v"], "window_low_v": design.WINDOW[0], "window_high_v": design.WINDOW[1],
+        "reference_jitter_s2_per_hz": 0.0, "divider_jitter_s2_per_hz": 0.0,
+        "reference_source_dbc_per_hz": characterise.REFERENCE_SOURCE_DBC, "ldo_start_s": 0.0,
+    }
     path = corner.rundir / "model_params.txt"
-    path.write_text("".join(f"{key} = {' '.join(values)}\n" for key, values in lines.items()))
+    characterise.write_parameters(path, corner, values, [
+        "written by benches/loop.py for nakar_model step from the loop bench's runs in this folder (schematic)",
+        f"band {band} alone is fitted, as a line of {kvco / 1e6:.1f} MHz/V through {TARGET / 1e9:g} GHz at "
+        f"{v0:.4f} V, and every band holds it",
+        "the detector's delay and overlap are read from the settling run's last cycles",
+        "the tail table is flat, the noise, jitter and regulator start are zero and the comparator thresholds "
+        "are the design's, none of which a phase step with held codes reads"])
     return path
 
 
 def model_comparison(corner, fit, probed, settle):
     """nakar_model's response to the same step, at the corner's parameters, against the settling run's."""
-    params = model_parameters(corner, fit, probed, blocks(corner, fit))
+    params = model_parameters(corner, fit, probed, settle)
     out = corner.rundir / "model_step.txt"
     out.unlink(missing_ok=True)
     result = subprocess.run([str(MODEL), "step", str(params), "--phase-step-s", str(SETTLE_STEP_S),
@@ -338,11 +395,12 @@ def model_comparison(corner, fit, probed, settle):
     return response_error(settle["response"][:COMPARE_CYCLES], model, SETTLE_STEP_S)
 
 
-def transistor_run(corner, fit, probed, lock_offset):
-    tref, ten = start_times(probed["first_fb"], probed["refbuf"], TR_LEAD)
+def transistor_run(corner, fit, probed, settle):
+    tref, ten = start_times(probed["first_fb"], settle["refbuf"], TR_LEAD)
     # ten feedback periods as the probe ran them, which differ from the reference's where the oscillator is off
     tstop = probed["first_fb"] + probed["span"]
     write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, tstop + TR_TAIL))
+    operating_point(corner, "loop_tr.sp", {"xtop.vctrl": fit["v0"]})
     ngspice(corner.rundir, "loop_tr.sp", "tr")
     wave = corner.rundir / "tr_wave.txt"
     threshold = corner.vdd / 2
@@ -351,7 +409,7 @@ def transistor_run(corner, fit, probed, lock_offset):
     correction = measure("correction", wave, "v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)",
                          "v(xtop.xlf.mid)", "--icp", design.ICP_PER_CODE[fit["icp_code"]], "--c1", design.C1,
                          "--c2", design.C2, "--from", ten, "--cycles", TR_CYCLES, "--threshold", threshold,
-                         "--offset", lock_offset)
+                         "--offset", settle["lock_s"])
     power = measure("power", wave, "--supply", f"vddh={corner.vddh}:i(vvddh)",
                     "--supply", f"vdd={corner.vdd}:i(vvdd)", "--from", ten, "--to", tstop)
     edges = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold, "--from", ten, "--count", TR_CYCLES + 1)
@@ -362,10 +420,11 @@ def transistor_run(corner, fit, probed, lock_offset):
     return {"ratio": worst, "correction": correction, "power": power, "gain": gain, "periods": run}
 
 
-def single_run(corner, fit, probed):
+def single_run(corner, fit, probed, refbuf):
     """The whole transistor loop from a phase error until it settles."""
-    tref, ten = start_times(probed["first_fb"], probed["refbuf"], SINGLE_LEAD)
+    tref, ten = start_times(probed["first_fb"], refbuf, SINGLE_LEAD)
     write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, SINGLE_TSTOP))
+    operating_point(corner, "loop_tr.sp", {"xtop.vctrl": fit["v0"]})
     steps_before = COST["steps"]
     seconds_before = COST["seconds"]
     ngspice(corner.rundir, "loop_tr.sp", "single")
@@ -389,19 +448,22 @@ def loop_part(corner, single):
     print(f"# band {fit['band']}, vctrl {fit['v0']:.4f} V for {TARGET / 1e9:g} GHz, "
           f"Kvco {fit['kvco'] / 1e6:.1f} MHz/V, pump code {fit['icp_code']}")
     probed = probe(corner, fit)
+    settle = settling_run(corner, fit, probed)
     if single:
-        single_run(corner, fit, probed)
+        single_run(corner, fit, probed, settle["refbuf"])
         return
 
-    settle = settling_run(corner, fit, probed)
     print(f"settle_error_ps = {settle['phase_error_last_max_ps']:.4g}")
     print(f"settle_lock_error_ps = {settle['lock_s'] * 1e12:.4g}")
     print(f"settle_first_error_ps = {settle['response'][0] * 1e12:.4g}")
+    print(f"settle_pfd_delay_ps = {settle['pfd_delay'] * 1e12:.4g}")
+    print(f"settle_pfd_overlap_ps = {settle['pfd_overlap'] * 1e12:.4g}")
+    print(f"refbuf_delay_ps = {settle['refbuf'] * 1e12:.4g}")
     if MODEL.exists():
         print(f"model_error_pct = {100 * model_comparison(corner, fit, probed, settle):.4g}")
 
     # the settled error of the same detector and pump is the lock point that the correction counts from
-    tr = transistor_run(corner, fit, probed, settle["lock_s"])
+    tr = transistor_run(corner, fit, probed, settle)
     print(f"tr_divide_ratio = {tr['ratio']:.0f}")
     print(f"tr_correction_ratio = {tr['correction']['correction_ratio']:.4g}")
     print(f"tr_gain_ratio = {tr['gain']:.4g}")
@@ -413,6 +475,7 @@ def loop_part(corner, single):
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.4g}")
     print(f"kvco_secant_mhz_per_v = {fit['coarse'] / 1e6:.4g}")
     print(f"vctrl_load_ff = {fit['load'] * 1e15:.4g}")
+    print(f"vctrl_start_offset_mv = {fit['start_charge'] / design.C2 * 1e3:.4g}")
     print(f"divider_delay_ps = {probed['divider'] * 1e12:.4g}")
     print(f"probe_drift_khz = {(probed['drift'][1] - probed['drift'][0]) / 1e3:.4g}")
     print(f"probe_offset_mhz = {(probed['drift'][0] * design.RATIO - TARGET) / 1e6:.4g}")

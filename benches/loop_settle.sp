@@ -62,8 +62,8 @@ xwire_dnb dnb 0 cparasitic c=3f
 xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_fb fb 0 cparasitic c=10f
 
-* the bandgap held at its own operating point, which a large deck can miss
-.ic v(vctrl)={vctrl0} v(xlf.mid)={vctrl0} v(xosc.theta)={theta0} v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
+* the regulator starts from the nodeset of this deck's own driven solution, not from the bias deck
+.ic v(vctrl)={vctrl0} v(xlf.mid)={vctrl0} v(xosc.theta)={theta0}
 * the solution with vctrl driven by a source, as a start for the operating point
 .include loop_settle_nodeset.spice
 .options method=trap maxord=2
@@ -74,7 +74,7 @@ run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata settle_wave.txt v(refb) v(fb) v(vctrl)
+wrdata settle_wave.txt v(refb) v(fb) v(vctrl) v(upb) v(dn) v(vdd)
 quit
 .endc
 .end

@@ -72,9 +72,8 @@ ikick1 xtop.xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick2 xtop.xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
-* the regulator held at its own operating point, which a large deck can miss
-.ic v(xtop.vctrl)={vctrl0} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)=1.71 v(xtop.xvco.xcore.basen)=1.69
-+ v(xtop.xbg.core)={bias_core} v(xtop.vbg)={bias_vbg} v(xtop.vdda)={bias_vdda}
+* no .ic on the regulator: one from the bias deck held its core 5 mV off this deck's own point, which moved the pump bias for the whole run (twice the current at fast)
+.ic v(xtop.vctrl)={vctrl_start} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)=1.71 v(xtop.xvco.xcore.basen)=1.69
 * the solution with vctrl driven by a source, as a start for the operating point
 .include loop_tr_nodeset.spice
 * dynamic TSPC nodes float at DC, so every node gets 1 Gohm to ground for the operating point

@@ -93,3 +93,31 @@ def response_error(run, model, step):
     if run[0] * step <= 0 or model[0] * step <= 0:
         raise TimingError("a response does not start on the side of the step")
     return max(abs(a - b) for a, b in zip(run[:count], model[:count])) / abs(step)
+
+
+def first_after(edges, time, limit):
+    """The first edge after time and no later than time + limit."""
+    later = [edge for edge in edges if time < edge <= time + limit]
+    if not later:
+        raise TimingError(f"no edge within {limit:.3g} s after {time:.6g} s")
+    return min(later)
+
+
+def detector_timing(reference, feedback, up_on, up_off, down_on, down_off, period):
+    """The detector's delay from an input edge to its pump pulse, and its overlap, as means over the cycles.
+
+    Each reference edge is paired with the feedback edge within half a period. The delay is the mean of
+    the up delay after the reference edge and the down delay after the feedback edge. Both pulses end on
+    one reset, so the pulse that started later lasts as long as the reset overlap with the inputs in phase.
+    """
+    delays, overlaps = [], []
+    for time, error in phase_errors(reference, feedback, period):
+        start_up = first_after(up_on, time, period / 2)
+        start_down = first_after(down_on, time + error, period / 2)
+        end_up = first_after(up_off, start_up, period / 2)
+        end_down = first_after(down_off, start_down, period / 2)
+        delays.append((start_up - time + start_down - time - error) / 2)
+        overlaps.append(min(end_up - start_up, end_down - start_down))
+    if not delays:
+        raise TimingError("no cycles to read the detector from")
+    return sum(delays) / len(delays), sum(overlaps) / len(overlaps)

@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import (ROOT, THERMAL_NAN, BenchError, check_log, merge_repeated_times, ngspice,  # noqa: E402
                    unique_subcircuits)
-from loop_timing import (TimingError, chain_delay, gain_ratio, period_frequency, phase_errors,  # noqa: E402
-                         read_step_response, response_error)
+from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
+                         phase_errors, read_step_response, response_error)
 
 CASES = ROOT / "tests/cases/loop"
 results = []
@@ -114,6 +114,27 @@ def _():
     fb = clk[-3] + 150e-12
     close(chain_delay(fb, [clk, div3, div2, div1, tank]), 330e-12, 1e-15)
     raises(TimingError, chain_delay, 0.0, [clk])
+
+
+# detector timing
+@case("detector delay and overlap from pulses, with either input leading")
+def _():
+    period = 2e-9
+    reference = [k * period for k in range(1, 9)]
+    # feedback 12 ps late on the first four cycles and 7 ps early on the rest
+    feedback = [t + 12e-12 for t in reference[:4]] + [t - 7e-12 for t in reference[4:]]
+    delay, overlap = 150e-12, 200e-12
+    up_on = [t + delay for t in reference]
+    down_on = [t + delay for t in feedback]
+    ends = [max(u, d) + overlap for u, d in zip(up_on, down_on)]
+    found = detector_timing(reference, feedback, up_on, ends, down_on, ends, period)
+    close(found[0], delay, 1e-16)
+    close(found[1], overlap, 1e-16)
+    swapped = detector_timing(feedback, reference, down_on, ends, up_on, ends, period)
+    close(swapped[1], overlap, 1e-16)
+    doubled = detector_timing(reference, feedback, [t + delay for t in up_on], ends, down_on, ends, period)
+    assert doubled[1] < overlap and abs(doubled[0] - 1.5 * delay) < 1e-16, doubled
+    raises(TimingError, detector_timing, reference, feedback, [], ends, down_on, ends, period)
 
 
 # phase errors
