@@ -43,9 +43,11 @@ UNIT_TESTS := \
 	"build/bin/test_model tests/cases/model $(MODEL_OBJ)/scratch" \
 	"python3 benches/lib/test_bench.py" \
 	"python3 benches/lib/test_phase_noise.py" \
-	"python3 benches/pump.py --test"
+	"python3 benches/pump.py --test" \
+	"python3 benches/icp_table.py --test" \
+	"python3 benches/test_osc.py"
 
-unit-tests: build/bin/test_measure build/bin/test_model
+unit-tests: build/bin/test_measure build/bin/test_model build/bin/nakar_model
 	@status=0; : > build/unit.log; \
 	for test in $(UNIT_TESTS); do \
 	  $$test > build/unit.part 2>&1 || status=1; \

@@ -813,11 +813,18 @@ The temperature_hold row is met at tt and fast and missed at slow, where it stan
 Regulator
 ---------
 
-The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of one and eight npn13G2 emitters sits at the device's zero-slope point near 1.045 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
+The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of one and eight npn13G2 (Nx=4 each) sits at the device's zero-slope point near 1.03 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The collector mirror and the base driver's follower are sized so that the mirror stays saturated down to vddh 3.135 V at 125 C, which keeps the change of vbg between vddh 3.1 and 3.2 V at or below 1.0 mV at every corner and crossing (hand DC sweeps). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
 
-The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass device (8000/1.2 um) and a cascoded NMOS error amplifier with a 300 uA tail. The Miller capacitor (86 pF) returns vdda to the cascode source, so the pass gate is not tied to vdda and follows vddh through the pass device's own gate capacitance. A 6.3 pF capacitor from vddh to the same cascode source lifts the gate slightly more than vddh, which offsets the ripple that the pass device's output conductance passes at 10 MHz. The output carries 375 pF of cap_cmim, and the 400 uA feedback divider is the minimum load.
+The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass device of 2720/0.4 um and a cascoded NMOS error amplifier with a 300 uA tail. The Miller capacitor (86 pF) returns vdda to the cascode source, so the pass gate follows vddh through the pass device's own gate capacitance. A 6.3 pF capacitor from vddh to the same cascode source lifts the gate slightly more than vddh, which offsets the ripple that the pass device's output conductance passes at 10 MHz. The output carries 375 pF of cap_cmim, and the 150 uA feedback divider is the minimum load.
 
-During a supply ramp the pass device's gate capacitance drags its gate up with vddh. A start-up branch (a small comparator of vbg against a divider tap at 94 % of vdda) therefore adds about 800 uA to the amplifier's output side until vdda passes the tap, and the Miller capacitor limits the slew from there. The branch is off in normal operation and during a load step.
+A load step is answered first by the cascode, whose source follows vdda through the Miller capacitor, so the pass gate is pulled by the cascode's transconductance. The charge that moves the gate for 5 mA grows with the square of the channel length, and the pass device therefore uses the kit's shortest hv channel. Above about 1 MHz the regulator's output impedance then rises like an inductor's and resonates with the output capacitors between 30 and 60 MHz. A 1.5 pF capacitor from vdda to the pass gate damps that resonance, so vdda settles within 5 mV in 21 to 63 ns after the step.
+
+The divider ratio places vdda at 2.5 V in the middle of the bandgap's spread over the corners and crossings. The spread is set by the npn13G2 saturation current, which moves vbg by 22 mV between the hbt_wcs and hbt_bcs models at 125 C (1.8 %), so vdda stays within 1 % of 2.5 V with about 0.09 % to spare, without a trim. The top and bottom resistors of the divider have nearly equal lengths, so their contact resistance drops out of the ratio.
+
+During a supply ramp the pass device's gate capacitance drags its gate up with vddh. A start-up branch (a small comparator of vbg against a divider tap at 94 % of vdda) adds about 800 uA to the amplifier's output side until vdda passes the tap, and the Miller capacitor limits the slew from there. The branch is off in normal operation and during a load step.
+
+Ports
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -855,92 +862,216 @@ During a supply ramp the pass device's gate capacitance drags its gate up with v
      - output
      - 2.5 V for the oscillator, its buffer, the CML dividers and the output buffer
 
-The figures below come from the schematic in the uncommitted work tree of 2026-12-22, 01:20 UTC. ``bash benches/blocks/run.sh ldo_tb CORNER`` loads vdda with 100 ohm (25 mA) and steps a further 5 mA with 50 ps edges. ``benches/ldo_start.sp`` ramps vddh from zero in 2 us with 100 ohm on vdda and is also run by the model bench. The iptat figures at 0.3 and 1.6 V are at the corner's own temperature.
+Figures
+~~~~~~~
+
+Every figure comes from the schematic (nothing is extracted), in the uncommitted work tree of 2026-12-22 at 05:29 UTC on commit 66fd5ed. Each column was run with ``bash benches/crossings.sh ldo_tb CORNER`` and ``bash benches/crossings.sh ldo_start CORNER``. ``benches/blocks/ldo_tb.sp`` starts from the operating point with 100 ohm on vdda (25 mA), steps a further 5 mA with 50 ps edges for 5 us, and then adds 20 mV peak to peak of 10 MHz ripple on vddh behind 0.2 ohm. It prints every figure as ``name = value`` and exits non-zero when an analysis or a measure fails. ``benches/ldo_start.sp`` ramps vddh from zero in 2 us with 100 ohm on vdda and is also run by the model bench. Settling is the time from the step's edge to the last sample more than 5 mV from the level that follows, at a 1 ns time step. A run at slow_mos_fast_passives with a 0.1 ns step reads 0.12 mV more droop and 0.4 ns more settling. The iptat figures at 0.3 and 1.6 V are at the corner's own temperature.
 
 .. list-table:: Regulator (schematic)
    :header-rows: 1
 
    * - Figure
-     - Run
      - tt
      - slow
      - fast
+     - ss_cold
+     - ff_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
    * - vbg (V)
-     - ldo_tb
-     - 1.2068
-     - 1.1998
-     - 1.1998
+     - 1.1991
+     - 1.2034
+     - 1.1965
+     - 1.2047
+     - 1.1880
+     - 1.2100
+     - 1.1924
    * - vdda at 25 mA (V)
-     - ldo_tb
-     - 2.506
-     - 2.488
-     - 2.494
-   * - rejection of vddh ripple at 1 MHz, AC (dB)
-     - ldo_tb
-     - 10.8
-     - 9.1
-     - 13.3
-   * - rejection of 20 mV peak-to-peak vddh ripple at 10 MHz, transient (dB)
-     - ldo_tb
-     - 29.5
-     - 22.3
-     - 23.0
-   * - vdda noise, 10 kHz to 100 MHz, .noise estimate (uV rms)
-     - ldo_tb
-     - 145
-     - 121
-     - 141
-   * - start-up, last time outside 2 % of the final vdda after a 2 us vddh ramp from zero (us)
-     - ldo_start.sp
-     - 1.96
-     - 2.38
-     - 2.10
-   * - peak vdda during start-up (V)
-     - ldo_start.sp
-     - 2.526
-     - 2.488
-     - 2.560
-   * - droop under a 5 mA load step (mV)
-     - ldo_tb
-     - 77
-     - 94
-     - 67
+     - 2.5003
+     - 2.5070
+     - 2.4970
+     - 2.5115
+     - 2.4772
+     - 2.5225
+     - 2.4864
+   * - vdda against 2.5 V (%)
+     - +0.01
+     - +0.28
+     - -0.12
+     - +0.46
+     - -0.91
+     - +0.90
+     - -0.54
+   * - droop under the 5 mA step (mV)
+     - 32.1
+     - 39.9
+     - 27.5
+     - 30.9
+     - 38.8
+     - 42.1
+     - 26.5
+   * - settling after the step, 5 mV (ns)
+     - 29
+     - 44
+     - 21
+     - 31
+     - 33
+     - 63
+     - 25
    * - overshoot when the step is released (mV)
-     - ldo_tb
-     - 88
-     - 106
-     - 74
-   * - LDO supply current, the divider's 400 uA included (uA)
-     - ldo_tb
-     - 741
-     - 586
-     - 939
+     - 33.8
+     - 41.9
+     - 28.7
+     - 32.4
+     - 40.0
+     - 44.4
+     - 27.1
+   * - settling after the release, 5 mV (ns)
+     - 31
+     - 46
+     - 23
+     - 33
+     - 35
+     - 65
+     - 26
+   * - change of vdda from 25 to 30 mA (mV)
+     - 0.15
+     - 0.21
+     - 0.15
+     - 0.12
+     - 0.27
+     - 0.24
+     - 0.14
+   * - rejection of vddh at 10 MHz, AC (dB)
+     - 33.9
+     - 24.1
+     - 23.8
+     - 38.6
+     - 30.4
+     - 28.3
+     - 33.9
+   * - rejection of 20 mV peak to peak at 10 MHz, transient (dB)
+     - 33.9
+     - 24.0
+     - 23.8
+     - 38.3
+     - 30.4
+     - 28.2
+     - 33.9
+   * - rejection of vddh at 1 MHz, AC (dB)
+     - 10.3
+     - 8.9
+     - 12.8
+     - 10.4
+     - 9.0
+     - 8.0
+     - 12.7
+   * - vdda noise, 10 kHz to 100 MHz, .noise estimate (uV rms)
+     - 161
+     - 163
+     - 157
+     - 136
+     - 179
+     - 166
+     - 150
+   * - start-up, last time outside 2 % after a 2 us ramp from zero (us)
+     - 2.19
+     - 2.20
+     - 2.13
+     - 1.96
+     - 1.93
+     - 2.14
+     - 2.18
+   * - peak vdda during start-up (V)
+     - 2.566
+     - 2.507
+     - 2.581
+     - 2.535
+     - 2.513
+     - 2.523
+     - 2.568
+   * - LDO supply current, the divider's 150 uA included (uA)
+     - 489
+     - 365
+     - 661
+     - 399
+     - 483
+     - 407
+     - 593
    * - bandgap supply current, both outputs loaded (uA)
-     - ldo_tb
-     - 116
-     - 119
      - 115
-   * - ibias sink at 0.3 V and 1.0 V (uA)
-     - ldo_tb
-     - 20.2 / 21.1
-     - 19.8 / 20.8
-     - 20.7 / 21.8
-   * - iptat at 0.3 V and 1.6 V (uA)
-     - ldo_tb
+     - 121
+     - 114
+     - 94
+     - 146
+     - 147
+     - 94
+   * - ibias sink at 0.3 and 1.0 V (uA)
+     - 20.1 / 21.1
+     - 20.1 / 21.1
+     - 20.6 / 21.7
+     - 16.9 / 17.8
+     - 24.3 / 25.6
+     - 24.4 / 25.8
+     - 16.9 / 17.8
+   * - iptat at 0.3 and 1.6 V (uA)
      - 10.06 / 10.03
-     - 11.82 / 11.77
-     - 8.70 / 8.67
+     - 12.10 / 12.07
+     - 8.65 / 8.62
+     - 7.10 / 7.07
+     - 14.77 / 14.72
+     - 14.71 / 14.67
+     - 7.12 / 7.09
    * - iptat at -40, 27 and 125 C, 0.6 V (uA)
-     - ldo_tb
-     - 7.85 / 10.05 / 13.16
-     - 7.15 / 9.12 / 11.81
-     - 8.70 / 11.14 / 14.63
+     - 7.79 / 10.06 / 13.31
+     - 7.09 / 9.15 / 12.09
+     - 8.64 / 11.15 / 14.78
+     - 7.09 / 9.15 / 12.09
+     - 8.63 / 11.14 / 14.76
+     - 8.62 / 11.12 / 14.70
+     - 7.11 / 9.18 / 12.15
+   * - cpu_s of ldo_tb and ldo_start
+     - 10.9 / 2.3
+     - 10.5 / 1.9
+     - 10.7 / 1.8
+     - 10.7 / 1.6
+     - 11.5 / 1.8
+     - 11.1 / 1.7
+     - 11.8 / 1.7
 
-The ratio of iptat at 125 C to that at -40 C is 1.68 at tt, 1.65 at slow and 1.68 at fast, against 1.71 for a current exactly proportional to absolute temperature. Its process spread (9.1 to 11.1 uA at 27 C) follows the sheet resistance of rppd.
+The ratio of iptat at 125 C to that at -40 C is 1.71 at tt, 1.71 at slow and 1.71 at fast, as for a current exactly proportional to absolute temperature. Its process spread (9.1 to 11.2 uA at 27 C) follows the sheet resistance of rppd.
 
-The ripple budget is held at 10 MHz, where the rejection is at least 22.3 dB against the 20 dB budgeted. Below 10 MHz the loop gain is small and the rejection falls to 9 to 13 dB near 1 MHz at every corner. An AC sweep at slow, run once by hand and not part of any bench, gives 15.5 to 16 dB between 12.6 and 16 MHz, because the feed-forward capacitor cancels best near 8 MHz at that corner. The specification's ripple_jitter row needs the regulator-and-oscillator ripple run in the model bench, which is not built, and it stands in ``signoff/pending``.
+The ripple budget is held at 10 MHz, where the rejection is at least 23.8 dB against the 20 dB budgeted. Below 10 MHz the loop gain is small and the rejection falls to 8 to 13 dB near 1 MHz. The specification's ripple_jitter row needs the regulator-and-oscillator ripple run in the model bench, which is not built, and it stands in ``signoff/pending``.
 
-The start-up deck run by hand with only the divider as load settles within 2 % in 2.08, 2.34 and 2.10 us at tt, slow and fast and peaks at 2.73, 2.72 and 2.69 V. A 20 us ramp at slow leaves vdda within 2 % 0.8 us before the ramp ends, so vdda follows a slower supply. The load-step droop stays above its 50 mV design target, and three attempts are recorded in Design failures (Regulator, second round). It stands in ``signoff/pending`` as ldo_load_step. In service the tail changes through its 10 kHz reference filter, so the load on vdda moves far more slowly than in this step. ``benches/ldo_start.sp`` takes 3,011 time points and 1.2 to 1.3 s of transient time at each corner.
+The loop's crossover, measured by hand with the feedback broken at the amplifier's input and not part of any bench, lies at 0.58, 0.99 and 1.58 MHz at slow, tt and fast with a phase margin near 98 degrees. The output impedance, from a hand AC run with the same load, peaks at 18 to 22 ohm between 30 and 60 MHz at the seven conditions. With the 30 mA that the pass device is sized for and vddh at 3.1 V, vdda is 2.5064 V at slow and 2.5214 V at slow_mos_fast_passives (hand DC sweeps).
+
+The regulator is meant to run with its load. With only the divider as load (vdda 100 kohm to ground), ``benches/ldo_start.sp`` run by hand settles within 2 % in 2.22, 2.18 and 2.13 us at tt, slow and fast and peaks at 2.580, 2.513 and 2.585 V, and the loop keeps its phase margin, but the output impedance peaks at 64 to 118 ohm near 10 MHz.
+
+The osc bench was run once at tt on these circuits (``signoff sim signoff/nakar.toml osc --corner tt --out build/signoff/regulator``). Its first transient, which visits every band on the regulator, ran to the end with vdda between 2.451 and 2.511 V, the low end being the bench's own 50 mV step of vdda. The bench then stopped at signoff's 20-minute limit under the load of the other jobs, so it printed no figure.
+
+Cost
+~~~~
+
+.. list-table:: Changes of this revision against the previous regulator
+   :header-rows: 1
+
+   * - Change
+     - Quiescent current
+     - Area
+   * - pass device 2720/0.4 um instead of 8000/1.2 um
+     - none
+     - gate area 1,090 um2 instead of 9,600 um2
+   * - 1.5 pF cap_cmim from vdda to the pass gate
+     - none
+     - 1,020 um2
+   * - feedback divider at 150 uA instead of 400 uA
+     - 250 uA less
+     - smaller
+   * - bandgap npn13G2 at Nx=4, wider mirror and follower
+     - none
+     - under 200 um2 of devices (estimate, nothing is drawn)
+
+The LDO draws 489 uA at tt, against the 0.8 mA that the architecture allows it, and at most 661 uA (fast) over the seven conditions. The output capacitors (375 pF, 0.25 mm2 of cap_cmim) are unchanged.
 
 Phase detector, pump, filter and comparator
 -------------------------------------------

@@ -348,3 +348,30 @@ Trim bench spent its time after a failed search
 
 Window decisions read during the comparator's recovery
    The logic read a window decision six cycles after changing the comparator's mode, while the model bench found that the upper window at slow needs up to 14 cycles after a switch from the lower one. Every window decision now waits 16 cycles, which adds about 3 us to a cold start (33.5, 29.3 and 36.0 us at tt, slow and fast on the model's parameter files).
+
+Regulator, third round
+----------------------
+
+Every attempt below was run on a modified copy of ``circuits/ldo.spice`` or ``bandgap.spice`` in ``build/regulator/work`` (work tree of 2026-12-22 on commit 66fd5ed), with a step deck that starts from the operating point (100 ohm on vdda, 5 mA step with 50 ps edges, 20 ps time step), an AC run for the rejection at 10 MHz and an AC run of the output impedance. The kept design was then run with ``benches/crossings.sh ldo_tb`` at all seven conditions.
+
+Load-step droop set by the pass gate's charge
+   The 8000/1.2 um pass device needed about 50 mV on a 48 pF gate for 5 mA, and the cascode moved it at 2 to 5 mV/ns, so vdda drooped 77, 94 and 67 mV at tt, slow and fast. The gate charge for a given current step grows with the square of the channel length. The pass device is now 2720/0.4 um, the kit's shortest hv channel at the same W/L, and the droop is 27 to 42 mV at every corner and crossing.
+
+   1. Shorter pass devices at constant W/L gave 57 and 70 mV (tt, slow) at 6000/0.8 um, 45 and 55 mV at 4000/0.6 um, 39, 48 and 33 mV (tt, slow, fast) at 3400/0.5 um, and 32, 40 and 28 mV at 2720/0.4 um. At 0.4 um vdda rang after the droop, 21 mV above its final value at tt, and took 58 ns to settle within 5 mV. Halving the width again (1360/0.4 um) left the amplifier without gain at slow (9 dB of rejection at 10 MHz) and was dropped.
+   2. To damp the ringing, a resistor of 200 or 500 ohm was put in series with the Miller capacitor, and the loop oscillated. A Miller capacitor of 60 or 43 pF changed nothing. Twice the tail current, or 100 uA more in each cascode, cut the droop by 4 to 5 mV for 200 to 300 uA more supply current. A 150 pF output leg behind about 5 ohm helped little, and an RC from the gate to vddh raised the droop to 44 mV at tt. 750 pF more output capacitance as hv MOS capacitors gave 17 to 27 mV but still rang by 9 to 14 mV, and was left out.
+   3. A capacitor from vdda to the pass gate damps the resonance. 1, 3 and 6 pF left 15, 8 and 3 mV of ringing at tt, but cut the rejection at 10 MHz at slow to 30, 16.6 and 10.4 dB. 1.5 pF was kept, with 24.1 dB at slow and 12 to 13 mV of ringing, and a larger feed-forward capacitor did not restore the rejection at slow.
+
+Output resonance with the short pass device
+   With the short pass device the regulator's output impedance rises like an inductor from about 1 MHz, because above a few MHz the cascode source follows vdda and the gate current is only the cascode's transconductance times the droop. It resonated with the 375 pF at 56 MHz with a 35 ohm peak at tt. The 1.5 pF capacitor from vdda to the gate brings the peak to 18 to 22 ohm.
+
+vbg sagging at low vddh when hot
+   At slow the collector mirror's sg13_hv_pmos (4/2 um) needed 1.73 V of gate drive, which left xm1 0.69 V of drain voltage, so vbg fell by 11 mV for 100 mV less vddh between 3.2 and 3.1 V at slow and by 17 mV at slow_mos_fast_passives, and vdda with it. That sag had hidden part of the bandgap's rise at 125 C. The mirror and its copies are now three times wider and the follower four times wider, and vbg moves by at most 1.0 mV between 3.1 and 3.2 V.
+
+Set point spread from the npn13G2 saturation current
+   With the mirror mended, vbg spanned 2.5 % over the seven conditions. Most of it is the saturation current (vbic_is 0.74 and 1.26 in hbt_wcs and hbt_bcs), which moves the core's vbe by 18 mV at 125 C and cannot be balanced by the ptat share. The emitters are now Nx=4, which lowers the current density and the part of the spread due to emitter resistance, the ptat resistor is 30 um, and the divider centres vdda, which leaves 1.82 % (2.477 to 2.523 V). A trim would be needed for more margin than the present 0.09 % of the 1 % band.
+
+Transient operating point at ss_cold
+   ldo_tb started its transient from vddh at zero, and at ss_cold with the Nx=4 bandgap the operating point of the whole deck gave NaN and stopped. The deck's figures do not use the start-up, so the transient now starts from the operating point at full vddh, which also shortens it from 32 to 14 us. ``benches/ldo_start.sp`` still ramps from zero and converges at all seven conditions.
+
+Measure windows clipped without an error
+   A transient cut short made ngspice measure over a window that ended early, with no error, so a figure could rest on part of its window. ldo_tb now checks the last time point and exits non-zero when the transient stopped early.
