@@ -375,3 +375,354 @@ Transient operating point at ss_cold
 
 Measure windows clipped without an error
    A transient cut short made ngspice measure over a window that ended early, with no error, so a figure could rest on part of its window. ldo_tb now checks the last time point and exits non-zero when the transient stopped early.
+
+Oscillator tuning, third round
+------------------------------
+
+Varactor knee low in the control window
+   The single varactor group (190 fF coupling, gate at 0.8 V at -40 C) had its C-V knee below mid window. In a driven deck (the varactor branch alone driven at 16 GHz with the corner's tank swing, ``build/osc2/cv``) its capacitance slope at 0.45, 0.6 and 0.75 V was 87, 44 and 7 fF/V at tt and 92, 20 and 5 fF/V at slow, a spread of 12.9 and 20. A higher gate bias for the whole group would have put its gate past 1.5 V at fast, -40 C. The varactor is now three groups at staggered gate biases, described in the tuning section of the datasheet.
+
+Kvco spread, first attempt: two groups
+   A group at 0.8 V behind 95 fF and a group at 1.12 V behind 42 fF gave a slope spread of 1.71, 1.92 and 1.36 at tt, slow and fast in the driven deck, with the upper group's gate reaching 1.44 V at a 0.7 V tank swing at fast. The second group could not be raised further without a smaller coupling capacitor, which weakened its share of the tuning, so the top of the window stayed flat at slow.
+
+Kvco spread, second attempt: three groups
+   Groups at 0.8, 1.1 and 1.2 V at -40 C behind 71, 37 and 25 fF gave a slope spread of 1.15, 1.14 and 1.30 in the driven deck. In the oscillator alone (``build/osc2/tb``, band 16) the local Kvco spread was 1.23 at tt, 1.17 at slow and 1.41 at fast. This is the design that was kept, after the gate peak fix below.
+
+High-bias varactor gates overshoot on a fast control step
+   With 20 ps control steps from 0.35 to 0.85 V, the gates of the two upper groups reached 1.52 and 1.63 V at fast, -40 C in band 0 (oscillator alone), while their settled peaks were 1.35 V. A control step couples onto the gate through the varactor faster than the gate resistor can restore the bias. The top group's bias was lowered to 1.17 V at -40 C, the gate resistors of the two upper groups were cut from 2 to 1 kohm, and the benches now slew vctrl at 0.5 V/ns at most, which the loop never exceeds. The peak then read 1.415 V.
+
+Temperature hold, fourth attempt: the three-group varactor
+   With the three groups and the unchanged slope of -0.3 mV/K on every tap, standalone runs of ``benches/drift.py`` gave a window margin of 0.115 V at slow (was -0.164 V), 0.201 V at tt and 0.145 V at fast. The control voltage moves by +0.120, +0.052 and -0.061 V from one temperature end to the other, so a common slope cannot centre all three corners, and the slope was kept.
+
+Faster bank bias moved the band frequencies
+   After a carry from band 15 to 16 at tt the frequency was still 20 MHz below its final value 5 ns later, because the switch nodes recharge through 21 kohm. Halving the bias resistors shortened that to about 6 MHz, but moved band 16 up by 80 MHz and band 15 by 16 MHz, which would have changed the binary steps and the deliberate shortfall of bit 4. It was not kept.
+
+Bench measurement time past the sign-off time-out
+   With eight control voltages in every band, the first osc run at tt spent about ten minutes in nakar_measure after the sweep, because every call read the whole 30 MB waveform, and signoff stopped it at its 20-minute limit. The bench now cuts the waveform into one small file per segment before measuring, which gave identical figures on the same waveform in 0.4 s for 18 segments, and the bench's limit is 40 minutes.
+
+Divider chain stalled at a 2 ps step
+   To cut the cost of the divide-count run, it was run at a 2 ps step in place of 1 ps. At slow the feedback clock then stopped after the change to band 9 and I1 (one rising edge in the count window, where four are needed) and stayed stuck at I2 with a 0.52 V tank swing, although the count in band 16 had read 32. With the 1 ps step the same segments count 32 at slow (``build/signoff/osc-slow``). The count run stays at 1 ps, and the 2 ps run is kept in ``build/signoff/osc-slow-2ps``.
+
+Sweep cost of the local gain
+   Reading eight control voltages in every band took the band sweep from 148 ns to 213 ns of simulated time, and the osc bench printed cpu_s = 1360 at slow, against a share of 350 s. About 60 ns of the sweep are band settles after bank carries, which the switch bias sets (see the bank bias entry above). The share is not met.
+
+Envelope ringing in the top bands at fast
+   With the three-group varactor the osc bench stopped at fast (``build/signoff/osc-fast``), because band 0 read a negative local gain. The tank envelope there rings near 1.3 GHz and does not decay, with per-cycle peaks from 0.96 to 1.71 V in bands 0 to 3 (the earlier varactor's ringing decayed within a few nanoseconds). A 9 ns run of band 0 at fast in the osc deck (``build/osc2/sq``) showed the same ringing with the upper gate resistors at 2 kohm, and a settled envelope of 1.30 V within 3 ns with the base coupling cut from 5 to 4.5 um. That change was not run through the benches, because it lowers the loop gain at I1, which is weakest at slow, so the fast rows stay pending.
+
+Temperature hold, sign-off runs with the three-group varactor
+   ``signoff sim`` of the drift bench (two candidate bands a target, reads at 0.45, 0.6 and 0.75 V) gave 0.141 V at tt, 0.078 V at slow and 0.160 V at fast, with the control voltage moving by +0.079, +0.135 and -0.055 V. The row is met at every corner. The margin at slow fell from the standalone 0.115 V, because the tank now drifts by about 124 MHz from -40 to 125 C in band 10 at slow on the work tree of 06:18 UTC.
+
+Tail trim, third round
+----------------------
+
+Singular matrix at a held bias point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench stopped at slow in its held-noise run (jitter_held) with "singular matrix" at the pair's internal emitter node. At two of the ten bias points the direct Newton iteration of the operating point sent the pair's thermal node to nan, and the matrix went singular before gmin stepping found the same point, so the log check voided a run whose spectra were right. Every noise run now starts its operating point from gmin stepping (``optran 0 1 1 0 1u 0``), which gives the same spectra to ten digits without the warning (reproduced on the jitter_held folder of the failing run).
+
+Transient operating point without a bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When gmin and source stepping failed, ngspice fell back to its default transient operating point of 10 us of the whole deck, which ran past signoff's 25-minute limit at slow. The fallback is now off in the noise runs and in ``osc_trim.sp`` (``optran`` with a zero step), so a point without a solution fails within seconds. The transient decks retry such a failure at five tank imbalances instead of three, since the message is now "The operating point could not be simulated successfully" rather than "Transient op failed", and the retry looks for both.
+
+Varactor conversion larger than the tail step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 2-leg step (8 to 10 legs) the tail network alone gives 0.75 to 0.93 MHz of f(I2) - f(I1) a code near its zero, while the varactors' amplitude-to-frequency conversion adds -17 to -30 MHz at tt (staggered varactors of 05:30) and more with the single varactor, so the sign never changed in part of the window. I2 is now 14 legs (a 6-leg step, about three times the signal, measured with fixed capacitors in place of the varactors), the C_S unit is 32 fF instead of 16 fF, and L_X is 43 pH instead of 63.5 pH to bring the zero back near code 16 with the conversion included.
+
+Readings drift after a short start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 1.5 ns start at I3, the second I1 reading of code 16 sat 0.49 MHz above the first at tt (0.23 of the one-code signal). The regulator output rose by about 6 mV and the base bias by 7 mV between the two I1 readings, still settling from the operating point, and the oscillator follows its supply at about 80 MHz/V. A 4.5 ns start brings the drift to 0.04 MHz. Holding vdda by ``.nodeset`` instead of ``.ic`` made it worse (1.18 MHz), because the DC operating point carries a different regulator load than the running oscillator and dividers.
+
+Step convergence with a 24 fF unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 0.625 ps, halving the step moved f(I2) - f(I1) at the rule's code by 0.41 MHz at tt, 0.20 of a one-code signal of 2.1 MHz. The readings now run at 0.5 ps (check at 0.25 ps) with the 32 fF unit, which scales the expected change to about 0.26 MHz against about 2.8 MHz.
+
+Control-voltage signal from learned tuning points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first run of this session printed 0.55 mV of vctrl a code for 2.08 MHz, because the gain came from a parabola through readings added to the I1 tuning curve a few millivolts apart, each carrying the error of its code-shift correction. The figure now uses the gain of the three tuning runs at I1 alone, which span the re-centring window (0.45, 0.6 and 0.75 V instead of 0.4 to 0.6 V).
+
+Fifteen-leg run with fourteen legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The df/dI runs resized the rest group to 15 - 11 legs, a count left from an earlier leg split, so the "15-leg" run had 14 legs. df/dI stayed right because it divides by the measured current change, but the step was two legs. The rest group is now sized from the low and high groups' own m.
+
+Envelope ringing in the reading window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 6-leg step the envelope rings near 1 GHz after each tail change, and 1.5 to 2 ns after the step the frequency still moves by 1 to 2 MHz within 0.3 ns. With 1.8 ns of settling the rule's reading at tt changed by 0.38 MHz when the step was halved (0.101 of the one-code signal, against less than 0.1). A 1 ns ramp on tsel instead of a 20 ps edge only delayed the transient into the reading window (f(I2) - f(I1) at code 15 moved from -1.49 to +1.75 MHz, drift 0.59 MHz), so it was not kept. The settling went back to 2.2 ns.
+
+Trim rule attempts of this session
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+All at tt on the uncommitted work tree of 2026-12-22, schematic, ``signoff sim signoff/nakar.toml osc_trim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - I2 14 legs, C_S unit 24 fF, L_X 58 pH, readings at 0.625 ps after a 1.5 ns start and 1.8 ns settling (run trim-dbg-tt, tree of 05:42)
+     - search ends on code 14 (readings 16 +5.74, 8 -17.11, 12 -7.73, 14 -1.94, 15 +0.14 MHz), one-code signal 2.08 MHz, drift 0.235 and step change 0.196 of it, no rule code, cpu_s 1038
+   * - 2
+     - C_S unit 32 fF, L_X 43 pH, readings at 0.5 ps after a 4.5 ns start (run trim-tt of 06:22)
+     - search ends on code 15 (16 +2.27, 8 -10.90, 12 -6.69, 14 -3.45, 15 -1.49 MHz), one-code signal 3.76 MHz (4.47 mV of vctrl), drift 0.057, step change 0.101 of it (0.38 MHz), no rule code, cpu_s 1420
+   * - 3
+     - as attempt 2 with a 1 ns ramp on tsel (reading at code 15 only, build/trim2/ramp_tt_1.0)
+     - f(I2) - f(I1) +1.75 MHz instead of -1.49 MHz and drift 0.59 MHz, the ramp delays the transient into the reading window
+
+Runs past the 25-minute limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The last tt and slow runs shared the two simulator slots, one each, and both passed signoff's 25-minute limit, tt after its fourth reading and slow after its search. With 2.2 ns of settling the tt readings drifted by 0.30 to 0.34 MHz (about 0.12 of the signal), so that run would have failed its drift check as well. At slow the zero sits on the shallow end of the tail curve (0.93 MHz a code) and the second I1 reading of every code sits about 1 MHz below the first, so the search result (code 8) cannot be used. These runs are the fourth and fifth attempts on trim_rule.
+
+Detector, pump and pump bench, third round
+------------------------------------------
+
+The figures in this log come from schematic runs on the uncommitted work tree of 2026-12-22. The block figures are
+from ``benches/blocks/pfd_cp_charge.sp`` or its scratch form in ``build/pump_s2`` (a one-phase-a-run copy that reads
+the third reference cycle), named with each entry. The charge gain is the charge per cycle, less the charge at zero
+error, over the code's DC current times the phase error.
+
+Pump gave about twice its DC current in short pulses at fast
+   The loop bench at fast read tr_correction_ratio 2.31 with code 3 and 2.45 with code 7. On the block deck the
+   charge per cycle at fast, code 3, grew 1.38 to 1.70 times faster than Icp times the error for 20 to 100 ps of
+   either sign (1.39 to 1.47 at tt and slow at 50 ps), and the pulse-width difference at the switch gates grew 1.35
+   to 1.55 times faster than the error. The pump's own share was under 10 %. The late latch's pulse was a runt that
+   ended early, the early latch discharged fully and reset later, and the small first driver stage (fanout near 5)
+   shortened short pulses more than long ones. The latch outputs, latch reset devices, reset pull-up and first driver
+   stage were enlarged (the eighth of the attempts below), which gives a charge gain of 1.08 to 1.19 at fast and 1.08
+   to 1.12 at tt and 1.07 to 1.10 at slow (scratch deck, 20 and 50 ps).
+
+Attempts at the charge gain and the overlap together
+   Each was run at fast, code 3, vctrl 0.6 V, in the scratch deck. Overlap is the mean width of upb and dn at half
+   supply with the inputs in phase.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Overlap at fast (ps)
+        - Charge gain at 50 ps
+      * - HEAD
+        - none
+        - 141
+        - 1.52 to 1.54
+      * - A
+        - first driver stage and pass gates 2.5 times, latch outputs 2 times, latch reset 2 times, reset pull-up 1.5 times
+        - 138
+        - 1.19 to 1.22
+      * - B
+        - A with the reset pull-up 2 times
+        - 125
+        - 1.30 to 1.31
+      * - C
+        - B with the latch outputs 2.7 times
+        - 117
+        - 1.24 to 1.26
+      * - D
+        - a buffer of two inverters between each latch and its drivers, original latch and reset
+        - 105
+        - 1.59 to 1.68
+      * - E5
+        - D with two inverters after the reset gate and stronger latch outputs and reset
+        - 135
+        - 1.12 to 1.16 (1.23 to 1.28 at 20 ps)
+      * - F
+        - E5 without the buffers
+        - 177
+        - 1.02 to 1.03
+      * - G
+        - F without the reset inverters
+        - 164
+        - 1.06 to 1.07
+      * - H (kept)
+        - G with the reset pull-up 3.2 um
+        - 147
+        - 1.11 to 1.13 (1.14 to 1.17 at 20 ps)
+
+   The linearity follows the overlap. Every version that brought the overlap at fast down to 125 ps or less, which
+   the slow corner needs for 0.25 ns (slow reads about 1.96 times fast), raised the gain to 1.24 or more, so the
+   overlap was kept at about its old value (288 ps at slow, 207 ps at tt) and pfd_overlap_crossings stays pending.
+
+Loop bench at fast, attempt 1 (lock_correction met, lock_gain missed)
+   With version H, ``signoff sim signoff/nakar.toml loop --corner fast`` (work tree of 05:37 UTC, band 25, code 7)
+   gave tr_correction_ratio 1.495, met, and tr_gain_ratio 0.023, missed. In that run the ten-cycle deck started with
+   the buffered reference 470 ps ahead of the feedback instead of 100 ps, so vctrl stood at 1.05 to 1.12 V from the
+   second cycle on, where the oscillator has almost no gain. The correction was therefore read at about 460 ps of
+   error, not at the short pulses that failed before, and the gain ratio does not judge the pump.
+
+Loop bench at fast, attempt 2 (lock_correction missed, lock_gain met)
+   The same detector in ``signoff sim signoff/nakar.toml loop --corner fast -j 1`` on the work tree of 06:27 UTC
+   (band 25 at 0.585 V, code 4, run ``build/signoff/pump-loop-fast-2``) started at a 104 ps lead and gave
+   tr_correction_ratio 2.495, missed, and tr_gain_ratio 1.268, met. At each pulse vctrl jumps by 44 to 47 mV and the
+   charge-weighted control voltage by 1.8 to 2.0 mV, about 84 to 91 fC, for errors of 104 to 75 ps, that is about
+   twice Icp times the error (428.6 uA design current). Between pulses it creeps up by another 0.1 to 0.3 mV a cycle,
+   a current of a few uA into the filter that the pump does not give while its switches are idle. The steps come in
+   equal pairs (98, 98, 101, 98, 68, 67, 38, 38 fC over the first eight corrected cycles) while the error falls
+   steadily, so the charge does not follow the error cycle by cycle. The block deck with vctrl held does not show
+   this (1.08 to 1.19 at fast). The cause in the whole top level was not found. Candidates are the oscillator's
+   varactor network on vctrl (464 fF, gates returning through 2 kohm after each step), the comparator clocked at
+   ref/4 (an edge every two cycles) and the divider's feedback edge.
+
+Operating point of the pump bench failed at fast
+   With the start phase of one balance run, and again after moving the first reference edge, the transient
+   operating point of ``pump_lock.sp`` at fast ended in NaN after gmin and source stepping. gmin of 1e-11 S, ten
+   times the default, makes it converge at once. The first reference edge now lies at 0.75 ns, so the feedback sits
+   low at the operating point for any start phase.
+
+Shorter pump bench runs that moved the start
+   Reading the balance over one cycle at a 40 ps step limit put the start of the high-end lock at fast 18 ps from
+   the balance (balance -3.9 fC against -4.7 fC at 20 ps over two cycles), and the loop had not settled in the
+   14 cycles that remained (settle_drift_ps 13.4, scaled to 20 cycles). A 60 ps step limit moved the balance at tt
+   by 1.9 fC. A 10-cycle read window after eight settling cycles, with the drift scaled to 20 cycles, read
+   4.2 ps at tt once the pump code of band 0 fell to 1. The kept cut has the balance at a 20 ps step over two cycles, the lock at 40 ps with
+   eight settling cycles and the 20-cycle window, and the oscillator run at the default reltol.
+
+Comparator, third round (not landed)
+------------------------------------
+
+The reworked comparator below was not taken into the design. Its window modes auto-zero once after a change of mode, and the model bench's threshold run holds a window mode from its first instant, so that run never auto-zeroes and the model bench stopped at every corner. ``circuits/cmp.spice`` therefore stays at its earlier version until the threshold run starts in the idle mode.
+
+The runs named here were made with ``benches/blocks/cmp_tb.sp`` on the schematic, on the uncommitted work tree of 2026-12-22. Those before 06:42 UTC ran in a scratch copy of the run folder that ``benches/crossings.sh`` writes (same header, netlist and deck, with the comparator under test in place of ``circuits/cmp.spice``), and those from 06:42 UTC with ``bash benches/crossings.sh cmp_tb CORNER`` on the final files.
+
+Window mode short of gain in half a clock
+   The first comparator auto-zeroed both stages with its plate on the threshold in every clk high phase and amplified for the 3.9 ns low phase, in which the open-loop inverters integrate rather than settle. It read 1 mV below either threshold as above at tt, slow and fast. The window modes now auto-zero once after each change of sel and then amplify continuously, so a decision has whole clock cycles to settle.
+
+Threshold taps low by 3 and 5 mV
+   The kit's rppd model lengthens a resistor by about 0.73 um for each bend, and the divider's top resistor has six, so the taps sat at 0.4467 and 0.7450 V with vdda at 2.5 V. The top resistor is 49.48 um a fold instead of 50 um, which puts the taps at 0.4500 and 0.7505 V at tt, slow and fast.
+
+Upper window wrong after the lower one, first session auto-zero
+   With the plate moved to the threshold as soon as sel changed, stage one pulled x1 back from the last decision while the plate sat on the tap, so about 35 fC of the previous test landed on the tap. At tt the upper window then read 1 mV below its threshold as above for the whole 16-cycle session. The plate now stays on vctrl until the falling clk edge and moves to the threshold only for the second half of the auto-zero.
+
+Charge on one tap moved the other
+   With 1.5 pF on each tap of the 10 uA divider, a lower test with vctrl 0.3 V above its threshold left t75 4 mV high 125 ns later, because the two taps share the divider and recover in about 75 ns. The divider now runs at 40 uA (m=4) with 3 pF a tap, which recovers in about 40 ns and leaves under 0.1 mV on the other tap.
+
+Stage one too slow to return x1
+   The 0.6 um auto-zero switch and the 2 um stage one left x1 short of its trip point at the end of the vctrl half of the auto-zero, and the rest of its charge moved the stored threshold by about 0.8 mV at tt. The auto-zero switch is 1.5 um and stage one 3 um by 6 um, three times its first width.
+
+Trim offset of 0.9 mV at ss_cold
+   Stage two opened 0.7 ns after stage one, before stage one had settled to the charge that its own switch injects, and the rest of that settling read as a fall of 0.9 mV, so a 1 mV rise read as none. In trim mode stage two now opens at the falling clk edge after sample falls, about 3.5 ns later and still before the tail steps, which gives 0.15 to 0.35 mV at ss_cold.
+
+Operating point of the bench at ss_cold
+   The transient operating point failed at ss_cold (gmin and source stepping both fail), and the default pseudo-transient start stopped after 20 ns with the 3 pF tap capacitors only partly charged, so the lower window read every level as above. The deck starts with a 1 us pseudo-transient (``optran``), which leaves the taps within 0.1 mV of their values.
+
+Lower window recovers slowly at slow and ss_cold
+   Right after an upper test with vctrl 0.3 V below 0.75 V, the lower window read 1 mV below its threshold as above for the first 3 decisions at slow and the first 5 at ss_cold, and decided right from the fourth and sixth edge. Stage one's return of x1 from the far upper decision pushes about 30 fC through the plate onto vctrl, whose spike of about 15 mV on the filter's ripple capacitor decays through the filter's resistor, and the small second and third stages come back from that spike slowly at ss. It is not mended. The logic's 16-cycle wait covers it.
+
+Attempts on the window recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was run with ``benches/blocks/cmp_tb.sp`` in the scratch folder named above, and the last with ``bash benches/crossings.sh cmp_tb slow`` on the work tree.
+
+1. Auto-zero once per window test with the plate on the threshold throughout (0.6, then 1.5 pF a tap, 10 uA divider, 2 um stage one): at tt the upper window after the lower one read 1 mV below its threshold as above for the whole test (runs started at 05:17 and 05:25 UTC).
+2. The plate on vctrl for the first half of the auto-zero, 40 uA divider with 3 pF a tap, 1.5 um auto-zero switch: at tt one test of ten was still wrong, the upper window after the lower one reading 0.8 mV below as above from the fourth edge (a shorter deck of the window tests alone, between 05:25 and 05:43 UTC).
+3. Stage one doubled to 2 um by 4 um: every test right from the second edge at tt (the same shorter deck), while at ss_cold the lower window after the upper one never decided right within the 16 cycles (06:20 UTC).
+4. Stage one at 3 um by 6 um: right from the sixth edge at ss_cold (06:31 UTC), from the fourth at slow (crossings run of 06:54 UTC), and from the second at tt (06:42 UTC), for 124 uA from vdd at tt.
+
+Attempts on the trim at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. The reworked comparator with stage two opening 0.7 ns after stage one: a 1 mV rise read as none, offset 0.91 mV (scratch run at ss_cold, 05:43 UTC).
+2. Stage two opening at the falling clk edge after sample falls: every reading right, offset 0.24 mV (05:53 UTC), and 0.15 mV with the final stage one (06:31 UTC).
+
+Loop bench and dividers, third round
+------------------------------------
+Converter gives no clock at ss, -40 C
+   The self-biased inverters of cml2cmos sit near 0.58 V, where both devices are close to threshold at ss with vdd 1.14 V and -40 C, so the first stage had no gain at 2 GHz and the TSPC divider got no clock (ss_cold, and ss at -40 C with 1.2 V). The first stage is now an sg13_lv_nmos of 4 um on a 3 um by 0.5 um pmos current source from a 5.2 kohm reference, self-biased through 50 kohm, which gives 1.26 V of clock at ss_cold. Six attempts on the converter testbench (2 GHz, 167 mV a side, ss_cold) led there, all schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - First stage swing (V pp)
+        - Clock at the TSPC input (V pp)
+      * - nmos 1 um on a 2 um by 0.5 um source, 8.2 kohm reference (about 40 uA)
+        - 0.50 around 0.70 V
+        - 0.42, no division
+      * - the same, with an AC-coupled self-biased inverter as second stage
+        - 0.42
+        - 0.41, no division
+      * - two such current-biased stages in series
+        - 0.47
+        - 0.02, no division
+      * - 4.2 kohm reference, sources of 0.25 um, 10 kohm feedback
+        - 0.31 around 0.77 V
+        - 0.01, no division
+      * - nmos 2 um, then 4 um, with the 8.2 kohm reference
+        - 0.53 and 0.53
+        - 0.59 and 0.06, no division
+      * - nmos 4 um, 3 um by 0.5 um source, 5.2 kohm reference
+        - 0.69 around 0.59 V
+        - 1.24, divides by 4
+
+   With a 0.6 um by 1.2 um output driver this converter worked in its testbench at every corner, but in the top level at slow its output reached only 0.87 to 0.90 V, the extra 5 fF of the clk2g wire being enough, and the TSPC divider skipped edges for the first 7 ns, so the loop bench's probe found 8 of its 11 feedback edges and stopped (``signoff sim`` at slow, work tree of 06:17 UTC). The second stage's nmos was raised from 0.8 um to 1.2 um, which moves its threshold down to the first stage's bias point near 0.5 V at slow, and the driver is back at 1 um by 2 um. The same testbench with the wire load and the top level's own div3 waveform at slow then gives 1.13 V.
+
+Drain of tspc_div4's clocked pmos below ground
+   In each TSPC stage the clocked pmos sat next to the output node a1, and its falling gate pulled a1 to -0.30 V at fast with vdd 1.26 V, 1.56 V from drain to bulk on xp12 (and 1.53 V on xp22 of the second stage). The clocked pmos now sits at the supply side of the stack in every stage of tspc_div4 and tspc_div8, so the clock couples into the stack node instead, and a1 stays above -0.08 V. The worst pair of tspc_div4 is then xp22 from drain to source at 1.505 V at fast and 1.516 V at ss, -40 C and 1.2 V, where the stack node overshoots vdd while a2 is low. Moving the clocked nmos of each stack next to its output as well raised a1 above vdd and gave 1.547 V on xn11 and xn13, and a narrower clocked pmos (0.9 um and 0.6 um) changed nothing, so neither was kept.
+
+Top level without an operating point
+   On the work tree of 05:14 UTC the operating point of the whole top level with vctrl forced at 0.664 V failed at tt (gmin and source stepping and the transient operating point), while it converged without either the detector and reference path or the band-count divider. With 100 Mohm in place of 1 Gohm on every node it converges, but 100 Mohm pulls the varactor bias filters' 1 Mohm nodes by about 80 mV and the top level then ran 116 MHz above the fit at the lock voltage, which took tr_correction_ratio to 3.48. The bench now solves the forced operating point with 100 Mohm and gives it as .nodeset to the run, which keeps 1 Gohm and converges from it. On the tree of 06:55 UTC the settling deck's forced operating point, which has no shunt, failed the same way at fast and converged with 100 Mohm, so every deck's forced operating point now takes 100 Mohm.
+
+Settling run at a coarser step
+   With a maximum step of 50 ps or 100 ps in place of 20 ps the settling run took 9,418 and 8,071 points against 15,708, but the phase errors after the step moved by up to 5 ps of the 100 ps step (up to 5 % of model_error_pct), and the run cost barely fell, because most of its time goes to the edges. The step stays at 20 ps.
+
+Looser Newton tolerance in the transistor run
+   reltol 1e-3 in place of 1e-4 saved about 12 % a time point on the whole top level. It was not kept, because the fit, the probe and the ten-cycle run must share one tolerance for their frequencies to agree.
+
+Loop bench above its share of CPU time
+   The sign-off run of commit 1b70294 printed 811, 803 and 1,122 cpu_s for the loop bench at tt, slow and fast, against a share of 450 s. The probe now runs the top level without the reference path, detector, comparator and band-count divider, the fit's start is 1.25 ns, and the probe and the ten-cycle run begin their windows at the first feedback edge after 1.8 ns and end 200 ps after the last instead of 600 ps. This took the bench from 84,319 to 72,055 time points at tt and from 80,113 to 70,481 at slow, and the probe's cost a point to about 40 % of the whole top level's. The runs printed 837 and 762 cpu_s on a busier machine (the ten-cycle run cost 20 to 22 ms a point against 14.0 ms), which comes to about 540 s at tt at the sign-off run's cost a point, so the share is still missed. The coarser settling step and the looser Newton tolerance recorded above were the other two attempts. The ten-cycle run alone is about half of the bench and cannot shrink without cutting its ten cycles at 1.25 ps.
+
+Loop model and pump table, third round
+--------------------------------------
+
+Pump table taken from the window secant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt on the work tree of 01:45 UTC the model bench gave a bandwidth of 7.59 MHz and a phase margin of 59.5 deg, because band 17 locks at 0.505 V, where the oscillator's gain is 923 MHz/V, and the table gave it code 5 (498 uA) from the gain's secant over the control window. The secant differs from the gain at a band's lock voltage by up to ten times. The table is now generated by ``benches/icp_table.py`` from the model's own loop analysis of a model bench's parameter file at tt, and written to ``rtl/nakar_icp_table.svh``, which the logic includes and the benches read.
+
+Worker count of the phase-noise runs had no effect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench set ``phase_noise.WORKERS = 1`` so that its phase-noise runs would go one after another, but the module builds its semaphore from that count at import, so two ngspice processes still ran at once. The bench now replaces the semaphore itself.
+
+Top bank bits still settling when read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the band run of the tree of 03:52 UTC the frequency after the step of bank bit 4 (band 8 to band 24) still fell by about 46 MHz between the read window ending 0.85 ns and the one ending 1.05 ns after the step, so band 24 read close to band 23. The reads after the two lowest bits had settled within 3 MHz after 0.5 ns. Each band now settles for a time set by the bit that moved (0.5 ns for bits 0 and 1, 0.8 ns for bit 2, 1.2 ns for bits 3 and 4), and in the run of 05:14 UTC no read moved by more than 3.6 MHz over its last 0.1 ns.
+
+Coarse step made the comparator's decisions wrong
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To save time the comparator run's step ceiling was raised from 50 ps. At 500 ps the first decision at fast went high 16 mV below the lower threshold, and at 200 ps the run of the tree of 05:31 UTC stopped at tt with "timestep too small" at the clock node, although 200 ps had read within 10 uV at all three corners on earlier trees. The ceiling is back at 50 ps.
+
+Divider chain without a second feedback edge at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every oscillator run started 1.5 ns after the kick, the divider chain run at slow on the tree of 05:52 UTC gave one fb edge at 1.51 ns and none in its read window from 2.3 to 4.4 ns, and the edge search failed as it must. On the tree of 03:40 UTC the second edge came at 3.97 ns. The band and tail runs keep the 1.5 ns start, and the chain run starts its segment at 2.5 ns again. On the tree of 05:52 UTC the converter's output also swung only to 0.946 V at slow, which went to the divider's owner.
+
+Crossover of out-of-range bands read at the window ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the three-group varactor (tree of 06:05 UTC) the generator gave bands 21 to 31 code 7 and still listed them at 1.6 to 1.9 MHz. These bands reach 16 GHz only above 0.85 V, and the model took their gain at the window end, where the five-point curve flattens. A band is only ever in lock between the re-centring thresholds, because the logic steps the band when vctrl settles outside them, so the model's loop mode now takes each band at the control voltage for 16 GHz held between 0.45 and 0.75 V. Every band then lies at 4.58 to 5.39 MHz with the generated codes.
+
+Pump table behind a changing oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table follows the oscillator it was generated on, and the tree changed under it three times. The table from the run of 03:52 UTC (band 17, code 2, 5.13 MHz and 63.2 deg) gave 8.63 MHz and 54.7 deg on the tree of 05:37 UTC, where band 18 locked at 0.665 V with code 7. The table from the run of 06:05 UTC, which started while the C_S bank and tail inductor were being changed, gave band 18 code 3 on the tree of 06:14 UTC, for 5.78 MHz and 60.9 deg. The table from that run (parameter file of 06:18 UTC) gives band 18 code 2, and the run of 06:31 UTC reads 4.98 MHz and 61.5 deg at tt. The table must be regenerated whenever the oscillator, the pump or the filter changes.
+
+Tail table's I1 reading not settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the trees of 03:52 and 05:37 UTC the I1 frequency still moved by about 7 to 9 MHz in the last 0.1 ns of its 0.9 ns settle after the step down from I3, so the model's f(I2) - f(I1) carried an error of several MHz, comparable to a few trim codes. The I1 segment now settles 1.2 ns. On the tree of 06:31 UTC, with the new tail network, the I1 and I2 readings still move by 2 to 6 MHz over their last 0.1 ns, and the lock band's curve by about 2 MHz over the last 0.1 ns of its 0.4 ns settle. That remains open, and the trim figures of the model's cold start carry it.
+
+Comparator threshold outside the ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``circuits/cmp.spice`` as changed at 06:42 UTC, the threshold run at tt saw the window-low output rise at 0.4376 V, so the threshold as decided (0.4356 V) lay 14 mV below 0.45 V and outside the span that the 32 mV ramp can resolve, and the bench stopped as it must. The run of 06:31 UTC, with the comparator before that change, read 0.4476 V. The fault check and the last fast run were made on copies of the tree with that earlier comparator, and the finding went to the comparator's owner.
+
+Phase-noise estimate without an operating point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow on the tree of 06:37 UTC the held-bias .noise run of the phase-noise estimate found no operating point at its eighth bias point after gmin stepping, so the bench exited with an error after the model had printed its loop and cold-start figures, and no slow figure was judged. The estimate is the trim part's, and the finding went to its owner.
+
+Loop bench at fast, the pump's bias in the ten-cycle run
+-------------------------------------------------------
+
+lock_correction missed at fast (2.495) because the pump gave 0.9 to 1.0 mA in the ten-cycle run with code 4, against 477 uA in the pump's own DC deck at the same corner. A copy of the fast run folder with current sense sources on the pump, comparator and oscillator vctrl pins showed the pump's gate nodes at 0.641 V (up) and 0.479 V (down) from the first time point, while the deck's own driven solution and a DC run of the pump alone put them at 0.726 and 0.401 V. The transient's .ic held the bandgap core at the value from the bias deck, 5 mV off this deck's own point, and the pump bias moved with it for the whole run. With that .ic removed (the regulator starts from the nodeset of the deck's own driven solution), the first pulse delivered 51.9 fC for 103 ps of error, 504 uA. The ten-cycle, probe and settling decks now start that way; the loop bench has not been rerun at fast since.
