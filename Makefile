@@ -28,9 +28,10 @@ loop-single: all
 trim-full: all
 	python3 benches/osc_trim.py --corner $(CORNER) --full
 
-# needs matplotlib, and the run folders that osc and loop leave in build/
+# needs matplotlib, a model bench corner folder and an osc bench corner folder, for example
+# make plots MODEL_RUN=build/signoff/model/tt OSC_RUN=build/signoff/osc/tt STATE="21ff165, clean work tree"
 plots:
-	python3 doc/plots.py
+	python3 doc/plots.py $(MODEL_RUN) --osc $(OSC_RUN) --state "$(STATE)"
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,6 +1,6 @@
 .subckt cmp clk sample sel0 sel1 vctrl vdda out vdd vss
 
-* thresholds, 0.30 and 0.18 of the regulated 2.5 V, 10 ua from vdda
+* thresholds, 0.30 and 0.18 of the regulated 2.5 v, 10 ua from vdda
 * taken from vdda rather than the bandgap, whose 50 kohm output filter cannot carry a divider
 xrtop vdda t75 vss rppd w=0.5u l=50u b=6 ; 35 units of 10 um, folded in seven
 xrmid t75 t45 vss rppd w=0.5u l=60u ; 6 units

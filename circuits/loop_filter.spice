@@ -2,7 +2,7 @@
 
 * zero, 3.62 kohm
 xr vctrl mid vss rppd w=1.5u l=20.8u b=0
-* four 85.6 um squares give 44.0 pF
+* four 85.6 um squares give 44.0 pf
 xc1a mid vss cap_cmim w=85.6u l=85.6u
 xc1b mid vss cap_cmim w=85.6u l=85.6u
 xc1c mid vss cap_cmim w=85.6u l=85.6u

@@ -48,7 +48,7 @@ The tail filter is the design's special technique. The tail inductor resonates w
      - control logic (``rtl/``)
      - vdd
 
-Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The runs were made on the uncommitted work tree of 2026-12-22 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. Each table gives its state. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
+Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Most runs were made on the uncommitted work tree of 2026-12-22 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. The plots and the tt tables of the osc and model benches come from runs on commit 21ff165 with a clean work tree. Each table gives its state. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
 
 Operating conditions
 --------------------
@@ -109,7 +109,7 @@ These are the ports of ``circuits/nakar.spice``. Every control input is a logic 
      - C_S code at the emitter node, a higher code adds capacitance and lowers the tail resonance
    * - tsel0, tsel1
      - input
-     - tail setting, 11 for I3 (16 legs, 4 mA), 01 for I1 (8 legs, 2.0 mA), 10 for I2 (10 legs, 2.5 mA), 00 off
+     - tail setting, 11 for I3 (16 legs, 4 mA), 01 for I1 (8 legs, 2.0 mA), 10 for I2 (14 legs, 3.5 mA), 00 off
    * - icp0 to icp2
      - input
      - pump current code, 0 to 7
@@ -292,7 +292,7 @@ Frames are 16 bits with csn low, MSB first. Bit 15 is 1 for a read, bits 14 to 8
      -
      - bit 0 restarts the sequence from the bias wait
 
-ICP_TABLE, a localparam of ``rtl/nakar_ctrl.sv`` with band 31 first, holds one 3-bit pump code for each band. The same table is kept in ``benches/lib/design.py`` for the benches, and the model bench fails if the two differ. Its derivation is given under Loop filter and pump code.
+ICP_TABLE holds one 3-bit pump code for each band, band 31 first. It is generated into ``rtl/nakar_icp_table.svh``, which ``rtl/nakar_ctrl.sv`` includes and ``benches/lib/design.py`` reads, so the logic and the benches use one table. Its derivation is given under Loop filter and pump code.
 
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
@@ -324,7 +324,11 @@ After reset the tail is at I3 with tail_pre asserted, and vctrl is held at mid w
      -
      - 29.4
 
-The regulator starts within the bias wait (1.96 to 2.38 us, see Regulator), so it adds nothing at the three corners. The model bench's own cold starts with the characterised blocks are given under Loop model. A reading with its window tests takes about 1.5 us. The worst sequence that the retry limits allow (two restarts after the fourth decision and three retries, with their band steps) adds about 20 us and would exceed the specification's 40 us. No case of the logic bench reaches it.
+The regulator starts within the bias wait (2.13 to 2.20 us at the three corners, see Regulator), so it adds nothing. The model bench repeats the cold start with the blocks characterised at the corner. At tt (``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree, model) it locks in 29.30, 28.56 and 30.52 us at 487.5, 500 and 512.5 MHz, in bands 23, 18 and 15, each with C_S code 21 and no calibration failure. A reading with its window tests takes about 1.5 us. The worst sequence that the retry limits allow (two restarts after the fourth decision and three retries, with their band steps) adds about 20 us and would exceed the specification's 40 us. No case of the logic bench reaches it.
+
+.. figure:: lock.png
+
+   Cold start at 500 MHz and tt, from reset to lock. Model bench run ``build/docs/model_tt`` at commit 21ff165 (clean work tree), a model run on block figures from the schematic. Drawn by ``doc/plots.py`` from the run's ``cold_trace.txt``, which samples every 10 ns. The dotted lines mark 16 GHz and the re-centring thresholds.
 
 Band search
 ~~~~~~~~~~~
@@ -433,14 +437,14 @@ Yosys 0.69 (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synth
 Oscillator
 ----------
 
-The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through 40 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by two AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor joins the tail node (3 pF to ground) to the emitter node, which carries the 5-bit C_S bank that the trim sets.
+The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through about 33 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by three groups of AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor (43 pH) joins the tail node (3 pF to ground) to the emitter node, which carries the 5-bit C_S bank of 32 fF units that the trim sets.
 
 Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd. The vco subcircuit's ports are those of the top level's oscillator controls, with pre on tail_pre, iptat from the bandgap, and the tank nodes outp and outn to vco_buf.
 
 Tail current and its filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degeneration and an sg13_lv_nmos switch. The low group of 8 legs is on with either select, the high group of 2 legs with tsel1 and the rest group of 6 legs with both, which gives I1 = 8 legs, I2 = 10 legs and I3 = 16 legs. A reference leg of the same build is fed with (vdda - Vbe)/6.6 kohm through an npn and hv PMOS mirror, and its gate voltage reaches the legs through a 2 Mohm and 40 pF filter (2 kHz).
+The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degeneration and an sg13_lv_nmos switch. The low group of 8 legs is on with either select, the high group of 6 legs with tsel1 and the rest group of 2 legs with both, which gives I1 = 8 legs, I2 = 14 legs and I3 = 16 legs. The 6-leg step between I1 and I2 is needed because the varactors' amplitude-to-frequency conversion swamps the tail network's signal with a smaller step. A reference leg of the same build is fed with (vdda - Vbe)/6.6 kohm through an npn and hv PMOS mirror, and its gate voltage reaches the legs through a 2 Mohm and 40 pF filter (2 kHz).
 
 Switching legs off kicks the gate voltage, and the filter would hold that error for tens of microseconds. pre shorts the filter resistor with an sg13_lv_pmos switch, so the logic raises it during the bias phase and for about 0.1 us after each change of the tail setting. pre must be low in lock, because the filter is bypassed while it is high.
 
@@ -460,14 +464,16 @@ Switching legs off kicks the gate voltage, and the filter would hold that error 
      - +0.20 to +0.27
      - ``benches/blocks/vco_tail_step.sp``
 
-The tail noise at 100 kHz is 0.057 nA/sqrt(Hz) at slow and 0.063 nA/sqrt(Hz) at fast in the same testbench. The step testbench holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The precharge of 0.1 us leaves part of each kick. I1 entered from I3 reads 2.021 mA and I1 entered from I2 reads 2.016 mA, a difference of 0.23 %, which a longer precharge would reduce.
+The tail noise at 100 kHz is 0.057 nA/sqrt(Hz) at slow and 0.063 nA/sqrt(Hz) at fast in the same testbench. These testbench runs predate the 14-leg I2. The step testbench holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The precharge of 0.1 us leaves part of each kick. I1 entered from I3 reads 2.021 mA and I1 entered from I2 reads 2.016 mA, a difference of 0.23 %, which a longer precharge would reduce.
 
 Varactor gate bias
 ~~~~~~~~~~~~~~~~~~
 
-The varactor gates are biased from a divider on vdda (a 10 kohm source at 0.88 V) from which an NMOS mirror draws the bandgap's PTAT current, and then through 10 kohm and 10 pF and 2 kohm to each gate. The bias is 0.8 V at -40 C and falls by about 0.3 mV/K, because the tank slows as it warms. It is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the bias at -40 C is nearly the same at every process corner.
+The varactor is three groups, each a pair behind its own coupling capacitors (about 70, 37 and 25 fF) with its own gate bias, 0.8, 1.1 and 1.17 V at -40 C. Staggering the biases spreads the knees of the three C-V curves over the control window, so that the local gain varies far less across the window than with one group. In the oscillator alone in band 16 the local Kvco spread over the window is 1.23 at tt, 1.17 at slow and 1.41 at fast, where one group gave a slope spread of 12.9 at tt and 20 at slow (Design failures, Oscillator tuning, third round). Each higher bias has a smaller coupling capacitor, so that its gate peak stays under 1.45 V at fast and -40 C.
 
-.. list-table:: Varactor gate bias (V), operating point of vco_core with the bandgap (schematic)
+Each bias comes from a divider on vdda with a 10 kohm source, from which an NMOS mirror draws the bandgap's PTAT current, and then through a 1 Mohm and 10 pF filter (16 kHz) and a gate resistor of 2 kohm (lowest group) or 1 kohm (upper groups). The biases fall by about 0.3 mV/K, because the tank slows as it warms. The lowest is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the biases at -40 C are nearly the same at every process corner. The filters take about 10 us to settle, so pre also shorts their resistors during the sequencer's bias phase. A control step couples onto the upper gates faster than their resistors restore the bias, so the benches slew vctrl at 0.5 V/ns at most, which the loop never exceeds.
+
+.. list-table:: Gate bias of the lowest group (V), operating point of vco_core with the bandgap, before the upper groups were added (schematic)
    :header-rows: 1
 
    * - Process
@@ -490,7 +496,7 @@ The varactor gates are biased from a divider on vdda (a 10 kohm source at 0.88 V
 Coil and tail inductor models
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm.
+The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm. The tail inductor is 43 pH, which with the varactors' conversion puts the bias-step zero near C_S code 16 at tt.
 
 .. list-table:: Inductor models, ``benches/blocks/vco_coil_q.sp`` (model)
    :header-rows: 1
@@ -548,9 +554,69 @@ cml_div2 is symmetric, and a noiseless run can hold its latches balanced. Every 
 Oscillator bench
 ~~~~~~~~~~~~~~~~
 
-The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. The bench waits 1.2 ns after a band bit turns on, 2 to 5 ns after one turns off (by the bit) and 1.2 ns after a control step. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
+The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 2 to 8 ns after one turns off (by the bit), 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
+
+.. list-table:: osc bench at tt, ``signoff sim signoff/nakar.toml osc --corner tt --out build/docs/osc_tt``, commit 21ff165 with a clean work tree (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Limit
+   * - fmin_ghz, lowest frequency of all bands
+     - 14.753
+     - at most 15.6
+   * - fmax_ghz, highest frequency of all bands
+     - 18.660
+     - at least 16.4
+   * - overlap_pct, least overlap of adjacent bands (% of the local step)
+     - 189
+     - at least 30
+   * - band step, least / largest (MHz)
+     - 75.8 / 152.2
+     -
+   * - Kvco over the window, least / largest band (MHz/V)
+     - 566 / 1101
+     -
+   * - band for 16 GHz, its vctrl, and its local gain at 0.45 / 0.6 / 0.75 V (MHz/V)
+     - 19, 0.589 V, 716 / 892 / 701
+     -
+   * - kvco_spread, largest local gain over least in one band
+     - 1.42 (band 0)
+     -
+   * - df/dC_S in band 16 (MHz per LSB)
+     - 3.68
+     -
+   * - shift from I3 to I1 / I2 in band 16 (MHz)
+     - +1.33 / +5.35
+     -
+   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
+     - 0.43 / 0.75 / 0.86
+     -
+   * - buffer output amplitude a side, I1 / I2 / I3 (V)
+     - 0.156 / 0.251 / 0.280
+     -
+   * - pushing_vdda_mhz_per_v, pushing_vdd_mhz_per_v
+     - 86.0, 20.2
+     -
+   * - trim_divide_ratio, count furthest from 32
+     - 32
+     - 32 (project row)
+   * - least buffer amplitude a side in the count segments (mV)
+     - 136
+     -
+   * - soa_margin_v, least margin to a device limit (V)
+     - 0.183 (gate-bias precharge inverter, drain to source)
+     - at least 0 (project row)
+   * - npn_vce_max_v, largest collector-emitter voltage (V)
+     - 2.115
+     -
+   * - cpu_s, time_steps
+     - 969, 331,665
+     -
+
+The 15.6, 16.0 and 16.4 GHz targets fall in bands 23, 19 and 15 at 0.597, 0.589 and 0.591 V on the measured curves. The table below is from the earlier runs at all three corners, with one varactor group, I2 at 10 legs and a 16 fF C_S unit.
 
 .. list-table:: osc bench, ``signoff sim signoff/nakar.toml osc``, uncommitted work tree of 2026-12-22, runs between 00:53 and 01:54 UTC (schematic)
    :header-rows: 1
@@ -651,9 +717,13 @@ Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against th
      - 2.10
      -
 
-The band table of each run (``osc_bands.csv``, with both band ends and the Kvco over the window) is in its run folder. Kvco in this table is the chord over the window. The tuning curve is far from linear. Most of a band's range lies between 0.35 and 0.6 V, and at slow a band gains only about 28 MHz from 0.6 to 0.85 V (drift bench), because the varactor is depleted there. The gain at a band's lock voltage therefore differs from the chord by up to ten times, which matters for the pump table (see Loop model).
+The band table of each run (``osc_bands.csv``, with both band ends, the chord over the window and the local gains) is in its run folder. These runs used one varactor group, whose tuning curve was far from linear. Most of a band's range lay between 0.35 and 0.6 V, and at slow a band gained only about 28 MHz from 0.6 to 0.85 V (drift bench), because the varactor was depleted there. The gain at a band's lock voltage therefore differed from the chord by up to ten times, which is why the pump table is taken from the gain at the lock voltage (see Loop filter and pump code). With the three groups the curve is far straighter. In band 0 of the model bench's run at tt on commit 21ff165 it rises by 1.0, 1.2, 1.3 and 0.7 GHz/V over the four spans between 0.35, 0.45, 0.6, 0.75 and 0.85 V.
 
-The tank at I1 dies at vctrl 0.35 V in the band for 15.6 GHz at slow and holds 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. The tightest device is a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
+.. figure:: tuning.png
+
+   Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from run ``build/docs/model_tt``, in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench in run ``build/docs/osc_tt``. Both runs are at commit 21ff165 with a clean work tree. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
+
+In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
 
 At the settles that the band sweep uses, the frequency is still moving when a read starts, by a median of -15.8 MHz over the 0.4 ns before a read after a control step down to 0.35 V, and by -34.7 MHz after band bit 4 turns on (osc band sweep at tt, ``signoff sim`` of 2026-12-22 with output folder ``build/signoff/budget-osc-tt``). The frequency at the bottom of the window therefore reads high by several MHz in every band, so fmin_ghz and overlap_pct are slightly pessimistic and the least Kvco slightly low.
 
@@ -674,14 +744,14 @@ The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf 
      - 6 to 8 held runs of 2.5 ns
      - 1.0 ps
    * - tuning curves at code 16
-     - I3 at 0.35, 0.5, 0.6, 0.7 and 0.85 V, I1 at 0.4, 0.5 and 0.6 V after 4 ns at I1
+     - I3 at 0.35, 0.5, 0.6, 0.7 and 0.85 V, I1 at 0.45, 0.6 and 0.75 V
      - 1.0 ps
    * - code shifts at the lock voltage
      - codes 0, 8, 16, 24 and 31 at I3 and I1 in one transient
      - 1.0 ps
    * - trim readings
-     - one run a code, I3 start, then I2, I1, I2, I1 with 2.2 ns of settling and 0.6 ns of reading each
-     - 0.625 ps, and 0.3125 ps once at the rule's code
+     - one run a code, 4.5 ns at I3, then I2, I1, I2, I1 with 2.2 ns of settling and 0.6 ns of reading each
+     - 0.5 ps, and 0.25 ps once at the rule's code
    * - df/dI at I3
      - every code in one transient, 16 and 15 legs in two runs with the same code sequence
      - 1.25 ps
@@ -695,6 +765,10 @@ The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf 
 Each reading is taken at the band and vctrl that hold 16.0 GHz at I1 for that code, as the loop holds it. That vctrl comes from the tuning curves, the code shifts and the band steps, and every reading adds its own point to the I1 curve. The two I1 readings of a code must agree within a tenth of the one-code signal of f(I2) - f(I1) (reading_drift_lsb), and the rule's code is read again at half the step, where the difference must move by less than a tenth of that signal (half_step_change_lsb).
 
 Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate. Codes between kicked codes take log-linear interpolated white sources and their own df/dI and control gain.
+
+The runs on the present netlist (I2 at 14 legs, a 32 fF C_S unit, L_X at 43 pH and the three-group varactor, uncommitted work tree of 2026-12-22, schematic) print no rule code either, and trim_rule stands in ``signoff/pending``. At tt the search ends on code 15. f(I2) - f(I1) is -1.49 MHz at code 15 and +2.27 MHz at code 16, a one-code signal of 3.76 MHz or 4.5 mV of vctrl, but halving the 0.5 ps step moves the reading by 0.101 of that signal against less than 0.1, because the envelope still rings 1.8 ns after each tail step. With 2.2 ns of settling the run passed signoff's 25-minute limit and its readings drifted by about 0.12 of the signal. At slow the zero lies on the shallow end of the tail curve (the search ends on code 8, 0.93 MHz a code), the two I1 readings of every code differ by about 1 MHz, and the run passed the 25-minute limit. Fast was not rerun on this netlist, and a stepped-code run puts its zero near code 26.7 at 0.6 V. The varactors' amplitude-to-frequency conversion (about -8 MHz at slow and -30 to -45 MHz at fast) sets this spread. The attempts are recorded in Design failures (Tail trim, third round).
+
+The tables below are from the earlier circuits, with I2 at 10 legs, a 16 fF C_S unit and one varactor group, and show how the bench reports a corner.
 
 .. list-table:: osc_trim, ``signoff sim signoff/nakar.toml osc_trim``, uncommitted work tree of 2026-12-22, circuits of 01:05 UTC (schematic, phase noise estimated)
    :header-rows: 1
@@ -732,7 +806,7 @@ Phase noise per code adds five sources at 100 kHz. The tail's low-frequency curr
      - time-out after 25 minutes
      - 1,274 s, 425,925
 
-The trim_rule row is not met at any corner and stands in ``signoff/pending``. At tt the readings go to code 16 (band 18, vctrl 0.481 V, f(I2) - f(I1) = -16.37 MHz, grow), 24 (re-centred into band 19 at 0.606 V, +1.36 MHz, shrink) and 16 (band 18, 0.470 V, -16.83 MHz, grow). The zero follows vctrl. At the low vctrl of band 18 the difference stays negative up to code 31, and in band 19 it changes sign near code 21. The logic bounces between the bands in the same way and flags a failure. df/dI at I3 stays between -17 and -26 MHz/mA at every code, so the tail resonance lies above twice the carrier at every code at I3 as well.
+On those circuits the readings at tt go to code 16 (band 18, vctrl 0.481 V, f(I2) - f(I1) = -16.37 MHz, grow), 24 (re-centred into band 19 at 0.606 V, +1.36 MHz, shrink) and 16 (band 18, 0.470 V, -16.83 MHz, grow). The zero follows vctrl. At the low vctrl of band 18 the difference stays negative up to code 31, and in band 19 it changes sign near code 21. The logic bounces between the bands in the same way and flags a failure. df/dI at I3 stays between -17 and -26 MHz/mA at every code, so the tail resonance lies above twice the carrier at every code at I3 as well.
 
 At slow (125 C) the readings go to codes 16 (-4.52 MHz, grow), 24 (-1.01 MHz, grow), 28 (+0.68 MHz, shrink), 26 (-0.25 MHz, grow) and 27 (+0.003 MHz, shrink), all in band 12 between 0.49 and 0.51 V, so the search ends on code 26. The one-code signal is only 0.255 MHz, or 0.23 mV of vctrl, far below the 1 mV per code that the comparator needs. The second I1 reading of every code sits about 1.1 MHz above the first (4.5 times the one-code signal), and halving the step to 0.3125 ps moves f(I2) - f(I1) at code 26 from -0.251 to -0.320 MHz (0.27 of the signal). Both checks fail, so no rule code is printed. The bench then stopped at signoff's 25-minute limit in the held-noise run of code 0, whose operating point at one bias point did not converge by gmin or source stepping and fell back to ngspice's transient operating point.
 
@@ -808,7 +882,11 @@ The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's 
      - band 25, 0.573 V at -40 C, 0.555 V at 125 C
      -
 
-The temperature_hold row is met at tt and fast and missed at slow, where it stands in ``signoff/pending``. An earlier slow run, started at 00:53 UTC before the coil, tail inductor and regulator changes, gave -0.167 V. At slow a lock above the varactor's knee has no room at the far temperature, and three attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
+These runs used one varactor group. At slow a lock above the varactor's knee had no room at the far temperature, and three attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
+
+The three-group varactor moved the knee into the window. With it the drift bench (two candidate bands a target, reads at 0.45, 0.6 and 0.75 V) gave a window margin of 0.141 V at tt, 0.078 V at slow and 0.160 V at fast on the work tree of 07:00 UTC (schematic), with the needed control voltage moving by +0.079, +0.135 and -0.055 V from one temperature end to the other. The tank drifts by about 124 MHz from -40 to 125 C in band 10 at slow. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept.
+
+In the sign-off run of commit 271c30f, after the base coupling went from 40 to 33 fF, temperature_hold is met at tt and slow, and at fast the bench stops with "15.6 GHz lies outside bands 0 to 31 at mid window". The bench's coarse band prediction at fast has not been looked into, and the row stands in ``signoff/pending``.
 
 Regulator
 ---------
@@ -1079,7 +1157,9 @@ Phase detector, pump, filter and comparator
 Phase detector
 ~~~~~~~~~~~~~~
 
-The detector (``pfd``) is built from two true single-phase latches, one clocked by the buffered reference and one by the feedback clock. In each latch a precharged node follows the clock low, and a static NAND of that node and the clock forms the active-low output. One OAI gate resets both latches when both outputs are active or en is low, so the overlap in lock is the delay of that gate, the latch's reset and its output. Weak keepers hold the precharged nodes high, because the falling output otherwise couples them down and the pulse is cleared before it reaches the rail. Each output feeds an inverter pair and a pass gate with an inverter, which give the true and complement switch drives with equal delay. The up drivers pull down harder than they pull up and the down drivers the reverse, so that neither steering pair is ever fully off. The width of the down driver's pull-down sets the end of the down pulse and trims the net charge in lock.
+The detector (``pfd``) is built from two true single-phase latches, one clocked by the buffered reference and one by the feedback clock. In each latch a precharged node follows the clock low, and a static NAND of that node and the clock forms the active-low output. One OAI gate resets both latches when both outputs are active or en is low, so the overlap in lock is the delay of that gate, the latch's reset and its output. Weak keepers hold the precharged nodes high, because the falling output otherwise couples them down and the pulse is cleared before it reaches the rail. Each output feeds an inverter pair and a pass gate with an inverter, which give the true and complement switch drives with equal delay. The up drivers pull down harder than they pull up and the down drivers the reverse, so that neither steering pair is ever fully off. The width of the down driver's pull-down sets the end of the down pulse and trims the net charge in lock. The latch outputs, the latch reset devices, the reset pull-up and the first driver stage are sized so that the charge per cycle grows in proportion to the phase error. With a smaller first stage, short pulses were shortened more than long ones and the pump gave about twice its DC current in lock at fast. The charge gain (charge per cycle, less that at zero error, over the code's DC current times the error) is now 1.08 to 1.19 at fast, 1.08 to 1.12 at tt and 1.07 to 1.10 at slow for errors of 20 and 50 ps (scratch deck, schematic, Design failures).
+
+The reset overlap is 288 ps at slow, 286 ps at the ss_cold crossing and 284 ps at slow MOS with fast passives, over 0.25 ns, and 177 ps at ff_hot_low and 149 ps at fast MOS with slow passives (``bash benches/crossings.sh pfd_cp_charge``, work tree of 2026-12-22 06:40 to 06:57 UTC, schematic). Every detector tried with 125 ps or less at fast made the charge per cycle grow 24 % or more faster than the pump current times the phase error, so the overlap stands in ``signoff/pending`` as pfd_overlap_crossings.
 
 Charge pump
 ~~~~~~~~~~~
@@ -1114,7 +1194,7 @@ The pump (``cp``) steers a current built from units of 28.6 uA, seven fixed unit
 Loop filter and pump code
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The filter is designed for a 5.0 MHz crossover at tt with x = wc/wz = 5, so C1/C2 = 24 and C1 + C2 = Icp Kvco x / (N wc^2) with N = 32. The pump code of each band is chosen so that the product of current and band gain stays near 289 uA GHz/V. The total C2 includes about 0.35 pF of vctrl loading (varactors of the top band, pump, idle comparator and wire), so the filter's own capacitor is 1.48 pF.
+The filter is designed for a 5.0 MHz crossover at tt with x = wc/wz = 5, so C1/C2 = 24 and C1 + C2 = Icp Kvco x / (N wc^2) with N = 32. The pump code of each band holds the crossover near 5.0 MHz at the gain that the band has where it locks. The total C2 includes about 0.35 pF of vctrl loading (varactors of the top band, pump, idle comparator and wire), so the filter's own capacitor is 1.48 pF. With the three varactor groups the model bench measures 829 fF of vctrl load in the lock band at tt (commit 21ff165), so C2 with its loading is now about 2.3 pF, and the model's crossover and phase margin include it.
 
 .. list-table:: Filter
    :header-rows: 1
@@ -1132,39 +1212,43 @@ The filter is designed for a 5.0 MHz crossover at tt with x = wc/wz = 5, so C1/C
      - 1.83 pF
      - cap_cmim of 31.4 um square (1.48 pF) and the vctrl loading
 
-The code table was derived by ``python3 benches/pump.py --icp-table`` from the band table of the osc bench at tt (``signoff sim signoff/nakar.toml osc --corner tt``, uncommitted work tree of 2026-12-22 at 01:29 UTC), with the band gain taken as the chord over the control window. The crossover per band below is the linear loop formula with that gain and the design current of each code, not a model run. The model bench shows that the gain at a band's lock voltage differs from that chord by up to ten times (see Loop model), so this table does not hold the bandwidth row.
+The code table is generated by ``python3 benches/icp_table.py PARAMS`` from the parameter file of a model bench run at tt. For each code in turn the generator runs the model's loop mode with that code in every band, and for each band it keeps the code whose crossover lies nearest the middle of the specification's bandwidth row (5.0 MHz), the lower code on a tie. The model takes each band at the control voltage that holds 16 GHz in that band, held between the re-centring thresholds (0.45 and 0.75 V), because the logic steps the band whenever vctrl settles outside them. The gain there differs from the chord over the control window by up to ten times, which is why an earlier table taken from the chord missed the bandwidth row (Design failures, Loop model and pump table). The generator writes ``rtl/nakar_icp_table.svh`` with its command and the parameter file's time and hash in the first line. ``python3 benches/icp_table.py --test`` checks the choice on a made-up characterisation, ties in both orders, and missing or garbled inputs.
 
-.. list-table:: Pump code per band at tt (linear formula)
+The present table was generated from the model bench run at tt of 2026-12-22 06:34 UTC. It follows the oscillator it was generated on, so it must be generated again whenever the oscillator, the pump or the filter changes. The crossovers below are from the model bench run at tt on commit 21ff165 with a clean work tree (``build/docs/model_tt``, model), a later tree than the one the table came from. Every band lies within 4.5 to 5.5 MHz except band 19 (5.70 MHz), and the least phase margin over the bands is 60.5 deg.
+
+.. list-table:: Pump code per band and the model's crossover at tt
    :header-rows: 1
 
    * - Bands
-     - Gain, chord (MHz/V)
      - Code
      - Crossover (MHz)
    * - 0
-     - 884
+     - 1
+     - 4.58
+   * - 1 to 8
      - 2
-     - 4.82
-   * - 1 to 6
-     - 764 to 823
+     - 4.62 to 5.38
+   * - 9 to 15
      - 3
-     - 4.91 to 5.26
-   * - 7 to 12
-     - 651 to 721
+     - 4.72 to 5.27
+   * - 16
      - 4
-     - 4.83 to 5.31
-   * - 13 to 18, 20
-     - 585 to 633
+     - 5.26
+   * - 17
+     - 3
+     - 4.54
+   * - 18
+     - 2
+     - 4.58
+   * - 19 to 21
+     - 3
+     - 4.73 to 5.70
+   * - 22 to 29
+     - 4
+     - 4.73 to 5.29
+   * - 30, 31
      - 5
-     - 4.92 to 5.29
-   * - 19, 21 to 24, 27
-     - 509 to 552
-     - 6
-     - 4.79 to 5.17
-   * - 25, 26, 28 to 31
-     - 452 to 498
-     - 7
-     - 4.70 to 5.15
+     - 5.14 to 5.22
 
 Comparator
 ~~~~~~~~~~
@@ -1187,10 +1271,12 @@ The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. 
 
 ``cmp_tb`` makes twelve decisions (window low and high at 1 and 10 mV either side of 0.45 and 0.75 V, and the trim mode with a 1 and 10 mV step either way). At tt, slow and fast (``bash benches/crossings.sh cmp_tb C``, circuits of commit 3413d3a, schematic) it makes 10 right decisions of 12. The window mode reads 1 mV below either threshold as above it, and decides right at 10 mV, which stands in ``signoff/pending`` as cmp_window_resolution. The trim mode decides right at 1 mV of either sign. The model bench's threshold runs (work tree of 2026-12-22, 01:08 to 01:45 UTC, schematic) put the thresholds as decided at 0.4476 and 0.7436 V at tt, 0.4436 and 0.7396 V at slow and 0.4475 and 0.7435 V at fast. At slow the upper window reports 1 at 30 mV below its threshold for 2 to 6 ref/4 cycles after a 0.3 V step of vctrl and a switch from the lower window, and decides right after 14 cycles. At tt it needs about 6.
 
+A reworked comparator with a single auto-zero after each change of mode was tried and not taken into the design, because the model bench's threshold run holds a window mode from its first instant and never lets it auto-zero (Design failures, Comparator, third round).
+
 Block figures
 ~~~~~~~~~~~~~
 
-These come from ``benches/blocks/pfd_cp_tb.sp`` (``bash benches/blocks/run.sh pfd_cp_tb tt``) on the schematic, uncommitted work tree of 2026-12-22 at 01:33 UTC, before the bias mirror was widened by 3.5 %, so the currents read about 3.5 % low. The overlap is the mean width of the upb and dn pulses at half supply with the inputs in phase. The slow and fast runs of this testbench on the final netlist were not made.
+These come from ``benches/blocks/pfd_cp_tb.sp`` (``bash benches/blocks/run.sh pfd_cp_tb tt``) on the schematic, uncommitted work tree of 2026-12-22 at 01:33 UTC, before the bias mirror was widened by 3.5 %, so the currents read about 3.5 % low, and before the detector change of commit 24e6ebe. The overlap is the mean width of the upb and dn pulses at half supply with the inputs in phase. The slow and fast runs of this testbench on the final netlist were not made.
 
 .. list-table:: Pump current per code, tt, vctrl 0.6 V, mean of up and down
    :header-rows: 1
@@ -1287,7 +1373,7 @@ Pump bench
      - 1.8 to 8.3
      - 0.8 to 7.2
 
-The static error is positive when the feedback lags. In these runs sample 7 at fast failed the bench's settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. In the sign-off run of commit 1b70294 every sample printed its figure, and the worst static errors were 8.27, 14.79 and 8.25 ps at tt, slow and fast, so the static_phase_error row is met at every corner. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches about 500 ps and the reference spur rises to -31.2 dBc at tt (``signoff sim`` on a patched copy), so the ref_spur row fails, which is the row the fault is aimed at.
+The static error is positive when the feedback lags. In these runs sample 7 at fast failed the bench's settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. In the sign-off run of commit 1b70294 every sample printed its figure, and the worst static errors were 8.27, 14.79 and 8.25 ps at tt, slow and fast. In the sign-off run of commit 271c30f, after the detector change of commit 24e6ebe and the bandgap and regulator changes, 4 of the 36 samples gave no value. At slow, sample 3 stopped because the regulator did not start in the lock deck (vbg 1.251 V, vdda 2.607 V). The other samples meet the row, which stands in ``signoff/pending`` until every sample gives a value. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches about 500 ps and the reference spur rises to -31.2 dBc at tt (``signoff sim`` on a patched copy), so the ref_spur row fails, which is the row the fault is aimed at.
 
 Loop model
 ----------
@@ -1322,7 +1408,7 @@ The loop model (``model/loop``) is an event-driven C++20 simulator of the whole 
    * - ldo_start_s
      - ``benches/ldo_start.sp``
    * - icp_code
-     - ICP_TABLE in ``rtl/nakar_ctrl.sv``
+     - ICP_TABLE in ``rtl/nakar_icp_table.svh``
 
 The oscillator decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
 
@@ -1346,78 +1432,52 @@ The loop delay is the pump's half-period sampling lag, the PFD's clock-to-output
 
 The jitter is an estimate. The oscillator's free-running phase noise comes from impulse sensitivity and .noise (``benches/lib/phase_noise.py``) at the band, C_S code and control voltage that the model's cold start at 500 MHz ends on, and is shaped by 1/(1+G). The pump, the reference path, the divider and the reference source are shaped by N G/(1+G), and the filter resistor's noise by 1/(1+G) through the oscillator's gain. The reference source is taken as -150 dBc/Hz, a figure assumed for the source outside the IP and not a run. The divider's noise is that of the converter alone, and the CML stages and the TSPC divider are not included.
 
-.. list-table:: Model bench, ``signoff sim signoff/nakar.toml model --corner C``, uncommitted work tree of 2026-12-22, tt at 01:45 UTC, slow at 01:38 UTC, fast at 02:00 UTC (model, jitter estimated)
+.. list-table:: Model bench at tt, ``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree (model, jitter estimated)
    :header-rows: 1
 
    * - Figure
      - tt
-     - slow
-     - fast
      - Limit
    * - lock band, vctrl (V)
-     - 17, 0.505
-     - 11, 0.483
-     - 25, 0.594
+     - 18, 0.555
      -
    * - Kvco at the lock voltage (MHz/V)
-     - 923
-     - 929
-     - 633
+     - 826
      -
    * - pump code and current (uA)
-     - 5, 498
-     - 3, 352
-     - 7, 667
+     - 2, 325
      -
    * - loop delay (ns)
      - 1.76
-     - 1.83
-     - 1.54
      -
    * - bandwidth_mhz
-     - 7.59
-     - 7.04
-     - 6.45
+     - 4.58
      - 4.5 to 5.5 at tt
    * - phase_margin_deg
-     - 59.5
-     - 56.3
-     - 62.6
+     - 61.9
      - at least 60 at tt
    * - peaking_db
-     - 1.00
-     - 1.00
-     - 1.28
+     - 1.42
      - at most 2 (stretch)
    * - crossover over all bands (MHz)
-     - 1.17 to 10.8
-     - 1.24 to 13.5
-     - 1.27 to 10.3
+     - 4.54 to 5.70
      -
    * - least phase margin over all bands (deg)
-     - 46.0
-     - 39.1
-     - 42.4
+     - 60.5
      -
    * - cold_lock_us, worst of three references
-     - 30.5
-     - 27.1
-     - 32.6
+     - 30.52
      - at most 40
    * - jitter_rms_ps, estimate
-     - 0.42
-     - 0.53
-     - 0.29
+     - 0.33
      - at most 1.5 (1.0 stretch)
-   * - cpu_s
-     - 265
-     - 323
-     - 354
+   * - cpu_s, time_steps
+     - 243, 82,139
      -
 
-The circuits changed between these runs, so the corners are not one design. At tt and fast ICP_TABLE held the table above and the filter 3.62 kohm, 44.0 pF and 1.83 pF. At slow every band had code 3 and the filter was the first cut's 4.36 kohm, 36.5 pF and 1.52 pF. The bandwidth and phase_margin rows are missed at tt and stand in ``signoff/pending``. The crossover spreads over bands because the varactor's gain is about 900 MHz/V near 0.5 V and under 100 MHz/V above 0.75 V, and a band's lock voltage falls anywhere on that curve. At tt crossover_band_N_mhz reads 9.5 to 10.8 MHz in bands 0 to 16, 7.6 MHz in band 17 and 1.2 to 1.6 MHz in bands 18 to 31. A pump table derived from each band's gain at its lock voltage is needed to bring the bands within 4.5 to 5.5 MHz.
+In the sign-off run of commit 271c30f the model bench gave 4.98 MHz and 61.5 deg at tt, and the jitter and cold_start rows were met at every corner. The two runs were made on different trees, and the table follows the oscillator it was generated on. No ripple figure is printed, because the regulator-and-oscillator ripple run is not built (ripple_jitter in ``signoff/pending``).
 
-Every cold start locks, but at tt f(I2) - f(I1) keeps one sign over all C_S codes in the lock band (-19 to -3 MHz), so the logic flags a calibration failure and keeps code 16. The cold-start time therefore includes the trim's attempts and not a trimmed result, and the cold_start row is met on that basis.
+Every cold start locks without a calibration failure, with C_S code 21 at all three references. The model's tail table comes from the lock band at the hold level, and on the tree of 06:31 UTC its I1 and I2 readings still moved by 2 to 6 MHz over their last 0.1 ns (Design failures, Loop model and pump table), so the trimmed code carries that error.
 
 .. list-table:: Jitter by source at tt, 10 kHz to 100 MHz, same run (estimate, ps rms)
    :header-rows: 1
@@ -1425,29 +1485,33 @@ Every cold start locks, but at tt f(I2) - f(I1) keeps one sign over all C_S code
    * - Source
      - ps
    * - pump
-     - 0.404
+     - 0.304
    * - oscillator, tank white noise
-     - 0.078
-   * - divider (converter)
-     - 0.059
+     - 0.086
    * - reference source (-150 dBc/Hz, assumed)
-     - 0.057
-   * - oscillator, varactor bias
-     - 0.037
+     - 0.045
+   * - divider (converter)
+     - 0.045
    * - filter resistor
-     - 0.033
+     - 0.038
    * - oscillator, pair and emitter white noise
-     - 0.026
+     - 0.030
+   * - oscillator, varactor bias
+     - 0.022
    * - oscillator, tail at twice the carrier
-     - 0.018
+     - 0.015
    * - reference buffer
-     - 0.011
+     - 0.007
    * - oscillator, tail low-frequency noise
-     - 0.002
+     - 0.001
    * - total
-     - 0.42
+     - 0.327
 
-The bench writes the phase noise by source against offset to ``phase_noise_by_source.txt`` in its run folder.
+The oscillator's free-running phase noise in that run, at band 18, C_S code 21 and 0.510 V, is -76.0 dBc/Hz at 100 kHz, -100.0 dBc/Hz at 1 MHz and -120.1 dBc/Hz at 10 MHz (estimate). The bench writes the closed-loop phase noise by source against offset to ``phase_noise_by_source.txt`` and ``phase_noise.csv`` in its run folder.
+
+.. figure:: phase_noise.png
+
+   Closed-loop phase noise by source at tt, an estimate from impulse sensitivity and .noise of the schematic blocks, shaped by the loop model. Model bench run ``build/docs/model_tt`` at commit 21ff165 (clean work tree). Drawn by ``doc/plots.py`` from the run's ``phase_noise.csv``. The reference source is an assumed -150 dBc/Hz.
 
 .. list-table:: Block figures that the model took at tt, same run (schematic)
    :header-rows: 1
@@ -1457,19 +1521,19 @@ The bench writes the phase noise by source against offset to ``phase_noise_by_so
    * - filter R, C1, C2 from its admittance
      - 3623 ohm, 44.04 pF, 1.49 pF
    * - vctrl load (oscillator, pump, comparator, wire)
-     - 508 fF
+     - 829 fF
    * - hold level
      - 0.600 V
    * - PFD clock-to-output, reset overlap
-     - 0.19 ns, 0.21 ns
+     - 0.16 ns, 0.21 ns
    * - divider latency (three CML stages, converter, TSPC)
-     - 17.6 + 12.9 + 14.0 + 212.8 + 313.1 ps
+     - 18.2 + 12.9 + 14.9 + 247.9 + 311.8 ps
    * - comparator thresholds as decided
      - 0.4476 V, 0.7436 V (4 mV steps)
    * - regulator start-up
-     - 1.96 us
+     - 2.19 us
 
-The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resistor to a tenth. On a patched copy of the 01:45 tree at tt the bench read R as 365 ohm and gave a phase margin of 13.6 deg, against 59.5 deg on the clean tree. Because the phase_margin row also fails on the clean tree, the fault cannot show a catch until the row is met, and it stands in ``signoff/pending``.
+The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resistor to a tenth. On a patched copy of the work tree of 01:45 UTC at tt the bench read R as 365 ohm and gave a phase margin of 13.6 deg, against 59.5 deg on that tree unpatched. No later run of the fault is recorded here.
 
 ``make test-model`` builds ``build/bin/test_model`` and runs it on ``tests/cases/model``. It checks a second-order loop's step response against its closed form (within 3 % of the step) and the crossover and phase margin of a type-2 loop against theirs, and each comparison is also made with a doubled pump current, which must fail it. A reversed oscillator gain and a reversed pump must be flagged by the analysis and must not lock. A missing file, a garbled line, a missing, repeated or unknown key, a list of the wrong length and trailing text in a number must fail. The exact filter update is compared with a fine-step integration, and the detector's pulse widths, the jitter integral of a flat spectrum and cold starts at both reference ends are checked too.
 
@@ -1482,9 +1546,11 @@ The fit runs the transistor oscillator on the regulator with vco_buf, two divide
 
 The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
 
-A probe run with the detector held off gives the first feedback edge after 2.5 ns, the reference buffer's delay, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold and tail_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Both transistor decks start from an operating point solved first with vctrl driven by a source at the lock voltage and handed to ngspice as .nodeset.
+A probe run of the top level without its reference path, detector, comparator and band-count divider (``benches/loop_probe.sp``) gives the first feedback edge after 1.8 ns, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. Leaving those blocks out costs the probe about 40 % of the whole top level's time a point. The reference buffer's delay is read in the settling run. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold and tail_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Every deck's operating point is solved first with vctrl forced at the lock voltage and 100 Mohm on every node, and handed to ngspice as .nodeset, because the whole top level has no operating point by gmin or source stepping with 1 Gohm alone. The run itself keeps 1 Gohm, which the varactor bias filters' 1 Mohm nodes need. The regulator starts from that nodeset too, with no .ic on the bandgap, because an .ic taken from another deck held the pump's bias 5 mV off for the whole run.
 
 When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
+
+In the sign-off run of commit 271c30f lock_correction, lock_gain, lock_tt_gain and model_agreement are met at every corner. lock_count is missed at slow, where the ten-cycle run counts 31 oscillator cycles in one feedback cycle (32 at tt and fast). The divider chain at slow in the ten-cycle run has not been looked into, and the row stands in ``signoff/pending``. The table below is from earlier runs, before the probe deck was reduced, the detector's drive was strengthened and the converter gained its current-biased first stage.
 
 .. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, uncommitted work tree of 2026-12-22, slow started 01:49 UTC, tt 01:52 UTC, fast 01:16 UTC
    :header-rows: 1
@@ -1590,7 +1656,7 @@ When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and
      - 1,137
      -
 
-A negative settled error is a feedback edge that leads the reference. The fast run was made on the tree of 01:16 UTC, before the pump changed at 01:42 UTC. tr_correction_ratio is missed there (2.31). Per reference cycle the charge-weighted control voltage moves by about 1.9 times what the pump's DC current at the lock point (403 uA at code 3, measured by the bench) and the corner's 34.2 pF predict, in proportion to the phase error, so the pump delivers about twice its DC current in short up pulses. A rerun at fast on the tree of 02:05 UTC with pump code 7, the table's code for band 25, gave tr_correction_ratio 2.45 and tr_gain_ratio 0.478, so both lock_correction and lock_gain are missed at fast and stand in ``signoff/pending``. The oscillator's own drift with the detector off is about 0.3 MHz at the feedback in that run, and the larger pump step of code 7 has not been looked into. The drift in the probe run is the oscillator's own drift with the detector held off, whose cause was not traced. At slow it is of the same order as the pump's effect, which is why tr_gain_ratio is taken net of it.
+A negative settled error is a feedback edge that leads the reference. The fast run was made on the tree of 01:16 UTC, before the pump changed at 01:42 UTC. tr_correction_ratio was missed there (2.31), because the detector's short pulses gave about twice the pump's DC current, which the detector change of commit 24e6ebe addressed (see Phase detector). lock_correction is met at every corner in the sign-off run of commit 271c30f. The drift in the probe run is the oscillator's own drift with the detector held off, whose cause was not traced. At slow it is of the same order as the pump's effect, which is why tr_gain_ratio is taken net of it.
 
 The planted fault ``tests/faults/control_pin_open.patch`` leaves the oscillator's control pin open in the top level. On a patched copy of the work tree (``signoff sim`` at tt) tr_gain_ratio read 0.0003 and the project row lock_tt_gain failed, while tr_divide_ratio (32) and tr_correction_ratio (0.96) still passed.
 
@@ -1801,9 +1867,11 @@ The window mode's 1 mV misses are its known limit (cmp_window_resolution in ``si
      - 71
      - 193
 
-The CML-to-CMOS converter gives no clock to the TSPC divider at ss_cold and at slow_mos_fast_passives, whatever the input amplitude, so the loop has no feedback clock there. Driven alone at 2 GHz with 334 mV peak to peak a side, it gives 4 mV at its output at ss_cold and 507 mV at slow_mos_fast_passives, against 1118 mV at slow. Its self-biased inverters sit near 0.58 V, where both devices are close to threshold at ss with vdd 1.14 V. At ss and -40 C it also fails with vdd at 1.2 V and works at 1.26 V. The TSPC dividers alone divide by 4 at both crossings. The converter needs more gain at that corner, from more stages or a current-biased first stage, and the crossings must then be rerun.
+The CML-to-CMOS converter gives no clock to the TSPC divider at ss_cold and at slow_mos_fast_passives, whatever the input amplitude, so the loop has no feedback clock there. Driven alone at 2 GHz with 334 mV peak to peak a side, it gives 4 mV at its output at ss_cold and 507 mV at slow_mos_fast_passives, against 1118 mV at slow. Its self-biased inverters sit near 0.58 V, where both devices are close to threshold at ss with vdd 1.14 V. At ss and -40 C it also fails with vdd at 1.2 V and works at 1.26 V. The TSPC dividers alone divide by 4 at both crossings. The converter's first stage has since become an sg13_lv_nmos of 4 um on a current source from a 5.2 kohm reference, self-biased through 50 kohm, which gives 1.26 V of clock at ss_cold in the converter's testbench and 1.13 V at slow with the top level's wire load (Design failures, Loop bench and dividers, third round). The crossings of this table were not rerun on it.
 
 The first CML stage does not divide 32 mV at slow_mos_fast_passives. Its least input at 16 GHz there lies between 32 and 44 mV a side, and it free-runs at 20.1 GHz with no input. The oscillator's buffer gives 66 mV a side at I1 at slow (osc bench), so this narrows the margin but does not fail in service as long as the buffer's output at the crossing stays near that.
+
+The detector has changed since the run below. The reset overlaps on the later circuits are given under Phase detector.
 
 .. list-table:: PFD and pump at ss_cold, ``pfd_cp_tb`` at code 4, circuits of commit 3115bbf (work tree of 2026-12-22, 02:15 UTC), against the tt run made before the last change to the pump
    :header-rows: 1
@@ -2036,3 +2104,5 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - 1,487 s
 
 The sign-off run's benches printed 14,296 CPU-seconds in all (238 CPU-minutes), against the project's budget of 150 CPU-minutes, so the budget is missed by more than half. Its spec check took 2,431 s and its fault check 900 s of wall time on 8 cores, with eight jobs side by side. The pump (24 %, most of it the 36 mismatch runs), loop (19 %), osc (17 %), osc_trim (14 %), drift (11 %) and the faults (10 %) carry the cost. Under that load a time point of the loop's transistor runs cost about 10 ms, against 1.7 ms in the first loop's runs, partly from the larger circuits and partly from the load. Until the cost is cut, CI on a machine of 2 cores is not expected to finish within its 120 minutes, and ``signoff/pending`` lists the budget as open.
+
+The two runs at tt on commit 21ff165 behind this datasheet's plots printed 969 cpu_s (331,665 time steps) for the osc bench, against its share of 400 s, and 243 cpu_s (82,139 time steps) for the model bench, run side by side on a machine shared with other jobs. The osc bench reads eight control voltages in the bands near the targets, which took its band sweep from 148 to 213 ns of simulated time (Design failures, Oscillator tuning, third round).

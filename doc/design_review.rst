@@ -21,62 +21,62 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The trim moves the carrier. One C_S LSB and the change of diffusion capacitance between I3 and I1 move it by hundreds of MHz, past the loop's reach, so readings come from a railed vctrl.
      - blocks lock
      - The osc bench measures df/dC_S and the shift between tail settings, and the model uses both. Re-centre after each C_S decision and after I3 returns. Readings outside the window are discarded.
-     - osc bench at every corner (df/dC_S 4.03, 1.83 and 6.17 MHz per LSB at tt, slow and fast, and the shifts from I3 to I1 and I2). The model's cold start locks at every corner (30.5, 27.1 and 32.6 us), with cal_fail at tt because f(I2) - f(I1) keeps one sign in the lock band. Logic bench cases trial_leaves_window and discarded_reading.
+     - The osc bench prints df/dC_S and the shifts from I3 to I1 and I2 at every corner, and its rows are met at every corner in the sign-off run of commit 271c30f. The figures in the datasheet (df/dC_S 4.03, 1.83 and 6.17 MHz per LSB at tt, slow and fast) come from the runs of 00:53 to 01:54 UTC, before the C_S unit and the varactor changed. At tt on commit 21ff165 the bench gives 3.68 MHz per LSB and shifts of +1.33 and +5.35 MHz from I3 to I1 and I2 (run ``build/docs/osc_tt``, schematic). The model's cold start uses both and meets cold_start at every corner in the sign-off run of commit 271c30f. Logic bench cases trial_leaves_window and discarded_reading.
    * - L3, O3
      - The pair's diffusion capacitance grows with the tail current and shifts the frequency by tens of MHz at every code, while the tail resonance moves it by about 1 MHz per LSB. f(I2) - f(I1) may never change sign, and one LSB gives microvolts on vctrl.
      - misses trim_rule
-     - Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl, and hold the comparator's error below a quarter of that signal. I1 and I2 are now 8 and 10 legs, because the tank stops at 5 and 6 legs at slow.
-     - Not met. osc_trim runs the logic's search at every corner and fails without a sign change. It gives no rule code at any corner (tt band bounce, slow 0.23 mV of vctrl per code with failed drift and step checks, fast no sign change). The comparator's trim mode errs by 5 to 10 mV at the ss_cold crossing. trim_rule stands in ``signoff/pending``.
+     - Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl, and hold the comparator's error below a quarter of that signal. I1 and I2 are now 8 and 14 legs, because the tank stops at 5 and 6 legs at slow and the varactors' amplitude-to-frequency conversion swamps a 2-leg step.
+     - Not met. osc_trim runs the logic's search and gives no rule code at any corner. With I2 at 14 legs, a 32 fF C_S unit and L_X at 43 pH (uncommitted work tree of 2026-12-22), the search at tt ends on code 15 with 3.76 MHz (4.5 mV of vctrl) a code, but halving the step moves the reading by 0.101 of that signal against less than 0.1. At slow the zero lies on the shallow end of the tail curve (0.93 MHz a code) and the run passed the 25-minute limit. Fast was not rerun on this netlist. ``signoff/pending`` lists the comparator's trim mode at ss_cold (5 to 10 mV of error, cmp_trim_ss_cold), and a reworked comparator that read every trim step right there on scratch decks was not taken into the design (Design failures, Comparator, third round). trim_rule stands in ``signoff/pending``.
    * - L4
      - Bank switches are thin-oxide devices. Gates driven from the 2.5 V rail see 2.5 V, an off drain at vdd reaches 1.73 V with the tank swing, and one at ground conducts every cycle.
      - damages a device
      - Drive bank gates from vdd and bias every off drain near 0.6 V through at least 20 kohm of rppd.
-     - osc bench device-limit check at every corner (soa_margin_v 0.206, 0.266 and 0.146 V at tt, slow and fast). ``vco_tb`` at the four crossings keeps the off switch drains within 0.08 to 1.04 V.
+     - osc bench device-limit check (row osc_device_limits), met at every corner in the sign-off run of commit 271c30f. The datasheet's soa_margin_v figures (0.206, 0.266 and 0.146 V at tt, slow and fast) are from the runs of 00:53 to 01:54 UTC, and the run at tt on commit 21ff165 gives 0.183 V (``build/docs/osc_tt``, schematic). ``vco_tb`` at the four crossings, on the circuits of commit 3115bbf, kept the off switch drains within 0.08 to 1.04 V.
    * - L5
      - The rule reads the tail resonance at a mean tail current of 1.75 mA, but the oscillator runs at 4 mA, where the diffusion capacitance is 17 to 18 fF larger. The resonance then lies 5 to 6% below twice the carrier.
      - misses trim_rule
      - Add a register code offset after the search (cs_offset), and report the rule's code, the best code at I3 and their difference at both temperature ends.
-     - Not met. osc_trim prints rule_code, best_code and rule_penalty_db at slow (125 C) and fast (-40 C), but no valid rule code was found at either, so no penalty is printed. trim_rule stands in ``signoff/pending``.
+     - Not met. osc_trim prints rule_code, best_code and rule_penalty_db at slow (125 C) and fast (-40 C), but no run has found a valid rule code at either, so no penalty is printed. The last slow run ended its search on code 8 with readings that could not be used, and fast was not rerun on the present netlist. trim_rule stands in ``signoff/pending``.
    * - O2, B4
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
-     - A PFD of true single-phase latches (205 ps of overlap at tt), a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
-     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294 the worst static error is 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast, so the row is met at every corner. At the ss_cold crossing the overlap is 295 ps (pfd_overlap_crossings in ``signoff/pending``).
+     - A PFD of true single-phase latches, a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
+     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 271c30f four of the 36 samples gave no value (at slow sample 3 the regulator did not start in the lock deck), so the row is not shown and stands in ``signoff/pending``. The samples that gave a value met it. The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
      - Run both currents at one fixed step and show by halving it that the difference moves by less than a tenth of its one-LSB value. Give the logic bench a comparator with the budgeted offset and noise.
-     - Partly met. osc_trim reads every code at 0.625 ps and the rule's code again at half the step, and that check fails at slow (0.27 of the one-code signal). The logic bench's noisy_comparator case (0.34 mV offset, 0.04 mV rms) ends on code 21 against a zero at 21.62.
+     - Partly met. osc_trim reads every code at 0.5 ps and the rule's code again at 0.25 ps, and at tt that check reads 0.101 of the one-code signal against less than 0.1 (``signoff/pending``, trim_rule). The logic bench's noisy_comparator case (0.34 mV offset, 0.04 mV rms) ends on code 21 against a zero at 21.62.
    * - B1
      - At 50 steps a 16 GHz cycle, 0.6 us of the whole transistor loop is 480,000 steps, an hour or more a corner.
      - breaks CI time
      - Use the two-run scheme at every corner: a settling run with a phase-domain oscillator and divider fitted at the corner, and ten reference cycles on transistors started near lock. Keep the single run as a recorded make target.
-     - Loop bench rows lock_* at every corner, all met except lock_correction at fast (2.31 with pump code 3, 2.45 with code 7) and lock_gain at fast with code 7 (0.478), both in ``signoff/pending``. ``make loop-single`` is recorded on the first cut's circuits only and was not rerun on the present ones.
+     - Loop bench rows lock_* at every corner. In the sign-off run of commit 271c30f lock_correction and lock_gain are met at every corner, and lock_count is missed at slow, where the ten-cycle run counts 31 oscillator cycles in one feedback cycle (``signoff/pending``). ``make loop-single`` is recorded on the first cut's circuits only and was not rerun on the present ones.
    * - B2
      - Phase noise of 32 codes by 20 to 50 kicks each costs 1.6 to 3.5 million steps a corner.
      - breaks CI time
      - One kicked transient a code at a few codes, 20 kicks on one tank side and 10 at the emitter node, interpolated between and checked at one more code.
-     - Not met at slow. osc_trim cost 874 s at tt and 1,274 s at fast, and at slow it ran past the 25-minute limit in a held-noise operating point (datasheet, Tail trim).
+     - Not met. In the trim attempts of the third round osc_trim printed 1,038 and 1,420 cpu_s at tt, and its last runs at tt and slow passed signoff's 25-minute limit (Design failures, Tail trim, third round).
    * - B3
      - The bench table summed to 430 to 480 CPU minutes with planted faults, 54 minutes or more on 8 cores.
      - breaks CI aim
      - Count every job in steps times a measured cost a step, cap each job at 25 minutes and keep the loop bench's characterisation to what the comparison needs.
-     - Every bench prints cpu_s and time_steps, and the datasheet's Run cost section holds them. The loop, osc, drift and osc_trim runs named in the datasheet exceed their shares.
+     - Not met. Every bench prints cpu_s and time_steps, and the datasheet's Run cost section holds them. The sign-off run of commit 1b70294 printed 238 CPU-minutes against the project's 150, and the runs of 2026-12-22 morning cost more (signoff_cpu_budget in ``signoff/pending``).
    * - B5
      - 64 degrees was a continuous-time figure. About 1.5 ns of loop delay and 0.1 pF of vctrl loading take it to 60.6 degrees.
      - costs margin
      - Design at x = 5 for 5.0 MHz at tt (now 3.62 kohm, 44.0 pF and 1.83 pF with the vctrl loading), and model the delays.
-     - Not met. The model bench's loop mode, with the measured delays (1.76 ns at tt) and vctrl load, gives 59.5 deg at 7.59 MHz at tt, because the pump table follows the window chord of the gain. bandwidth and phase_margin stand in ``signoff/pending``.
+     - Model bench, met at tt in the sign-off run of commit 271c30f: 4.98 MHz and 61.5 deg with the measured delays and vctrl load and the pump table that ``benches/icp_table.py`` generated into ``rtl/nakar_icp_table.svh``.
    * - R1
      - The loop locks cold with vctrl high in the window, and the die then warms. The oscillator drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
      - loses lock
-     - A varactor gate bias that falls by about 0.3 mV/K from 0.8 V at -40 C, taken from the bandgap's PTAT current, and the metal's coefficient in the inductor models.
-     - The drift bench's row temperature_hold is met at tt (0.211 V) and fast (0.205 V) and missed at slow (-0.164 V), where it stands in ``signoff/pending``.
+     - Three varactor groups whose gate biases (0.8, 1.1 and 1.17 V at -40 C) fall by about 0.3 mV/K, taken from the bandgap's PTAT current, and the metal's coefficient in the inductor models.
+     - Not shown at fast. In the sign-off run of commit 271c30f the drift bench's row temperature_hold is met at tt and slow and the bench stops at fast ("15.6 GHz lies outside bands 0 to 31 at mid window"), after the base coupling went from 40 to 33 fF. On the work tree of 07:00 UTC with 40 fF it was met at every corner (0.141, 0.078 and 0.160 V). The row stands in ``signoff/pending``.
    * - R2
      - The trim needs the loop locked at I1 and I2, where the tank swing is far below that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
      - misses trim_rule
      - I1 at 8 legs, and a divide count at the trim currents read at the re-centring thresholds, where the trim reads.
-     - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz at every corner, with at least 44 mV a side from the buffer at slow. The ten-cycle loop run at I1 is not built. At the ss_cold and slow_mos_fast_passives crossings the converter gives no feedback clock (not mended).
+     - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz, met at every corner in the sign-off run of commit 271c30f. The ten-cycle loop run at I1 is not built. The converter has since had a current-biased first stage, which gives 1.26 V of clock at ss_cold in its testbench (Design failures). The datasheet's crossings table, in which it gave no feedback clock at ss_cold and slow_mos_fast_passives, predates that change and was not rerun.
    * - R3
      - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.
      - blocks trim
@@ -86,47 +86,47 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic then flags a failure and keeps the old codes.
      - misses trim_rule
      - The logic flags cal_fail, keeps the last good code and still closes the loop. osc_trim uses the logic's search and failure rules and fails without a crossing. The tail network must give a sign change inside the code range at every corner.
-     - Logic bench cases cannot_succeed_high, cannot_succeed_low and cannot_succeed_keeps_last_good. osc_trim fails at fast with no sign change. No corner gives a valid sign change yet, and trim_rule stands in ``signoff/pending``.
+     - Logic bench cases cannot_succeed_high, cannot_succeed_low and cannot_succeed_keeps_last_good. osc_trim uses the same rules. No corner gives a usable sign change yet, and trim_rule stands in ``signoff/pending``.
    * - R5
      - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
      - misses static_phase_error
      - Run the pump bench in lock near both ends of the window with mismatch, and report the larger error, and the spur at the larger gain.
-     - Pump bench at 0.4 and 0.8 V with 12 samples at each corner, reporting the larger error (8.1, 14.8 and 8.3 ps at tt, slow and fast). ref_spur is -55.2, -51.7 and -57.7 dBc in the nominal runs.
+     - Pump bench at 0.4 and 0.8 V with 12 samples at each corner, reporting the larger error. The runs of 01:42 and 02:13 UTC, before the detector change of commit 24e6ebe, gave 8.1, 14.8 and 8.3 ps at tt, slow and fast, and ref_spur -55.2, -51.7 and -57.7 dBc in the nominal runs. In the sign-off run of commit 271c30f four of 36 samples gave no value, and static_phase_error stands in ``signoff/pending``.
    * - F1
      - The pump's replica and bias are one finger each. Twelve samples at slow give up to 11.8 % between up and down, which with the 0.44 to 0.49 ns overlap is 52 to 57 ps of static error, and the spur nears -44 dBc.
      - misses static_phase_error, ref_spur
      - Long source, replica and bias units (6.4/1.6 um n, 13.6/0.8 um p) with a source switch each, an enlarged equaliser, and a transistor-latch PFD.
-     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast in the sign-off run of commit 1b70294. ref_spur is at most -51.7 dBc. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
+     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast in the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe. In the sign-off run of commit 271c30f four of 36 samples gave no value, and static_phase_error stands in ``signoff/pending``. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
    * - F2
      - The tail reference filter (20 kohm, 0.95 pF) has its corner at 8.4 MHz, so 0.59 nA/sqrt(Hz) of tail noise at 100 kHz reaches the phase noise through df/dI at I3.
      - misses trim_rule
      - A 2 Mohm and 40 pF filter (2 kHz) with a precharge switch, and 500 ohm of degeneration in every leg.
-     - ``benches/blocks/vco_tail_noise.sp`` gives 0.057 nA/sqrt(Hz) at tt (20.4 dB less), 0.057 at slow and 0.063 at fast. osc_trim prints tail_noise_na_per_rthz (0.0651 at tt, 0.0694 at fast) and the phase noise by source, now led by the varactor gate bias. The trim_rule row itself is not met.
+     - ``benches/blocks/vco_tail_noise.sp`` gives 0.057 nA/sqrt(Hz) at tt (20.4 dB less), 0.057 at slow and 0.063 at fast. osc_trim prints tail_noise_na_per_rthz (0.0651 at tt and 0.0694 at fast on the circuits of 01:05 UTC) and the phase noise by source, which was led by the varactor gate bias in those runs. The trim_rule row itself is not met.
    * - F3
      - The f(I) sweep's I3 column does not reproduce with held codes, so the hand estimate that put the best code at 31 is unsupported, and df/dI at I3 moves by about five codes between vctrl 0.58 and 0.45 V.
      - row unmeasurable
      - Read the rule with held codes and an A-B-A repeat at the vctrl that re-centring leaves, and estimate phase noise per code from impulse sensitivity and .noise.
-     - Not met. osc_trim does so at tt and fast, but its two I1 readings of a code differ by 2 to 45 times the allowed tenth of the one-code signal. The f(I) sweep was not rerun with held codes on the present oscillator.
+     - Not met. osc_trim reads with held codes and an A-B-A repeat. At tt the two I1 readings agreed within 0.057 of the one-code signal after a 4.5 ns start, and drifted by about 0.12 of it with 2.2 ns of settling. At slow they differ by about 1 MHz against a 0.93 MHz signal. The f(I) sweep was not rerun with held codes on the present oscillator.
    * - F4
      - Locked at -40 C, the oscillator needs more than 0.85 V at 125 C with the codes held, and the inductor models carry no temperature coefficient.
      - loses lock in service
-     - A falling temperature slope on the varactor gate bias from the bandgap's PTAT current, and the metal's 3800 ppm/K in the inductor models.
-     - The drift bench's row temperature_hold is met at tt and fast and missed at slow (-0.164 V) after three recorded attempts at the slope, and stands in ``signoff/pending``.
+     - A falling temperature slope on the three varactor gate biases from the bandgap's PTAT current, and the metal's 3800 ppm/K in the inductor models.
+     - Not shown at fast. The drift bench's row temperature_hold is met at tt and slow in the sign-off run of commit 271c30f and the bench stops at fast, as under R1. It stands in ``signoff/pending``.
    * - F5
      - A loop broken on the oscillator side passes both transistor-run rows. With the control pin open or the gain reversed, the count stays 32 and the pump's charge still matches its prediction.
      - a broken loop signs off
      - tr_gain_ratio, the change of the feedback period over the ten cycles against Kvco times the change of vctrl over 32, net of the detector-off drift, within 0.5 to 2.
-     - Project rows lock_gain and lock_tt_gain (0.80, 0.69 and 0.60 at tt, slow and fast, and 0.478 at fast in a rerun with pump code 7, which misses lock_gain and stands in ``signoff/pending``). The planted fault control_pin_open gave 0.0003 on a patched copy at tt and failed lock_tt_gain, while the count and the correction still passed.
+     - Project rows lock_gain and lock_tt_gain, met at every corner in the sign-off run of commit 271c30f. The planted fault control_pin_open gave 0.0003 on a patched copy of the work tree of 2026-12-22 at tt and failed lock_tt_gain, while the count and the correction still passed.
    * - F6
      - The varactor gate bias and the bank drain bias come from vdd through a divider with a 38 MHz corner, about 0.36 GHz/V of pushing, so 10 mV of vdd noise at 10 MHz gives about 7 ps peak to peak.
      - misses ripple_jitter
      - Both biases are taken from vdda or the bandgap through filters.
-     - osc bench pushing at every corner, 48.1, 49.1 and 42.5 MHz/V from vdda and -21.2, -47.5 and -13.6 MHz/V from vdd. The ripple run behind ripple_jitter is not built, and the row stands in ``signoff/pending``.
+     - The osc bench prints pushing at every corner (48.1, 49.1 and 42.5 MHz/V from vdda and -21.2, -47.5 and -13.6 MHz/V from vdd in the runs of 00:53 to 01:54 UTC, before the three-group varactor, and 86.0 and 20.2 MHz/V at tt on commit 21ff165 in run ``build/docs/osc_tt``, schematic). The ripple run behind ripple_jitter is not built, and the row stands in ``signoff/pending``.
    * - F7
      - The crossover at tt is 4.50 MHz, on the bandwidth row's lower edge, and 2.8 to 8.0 MHz across bands and corners. The pump's current setting is not built.
      - misses bandwidth
-     - A 3-bit pump current (196 to 578 uA at tt), a code per band in ICP_TABLE, and the filter re-derived for 5.0 MHz at tt.
-     - Not met. The model bench gives 7.59 MHz at tt in band 17 and 1.17 to 10.8 MHz over the bands, because the table follows the window chord of the gain while the gain at lock differs from it by up to ten times. bandwidth stands in ``signoff/pending``.
+     - A 3-bit pump current (196 to 578 uA at tt), the filter re-derived for 5.0 MHz at tt, and a code per band in ICP_TABLE, generated by ``benches/icp_table.py`` from the model's crossover of each band at the control voltage that holds 16 GHz between the re-centring thresholds.
+     - Model bench, met at tt in the sign-off run of commit 271c30f (4.98 MHz). With the generated codes the model puts every band at 4.58 to 5.39 MHz on the parameter file that the table came from (Design failures, Loop model and pump table). The table must be generated again whenever the oscillator, the pump or the filter changes.
    * - F8
      - The comparator's window mode switches about 24 fF between a threshold and vctrl every ref/4 cycle. Running in lock it adds about 2 ps of static error and a 125 MHz spur of -46 to -50 dBc (estimate).
      - costs spur margin
@@ -141,7 +141,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The settling run's phase-domain block has no divider delay and no varactor load on vctrl, and its Kvco is a secant at 0.5 and 0.7 V, so the settling run and the model comparison are flattered.
      - misjudges model_agreement
      - Divider delay measured stage by stage in the probe run and applied through an all-pass, varactor load from the charge on a ramp, and Kvco as a symmetric difference of 30 mV either side of the lock voltage.
-     - Loop bench, model_agreement 18.6, 17.4 and 19.0 % at tt, slow and fast against at most 20.
+     - Loop bench, model_agreement, met at every corner in the sign-off run of commit 271c30f (it is not in ``signoff/pending``). The datasheet's figures (18.6, 17.4 and 19.0 % at tt, slow and fast against at most 20) are from the runs of 01:16 to 01:52 UTC.
    * - F11
      - Runs at a fixed 1.25 ps step take 42 steps a cycle at 19 GHz, below the 50 that frequency needs.
      - misjudges range rows
@@ -156,12 +156,12 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Wire loads are missing on the PFD outputs, most top-level nets, the filter's mid node and the reference path, and the pump bench drives nothing through them.
      - flatters skew
      - Estimated wire loads on the detector's latch and drive nets, the pump's internal nets, the reference buffer, every net between blocks of ``circuits/nakar.spice``, and the top-level nets of the pump bench's deck.
-     - Pump bench and loop bench. The filter's mid node has no separate wire load yet.
+     - Pump bench and loop bench. The filter's mid node carries 20 fF of wire in ``circuits/loop_filter.spice``.
    * - F14
      - The device-limit check covers the oscillator and its buffer only, not cml_div2 and out_buf.
      - damages a device unseen
      - Extend the check to the three cml_div2 stages and out_buf.
-     - osc bench, row osc_device_limits, at every corner over both transients. It was not run at the crossings, where ``vco_tb`` checks the oscillator and its buffer only.
+     - osc bench, row osc_device_limits, at every corner over both transients, met in the sign-off run of commit 271c30f. It was not run at the crossings, where ``vco_tb`` checks the oscillator and its buffer only.
    * - A1
      - With the window mode forbidden in lock, re-centring during the trim had no comparator. At fast an 8-code trial moves vctrl by 0.15 V, past 0.85 V, and the reading comes from a railed loop.
      - blocks calibration
@@ -171,22 +171,22 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - When re-centring steps a band in the middle of the search, the trim's zero jumps 5 to 11 codes while the bits already decided stay, so the search can end up to 11 codes off. osc_trim, holding band and vctrl, cannot show it.
      - misses trim_rule
      - Restart the search from the current code with steps of 8, 4, 2 and 1 after a band step, at most twice. osc_trim moves band and vctrl with the code as the loop does.
-     - Logic bench case band_step_restarts_search (C_S 27 against a zero at 27.62). osc_trim re-centres each reading and restarts as the logic does (tests in ``benches/lib/test_phase_noise.py``), and at tt it shows the band bouncing and fails.
+     - Logic bench case band_step_restarts_search (C_S 27 against a zero at 27.62). osc_trim re-centres each reading and restarts as the logic does (tests in ``benches/lib/test_phase_noise.py``). On the circuits of 01:05 UTC it showed the band bouncing at tt and failed. On the present netlist the tt search ends on code 15 in one band.
    * - A3
      - A kit flip-flop takes 0.38 ns from reset to output in the slow Liberty, so 0.25 ns of overlap at slow is out of reach with kit cells, and 0.45 to 0.49 ns with 6% mismatch gives 32 to 34 ps.
      - misses static_phase_error
      - A PFD of true single-phase latches with weak keepers and one OAI reset gate.
-     - Not shown at slow. ``benches/blocks/pfd_cp_tb.sp`` gives 205 ps of overlap at tt and 295 ps at the ss_cold crossing (pfd_overlap_crossings in ``signoff/pending``), and its slow and fast runs on the final netlist were not made. The pump bench's static error with 12 samples covers overlap times mismatch at every corner (at most 14.8 ps).
+     - Not met at slow. ``benches/crossings.sh pfd_cp_charge`` gives a reset overlap of 288 ps at slow, 286 ps at ss_cold and 284 ps at slow MOS with fast passives, over 0.25 ns, on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``). The pump bench's static error with 12 samples covers overlap times mismatch. Its worst was 14.8 ps at slow in the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, and in the sign-off run of commit 271c30f four of 36 samples gave no value, so static_phase_error stands in ``signoff/pending``.
    * - A4
      - Twenty kicks at three nodes for all 32 codes is 3.8 M points a corner, 32 to 64 minutes, against the 25-minute job cap.
      - breaks CI time
      - Kick one tank side and the emitter node at half the count, at a few codes interpolated between and checked at one more.
-     - Not met at slow. osc_trim cost 874 s at tt and 1,274 s at fast, and at slow it passed the 25-minute limit in a held-noise operating point.
+     - Not met. osc_trim printed 1,038 and 1,420 cpu_s at tt in the attempts of the third round, and its last runs at tt and slow passed signoff's 25-minute limit.
    * - A5
      - A temperature slope centred on 0.8 V lifts the gate bias past the varactor's 1.5 V gate-to-bulk limit at -40 C at fast, and the held code ends about 7 codes off at the far temperature end.
      - damages a device, costs phase noise
      - Hold the bias at 0.8 V at -40 C and let it fall with temperature. The drift bench prints the held code's phase-noise penalty at the far end.
-     - The gate bias is 0.796 to 0.801 V at -40 C at every process corner, and the osc bench's device-limit check at fast (0.146 V of margin, the tightest device now a tail switch) covers the varactor, and ``vco_tb`` keeps the varactor gate at or under 1.39 V at the four crossings. The drift bench does not print the phase-noise penalty yet.
+     - Partly met. The lowest group's gate bias is 0.796 to 0.801 V at -40 C at every process corner, and the two upper groups sit at 1.1 and 1.17 V with smaller coupling capacitors. Their peak read 1.415 V after a fast control step at fast in the oscillator alone (Design failures, Oscillator tuning, third round). The osc bench's device-limit check covers the varactors and is met at every corner in the sign-off run of commit 271c30f. The drift bench does not print the phase-noise penalty yet.
    * - Note, tail precharge
      - Switching eleven legs off at I1 shifts the tail reference, which a 10 kHz filter holds for about 16 us.
      - noted
@@ -196,4 +196,4 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The regulator's 5.8 us start-up at slow and the trim's retries take the cold-start budget to about 35 us of the 40 allowed, so the regulator must start within 3 us.
      - noted
      - A start-up branch in the LDO, no gate capacitor to vddh, and a 20 kohm bandgap filter.
-     - ``benches/ldo_start.sp`` gives 1.96, 2.38 and 2.10 us at tt, slow and fast and 2.07 to 2.28 us at the four crossings. The model bench adds any excess over the bias wait to cold_lock_us.
+     - ``benches/ldo_start.sp`` gives 2.19, 2.20 and 2.13 us at tt, slow and fast and 1.93 to 2.18 us at the four crossings (work tree of 05:29 UTC on commit 66fd5ed). The model bench adds any excess over the bias wait to cold_lock_us. In the sign-off run of commit 271c30f the regulator did not start in the pump bench's lock deck for one mismatch sample at slow (static_phase_error in ``signoff/pending``).

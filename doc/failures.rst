@@ -707,6 +707,11 @@ Pump table behind a changing oscillator
 
 The table follows the oscillator it was generated on, and the tree changed under it three times. The table from the run of 03:52 UTC (band 17, code 2, 5.13 MHz and 63.2 deg) gave 8.63 MHz and 54.7 deg on the tree of 05:37 UTC, where band 18 locked at 0.665 V with code 7. The table from the run of 06:05 UTC, which started while the C_S bank and tail inductor were being changed, gave band 18 code 3 on the tree of 06:14 UTC, for 5.78 MHz and 60.9 deg. The table from that run (parameter file of 06:18 UTC) gives band 18 code 2, and the run of 06:31 UTC reads 4.98 MHz and 61.5 deg at tt. The table must be regenerated whenever the oscillator, the pump or the filter changes.
 
+Band 19 above the bandwidth row on a later tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at tt on commit 21ff165 (``build/docs/model_tt``, model) reads 4.58 MHz and 61.9 deg in the lock band, but band 19 crosses over at 5.70 MHz with code 3, above 5.5 MHz, and band 17 at 4.54 MHz sits near the lower edge. The table still comes from the model bench run at tt of 06:34 UTC named in ``rtl/nakar_icp_table.svh``, and the pair's base coupling went from 40 to 33 fF after it. The table has not been generated again on the present oscillator.
+
 Tail table's I1 reading not settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -16,45 +16,30 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, one bloc
 
 ## Results
 
-Every figure below comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. They come from the sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) in a fresh clone of commit 1b70294, except that the model bench at slow stops on a singular matrix, first in its noise deck's operating point (mended since with a .nodeset) and then in the held-bias .noise run of the phase-noise estimate, so jitter, cold start and peaking have no slow figure. The logic's window decisions were lengthened from 5 to 16 cycles after that run, which adds about 3 us to every cold start (the model bench rerun at tt and fast on the final commits gives 33.5 and 36.0 us). Jitter is an estimate from simulated impulse sensitivity and .noise. A dash marks a row held at tt alone, and a blank figure one that was not produced.
+Every figure comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them. The last sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) was made on commit 271c30f, and the table gives each row's state in that run. A dash marks a row held at tt alone. Jitter and phase noise are estimates from simulated impulse sensitivity and .noise.
 
-| Row | Figure | tt | slow | fast | Limit | Run |
-|---|---|---|---|---|---|---|
-| range_low | lowest frequency of all bands (GHz) | 14.63 | 14.03 | 15.31 | at most 15.6 | osc bench, schematic |
-| range_high | highest frequency of all bands (GHz) | 18.38 | 17.68 | 19.12 | at least 16.4 | osc bench, schematic |
-| band_overlap | least overlap of adjacent bands (% of the local step) | 119.8 | 70.8 | 162.4 | at least 30 | osc bench, schematic |
-| osc_device_limits | least margin to a device's voltage limit (V) | 0.206 | 0.266 | 0.146 | at least 0 (project row) | osc bench, schematic |
-| trim_divide_ratio | cycles per feedback cycle at I1 and I2 | 32 | 32 | 32 | exactly 32 (project row) | osc bench, schematic |
-| temperature_hold | control-voltage margin with codes held over temperature (V) | 0.211 | **-0.164** | 0.205 | at least 0 | drift bench, schematic |
-| trim_rule | phase-noise penalty of the rule's code (dB) | not printed | not printed | not printed | at most 1.0 | osc_trim bench, schematic, estimate |
-| ref_spur | reference spur (dBc) | -55.2 | -51.7 | -57.7 | at most -40 | pump bench, schematic with phase-domain oscillator |
-| static_phase_error | static phase error with mismatch, worst of 12 samples (ps) | 8.27 | 14.79 | 8.25 | at most 25 | pump bench, schematic with phase-domain oscillator |
-| pump_settled | change of the static error over the read window (ps) | 0.24 | 0.93 | 0.18 | at most 3 (project row) | pump bench, schematic with phase-domain oscillator |
-| jitter | integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.42 | not measured | 0.29 | at most 1.5 | model bench, model, estimate |
-| jitter_stretch | the same | 0.42 | not measured | 0.29 | at most 1.0 (stretch) | model bench, model, estimate |
-| ripple_jitter | deterministic jitter for 20 mV at 10 MHz on vddh (ps) | | | | at most 1.0 | not built |
-| cold_start | cold start to lock, worst of three references (us) | 30.5 (33.5 with the 16-cycle wait) | not measured | 32.6 (36.0) | at most 40 | model bench, model; the figures in parentheses from `signoff sim` on commit f560cd9 |
-| bandwidth | open-loop unity-gain frequency (MHz) | **7.59** | - | - | 4.5 to 5.5 at tt | model bench, model |
-| phase_margin | phase margin (deg) | **59.5** | - | - | at least 60 at tt | model bench, model |
-| peaking | closed-loop peaking (dB) | 1.00 | not measured | 1.28 | at most 2 (stretch) | model bench, model |
-| lock_tt_settle | largest phase error, last 20 cycles (ps) | 7.5 | - | - | at most 25 | loop bench settling run, schematic with phase-domain oscillator |
-| lock_tt_count | oscillator cycles per feedback cycle | 32 | - | - | exactly 32 | loop bench ten-cycle run, schematic |
-| lock_tt_correction | vctrl change against prediction | 1.70 | - | - | 0.5 to 2 | loop bench ten-cycle run, schematic |
-| lock_tt_gain | feedback frequency change against Kvco times vctrl change | 0.80 | - | - | 0.5 to 2 (project row) | loop bench ten-cycle run, schematic |
-| lock_settle | largest phase error, last 20 cycles (ps) | 7.5 | 14.5 | 7.5 | at most 25 | loop bench settling run, schematic with phase-domain oscillator |
-| lock_count | oscillator cycles per feedback cycle | 32 | 32 | 32 | exactly 32 | loop bench ten-cycle run, schematic |
-| lock_correction | vctrl change against prediction | 1.70 | 1.33 | **2.45** | 0.5 to 2 | loop bench ten-cycle run, schematic |
-| lock_gain | feedback frequency change against Kvco times vctrl change | 0.80 | 0.69 | **0.478** | 0.5 to 2 (project row) | loop bench ten-cycle run, schematic |
-| model_agreement | largest model-to-settling-run difference after a phase step (% of the step) | 18.6 | 17.4 | 15.5 | at most 20 | loop bench, model against schematic |
-| power | both rails (mW) | 101.2 | - | - | at most 120 at tt | loop bench ten-cycle run, schematic |
-| logic_bench | failed cases | 0 | - | - | 0 | logic bench, model |
-| logic_cases | cases run | 19 | - | - | at least 6 | logic bench, model |
-| logic_reset | outputs unknown after reset | 0 | - | - | 0 | Icarus reset test |
-| flow_violations | detailed-route violations | | - | - | 0 | flow not set up |
-| setup_slack_slow, hold_slack_slow | slack at the slow Liberty with 5 % derate (ns) | | - | - | at least 0 | flow not set up |
-| setup_slack_fast, hold_slack_fast | slack at the fast Liberty with 5 % derate (ns) | | - | - | at least 0 | flow not set up |
+| Row | Limit | State in the sign-off run of 271c30f | Run |
+|---|---|---|---|
+| range_low, range_high, band_overlap | at most 15.6 GHz, at least 16.4 GHz, at least 30 % | met at every corner | osc bench, schematic |
+| osc_device_limits, trim_divide_ratio | at least 0 V of margin, exactly 32 (project rows) | met at every corner | osc bench, schematic |
+| temperature_hold | at least 0 V | met at tt and slow, **no value at fast** (the bench stops) | drift bench, schematic |
+| trim_rule | at most 1.0 dB | **not met**, no corner gives a rule code | osc_trim bench, schematic, estimate |
+| ref_spur, pump_settled | at most -40 dBc, at most 3 ps (project row) | met at every corner | pump bench, schematic with phase-domain oscillator |
+| static_phase_error | at most 25 ps, 12 mismatch samples a corner | **4 of 36 samples give no value**, the others meet it | pump bench, schematic with phase-domain oscillator |
+| jitter, jitter_stretch | at most 1.5 ps, at most 1.0 ps (stretch) | met at every corner | model bench, model, estimate |
+| ripple_jitter | at most 1.0 ps | **not built** | none |
+| cold_start | at most 40 us | met at every corner | model bench, model |
+| bandwidth, phase_margin | 4.5 to 5.5 MHz, at least 60 deg | met, 4.98 MHz and 61.5 deg | model bench, model, tt |
+| peaking | at most 2 dB (stretch) | met at every corner | model bench, model |
+| lock_tt_settle, lock_tt_count, lock_tt_correction, lock_tt_gain | at most 25 ps, exactly 32, 0.5 to 2, 0.5 to 2 | met | loop bench, schematic, tt |
+| lock_settle, lock_correction, lock_gain | at most 25 ps, 0.5 to 2, 0.5 to 2 | met at every corner | loop bench, schematic |
+| lock_count | exactly 32 | **31 at slow**, 32 at tt and fast | loop bench ten-cycle run, schematic |
+| model_agreement | at most 20 % | met at every corner | loop bench, model against schematic |
+| power | at most 120 mW | met | loop bench ten-cycle run, schematic, tt |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | met | logic bench on the loop model, Icarus reset test |
+| flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | none |
 
-Missed figures are in bold. The open rows are trim_rule (no corner gives a valid rule code), temperature_hold at slow, jitter and cold_start at slow (the model bench stops on a singular matrix there), ripple_jitter (the ripple run is not built), bandwidth and phase_margin at tt (the pump table follows the window chord of the oscillator gain, while the gain at lock differs from it by up to ten times), lock_correction and lock_gain at fast, and the routing and slack rows of the logic, whose OpenROAD flow is not set up. cold_start is met with a calibration failure flagged at tt, because f(I2) - f(I1) keeps one sign in the lock band. Open parts are the drawn oscillator core, the regulator's load-step droop, the comparator's window resolution, and four misses at the corner crossings (no feedback clock from the converter at ss with vdd 1.14 V, vdda 1.2 % low at 125 C with fast resistors, the comparator's trim mode at ss_cold, and the PFD's overlap at ss_cold). `signoff/pending` lists every open row and part, each with its reason. The datasheet (`doc/datasheet.rst`) holds the block figures, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts (the drawn oscillator core, the comparator's window resolution and its trim mode at ss_cold, the PFD's overlap at the slow-like crossings, and the CPU budget). The model bench at tt on commit 21ff165 (`build/docs/model_tt`, model) gives 4.58 MHz, 61.9 deg, a cold start of 30.5 us and 0.33 ps of jitter (estimate). The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
@@ -73,6 +58,8 @@ One sign-off bench at one corner, for example the oscillator at the slow corner:
     make bench BENCH=osc CORNER=slow
 
 A block testbench runs with `bash benches/blocks/run.sh DECK CORNER` (for example `bash benches/blocks/run.sh cmp_tb tt`), and one deck at a corner crossing with `bash benches/crossings.sh DECK CROSSING` (for example `bash benches/crossings.sh div_tb ss_cold`). Longer runs are make targets whose results are recorded in the datasheet, failures too: `make fi-sweep` (the oscillator's f(I) sweep), `make loop-single` (the whole transistor loop for 0.6 us) and `make trim-full` (osc_trim's full phase-noise sweep after a failed search). Each takes `CORNER=` and runs at tt by default.
+
+The datasheet's plots are drawn from run folders, for example `python3 doc/plots.py build/docs/model_tt/spec/model/tt --osc build/docs/osc_tt/spec/osc/tt --state "runs on 21ff165, clean work tree"` (needs matplotlib). The PNGs in `doc/` are generated files, committed with their generator. Those it draws name their runs in a footer.
 
 ## Contents
 
