@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import copy
+import itertools
 import math
 import re
 import subprocess
@@ -11,11 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 from bench import ROOT, BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
 from design import RECENTRE, WINDOW  # noqa: E402
-from osc import (BAND_SETTLE, END_READ, MID, TARGETS, band_settle, frequencies, segment,  # noqa: E402
-                 simulate, timed)
+from osc import (BAND_SETTLE, END_READ, MID, TARGETS, band_settle, coarse_plan, estimate, frequencies,  # noqa: E402
+                 print_settling, segment, simulate, timed)
 
 TEMPERATURES = {"cold": -40, "hot": 125}
-COARSE = (0, 16, 31)
 # the lock lies between the re-centring thresholds, and the tuning curve is close to linear beyond them
 POINTS = (RECENTRE[0], MID, RECENTRE[1])
 # a 0.15 V control step takes 0.3 ns at the bench's slew, then the varactor gates settle
@@ -32,6 +32,7 @@ def at_temperature(corner, tag):
     if count != 1:
         raise BenchError(f"the header has {count} .temp lines, one is needed")
     moved.header = header
+    moved.temp = TEMPERATURES[tag]
     (moved.rundir / "header.spice").write_text(header)
     moved.write_cells()
     moved.bias = bias_point(moved)
@@ -39,21 +40,30 @@ def at_temperature(corner, tag):
 
 
 def coarse_bands(corner):
-    plan, stop = timed([segment("band", band, MID, BAND_SETTLE + END_READ, BAND_SETTLE) for band in COARSE])
+    plan, stop = coarse_plan()
     wave, _ = simulate(corner, plan, stop, "coarse", [], corner.bias)
     frequencies(plan, wave)
     return {s["band"]: s["freq"] for s in plan}
 
 
-def estimate(coarse, target):
-    """Band code for the target at mid window, from 1/f^2 (the tank capacitance) between the coarse bands."""
-    codes = sorted(coarse)
-    load = [1 / coarse[b] ** 2 for b in codes]
-    wanted = 1 / target ** 2
-    for k in range(len(codes) - 1):
-        if min(load[k], load[k + 1]) <= wanted <= max(load[k], load[k + 1]):
-            return codes[k] + (wanted - load[k]) / (load[k + 1] - load[k]) * (codes[k + 1] - codes[k])
-    raise BenchError(f"{target / 1e9:.1f} GHz lies outside bands {codes[0]} to {codes[-1]} at mid window")
+def candidate_bands(coarse, targets):
+    """The two bands around each target's estimate, kept inside the bank.
+
+    They hold the lock nearest mid window at either temperature end, because a band's range spans several steps
+    and the drift over temperature is less than one.
+    """
+    bands = set()
+    for target in targets:
+        below = min(max(math.floor(estimate(coarse, target)), 0), 30)
+        bands |= {below, below + 1}
+    return sorted(bands)
+
+
+def visiting_order(bands):
+    """The order of the bands with the least settling, starting from any band."""
+    def cost(order):
+        return sum(band_settle(a, b) for a, b in zip(order, order[1:]))
+    return list(min(itertools.permutations(bands), key=cost))
 
 
 def tuning(corner, bands):
@@ -61,16 +71,17 @@ def tuning(corner, bands):
     band."""
     plan = []
     previous = None
-    for index, band in enumerate(bands):
+    for index, band in enumerate(visiting_order(bands)):
         points = POINTS if index % 2 == 0 else POINTS[::-1]
         settle = BAND_SETTLE if previous is None else band_settle(previous, band)
-        plan.append(segment("band", band, points[0], settle + END_READ, settle))
+        plan.append(segment("band", band, points[0], settle + END_READ, settle, after="band switch"))
         for vctrl in points[1:]:
-            plan.append(segment("band", band, vctrl, STEP_SETTLE + END_READ, STEP_SETTLE))
+            plan.append(segment("band", band, vctrl, STEP_SETTLE + END_READ, STEP_SETTLE, after="control step"))
         previous = band
     plan, stop = timed(plan)
     wave, _ = simulate(corner, plan, stop, "tuning", [], corner.bias)
     frequencies(plan, wave)
+    print_settling(plan, f" at {corner.temp:g} C")
     return {band: [next(s["freq"] for s in plan if s["band"] == band and s["vctrl"] == v) for v in POINTS]
             for band in bands}
 
@@ -95,13 +106,7 @@ def main():
 
         # candidate bands around each target, from a few bands at the cold end
         coarse = coarse_bands(corners["cold"])
-        candidates = set()
-        for target in TARGETS:
-            # the two bands around the estimate hold the lock nearest mid window at either end, because a band's
-            # range spans several steps and the drift over temperature is less than one
-            below = math.floor(estimate(coarse, target))
-            candidates |= {b for b in (below, below + 1) if 0 <= b <= 31}
-        bands = sorted(candidates)
+        bands = candidate_bands(coarse, TARGETS)
         curves = {tag: tuning(corner, bands) for tag, corner in corners.items()}
         for tag, curve in curves.items():
             for band in bands:

@@ -169,7 +169,19 @@ def operating_point(corner, deck, forced):
     op_deck = corner.rundir / f"{stem}_op.sp"
     op_deck.write_text(text)
     (corner.rundir / f"{stem}_nodeset.spice").write_text("")
-    log = ngspice(corner.rundir, str(op_deck), f"{stem}_op")
+    try:
+        log = ngspice(corner.rundir, str(op_deck), f"{stem}_op")
+    except BenchError as error:
+        # the settling deck's operating point can fail from the plain start (tt, once the bandgap's
+        # single-emitter side became four hbts), so a second try starts the regulator from the bias deck's values
+        prefix = "xtop." if re.search(r"(?m)^xtop\s", text) else ""
+        bias = corner.bias
+        start = (f".nodeset v({prefix}xbg.core)={bias['bias_core']:.6g} v({prefix}vbg)={bias['bias_vbg']:.6g} "
+                 f"v({prefix}vdda)={bias['bias_vdda']:.6g}")
+        text = re.sub(r"(?m)^(\.options .*)$", lambda match: match.group(1) + "\n" + start, text, count=1)
+        op_deck.write_text(text)
+        print(f"# {stem}: operating point retried from the regulator's bias values after: {error}")
+        log = ngspice(corner.rundir, str(op_deck), f"{stem}_op_retry")
     nodes = [(name, value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)
              if "#" not in name and not name.startswith("vforce")]
     if len(nodes) < 20:
@@ -229,10 +241,12 @@ def probe_top(corner):
 
 
 def probe(corner, fit):
-    """With the detector held off: the first feedback edge, the divider delay, and the drift over ten periods."""
-    # the first feedback edge comes within a period after the search starts, and ten more follow
+    """With the detector held off: the first settled feedback edge, the divider delay, and the drift over ten
+    periods from it."""
+    # the first feedback edge after the search starts is skipped, because the converter and the tspc stage are
+    # still starting: at slow that edge came 62 ps late, a whole oscillator cycle, and the first count was 31
     search = TR_ENABLE + 0.4 * PERIOD
-    tstop = search + (TR_CYCLES + 1) * PERIOD + TR_TAIL
+    tstop = search + (TR_CYCLES + 2) * PERIOD + TR_TAIL
     write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, 1.0, 1.0, tstop))
     probe_top(corner)
     operating_point(corner, "loop_probe.sp", {"xtop.vctrl": fit["v0"]})
@@ -240,8 +254,8 @@ def probe(corner, fit):
     wave = corner.rundir / "probe_wave.txt"
     threshold = corner.vdd / 2
     edges = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold, "--from", search,
-                    "--count", TR_CYCLES + 1)
-    fb_edges = [edges[f"edge_{k}_s"] for k in range(1, TR_CYCLES + 2)]
+                    "--count", TR_CYCLES + 2)
+    fb_edges = [edges[f"edge_{k}_s"] for k in range(2, TR_CYCLES + 3)]
 
     # stages from the feedback back to the oscillator, each input in the polarity that clocks it:
     # the tspc stages and the converter follow a rising input, a cml stage toggles when its clock pair falls

@@ -70,7 +70,8 @@ ikick1 xdiv.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick2 xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 * a small imbalance on the bases starts the oscillator, and leaves the supply to the regulator
-* the regulator held at its own operating point, which a large deck can miss
+* the regulator is held at the bias deck's point, since the operating point fails at slow without it
+* at slow, started from this deck's own nodeset instead, the transient began within 0.1 mv of that point
 .ic v(xvco.xcore.basep)=1.71 v(xvco.xcore.basen)=1.69
 + v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
 * trtol lets the 1.25 ps limit set most steps, 50 a carrier cycle

@@ -77,7 +77,7 @@ ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 .include loop_probe_nodeset.spice
 * dynamic TSPC nodes float at DC, so every node gets 1 Gohm to ground for the operating point
 * trtol lets the 1.25 ps limit set most steps, 50 a carrier cycle
-.options method=trap maxord=2 reltol=1e-4 rshunt=1e9 trtol=25
+.options method=trap maxord=2 rshunt=1e9 trtol=25
 .tran 1.25p {tstop} 0 1.25p
 
 .control

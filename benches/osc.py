@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
+import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import (BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost, pwl,  # noqa: E402
-                   write_params)
+from bench import (COST, BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost,  # noqa: E402
+                   pwl, write_params)
 from design import RATIO, RECENTRE, WINDOW  # noqa: E402
 from devices import difference, flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
 
@@ -17,14 +18,23 @@ START = 2.5e-9
 # a control step moves the ac-coupled varactor gates with time constants up to 0.25 ns
 SEGMENT = 1.6e-9
 SETTLE = 1.2e-9
-# local gain by symmetric difference, read on the way across the window in every band
+# local gain by symmetric difference, read on the way across the window
 KVCO_POINTS = (0.45, 0.6, 0.75)
 KVCO_HALF = 0.03
 STAIR = (WINDOW[0],) + tuple(round(v + d, 3) for v in KVCO_POINTS for d in (-KVCO_HALF, KVCO_HALF)) + (WINDOW[1],)
-# a read holds three whole cycles at the lowest band's 14 GHz
 STAIR_SETTLE = 0.3e-9
+# a read holds three whole cycles at the lowest band's 14 GHz
 STAIR_READ = 0.25e-9
 END_READ = 0.25e-9
+# the frequency in this span before a read, against the read, shows whether the settle was long enough
+SETTLE_CHECK = 0.25e-9
+# the stair runs in the bands around the coarse estimates for 15.6 and 16.4 GHz, where the loop can lock, and the
+# other bands are read at both window ends only
+COARSE = (0, 16, 31)
+STAIR_MARGIN = 3
+# a full-window step ramps for 1 ns at the slew below. With 0.4 ns more, the window ends read within 2.5 MHz of
+# the ends of a stair at tt.
+WINDOW_SETTLE = 1.4e-9
 # vctrl slews at 0.5 V/ns at most, because a faster step pushes the high-bias varactor gates past 1.5 V before
 # they recover, which the loop's own slew never does
 VCTRL_SLEW = 0.5e9
@@ -36,6 +46,10 @@ ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9
 EDGE = 20e-12
+# The truncation tolerance lets the sweep's step reach its 1 ps bound, which takes a third of the time points. At
+# fast and -40 C the bands then read 1.5 to 4.5 MHz lower than with the default of 7, which itself reads 6.5 to
+# 8 MHz below a 0.5 ps bound. The divide count keeps the default, because its chain stalled once at a longer step.
+SWEEP_OPTIONS = ".options trtol=25\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
 # supply steps downwards keep every rail inside its range
@@ -71,7 +85,7 @@ ikick3 xdiv3.mp 0 {KICK}
 
 def segment(kind, band, vctrl, length, settle, **extra):
     entry = dict(kind=kind, band=band, cs=CS_MID, tsel=3, vctrl=vctrl, pre=0, vdd_step=0.0, vdda_step=0.0,
-                 length=length, settle=settle)
+                 length=length, settle=settle, after=kind)
     entry.update(extra)
     return entry
 
@@ -91,8 +105,44 @@ def band_settle(previous, band):
     return ON_SETTLE
 
 
-def sweep_plan():
-    """Every band at both window ends, the trim bank, pushing and the tail settings at band 16."""
+def switch_name(previous, band):
+    turned_off = previous & ~band
+    if turned_off:
+        return f"band bit {turned_off.bit_length() - 1} off"
+    return f"band bit {(band & ~previous).bit_length() - 1} on"
+
+
+def coarse_plan():
+    return timed([segment("band", band, MID, BAND_SETTLE + END_READ, BAND_SETTLE) for band in COARSE])
+
+
+def estimate(coarse, target):
+    """Band code for the target at mid window, from 1/f^2 (the tank capacitance) between the coarse bands.
+
+    Beyond the outer coarse bands the nearest pair is extrapolated, because a target just past the end band at mid
+    window still locks in that band a little off mid window.
+    """
+    codes = sorted(coarse)
+    if len(codes) < 2 or min(coarse.values()) <= 0:
+        raise BenchError("the coarse run needs two bands with a positive frequency")
+    load = [1 / coarse[b] ** 2 for b in codes]
+    if any(b <= a for a, b in zip(load, load[1:])):
+        raise BenchError("the coarse bands do not fall in frequency with the code")
+    wanted = 1 / target ** 2
+    k = max(0, min(len(codes) - 2, bisect.bisect_left(load, wanted) - 1))
+    return codes[k] + (wanted - load[k]) / (load[k + 1] - load[k]) * (codes[k + 1] - codes[k])
+
+
+def stair_bands(coarse):
+    """Bands from STAIR_MARGIN above the estimate for the top target to STAIR_MARGIN below that for the bottom one."""
+    first = math.floor(estimate(coarse, TARGETS[-1])) - STAIR_MARGIN
+    last = math.floor(estimate(coarse, TARGETS[0])) + 1 + STAIR_MARGIN
+    return set(range(max(first, 0), min(last, 31) + 1))
+
+
+def sweep_plan(stair_set=frozenset(range(32))):
+    """Every band at both window ends with the stair in stair_set, the trim bank, pushing and the tail settings at
+    band 16."""
     plan = []
     previous = 0
     for step in range(32):
@@ -100,10 +150,15 @@ def sweep_plan():
         settle = band_settle(previous, band) if step else BAND_SETTLE
         # the control voltage runs up and down on alternate bands, so that it never steps with the band
         stair = STAIR if step % 2 == 0 else STAIR[::-1]
-        plan.append(segment("band", band, stair[0], settle + END_READ, settle))
-        for vctrl in stair[1:-1]:
-            plan.append(segment("band", band, vctrl, STAIR_SETTLE + STAIR_READ, STAIR_SETTLE))
-        plan.append(segment("band", band, stair[-1], STAIR_SETTLE + END_READ, STAIR_SETTLE))
+        plan.append(segment("band", band, stair[0], settle + END_READ, settle, after=switch_name(previous, band)
+                            if step else "start"))
+        if band in stair_set:
+            for vctrl in stair[1:-1]:
+                plan.append(segment("band", band, vctrl, STAIR_SETTLE + STAIR_READ, STAIR_SETTLE))
+            plan.append(segment("band", band, stair[-1], STAIR_SETTLE + END_READ, STAIR_SETTLE))
+        else:
+            plan.append(segment("band", band, stair[-1], WINDOW_SETTLE + END_READ, WINDOW_SETTLE,
+                                after="window step"))
         previous = band
     for cs in (0, 31, CS_MID):
         plan.append(segment("cs", 16, MID, SEGMENT - SETTLE + BAND_SETTLE, BAND_SETTLE, cs=cs))
@@ -176,9 +231,9 @@ def checked_devices(corner, chain):
     return dict(devices=devices, pairs=pairs, npn_ce=npn_ce, nets=nets)
 
 
-def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN, step=STEP):
+def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN, step=STEP, options=SWEEP_OPTIONS):
     (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
-    (corner.rundir / "osc_chain.spice").write_text(chain)
+    (corner.rundir / "osc_chain.spice").write_text(chain + options)
     write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop, "tstep": step})
     wave = corner.rundir / f"osc_{tag}_tank.txt"
     nets_wave = corner.rundir / f"osc_{tag}_nets.txt"
@@ -193,15 +248,47 @@ def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN, step=STEP):
     if nets:
         control += f"wrdata {nets_wave.name} {net_signals}\n"
     (corner.rundir / "osc_control.spice").write_text(control + "quit\n.endc\n")
+    spent = COST["seconds"]
     ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
     for path in (wave, nets_wave) if nets else (wave,):
         if not path.exists():
             raise BenchError(f"ngspice wrote no {path.name}")
+    print_segment_cost(tag, plan, stop, wave, COST["seconds"] - spent)
     return wave, nets_wave
 
 
-def sliced(wave, plan):
-    """One small copy of the waveform per segment, so that each measure reads its own window only."""
+def segment_cost(plan, stop, times, seconds):
+    """Simulated time and transient seconds of each kind of segment, split into settle and read, from the share of
+    written time points that falls in each."""
+    edges = [(0.0, "start", "settle")]
+    for entry in plan:
+        edges.append((entry["start"], entry["kind"], "settle"))
+        edges.append((entry["start"] + entry["settle"], entry["kind"], "read"))
+    edges.append((stop, None, None))
+    if not times or any(b[0] < a[0] for a, b in zip(edges, edges[1:])):
+        raise BenchError("segment cost: no time points or a plan that runs backwards")
+    table = {}
+    for (begin, kind, part), (end, _, _) in zip(edges, edges[1:]):
+        points = bisect.bisect_left(times, end) - bisect.bisect_left(times, begin)
+        row = table.setdefault((kind, part), [0.0, 0, 0.0])
+        row[0] += end - begin
+        row[1] += points
+    for row in table.values():
+        row[2] = seconds * row[1] / len(times)
+    return table
+
+
+def print_segment_cost(tag, plan, stop, wave, seconds):
+    with open(wave) as source:
+        source.readline()
+        times = [float(row.split(None, 1)[0]) for row in source]
+    for (kind, part), (length, points, spent) in segment_cost(plan, stop, times, seconds).items():
+        print(f"# cost of {tag} {kind} {part}: {length * 1e9:.1f} ns, {points} points, {spent:.0f} s")
+
+
+def sliced(wave, plan, lead=0.0):
+    """One small copy of the waveform per segment, so that each measure reads its own window only, from lead ahead
+    of the read or the segment's start, whichever is later."""
     folder = wave.parent / f"{wave.stem}_slices"
     folder.mkdir(exist_ok=True)
     with open(wave) as source:
@@ -210,7 +297,7 @@ def sliced(wave, plan):
     times = [float(row.split(None, 1)[0]) for row in rows]
     paths = []
     for index, entry in enumerate(plan):
-        begin = bisect.bisect_left(times, entry["start"] + entry["settle"]) - 1
+        begin = bisect.bisect_left(times, entry["start"] + entry["settle"] - min(lead, entry["settle"])) - 1
         end = bisect.bisect_right(times, entry["start"] + entry["length"]) + 1
         path = folder / f"{index}.txt"
         path.write_text(header + "".join(rows[max(begin, 0):end]))
@@ -219,12 +306,15 @@ def sliced(wave, plan):
 
 
 def frequencies(plan, wave):
-    for entry, part in zip(plan, sliced(wave, plan)):
+    for entry, part in zip(plan, sliced(wave, plan, SETTLE_CHECK)):
         begin = entry["start"] + entry["settle"]
         end = entry["start"] + entry["length"]
         figures = measure("freq", part, "v(tankp)-v(tankn)", "--from", begin, "--to", end)
         entry["freq"] = figures["freq_hz"]
         entry["spread"] = figures["period_spread_s"]
+        if entry["settle"] >= 2 * SETTLE_CHECK:
+            before = measure("freq", part, "v(tankp)-v(tankn)", "--from", begin - SETTLE_CHECK, "--to", begin)
+            entry["moving"] = entry["freq"] - before["freq_hz"]
         half = (begin + end) / 2
         first = measure("extremes", part, "v(tankp)-v(tankn)", "--from", begin, "--to", half)
         last = measure("extremes", part, "v(tankp)-v(tankn)", "--from", half, "--to", end)
@@ -232,6 +322,18 @@ def frequencies(plan, wave):
         buffer = measure("extremes", part, "v(bufp)-v(bufn)", "--from", half, "--to", end)
         entry["buffer"] = (buffer["max_1"] - buffer["min_1"]) / 4
         entry["amplitude_change"] = abs((last["max_1"] - last["min_1"]) / (first["max_1"] - first["min_1"]) - 1)
+
+
+def print_settling(plan, where=""):
+    groups = {}
+    for entry in plan:
+        if "moving" in entry:
+            groups.setdefault(entry["after"], []).append(entry["moving"])
+    for after, moves in groups.items():
+        moves.sort(key=abs)
+        print(f"# settle check after a {after}{where}: the read differs from the {SETTLE_CHECK * 1e9:.2f} ns "
+              f"before it by {moves[len(moves) // 2] / 1e6:+.2f} MHz at the median and {moves[-1] / 1e6:+.2f} MHz "
+              f"at most, over {len(moves)} segments")
 
 
 def supply(wave, name, entry):
@@ -256,16 +358,24 @@ def crossing(curve, target):
 
 
 def lock_points(curve):
-    """For each target, the band whose crossing lies nearest mid window, and that crossing."""
+    """For each target, the band whose crossing lies nearest mid window, and that crossing.
+
+    curve may hold a run of bands only. The crossing moves up with the code, so the band found is the nearest of
+    all 32 when both its neighbours are in the run.
+    """
     locks = {}
     for target in TARGETS:
         best = None
-        for band in range(32):
+        for band in sorted(curve):
             vctrl = crossing(curve[band], target)
             if vctrl is not None and (best is None or abs(vctrl - MID) < abs(best[1] - MID)):
                 best = (band, vctrl)
         if best is None:
             raise BenchError(f"no band reaches {target / 1e9:.1f} GHz inside the control window")
+        missing = [b for b in (best[0] - 1, best[0] + 1) if 0 <= b <= 31 and b not in curve]
+        if missing:
+            raise BenchError(f"band {best[0]} holds {target / 1e9:.1f} GHz nearest mid window, but band "
+                             f"{missing[0]} was read at the window ends only")
         locks[target] = best
     return locks
 
@@ -303,31 +413,42 @@ def main():
         carrier_devices = checked_devices(corner, FULL_CHAIN)
         bias = bias_point(corner)
 
+        # bands where the loop can lock, from three bands at mid window
+        plan, stop = coarse_plan()
+        wave, _ = simulate(corner, plan, stop, "coarse", [], bias)
+        frequencies(plan, wave)
+        coarse = {s["band"]: s["freq"] for s in plan}
+        stair_set = stair_bands(coarse)
+        print("# coarse: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in coarse.items())
+              + f" at {MID:.2f} V, local gain read in bands {min(stair_set)} to {max(stair_set)}")
+
         # band sweep, trim bank, pushing and tail settings
-        plan, stop = sweep_plan()
+        plan, stop = sweep_plan(stair_set)
         wave, sweep_nets = simulate(corner, plan, stop, "sweep", sweep_devices["nets"], bias)
         frequencies(plan, wave)
+        print_settling(plan)
 
         bands = [s for s in plan if s["kind"] == "band"]
         curve = {b: {s["vctrl"]: s["freq"] for s in bands if s["band"] == b} for b in range(32)}
         low = {b: curve[b][WINDOW[0]] for b in range(32)}
         high = {b: curve[b][WINDOW[1]] for b in range(32)}
         kvco = {b: (high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)}
-        local = {b: local_gain(curve[b]) for b in range(32)}
+        local = {b: local_gain(curve[b]) for b in sorted(stair_set)}
+        unread = [math.nan] * len(KVCO_POINTS)
         with open(corner.rundir / "osc_bands.csv", "w") as table:
             table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v,"
                         + ",".join(f"kvco_{v:.2f}_hz_per_v" for v in KVCO_POINTS) + "\n")
             for band in range(32):
                 table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e},"
-                            + ",".join(f"{k:.6e}" for k in local[band]) + "\n")
+                            + ",".join(f"{k:.6e}" for k in local.get(band, unread)) + "\n")
         for band in range(32):
-            if high[band] <= low[band] or min(local[band]) <= 0:
+            if high[band] <= low[band] or (band in local and min(local[band]) <= 0):
                 raise BenchError(f"band {band}: frequency does not rise with vctrl "
                                  f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
             print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz, "
-                  f"{kvco[band] / 1e6:.0f} MHz/V over the window, "
-                  + " / ".join(f"{k / 1e6:.0f}" for k in local[band]) + " MHz/V at "
-                  + " / ".join(f"{v:.2f}" for v in KVCO_POINTS) + " V")
+                  f"{kvco[band] / 1e6:.0f} MHz/V over the window"
+                  + (", " + " / ".join(f"{k / 1e6:.0f}" for k in local[band]) + " MHz/V at "
+                     + " / ".join(f"{v:.2f}" for v in KVCO_POINTS) + " V" if band in local else ""))
 
         # adjacent bands, a higher code sits lower
         overlaps = []
@@ -376,7 +497,7 @@ def main():
             print(f"pushing_{name}_mhz_per_v = {pushing / 1e6:.4g}")
 
         # divide count near the range ends
-        locks = lock_points(curve)
+        locks = lock_points({b: curve[b] for b in local})
         for target, (band, vctrl) in locks.items():
             print(f"# {target / 1e9:.1f} GHz: band {band} at vctrl {vctrl:.3f} V on its measured curve")
         band16, _ = locks[16.0e9]
@@ -384,14 +505,14 @@ def main():
         print(f"kvco_16ghz_mhz_per_v = {kvco[band16] / 1e6:.4g}")
         for vctrl, gain in zip(KVCO_POINTS, local[band16]):
             print(f"kvco_16ghz_{round(100 * vctrl):03d}_mhz_per_v = {gain / 1e6:.4g}")
-        spreads = {b: max(local[b]) / min(local[b]) for b in range(32)}
+        spreads = {b: max(local[b]) / min(local[b]) for b in local}
         worst = max(spreads, key=spreads.get)
         print(f"# largest local gain over least at {', '.join(f'{v:.2f}' for v in KVCO_POINTS)} V: "
               f"band {worst}, table in osc_bands.csv")
         print(f"kvco_spread = {spreads[worst]:.4g}")
         carrier, stop = carrier_plan(locks)
         carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
-                                              FULL_CHAIN)
+                                              FULL_CHAIN, options="")
         frequencies(carrier, carrier_wave)
 
         counts = []

@@ -24,7 +24,10 @@ OFFSET_HZ = 1e5
 SEARCH_STEP = 1.0e-12
 SEARCH_LENGTH = 2.5e-9
 SEARCH_FROM = 1.7e-9
-TUNE_POINTS = (0.35, 0.5, 0.6, 0.7, 0.85)
+TUNE_POINTS = (0.5, 0.6, 0.7)
+# the I3 curve's window ends place only the noise sweep's codes, so they are run after a search that passed,
+# or at once when the lock voltage lies outside the inner points
+TUNE_EDGES = (0.35, 0.85)
 # I1 is tuned over the re-centring window only, and every trim reading adds a point
 TUNE_POINTS_I1 = (0.45, 0.6, 0.75)
 CALIBRATION_CODES = (0, 8, 16, 24, 31)
@@ -53,6 +56,11 @@ SWEEP_STEP = 1.25e-12
 SWEEP_START = 1.5e-9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
+
+# nominal time points (length over step) of all transients of a corner together. The search and its checks
+# take up to about 340,000 and the noise sweep about 150,000 more, so a search that restarts fails here rather
+# than at signoff's time limit.
+POINT_LIMIT = 500_000
 
 SPREAD_CODES = (0, 16, 31)
 HALF_CHECK_CODE = 16
@@ -117,6 +125,24 @@ def slope(curve, vctrl):
     return (f2 - f1) / (v2 - v1) + a * (2 * vctrl - v1 - v2)
 
 
+def rising(curve, tail, band):
+    if any(f2 <= f1 for (_, f1), (_, f2) in zip(curve, curve[1:])):
+        raise BenchError(f"the tuning curve at {tail} in band {band} does not rise with vctrl: "
+                         + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in curve))
+    return curve
+
+
+def add_edges(oscillator, bias, curves, band):
+    """Adds the window ends to the I3 tuning curve (or curves) where they are missing."""
+    missing = [v for v in TUNE_EDGES if all(abs(v - point[0]) > 1e-9 for point in curves[0])]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {v: pool.submit(hold_run, oscillator, bias, band, CS_START, v, f"tune_i3_{v:.2f}") for v in missing}
+        points = [(v, job.result()) for v, job in jobs.items()]
+    for curve in curves:
+        curve[:] = rising(sorted(curve + points), "I3", band)
+    return points
+
+
 def calibrate(oscillator, bias, band, seen):
     """Tuning curves at code 16 at I3 and I1, and the frequency shift of each code against code 16, so that
     each reading can be taken at the control voltage that holds the target, as the loop holds it."""
@@ -128,10 +154,11 @@ def calibrate(oscillator, bias, band, seen):
         curves = {"I3": sorted([(v, job.result()) for v, job in high.items()] + [(MIDDLE, seen[band])]),
                   "I1": sorted((v, job.result()) for v, job in low.items())}
     for tail, curve in curves.items():
-        if any(f2 <= f1 for (_, f1), (_, f2) in zip(curve, curve[1:])):
-            raise BenchError(f"the tuning curve at {tail} in band {band} does not rise with vctrl: "
-                             + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in curve))
+        rising(curve, tail, band)
     vctrl = inverse(curves["I3"], TARGET)
+    if not TUNE_POINTS[0] <= vctrl <= TUNE_POINTS[-1]:
+        add_edges(oscillator, bias, [curves["I3"]], band)
+        vctrl = inverse(curves["I3"], TARGET)
     if not WINDOW[0] <= vctrl <= WINDOW[1]:
         raise BenchError(f"band {band} reaches {TARGET / 1e9:.3f} GHz only at vctrl {vctrl:.3f} V")
 
@@ -284,6 +311,13 @@ def one_code_signal(readings):
     return (b["difference"] - a["difference"]) / (b["code"] - a["code"])
 
 
+def drift_share(readings, lsb):
+    """Largest change between the two I1 readings of a code, against the one-code signal."""
+    if not readings or not lsb or lsb <= 0:
+        raise BenchError("no readings or no one-code signal to judge the drift against")
+    return max(abs(r["drift"]) for r in readings) / lsb
+
+
 def tail_sweep(corner, bias, places):
     """Frequency and tail current at I3 for every code, each at the band and control voltage that hold the
     target there, with 16 and with 15 legs."""
@@ -409,6 +443,8 @@ def main():
     args = parser.parse_args()
     # two corners can share the two simulator slots of one job
     pn.SLOTS = threading.BoundedSemaphore(int(os.environ.get("OSC_TRIM_SLOTS", pn.WORKERS)))
+    # the full sweep for the record runs outside signoff and is not bounded
+    pn.POINT_LIMIT = None if args.full else POINT_LIMIT
     corner = Corner(args.corner, "osc_trim")
     problems = []
     try:
@@ -442,7 +478,6 @@ def main():
         period = 1 / TARGET
         abandon = threading.Event()
         background = ThreadPoolExecutor(max_workers=1)
-        places, unplaced = placed_codes(calibration, band)
         search = trim_search(read_low, place_low)
         for read in search["readings"]:
             print(f"# trim reading at code {read['code']}, band {read['band']}, vctrl {read['vctrl']:.4f} V: "
@@ -455,46 +490,55 @@ def main():
         # without a rule code the row has no figure, so the phase-noise sweep would only cost time
         if search["failure"] and not args.full:
             raise BenchError(search["failure"])
-        trim_band = search.get("band") or band
-        if trim_band != band:
-            places, unplaced = placed_codes(calibration, trim_band)
-        for code, placed in unplaced:
-            print(f"# code {code}: re-centring fails at I3, taken in band {placed[0]} at vctrl {placed[1]:.3f} V")
 
-        # the rule's step check beside the sweep, two simulator processes at most
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            rule = None
-            if search["failure"]:
-                problems.append(search["failure"])
-            else:
-                rule = min(max(search["final"] + CS_OFFSET, 0), 31)
-                at, vctrl = place_low(rule)
-                half_job = pool.submit(reading, oscillator, bias, at, rule, vctrl, TRIM_STEP / 2,
-                                       f"rule_cs{rule:02d}_half_step")
-                done = {r["code"]: r for r in search["readings"] if r["band"] == at}
-                full = done.get(rule) or reading(oscillator, bias, at, rule, vctrl, TRIM_STEP, f"rule_cs{rule:02d}")
-                half = half_job.result()
-
-        if rule is not None:
+        # the drift of the search's own readings is judged before the half-step run, which costs two readings
+        rule = None
+        if search["failure"]:
+            problems.append(search["failure"])
+        else:
+            rule = min(max(search["final"] + CS_OFFSET, 0), 31)
             lsb = one_code_signal(search["readings"])
             if lsb is None or lsb <= 0:
                 problems.append("the readings give no one-code signal of the expected sign")
+            elif place_low(rule) is None:
+                problems.append(f"re-centring finds no band for the rule's code {rule}")
             else:
+                at, vctrl = place_low(rule)
                 print(f"one_code_signal_mhz = {lsb / 1e6:.4g}")
-                print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', full['vctrl']) * 1e3:.4g}")
-                drift = max(abs(r["drift"]) for r in search["readings"] + [full, half]) / lsb
-                print(f"reading_drift_lsb = {drift:.3g}")
-                if drift >= DRIFT_SHARE:
+                print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', vctrl) * 1e3:.4g}")
+                drift = drift_share(search["readings"], lsb)
+                if drift >= DRIFT_SHARE and not args.full:
+                    print(f"reading_drift_lsb = {drift:.3g}")
                     problems.append(f"the two I1 readings of a code differ by {drift:.2f} of the one-code signal")
-                moved = abs(half["difference"] - full["difference"]) / lsb
-                print(f"# at code {rule}: f(I2) - f(I1) {full['difference'] / 1e6:+.4f} MHz at "
-                      f"{TRIM_STEP * 1e12:g} ps, {half['difference'] / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps")
-                print(f"half_step_change_lsb = {moved:.3g}")
-                if moved >= CONVERGENCE_SHARE:
-                    problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
+                else:
+                    done = {r["code"]: r for r in search["readings"] if r["band"] == at}
+                    with ThreadPoolExecutor(max_workers=2) as pool:
+                        half_job = pool.submit(reading, oscillator, bias, at, rule, vctrl, TRIM_STEP / 2,
+                                               f"rule_cs{rule:02d}_half_step")
+                        full = done.get(rule) or reading(oscillator, bias, at, rule, vctrl, TRIM_STEP,
+                                                         f"rule_cs{rule:02d}")
+                        half = half_job.result()
+                    drift = drift_share(search["readings"] + [full, half], lsb)
+                    print(f"reading_drift_lsb = {drift:.3g}")
+                    if drift >= DRIFT_SHARE:
+                        problems.append(f"the two I1 readings of a code differ by {drift:.2f} of the one-code signal")
+                    moved = abs(half["difference"] - full["difference"]) / lsb
+                    print(f"# at code {rule}: f(I2) - f(I1) {full['difference'] / 1e6:+.4f} MHz at "
+                          f"{TRIM_STEP * 1e12:g} ps, {half['difference'] / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps")
+                    print(f"half_step_change_lsb = {moved:.3g}")
+                    if moved >= CONVERGENCE_SHARE:
+                        problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
 
         if problems and not args.full:
             raise BenchError("; ".join(problems))
+
+        edges = add_edges(oscillator, bias, [calibration["curves"]["I3"], calibration["tuned"]["I3"]], band)
+        if edges:
+            print(f"# tuning at I3, code {CS_START}, window ends: "
+                  + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in sorted(edges)))
+        places, unplaced = placed_codes(calibration, search.get("band") or band)
+        for code, placed in unplaced:
+            print(f"# code {code}: re-centring fails at I3, taken in band {placed[0]} at vctrl {placed[1]:.3f} V")
 
         # the sweep's own frequencies moved each code's control voltage onto the target for the kicked runs
         spread_result = background.submit(sweep_and_spread, corner, oscillator, bias, calibration, places, period,

@@ -36,6 +36,10 @@ MAX_STEP = 40e-12
 # the mean error may move by this much between the two halves of the read window
 SETTLED_PS = 3.0
 
+# the bandgap comes first in both decks and draws the same mismatch, while the LDO draws its own in each
+VBG_MATCH = 0.01
+VDDA_RANGE = (2.4, 2.6)
+
 # filter: crossover at tt, and x = wc/wz = wp/wc
 CROSSOVER = 5.0e6
 RATIO_X = 5.0
@@ -180,10 +184,55 @@ def gains(corner):
     return ends, load
 
 
+def regulator_start(path, bias):
+    """The regulator's first point in a lock deck, which must be the bias deck's bandgap solution and a working LDO."""
+    columns = read_columns(path, ["v(vbg)", "v(vdda)"])
+    vbg, vdda = columns["v(vbg)"][0], columns["v(vdda)"][0]
+    if abs(vbg - bias["bias_vbg"]) > VBG_MATCH or not VDDA_RANGE[0] < vdda < VDDA_RANGE[1]:
+        raise BenchError(f"the regulator did not start in {Path(path).name}: vbg {vbg:.4f} V against "
+                         f"{bias['bias_vbg']:.4f} V alone, vdda {vdda:.4f} V")
+    return vbg, vdda
+
+
 def pump_run(corner, params, tag):
     write_params(corner.rundir, "pump_params.spice", {**corner.bias, **params})
-    ngspice(corner.rundir, "pump_lock.sp", tag)
-    return corner.rundir / "pump_wave.txt"
+    guide = corner.rundir / "pump_guide.spice"
+    guide.write_text("\n")
+    try:
+        ngspice(corner.rundir, "pump_lock.sp", tag)
+    except BenchError as error:
+        if "op failed" not in str(error):
+            raise
+        # the same run with the regulator led towards the bias deck's point, checked below like the first
+        guide.write_text(".nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}\n")
+        ngspice(corner.rundir, "pump_lock.sp", f"{tag}_guided")
+    wave = corner.rundir / "pump_wave.txt"
+    regulator_start(wave, corner.bias)
+    return wave
+
+
+def balanced_phase(points, nominal):
+    """Phase of zero net charge from (phase, charge) balances, and whether a measured slope gave it.
+
+    Two balances that bracket zero are interpolated, and so is a pair whose slope lies within a factor 2 of the
+    pump's own (nominal, charge per cycle of phase). Otherwise the step is taken at the nominal slope from the
+    balance nearest zero, since a flat stretch of the charge curve would send the secant far off.
+    """
+    if not points:
+        raise BenchError("no charge balance to start from")
+    bracketing = [(abs(b[0] - a[0]), a, b) for index, a in enumerate(points) for b in points[index + 1:]
+                  if a[1] * b[1] < 0]
+    if bracketing:
+        _, a, b = min(bracketing)
+        return a[0] - a[1] * (b[0] - a[0]) / (b[1] - a[1]), True
+    if len(points) >= 2:
+        a, b = points[-2], points[-1]
+        if b[0] != a[0]:
+            slope = (b[1] - a[1]) / (b[0] - a[0])
+            if 0.5 <= slope / nominal <= 2.0:
+                return b[0] - b[1] / slope, True
+    nearest = min(points, key=lambda point: abs(point[1]))
+    return nearest[0] - nearest[1] / nominal, False
 
 
 def lock_end(corner, side, vlock, kvco, load, code):
@@ -201,12 +250,15 @@ def lock_end(corner, side, vlock, kvco, load, code):
         return -power["power_clamp_mw"] * 1e-3 * PERIOD
 
     # up charge means the feedback lags, and a larger phase moves its edge earlier
-    # a second balance at the first estimate gives the pump's own slope, then the secant
+    nominal = -design.ICP_PER_CODE[code] / design.FREF
     charge = balance(0.0, f"balance_{side}")
-    theta = charge / design.ICP_PER_CODE[code] * design.FREF
-    second = balance(theta, f"balance_{side}_2")
-    if second != charge:
-        theta -= second * theta / (second - charge)
+    points = [(0.0, charge)]
+    theta, _ = balanced_phase(points, nominal)
+    points.append((theta, balance(theta, f"balance_{side}_2")))
+    theta, measured = balanced_phase(points, nominal)
+    if not measured:
+        points.append((theta, balance(theta, f"balance_{side}_3")))
+        theta, _ = balanced_phase(points, nominal)
 
     tstop = TREF + (LOCK_CYCLES + 0.25) * PERIOD
     wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta, "tmax": MAX_STEP, "tstop": tstop},
@@ -269,12 +321,16 @@ def icp_plan(kvcos, load):
 def icp_table(path):
     """Prints the code table and filter from the osc bench's band table at tt."""
     rows = Path(path).read_text().splitlines()
-    if not rows or rows[0].split(",") != ["band", "f_low_hz", "f_high_hz", "kvco_hz_per_v"]:
+    # the local-gain columns after the fourth are read by no one here
+    if not rows or rows[0].split(",")[:4] != ["band", "f_low_hz", "f_high_hz", "kvco_hz_per_v"]:
         raise BenchError(f"{path} is not an osc_bands.csv")
+    width = len(rows[0].split(","))
     kvcos = {}
     for row in rows[1:]:
-        band, _, _, kvco = row.split(",")
-        kvcos[int(band)] = float(kvco)
+        fields = row.split(",")
+        if len(fields) != width:
+            raise BenchError(f"{path}: a row of {len(fields)} fields under a header of {width}")
+        kvcos[int(fields[0])] = float(fields[3])
     if sorted(kvcos) != list(range(32)) or min(kvcos.values()) <= 0:
         raise BenchError(f"{path} does not hold a positive gain for each of the 32 bands")
     gains = [kvcos[band] for band in range(32)]
@@ -342,6 +398,32 @@ def self_test():
         except BenchError:
             return
         failures.append(f"{name}: accepted")
+
+    # balances in fC against phase in cycles of fref, with the nominal slope of 257 uA at 500 MHz
+    nominal = -514.0
+    theta, measured = balanced_phase([(0.0, -1.484)], nominal)
+    check("first step at the nominal slope", theta * 1e3, -1.484 / 514.0 * 1e3, 1e-9)
+    check("first step is not measured", float(measured), 0.0, 0)
+    theta, measured = balanced_phase([(0.0, -2.0), (-0.004, 0.2)], nominal)
+    check("bracket interpolated", theta * 1e3, -0.004 * 2.0 / 2.2 * 1e3, 1e-9)
+    theta, measured = balanced_phase([(0.0, -5.0), (-0.008, -0.6)], nominal)
+    check("secant at 1.07 times nominal", theta * 1e3, (-0.008 - 0.6 / 550.0) * 1e3, 1e-9)
+    check("secant is measured", float(measured), 1.0, 0)
+    theta, measured = balanced_phase([(0.0, -1.484), (-0.00289, -1.390)], nominal)
+    check("flat pair steps at the nominal slope", theta * 1e3, (-0.00289 - 1.390 / 514.0) * 1e3, 1e-9)
+    check("flat pair is not measured", float(measured), 0.0, 0)
+    theta, _ = balanced_phase([(0.0, -1.484), (-0.00289, -1.390), (-0.0056, 0.21)], nominal)
+    check("third balance brackets", theta * 1e3, (-0.00289 - 1.390 * 0.00271 / 1.6) * 1e3, 1e-9)
+    theta, _ = balanced_phase([(-0.0056, 0.21), (-0.00289, -1.390), (0.0, -1.484)], nominal)
+    check("bracket in the other order", theta * 1e3, (-0.00289 - 1.390 * 0.00271 / 1.6) * 1e3, 1e-9)
+    must_fail("no balance", lambda: balanced_phase([], nominal))
+
+    bias = {"bias_vbg": 1.2034}
+    check("regulator at its own point", regulator_start(CASES / "regulator_up.txt", bias)[1], 2.5071358, 1e-9)
+    must_fail("bandgap in its low state", lambda: regulator_start(CASES / "bandgap_low.txt", bias))
+    must_fail("bandgap 12 mV off", lambda: regulator_start(CASES / "regulator_up.txt", {"bias_vbg": 1.2154}))
+    must_fail("vdda high", lambda: regulator_start(CASES / "vdda_high.txt", bias))
+    must_fail("no regulator columns", lambda: regulator_start(CASES / "no_vctrl.txt", bias))
 
     must_fail("missing file", lambda: read_columns(CASES / "absent.txt", ["v(vctrl)"]))
     must_fail("garbled row", lambda: read_columns(CASES / "garbled.txt", ["v(vctrl)"]))

@@ -66,12 +66,15 @@ xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_fb fb 0 cparasitic c=10f
 
 * started at the lock voltage
-* the regulator is only led to its own operating point, since holding it there fails the operating point of some
-* mismatch samples at slow
+* the regulator's nodeset from the bias deck, whose LDO draws other mismatch, is in pump_guide.spice only when the
+* unguided operating point fails, because each way ends in NaN at some slow samples
 .ic v(vctrl)={v0} v(xlf.mid)={v0} v(xosc.theta)={theta0}
-.nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}
+.include pump_guide.spice
 * ten times the default gmin, because at fast the operating point failed for some start phases without it
 .options method=trap maxord=2 gmin=1e-11
+* the net charge of a cycle is the difference of two pulses near 1 fc, so the charge tolerance is ten times
+* finer than the default: at tt the static error then reads within 0.4 ps of a run at a quarter of the step
+.options chgtol=1e-15
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
@@ -79,7 +82,7 @@ run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata pump_wave.txt v(refb) v(fb) v(vctrl) i(vclamp)
+wrdata pump_wave.txt v(refb) v(fb) v(vctrl) i(vclamp) v(vbg) v(vdda)
 quit
 .endc
 .end

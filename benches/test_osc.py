@@ -4,7 +4,10 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import drift  # noqa: E402
 import osc  # noqa: E402
+from bench import BenchError  # noqa: E402
 
 results = []
 
@@ -104,8 +107,105 @@ def _():
         raises(ValueError, osc.sliced, wave, [dict(start=0.0, settle=0.0, length=1e-12)])
 
 
+def tank(code):
+    """Frequency of a bank whose capacitance grows linearly with the code, 18 GHz at code 0, 16.5 GHz at 16 and
+    15 GHz at 31, with a steeper slope above code 16."""
+    points = (0, 1 / 18e9 ** 2), (16, 1 / 16.5e9 ** 2), (31, 1 / 15e9 ** 2)
+    (c0, l0), (c1, l1) = points[:2] if code <= 16 else points[1:]
+    return (l0 + (l1 - l0) * (code - c0) / (c1 - c0)) ** -0.5
+
+
+COARSE = {band: tank(band) for band in (0, 16, 31)}
+
+
+@case("band estimate inverts the tank capacitance")
+def _():
+    close(osc.estimate(COARSE, tank(9.4)), 9.4, 1e-9)
+    close(osc.estimate(COARSE, tank(23.7)), 23.7, 1e-9)
+
+
+@case("band estimate extrapolates past the end bands")
+def _():
+    close(osc.estimate(COARSE, tank(31.3)), 31.3, 1e-9)
+    close(osc.estimate(COARSE, tank(-0.6)), -0.6, 1e-9)
+
+
+@case("candidates stay inside the bank")
+def _():
+    # 15.6 GHz a few MHz past band 31 at mid window, as at fast and -40 C
+    coarse = {0: 19.083e9, 16: 17.037e9, 31: 15.607e9}
+    assert drift.candidate_bands(coarse, (15.6e9,)) == [30, 31]
+    assert drift.candidate_bands(COARSE, (18.1e9,)) == [0, 1]
+    assert drift.candidate_bands(COARSE, (tank(9.4), tank(23.7))) == [9, 10, 23, 24]
+
+
+@case("band estimate fails on bands out of order")
+def _():
+    raises(BenchError, osc.estimate, {0: 15e9, 16: 17e9, 31: 18e9}, 16e9)
+    raises(BenchError, osc.estimate, {16: 17e9}, 16e9)
+    raises(BenchError, osc.estimate, {0: 18e9, 31: 0.0}, 16e9)
+
+
+@case("visiting order settles no longer than sorted order")
+def _():
+    bands = [14, 15, 17, 18, 20, 21]
+    def settle(order):
+        return sum(osc.band_settle(a, b) for a, b in zip(order, order[1:]))
+    order = drift.visiting_order(bands)
+    assert sorted(order) == bands
+    assert settle(order) <= settle(bands)
+    # a single bit-4 turn-off costs more than every other path
+    assert osc.band_settle(16, 15) == osc.OFF_SETTLE[4]
+    assert not any(a & ~b & 16 for a, b in zip(order, order[1:]))
+
+
+@case("stair bands span both targets with the margin")
+def _():
+    bands = osc.stair_bands(COARSE)
+    first = int(osc.estimate(COARSE, 16.4e9)) - osc.STAIR_MARGIN
+    last = int(osc.estimate(COARSE, 15.6e9)) + 1 + osc.STAIR_MARGIN
+    assert bands == set(range(first, last + 1)), sorted(bands)
+    assert max(osc.stair_bands({0: 19.08e9, 16: 17.04e9, 31: 15.607e9})) == 31
+
+
+@case("sweep plan reads the stair only in its bands")
+def _():
+    plan, stop = osc.sweep_plan({5, 6})
+    reads = {band: [s["vctrl"] for s in plan if s["kind"] == "band" and s["band"] == band] for band in range(32)}
+    assert sorted(reads[5]) == sorted(osc.STAIR) and sorted(reads[6]) == sorted(osc.STAIR)
+    assert all(sorted(reads[b]) == list(osc.WINDOW) for b in range(32) if b not in (5, 6))
+    full, full_stop = osc.sweep_plan()
+    saved = 30 * (len(osc.STAIR) - 1) * (osc.STAIR_SETTLE + osc.STAIR_READ) - 30 * (osc.WINDOW_SETTLE + osc.END_READ)
+    close(full_stop - stop, saved, 1e-15)
+
+
+@case("lock points need both neighbours read")
+def _():
+    curves = {b: {v: 17e9 - 0.1e9 * b + 0.8e9 * (v - 0.6) for v in osc.STAIR} for b in range(32)}
+    locks = osc.lock_points(curves)
+    assert locks[16.0e9][0] == 10 and locks[15.6e9][0] == 14 and locks[16.4e9][0] == 6, locks
+    close(locks[16.0e9][1], 0.6, 1e-9)
+    raises(osc.BenchError, osc.lock_points, {b: curves[b] for b in range(6, 15)})
+    osc.lock_points({b: curves[b] for b in range(5, 16)})
+
+
+@case("segment cost shares the seconds by time points")
+def _():
+    plan = [dict(kind="band", start=2e-9, settle=1e-9, length=2e-9), dict(kind="cs", start=4e-9, settle=0.5e-9,
+                                                                         length=1e-9)]
+    times = [k * 0.5e-9 for k in range(10)] + [4.1e-9, 4.2e-9]
+    table = osc.segment_cost(plan, 5e-9, sorted(times), 12.0)
+    assert table[("start", "settle")][1] == 4
+    assert table[("band", "settle")][1] == 2 and table[("band", "read")][1] == 2
+    assert table[("cs", "settle")][1] == 3 and table[("cs", "read")][1] == 1
+    close(table[("band", "read")][2], 2.0, 1e-12)
+    close(table[("cs", "settle")][0], 0.5e-9, 1e-18)
+    raises(osc.BenchError, osc.segment_cost, plan, 5e-9, [], 1.0)
+    raises(osc.BenchError, osc.segment_cost, plan[::-1], 5e-9, times, 1.0)
+
+
 failed = [(name, error) for name, error in results if error]
 for name, error in results:
     print(f"{'FAIL' if error else 'ok'}  {name}" + (f": {error}" if error else ""))
-print(f"{len(results) - len(failed)} of {len(results)} osc bench cases passed")
+print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -856,7 +856,7 @@ Three attempts on the trim_rule row at tt, each with what was changed and what i
 Temperature drift
 -----------------
 
-The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from five bands at -40 C, measures those bands and their neighbours at 0.35, 0.6 and 0.85 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
+The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from bands 0, 16 and 31 read at 0.6 V and -40 C, extrapolating past the outer ones when a target lies beyond them, measures those bands and their neighbours at 0.45, 0.6 and 0.75 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
 
 .. list-table:: drift bench, ``signoff sim signoff/nakar.toml drift``, uncommitted work tree of 2026-12-22, tt and fast between 00:53 and 01:54 UTC, slow at 02:26 UTC (schematic)
    :header-rows: 1
@@ -891,13 +891,13 @@ In the sign-off run of commit 271c30f, after the base coupling went from 40 to 3
 Regulator
 ---------
 
-The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of one and eight npn13G2 (Nx=4 each) sits at the device's zero-slope point near 1.03 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The collector mirror and the base driver's follower are sized so that the mirror stays saturated down to vddh 3.135 V at 125 C, which keeps the change of vbg between vddh 3.1 and 3.2 V at or below 1.0 mV at every corner and crossing (hand DC sweeps). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
+The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of four npn13G2 of Nx=1 on one side and eight of Nx=4 on the other (an area ratio of 8, and four devices on the small side because the kit draws 10 % area mismatch per instance whatever Nx) sits at the device's zero-slope point near 1.03 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The collector mirror and the base driver's follower are sized so that the mirror stays saturated down to vddh 3.135 V at 125 C, which keeps the change of vbg between vddh 3.1 and 3.2 V at or below 1.0 mV at every corner and crossing (hand DC sweeps). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
 
 The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass device of 2720/0.4 um and a cascoded NMOS error amplifier with a 300 uA tail. The Miller capacitor (86 pF) returns vdda to the cascode source, so the pass gate follows vddh through the pass device's own gate capacitance. A 6.3 pF capacitor from vddh to the same cascode source lifts the gate slightly more than vddh, which offsets the ripple that the pass device's output conductance passes at 10 MHz. The output carries 375 pF of cap_cmim, and the 150 uA feedback divider is the minimum load.
 
 A load step is answered first by the cascode, whose source follows vdda through the Miller capacitor, so the pass gate is pulled by the cascode's transconductance. The charge that moves the gate for 5 mA grows with the square of the channel length, and the pass device therefore uses the kit's shortest hv channel. Above about 1 MHz the regulator's output impedance then rises like an inductor's and resonates with the output capacitors between 30 and 60 MHz. A 1.5 pF capacitor from vdda to the pass gate damps that resonance, so vdda settles within 5 mV in 21 to 63 ns after the step.
 
-The divider ratio places vdda at 2.5 V in the middle of the bandgap's spread over the corners and crossings. The spread is set by the npn13G2 saturation current, which moves vbg by 22 mV between the hbt_wcs and hbt_bcs models at 125 C (1.8 %), so vdda stays within 1 % of 2.5 V with about 0.09 % to spare, without a trim. The top and bottom resistors of the divider have nearly equal lengths, so their contact resistance drops out of the ratio.
+The divider ratio places vdda at 2.5 V in the middle of the bandgap's spread over the corners and crossings. The spread is set by the npn13G2 saturation current, which moves vbg by 22 mV between the hbt_wcs and hbt_bcs models at 125 C (1.8 %), so vdda stays within 1 % of 2.5 V with about 0.09 % to spare at the corners, without a trim. With mismatch it spreads by 33 mV (1.3 %, one sigma, 40 slow seeds of the regulator alone, schematic), which no row of the specification bounds, and the oscillator follows vdda at about 86 MHz/V. The top and bottom resistors of the divider have nearly equal lengths, so their contact resistance drops out of the ratio.
 
 During a supply ramp the pass device's gate capacitance drags its gate up with vddh. A start-up branch (a small comparator of vbg against a divider tap at 94 % of vdda) adds about 800 uA to the amplifier's output side until vdda passes the tap, and the Miller capacitor limits the slew from there. The branch is off in normal operation and during a load step.
 
@@ -1145,7 +1145,7 @@ Cost
    * - feedback divider at 150 uA instead of 400 uA
      - 250 uA less
      - smaller
-   * - bandgap npn13G2 at Nx=4, wider mirror and follower
+   * - bandgap npn13G2 at Nx=4 (the small side later split into four of Nx=1), wider mirror and follower
      - none
      - under 200 um2 of devices (estimate, nothing is drawn)
 

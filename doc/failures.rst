@@ -731,3 +731,68 @@ Loop bench at fast, the pump's bias in the ten-cycle run
 -------------------------------------------------------
 
 lock_correction missed at fast (2.495) because the pump gave 0.9 to 1.0 mA in the ten-cycle run with code 4, against 477 uA in the pump's own DC deck at the same corner. A copy of the fast run folder with current sense sources on the pump, comparator and oscillator vctrl pins showed the pump's gate nodes at 0.641 V (up) and 0.479 V (down) from the first time point, while the deck's own driven solution and a DC run of the pump alone put them at 0.726 and 0.401 V. The transient's .ic held the bandgap core at the value from the bias deck, 5 mV off this deck's own point, and the pump bias moved with it for the whole run. With that .ic removed (the regulator starts from the nodeset of the deck's own driven solution), the first pulse delivered 51.9 fC for 103 ps of error, 504 uA. The ten-cycle, probe and settling decks now start that way; the loop bench has not been rerun at fast since.
+
+Fourth round
+------------
+
+The entries below come from the work on the sign-off run of commit 271c30f, made on the uncommitted work tree of 2026-12-22 from 14:30 UTC. Every figure is from schematic simulation, with up to eight jobs on the machine.
+
+Temperature hold stopped at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench stopped at fast with "15.6 GHz lies outside bands 0 to 31 at mid window". Band 31 read 15.607 GHz at 0.6 V and -40 C, and the band estimate interpolated only between the three coarse bands. The estimate now extrapolates past the outer coarse bands and keeps the candidates inside the bank, while the lock check still fails a target that no band reaches. temperature_hold then reads 0.210, 0.145 and 0.153 V at tt, slow and fast (``signoff sim`` drift runs of the work tree, schematic).
+
+Oscillator bench cost
+~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench took 966 s at tt (331,518 time points), of which the eight-point stair of control voltages in every band took 396 s and the divide count 212 s. The stair now runs only in the bands around the coarse estimates for 15.6 and 16.4 GHz and three bands either side, the other bands are read at both window ends, and the sweep runs with trtol = 25 under the unchanged 1 ps step bound. The bench then took 742 s at tt, 796 s at slow and 1,135 s at fast, with every row within 2 MHz or 0.7 percentage points of its earlier value. The share of 450 s is not met, because the band settles and the count run alone take about 610 s at tt, and the settle check shows the readings still moving by up to 48 MHz after shorter settles.
+
+Drift of the trim's readings from slow states (sixth attempt on trim_rule)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The A-B-A repeat cancels a linear drift only, while the regulator output (about 15 mV), the base bias and the pair's temperature (a thermal time constant of about 5 ns in the kit's npn13G2) move through the whole 15.7 ns reading. The reading was started at I2 in place of I3, and the pair's thermal nodes were started at 12.5 K. On the code-16 reading alone the drift fell from -0.313 to +0.135 MHz, but the whole bench read 0.378 of the one-code signal at tt (0.252 before) and 0.771 at slow, so the change was not kept. The search ends on code 27 at tt (one-code signal 1.24 MHz, drift 0.237 of it) and on code 10 at slow (1.20 MHz, drift 0.889), and at fast re-centring steps the band more than twice. Halving the 0.5 ps step moves the reading at tt by 0.066 of the signal, which passes. A reading that meets the drift check needs the slow states settled at each tail setting, as they are in the loop's 1.6 us decisions. The faster KLU solver was tried too and dropped, because its operating point prints singular-matrix warnings on the regulator, which void the run.
+
+Regulator off its range at slow sample 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench's regulator run read vbg 1.251 V and vdda 2.607 V at slow sample 3. The LDO regulated (vdda/vbg was 2.085 at every seed), but the kit's npn13G2 mismatch draws 10 % of area per instance whatever Nx, and the one-emitter side of the Brokaw core was a single instance, so vdda spread by 63 mV (one sigma, 40 slow seeds). That side is now four Nx=1 instances of the same total area, which halves the spread to 33 mV and moves nominal vbg by under 0.1 mV. The regulator's own figures at tt, slow and fast are unchanged to the printed digit.
+
+Operating point of the pump's lock deck with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the regulator fixed, slow samples 2 and 11 stopped in the lock deck's operating point (NaN in the VBIC limiter, then "Transient op failed"). The deck's nodeset took vbg and vdda from the regulator-alone run, whose LDO draws other mismatch, so vdda was led 12 mV off the deck's own solution. Unguided, those samples converged and sample 12 failed. The deck now starts unguided and repeats a failed operating point with the nodeset, and every run checks that vbg starts within 10 mV of the regulator-alone run and vdda within 2.4 to 2.6 V.
+
+Pump lock run not converged in its time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The free lock at tt (high end, code 1) gave a last-20-cycle static error of 1.34 ps at the bench's 40 ps step, 2.90 ps at 20 ps, 3.79 ps at 10 ps and 3.90 ps at 40 ps with chgtol 1e-16. At 40 ps the error fell to -0.3 ps and turned, while the refined runs fall smoothly with a time constant of about 31 cycles. The net charge of a cycle is the difference of two pulses at the fC level, and the default charge tolerance lets the step grow through them. The lock deck now runs with chgtol 1e-15, which read 3.44 ps in the same test. Larger steps (80 and 120 ps) put single edges 1.4 to 2 ps off, and a forced fine grid around each reference edge scattered them by up to 3 ps.
+
+Balance on a flat stretch of the pump's charge curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast sample 7 the two balances of the low end read -1.484 and -1.390 fC, 5.8 ps apart, which is 0.064 of the pump's own slope, and the secant started the lock 85 ps from its zero, so the run ended unsettled at 34.53 ps. The charge curve has a flat stretch of about 6 ps next to its zero. The bench now uses the secant only within a factor 2 of the pump's own slope or across a bracket, and otherwise takes a third balance. Sample 7 then reads 3.48 ps with a drift of 1.15 ps. The flat stretch itself has not been explained.
+
+Reset delay from a resistor in the detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An rppd of 0.5 by 4 um between the reset gate and the latches, with the gate's pull-ups doubled, was meant to make the overlap depend less on the MOS corner, since the passives move less from fast to slow. At fast it gave 151.8 ps of overlap against 146.8 ps, and a charge gain of 1.11 to 1.28 against 1.08 to 1.19, so it was dropped without a slow run. The overlap stays at 288 ps at slow, over the specification's 0.25 ns.
+
+Divide count of 31 at slow, start-up edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten-cycle run at slow counted 31 oscillator cycles in its first feedback cycle. The count was right: that feedback edge was the divider chain's first output after the oscillator started, and it came 62 ps late, because the converter's first two clk2g periods were 18 and 5 ps short and the TSPC stage's first output took about 44 ps longer than its steady 473 ps. From the second edge on, the stage delays held within 1.6 ps. The probe now skips the first feedback edge after its search starts and runs one period longer, so every window of the ten-cycle run starts one feedback cycle later. The count reads 32 at tt, slow and fast, and the probe's drift at slow fell from -7.7 MHz to 0.24 MHz, because the short first period had made most of it.
+
+Settling deck's operating point after the bandgap change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the bandgap's single-emitter side became four HBTs, the source-driven operating point of the settling deck stopped at tt with "timestep too small" at xbg.xq1a. The point now gets a second try with a .nodeset of the regulator nodes at the regulator-alone run's values, as a start and not a held value.
+
+Coarser settling run moved the settle figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 40 ps step limit in place of 20 ps cut the settling run from 15,708 to 9,327 points at slow, but moved settle_error_ps from 19.88 to 23.05 ps. The limit stays at 20 ps. The ten-cycle run and the probe now run at the default reltol of 1e-3, which moved the correction ratio by 3e-5 and every feedback period by under 0.04 ps at slow.
+
+Held bias point without an operating point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the bandgap change the model bench at slow stopped in the held-bias .noise run of the phase-noise estimate. One of the ten held points of the cycle (tank sides at 2.768 and 2.215 V, base-emitter 0.89 V on one side) found no operating point after gmin and source stepping, and holding the pair's thermal nodes or raising the iteration limits did not help, while the same point moved 3 % of the way to either neighbour converged. The held points now run together first, and when one fails, each runs alone and a failing one is moved 3 % (then 10 %) of the way to the next point of the cycle, with a comment line in the bench's output. A point that fails at every share still stops the bench.

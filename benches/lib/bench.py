@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ class BenchError(Exception):
     pass
 
 
-# transient seconds and time points of every run, for the datasheet's cost table
+# transient seconds and time points of every run, for each bench's own cost lines
 COST = {"seconds": 0.0, "steps": 0}
 
 
@@ -127,9 +128,18 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
+def cpu_seconds():
+    """Processor time of the bench and of every process it has waited for: ngspice runs, their operating
+    points, noise and failed tries included, the model and the measurement tool."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def print_cost():
-    print(f"cpu_s = {COST['seconds']:.4g}")
+    print(f"transient_s = {COST['seconds']:.4g}")
     print(f"time_steps = {COST['steps']}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
 
 
 def write_params(rundir, filename, params):

@@ -250,8 +250,7 @@ def detector_timing(corner):
                                             "hold": "0", "vdd": "vdd", "vss": "0"}),
             "xlf vctrl 0 loop_filter",
             "vh hold 0 0.6\nrh hold vctrl 10",
-            ".ic v(vctrl)=0.6 v(xlf.mid)=0.6 v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}",
-            ".include bias_params.spice",
+            ".ic v(vctrl)=0.6 v(xlf.mid)=0.6",
             # the second edge with a 5 ps ceiling reads within 0.1 ps of the third with 2 ps
             ".control", "set noaskquit", "option method=trap", "tran 2p 4.4n 0 5p", "rusage trantime tranpoints",
             "let h = v(vdd)[0]/2", "let lo = v(vdd)[0]*0.2", "let hi = v(vdd)[0]*0.8"]
@@ -305,8 +304,6 @@ def comparator_thresholds(corner):
                                               "vctrl": "vctrl", "vdda": "vdda", "out": "out", "vdd": "vdd",
                                               "vss": "0"}),
             "xload outb out vdd 0 sg13g2_inv_1",
-            ".ic v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}",
-            ".include bias_params.spice",
             ".control", "set noaskquit", "option method=trap", f"tran 20p {t1 + span:.4g} 0 50p",
             "rusage trantime tranpoints", "let h = v(vdd)[0]/2",
             f"meas tran t_low when v(out)=$&h rise=1 from={t0:.4g}",

@@ -14,6 +14,10 @@ CIRCUITS = ROOT / "circuits"
 WORKERS = 2
 # every simulator run takes a slot, so that threads may queue runs freely
 SLOTS = threading.BoundedSemaphore(WORKERS)
+# a bench may bound the nominal time points of all its transients together, so that its cost is bounded by count
+POINT_LIMIT = None
+PLANNED = {"points": 0}
+PLANNED_LOCK = threading.Lock()
 
 # charge kicks: 20 over a cycle on one tank side, 10 over half a cycle at the emitter node
 KICK_WIDTH = 2e-12
@@ -208,6 +212,12 @@ class Plan:
 
 def transient(oscillator, bias, plan, step, name):
     """Runs osc_trim.sp on the plan in its own folder and returns the waveform file."""
+    points = int(plan.end / step)
+    with PLANNED_LOCK:
+        if POINT_LIMIT is not None and PLANNED["points"] + points > POINT_LIMIT:
+            raise BenchError(f"{name}: the transients would pass {POINT_LIMIT} time points "
+                             f"({PLANNED['points']} planned before this run of {points})")
+        PLANNED["points"] += points
     rundir = oscillator.folder(name)
     (rundir / "trim_sources.spice").write_text(plan.sources(oscillator.corner.vdd, oscillator.has_pre))
     wave = rundir / "trim_wave.txt"
@@ -504,8 +514,46 @@ def held_noise(oscillator, bias, band, code, vctrl, points, f0, name):
     sweep = f"lin 4 {f0:.9g} {4 * f0:.9g}"
     analyses = [("tank", "sense_tankp", sweep), ("other", "sense_tankn", sweep),
                 ("emit", "sense_emit", sweep), ("tail", "xvco.tailnoise", sweep)]
-    runs = noise_runs(oscillator, bias, band, code, vctrl, name, analyses, holds=points)
-    return [runs[index] for index in range(len(points))]
+    try:
+        runs = noise_runs(oscillator, bias, band, code, vctrl, name, analyses, holds=points)
+        return [runs[index] for index in range(len(points))]
+    except BenchError as error:
+        if not unsolved(error):
+            raise
+    # a held point can sit in a narrow region where gmin and source stepping fail or pass through a
+    # singular matrix (slow, two of ten phases, while 3 % of the way to either neighbour converges), so
+    # each point runs alone, and a point that fails is moved a little towards its neighbour
+    spectra = []
+    for index, point in enumerate(points):
+        # the points cover half a cycle, so the last one leans towards the one before it
+        following = points[index + 1] if index + 1 < len(points) else points[index - 1]
+        for share in NUDGES:
+            hold = nudged(point, following, share)
+            try:
+                runs = noise_runs(oscillator, bias, band, code, vctrl, f"{name}_{index:02d}", analyses, holds=[hold])
+            except BenchError as error:
+                if not unsolved(error) or share == NUDGES[-1]:
+                    raise
+                continue
+            if share:
+                print(f"# {name}: bias point {index} held {100 * share:.0f} % of the way to its neighbour, "
+                      f"because its operating point failed")
+            spectra.append(runs[0])
+            break
+    return spectra
+
+
+NUDGES = (0.0, 0.03, 0.1)
+
+
+def unsolved(error):
+    """An operating point that failed, or that passed through a singular matrix on the way."""
+    return any(text in str(error) for text in ("operating point", "singular matrix"))
+
+
+def nudged(point, following, share):
+    """The held voltages moved share of the way from point towards following."""
+    return {node: point[node] + share * (following[node] - point[node]) for node in HELD}
 
 
 def interpolate_periodic(samples, span, phase):

@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import (ROOT, THERMAL_NAN, BenchError, check_log, merge_repeated_times, ngspice,  # noqa: E402
+from bench import (ROOT, THERMAL_NAN, BenchError, check_log, cpu_seconds, merge_repeated_times, ngspice,  # noqa: E402
                    unique_subcircuits)
 from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
                          phase_errors, read_step_response, response_error)
@@ -197,6 +197,15 @@ def _():
     assert worst > 0.2
     raises(TimingError, response_error, decay, [-value for value in decay], step)
     raises(TimingError, response_error, decay[:5], decay[:5], step)
+
+
+@case("cpu time counts a waited child's processor time, not its sleep")
+def _():
+    before = cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\n"
+                    "while time.process_time() < end: pass\ntime.sleep(0.4)"], check=True)
+    spent = cpu_seconds() - before
+    assert 0.35 < spent < 0.75, spent
 
 
 failed = [(name, reason) for name, reason in results if reason]

@@ -170,6 +170,54 @@ readings = [dict(code=16, difference=-4e6), dict(code=24, difference=2e6), dict(
 close("one-code signal", osc_trim.one_code_signal(readings), 1e6, 1e-9)
 close("one-code signal in the other order", osc_trim.one_code_signal(list(reversed(readings))), 1e6, 1e-9)
 check("no signal without both signs", osc_trim.one_code_signal(readings[:1] + readings[2:3]) is None)
+close("drift against the one-code signal",
+      osc_trim.drift_share([dict(drift=0.1e6), dict(drift=-0.3e6)], 1e6), 0.3, 1e-9)
+fails("drift without readings", lambda: osc_trim.drift_share([], 1e6), "no readings")
+fails("drift without a one-code signal", lambda: osc_trim.drift_share([dict(drift=0.1e6)], None), "no readings")
+
+
+# one reading: start and I1, I2, I1 segments, with known frequencies per segment
+def fake_reading(levels):
+    plans = []
+    saved = pn.transient, pn.frequency
+    pn.transient = lambda oscillator, bias, plan, step, name: plans.append(plan) or plan
+    pn.frequency = lambda plan, begin, stop: next(levels[s["tsel"]] + 1e3 * index for index, s in
+                                                enumerate(plan.segments) if s["begin"] == begin)
+    try:
+        return osc_trim.reading(None, {}, 19, 16, 0.55, osc_trim.TRIM_STEP, "fake"), plans[0]
+    finally:
+        pn.transient, pn.frequency = saved
+
+
+result, plan = fake_reading({"I1": 16.000e9, "I2": 16.002e9})
+check(f"a reading starts at I3 and alternates ({[s['tsel'] for s in plan.segments]})",
+      [s["tsel"] for s in plan.segments] == ["I3", "I2", "I1", "I2", "I1"])
+close("f(I2) - f(I1) with the A-B-A mean", result["difference"], 2e6, 1e-9)
+close("drift of the two I1 readings", result["drift"], 2e3, 1e-9)
+result, _ = fake_reading({"I1": 16.002e9, "I2": 16.000e9})
+close("a faster I1 reads negative", result["difference"], -2e6, 1e-9)
+
+# the I3 curve's window ends, added to every copy of the curve
+saved = osc_trim.hold_run
+osc_trim.hold_run = lambda oscillator, bias, band, code, vctrl, name: 15.5e9 + 1e9 * vctrl
+inner = [(0.5, 16.0e9), (0.6, 16.1e9), (0.7, 16.2e9)]
+copies = [list(inner), list(inner)]
+added = osc_trim.add_edges(None, {}, copies, 19)
+check(f"window ends added in order ({[v for v, _ in copies[0]]})",
+      [v for v, _ in copies[0]] == [0.35, 0.5, 0.6, 0.7, 0.85] and copies[0] == copies[1] and len(added) == 2)
+check("window ends not run twice", osc_trim.add_edges(None, {}, copies, 19) == [])
+osc_trim.hold_run = lambda oscillator, bias, band, code, vctrl, name: 16.5e9 - 1e9 * vctrl
+fails("a window end that breaks the rise", lambda: osc_trim.add_edges(None, {}, [list(inner)], 19), "does not rise")
+osc_trim.hold_run = saved
+
+# the bound on time points
+pn.POINT_LIMIT, before = 1000, dict(pn.PLANNED)
+long_plan = pn.Plan()
+long_plan.hold(2e-9, 0.0, 19, 16, "I3", 0.55)
+fails("a transient past the point limit", lambda: pn.transient(None, {}, long_plan, 1e-12, "long"), "1000 time points")
+check("a refused transient adds no points", pn.PLANNED == before)
+pn.POINT_LIMIT = None
+
 measured = {0: {"a": 1.0}, 16: {"a": 100.0}}
 close("interpolation is log-linear", osc_trim.interpolated(measured, 8)["a"], 10.0, 1e-9)
 
@@ -183,6 +231,34 @@ close("gain of a parabola", osc_trim.slope(parabola, 0.6), 1e9 - 0.6e9, 1e-6)
 close("gain inside the last segment", osc_trim.slope(parabola, 0.85), 1e9 - 0.85e9, 1e-6)
 close("gain past the top", osc_trim.slope(parabola, 1.0), (parabola[3][1] - parabola[2][1]) / 0.2, 1e-9)
 close("gain below the bottom", osc_trim.slope(parabola, 0.1), (parabola[1][1] - parabola[0][1]) / 0.2, 1e-9)
+
+# held points whose operating point fails
+points = [{node: float(k) for node in pn.HELD} for k in range(3)]
+calls = []
+
+
+def flaky(oscillator, bias, band, code, vctrl, name, analyses, holds=None):
+    calls.append((name, [dict(h) for h in holds]))
+    if len(holds) > 1 or holds[0]["emit"] == 1.0:
+        raise BenchError("ngspice failed: Error: The operating point could not be simulated successfully.")
+    if holds[0]["emit"] == 2.0:
+        raise BenchError("ngspice failed: Warning: singular matrix:  check node q.xqn#baseBI")
+    return {0: {"tank": holds[0]["emit"]}}
+
+
+saved = pn.noise_runs
+pn.noise_runs = flaky
+spectra = pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held")
+check(f"failed points are moved 3 % towards a neighbour ({[s['tank'] for s in spectra]})",
+      [s["tank"] for s in spectra] == [0.0, 1.03, 2.0 - 0.03])
+check("the first try holds every point at once", len(calls[0][1]) == 3)
+pn.noise_runs = lambda *args, **kwargs: (_ for _ in ()).throw(BenchError("ngspice failed: no such vector"))
+fails("another error is not retried", lambda: pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held"),
+      "no such vector")
+pn.noise_runs = lambda *args, **kwargs: (_ for _ in ()).throw(BenchError("The operating point could not be"))
+fails("a point that fails at every share stops the bench",
+      lambda: pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held"), "operating point")
+pn.noise_runs = saved
 
 for name in failures:
     print(f"# failed: {name}")
