@@ -32,8 +32,8 @@ SETTLE_CHECK = 0.25e-9
 # other bands are read at both window ends only
 COARSE = (0, 16, 31)
 STAIR_MARGIN = 3
-# a full-window step ramps for 1 ns at the slew below. With 0.4 ns more, the window ends read within 2.5 MHz of
-# the ends of a stair at tt.
+# a full-window step ramps for 1 ns at the slew below, and 0.4 ns more puts the window ends within 2.5 mhz of
+# a stair's ends at tt
 WINDOW_SETTLE = 1.4e-9
 # vctrl slews at 0.5 V/ns at most, because a faster step pushes the high-bias varactor gates past 1.5 V before
 # they recover, which the loop's own slew never does
@@ -46,9 +46,9 @@ ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9
 EDGE = 20e-12
-# The truncation tolerance lets the sweep's step reach its 1 ps bound, which takes a third of the time points. At
-# fast and -40 C the bands then read 1.5 to 4.5 MHz lower than with the default of 7, which itself reads 6.5 to
-# 8 MHz below a 0.5 ps bound. The divide count keeps the default, because its chain stalled once at a longer step.
+# trtol 25 lets the sweep's step sit at its 1 ps bound, a third fewer time points, and reads 1.5 to 4.5 mhz below
+# the default of 7 at fast and -40 c (the default itself reads 6.5 to 8 mhz below a 0.5 ps bound); the divide
+# count keeps the default, because its chain stalled once at a longer step
 SWEEP_OPTIONS = ".options trtol=25\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)

@@ -57,9 +57,9 @@ SWEEP_START = 1.5e-9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
-# nominal time points (length over step) of all transients of a corner together. The search and its checks
-# take up to about 340,000 and the noise sweep about 150,000 more, so a search that restarts fails here rather
-# than at signoff's time limit.
+# bound on the nominal time points (length over step) of all transients of a corner: the search and its checks
+# take up to about 340,000 and the noise sweep about 150,000 more, so a search that restarts fails here and not
+# at signoff's time limit
 POINT_LIMIT = 500_000
 
 SPREAD_CODES = (0, 16, 31)

@@ -1,14 +1,14 @@
 .subckt vco_core colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd vss
 * cross-coupled pair
 xqp colp basep emit vss npn13G2 Nx=2 ; two emitters carry the full 4 ma at the peak
-xqn coln basen emit vss npn13G2 Nx=2 ; matches xqp
+xqn coln basen emit vss npn13G2 Nx=2
 
 * base coupling and bias
 * the coupling is kept near 40 ff because a larger base swing drives the pair into class c, and with the 3 pf tail capacitor the envelope then squegs near 1.3 ghz (seen at 220 ff in every band, and at 55 ff in the top bands at the fast corner)
 xccp coln basep cap_cmim w=4.5u l=4.5u ; about 33 ff, less than half the collector swing reaches the base, because 40 ff let the top bands squeg at fast with the three varactor groups
-xccn colp basen cap_cmim w=4.5u l=4.5u ; matches xccp
+xccn colp basen cap_cmim w=4.5u l=4.5u
 xrbp basep vbase vss rppd w=1u l=2.3u ; 600 ohm, its loading keeps the top bands at the fast corner within the device limits
-xrbn basen vbase vss rppd w=1u l=2.3u ; matches xrbp
+xrbn basen vbase vss rppd w=1u l=2.3u
 xrbtop vdda vbase vss rppd w=1u l=31u ; with xrbbot sets 1.7 v at 0.1 ma
 xrbbot vbase vss vss rppd w=1u l=65u ; lower leg of the base divider
 xcbase vbase vss cap_cmim w=20u l=20u ; 600 ff keeps the base bias quiet at the carrier
@@ -17,21 +17,21 @@ xcbase vbase vss cap_cmim w=20u l=20u ; 600 ff keeps the base bias quiet at the 
 * three groups at staggered gate biases spread the c-v knee over the control window
 * each higher bias has a smaller coupling capacitor, so that its gate peak stays under 1.45 v at fast and -40 c
 xcvp colp gatep cap_cmim w=6.9u l=6.9u ; about 70 ff
-xcvn coln gaten cap_cmim w=6.9u l=6.9u ; matches xcvp
+xcvn coln gaten cap_cmim w=6.9u l=6.9u
 xvarp vctrl gatep vctrl vss sg13_lv_nmos w=20u l=0.25u ng=20 rfmode=1 ; knee near the bottom of the window
-xvarn vctrl gaten vctrl vss sg13_lv_nmos w=20u l=0.25u ng=20 rfmode=1 ; matches xvarp
+xvarn vctrl gaten vctrl vss sg13_lv_nmos w=20u l=0.25u ng=20 rfmode=1
 xrvp gatep vgate vss rppd w=0.5u l=3.6u ; 2 kohm, the gate follows a control step within 1 ns
-xrvn gaten vgate vss rppd w=0.5u l=3.6u ; matches xrvp
+xrvn gaten vgate vss rppd w=0.5u l=3.6u
 xcvbp colp gatebp cap_cmim w=4.9u l=4.9u ; about 37 ff
-xcvbn coln gatebn cap_cmim w=4.9u l=4.9u ; matches xcvbp
+xcvbn coln gatebn cap_cmim w=4.9u l=4.9u
 xvarbp vctrl gatebp vctrl vss sg13_lv_nmos w=27u l=0.25u ng=27 rfmode=1 ; knee near mid window
-xvarbn vctrl gatebn vctrl vss sg13_lv_nmos w=27u l=0.25u ng=27 rfmode=1 ; matches xvarbp
+xvarbn vctrl gatebn vctrl vss sg13_lv_nmos w=27u l=0.25u ng=27 rfmode=1
 xrvbp gatebp vgateb vss rppd w=0.5u l=1.69u ; 1 kohm, a faster gate for the smaller coupling capacitor at little cost in q
 xrvbn gatebn vgateb vss rppd w=0.5u l=1.69u
 xcvcp colp gatecp cap_cmim w=4u l=4u ; about 25 ff
-xcvcn coln gatecn cap_cmim w=4u l=4u ; matches xcvcp
+xcvcn coln gatecn cap_cmim w=4u l=4u
 xvarcp vctrl gatecp vctrl vss sg13_lv_nmos w=40u l=0.25u ng=40 rfmode=1 ; knee near the top of the window
-xvarcn vctrl gatecn vctrl vss sg13_lv_nmos w=40u l=0.25u ng=40 rfmode=1 ; matches xvarcp
+xvarcn vctrl gatecn vctrl vss sg13_lv_nmos w=40u l=0.25u ng=40 rfmode=1
 xrvcp gatecp vgatec vss rppd w=0.5u l=1.69u
 xrvcn gatecn vgatec vss rppd w=0.5u l=1.69u
 
@@ -73,50 +73,50 @@ xcbank bankbias vss cap_cmim w=115u l=115u ; 20 pf, with xrbank a 16 mhz corner
 * band bank, a bit at 1 adds capacitance
 * every bit node carries about 8 ff of its bias divider whatever the bit weight, so the lower bits have larger plates to keep the steps binary
 xcbp0 colp bandp0 cap_cmim w=3.14u l=3.14u m=1 ; 1 unit of 15.3 ff, above 13 ff to make up for the divider capacitance
-xcbn0 coln bandn0 cap_cmim w=3.14u l=3.14u m=1 ; matches xcbp0
+xcbn0 coln bandn0 cap_cmim w=3.14u l=3.14u m=1
 xsb0 bandp0 band0 bandn0 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1 ; q near 25 at 16 ghz when on
 xpbp0 bandp0 band0 vss vss sg13_lv_nmos w=4u l=0.13u m=1 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
-xpbn0 bandn0 band0 vss vss sg13_lv_nmos w=4u l=0.13u m=1 ; matches xpbp0
+xpbn0 bandn0 band0 vss vss sg13_lv_nmos w=4u l=0.13u m=1
 xrbup0 bankbias bandp0 vss rppd w=0.5u l=154u ; 80 kohm, with 28 kohm below it a 21 kohm source at 0.6 v
 xrbdp0 bandp0 vss vss rppd w=0.5u l=54u
 xrbun0 bankbias bandn0 vss rppd w=0.5u l=154u
 xrbdn0 bandn0 vss vss rppd w=0.5u l=54u
 
 xcbp1 colp bandp1 cap_cmim w=3.025u l=3.025u m=2 ; 2 units of 14.2 ff, above 13 ff to make up for the divider capacitance
-xcbn1 coln bandn1 cap_cmim w=3.025u l=3.025u m=2 ; matches xcbp1
+xcbn1 coln bandn1 cap_cmim w=3.025u l=3.025u m=2
 xsb1 bandp1 band1 bandn1 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=2 ; q near 25 at 16 ghz when on
 xpbp1 bandp1 band1 vss vss sg13_lv_nmos w=4u l=0.13u m=2 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
-xpbn1 bandn1 band1 vss vss sg13_lv_nmos w=4u l=0.13u m=2 ; matches xpbp1
+xpbn1 bandn1 band1 vss vss sg13_lv_nmos w=4u l=0.13u m=2
 xrbup1 bankbias bandp1 vss rppd w=0.5u l=154u
 xrbdp1 bandp1 vss vss rppd w=0.5u l=54u
 xrbun1 bankbias bandn1 vss rppd w=0.5u l=154u
 xrbdn1 bandn1 vss vss rppd w=0.5u l=54u
 
 xcbp2 colp bandp2 cap_cmim w=2.955u l=2.955u m=4 ; 4 units of 13.6 ff, above 13 ff to make up for the divider capacitance
-xcbn2 coln bandn2 cap_cmim w=2.955u l=2.955u m=4 ; matches xcbp2
+xcbn2 coln bandn2 cap_cmim w=2.955u l=2.955u m=4
 xsb2 bandp2 band2 bandn2 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=4 ; q near 25 at 16 ghz when on
 xpbp2 bandp2 band2 vss vss sg13_lv_nmos w=4u l=0.13u m=4 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
-xpbn2 bandn2 band2 vss vss sg13_lv_nmos w=4u l=0.13u m=4 ; matches xpbp2
+xpbn2 bandn2 band2 vss vss sg13_lv_nmos w=4u l=0.13u m=4
 xrbup2 bankbias bandp2 vss rppd w=0.5u l=154u
 xrbdp2 bandp2 vss vss rppd w=0.5u l=54u
 xrbun2 bankbias bandn2 vss rppd w=0.5u l=154u
 xrbdn2 bandn2 vss vss rppd w=0.5u l=54u
 
 xcbp3 colp bandp3 cap_cmim w=2.92u l=2.92u m=8 ; 8 units of 13.3 ff, above 13 ff to make up for the divider capacitance
-xcbn3 coln bandn3 cap_cmim w=2.92u l=2.92u m=8 ; matches xcbp3
+xcbn3 coln bandn3 cap_cmim w=2.92u l=2.92u m=8
 xsb3 bandp3 band3 bandn3 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=8 ; q near 25 at 16 ghz when on
 xpbp3 bandp3 band3 vss vss sg13_lv_nmos w=4u l=0.13u m=8 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
-xpbn3 bandn3 band3 vss vss sg13_lv_nmos w=4u l=0.13u m=8 ; matches xpbp3
+xpbn3 bandn3 band3 vss vss sg13_lv_nmos w=4u l=0.13u m=8
 xrbup3 bankbias bandp3 vss rppd w=0.5u l=154u
 xrbdp3 bandp3 vss vss rppd w=0.5u l=54u
 xrbun3 bankbias bandn3 vss rppd w=0.5u l=154u
 xrbdn3 bandn3 vss vss rppd w=0.5u l=54u
 
 xcbp4 colp bandp4 cap_cmim w=2.88u l=2.88u m=16 ; 16 units of 12.9 ff, a third of a step short, because after a carry into this bit the lower bits read low for some nanoseconds while their nodes recover
-xcbn4 coln bandn4 cap_cmim w=2.88u l=2.88u m=16 ; matches xcbp4
+xcbn4 coln bandn4 cap_cmim w=2.88u l=2.88u m=16
 xsb4 bandp4 band4 bandn4 vss sg13_lv_nmos w=12u l=0.13u ng=2 m=16 ; q near 25 at 16 ghz when on
 xpbp4 bandp4 band4 vss vss sg13_lv_nmos w=4u l=0.13u m=16 ; pulls the on node to ground, adds off capacitance to hold the off swing within 0.1 to 1.1 v
-xpbn4 bandn4 band4 vss vss sg13_lv_nmos w=4u l=0.13u m=16 ; matches xpbp4
+xpbn4 bandn4 band4 vss vss sg13_lv_nmos w=4u l=0.13u m=16
 xrbup4 bankbias bandp4 vss rppd w=0.5u l=154u
 xrbdp4 bandp4 vss vss rppd w=0.5u l=54u
 xrbun4 bankbias bandn4 vss rppd w=0.5u l=154u
@@ -150,7 +150,7 @@ xrref vdda refbase vss rppd w=2u l=51u ; 6.6 kohm for 0.25 ma
 xqref refbase refbase vss vss npn13G2 Nx=1 ; reference diode
 xqmirror refgate refbase vss vss npn13G2 Nx=1 ; copies xqref
 xpref refgate refgate vdda vdda sg13_hv_pmos w=20u l=1u ng=4 ; long channel for matching with 1.5 v across the mirror
-xpmirror tailref refgate vdda vdda sg13_hv_pmos w=20u l=1u ng=4 ; matches xpref
+xpmirror tailref refgate vdda vdda sg13_hv_pmos w=20u l=1u ng=4
 xmref tailref tailref refleg vss sg13_hv_nmos w=40u l=0.9u ng=8 ; one tail leg
 xdref refleg refsource vss rppd w=2u l=3.6u ; as a leg's degeneration
 xsref refsource vdd vss vss sg13_lv_nmos w=8u l=0.13u ; copies the drop of a leg switch
