@@ -328,7 +328,7 @@ The regulator starts within the bias wait (2.13 to 2.20 us at the three corners,
 
 .. figure:: lock.png
 
-   Cold start at 500 MHz and tt, from reset to lock. Model bench run ``build/docs/model_tt`` at commit 21ff165 (clean work tree), a model run on block figures from the schematic. Drawn by ``doc/plots.py`` from the run's ``cold_trace.txt``, which samples every 10 ns. The dotted lines mark 16 GHz and the re-centring thresholds.
+   Cold start at 500 MHz and tt, from reset to lock. Model bench at tt in the sign-off run of commit 367dfc0 (fresh clone), a model run on block figures from the schematic. Drawn by ``doc/plots.py`` from the run's ``cold_trace.txt``, which samples every 10 ns. The dotted lines mark 16 GHz and the re-centring thresholds.
 
 Band search
 ~~~~~~~~~~~
@@ -556,6 +556,8 @@ Oscillator bench
 
 The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 2 to 8 ns after one turns off (by the bit), 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the unchanged 1.0 ps bound, so the step mostly sits at the bound. On a test deck at fast this read 1.5 to 4.5 MHz lower than the default tolerance, which itself reads 6.5 to 8 MHz below a 0.5 ps run. The divide-count run keeps the default, because its divider chain once stalled at a longer step. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. After a band bit turns on, the reading still moves by 18 to 32 MHz at tt, and by up to 48 MHz at fast after bit 3, so the settles were not shortened.
+
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
 .. list-table:: osc bench at tt, ``signoff sim signoff/nakar.toml osc --corner tt --out build/docs/osc_tt``, commit 21ff165 with a clean work tree (schematic)
@@ -721,7 +723,7 @@ The band table of each run (``osc_bands.csv``, with both band ends, the chord ov
 
 .. figure:: tuning.png
 
-   Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from run ``build/docs/model_tt``, in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench in run ``build/docs/osc_tt``. Both runs are at commit 21ff165 with a clean work tree. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
+   Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from the sign-off run of commit 367dfc0 (fresh clone), in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench at tt in the same sign-off run. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
 
 In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
 
@@ -851,7 +853,9 @@ At fast the phase noise at 100 kHz runs from -69.0 dBc/Hz (code 26) to -72.5 dBc
      - at most 30 ppm
      - at most 150 ppm
 
-Three attempts on the trim_rule row at tt, each with what was changed and what it gave, are recorded in Design failures (Tail trim bench). A register code offset can only act on a search that ends, so it was not tried. ``make trim-full`` runs osc_trim's full phase-noise sweep after a failed search. The f(I) sweep of every code at several tail currents (``make fi-sweep``) has been updated for the present ports and leg groups but not rerun, so its first-cut record (I1 and I2 at 5 and 6 legs, sign change at codes 21/22) no longer describes the circuit.
+A corner of osc_trim stops as soon as a check of the search fails, and then costs only the band search, the tuning and code-shift runs and the search's own readings. The two I1 readings of every code are judged against the one-code signal before the rule's code is read again at half the step, and the I3 tuning runs at the window ends, which only place the codes of the noise sweep, run after the search has passed. The nominal time points of all transients of a corner together (run length over time step) may not pass 500,000, and a transient that would pass that bound is refused with an error before it starts. A corner that stops at the search takes 210,000 to 225,000 time points (590 cpu_s at tt, 576 at slow and 728 at fast, schematic, work tree of 2026-12-22 afternoon, six to eight other jobs on the machine), and a corner that goes on to the phase-noise sweep would take about 490,000, above the 720 cpu_s allowed to the bench.
+
+In those runs no corner prints a rule code. At tt the search ends on code 27 with a one-code signal of 1.24 MHz (2.5 mV of vctrl), and the two I1 readings of a code differ by 0.24 of it. At slow it ends on code 10 with 1.20 MHz (1.4 mV) and a drift of 0.89. At fast re-centring steps the band more than twice during the search (bands 27, 28 and 27 at codes 24, 28 and 20), so the search fails. The readings drift because the regulator output, the base bias and the temperature of the pair (a thermal time constant of about 5 ns in the kit's npn13G2) still move through the 15.7 ns reading, whereas in the loop each decision lasts about 1.6 us and these states settle. Halving the 0.5 ps step moves f(I2) - f(I1) at the rule's code at tt by 0.066 of the one-code signal, which passes. Six attempts on the trim_rule row, each with what was changed and what it gave, are recorded in Design failures. A register code offset can only act on a search that ends, so it was not tried. ``make trim-full`` runs osc_trim's full phase-noise sweep after a failed search. The f(I) sweep of every code at several tail currents (``make fi-sweep``) has been updated for the present ports and leg groups but not rerun, so its first-cut record (I1 and I2 at 5 and 6 legs, sign change at codes 21/22) no longer describes the circuit.
 
 Temperature drift
 -----------------
@@ -886,7 +890,7 @@ These runs used one varactor group. At slow a lock above the varactor's knee had
 
 The three-group varactor moved the knee into the window. With it the drift bench (two candidate bands a target, reads at 0.45, 0.6 and 0.75 V) gave a window margin of 0.141 V at tt, 0.078 V at slow and 0.160 V at fast on the work tree of 07:00 UTC (schematic), with the needed control voltage moving by +0.079, +0.135 and -0.055 V from one temperature end to the other. The tank drifts by about 124 MHz from -40 to 125 C in band 10 at slow. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept.
 
-In the sign-off run of commit 271c30f, after the base coupling went from 40 to 33 fF, temperature_hold is met at tt and slow, and at fast the bench stops with "15.6 GHz lies outside bands 0 to 31 at mid window". The bench's coarse band prediction at fast has not been looked into, and the row stands in ``signoff/pending``.
+In the sign-off run of commit 271c30f, after the base coupling went from 40 to 33 fF, the bench stopped at fast with "15.6 GHz lies outside bands 0 to 31 at mid window", because band 31 reads 15.607 GHz at 0.6 V and -40 C and the coarse estimate only interpolated between bands 0, 16 and 31. It now extrapolates past the outer bands. In the sign-off run of commit 367dfc0 temperature_hold is met at every corner, with 0.210 V at tt, 0.145 V at slow and 0.153 V at fast (schematic), and the needed control voltage moves by +0.052, +0.107 and -0.092 V from one temperature end to the other in the runs of the work tree of 2026-12-22 afternoon.
 
 Regulator
 ---------
@@ -1321,59 +1325,33 @@ Pump bench
 
 ``benches/pump.py`` runs the reference buffer, detector, pump, filter, ref_div4 and the idle comparator as they are connected in the top level, on the bandgap and regulator, around the phase-domain oscillator and divider of ``benches/lib/osc_divider_pd.spice``. One oscillator run in the top band (band 0, the least fixed capacitance) steps vctrl through 0.35, 0.45, 0.75 and 0.85 V on the real oscillator with its buffer, dividers and output load, and gives the gain at each window end and the oscillator's load on vctrl for the phase-domain block. At 0.4 and 0.8 V two short runs with vctrl held give the net charge per cycle at two feedback phases, and the loop is then started free at the phase where the secant through them gives zero charge. It runs 28 reference cycles, and the static error is the mean over the last 20 (40 ns). A run fails when that mean moves by more than 3 ps between the two halves of the window. The pump code is the top band's. The spur is 20 log10(Kvco A / (2 fref)) at the end with the larger gain, where A is the ripple of vctrl at fref over the same 40 ns. ``python3 benches/pump.py --test`` checks the tone, spur and worst-of code on known signals and garbled inputs.
 
-.. list-table:: Pump bench, nominal runs, ``signoff sim signoff/nakar.toml pump -j 2``, uncommitted work tree of 2026-12-22 at 01:42 UTC (schematic with the phase-domain oscillator)
+Two or three balances are taken at each window end: a third when the first two neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (hand runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
+
+.. list-table:: Pump bench with 12 mismatch samples, ``signoff sim signoff/nakar.toml pump --corner C --samples 12``, work tree of 2026-12-22 afternoon (schematic with the phase-domain oscillator)
    :header-rows: 1
 
    * - Corner
-     - Gain at 0.4 / 0.8 V (MHz/V)
-     - Static error at 0.4 / 0.8 V (ps)
-     - Ripple at fref, 0.4 V (uV)
+     - static_phase_error_ps, range over the samples
+     - pump_settled (ps)
      - ref_spur_dbc
-     - cpu_s
+     - Charge tolerance
    * - tt
-     - 1696 / 222
-     - 0.8 / 0.9
-     - 1023
-     - -55.2
-     - 87
+     - 4.05 to 14.79
+     - 2.835
+     - -57.18
+     - default
    * - slow
-     - 1693 / 127
-     - -8.4 / 4.1
-     - 1534
-     - -51.7
-     - 85
+     - 9.98 to 22.96
+     - 2.638
+     - -57.34
+     - 1e-15 C
    * - fast
-     - 1730 / 351
-     - 4.1 / 1.6
-     - 756
-     - -57.7
-     - 84
+     - 3.08 to 10.82
+     - 1.278
+     - -56.07
+     - default
 
-.. list-table:: Pump bench, static error with 12 mismatch samples, same runs except slow, from ``signoff sim signoff/nakar.toml pump --corner slow -j 2`` at 02:13 UTC (schematic with the phase-domain oscillator)
-   :header-rows: 1
-
-   * - Corner
-     - Samples measured
-     - static_phase_error_ps, worst magnitude
-     - Range at 0.4 V (ps)
-     - Range at 0.8 V (ps)
-   * - tt
-     - 12 of 12
-     - 8.1
-     - -4.1 to 5.1
-     - -3.9 to 8.1
-   * - slow
-     - 12 of 12
-     - 14.8
-     - -14.8 to -1.1
-     - -4.5 to 13.9
-   * - fast
-     - 11 of 12
-     - 8.3
-     - 1.8 to 8.3
-     - 0.8 to 7.2
-
-The static error is positive when the feedback lags. In these runs sample 7 at fast failed the bench's settling check, which was then 2 ps, with a drift of 2.05 ps at 0.8 V. In the sign-off run of commit 1b70294 every sample printed its figure, and the worst static errors were 8.27, 14.79 and 8.25 ps at tt, slow and fast. In the sign-off run of commit 271c30f, after the detector change of commit 24e6ebe and the bandgap and regulator changes, 4 of the 36 samples gave no value. At slow, sample 3 stopped because the regulator did not start in the lock deck (vbg 1.251 V, vdda 2.607 V). The other samples meet the row, which stands in ``signoff/pending`` until every sample gives a value. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. The oscillator's gain at 0.8 V moves with mismatch (119 to 448 MHz/V over the samples), which changes only the settling of the lock. Each run costs 70 to 89 CPU-seconds (about 20 s for the oscillator, 10 s for the four held runs and 50 s for the two locks), and about 60 % of each lock step is spent in the comparator's and ref_div4's kit cells. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches about 500 ps and the reference spur rises to -31.2 dBc at tt (``signoff sim`` on a patched copy), so the ref_spur row fails, which is the row the fault is aimed at.
+The static error is positive when the feedback lags. The tt and fast rows come from runs before the finer charge tolerance, and the slow row from a run after it. At slow the worst sample (sample 2, low window end) reads 22.96 ps against the specification's 25 ps, a thin margin. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. It is judged at the nominal run only, and in the runs before the finer tolerance eight samples (tt 2 and 10, slow 3, 5, 7, 8 and 12, fast 2) showed 3.1 to 4.7 ps, so their errors rest on a loop that was still moving. With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the static error reaches 740 to 904 ps over the tt samples and the reference spur rises to -38.1 dBc at tt (``signoff sim`` on a patched copy of the work tree of 2026-12-22 16:17 UTC), so the project row ref_spur_tt, which holds ref_spur at tt alone, fails. The fault is aimed at that row so that it costs one run.
 
 Loop model
 ----------
@@ -1475,9 +1453,9 @@ The jitter is an estimate. The oscillator's free-running phase noise comes from 
      - 243, 82,139
      -
 
-In the sign-off run of commit 271c30f the model bench gave 4.98 MHz and 61.5 deg at tt, and the jitter and cold_start rows were met at every corner. The two runs were made on different trees, and the table follows the oscillator it was generated on. No ripple figure is printed, because the regulator-and-oscillator ripple run is not built (ripple_jitter in ``signoff/pending``).
+The table above is from a run before the pump table was generated again on the present oscillator. In the sign-off run of commit 367dfc0, with the regenerated table, the model bench gives 5.33 MHz and 61.1 deg at tt in band 18, every band crosses over at 4.58 to 5.38 MHz, and peaking is 1.29, 1.06 and 1.50 dB at tt, slow and fast. Jitter is 0.351, 0.455 and 0.273 ps rms (estimate) and the worst cold start 30.5, 29.3 and 35.3 us. At slow and fast every cold start ends with the calibration failure flagged: f(I2) - f(I1) in the model's tail table keeps one sign over the codes there, so the trim keeps C_S code 16 and the loop closes, as the logic does by design. At tt the trim ends on code 21 at all three references. No ripple figure is printed, because the regulator-and-oscillator ripple run is not built (ripple_jitter in ``signoff/pending``).
 
-Every cold start locks without a calibration failure, with C_S code 21 at all three references. The model's tail table comes from the lock band at the hold level, and on the tree of 06:31 UTC its I1 and I2 readings still moved by 2 to 6 MHz over their last 0.1 ns (Design failures, Loop model and pump table), so the trimmed code carries that error.
+At tt every cold start locks without a calibration failure. The model's tail table comes from the lock band at the hold level, and on the tree of 06:31 UTC its I1 and I2 readings still moved by 2 to 6 MHz over their last 0.1 ns (Design failures, Loop model and pump table), so the trimmed code carries that error.
 
 .. list-table:: Jitter by source at tt, 10 kHz to 100 MHz, same run (estimate, ps rms)
    :header-rows: 1
@@ -1511,7 +1489,7 @@ The oscillator's free-running phase noise in that run, at band 18, C_S code 21 a
 
 .. figure:: phase_noise.png
 
-   Closed-loop phase noise by source at tt, an estimate from impulse sensitivity and .noise of the schematic blocks, shaped by the loop model. Model bench run ``build/docs/model_tt`` at commit 21ff165 (clean work tree). Drawn by ``doc/plots.py`` from the run's ``phase_noise.csv``. The reference source is an assumed -150 dBc/Hz.
+   Closed-loop phase noise by source at tt, an estimate from impulse sensitivity and .noise of the schematic blocks, shaped by the loop model. Model bench at tt in the sign-off run of commit 367dfc0 (fresh clone). Drawn by ``doc/plots.py`` from the run's ``phase_noise.csv``. The reference source is an assumed -150 dBc/Hz.
 
 .. list-table:: Block figures that the model took at tt, same run (schematic)
    :header-rows: 1
@@ -1550,141 +1528,59 @@ A probe run of the top level without its reference path, detector, comparator an
 
 When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
 
-In the sign-off run of commit 271c30f lock_correction, lock_gain, lock_tt_gain and model_agreement are met at every corner. lock_count is missed at slow, where the ten-cycle run counts 31 oscillator cycles in one feedback cycle (32 at tt and fast). The divider chain at slow in the ten-cycle run has not been looked into, and the row stands in ``signoff/pending``. The table below is from earlier runs, before the probe deck was reduced, the detector's drive was strengthened and the converter gained its current-biased first stage.
+The probe skips the first feedback edge after 1.8 ns and measures from the next one, because the converter and the TSPC stage are still starting when the divider gives its first output. At slow that edge came 62 ps late, a whole oscillator cycle, and a count window that began there read 31. The ten-cycle run therefore starts with the buffered reference 100 ps ahead of the second feedback edge, and its count, correction and gain windows begin one feedback cycle after the divider's first output. The probe and the ten-cycle decks run at ngspice's default reltol of 1e-3, which on the ten-cycle run at slow gave the correction ratio within 0.003 % and every feedback period within 0.04 ps of a run at 1e-4. When the source-driven operating point of a deck fails, it is tried once more with the regulator-alone run's values as a .nodeset, and the bench says so in its output.
 
-.. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, uncommitted work tree of 2026-12-22, slow started 01:49 UTC, tt 01:52 UTC, fast 01:16 UTC
+.. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, work tree of 2026-12-22, 15:01 to 15:24 UTC (schematic, settling run with the phase-domain oscillator)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
-     - Limit
-   * - band for 16.0 GHz (lock_band), fit
-     - 17
-     - 11
-     - 25
-     -
-   * - lock voltage, fit (V)
-     - 0.502
-     - 0.488
-     - 0.633
-     - 0.35 to 0.85
-   * - Kvco at the lock voltage, +-30 mV (MHz/V)
-     - 824
-     - 746
-     - 442
-     -
-   * - Kvco, secant from 0.6 V to the threshold (MHz/V)
-     - 828
-     - 664
-     - 380
-     -
-   * - varactor load on vctrl (fF)
-     - 200
-     - 191
-     - 190
-     -
-   * - divider delay, tank to fb (ps)
-     - 581
-     - 820
-     - 405
-     -
-   * - top level against the fit, probe run (MHz at the carrier)
-     - +19.4
-     - +52.2
-     - +7.4
-     -
-   * - settle_error_ps, settling run (schematic with the phase-domain block)
-     - 7.5
-     - 14.5
-     - 7.4
-     - at most 25
-   * - settled phase error before the step (ps)
-     - -5.7
-     - -12.5
-     - -1.5
-     -
-   * - model_error_pct, settling run against nakar_model step
-     - 18.6
-     - 17.4
-     - 19.0
-     - at most 20
-   * - tr_divide_ratio, ten-cycle run (schematic)
-     - 32
+   * - settle_error_ps, settling run
+     - 15.03
+     - 19.89
+     - 13.66
+   * - model_error_pct
+     - 3.442
+     - 5.261
+     - 5.948
+   * - tr_divide_ratio, ten-cycle run
      - 32
      - 32
      - 32
    * - tr_correction_ratio, ten-cycle run
-     - 1.70
-     - 1.33
-     - 2.31 (2.45 with code 7), missed
-     - 0.5 to 2
-   * - charge-weighted vctrl change, measured / predicted (mV)
-     - 12.3 / 7.2
-     - 9.6 / 7.2
-     - 18.1 / 7.8
-     -
-   * - tr_gain_ratio, ten-cycle run
-     - 0.80
-     - 0.69
-     - 0.60 (0.478 with code 7, missed)
-     - 0.5 to 2
-   * - change of the period-mean vctrl over the ten cycles (mV)
-     - 48.4
-     - 58.0
-     - 57.2
-     -
-   * - drift of the feedback frequency, probe run (kHz)
-     - +205
-     - -1046
-     - +292
-     -
+     - 1.069
+     - 0.944
+     - 1.254
+   * - tr_gain_ratio, ten-cycle run and probe
+     - 1.017
+     - 1.137
+     - 1.139
    * - power_mw, ten-cycle run
-     - 101.2
-     - 84.5
-     - 122.2
-     - at most 120 at tt
-   * - of which vddh / vdd (mW)
-     - 99.5 / 1.7
-     - 83.1 / 1.4
-     - 120.2 / 2.0
-     -
-   * - cpu_s, whole bench
-     - 732
-     - 698
-     - 1,137
-     -
+     - 101.6
+     - 85.77
+     - 120.8
+   * - lock band and lock voltage
+     - 19, 0.655 V
+     - 12, 0.595 V
+     - 26, 0.622 V
+   * - divider delay, probe (ps)
+     - 618.6
+     - 848.4
+     - 463.0
+   * - drift of the feedback frequency, probe (kHz)
+     - 26.79
+     - 241.6
+     - -0.52
+   * - transient seconds, fit / probe / settling / ten-cycle
+     - 50 / 112 / 111 / 266
+     - 47 / 99 / 110 / 222
+     - 74 / 150 / 111 / 378
 
-A negative settled error is a feedback edge that leads the reference. The fast run was made on the tree of 01:16 UTC, before the pump changed at 01:42 UTC. tr_correction_ratio was missed there (2.31), because the detector's short pulses gave about twice the pump's DC current, which the detector change of commit 24e6ebe addressed (see Phase detector). lock_correction is met at every corner in the sign-off run of commit 271c30f. The drift in the probe run is the oscillator's own drift with the detector held off, whose cause was not traced. At slow it is of the same order as the pump's effect, which is why tr_gain_ratio is taken net of it.
+The ten-cycle run is the largest cost at 11 to 19 ms a time point, and at the 1.25 ps limit its points cannot fall much below the 2.7 ns start and ten reference periods. A 40 ps step limit in the settling run saved 40 % of its points and moved settle_error_ps from 19.88 to 23.05 ps at slow, so the limit stays at 20 ps. The power row is held at tt, and the 120.8 mW at fast is not judged.
 
 The planted fault ``tests/faults/control_pin_open.patch`` leaves the oscillator's control pin open in the top level. On a patched copy of the work tree (``signoff sim`` at tt) tr_gain_ratio read 0.0003 and the project row lock_tt_gain failed, while tr_divide_ratio (32) and tr_correction_ratio (0.96) still passed.
-
-.. list-table:: ngspice transient time (cpu_s) and time points of the loop bench, same runs
-   :header-rows: 1
-
-   * - Run
-     - tt
-     - slow
-     - fast
-   * - fit, 8 oscillator runs
-     - 68 s, 25,697 points
-     - 66 s, 24,006 points
-     - 97 s, 28,830 points
-   * - probe, detector off, 25 ns
-     - 278 s, 21,551 points
-     - 267 s, 20,580 points
-     - 436 s, 24,414 points
-   * - settling run, 281 ns
-     - 106 s, 15,708 points
-     - 112 s, 15,708 points
-     - 125 s, 15,949 points
-   * - ten-cycle run
-     - 280 s, 21,363 points
-     - 253 s, 19,819 points
-     - 479 s, 23,008 points
-
-The operating points, the pump and filter run and nakar_model take a few seconds more and are not counted in cpu_s. These runs shared the 8 cores with seven other jobs, and a transistor time point cost 10 to 20 ms.
 
 Whole-loop transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1993,50 +1889,67 @@ The range 15.6 to 16.4 GHz is covered at every crossing. The device figures stay
 Run cost
 --------
 
-Each bench prints cpu_s, its ngspice transient seconds summed, and time_steps. The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes. The same deck's transient time varies by a factor of 2 to 4 with the load on the machine, so only time points compare exactly between runs. The sections above give the cost of the runs that made their figures.
+Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). Before the sign-off run of commit 367dfc0, cpu_s counted ngspice's transient time alone and so read low. The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes.
 
-The osc and drift runs store only the vectors they write (a ``save`` line ahead of ``run``), because ngspice otherwise keeps every node voltage and branch current at every time point. The change leaves the time points and every printed figure as they were. Two copies of the first 10 ns of the divider-chain deck run side by side at tt took 57.6 s with every vector stored and 48.7 s with the written ones only, and wrote identical waveforms. Under the load of a shared machine that gain is of the size of the load's own scatter, as the table shows.
-
-.. list-table:: osc and drift cpu_s and time points, ``signoff sim signoff/nakar.toml BENCH --corner C``, uncommitted work tree of 2026-12-22 (schematic)
+.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 367dfc0 (schematic, 8 cores, up to eight jobs side by side; the pump row holds the nominal run and 12 mismatch samples of each corner)
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - Before the change, 00:53 to 01:54 UTC
-     - After the change
+     - tt
+     - slow
+     - fast
+     - Sum
      - Share
    * - osc
-     - tt
-     - 788 s, 225,399 points
-     - 670 s, 225,399 points
-     - 400 s
-   * - osc
-     - slow
-     - 692 s, 189,160 points
-     - 708 s, 189,160 points
-     - 400 s
-   * - osc
-     - fast
-     - 950 s, 249,573 points
-     - 1041 s, 249,573 points
-     - 400 s
+     - 829 s
+     - 865 s
+     - 1,186 s
+     - 2,879 s
+     - 21 %
+   * - osc_trim (every corner stops at its search)
+     - 662 s
+     - 626 s
+     - 739 s
+     - 2,026 s
+     - 15 %
    * - drift
-     - tt
-     - 561 s, 151,894 points
-     - 484 s, 151,894 points
-     - 250 s
-   * - drift
-     - slow
-     - 549 s, 157,540 points
-     - 533 s, 146,291 points
-     - 250 s
-   * - drift
-     - fast
-     - 480 s, 150,570 points
-     - 531 s, 150,570 points
-     - 250 s
+     - 263 s
+     - 256 s
+     - 242 s
+     - 761 s
+     - 6 %
+   * - pump, 39 runs
+     - 1,326 s
+     - 1,363 s
+     - 1,531 s
+     - 4,221 s
+     - 31 %
+   * - model
+     - 335 s
+     - 401 s
+     - 446 s
+     - 1,182 s
+     - 9 %
+   * - loop
+     - 601 s
+     - 595 s
+     - 751 s
+     - 1,947 s
+     - 14 %
+   * - logic
+     - 3 s (no corners)
+     - -
+     - -
+     - 3 s
+     - 0 %
+   * - faults at tt: control pin 604 s, equaliser 95 s, trim sign 3 s
+     - 702 s
+     - -
+     - -
+     - 702 s
+     - 5 %
 
-Every printed figure of the later runs equals that of the earlier ones with the same time points, except drift at slow, whose earlier run came before the coil, tail inductor and regulator changes. Neither bench reaches its share. The osc band sweep simulates 146 ns, of which 31 ns are read, and the divider-chain run 40 ns at about twice the cost of a sweep time point. The settles cannot be shortened at equal accuracy, because the tank frequency is still moving when a read starts (see Oscillator bench). Three cuts were measured and not taken, because each moves a printed figure or breaks a measure.
+The run's benches printed 13,721 CPU-seconds (229 CPU-minutes) against the budget of 150, and the filter-resistor fault, whose patch did not apply in that run, adds one model run at tt. The spec check took 2,031 s and the fault check 605 s of wall time. The sign-off run in a fresh clone of commit 814ff26, which differs only in comments and the rebased fault patch, printed the same figures for every row and 15,278 CPU-seconds (255 CPU-minutes) with all four faults (control pin 747 s, filter resistor 397 s, equaliser 119 s, trim sign 3 s), with 2,232 s and 748 s of wall time. The difference of 11 % in the benches' own time is the scatter of a shared machine's load. On a machine of 2 cores the sign-off would take close to two hours, at the limit of CI's 120 minutes, so the budget stands in ``signoff/pending``. The pump carries the largest share because its 12-sample row runs 36 full benches, each with its own oscillator fit and two locks of 28 reference cycles at a charge tolerance fine enough for the static error to hold within about 0.4 ps. The osc bench's band settles and divide count, and the whole-loop ten-cycle run (11 to 19 ms a time point), cannot be shortened at their present accuracy, as the sections on each bench record. The cuts that were kept in this revision were the eight-point stair of the osc bench in the bands near the targets only, a larger truncation tolerance in the osc and drift sweeps, a fail-fast order and a bound on time points in osc_trim, the default reltol in the loop's probe and ten-cycle runs, and the equaliser fault aimed at a row held at tt alone.
 
 .. list-table:: Cuts measured and not taken (schematic, tt)
    :header-rows: 1
@@ -2054,55 +1967,3 @@ Every printed figure of the later runs equals that of the earlier ones with the 
      - 8 ns of the 40 ns divider-chain run
      - not possible, because the ratio measure needs four feedback edges
 
-.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 1b70294 (pump rows include the 12 mismatch samples of each corner)
-   :header-rows: 1
-
-   * - Bench
-     - tt
-     - slow
-     - fast
-     - total
-   * - osc
-     - 745 s
-     - 693 s
-     - 1,010 s
-     - 2,448 s
-   * - osc_trim
-     - 400 s
-     - 897 s
-     - 694 s
-     - 1,991 s
-   * - drift
-     - 511 s
-     - 496 s
-     - 511 s
-     - 1,518 s
-   * - pump
-     - 1,096 s
-     - 1,157 s
-     - 1,166 s
-     - 3,419 s
-   * - model
-     - 296 s
-     - not printed (the run stopped)
-     - 399 s
-     - 695 s
-   * - loop
-     - 811 s
-     - 803 s
-     - 1,122 s
-     - 2,736 s
-   * - logic
-     - 2 s (no corners)
-     - -
-     - -
-     - 2 s
-   * - faults
-     - 1,286 s (control pin 874, filter resistor 316, equaliser 94, trim sign 2)
-     - 91 s (equaliser)
-     - 110 s (equaliser)
-     - 1,487 s
-
-The sign-off run's benches printed 14,296 CPU-seconds in all (238 CPU-minutes), against the project's budget of 150 CPU-minutes, so the budget is missed by more than half. Its spec check took 2,431 s and its fault check 900 s of wall time on 8 cores, with eight jobs side by side. The pump (24 %, most of it the 36 mismatch runs), loop (19 %), osc (17 %), osc_trim (14 %), drift (11 %) and the faults (10 %) carry the cost. Under that load a time point of the loop's transistor runs cost about 10 ms, against 1.7 ms in the first loop's runs, partly from the larger circuits and partly from the load. Until the cost is cut, CI on a machine of 2 cores is not expected to finish within its 120 minutes, and ``signoff/pending`` lists the budget as open.
-
-The two runs at tt on commit 21ff165 behind this datasheet's plots printed 969 cpu_s (331,665 time steps) for the osc bench, against its share of 400 s, and 243 cpu_s (82,139 time steps) for the model bench, run side by side on a machine shared with other jobs. The osc bench reads eight control voltages in the bands near the targets, which took its band sweep from 148 to 213 ns of simulated time (Design failures, Oscillator tuning, third round).

@@ -21,17 +21,17 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The trim moves the carrier. One C_S LSB and the change of diffusion capacitance between I3 and I1 move it by hundreds of MHz, past the loop's reach, so readings come from a railed vctrl.
      - blocks lock
      - The osc bench measures df/dC_S and the shift between tail settings, and the model uses both. Re-centre after each C_S decision and after I3 returns. Readings outside the window are discarded.
-     - The osc bench prints df/dC_S and the shifts from I3 to I1 and I2 at every corner, and its rows are met at every corner in the sign-off run of commit 271c30f. The figures in the datasheet (df/dC_S 4.03, 1.83 and 6.17 MHz per LSB at tt, slow and fast) come from the runs of 00:53 to 01:54 UTC, before the C_S unit and the varactor changed. At tt on commit 21ff165 the bench gives 3.68 MHz per LSB and shifts of +1.33 and +5.35 MHz from I3 to I1 and I2 (run ``build/docs/osc_tt``, schematic). The model's cold start uses both and meets cold_start at every corner in the sign-off run of commit 271c30f. Logic bench cases trial_leaves_window and discarded_reading.
+     - The osc bench prints df/dC_S and the shifts from I3 to I1 and I2 at every corner, and its rows are met at every corner in the sign-off run of commit 367dfc0. The figures in the datasheet (df/dC_S 4.03, 1.83 and 6.17 MHz per LSB at tt, slow and fast) come from the runs of 00:53 to 01:54 UTC, before the C_S unit and the varactor changed. At tt on commit 21ff165 the bench gives 3.68 MHz per LSB and shifts of +1.33 and +5.35 MHz from I3 to I1 and I2 (run ``build/docs/osc_tt``, schematic). The model's cold start uses both and meets cold_start at every corner in the sign-off run of commit 367dfc0 (30.5, 29.3 and 35.3 us at tt, slow and fast). Logic bench cases trial_leaves_window and discarded_reading.
    * - L3, O3
      - The pair's diffusion capacitance grows with the tail current and shifts the frequency by tens of MHz at every code, while the tail resonance moves it by about 1 MHz per LSB. f(I2) - f(I1) may never change sign, and one LSB gives microvolts on vctrl.
      - misses trim_rule
      - Choose I1 and I2 near start-up where the difference changes sign at the best code with at least 1 mV per LSB on vctrl, and hold the comparator's error below a quarter of that signal. I1 and I2 are now 8 and 14 legs, because the tank stops at 5 and 6 legs at slow and the varactors' amplitude-to-frequency conversion swamps a 2-leg step.
-     - Not met. osc_trim runs the logic's search and gives no rule code at any corner. With I2 at 14 legs, a 32 fF C_S unit and L_X at 43 pH (uncommitted work tree of 2026-12-22), the search at tt ends on code 15 with 3.76 MHz (4.5 mV of vctrl) a code, but halving the step moves the reading by 0.101 of that signal against less than 0.1. At slow the zero lies on the shallow end of the tail curve (0.93 MHz a code) and the run passed the 25-minute limit. Fast was not rerun on this netlist. ``signoff/pending`` lists the comparator's trim mode at ss_cold (5 to 10 mV of error, cmp_trim_ss_cold), and a reworked comparator that read every trim step right there on scratch decks was not taken into the design (Design failures, Comparator, third round). trim_rule stands in ``signoff/pending``.
+     - Not met. osc_trim runs the logic's search and gives no rule code at any corner. In the sign-off run of commit 367dfc0 the search at tt ends on code 27 with 1.24 MHz (2.5 mV of vctrl) a code, and halving the step moves the reading by 0.066 of that signal, which passes, but the two I1 readings of a code differ by 0.24 of it against less than 0.1, because the regulator output, the base bias and the pair's temperature still move through the 15.7 ns reading. At slow the search ends on code 10 with a drift of 0.89 of the signal, and at fast re-centring steps the band more than twice. ``signoff/pending`` lists the comparator's trim mode at ss_cold (5 to 10 mV of error, cmp_trim_ss_cold), and a reworked comparator that read every trim step right there on scratch decks was not taken into the design (Design failures, Comparator, third round). trim_rule stands in ``signoff/pending``.
    * - L4
      - Bank switches are thin-oxide devices. Gates driven from the 2.5 V rail see 2.5 V, an off drain at vdd reaches 1.73 V with the tank swing, and one at ground conducts every cycle.
      - damages a device
      - Drive bank gates from vdd and bias every off drain near 0.6 V through at least 20 kohm of rppd.
-     - osc bench device-limit check (row osc_device_limits), met at every corner in the sign-off run of commit 271c30f. The datasheet's soa_margin_v figures (0.206, 0.266 and 0.146 V at tt, slow and fast) are from the runs of 00:53 to 01:54 UTC, and the run at tt on commit 21ff165 gives 0.183 V (``build/docs/osc_tt``, schematic). ``vco_tb`` at the four crossings, on the circuits of commit 3115bbf, kept the off switch drains within 0.08 to 1.04 V.
+     - osc bench device-limit check (row osc_device_limits), met at every corner in the sign-off run of commit 367dfc0 (0.183, 0.234 and 0.142 V at tt, slow and fast, schematic). ``vco_tb`` at the four crossings, on the circuits of commit 3115bbf, kept the off switch drains within 0.08 to 1.04 V.
    * - L5
      - The rule reads the tail resonance at a mean tail current of 1.75 mA, but the oscillator runs at 4 mA, where the diffusion capacitance is 17 to 18 fF larger. The resonance then lies 5 to 6% below twice the carrier.
      - misses trim_rule
@@ -41,17 +41,17 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
      - A PFD of true single-phase latches, a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
-     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 271c30f four of the 36 samples gave no value (at slow sample 3 the regulator did not start in the lock deck), so the row is not shown and stands in ``signoff/pending``. The samples that gave a value met it. The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
+     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 367dfc0, with the bandgap's small side split against HBT mismatch and a finer charge tolerance in the lock run, every sample gave a value and the worst were 13.1, 23.0 and 11.2 ps at tt, slow and fast, so the row is met with a thin margin at slow. The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
      - Run both currents at one fixed step and show by halving it that the difference moves by less than a tenth of its one-LSB value. Give the logic bench a comparator with the budgeted offset and noise.
-     - Partly met. osc_trim reads every code at 0.5 ps and the rule's code again at 0.25 ps, and at tt that check reads 0.101 of the one-code signal against less than 0.1 (``signoff/pending``, trim_rule). The logic bench's noisy_comparator case (0.34 mV offset, 0.04 mV rms) ends on code 21 against a zero at 21.62.
+     - Partly met. osc_trim reads every code at 0.5 ps and the rule's code again at 0.25 ps, and at tt that check reads 0.066 of the one-code signal, which passes, while the drift of the A-B-A readings (0.24 of the signal) stops the search (``signoff/pending``, trim_rule). The logic bench's noisy_comparator case (0.34 mV offset, 0.04 mV rms) ends on code 21 against a zero at 21.62.
    * - B1
      - At 50 steps a 16 GHz cycle, 0.6 us of the whole transistor loop is 480,000 steps, an hour or more a corner.
      - breaks CI time
      - Use the two-run scheme at every corner: a settling run with a phase-domain oscillator and divider fitted at the corner, and ten reference cycles on transistors started near lock. Keep the single run as a recorded make target.
-     - Loop bench rows lock_* at every corner. In the sign-off run of commit 271c30f lock_correction and lock_gain are met at every corner, and lock_count is missed at slow, where the ten-cycle run counts 31 oscillator cycles in one feedback cycle (``signoff/pending``). ``make loop-single`` is recorded on the first cut's circuits only and was not rerun on the present ones.
+     - Loop bench rows lock_* at every corner. Every lock row is met at every corner in the sign-off run of commit 367dfc0, lock_count included, after the probe was made to skip the divider chain's first output, a start-up edge that came a whole oscillator cycle late at slow (Design failures). ``make loop-single`` is recorded on the first cut's circuits only and was not rerun on the present ones.
    * - B2
      - Phase noise of 32 codes by 20 to 50 kicks each costs 1.6 to 3.5 million steps a corner.
      - breaks CI time
@@ -66,17 +66,17 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - 64 degrees was a continuous-time figure. About 1.5 ns of loop delay and 0.1 pF of vctrl loading take it to 60.6 degrees.
      - costs margin
      - Design at x = 5 for 5.0 MHz at tt (now 3.62 kohm, 44.0 pF and 1.83 pF with the vctrl loading), and model the delays.
-     - Model bench, met at tt in the sign-off run of commit 271c30f: 4.98 MHz and 61.5 deg with the measured delays and vctrl load and the pump table that ``benches/icp_table.py`` generated into ``rtl/nakar_icp_table.svh``.
+     - Model bench, met at tt in the sign-off run of commit 367dfc0: 5.33 MHz and 61.1 deg with the measured delays and vctrl load and the pump table that ``benches/icp_table.py`` generated into ``rtl/nakar_icp_table.svh``.
    * - R1
      - The loop locks cold with vctrl high in the window, and the die then warms. The oscillator drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
      - loses lock
      - Three varactor groups whose gate biases (0.8, 1.1 and 1.17 V at -40 C) fall by about 0.3 mV/K, taken from the bandgap's PTAT current, and the metal's coefficient in the inductor models.
-     - Not shown at fast. In the sign-off run of commit 271c30f the drift bench's row temperature_hold is met at tt and slow and the bench stops at fast ("15.6 GHz lies outside bands 0 to 31 at mid window"), after the base coupling went from 40 to 33 fF. On the work tree of 07:00 UTC with 40 fF it was met at every corner (0.141, 0.078 and 0.160 V). The row stands in ``signoff/pending``.
+     - Drift bench, temperature_hold met at every corner in the sign-off run of commit 367dfc0 (0.210, 0.145 and 0.153 V at tt, slow and fast). The bench's coarse band estimate now extrapolates past the outer bands, because at fast and -40 C band 31 reads 15.607 GHz at mid window, and the run of commit 271c30f had stopped there.
    * - R2
      - The trim needs the loop locked at I1 and I2, where the tank swing is far below that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
      - misses trim_rule
      - I1 at 8 legs, and a divide count at the trim currents read at the re-centring thresholds, where the trim reads.
-     - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz, met at every corner in the sign-off run of commit 271c30f. The ten-cycle loop run at I1 is not built. The converter has since had a current-biased first stage, which gives 1.26 V of clock at ss_cold in its testbench (Design failures). The datasheet's crossings table, in which it gave no feedback clock at ss_cold and slow_mos_fast_passives, predates that change and was not rerun.
+     - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz, met at every corner in the sign-off run of commit 367dfc0. The ten-cycle loop run at I1 is not built. The converter has since had a current-biased first stage, which gives 1.26 V of clock at ss_cold in its testbench (Design failures). The datasheet's crossings table, in which it gave no feedback clock at ss_cold and slow_mos_fast_passives, predates that change and was not rerun.
    * - R3
      - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.
      - blocks trim
@@ -91,12 +91,12 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
      - misses static_phase_error
      - Run the pump bench in lock near both ends of the window with mismatch, and report the larger error, and the spur at the larger gain.
-     - Pump bench at 0.4 and 0.8 V with 12 samples at each corner, reporting the larger error. The runs of 01:42 and 02:13 UTC, before the detector change of commit 24e6ebe, gave 8.1, 14.8 and 8.3 ps at tt, slow and fast, and ref_spur -55.2, -51.7 and -57.7 dBc in the nominal runs. In the sign-off run of commit 271c30f four of 36 samples gave no value, and static_phase_error stands in ``signoff/pending``.
+     - Pump bench at 0.4 and 0.8 V with 12 samples at each corner, reporting the larger error. The runs of 01:42 and 02:13 UTC, before the detector change of commit 24e6ebe, gave 8.1, 14.8 and 8.3 ps at tt, slow and fast, and ref_spur -55.2, -51.7 and -57.7 dBc in the nominal runs. In the sign-off run of commit 367dfc0 the worst were 13.1, 23.0 and 11.2 ps and ref_spur -57.5, -57.3 and -56.6 dBc.
    * - F1
      - The pump's replica and bias are one finger each. Twelve samples at slow give up to 11.8 % between up and down, which with the 0.44 to 0.49 ns overlap is 52 to 57 ps of static error, and the spur nears -44 dBc.
      - misses static_phase_error, ref_spur
      - Long source, replica and bias units (6.4/1.6 um n, 13.6/0.8 um p) with a source switch each, an enlarged equaliser, and a transistor-latch PFD.
-     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast in the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe. In the sign-off run of commit 271c30f four of 36 samples gave no value, and static_phase_error stands in ``signoff/pending``. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
+     - Pump bench, 12 samples at each corner at 0.4 and 0.8 V: worst 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast in the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe. In the sign-off run of commit 367dfc0 the worst were 13.1, 23.0 and 11.2 ps and ref_spur -57.5, -57.3 and -56.6 dBc. The DC mismatch over 8 seeds at slow was at most 2.8 % in a scratch deck outside the repository.
    * - F2
      - The tail reference filter (20 kohm, 0.95 pF) has its corner at 8.4 MHz, so 0.59 nA/sqrt(Hz) of tail noise at 100 kHz reaches the phase noise through df/dI at I3.
      - misses trim_rule
@@ -111,12 +111,12 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Locked at -40 C, the oscillator needs more than 0.85 V at 125 C with the codes held, and the inductor models carry no temperature coefficient.
      - loses lock in service
      - A falling temperature slope on the three varactor gate biases from the bandgap's PTAT current, and the metal's 3800 ppm/K in the inductor models.
-     - Not shown at fast. The drift bench's row temperature_hold is met at tt and slow in the sign-off run of commit 271c30f and the bench stops at fast, as under R1. It stands in ``signoff/pending``.
+     - Met at every corner in the sign-off run of commit 367dfc0, as under R1.
    * - F5
      - A loop broken on the oscillator side passes both transistor-run rows. With the control pin open or the gain reversed, the count stays 32 and the pump's charge still matches its prediction.
      - a broken loop signs off
      - tr_gain_ratio, the change of the feedback period over the ten cycles against Kvco times the change of vctrl over 32, net of the detector-off drift, within 0.5 to 2.
-     - Project rows lock_gain and lock_tt_gain, met at every corner in the sign-off run of commit 271c30f. The planted fault control_pin_open gave 0.0003 on a patched copy of the work tree of 2026-12-22 at tt and failed lock_tt_gain, while the count and the correction still passed.
+     - Project rows lock_gain and lock_tt_gain, met at every corner in the sign-off run of commit 367dfc0 (1.03, 1.14 and 1.14 at tt, slow and fast), where the planted open control pin also failed lock_tt_gain. The planted fault control_pin_open gave 0.0003 on a patched copy of the work tree of 2026-12-22 at tt and failed lock_tt_gain, while the count and the correction still passed.
    * - F6
      - The varactor gate bias and the bank drain bias come from vdd through a divider with a 38 MHz corner, about 0.36 GHz/V of pushing, so 10 mV of vdd noise at 10 MHz gives about 7 ps peak to peak.
      - misses ripple_jitter
@@ -126,7 +126,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The crossover at tt is 4.50 MHz, on the bandwidth row's lower edge, and 2.8 to 8.0 MHz across bands and corners. The pump's current setting is not built.
      - misses bandwidth
      - A 3-bit pump current (196 to 578 uA at tt), the filter re-derived for 5.0 MHz at tt, and a code per band in ICP_TABLE, generated by ``benches/icp_table.py`` from the model's crossover of each band at the control voltage that holds 16 GHz between the re-centring thresholds.
-     - Model bench, met at tt in the sign-off run of commit 271c30f (4.98 MHz). With the generated codes the model puts every band at 4.58 to 5.39 MHz on the parameter file that the table came from (Design failures, Loop model and pump table). The table must be generated again whenever the oscillator, the pump or the filter changes.
+     - Model bench, met at tt in the sign-off run of commit 367dfc0 (5.33 MHz), whose every band crossed over at 4.58 to 5.38 MHz after the table was generated again on the present oscillator. The table must be generated again whenever the oscillator, the pump or the filter changes.
    * - F8
      - The comparator's window mode switches about 24 fF between a threshold and vctrl every ref/4 cycle. Running in lock it adds about 2 ps of static error and a 125 MHz spur of -46 to -50 dBc (estimate).
      - costs spur margin
@@ -141,7 +141,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The settling run's phase-domain block has no divider delay and no varactor load on vctrl, and its Kvco is a secant at 0.5 and 0.7 V, so the settling run and the model comparison are flattered.
      - misjudges model_agreement
      - Divider delay measured stage by stage in the probe run and applied through an all-pass, varactor load from the charge on a ramp, and Kvco as a symmetric difference of 30 mV either side of the lock voltage.
-     - Loop bench, model_agreement, met at every corner in the sign-off run of commit 271c30f (it is not in ``signoff/pending``). The datasheet's figures (18.6, 17.4 and 19.0 % at tt, slow and fast against at most 20) are from the runs of 01:16 to 01:52 UTC.
+     - Loop bench, model_agreement, met at every corner in the sign-off run of commit 367dfc0 (3.6, 5.3 and 5.9 % at tt, slow and fast against at most 20).
    * - F11
      - Runs at a fixed 1.25 ps step take 42 steps a cycle at 19 GHz, below the 50 that frequency needs.
      - misjudges range rows
@@ -161,7 +161,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The device-limit check covers the oscillator and its buffer only, not cml_div2 and out_buf.
      - damages a device unseen
      - Extend the check to the three cml_div2 stages and out_buf.
-     - osc bench, row osc_device_limits, at every corner over both transients, met in the sign-off run of commit 271c30f. It was not run at the crossings, where ``vco_tb`` checks the oscillator and its buffer only.
+     - osc bench, row osc_device_limits, at every corner over both transients, met in the sign-off run of commit 367dfc0. It was not run at the crossings, where ``vco_tb`` checks the oscillator and its buffer only.
    * - A1
      - With the window mode forbidden in lock, re-centring during the trim had no comparator. At fast an 8-code trial moves vctrl by 0.15 V, past 0.85 V, and the reading comes from a railed loop.
      - blocks calibration
@@ -176,7 +176,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - A kit flip-flop takes 0.38 ns from reset to output in the slow Liberty, so 0.25 ns of overlap at slow is out of reach with kit cells, and 0.45 to 0.49 ns with 6% mismatch gives 32 to 34 ps.
      - misses static_phase_error
      - A PFD of true single-phase latches with weak keepers and one OAI reset gate.
-     - Not met at slow. ``benches/crossings.sh pfd_cp_charge`` gives a reset overlap of 288 ps at slow, 286 ps at ss_cold and 284 ps at slow MOS with fast passives, over 0.25 ns, on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``). The pump bench's static error with 12 samples covers overlap times mismatch. Its worst was 14.8 ps at slow in the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, and in the sign-off run of commit 271c30f four of 36 samples gave no value, so static_phase_error stands in ``signoff/pending``.
+     - Not met at slow. ``benches/crossings.sh pfd_cp_charge`` gives a reset overlap of 288 ps at slow, 286 ps at ss_cold and 284 ps at slow MOS with fast passives, over 0.25 ns, on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``). The pump bench's static error with 12 samples covers overlap times mismatch. Its worst was 23.0 ps at slow in the sign-off run of commit 367dfc0, against 25 ps.
    * - A4
      - Twenty kicks at three nodes for all 32 codes is 3.8 M points a corner, 32 to 64 minutes, against the 25-minute job cap.
      - breaks CI time
@@ -186,7 +186,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - A temperature slope centred on 0.8 V lifts the gate bias past the varactor's 1.5 V gate-to-bulk limit at -40 C at fast, and the held code ends about 7 codes off at the far temperature end.
      - damages a device, costs phase noise
      - Hold the bias at 0.8 V at -40 C and let it fall with temperature. The drift bench prints the held code's phase-noise penalty at the far end.
-     - Partly met. The lowest group's gate bias is 0.796 to 0.801 V at -40 C at every process corner, and the two upper groups sit at 1.1 and 1.17 V with smaller coupling capacitors. Their peak read 1.415 V after a fast control step at fast in the oscillator alone (Design failures, Oscillator tuning, third round). The osc bench's device-limit check covers the varactors and is met at every corner in the sign-off run of commit 271c30f. The drift bench does not print the phase-noise penalty yet.
+     - Partly met. The lowest group's gate bias is 0.796 to 0.801 V at -40 C at every process corner, and the two upper groups sit at 1.1 and 1.17 V with smaller coupling capacitors. Their peak read 1.415 V after a fast control step at fast in the oscillator alone (Design failures, Oscillator tuning, third round). The osc bench's device-limit check covers the varactors and is met at every corner in the sign-off run of commit 367dfc0. The drift bench does not compute the phase-noise penalty yet (drift_held_code_penalty in ``signoff/pending``).
    * - Note, tail precharge
      - Switching eleven legs off at I1 shifts the tail reference, which a 10 kHz filter holds for about 16 us.
      - noted
@@ -196,4 +196,4 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - The regulator's 5.8 us start-up at slow and the trim's retries take the cold-start budget to about 35 us of the 40 allowed, so the regulator must start within 3 us.
      - noted
      - A start-up branch in the LDO, no gate capacitor to vddh, and a 20 kohm bandgap filter.
-     - ``benches/ldo_start.sp`` gives 2.19, 2.20 and 2.13 us at tt, slow and fast and 1.93 to 2.18 us at the four crossings (work tree of 05:29 UTC on commit 66fd5ed). The model bench adds any excess over the bias wait to cold_lock_us. In the sign-off run of commit 271c30f the regulator did not start in the pump bench's lock deck for one mismatch sample at slow (static_phase_error in ``signoff/pending``).
+     - ``benches/ldo_start.sp`` gives 2.19, 2.20 and 2.13 us at tt, slow and fast and 1.93 to 2.18 us at the four crossings (work tree of 05:29 UTC on commit 66fd5ed). The model bench adds any excess over the bias wait to cold_lock_us. In the sign-off run of commit 271c30f vdda sat at 2.607 V for one mismatch sample at slow and the pump bench stopped. The kit draws HBT area mismatch per instance, and the bandgap's one-emitter side was one device, so vdda spread by 63 mV (one sigma). That side is now four devices (33 mV), and in the sign-off run of commit 367dfc0 every sample ran.

@@ -16,30 +16,36 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, one bloc
 
 ## Results
 
-Every figure comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them. The last sign-off run (`signoff run signoff/nakar.toml`, as CI runs it) was made on commit 271c30f, and the table gives each row's state in that run. A dash marks a row held at tt alone. Jitter and phase noise are estimates from simulated impulse sensitivity and .noise.
+Every figure comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. All are from the sign-off run (`signoff run signoff/nakar.toml`, as CI runs it, read from its `build/signoff/nakar/spec/values.csv`) in a fresh clone of commit 367dfc0. A dash marks a row held at tt alone. Jitter and phase noise are estimates from simulated impulse sensitivity and .noise.
 
-| Row | Limit | State in the sign-off run of 271c30f | Run |
-|---|---|---|---|
-| range_low, range_high, band_overlap | at most 15.6 GHz, at least 16.4 GHz, at least 30 % | met at every corner | osc bench, schematic |
-| osc_device_limits, trim_divide_ratio | at least 0 V of margin, exactly 32 (project rows) | met at every corner | osc bench, schematic |
-| temperature_hold | at least 0 V | met at tt and slow, **no value at fast** (the bench stops) | drift bench, schematic |
-| trim_rule | at most 1.0 dB | **not met**, no corner gives a rule code | osc_trim bench, schematic, estimate |
-| ref_spur, pump_settled | at most -40 dBc, at most 3 ps (project row) | met at every corner | pump bench, schematic with phase-domain oscillator |
-| static_phase_error | at most 25 ps, 12 mismatch samples a corner | **4 of 36 samples give no value**, the others meet it | pump bench, schematic with phase-domain oscillator |
-| jitter, jitter_stretch | at most 1.5 ps, at most 1.0 ps (stretch) | met at every corner | model bench, model, estimate |
-| ripple_jitter | at most 1.0 ps | **not built** | none |
-| cold_start | at most 40 us | met at every corner | model bench, model |
-| bandwidth, phase_margin | 4.5 to 5.5 MHz, at least 60 deg | met, 4.98 MHz and 61.5 deg | model bench, model, tt |
-| peaking | at most 2 dB (stretch) | met at every corner | model bench, model |
-| lock_tt_settle, lock_tt_count, lock_tt_correction, lock_tt_gain | at most 25 ps, exactly 32, 0.5 to 2, 0.5 to 2 | met | loop bench, schematic, tt |
-| lock_settle, lock_correction, lock_gain | at most 25 ps, 0.5 to 2, 0.5 to 2 | met at every corner | loop bench, schematic |
-| lock_count | exactly 32 | **31 at slow**, 32 at tt and fast | loop bench ten-cycle run, schematic |
-| model_agreement | at most 20 % | met at every corner | loop bench, model against schematic |
-| power | at most 120 mW | met | loop bench ten-cycle run, schematic, tt |
-| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | met | logic bench on the loop model, Icarus reset test |
-| flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | none |
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 15.6 | 14.751 | 14.112 | 15.469 | osc bench, schematic |
+| range_high (GHz) | at least 16.4 | 18.655 | 17.937 | 19.383 | osc bench, schematic |
+| band_overlap (% of the local step) | at least 30 | 189.3 | 161.9 | 197.7 | osc bench, schematic |
+| osc_device_limits (V of margin) | at least 0 (project row) | 0.183 | 0.234 | 0.142 | osc bench, schematic |
+| trim_divide_ratio | exactly 32 (project row) | 32 | 32 | 32 | osc bench, schematic |
+| temperature_hold (V of margin) | at least 0 | 0.210 | 0.145 | 0.153 | drift bench, schematic |
+| trim_rule (dB) | at most 1.0 | **no value** | **no value** | **no value** | osc_trim bench, schematic, estimate |
+| ref_spur (dBc) | at most -40 | -57.5 | -57.3 | -56.6 | pump bench, schematic with phase-domain oscillator |
+| static_phase_error, worst of 12 samples (ps) | at most 25 | 13.1 | 23.0 | 11.2 | pump bench, schematic with phase-domain oscillator |
+| pump_settled (ps) | at most 3 (project row) | 1.99 | 2.64 | 1.62 | pump bench, schematic with phase-domain oscillator |
+| jitter, jitter_stretch (ps rms) | at most 1.5, at most 1.0 (stretch) | 0.351 | 0.455 | 0.273 | model bench, model, estimate |
+| ripple_jitter (ps) | at most 1.0 | **not built** | **not built** | **not built** | none |
+| cold_start, worst of three references (us) | at most 40 | 30.5 | 29.3 | 35.3 | model bench, model |
+| bandwidth (MHz) | 4.5 to 5.5 | 5.33 | - | - | model bench, model |
+| phase_margin (deg) | at least 60 | 61.1 | - | - | model bench, model |
+| peaking (dB) | at most 2 (stretch) | 1.29 | 1.06 | 1.50 | model bench, model |
+| lock_settle, lock_tt_settle (ps) | at most 25 | 15.8 | 19.9 | 13.7 | loop bench settling run, schematic with phase-domain oscillator |
+| lock_count, lock_tt_count | exactly 32 | 32 | 32 | 32 | loop bench ten-cycle run, schematic |
+| lock_correction, lock_tt_correction | 0.5 to 2 | 1.06 | 0.94 | 1.25 | loop bench ten-cycle run, schematic |
+| lock_gain, lock_tt_gain | 0.5 to 2 (project rows) | 1.03 | 1.14 | 1.14 | loop bench ten-cycle run and probe, schematic |
+| model_agreement (% of the step) | at most 20 | 3.6 | 5.3 | 5.9 | loop bench, model against schematic |
+| power (mW) | at most 120 | 101.5 | - | - | loop bench ten-cycle run, schematic |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 19, 0 | - | - | logic bench on the loop model, Icarus reset test |
+| flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | - | - | none |
 
-Missed rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts (the drawn oscillator core, the comparator's window resolution and its trim mode at ss_cold, the PFD's overlap at the slow-like crossings, and the CPU budget). The model bench at tt on commit 21ff165 (`build/docs/model_tt`, model) gives 4.58 MHz, 61.9 deg, a cold start of 30.5 us and 0.33 ps of jitter (estimate). The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution and its trim mode at ss_cold, the PFD's reset overlap at slow (288 ps against 0.25 ns), the drift bench's phase-noise penalty of the held code, the trim's calibration failure in the model's cold start at slow and fast (the loop still locks, with C_S at code 16), and the CPU budget (the runs took 229 and 255 CPU-minutes against the project's 150). The planted trim-sign, equaliser and open-control-pin faults each failed their row in that run. The filter-resistor fault's patch no longer applied to the filter's comments there, and it was rebased. The sign-off run of commit 814ff26, which differs only in comments and that patch, printed the same figure for every row, ended SIGNOFF OPEN, and each of its four planted faults failed its row. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
