@@ -725,7 +725,7 @@ The band table of each run (``osc_bands.csv``, with both band ends, the chord ov
 
    Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from the sign-off run of commit 367dfc0 (fresh clone), in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench at tt in the same sign-off run. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
 
-In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
+In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. In the osc run at slow on the work tree of 2026-12-22 afternoon (schematic) the band for 15.6 GHz at I1 still gave the first divider stage only 39 mV a side in the count run, and the count was 32, so the divider's margin at I1 at slow is thin. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
 
 At the settles that the band sweep uses, the frequency is still moving when a read starts, by a median of -15.8 MHz over the 0.4 ns before a read after a control step down to 0.35 V, and by -34.7 MHz after band bit 4 turns on (osc band sweep at tt, ``signoff sim`` of 2026-12-22 with output folder ``build/signoff/budget-osc-tt``). The frequency at the bottom of the window therefore reads high by several MHz in every band, so fmin_ghz and overlap_pct are slightly pessimistic and the least Kvco slightly low.
 
