@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import design  # noqa: E402
 from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice,  # noqa: E402
-                   print_cost, write_params)
+                   print_cost, regulator_nodeset, unsolved, write_params)
 import characterise  # noqa: E402
 from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
                          phase_errors, read_step_response, response_error)
@@ -172,12 +172,12 @@ def operating_point(corner, deck, forced):
     try:
         log = ngspice(corner.rundir, str(op_deck), f"{stem}_op")
     except BenchError as error:
+        if not unsolved(error):
+            raise
         # the settling deck's operating point can fail from the plain start (tt, once the bandgap's
         # single-emitter side became four hbts), so a second try starts the regulator from the bias deck's values
         prefix = "xtop." if re.search(r"(?m)^xtop\s", text) else ""
-        bias = corner.bias
-        start = (f".nodeset v({prefix}xbg.core)={bias['bias_core']:.6g} v({prefix}vbg)={bias['bias_vbg']:.6g} "
-                 f"v({prefix}vdda)={bias['bias_vdda']:.6g}")
+        start = regulator_nodeset(corner.bias, prefix)
         text = re.sub(r"(?m)^(\.options .*)$", lambda match: match.group(1) + "\n" + start, text, count=1)
         op_deck.write_text(text)
         print(f"# {stem}: operating point retried from the regulator's bias values after: {error}")

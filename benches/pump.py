@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import design  # noqa: E402
-from bench import COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, write_params  # noqa: E402
+from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost,  # noqa: E402
+                   regulator_nodeset, unsolved, write_params)
 
 PERIOD = 1 / design.FREF
 TARGET = design.RATIO * design.FREF
@@ -201,10 +202,10 @@ def pump_run(corner, params, tag):
     try:
         ngspice(corner.rundir, "pump_lock.sp", tag)
     except BenchError as error:
-        if "op failed" not in str(error):
+        if not unsolved(error):
             raise
         # the same run with the regulator led towards the bias deck's point, checked below like the first
-        guide.write_text(".nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda)={bias_vdda}\n")
+        guide.write_text(regulator_nodeset(corner.bias) + "\n")
         ngspice(corner.rundir, "pump_lock.sp", f"{tag}_guided")
     wave = corner.rundir / "pump_wave.txt"
     regulator_start(wave, corner.bias)

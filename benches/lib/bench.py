@@ -241,6 +241,18 @@ def bias_point(corner):
     return point
 
 
+def unsolved(error):
+    """An ngspice run that stopped because its operating point failed or passed through a singular matrix."""
+    return any(text in str(error) for text in ("op failed", "operating point", "singular matrix",
+                                               "timestep too small"))
+
+
+def regulator_nodeset(bias, prefix=""):
+    """A .nodeset that starts the bandgap and LDO of a deck from the regulator-alone run's solution."""
+    return (f".nodeset v({prefix}xbg.core)={bias['bias_core']:.6g} v({prefix}vbg)={bias['bias_vbg']:.6g} "
+            f"v({prefix}vdda)={bias['bias_vdda']:.6g}")
+
+
 def measure(*args):
     """Runs nakar_measure and returns its figures."""
     if not MEASURE.exists():

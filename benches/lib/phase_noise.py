@@ -6,7 +6,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import bench
-from bench import ROOT, BenchError, kit_cells, measure, ngspice, pwl, write_params
+from bench import ROOT, BenchError, kit_cells, measure, ngspice, pwl, unsolved, write_params
 
 EDGE = 20e-12
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
@@ -544,11 +544,6 @@ def held_noise(oscillator, bias, band, code, vctrl, points, f0, name):
 
 
 NUDGES = (0.0, 0.03, 0.1)
-
-
-def unsolved(error):
-    """An operating point that failed, or that passed through a singular matrix on the way."""
-    return any(text in str(error) for text in ("operating point", "singular matrix"))
 
 
 def nudged(point, following, share):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import (ROOT, THERMAL_NAN, BenchError, check_log, cpu_seconds, merge_repeated_times, ngspice,  # noqa: E402
-                   unique_subcircuits)
+                   regulator_nodeset, unique_subcircuits, unsolved)
 from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
                          phase_errors, read_step_response, response_error)
 
@@ -206,6 +206,26 @@ def _():
                     "while time.process_time() < end: pass\ntime.sleep(0.4)"], check=True)
     spent = cpu_seconds() - before
     assert 0.35 < spent < 0.75, spent
+
+
+@case("only a failed operating point counts as unsolved")
+def _():
+    assert unsolved(BenchError("ngspice a.sp (x) failed: Error: Transient op failed, timestep too small"))
+    assert unsolved(BenchError("Error: The operating point could not be simulated successfully."))
+    assert unsolved(BenchError("Warning: singular matrix:  check node q.xqn#baseBI"))
+    assert not unsolved(BenchError("ngspice a.sp (x) wrote no wave.txt"))
+    assert not unsolved(BenchError("exit 1"))
+
+
+@case("regulator nodeset names the regulator nodes under the prefix")
+def _():
+    line = regulator_nodeset({"bias_core": 1.0371, "bias_vbg": 1.2026, "bias_vdda": 2.5084}, "xtop.")
+    assert line == ".nodeset v(xtop.xbg.core)=1.0371 v(xtop.vbg)=1.2026 v(xtop.vdda)=2.5084", line
+    try:
+        regulator_nodeset({"bias_core": 1.0}, "")
+    except KeyError:
+        return
+    raise AssertionError("a missing regulator value was accepted")
 
 
 failed = [(name, reason) for name, reason in results if reason]
