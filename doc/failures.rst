@@ -710,7 +710,7 @@ The table follows the oscillator it was generated on, and the tree changed under
 Band 19 above the bandwidth row on a later tree
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench at tt on commit 21ff165 (``build/docs/model_tt``, model) reads 4.58 MHz and 61.9 deg in the lock band, but band 19 crosses over at 5.70 MHz with code 3, above 5.5 MHz, and band 17 at 4.54 MHz sits near the lower edge. The table still comes from the model bench run at tt of 06:34 UTC named in ``rtl/nakar_icp_table.svh``, and the pair's base coupling went from 40 to 33 fF after it. The table has not been generated again on the present oscillator.
+The model bench at tt on commit 21ff165 (``build/docs/model_tt``, model) reads 4.58 MHz and 61.9 deg in the lock band, but band 19 crosses over at 5.70 MHz with code 3, above 5.5 MHz, and band 17 at 4.54 MHz sits near the lower edge. The table still comes from the model bench run at tt of 06:34 UTC named in ``rtl/nakar_icp_table.svh``, and the pair's base coupling went from 40 to 33 fF after it. The table was then generated again from a model bench run at tt on the work tree of 2026-12-22 16:23 UTC, and in the sign-off run of commit 367dfc0 (model) every band crosses over at 4.58 to 5.38 MHz, with 5.33 MHz in the lock band.
 
 Tail table's I1 reading not settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -796,3 +796,13 @@ Held bias point without an operating point at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the bandgap change the model bench at slow stopped in the held-bias .noise run of the phase-noise estimate. One of the ten held points of the cycle (tank sides at 2.768 and 2.215 V, base-emitter 0.89 V on one side) found no operating point after gmin and source stepping, and holding the pair's thermal nodes or raising the iteration limits did not help, while the same point moved 3 % of the way to either neighbour converged. The held points now run together first, and when one fails, each runs alone and a failing one is moved 3 % (then 10 %) of the way to the next point of the cycle, with a comment line in the bench's output. A point that fails at every share still stops the bench.
+
+Calibration failure in the model's cold start at slow and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run of commit 367dfc0 (model, on block figures from the schematic) every cold start at slow and fast ends with the calibration failure flagged, and C_S stays at code 16, while at tt the trim ends on code 21. The model's tail table, read from the model bench's own oscillator runs at I1 and I2, gives f(I2) - f(I1) of one sign over the codes at those corners, so the search never sees the sign change and the logic closes the loop with the last good code, as it is designed to. cold_start is still met (29.3 and 35.3 us). The cause is the same as that of trim_rule: the tail's effect on the carrier at the corners does not cross zero where the bank can reach it with the present I1, I2 and C_S unit, together with readings that are still settling. It is not mended and stands in ``signoff/pending`` as trim_calibration_corners.
+
+Filter-resistor fault patch out of date
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
