@@ -800,7 +800,7 @@ After the bandgap change the model bench at slow stopped in the held-bias .noise
 Calibration failure in the model's cold start at slow and fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the sign-off run of commit 367dfc0 (model, on block figures from the schematic) every cold start at slow and fast ends with the calibration failure flagged, and C_S stays at code 16, while at tt the trim ends on code 21. The model's tail table, read from the model bench's own oscillator runs at I1 and I2, gives f(I2) - f(I1) of one sign over the codes at those corners, so the search never sees the sign change and the logic closes the loop with the last good code, as it is designed to. cold_start is still met (29.3 and 35.3 us). The cause is the same as that of trim_rule: the tail's effect on the carrier at the corners does not cross zero where the bank can reach it with the present I1, I2 and C_S unit, together with readings that are still settling. It is not mended and stands in ``signoff/pending`` as trim_calibration_corners.
+In the sign-off run of commit 367dfc0 (model, on block figures from the schematic) every cold start at slow and fast ends with the calibration failure flagged, and C_S stays at code 16, while at tt the trim ends on code 21. The model's tail table, read from the model bench's own oscillator runs at I1 and I2, gives f(I2) - f(I1) of one sign over the codes at those corners, so the search never sees the sign change and the logic closes the loop with the last good code, as it is designed to. cold_start is still met (29.3 and 35.3 us). The cause has not been looked into. The model's tail table and osc_trim disagree at slow, where osc_trim's search does find a sign change and ends on code 10, and the model's I1 and I2 readings were seen still moving by 2 to 6 MHz at the end of their settle on an earlier tree (Tail table's I1 reading not settled, above). It is not mended and stands in ``signoff/pending`` as trim_calibration_corners.
 
 Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
