@@ -556,7 +556,7 @@ Oscillator bench
 
 The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 2 to 8 ns after one turns off (by the bit), 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the unchanged 1.0 ps bound, so the step mostly sits at the bound. On a test deck at fast this read 1.5 to 4.5 MHz lower than the default tolerance, which itself reads 6.5 to 8 MHz below a 0.5 ps run. The divide-count run keeps the default, because its divider chain once stalled at a longer step. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. After a band bit turns on, the reading still moves by 18 to 32 MHz at tt, and by up to 48 MHz at fast after bit 3, so the settles were not shortened.
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the unchanged 1.0 ps bound, so the step mostly sits at the bound. In hand runs of the sweep deck at fast and -40 C (work tree of 2026-12-22 afternoon, schematic) this read 1.5 to 4.5 MHz lower than the default tolerance, which itself reads 6.5 to 8 MHz below a 0.5 ps run. The divide-count run keeps the default, because its divider chain once stalled at a longer step. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. The settle check of the osc runs of the same tree shows the reading still moving by 18 to 32 MHz after a band bit turns on at tt, and by up to 48 MHz at fast after bit 3, so the settles were not shortened.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
@@ -901,7 +901,7 @@ The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass 
 
 A load step is answered first by the cascode, whose source follows vdda through the Miller capacitor, so the pass gate is pulled by the cascode's transconductance. The charge that moves the gate for 5 mA grows with the square of the channel length, and the pass device therefore uses the kit's shortest hv channel. Above about 1 MHz the regulator's output impedance then rises like an inductor's and resonates with the output capacitors between 30 and 60 MHz. A 1.5 pF capacitor from vdda to the pass gate damps that resonance, so vdda settles within 5 mV in 21 to 63 ns after the step.
 
-The divider ratio places vdda at 2.5 V in the middle of the bandgap's spread over the corners and crossings. The spread is set by the npn13G2 saturation current, which moves vbg by 22 mV between the hbt_wcs and hbt_bcs models at 125 C (1.8 %), so vdda stays within 1 % of 2.5 V with about 0.09 % to spare at the corners, without a trim. With mismatch it spreads by 33 mV (1.3 %, one sigma, 40 slow seeds of the regulator alone, schematic), which no row of the specification bounds, and the oscillator follows vdda at about 86 MHz/V. The top and bottom resistors of the divider have nearly equal lengths, so their contact resistance drops out of the ratio.
+The divider ratio places vdda at 2.5 V in the middle of the bandgap's spread over the corners and crossings. The spread is set by the npn13G2 saturation current, which moves vbg by 22 mV between the hbt_wcs and hbt_bcs models at 125 C (1.8 %), so vdda stays within 1 % of 2.5 V with about 0.09 % to spare at the corners, without a trim. With mismatch it spreads by 33 mV (1.3 %, one sigma, 40 slow seeds of the regulator alone, schematic), which no row of the specification bounds, and the oscillator follows vdda at about 86 MHz/V (pushing_vdda_mhz_per_v of the osc bench at tt, run ``build/docs/osc_tt`` at commit 21ff165, schematic). The top and bottom resistors of the divider have nearly equal lengths, so their contact resistance drops out of the ratio.
 
 During a supply ramp the pass device's gate capacitance drags its gate up with vddh. A start-up branch (a small comparator of vbg against a divider tap at 94 % of vdda) adds about 800 uA to the amplifier's output side until vdda passes the tap, and the Miller capacitor limits the slew from there. The branch is off in normal operation and during a load step.
 
