@@ -4,7 +4,7 @@ module nakar_ctrl (
   output logic [4:0] band, cs,
   output logic [1:0] tsel,
   output logic [2:0] icp,
-  output logic hold, tail_pre, pfd_en, cmp_sample,
+  output logic hold, tail_pre, gate_pre, pfd_en, cmp_sample,
   output logic [1:0] cmp_sel,
   output logic lock, cal_fail
 );
@@ -192,6 +192,9 @@ module nakar_ctrl (
   wire seen_grow_now = seen_grow || grow;
   wire seen_shrink_now = seen_shrink || !grow;
   wire end_fail_now = end_fail || (cs_code == 5'd31 && grow) || (cs_code == 5'd0 && !grow);
+
+  // a restart keeps twice the step reached, at most 8, and the final reading counts as a step of 1
+  wire [3:0] restart_step = trim_step[3:2] != '0 ? 4'd8 : trim_step[1] ? 4'd4 : 4'd2;
 
   // vctrl below 0.45 V needs a slower band, a higher code
   wire in_window = above_low && !above;
@@ -410,14 +413,14 @@ module nakar_ctrl (
                   state <= WINDOW_STEP;
                 end
 
-                // the trim's zero follows vctrl, so a band step voids the bits decided
+                // the trim's zero follows vctrl, so a band step reopens the search around the present code
                 if ((check == CHECK_TRIM || check == CHECK_PAIR) && decisions != '0 && !band_at_end) begin
                   if (restarts == 2'd2) begin
                     fail_restarts <= 1'b1;
                     state <= TRIM_ABORT;
                   end else begin
                     restarts <= restarts + 2'd1;
-                    trim_step <= 4'd8;
+                    trim_step <= restart_step;
                     decisions <= '0;
                     seen_grow <= 1'b0;
                     seen_shrink <= 1'b0;
@@ -571,6 +574,7 @@ module nakar_ctrl (
       lock <= 1'b0;
       cal_fail <= 1'b0;
       tail_pre <= 1'b1;
+      gate_pre <= 1'b1;
       precharge <= '0;
     end else begin
       band <= band_out;
@@ -588,6 +592,10 @@ module nakar_ctrl (
       if (tsel_out != tsel) precharge <= PRECHARGE;
       else if (precharge != '0) precharge <= precharge - 4'd1;
       tail_pre <= state == BIAS || tsel_out != tsel || precharge > 4'd1;
+
+      // the varactor gate filters settle over microseconds, so a pulse after a tail change would
+      // move the gates between the trim's two samples
+      gate_pre <= state == BIAS;
     end
 
   // register read

@@ -132,6 +132,10 @@ public:
             fault(time, "codes changed in lock");
         if (c.cmp_sample && (vctrl < centre_low_v || vctrl > centre_high_v))
             fault(time, "vctrl sampled outside the thresholds");
+        if (c.gate_pre && !(in_bias_ && c.tail_pre))
+            fault(time, "gate precharge outside the bias wait");
+        if (in_bias_ && c.tail_pre && !c.gate_pre)
+            fault(time, "gate precharge missing in the bias wait");
         if (in_bias_ && !c.tail_pre) {
             in_bias_ = false;
             if (bias_end < 0)

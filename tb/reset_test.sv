@@ -4,7 +4,7 @@ module reset_test;
 
   logic clk = 1'b0, rst_n = 1'b1, fb8 = 1'b0, cmp_out = 1'b0;
   logic sclk = 1'b0, csn = 1'b1, mosi = 1'b0;
-  logic miso, hold, tail_pre, pfd_en, cmp_sample, lock, cal_fail;
+  logic miso, hold, tail_pre, gate_pre, pfd_en, cmp_sample, lock, cal_fail;
   logic [4:0] band, cs;
   logic [1:0] tsel, cmp_sel;
   logic [2:0] icp;
@@ -27,6 +27,7 @@ module reset_test;
     if ($isunknown(icp)) unknown = unknown + 1;
     if ($isunknown(hold)) unknown = unknown + 1;
     if ($isunknown(tail_pre)) unknown = unknown + 1;
+    if ($isunknown(gate_pre)) unknown = unknown + 1;
     if ($isunknown(pfd_en)) unknown = unknown + 1;
     if ($isunknown(cmp_sample)) unknown = unknown + 1;
     if ($isunknown(cmp_sel)) unknown = unknown + 1;

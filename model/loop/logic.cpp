@@ -75,6 +75,7 @@ Controls Logic::controls() const
     c.icp = top.icp;
     c.hold = top.hold;
     c.tail_pre = top.tail_pre;
+    c.gate_pre = top.gate_pre;
     c.pfd_en = top.pfd_en;
     c.cmp_sample = top.cmp_sample;
     c.cmp_sel = top.cmp_sel;

@@ -14,6 +14,7 @@ struct Controls {
     int icp = 0;
     bool hold = false;
     bool tail_pre = false;
+    bool gate_pre = false;
     bool pfd_en = false;
     bool cmp_sample = false;
     int cmp_sel = 0;
