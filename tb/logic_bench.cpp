@@ -8,8 +8,11 @@
 #include <cstdio>
 #include <ctime>
 #include <exception>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <limits>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -90,6 +93,99 @@ void check_trim_zero()
     const double none = trim_zero(p);
     if (std::fabs(rising - 10.25) > 1e-9 || std::isfinite(falling) || std::isfinite(none))
         throw std::logic_error("trim_zero fails its own check");
+}
+
+// one row of the trim figure table
+struct CornerFigures {
+    std::string corner;
+    double signal_v = 0;
+    double cmp_error_v = 0;
+};
+
+double millivolts(const std::string& text, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = nan;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value) || value <= 0)
+        throw std::runtime_error(where + ": '" + text + "' is not a positive number of mV");
+    return value * 1e-3;
+}
+
+// the rows of tt, slow and fast, in that order, whatever their order in the file
+std::vector<CornerFigures> read_corners(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path);
+    const std::vector<std::string> names{"tt", "slow", "fast"};
+    const std::vector<std::string> header{"corner", "signal_mv", "cmp_error_mv"};
+    std::vector<CornerFigures> rows(names.size());
+    std::vector<bool> seen(names.size(), false);
+    bool has_header = false;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        const std::string where = path + " line " + std::to_string(number);
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        if (words.empty() || words.front().front() == '#')
+            continue;
+
+        if (!has_header) {
+            if (words != header)
+                throw std::runtime_error(where + ": the header must read 'corner signal_mv cmp_error_mv'");
+            has_header = true;
+            continue;
+        }
+        if (words.size() != header.size())
+            throw std::runtime_error(where + ": " + std::to_string(words.size()) + " fields, not 3");
+        const auto name = std::find(names.begin(), names.end(), words[0]);
+        if (name == names.end())
+            throw std::runtime_error(where + ": unknown corner " + words[0]);
+        const std::size_t index = name - names.begin();
+        if (seen[index])
+            throw std::runtime_error(where + ": corner " + words[0] + " repeated");
+        rows[index] = {words[0], millivolts(words[1], where), millivolts(words[2], where)};
+        seen[index] = true;
+    }
+    if (!has_header)
+        throw std::runtime_error(path + " holds no header");
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (!seen[i])
+            throw std::runtime_error(path + " has no row for " + names[i]);
+    return rows;
+}
+
+// a table of known figures in another order, and every garbled table, which must be refused
+void check_read_corners(const std::filesystem::path& cases)
+{
+    const auto known = read_corners((cases / "known.txt").string());
+    const std::vector<CornerFigures> expected{{"tt", 1.25e-3, 7e-3}, {"slow", 0.5e-3, 12e-3}, {"fast", 3.5e-3, 0.25e-3}};
+    for (std::size_t i = 0; i < expected.size(); ++i)
+        if (known[i].corner != expected[i].corner || std::fabs(known[i].signal_v - expected[i].signal_v) > 1e-12 ||
+            std::fabs(known[i].cmp_error_v - expected[i].cmp_error_v) > 1e-12)
+            throw std::logic_error("read_corners misreads known.txt at " + expected[i].corner);
+
+    int refused = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(cases / "bad")) {
+        bool threw = false;
+        try {
+            read_corners(entry.path().string());
+        } catch (const std::runtime_error&) {
+            threw = true;
+        }
+        if (!threw)
+            throw std::logic_error("read_corners accepts " + entry.path().string());
+        ++refused;
+    }
+    if (refused == 0)
+        throw std::logic_error("no garbled corner tables in " + (cases / "bad").string());
 }
 
 // watches the controls of a run and counts broken rules
@@ -268,7 +364,8 @@ std::string format(const char* pattern, Values... values)
 }
 
 // what every calibrated start must show once locked
-void check_locked(Run& run, double lock_s, double zero, bool expect_fail, std::vector<std::string>& failures)
+void check_locked(Run& run, double lock_s, double zero, bool expect_fail, std::vector<std::string>& failures,
+                  bool check_code = true)
 {
     if (lock_s < 0) {
         failures.push_back("no lock within 100 us");
@@ -279,7 +376,7 @@ void check_locked(Run& run, double lock_s, double zero, bool expect_fail, std::v
         failures.push_back(format("lock at %.2f us, later than 40 us", lock_s * 1e6));
     if (c.cal_fail != expect_fail)
         failures.push_back(expect_fail ? "cal_fail not flagged" : "cal_fail flagged");
-    if (!expect_fail && !(std::fabs(c.cs - zero) <= 1))
+    if (check_code && !expect_fail && !(std::fabs(c.cs - zero) <= 1))
         failures.push_back(format("C_S code %d, zero of f(I2) - f(I1) at %.2f", c.cs, zero));
     if (c.tsel != 3)
         failures.push_back("tail not at I3");
@@ -454,8 +551,9 @@ void trial_leaves_window(Bench& bench)
                  locked_detail(run, lock_s) + format(", %d band steps inside the trim", run.monitor.trim_band_steps));
 }
 
-// the zero of f(I2) - f(I1) moves six codes with every band step inside the trim, as it follows vctrl,
-// so only a search that decides every bit again can end within one code of it
+// the zero of f(I2) - f(I1) moves six codes with every band step inside the trim, as it follows vctrl. The
+// step comes after the first decision, where a restart keeps the whole bracket, so the search must decide
+// every bit again to end within one code of it.
 void band_step_restarts_search(Bench& bench)
 {
     Parameters p = dense_tail(bench.base, 0, 1);
@@ -488,6 +586,140 @@ void band_step_restarts_search(Bench& bench)
                  locked_detail(run, lock_s) +
                      format(", zero moved to %.2f, %d restarts, %d readings after the last band step", zero,
                             restarts, run.monitor.readings_after_band_step));
+}
+
+// Three readings discarded at the first decision and two restarts, each after the last decision before its
+// search's final reading, where a restart repeats the most readings, at the slowest reference. Each
+// disturbance shifts every band from its moment on, far enough to take vctrl 60 mV past the nearer
+// threshold, and one band step brings it back inside.
+void worst_sequence(Bench& bench)
+{
+    Run run(bench.base, 487.5e6);
+    int readings = 0, decisions = 0, discards = 0, restarts = 0, band_steps = 0, readings_since_restart = 0;
+    double shift_hz = 0;
+    Controls last = run.loop.controls();
+    int band_at_reading = -1;
+
+    auto disturb = [&](Run& r) {
+        const double v = r.loop.vctrl();
+        const double move = v > 0.6 ? centre_high_v + 0.05 - v : centre_low_v - 0.05 - v;
+        const double gain = r.loop.oscillator().gain(r.loop.codes().oscillator, v);
+        shift_hz -= move * gain;
+        for (auto& offset : r.loop.conditions.band_offset_hz)
+            offset = shift_hz;
+    };
+
+    run.on_sample = [&](Run& r) {
+        const Controls c = r.loop.controls();
+        if (c.tsel == 2 && last.tsel == 1) {
+            ++readings;
+            ++readings_since_restart;
+            band_at_reading = c.band;
+            if (decisions == 0 && discards < 3)
+                disturb(r);
+        }
+        if (c.tsel == 1 && last.tsel == 2) {
+            if (c.band != band_at_reading) {
+                ++discards;
+                ++band_steps;
+                if (decisions != 0) {
+                    ++restarts;
+                    decisions = 0;
+                    readings_since_restart = 0;
+                }
+            } else if (c.cs != last.cs) {
+                ++decisions;
+                if ((restarts == 0 && decisions == 4) || (restarts == 1 && decisions == 2))
+                    disturb(r);
+            }
+        } else if (c.tsel == 1 && last.tsel == 1 && c.band != last.band) {
+            ++band_steps;
+            if (decisions != 0) {
+                ++restarts;
+                decisions = 0;
+                readings_since_restart = 0;
+            }
+        }
+        last = c;
+    };
+    const double lock_s = run.run_to_lock();
+    run.on_sample = nullptr;
+
+    std::vector<std::string> failures;
+    check_locked(run, lock_s, bench.zero, false, failures);
+    const int counts = run.read(reg_retries);
+    if ((counts & 3) != 3 || (counts >> 4 & 3) != 2 || discards != 3 || restarts != 2)
+        failures.push_back(format("%d retries and %d restarts in the register, %d discards and %d restarts seen",
+                                  counts & 3, counts >> 4 & 3, discards, restarts));
+    if (readings_since_restart != 3)
+        failures.push_back(format("%d readings after the last restart, not the 3 of a step of 2", readings_since_restart));
+    bench.report("worst_sequence_487_5", failures,
+                 locked_detail(run, lock_s) +
+                     format(", %d readings, %d band steps inside the trim, %d readings after the last restart",
+                            readings, band_steps, readings_since_restart));
+}
+
+// f(I2) - f(I1) made linear in the code through the tables' own zero
+Parameters linear_difference(const Parameters& base, double zero, double hz_per_code)
+{
+    Parameters p = dense_tail(base, 0, 1);
+    for (int code = 0; code < trim_count; ++code)
+        p.tail_i2_hz[code] = p.tail_i1_hz[code] + hz_per_code * (code - zero);
+    return p;
+}
+
+// A cold start with a corner's one-code signal and a comparator that errs by that corner's worst figure,
+// three quarters of it as offset of the given sign and the rest as three sigma of noise. The trim must end
+// within one code of the zero, or flag cal_fail and keep the last good code. Where the signal is below
+// four times the error, it may also end where the comparator's offset puts the zero, which is the
+// comparator's and the oscillator's miss, not the logic's.
+void comparator_corner(Bench& bench, const CornerFigures& figures, double sign)
+{
+    const double reference = 500e6;
+    const Oscillator oscillator(bench.base);
+    const double target = bench.base.ratio * reference;
+    int band = 0;
+    for (int b = 1; b < band_count; ++b)
+        if (std::fabs(oscillator.band_frequency(b, bench.base.hold_v) - target) <
+            std::fabs(oscillator.band_frequency(band, bench.base.hold_v) - target))
+            band = b;
+    const double gain = oscillator.gain({band, static_cast<int>(std::lround(bench.zero)), Tail::i1}, bench.base.hold_v);
+
+    const Parameters p = linear_difference(bench.base, bench.zero, figures.signal_v * gain);
+    const double zero = trim_zero(p);
+    Run run(p, reference);
+    const double offset = sign * 0.75 * figures.cmp_error_v;
+    const double noise = 0.25 * figures.cmp_error_v / 3;
+    run.loop.conditions.cmp_offset_v = offset;
+    run.loop.conditions.cmp_noise_v = noise;
+    run.loop.conditions.seed = 11;
+    const double lock_s = run.run_to_lock();
+
+    std::vector<std::string> failures;
+    const Controls c = run.loop.controls();
+    const double apparent = zero + offset / figures.signal_v;
+    const double spread = 1 + 3 * noise / figures.signal_v;
+    std::string outcome;
+    if (lock_s < 0) {
+        outcome = "no lock";
+    } else if (c.cal_fail) {
+        outcome = "cal_fail flagged";
+        if (c.cs != 16)
+            failures.push_back(format("C_S %d, not the last good code 16", c.cs));
+    } else if (std::fabs(c.cs - zero) <= 1) {
+        outcome = "within one code of the zero";
+    } else if (figures.signal_v < 4 * figures.cmp_error_v && std::fabs(c.cs - apparent) <= spread) {
+        outcome = format("%.1f codes from the zero, where the offset puts it (signal below four times the error)",
+                         c.cs - zero);
+    } else {
+        outcome = "trim off the zero";
+        failures.push_back(format("C_S %d, zero at %.2f, offset puts it at %.2f", c.cs, zero, apparent));
+    }
+    check_locked(run, lock_s, zero, c.cal_fail, failures, false);
+    bench.report(format("comparator_%s_%s", figures.corner.c_str(), sign > 0 ? "positive" : "negative"), failures,
+                 outcome + ", " + locked_detail(run, lock_s) +
+                     format(", signal %.2f mV a code at %.0f MHz/V, offset %+.2f mV, noise %.2f mV rms, zero %.2f",
+                            figures.signal_v * 1e3, gain * 1e-6, offset * 1e3, noise * 1e3, zero));
 }
 
 // f(I2) - f(I1) of one sign at every code
@@ -703,12 +935,15 @@ void serial_port(Bench& bench)
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS CASES\n");
         return 2;
     }
     try {
         check_trim_zero();
+        const std::filesystem::path cases = argv[2];
+        check_read_corners(cases);
+        const auto corners = read_corners((cases / "corners.txt").string());
         const Parameters p = Parameters::load(argv[1]);
         Bench bench(p);
         if (!std::isfinite(bench.zero)) {
@@ -726,6 +961,10 @@ int main(int argc, char** argv)
         discarded_reading(bench);
         trial_leaves_window(bench);
         band_step_restarts_search(bench);
+        worst_sequence(bench);
+        for (const auto& figures : corners)
+            for (const double sign : {1.0, -1.0})
+                comparator_corner(bench, figures, sign);
         cannot_succeed(bench, "cannot_succeed_high", -3e6);
         cannot_succeed(bench, "cannot_succeed_low", 3e6);
         cannot_succeed_keeps_last_good(bench);

@@ -26,5 +26,5 @@ $(LOGIC_OBJ)/typical.params: tests/cases/logic/make_params.py rtl/nakar_icp_tabl
 
 logic-bench: build/bin/logic_bench $(LOGIC_OBJ)/typical.params $(LOGIC_OBJ)/reset_test.vvp $(LOGIC_OBJ)/reset_test_self.vvp
 	vvp -n $(LOGIC_OBJ)/reset_test_self.vvp | grep -q '^reset_unknown_outputs = [1-9]'
-	build/bin/logic_bench $(LOGIC_OBJ)/typical.params
+	build/bin/logic_bench $(LOGIC_OBJ)/typical.params tests/cases/logic
 	vvp -n $(LOGIC_OBJ)/reset_test.vvp
