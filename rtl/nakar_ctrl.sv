@@ -158,6 +158,7 @@ module nakar_ctrl (
 
   // status
   logic fail_recentre, fail_sign, fail_retries, fail_restarts, lost_lock, trimmed;
+  logic confirming;
   logic [7:0] last_count, relocks;
   logic [3:0] good_run, bad_run;
   logic signed [7:0] drift;
@@ -193,8 +194,8 @@ module nakar_ctrl (
   wire seen_shrink_now = seen_shrink || !grow;
   wire end_fail_now = end_fail || (cs_code == 5'd31 && grow) || (cs_code == 5'd0 && !grow);
 
-  // a restart keeps twice the step reached, at most 8, and the final reading counts as a step of 1
-  wire [3:0] restart_step = trim_step[3:2] != '0 ? 4'd8 : trim_step[1] ? 4'd4 : 4'd2;
+  // a restart keeps twice the step reached, from 1 to 8
+  wire [3:0] restart_step = trim_step[3:2] != '0 ? 4'd8 : trim_step[1] ? 4'd4 : trim_step[0] ? 4'd2 : 4'd1;
 
   // vctrl below 0.45 V needs a slower band, a higher code
   wire in_window = above_low && !above;
@@ -239,6 +240,7 @@ module nakar_ctrl (
       fail_restarts <= 1'b0;
       lost_lock <= 1'b0;
       trimmed <= 1'b0;
+      confirming <= 1'b0;
       last_count <= '0;
       relocks <= '0;
       good_run <= '0;
@@ -257,7 +259,19 @@ module nakar_ctrl (
         tail <= TAIL_I3;
         lock_flag <= 1'b0;
         lost_lock <= 1'b0;
+        confirming <= 1'b0;
       end else begin
+        // lock windows that run through the final re-centring
+        if (confirming && window_done) begin
+          last_count <= count[8] ? 8'd255 : count[7:0];
+          count_start <= fb_count;
+          if (count_good) begin
+            if (good_run != 4'd15) good_run <= good_run + 4'd1;
+          end else begin
+            good_run <= '0;
+          end
+        end
+
         case (state)
 
           // regulator and bias start
@@ -271,6 +285,7 @@ module nakar_ctrl (
             sample <= 1'b0;
             tail <= TAIL_I3;
             lock_flag <= 1'b0;
+            confirming <= 1'b0;
             cs_code <= cs_last_good;
             fail_recentre <= 1'b0;
             fail_sign <= 1'b0;
@@ -430,11 +445,17 @@ module nakar_ctrl (
               end
             end
 
+          // after a band step the lock windows begin again once the loop has acquired
           WINDOW_STEP:
             if (timer_done) begin
               sel <= CMP_LOW;
               timer <= DECISION;
               state <= WINDOW_LOW;
+              if (check == CHECK_FINAL) begin
+                count_start <= fb_count;
+                window_timer <= '0;
+                good_run <= '0;
+              end
             end
 
           // tail trim
@@ -483,9 +504,14 @@ module nakar_ctrl (
             state <= TRIM_LEAVE;
           end
 
+          // the lock windows start with the final tail and code
           TRIM_LEAVE: begin
             tail <= TAIL_I3;
             timer <= {acquire_wait, 2'b00};
+            count_start <= fb_count;
+            window_timer <= '0;
+            good_run <= '0;
+            confirming <= 1'b1;
             state <= TRIM_EXIT;
           end
 
@@ -498,11 +524,14 @@ module nakar_ctrl (
           // lock detection from the fb8 count, comparator idle
           LOCK_START: begin
             sel <= CMP_IDLE;
-            good_run <= '0;
             bad_run <= '0;
             drift <= '0;
-            count_start <= fb_count;
-            window_timer <= '0;
+            confirming <= 1'b0;
+            if (!confirming) begin
+              good_run <= '0;
+              count_start <= fb_count;
+              window_timer <= '0;
+            end
             state <= LOCK_WAIT;
           end
 

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <exception>
 #include <filesystem>
@@ -40,6 +41,8 @@ constexpr double lsb_signal_v = 1.8e-3;
 constexpr double cmp_budget_v = lsb_signal_v / 4;
 
 constexpr int lock_state = 19;
+constexpr int window_cycles = 256;
+constexpr int acquire_cycles = 100;
 
 // registers
 constexpr int reg_state = 0x00;
@@ -195,6 +198,9 @@ public:
     double bias_end = -1;
     double loop_closed_at = -1;
     int searched_band = -1;
+    double lock_rise = -1;
+    double tail_final_at = -1;
+    double band_final_at = -1;
     int trim_band_steps = 0;
     int readings_after_band_step = 0;
     bool codes_may_change = false;
@@ -216,6 +222,13 @@ public:
             fault(time, "comparator active with vctrl held");
         if (has_last_ && c.tsel != last_.tsel)
             tail_changed_ = time;
+        if (has_last_ && c.band != last_.band)
+            band_changed_ = time;
+        if (has_last_ && c.lock && !last_.lock) {
+            lock_rise = time;
+            tail_final_at = tail_changed_;
+            band_final_at = band_changed_;
+        }
         if (tail_changed_ >= 0 && !c.tail_pre && time - tail_changed_ < precharge_least_s)
             fault(time, "tail precharge too short");
         if (awaiting_bias_ && c.tail_pre && (!has_last_ || !last_.tail_pre)) {
@@ -264,6 +277,7 @@ private:
     Controls last_;
     bool has_last_ = false;
     double tail_changed_ = -1;
+    double band_changed_ = -1;
     bool in_bias_ = true;
     bool awaiting_bias_ = false;
 };
@@ -382,6 +396,13 @@ void check_locked(Run& run, double lock_s, double zero, bool expect_fail, std::v
         failures.push_back("tail not at I3");
     if (!c.pfd_en || c.hold)
         failures.push_back("loop not closed");
+
+    // two whole count windows with the final tail setting, after the last band step's acquisition
+    const double clk_s = 4 / run.loop.conditions.reference_hz;
+    const double final_s = std::max(run.monitor.tail_final_at, run.monitor.band_final_at + acquire_cycles * clk_s);
+    if (run.monitor.lock_rise - final_s < 2 * window_cycles * clk_s - sample_s)
+        failures.push_back(format("lock %.2f us after the final codes, less than two count windows",
+                                  (run.monitor.lock_rise - final_s) * 1e6));
 
     // the count has settled, vctrl is where the last window test left it
     run.run(1e-6);
@@ -588,9 +609,10 @@ void band_step_restarts_search(Bench& bench)
                             restarts, run.monitor.readings_after_band_step));
 }
 
-// Three readings discarded at the first decision and two restarts, each after the last decision before its
-// search's final reading, where a restart repeats the most readings, at the slowest reference. Each
-// disturbance shifts every band from its moment on, far enough to take vctrl 60 mV past the nearer
+// Three readings discarded at the first decision and two restarts forced by re-centring, at the slowest
+// reference. A restart costs one reading more than its search had left wherever it comes, and here each
+// comes after the one-code step before the final reading, so the restarted search keeps a step of 1.
+// Each disturbance shifts every band from its moment on, far enough to take vctrl 60 mV past the nearer
 // threshold, and one band step brings it back inside.
 void worst_sequence(Bench& bench)
 {
@@ -629,7 +651,7 @@ void worst_sequence(Bench& bench)
                 }
             } else if (c.cs != last.cs) {
                 ++decisions;
-                if ((restarts == 0 && decisions == 4) || (restarts == 1 && decisions == 2))
+                if (std::abs(c.cs - last.cs) == 1 && restarts < 2)
                     disturb(r);
             }
         } else if (c.tsel == 1 && last.tsel == 1 && c.band != last.band) {
@@ -651,12 +673,48 @@ void worst_sequence(Bench& bench)
     if ((counts & 3) != 3 || (counts >> 4 & 3) != 2 || discards != 3 || restarts != 2)
         failures.push_back(format("%d retries and %d restarts in the register, %d discards and %d restarts seen",
                                   counts & 3, counts >> 4 & 3, discards, restarts));
-    if (readings_since_restart != 3)
-        failures.push_back(format("%d readings after the last restart, not the 3 of a step of 2", readings_since_restart));
+    if (readings_since_restart != 2)
+        failures.push_back(format("%d readings after the last restart, not the 2 of a step of 1", readings_since_restart));
     bench.report("worst_sequence_487_5", failures,
                  locked_detail(run, lock_s) +
                      format(", %d readings, %d band steps inside the trim, %d readings after the last restart",
                             readings, band_steps, readings_since_restart));
+}
+
+// every band moves once the tail is back at I3, so that vctrl settles 50 mV past the nearer threshold and
+// the final re-centring steps the band, after which the lock windows must begin again
+void final_band_step(Bench& bench)
+{
+    Run run(bench.base, 500e6);
+    const double target = bench.base.ratio * 500e6;
+    double moved_at = -1;
+    Controls last = run.loop.controls();
+    run.on_sample = [&](Run& r) {
+        const Controls c = r.loop.controls();
+        if (c.tsel == 3 && (last.tsel == 1 || last.tsel == 2) && moved_at < 0) {
+            const auto codes = r.loop.codes().oscillator;
+            double v = bench.base.hold_v;
+            r.loop.oscillator().solve_vctrl(codes, target, v);
+            const double move = v > 0.6 ? centre_high_v + 0.04 - v : centre_low_v - 0.04 - v;
+            const double gain = r.loop.oscillator().gain(codes, v);
+            for (auto& offset : r.loop.conditions.band_offset_hz)
+                offset = -move * gain;
+            moved_at = r.since_reset();
+        }
+        last = c;
+    };
+    const double lock_s = run.run_to_lock();
+    run.on_sample = nullptr;
+
+    std::vector<std::string> failures;
+    check_locked(run, lock_s, bench.zero, false, failures);
+    if (moved_at < 0 || !(run.monitor.band_final_at > run.monitor.tail_final_at))
+        failures.push_back("no band step in the final re-centring");
+    bench.report("final_band_step", failures,
+                 locked_detail(run, lock_s) +
+                     format(", band step %.2f us after the tail's return to I3, lock %.2f us after it",
+                            (run.monitor.band_final_at - run.monitor.tail_final_at) * 1e6,
+                            (run.monitor.lock_rise - run.monitor.band_final_at) * 1e6));
 }
 
 // f(I2) - f(I1) made linear in the code through the tables' own zero
@@ -962,6 +1020,7 @@ int main(int argc, char** argv)
         trial_leaves_window(bench);
         band_step_restarts_search(bench);
         worst_sequence(bench);
+        final_band_step(bench);
         for (const auto& figures : corners)
             for (const double sign : {1.0, -1.0})
                 comparator_corner(bench, figures, sign);
