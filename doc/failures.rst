@@ -218,6 +218,19 @@ Band 31 cannot be re-centred
 Band bounce with an oversized step
    A band moved 93 MHz on its own made a 197 MHz step (0.37 V at 534 MHz/V), wider than the 0.3 V between the thresholds, so re-centring stepped back and forth and flagged cal_fail after three steps. The bank's steps must stay below 0.3 V of vctrl in every band, and the band-edge case now moves all bands together.
 
+Restart repeated the whole search
+   A restart of the trim, after re-centring had stepped the band, went back to a step of 8. The sequence that the retry and restart limits allow (three readings discarded at the first decision and two restarts after the one-code step) then locked 50.90 us after reset at 487.5 MHz (case worst_sequence_487_5 on the loop model, work tree of 2026-12-22 at 23:06 UTC with the old restart). A restart now keeps twice the step it had reached, from 1 to 8. The lock windows now start when the tail returns to I3, in place of after the final re-centring, and begin again once a band step of that re-centring has been acquired. The case then locks at 39.68 us, and cold_487_5 at 30.96 us against 32.10 us before (``signoff sim signoff/nakar.toml logic --corner tt`` on commit 18147c4, loop model).
+
+   1. Twice the step, with the final reading counted as a step of 1 (a step of 2 after the fourth decision): 44.18 us (commit ced0c30).
+   2. Twice the step from 1 to 8, with the lock windows after the final re-centring as before: 40.82 us (work tree of 23:07 UTC).
+   3. As 2, with the lock windows running through the final re-centring: 39.68 us (commit 18147c4).
+
+Narrow restart bracket against a moving zero
+   A band step moves the trim's zero by 5 to 11 codes, because the zero follows vctrl, while a restart after the step-2 or step-1 decision keeps one or two codes either side. A scratch case on the loop model (not kept, commit 18147c4, 500 MHz) shifted the tail tables by a fixed number of codes at every band step inside the trim and forced a band step after a chosen decision. The trim ended within one code of the moved zero after the step-8 decision for moves of 2, 5 and 6 codes, and after the step-4 decision for the same moves. After the step-2 decision, moves of 5 and 6 codes ended in cal_fail with C_S left at 16, and after the step-1 decision so did moves of 2, 5 and 6 codes. A move of 11 codes failed after every decision (after the step-8 decision the moved zero lay beyond code 31). It is not mended, because a wider bracket after a late restart costs the worst sequence its margin (attempt 1 above).
+
+Trim off the zero with the comparator's error at slow
+   The comparator cases read osc_trim's one-code signal and the comparator's worst trim-mode error per corner from ``tests/cases/logic/corners.txt``, which holds provisional figures of earlier runs. At slow the signal (0.85 mV a code) is a twelfth of the error (10 mV), and with 7.5 mV of offset and 0.83 mV rms of noise the trim ends 7.4 and 10.6 codes from the zero, where the offset puts it, with no calibration failure flagged (``signoff sim signoff/nakar.toml logic --corner tt`` on commit 18147c4, loop model). A single reading cannot tell an offset from a signal. At tt (4.47 mV against 2 mV) and fast (2.0 mV against 2 mV) the signal is also below four times the error, and the trim ends within 1.6 codes of the zero. The miss belongs to the comparator and the oscillator and is judged by the model's calibration row, so these cases pass on the logic's behaviour.
+
 Loop model
 ----------
 
