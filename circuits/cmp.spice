@@ -2,7 +2,7 @@
 
 * thresholds, 0.30 and 0.18 of the regulated 2.5 v, 10 ua from vdda
 * taken from vdda rather than the bandgap, whose 50 kohm output filter cannot carry a divider
-xrtop vdda t75 vss rppd w=0.5u l=50u b=6 ; 35 units of 10 um, folded in seven
+xrtop vdda t75 vss rppd w=0.5u l=49.48u b=6 ; 35 units of 10 um in seven folds, each bend adds about 0.73 um
 xrmid t75 t45 vss rppd w=0.5u l=60u ; 6 units
 xrbot t45 vss vss rppd w=0.5u l=90u ; 9 units
 
@@ -30,12 +30,12 @@ xclkd clkd clk vdd vss sg13g2_buf_1
 xazm azm sample clkd win vdd vss sg13g2_mux2_1
 xaz az azm idle vdd vss sg13g2_or2_1
 * the second stage opens after the first so that it stores the first's charge injection
-* in trim mode it waits for the second clk edge after sample falls, because the first stage takes
-* several ns to settle to that injection, so vctrl must not step before then
+* in trim mode it opens at the falling clk edge after sample falls, which gives the first stage 3 ns to
+* settle and still comes before the tail step that the logic makes at the next rising edge
 xazd1 azd1 az vdd vss sg13g2_buf_1
-xs1 smp1 smp1_n clk sample high vdd vss sg13g2_dfrbp_1
-xs2 smp2 smp2_n clk smp1 high vdd vss sg13g2_dfrbp_1
-xazx azx smp2 azd1 win vdd vss sg13g2_mux2_1
+xclkb clk_n clk vdd vss sg13g2_inv_1
+xs1 smp smp_n clk_n sample high vdd vss sg13g2_dfrbp_1
+xazx azx smp azd1 win vdd vss sg13g2_mux2_1
 xaz2 az2 az azx vdd vss sg13g2_or2_1
 * the left plate moves to vctrl only after both stages have opened
 xazd2 azd2 azd1 vdd vss sg13g2_buf_1
@@ -53,6 +53,13 @@ xltp vth pl_n lp vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * sampling capacitor, about 0.1 pf
 xc1 lp x1 cap_cmim w=8u l=8u
+
+* hold capacitor of the trim, about 0.2 pf more, on vctrl except in the window modes
+* it floats in the window modes, so the window's kick on vctrl stays that of xc1 alone
+xwinb win_n win vdd vss sg13g2_inv_1
+xlbn vctrl win_n lpb vss sg13_lv_nmos w=0.3u l=0.13u
+xlbp vctrl win lpb vdd sg13_lv_pmos w=0.3u l=0.13u
+xc1b lpb x1 cap_cmim w=11.3u l=11.3u
 
 * first auto-zeroed inverter, channels of 0.5 um for gain
 xi1p y1 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.5u
