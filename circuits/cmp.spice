@@ -46,10 +46,11 @@ xaz1b az_n az vdd vss sg13g2_inv_1
 xaz2b az2_n az2 vdd vss sg13g2_inv_1
 
 * left plate, vth during auto-zero in window mode, vctrl otherwise
-xlvn vctrl pl_n lp vss sg13_lv_nmos w=0.3u l=0.13u
-xlvp vctrl pl lp vdd sg13_lv_pmos w=0.3u l=0.13u
-xltn vth pl lp vss sg13_lv_nmos w=0.3u l=0.13u
-xltp vth pl_n lp vdd sg13_lv_pmos w=0.3u l=0.13u
+* at ss, -40 c and vdd 1.14 v a pass gate near 0.6 v conducts about 70 kohm um, so these are 2 um
+xlvn vctrl pl_n lp vss sg13_lv_nmos w=2u l=0.13u ; 35 kohm with xc1 settles within 4 ns at ss_cold
+xlvp vctrl pl lp vdd sg13_lv_pmos w=2u l=0.13u
+xltn vth pl lp vss sg13_lv_nmos w=2u l=0.13u
+xltp vth pl_n lp vdd sg13_lv_pmos w=2u l=0.13u
 
 * sampling capacitor, about 0.1 pf
 xc1 lp x1 cap_cmim w=8u l=8u
@@ -57,15 +58,20 @@ xc1 lp x1 cap_cmim w=8u l=8u
 * hold capacitor of the trim, about 0.2 pf more, on vctrl except in the window modes
 * it floats in the window modes, so the window's kick on vctrl stays that of xc1 alone
 xwinb win_n win vdd vss sg13g2_inv_1
-xlbn vctrl win_n lpb vss sg13_lv_nmos w=0.3u l=0.13u
-xlbp vctrl win lpb vdd sg13_lv_pmos w=0.3u l=0.13u
+xlbn vctrl win_n lpb vss sg13_lv_nmos w=2u l=0.13u ; on through the whole trim, so it injects nothing
+xlbp vctrl win lpb vdd sg13_lv_pmos w=2u l=0.13u
 xc1b lpb x1 cap_cmim w=11.3u l=11.3u
 
 * first auto-zeroed inverter, channels of 0.5 um for gain
 xi1p y1 x1 vdd vdd sg13_lv_pmos w=2.4u l=0.5u
 xi1n y1 x1 vss vss sg13_lv_nmos w=1.2u l=0.5u
-xa1n x1 az y1 vss sg13_lv_nmos w=0.15u l=0.13u
+xa1n x1 az y1 vss sg13_lv_nmos w=0.15u l=0.13u ; small, its charge is the window's offset
 xa1p x1 az_n y1 vdd sg13_lv_pmos w=0.15u l=0.13u
+* outside the window modes a wider switch joins it, so that the hold capacitor settles in the 32 ns of sample
+xazt azt az win_n vdd vss sg13g2_and2_1
+xaztb azt_n azt vdd vss sg13g2_inv_1
+xa1tn x1 azt y1 vss sg13_lv_nmos w=1.5u l=0.13u ; about 45 kohm with 0.3 pf at ss_cold
+xa1tp x1 azt_n y1 vdd sg13_lv_pmos w=1.5u l=0.13u
 
 * second stage
 xc2 y1 x2 cap_cmim w=5u l=5u

@@ -4,7 +4,7 @@ clocked comparator bench, trim and window modes
 .include netlist.spice
 
 * trim level, ramp half-span, the two steps, window ramp half-span
-.param v0=0.6 tspan=1.5m tstep1=1.0m tstep2=1.4m wspan=6m
+.param v0=0.6 tspan=1.5m tstep1=1.0m tstep2=1.4m wspan=10m
 .param wlow=0.45 whigh=0.75
 .csparam tstep1={tstep1} tstep2={tstep2} wlow={wlow} whigh={whigh}
 
@@ -57,6 +57,14 @@ set noise_mv = "$&noise_mv"
 tran 10p 4802n 0 50p
 meas tran vddm avg v(vdd) from=2n to=10n
 let h = vddm/2
+* a failed measure keeps these values, and no figure is printed from it
+let tc0 = -1
+let tc1 = -1
+let tc4t = -1
+let tc4 = -1
+let tc5 = -1
+let tc6 = -1
+let tc7 = -1
 
 * trim_error_mv is the smallest change of vctrl between the end of sample and a decision 64 or more
 * cycles later that is read with the right sign, worst of a rise and a fall, plus three times the rms
@@ -87,6 +95,10 @@ echo trim_rise_after_window_trip_mv = $&entry_mv
 let noise_mv = $noise_mv
 echo trim_noise_mv = $&noise_mv
 let ok = 1
+if tc0 < 0 | tc1 < 0 | tc4t < 0
+  echo error: a trim ramp made no decision of the new sign, widen tspan
+  let ok = 0
+end
 if o0 > h | o4t > h
   echo error: the trim up ramp starts above its trip, widen tspan
   let ok = 0
@@ -149,6 +161,10 @@ echo window_low_down_trip_mv = $&low_down_mv
 echo window_high_up_trip_mv = $&high_up_mv
 echo window_high_down_trip_mv = $&high_down_mv
 let wok = 1
+if tc4 < 0 | tc5 < 0 | tc6 < 0 | tc7 < 0
+  echo error: a window ramp made no decision of the new side, widen wspan
+  let wok = 0
+end
 if o4 > h | o6 > h
   echo error: a window up ramp starts above its threshold, widen wspan
   let wok = 0
