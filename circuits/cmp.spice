@@ -71,7 +71,7 @@ xa1p x1 az_n y1 vdd sg13_lv_pmos w=0.15u l=0.13u
 xazt azt az win_n vdd vss sg13g2_and2_1
 xaztb azt_n azt vdd vss sg13g2_inv_1
 xa1tn x1 azt y1 vss sg13_lv_nmos w=1.5u l=0.13u ; about 45 kohm with 0.3 pf at ss_cold
-xa1tp x1 azt_n y1 vdd sg13_lv_pmos w=1.5u l=0.13u
+xa1tp x1 azt_n y1 vdd sg13_lv_pmos w=1.8u l=0.13u ; wider than xa1tn so that their charges nearly cancel at ss
 
 * second stage
 xc2 y1 x2 cap_cmim w=5u l=5u
