@@ -55,11 +55,14 @@ xltp vth pl_n lp vdd sg13_lv_pmos w=2u l=0.13u
 * sampling capacitor, about 0.1 pf
 xc1 lp x1 cap_cmim w=8u l=8u
 
-* hold capacitor of the trim, about 0.2 pf more, on vctrl except in the window modes
-* it floats in the window modes, so the window's kick on vctrl stays that of xc1 alone
+* hold capacitor of the trim, about 0.2 pf more, on vctrl in trim mode only
+* it floats in the window modes, so the window's kick on vctrl stays that of xc1 alone, and in idle,
+* because 0.2 pf more on vctrl in lock took a degree off the loop's phase margin
 xwinb win_n win vdd vss sg13g2_inv_1
-xlbn vctrl win_n lpb vss sg13_lv_nmos w=2u l=0.13u ; on through the whole trim, so it injects nothing
-xlbp vctrl win lpb vdd sg13_lv_pmos w=2u l=0.13u
+xtrim trim sel0 sel1 vdd vss sg13g2_nor2_1
+xtrimb trim_n trim vdd vss sg13g2_inv_1
+xlbn vctrl trim lpb vss sg13_lv_nmos w=2u l=0.13u ; on through the whole trim, so it injects nothing
+xlbp vctrl trim_n lpb vdd sg13_lv_pmos w=2u l=0.13u
 xc1b lpb x1 cap_cmim w=11.3u l=11.3u
 
 * first auto-zeroed inverter, channels of 0.5 um for gain
