@@ -66,11 +66,12 @@ let tc5 = -1
 let tc6 = -1
 let tc7 = -1
 
-* trim_error_mv is the smallest change of vctrl between the end of sample and a decision 64 or more
-* cycles later that is read with the right sign, worst of a rise and a fall, plus three times the rms
-* noise sampled on the hold capacitor. A rise is read from an up ramp of 2*tspan in 30 cycles and a fall
-* from a down ramp, each as vctrl at the first clk edge that decides the new sign minus vctrl at the
-* end of sample, so it holds charge injection, hold leakage and residual settling as they stand then.
+* trim_error_mv is the smallest change of vctrl between the fall of sample and a decision at least 64
+* cycles later that is read with the right sign, the worst of three ramps, plus three times the rms
+* noise held on the hold capacitance. After the hold, each ramp crosses 2*tspan in 30 cycles: up, down,
+* and up again with a sample that starts straight from the high window. A ramp's trip is vctrl at the
+* first clk edge that decides the new sign minus vctrl at the fall of sample, so it holds charge
+* injection, hold leakage and residual settling as they stand then, to within tspan/15.
 meas tran vs0 find v(vctrl) at=35n
 meas tran o0 find v(out) at=560n
 meas tran tc0 when v(out)=h rise=1 from=554n to=802n
@@ -116,7 +117,7 @@ if abs(entry_mv) > worst
 end
 let trim_mv = worst + 3*noise_mv
 
-* steps of unequal size either way; one larger than trim_error_mv must read right
+* steps of unequal size either way, each of which must read right when larger than trim_error_mv
 meas tran o2 find v(out) at=2181n
 meas tran o3 find v(out) at=2757n
 let step1_mv = tstep1*1e3
