@@ -806,3 +806,57 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+Comparator, trim error
+----------------------
+
+``benches/blocks/cmp_tb.sp`` now prints trim_error_mv and window_resolution_mv (defined in the deck). Every run below is ``bash benches/crossings.sh cmp_tb CORNER`` on the schematic, on the work tree of 2026-12-22 23:02 UTC to 2026-12-23 00:40 UTC, with that deck unless the entry says otherwise. Attempt figures before commit b5443f5 are from uncommitted trees of that night, and each entry gives the time of its run.
+
+Stage two stored the trim's step
+   In trim mode stage two opened at the second rising clk edge after sample fell, one edge after the tail step that the logic makes, so it stored part of the change of vctrl. At tt, with vctrl stepped one cycle after sample as the logic steps the tail, the up ramp read a rise from 1.11 mV below the sampled level and the down ramp a fall from 0.92 mV above it (circuit of commit 62dc3cb, 23:02 UTC). Stage two now opens at the falling clk edge after sample falls, 3 ns after stage one and before the tail step, which gave trips of +0.09 and -0.18 mV at tt and +1.03 and -0.49 mV at ss_cold (23:08 UTC, ss_cold with a 4 mV ramp).
+
+Threshold taps low
+   The top resistor of the threshold divider has six bends, and the kit's rppd model lengthens it by about 0.73 um at each, so the lower window decided at 0.4478 V and the upper below 0.747 V at tt (23:02 UTC). The top resistor is now 49.48 um a fold, as found in the third round, and the window trips at tt moved to +0.8 to +2.4 mV (23:08 UTC).
+
+Held noise read across one capacitor
+   The first noise figure was the noise of v(x1, lp), which holds the plate switch's noise on xc1 alone, and it stayed at 0.236 and 0.233 mV at tt when the hold capacitance was tripled. The deck now reads the charge on x1 over both hold capacitors, which is the error referred to vctrl, from 300 kHz up because the hold of about 0.6 us cancels slower noise. It gives 0.137 mV rms at tt with 0.29 pF (23:28 UTC). The noise of stage one during the decision is not in the figure.
+
+Hold capacitance too small for kT/C
+   With xc1 alone the noise would take about 0.6 mV of the budget at three sigma. A second capacitor of 0.19 pF (xc1b) was put on vctrl in the trim and idle modes, floating in the window modes so that the window's kick on vctrl is still that of xc1.
+
+Hold capacitor on vctrl in lock
+   In idle xc1b added 0.21 pF to the load on vctrl (vctrl_load_f 1.042 pF against 0.829 pF in a model bench run of the same circuits otherwise), and ``signoff sim signoff/nakar.toml model --corner tt`` (commit b5443f5, 00:12 UTC) gave a phase margin of 59.92 degrees, below the specification's 60, against 61.08 degrees without it. xc1b now floats in idle too and joins vctrl only in trim mode. Its plate then meets vctrl again at the rise of sample, and the charge that it brings, xc1b times the plate's drift since the last trim, lands on the loop filter 32 ns before the sample. No bench measures that drift yet.
+
+Wider auto-zero switch raised the window offset
+   Stage one's auto-zero switch was widened from 0.15 to 0.45 um so that the larger hold capacitance settled in the 32 ns of sample. At slow_mos_fast_passives this took the trim read after a window test from 0.49 to 0.39 mV, but the window resolution from 4.46 to 8.09 mV (23:33 and 23:40 UTC), because in the window modes stage two opens right after stage one and does not store its charge. The wide switch is now a separate pair that joins only outside the window modes.
+
+Pass gates too weak at ss_cold
+   At ss_cold (vdd 1.14 V, -40 C) an lv pass gate conducts about 70 kohm um near 0.6 V and 8 to 9 kohm um near 0.45 and 0.75 V (operating-point runs in the crossing's folder). The 0.3 um plate switch with xc1 had a time constant near 23 ns, and after a window test the plate was still 25 mV from vctrl at the end of sample (probe copy of the deck, 23:45 UTC), so the trim read after a window test did not decide a rise within 1.5 mV. This is the likely cause of the earlier 5 to 10 mV error at ss_cold. The plate switches and the switch of xc1b are 2 um, and the trim-only auto-zero pair is 1.5 um (nmos) and 1.8 um (pmos).
+
+Charge of the trim-only auto-zero pair
+   With equal 1.5 um devices the pair's charge moved the trips to +0.62 and +0.15 mV at ss_cold and +0.73 and +0.46 mV at slow_mos_fast_passives (23:47 UTC). With the pmos at 3 um every fall read as a rise at slow_mos_fast_passives, beyond the 1.5 mV ramp (23:53 UTC). At 1.8 um the trips are +0.28 and -0.09 mV there and -0.02 and -0.29 mV at ff_hot_low (23:58 UTC, the committed circuit).
+
+Window mode short of speed at ss
+   The window resolution is not met. At ss_cold the lower window did not decide within 6 mV above its threshold (23:28 UTC), then sat near +10 mV (23:40 UTC) and near -10 mV (23:47 UTC) as the switches changed, which points to a decision that is not complete in the 3.9 ns low half of clk at ss with vdd 1.14 V, and to the threshold taps' impedance of some tens of kohm, which takes xc1's charge at each auto-zero. Neither was changed in this round.
+
+Attempts on the trim error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The goal is about 1 mV at every corner and crossing. Trips are for the up and down ramps, and for the up ramp after a window test where it was run.
+
+1. Stage two opening at the falling clk edge after sample: trips +0.09 and -0.18 mV at tt, +1.03 and -0.49 mV at ss_cold (23:08 UTC), no noise figure yet.
+2. With xc1b (0.29 pF of hold capacitance): trim_error_mv 0.59 at tt and 0.75 at ss_cold without the ramp after a window test (23:28 UTC), 0.79 at ff_hot_low, and 1.01 at slow_mos_fast_passives, where the ramp after a window test read +0.49 mV (23:33 UTC).
+3. Auto-zero switch of 0.45 um: 0.92 at slow_mos_fast_passives, and at ss_cold the ramp after a window test decided no rise within 1.5 mV, so no figure (23:40 UTC).
+4. Plate switches of 2 um and a trim-only auto-zero pair of 1.5 um: 0.98 at ss_cold and 1.22 at slow_mos_fast_passives (23:47 UTC).
+5. The pair's pmos at 3 um: no figure at slow_mos_fast_passives, every fall read as a rise (23:53 UTC).
+6. The pair's pmos at 1.8 um: 0.77 at ff_hot_low and at slow_mos_fast_passives (23:58 UTC), and the figures of the table below once xc1b floats in idle.
+
+Attempts on the window resolution
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The goal is 1 mV. None of the changes above aimed at the window mode except the divider.
+
+1. Circuit of commit 62dc3cb: the lower window decided 2.2 mV below 0.45 V at tt, and the upper more than 3 mV below 0.75 V (23:02 UTC).
+2. Divider corrected for its bends: 2.43 mV at tt (23:08 UTC), 2.86 mV at tt with xc1b (23:28 UTC), 0.86 mV at ff_hot_low and 4.46 mV at slow_mos_fast_passives (23:33 UTC).
+3. Auto-zero switch of 0.45 um: 8.09 mV at slow_mos_fast_passives (23:40 UTC).
+4. Plate switches of 2 um with the trim-only pair: 5.43 mV at slow_mos_fast_passives, and no figure at ss_cold, where the lower window read high 10 mV below its threshold (23:47 UTC), and the figures of the table below.
