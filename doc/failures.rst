@@ -825,7 +825,7 @@ Hold capacitance too small for kT/C
    With xc1 alone the noise would take about 0.6 mV of the budget at three sigma. A second capacitor of 0.19 pF (xc1b) was put on vctrl in the trim and idle modes, floating in the window modes so that the window's kick on vctrl is still that of xc1.
 
 Hold capacitor on vctrl in lock
-   In idle xc1b added 0.21 pF to the load on vctrl (vctrl_load_f 1.042 pF against 0.829 pF in a model bench run of the same circuits otherwise), and ``signoff sim signoff/nakar.toml model --corner tt`` (commit b5443f5, 00:12 UTC) gave a phase margin of 59.92 degrees, below the specification's 60, against 61.08 degrees without it. xc1b now floats in idle too and joins vctrl only in trim mode. Its plate then meets vctrl again at the rise of sample, and the charge that it brings, xc1b times the plate's drift since the last trim, lands on the loop filter 32 ns before the sample. No bench measures that drift yet.
+   In idle xc1b added 0.21 pF to the load on vctrl (vctrl_load_f 1.042 pF against 0.829 pF in a model bench run of the same circuits otherwise), and ``signoff sim signoff/nakar.toml model --corner tt`` (commit b5443f5, 00:12 UTC) gave a phase margin of 59.92 degrees, below the specification's 60, against 61.08 degrees without it. xc1b now floats in idle too and joins vctrl only in trim mode. Its plate then meets vctrl again at the rise of sample, and the charge that it brings, xc1b times the plate's drift since the last trim, lands on the loop filter 32 ns before the sample. No bench measures that drift yet. With xc1b floating in idle, the model bench at tt (commit a7b7fc5, started 00:20 UTC) gave 61.01 degrees with vctrl_load_f 0.841 pF, and ``signoff sim signoff/nakar.toml pump --corner tt --samples 0`` on the same circuits gave ref_spur -57.66 dBc, a static phase error of 3.39 ps and pump_settled 2.02 ps (with xc1b on vctrl in idle it had given -57.68 dBc, 3.47 ps and 1.97 ps).
 
 Wider auto-zero switch raised the window offset
    Stage one's auto-zero switch was widened from 0.15 to 0.45 um so that the larger hold capacitance settled in the 32 ns of sample. At slow_mos_fast_passives this took the trim read after a window test from 0.49 to 0.39 mV, but the window resolution from 4.46 to 8.09 mV (23:33 and 23:40 UTC), because in the window modes stage two opens right after stage one and does not store its charge. The wide switch is now a separate pair that joins only outside the window modes.
@@ -850,6 +850,65 @@ The goal is about 1 mV at every corner and crossing. Trips are for the up and do
 4. Plate switches of 2 um and a trim-only auto-zero pair of 1.5 um: 0.98 at ss_cold and 1.22 at slow_mos_fast_passives (23:47 UTC).
 5. The pair's pmos at 3 um: no figure at slow_mos_fast_passives, every fall read as a rise (23:53 UTC).
 6. The pair's pmos at 1.8 um: 0.77 at ff_hot_low and at slow_mos_fast_passives (23:58 UTC), and the figures of the table below once xc1b floats in idle.
+
+Figures of the committed comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7b7fc5 (tt and ss_cold) and 22639a6 (the others, which changed only the deck's comments), between 00:20 and 00:52 UTC, schematic. The noise is an estimate from .noise on the auto-zero state, and the one-code signal that the trim needs is four times trim_error_mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trips, up, down and after a window test (mV)
+     - Held noise (mV rms)
+     - trim_error_mv
+     - Signal needed (mV)
+     - window_resolution_mv
+   * - tt
+     - +0.37, +0.10, +0.37
+     - 0.131
+     - 0.77
+     - 3.07
+     - 4.76
+   * - slow
+     - SLOWTRIPS
+     - SLOWNOISE
+     - SLOWERR
+     - SLOWSIG
+     - SLOWWIN
+   * - fast
+     - +0.28, +0.01, +0.28
+     - 0.120
+     - 0.64
+     - 2.56
+     - 4.57
+   * - ss_cold
+     - +0.30, -0.07, +0.50
+     - 0.122
+     - 0.87
+     - 3.47
+     - **none, the lower window read high at 10 mV below 0.45 V**
+   * - ff_hot_low
+     - -0.02, -0.29, -0.02
+     - 0.162
+     - 0.77
+     - 3.10
+     - 2.76
+   * - slow_mos_fast_passives
+     - +0.18, -0.09, +0.18
+     - 0.163
+     - 0.67
+     - 2.68
+     - 5.43
+   * - fast_mos_slow_passives
+     - +0.28, +0.01, +0.28
+     - 0.109
+     - 0.61
+     - 2.44
+     - 5.90
+
+The steps of +1.0 and -1.4 mV read right at every corner. The comparator draws 25 to 69 uA from vdd and 9 to 11 uA from vdda over these runs (44 and 10 uA at tt). Its kick on vctrl in the window modes was not measured, and xc1, the window's plate sequence and its stages are as before. The window resolution stays missed, at 2.8 to 5.9 mV and beyond 10 mV at ss_cold.
 
 Attempts on the window resolution
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
