@@ -810,7 +810,7 @@ The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/fault
 Comparator, trim error
 ----------------------
 
-``benches/blocks/cmp_tb.sp`` now prints trim_error_mv and window_resolution_mv (defined in the deck). Every run below is ``bash benches/crossings.sh cmp_tb CORNER`` on the schematic, on the work tree of 2026-12-22 23:02 UTC to 2026-12-23 00:40 UTC, with that deck unless the entry says otherwise. Attempt figures before commit b5443f5 are from uncommitted trees of that night, and each entry gives the time of its run.
+``benches/blocks/cmp_tb.sp`` now prints trim_error_mv and window_resolution_mv (defined in the deck). Every run below is ``bash benches/crossings.sh cmp_tb CORNER`` on the schematic, on the work tree of 2026-12-22 23:02 UTC to 2026-12-23 00:50 UTC, with that deck unless the entry says otherwise. Attempt figures before commit b5443f5 are from uncommitted trees of that night, and each entry gives the time of its run.
 
 Stage two stored the trim's step
    In trim mode stage two opened at the second rising clk edge after sample fell, one edge after the tail step that the logic makes, so it stored part of the change of vctrl. At tt, with vctrl stepped one cycle after sample as the logic steps the tail, the up ramp read a rise from 1.11 mV below the sampled level and the down ramp a fall from 0.92 mV above it (circuit of commit 62dc3cb, 23:02 UTC). Stage two now opens at the falling clk edge after sample falls, 3 ns after stage one and before the tail step, which gave trips of +0.09 and -0.18 mV at tt and +1.03 and -0.49 mV at ss_cold (23:08 UTC, ss_cold with a 4 mV ramp).
@@ -854,7 +854,7 @@ The goal is about 1 mV at every corner and crossing. Trips are for the up and do
 Figures of the committed comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7b7fc5 (tt and ss_cold) and 22639a6 (the others, which changed only the deck's comments), between 00:20 and 00:52 UTC, schematic. The noise is an estimate from .noise on the auto-zero state, and the one-code signal that the trim needs is four times trim_error_mv.
+Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7b7fc5 (tt and ss_cold) and 22639a6 (the others, which changed only the deck's comments), between 00:20 and 00:50 UTC, schematic. The noise is an estimate from .noise on the auto-zero state, and the one-code signal that the trim needs is four times trim_error_mv.
 
 .. list-table::
    :header-rows: 1
@@ -872,11 +872,11 @@ Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7
      - 3.07
      - 4.76
    * - slow
-     - SLOWTRIPS
-     - SLOWNOISE
-     - SLOWERR
-     - SLOWSIG
-     - SLOWWIN
+     - +0.29, -0.08, +0.29
+     - 0.149
+     - 0.74
+     - 2.96
+     - 6.10
    * - fast
      - +0.28, +0.01, +0.28
      - 0.120
@@ -908,7 +908,7 @@ Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7
      - 2.44
      - 5.90
 
-The steps of +1.0 and -1.4 mV read right at every corner. The comparator draws 25 to 69 uA from vdd and 9 to 11 uA from vdda over these runs (44 and 10 uA at tt). Its kick on vctrl in the window modes was not measured, and xc1, the window's plate sequence and its stages are as before. The window resolution stays missed, at 2.8 to 5.9 mV and beyond 10 mV at ss_cold.
+The steps of +1.0 and -1.4 mV read right at every corner. The comparator draws 25 to 69 uA from vdd and 8.7 to 11 uA from vdda over these runs (44 and 10 uA at tt). Its kick on vctrl in the window modes was not measured, and xc1, the window's plate sequence and its stages are as before. The window resolution stays missed, at 2.8 to 6.1 mV and beyond 10 mV at ss_cold.
 
 Attempts on the window resolution
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
