@@ -810,7 +810,7 @@ The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/fault
 Comparator, trim error
 ----------------------
 
-``benches/blocks/cmp_tb.sp`` now prints trim_error_mv and window_resolution_mv (defined in the deck). Every run below is ``bash benches/crossings.sh cmp_tb CORNER`` on the schematic, on the work tree of 2026-12-22 23:02 UTC to 2026-12-23 00:50 UTC, with that deck unless the entry says otherwise. Attempt figures before commit b5443f5 are from uncommitted trees of that night, and each entry gives the time of its run.
+``benches/blocks/cmp_tb.sp`` now prints trim_error_mv and window_resolution_mv (defined in the deck). Every run below is ``bash benches/crossings.sh cmp_tb CORNER`` on the schematic, on the work tree of 2026-12-22 23:02 UTC to 2026-12-23 00:50 UTC, with the deck and circuits of that moment. Each entry gives the start time of its run, and the runs before 00:06 UTC were made on trees between the commits of that night.
 
 Stage two stored the trim's step
    In trim mode stage two opened at the second rising clk edge after sample fell, one edge after the tail step that the logic makes, so it stored part of the change of vctrl. At tt, with vctrl stepped one cycle after sample as the logic steps the tail, the up ramp read a rise from 1.11 mV below the sampled level and the down ramp a fall from 0.92 mV above it (circuit of commit 62dc3cb, 23:02 UTC). Stage two now opens at the falling clk edge after sample falls, 3 ns after stage one and before the tail step, which gave trips of +0.09 and -0.18 mV at tt and +1.03 and -0.49 mV at ss_cold (23:08 UTC, ss_cold with a 4 mV ramp).
@@ -825,7 +825,7 @@ Hold capacitance too small for kT/C
    With xc1 alone the noise would take about 0.6 mV of the budget at three sigma. A second capacitor of 0.19 pF (xc1b) was put on vctrl in the trim and idle modes, floating in the window modes so that the window's kick on vctrl is still that of xc1.
 
 Hold capacitor on vctrl in lock
-   In idle xc1b added 0.21 pF to the load on vctrl (vctrl_load_f 1.042 pF against 0.829 pF in a model bench run of the same circuits otherwise), and ``signoff sim signoff/nakar.toml model --corner tt`` (commit b5443f5, 00:12 UTC) gave a phase margin of 59.92 degrees, below the specification's 60, against 61.08 degrees without it. xc1b now floats in idle too and joins vctrl only in trim mode. Its plate then meets vctrl again at the rise of sample, and the charge that it brings, xc1b times the plate's drift since the last trim, lands on the loop filter 32 ns before the sample. No bench measures that drift yet. With xc1b floating in idle, the model bench at tt (commit a7b7fc5, started 00:20 UTC) gave 61.01 degrees with vctrl_load_f 0.841 pF, and ``signoff sim signoff/nakar.toml pump --corner tt --samples 0`` on the same circuits gave ref_spur -57.66 dBc, a static phase error of 3.39 ps and pump_settled 2.02 ps (with xc1b on vctrl in idle it had given -57.68 dBc, 3.47 ps and 1.97 ps).
+   In idle xc1b added 0.21 pF to the load on vctrl (vctrl_load_f 1.042 pF), and ``signoff sim signoff/nakar.toml model --corner tt`` (commit b5443f5, 00:12 UTC) gave a phase margin of 59.92 degrees, below the specification's 60. A model bench run of 23:14 UTC on the circuits of commit 62dc3cb had read 0.829 pF and 61.08 degrees. xc1b now floats in idle too and joins vctrl only in trim mode. Its plate then meets vctrl again at the rise of sample, and the charge that it brings, xc1b times the plate's drift since the last trim, lands on the loop filter 32 ns before the sample. No bench measures that drift yet. With xc1b floating in idle, the model bench at tt (commit a7b7fc5, started 00:20 UTC) gave 61.01 degrees with vctrl_load_f 0.841 pF, and ``signoff sim signoff/nakar.toml pump --corner tt --samples 0`` on the same circuits gave ref_spur -57.66 dBc, a static phase error of 3.39 ps and pump_settled 2.02 ps (with xc1b on vctrl in idle it had given -57.68 dBc, 3.47 ps and 1.97 ps).
 
 Wider auto-zero switch raised the window offset
    Stage one's auto-zero switch was widened from 0.15 to 0.45 um so that the larger hold capacitance settled in the 32 ns of sample. At slow_mos_fast_passives this took the trim read after a window test from 0.49 to 0.39 mV, but the window resolution from 4.46 to 8.09 mV (23:33 and 23:40 UTC), because in the window modes stage two opens right after stage one and does not store its charge. The wide switch is now a separate pair that joins only outside the window modes.
