@@ -48,6 +48,10 @@ PROBE_LEFT_OUT = ("xrbuf", "xrdiv", "xpfd", "xcmp", "xtspc8",
 # about 9 ff, the gate load of the detector's and the band-count divider's clock pins on fb
 PROBE_FB_LOAD = "xprobe_fb fb vss cap_cmim w=2.4u l=2.4u"
 
+# a ten-cycle gain ratio outside this span is an oscillator that does not follow vctrl, such as an open control
+# pin, and the bench stops after the ten-cycle figures
+BROKEN_GAIN = (0.25, 4.0)
+
 # single whole-transistor run, a make target
 SINGLE_LEAD = 300e-12
 SINGLE_TSTOP = 0.6e-6
@@ -277,6 +281,17 @@ def probe(corner, fit):
     return {"first_fb": fb_edges[0], "span": fb_edges[-1] - fb_edges[0], "divider": delay, "drift": drift}
 
 
+def reference_delay(corner):
+    """The reference buffer's delay at its first edge, with the reference divider and the detector as its load, as
+    the settling run reads it, so that the ten-cycle run can be timed before the settling run."""
+    tref = 1e-9
+    write_params(corner.rundir, "refbuf_params.spice", {"fref": design.FREF, "tref": tref, "tstop": tref + 0.4e-9})
+    ngspice(corner.rundir, "loop_refbuf.sp", "refbuf")
+    first = measure("edges", corner.rundir / "refbuf_wave.txt", "v(refb)", "--threshold", corner.vdd / 2,
+                    "--from", tref - 0.1e-9, "--count", 1)
+    return first["edge_1_s"] - tref
+
+
 def start_times(first_fb, refbuf, lead):
     """The buffered reference leads the first feedback edge, and the detector opens mid-period before it."""
     tref = first_fb - lead - refbuf
@@ -409,8 +424,8 @@ def model_comparison(corner, fit, probed, settle):
     return response_error(settle["response"][:COMPARE_CYCLES], model, SETTLE_STEP_S)
 
 
-def transistor_run(corner, fit, probed, settle):
-    tref, ten = start_times(probed["first_fb"], settle["refbuf"], TR_LEAD)
+def transistor_run(corner, fit, probed, refbuf):
+    tref, ten = start_times(probed["first_fb"], refbuf, TR_LEAD)
     # ten feedback periods as the probe ran them, which differ from the reference's where the oscillator is off
     tstop = probed["first_fb"] + probed["span"]
     write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, tstop + TR_TAIL))
@@ -420,10 +435,6 @@ def transistor_run(corner, fit, probed, settle):
     threshold = corner.vdd / 2
     ratio = measure("ratio", wave, "v(xtop.tankp)-v(xtop.tankn)", "v(xtop.fb)",
                     "--threshold-slow", threshold, "--from", ten, "--to", tstop)
-    correction = measure("correction", wave, "v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)",
-                         "v(xtop.xlf.mid)", "--icp", design.ICP_PER_CODE[fit["icp_code"]], "--c1", design.C1,
-                         "--c2", design.C2, "--from", ten, "--cycles", TR_CYCLES, "--threshold", threshold,
-                         "--offset", settle["lock_s"])
     power = measure("power", wave, "--supply", f"vddh={corner.vddh}:i(vvddh)",
                     "--supply", f"vdd={corner.vdd}:i(vvdd)", "--from", ten, "--to", tstop)
     edges = measure("edges", wave, "v(xtop.fb)", "--threshold", threshold, "--from", ten, "--count", TR_CYCLES + 1)
@@ -431,7 +442,15 @@ def transistor_run(corner, fit, probed, settle):
     run = period_figures(wave, fb_edges, probed["divider"])
     gain = gain_ratio(run, probed["drift"], fit["kvco"], design.RATIO)
     worst = max((ratio["ratio_min"], ratio["ratio_max"]), key=lambda count: abs(count - design.RATIO))
-    return {"ratio": worst, "correction": correction, "power": power, "gain": gain, "periods": run}
+    return {"ratio": worst, "power": power, "gain": gain, "periods": run, "ten": ten, "wave": wave}
+
+
+def transistor_correction(corner, fit, tr, settle):
+    """The ten-cycle run's correction, counted from the settled error of the same detector and pump."""
+    return measure("correction", tr["wave"], "v(xtop.refb)", "v(xtop.fb)", "v(xtop.vctrl)", "v(xtop.xlf.mid)",
+                   "--icp", design.ICP_PER_CODE[fit["icp_code"]], "--c1", design.C1, "--c2", design.C2,
+                   "--from", tr["ten"], "--cycles", TR_CYCLES, "--threshold", corner.vdd / 2,
+                   "--offset", settle["lock_s"])
 
 
 def single_run(corner, fit, probed, refbuf):
@@ -462,28 +481,42 @@ def loop_part(corner, single):
     print(f"# band {fit['band']}, vctrl {fit['v0']:.4f} V for {TARGET / 1e9:g} GHz, "
           f"Kvco {fit['kvco'] / 1e6:.1f} MHz/V, pump code {fit['icp_code']}")
     probed = probe(corner, fit)
-    settle = settling_run(corner, fit, probed)
     if single:
+        settle = settling_run(corner, fit, probed)
         single_run(corner, fit, probed, settle["refbuf"])
         return
 
+    # the ten-cycle run comes before the settling run, because a loop whose oscillator does not follow vctrl
+    # makes the settling run and the model comparison meaningless
+    refbuf = reference_delay(corner)
+    tr = transistor_run(corner, fit, probed, refbuf)
+    print(f"tr_gain_ratio = {tr['gain']:.4g}")
+    print(f"tr_divide_ratio = {tr['ratio']:.0f}")
+    print(f"power_mw = {tr['power']['power_mw']:.4g}")
+    print(f"power_vddh_mw = {tr['power']['power_vddh_mw']:.4g}")
+    print(f"power_vdd_mw = {tr['power']['power_vdd_mw']:.4g}")
+    # the bench ends without an error here, because signoff counts a failed run as an error and not as a missed
+    # row, and the rows of the settling run and the model comparison stay unmeasured, which fails them
+    if not BROKEN_GAIN[0] < tr["gain"] < BROKEN_GAIN[1]:
+        print(f"# the gain ratio of {tr['gain']:.3g} shows an oscillator that does not follow vctrl, so the settling "
+              f"run and the model comparison were not run")
+        print_cost()
+        return
+
+    settle = settling_run(corner, fit, probed)
     print(f"settle_error_ps = {settle['phase_error_last_max_ps']:.4g}")
     print(f"settle_lock_error_ps = {settle['lock_s'] * 1e12:.4g}")
     print(f"settle_first_error_ps = {settle['response'][0] * 1e12:.4g}")
     print(f"settle_pfd_delay_ps = {settle['pfd_delay'] * 1e12:.4g}")
     print(f"settle_pfd_overlap_ps = {settle['pfd_overlap'] * 1e12:.4g}")
     print(f"refbuf_delay_ps = {settle['refbuf'] * 1e12:.4g}")
+    print(f"# the ten-cycle run was timed with a buffer delay of {refbuf * 1e12:.2f} ps from its own deck")
     if MODEL.exists():
         print(f"model_error_pct = {100 * model_comparison(corner, fit, probed, settle):.4g}")
 
     # the settled error of the same detector and pump is the lock point that the correction counts from
-    tr = transistor_run(corner, fit, probed, settle)
-    print(f"tr_divide_ratio = {tr['ratio']:.0f}")
-    print(f"tr_correction_ratio = {tr['correction']['correction_ratio']:.4g}")
-    print(f"tr_gain_ratio = {tr['gain']:.4g}")
-    print(f"power_mw = {tr['power']['power_mw']:.4g}")
-    print(f"power_vddh_mw = {tr['power']['power_vddh_mw']:.4g}")
-    print(f"power_vdd_mw = {tr['power']['power_vdd_mw']:.4g}")
+    correction = transistor_correction(corner, fit, tr, settle)
+    print(f"tr_correction_ratio = {correction['correction_ratio']:.4g}")
     print(f"lock_band = {fit['band']}")
     print(f"lock_vctrl_v = {fit['v0']:.4g}")
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.4g}")
@@ -494,8 +527,8 @@ def loop_part(corner, single):
     print(f"probe_drift_khz = {(probed['drift'][1] - probed['drift'][0]) / 1e3:.4g}")
     print(f"probe_offset_mhz = {(probed['drift'][0] * design.RATIO - TARGET) / 1e6:.4g}")
     print(f"probe_dvctrl_mv = {(probed['drift'][3] - probed['drift'][2]) * 1e3:.4g}")
-    print(f"tr_dv_measured_mv = {tr['correction']['dv_measured_v'] * 1e3:.4g}")
-    print(f"tr_dv_predicted_mv = {tr['correction']['dv_predicted_v'] * 1e3:.4g}")
+    print(f"tr_dv_measured_mv = {correction['dv_measured_v'] * 1e3:.4g}")
+    print(f"tr_dv_predicted_mv = {correction['dv_predicted_v'] * 1e3:.4g}")
     print(f"tr_dvctrl_mv = {(tr['periods'][3] - tr['periods'][2]) * 1e3:.4g}")
     print_cost()
 

@@ -39,9 +39,11 @@ WINDOW_SETTLE = 1.4e-9
 # they recover, which the loop's own slew never does
 VCTRL_SLEW = 0.5e9
 # a bank switch that turns off leaves its node to recharge to 0.6 V through 21 kohm, which takes longer on the
-# larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off
+# larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off; the waits for bits
+# 0 to 3 were cut by 0.5 to 1 ns after reads at tt moved by at most 1.1 MHz in the last 0.25 ns, less than after
+# any bit turning on
 BAND_SETTLE = 2.0e-9
-OFF_SETTLE = (2.0e-9, 2.5e-9, 3.0e-9, 5.0e-9, 8.0e-9)
+OFF_SETTLE = (1.5e-9, 2.0e-9, 2.5e-9, 4.0e-9, 8.0e-9)
 ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9
@@ -49,7 +51,10 @@ EDGE = 20e-12
 # trtol 25 lets the sweep's step sit at its 1 ps bound, a third fewer time points, and reads 1.5 to 4.5 mhz below
 # the default of 7 at fast and -40 c (the default itself reads 6.5 to 8 mhz below a 0.5 ps bound); the divide
 # count keeps the default, because its chain stalled once at a longer step
-SWEEP_OPTIONS = ".options trtol=25\n"
+# reltol 1e-3 in the sweep takes about a sixth fewer newton iterations and moved settled reads by 0.01 mhz on the
+# divider-chain deck; the count run keeps 1e-4
+SWEEP_OPTIONS = ".options trtol=25 reltol=1e-3\n"
+COUNT_OPTIONS = ".options reltol=1e-4\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
 # supply steps downwards keep every rail inside its range
@@ -512,7 +517,7 @@ def main():
         print(f"kvco_spread = {spreads[worst]:.4g}")
         carrier, stop = carrier_plan(locks)
         carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
-                                              FULL_CHAIN, options="")
+                                              FULL_CHAIN, options=COUNT_OPTIONS)
         frequencies(carrier, carrier_wave)
 
         counts = []

@@ -60,7 +60,8 @@ vload load_bias 0 0.6
 ikickb xvco.xcore.basep 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick1 xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
-.options method=trap maxord=2 reltol=1e-4
+* reltol comes with the chain, since the sweep and the count run differ
+.options method=trap maxord=2
 .tran {tstep} {tstop} 0 {tstep}
 
 * run and write the tank, control and every device net

@@ -2,6 +2,7 @@
 import argparse
 import cmath
 import math
+import os
 import sys
 import tempfile
 from pathlib import Path
@@ -46,6 +47,14 @@ CROSSOVER = 5.0e6
 RATIO_X = 5.0
 # vctrl loading beside the filter's own C2: varactors of the top band, pump, idle comparator and wire
 VCTRL_LOAD = 0.35e-12
+
+# a mismatch sample locks its phase-domain oscillator at the nominal design's gains and load at the corner, so it
+# skips the oscillator run (a fifth of a run's time); the values are the nominal runs' of the work tree of
+# 2026-12-22 23:00 UTC, and the nominal run stops when its own differ by more than GAIN_MATCH
+SAMPLE_OSCILLATOR = {
+    "tt": {"kvco": (853.9e6, 918.1e6), "load": 400.3e-15},
+}
+GAIN_MATCH = 0.1
 
 CASES = ROOT / "tests/cases/pump"
 
@@ -183,6 +192,22 @@ def gains(corner):
                              f"in band {TOP_BAND}")
         ends.append(kvco)
     return ends, load
+
+
+def sample_gains(corner):
+    """The nominal design's gains and load at the corner, for a mismatch sample."""
+    if corner.name not in SAMPLE_OSCILLATOR:
+        raise BenchError(f"no nominal oscillator gains for corner {corner.name}, which a mismatch sample needs")
+    entry = SAMPLE_OSCILLATOR[corner.name]
+    return list(entry["kvco"]), entry["load"]
+
+
+def stale_gains(measured, load, entry):
+    """The names of the nominal figures that differ from a sample table's entry by more than GAIN_MATCH."""
+    pairs = [("low gain", measured[0], entry["kvco"][0]), ("high gain", measured[1], entry["kvco"][1]),
+             ("load", load, entry["load"])]
+    return [f"{name} {value:.4g} against {held:.4g}" for name, value, held in pairs
+            if not abs(value / held - 1) <= GAIN_MATCH]
 
 
 def regulator_start(path, bias):
@@ -419,6 +444,18 @@ def self_test():
     check("bracket in the other order", theta * 1e3, (-0.00289 - 1.390 * 0.00271 / 1.6) * 1e3, 1e-9)
     must_fail("no balance", lambda: balanced_phase([], nominal))
 
+    entry = {"kvco": (600e6, 900e6), "load": 400e-15}
+    check("gains within the table", len(stale_gains([630e6, 860e6], 420e-15, entry)), 0, 0)
+    check("low gain doubled", len(stale_gains([1200e6, 900e6], 400e-15, entry)), 1, 0)
+    check("gains swapped", len(stale_gains([900e6, 600e6], 400e-15, entry)), 2, 0)
+    check("load halved", len(stale_gains([600e6, 900e6], 200e-15, entry)), 1, 0)
+    check("no load", len(stale_gains([600e6, 900e6], 0.0, entry)), 1, 0)
+
+    class Unlisted:
+        name = "ss_cold"
+
+    must_fail("sample at a corner without gains", lambda: sample_gains(Unlisted()))
+
     bias = {"bias_vbg": 1.2034}
     check("regulator at its own point", regulator_start(CASES / "regulator_up.txt", bias)[1], 2.5071358, 1e-9)
     must_fail("bandgap in its low state", lambda: regulator_start(CASES / "bandgap_low.txt", bias))
@@ -457,15 +494,26 @@ def main():
 
     corner = Corner(args.corner, "pump")
     corner.write_cells(["benches/lib/osc_divider_pd.spice"])
+    sample = os.environ.get("SIGNOFF_SEED", "") != ""
     try:
         corner.bias = bias_point(corner)
-        kvcos, load = gains(corner)
+        if sample:
+            kvcos, load = sample_gains(corner)
+            print("# mismatch sample: the phase-domain oscillator holds the nominal design's gains and load at "
+                  "the corner from pump.py's own table")
+        else:
+            kvcos, load = gains(corner)
+            stale = stale_gains(kvcos, load, SAMPLE_OSCILLATOR[corner.name]) if corner.name in SAMPLE_OSCILLATOR \
+                else []
+            if stale:
+                raise BenchError("the samples' oscillator table in pump.py is out of date: " + ", ".join(stale))
         code = icp_code(TOP_BAND)
         locks = [lock_end(corner, side, vlock, kvco, load, code)
                  for side, vlock, kvco in zip(("low", "high"), LOCK_V, kvcos)]
 
         for side, kvco, lock in zip(("low", "high"), kvcos, locks):
-            print(f"kvco_{side}_mhz_per_v = {kvco / 1e6:.4g}")
+            if not sample:
+                print(f"kvco_{side}_mhz_per_v = {kvco / 1e6:.4g}")
             print(f"balance_{side}_fc = {lock['balance_fc']:.4g}")
             print(f"static_error_{side}_ps = {lock['error_ps']:.4g}")
             print(f"settle_drift_{side}_ps = {lock['drift_ps']:.4g}")
@@ -477,10 +525,12 @@ def main():
                   f"so the loop has not settled")
         print(f"settle_drift_ps = {drift:.4g}")
 
-        worst = max(range(2), key=lambda index: kvcos[index])
         print(f"icp_code = {code}")
-        print(f"varactor_load_ff = {load * 1e15:.4g}")
-        print(f"ref_spur_dbc = {spur_dbc(kvcos[worst], locks[worst]['ripple'], design.FREF):.4g}")
+        # the spur rests on the oscillator's own gain, which a sample does not measure
+        if not sample:
+            worst = max(range(2), key=lambda index: kvcos[index])
+            print(f"varactor_load_ff = {load * 1e15:.4g}")
+            print(f"ref_spur_dbc = {spur_dbc(kvcos[worst], locks[worst]['ripple'], design.FREF):.4g}")
         print(f"static_phase_error_ps = {abs(larger_error([lock['error_ps'] for lock in locks])):.4g}")
         print_cost()
     except BenchError as error:
