@@ -34,6 +34,8 @@ xwire_dnb dnb 0 cparasitic c=3f
 .tran 1p {tstop} 0 1p
 
 .control
+* only the written vectors are kept, which saves transient time and changes no value
+save v(refb)
 run
 rusage trantime tranpoints
 set wr_singlescale

@@ -70,6 +70,8 @@ xwire_fb fb 0 cparasitic c=10f
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
+* only the written vectors are kept, which saves transient time and changes no value
+save v(refb) v(fb) v(vctrl) v(upb) v(dn) v(vdd)
 run
 rusage trantime tranpoints
 set wr_singlescale

@@ -51,10 +51,7 @@ EDGE = 20e-12
 # trtol 25 lets the sweep's step sit at its 1 ps bound, a third fewer time points, and reads 1.5 to 4.5 mhz below
 # the default of 7 at fast and -40 c (the default itself reads 6.5 to 8 mhz below a 0.5 ps bound); the divide
 # count keeps the default, because its chain stalled once at a longer step
-# reltol 1e-3 in the sweep takes about a sixth fewer newton iterations and moved settled reads by 0.01 mhz on the
-# divider-chain deck; the count run keeps 1e-4
-SWEEP_OPTIONS = ".options trtol=25 reltol=1e-3\n"
-COUNT_OPTIONS = ".options reltol=1e-4\n"
+SWEEP_OPTIONS = ".options trtol=25\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
 # supply steps downwards keep every rail inside its range
@@ -517,7 +514,7 @@ def main():
         print(f"kvco_spread = {spreads[worst]:.4g}")
         carrier, stop = carrier_plan(locks)
         carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
-                                              FULL_CHAIN, options=COUNT_OPTIONS)
+                                              FULL_CHAIN, options="")
         frequencies(carrier, carrier_wave)
 
         counts = []
