@@ -34,7 +34,7 @@ xwire_dnb dnb 0 cparasitic c=3f
 .tran 1p {tstop} 0 1p
 
 .control
-* only the written vectors are kept, which saves transient time and changes no value
+* only the written vectors are stored
 save v(refb)
 run
 rusage trantime tranpoints

@@ -70,7 +70,7 @@ xwire_fb fb 0 cparasitic c=10f
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
-* only the written vectors are kept, which saves transient time and changes no value
+* only the written vectors are stored
 save v(refb) v(fb) v(vctrl) v(upb) v(dn) v(vdd)
 run
 rusage trantime tranpoints

@@ -82,7 +82,7 @@ ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 .tran 1.25p {tstop} 0 1.25p
 
 .control
-* only the written vectors are kept, which saves transient time and changes no value
+* only the written vectors are stored
 save v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g) i(vvddh) i(vvdd)
 run
 rusage trantime tranpoints

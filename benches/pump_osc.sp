@@ -72,7 +72,7 @@ ikick2 xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 .tran 1.25p {tstop} 0 1.25p
 
 .control
-* only the written vectors are kept, which saves transient time and changes no value
+* only the written vectors are stored
 save v(tankp) v(tankn) v(vctrl) i(vctrl)
 run
 rusage trantime tranpoints
