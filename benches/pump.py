@@ -53,6 +53,8 @@ VCTRL_LOAD = 0.35e-12
 # 2026-12-22 23:00 UTC, and the nominal run stops when its own differ by more than GAIN_MATCH
 SAMPLE_OSCILLATOR = {
     "tt": {"kvco": (853.9e6, 918.1e6), "load": 400.3e-15},
+    "slow": {"kvco": (1007e6, 693.6e6), "load": 404.3e-15},
+    "fast": {"kvco": (1039e6, 1292e6), "load": 372.6e-15},
 }
 GAIN_MATCH = 0.1
 
