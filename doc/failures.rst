@@ -806,3 +806,23 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+Run cost, fifth round
+---------------------
+
+The entries below come from the work on the sign-off's CPU budget on the work tree of 2026-12-22 from 23:00 UTC. Every figure is from schematic simulation with ``signoff sim signoff/nakar.toml BENCH --corner C`` or from hand runs of a bench's own deck in a copy of its run folder, with 5 to 10 jobs on the 8 cores, so every cpu_s carries the machine's load.
+
+Pump samples still above their share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. The samples at tt then printed 77.7, 80.9 and 93.3 cpu_s, against about 43 s that the share allows. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
+
+Coarser pump lock runs moved the static error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The high-end lock of the nominal run at tt was repeated by hand in a copy of its folder. It read 3.40 ps over the last 20 cycles with 3,261 time points. With trtol 25 it took 2,011 points and read 4.29 ps, with trtol 12 2,598 points and 1.93 ps, and with a 60 ps step limit 3,017 points and 3.74 ps. Each moves the error by more than the 0.4 ps that the bench's step is known to carry, so the lock runs keep the default trtol and the 40 ps limit. The error falls from 6.9 to 1.8 ps over the 28 cycles, with the time constant of about 31 cycles recorded earlier, so fewer cycles would change the figure as well. Storing only the written vectors gave an identical waveform and no measurable change in time (28.2 s of user time without, 32.8 s with, on a loaded machine), and it was kept.
+
+Control-pin fault behind the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s). The ten-cycle run now comes before the settling run, timed with the reference buffer's delay from a deck of its own (the buffer with the reference divider and the detector as its load, 1,414 points), and the bench ends after the ten-cycle figures when the gain ratio lies outside 0.25 to 4, which a broken control path gives. At tt the small deck read 91.34 ps against 91.92 ps in the settling run, and the loop bench printed every figure that it printed before, with tr_gain_ratio 1.026 (1.025 before), tr_correction_ratio 1.059 (1.058), tr_dv_measured_mv 6.113 (6.143), tr_dvctrl_mv 30.78 (30.96) and every settling, model, power and probe figure unchanged, in 559 cpu_s against 652 in the run before the change. Of the run's transient time the oscillator fit took about 90 s, the probe 119 s, the settling run 124 s and the ten-cycle run 324 s, so the fault still costs about four fifths of the bench.
