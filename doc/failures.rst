@@ -815,7 +815,7 @@ The entries below come from the work on the sign-off's CPU budget on the work tr
 Pump samples still above their share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. With ``--samples 12`` at tt the twelve samples then printed 77.7 to 100.8 cpu_s and the nominal run 92.4 cpu_s, 1,147 cpu_s for the 13 runs, against about 43 s a run that the share allows. The worst sample read 12.77 ps (sample 4), against 13.1 ps in the sign-off run of commit 367dfc0, and the nominal figures were those of before to the last digit. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
+A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. With ``--samples 12`` at tt the twelve samples then printed 77.7 to 100.8 cpu_s and the nominal run 92.4 cpu_s, 1,147 cpu_s for the 13 runs, against about 43 s a run that the share allows. The worst sample read 12.77 ps (sample 12), against 13.1 ps in the sign-off run of commit 367dfc0, and the nominal figures were those of before to the last digit. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
 
 Coarser pump lock runs moved the static error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
