@@ -49,7 +49,7 @@ RATIO_X = 5.0
 VCTRL_LOAD = 0.35e-12
 
 # a mismatch sample locks its phase-domain oscillator at the nominal design's gains and load at the corner, so it
-# skips the oscillator run (a fifth of a run's time); the values are the nominal runs' of the work tree of
+# skips the oscillator run (about a sixth of a run's time); the values are the nominal runs' of the work tree of
 # 2026-12-22 23:00 UTC, and the nominal run stops when its own differ by more than GAIN_MATCH
 SAMPLE_OSCILLATOR = {
     "tt": {"kvco": (853.9e6, 918.1e6), "load": 400.3e-15},
