@@ -831,3 +831,8 @@ Oscillator bench at the default Newton tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. The cpu_s of that run at tt was lost, because a second run emptied its folder before it was read.
+
+Drift bench above its share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench uses the osc bench's deck and settles, so it took both cuts of the entry above and nothing of its own. At tt it then printed window_margin_v = 0.2078 V (0.210 V in the sign-off run of commit 367dfc0) and cpu_s = 243 for 66,128 time points, against a share of 160 s and 263 s in that sign-off run, with 10 to 11 jobs on the machine. Its settle check after a 0.15 V control step read up to 7.8 MHz of movement at -40 C and 5.4 MHz at 125 C in the last 0.25 ns, so the 0.7 ns step settle was not shortened, and fewer candidate bands had already been tried and dropped (see Fewer drift bands moved the lock voltages). The share is not met.
