@@ -830,7 +830,7 @@ The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s)
 Oscillator bench at the default Newton tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. The cpu_s of that run at tt was lost, because a second run emptied its folder before it was read.
+The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. The cpu_s of that run at tt was lost, because a second run emptied its folder before it was read. At slow the bench then printed cpu_s = 821 (217,923 time points, 40,151 of them in the count run) against 865 in the sign-off run of commit 367dfc0, with 10 to 11 jobs on the machine, and read 14.112 and 17.937 GHz for the range, 154.7 % for the overlap (161.9 % in that run), 0.2339 V for the device margin and 32 for the count. The share is not met, because the count run at a 1 ps step and the band settles that the settle check needs take most of the time, as recorded in the earlier entries.
 
 Drift bench above its share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
