@@ -815,7 +815,7 @@ The entries below come from the work on the sign-off's CPU budget on the work tr
 Pump samples still above their share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. With ``--samples 12`` at tt the twelve samples then printed 77.7 to 100.8 cpu_s and the nominal run 92.4 cpu_s, 1,147 cpu_s for the 13 runs, against about 43 s a run that the share allows. The worst sample read 12.77 ps (sample 12), against 13.1 ps in the sign-off run of commit 367dfc0, and the nominal figures were those of before to the last digit. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
+A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. With ``--samples 12`` at tt the twelve samples then printed 77.7 to 100.8 cpu_s and the nominal run 92.4 cpu_s, 1,147 cpu_s for the 13 runs, against about 43 s a run that the share allows. The worst sample read 12.77 ps (sample 12), against 13.1 ps in the sign-off run of commit 367dfc0, and the nominal figures were those of before to the last digit. At slow the 13 runs printed 1,125 cpu_s (samples 73.0 to 94.9 cpu_s), the worst sample read 23.07 ps (sample 2, 22.96 ps in the run recorded in the datasheet and 23.0 ps in the sign-off run of commit 367dfc0) and pump_settled 2.638 ps as before. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
 
 Coarser pump lock runs moved the static error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -830,7 +830,7 @@ The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s)
 Oscillator bench at the default Newton tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. The cpu_s of that run at tt was lost, because a second run emptied its folder before it was read. At slow the bench then printed cpu_s = 821 (217,923 time points, 40,151 of them in the count run) against 865 in the sign-off run of commit 367dfc0, with 10 to 11 jobs on the machine, and read 14.112 and 17.937 GHz for the range, 154.7 % for the overlap (161.9 % in that run), 0.2339 V for the device margin and 32 for the count. The share is not met, because the count run at a 1 ps step and the band settles that the settle check needs take most of the time, as recorded in the earlier entries.
+The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. A second run of the same tree at tt printed the same figures and cpu_s = 832 (220,166 time points, against 235,359), with 9 to 10 jobs on the machine. At slow the bench then printed cpu_s = 821 (217,923 time points, 40,151 of them in the count run) against 865 in the sign-off run of commit 367dfc0, with 10 to 11 jobs on the machine, and read 14.112 and 17.937 GHz for the range, 154.7 % for the overlap (161.9 % in that run), 0.2339 V for the device margin and 32 for the count. The share is not met, because the count run at a 1 ps step and the band settles that the settle check needs take most of the time, as recorded in the earlier entries.
 
 Drift bench above its share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
