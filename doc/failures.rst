@@ -825,7 +825,7 @@ The high-end lock of the nominal run at tt was repeated by hand in a copy of its
 Control-pin fault behind the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s). The ten-cycle run now comes before the settling run, timed with the reference buffer's delay from a deck of its own (the buffer with the reference divider and the detector as its load, 1,414 points), and the bench ends after the ten-cycle figures when the gain ratio lies outside 0.25 to 4, which a broken control path gives. At tt the small deck read 91.34 ps against 91.92 ps in the settling run, and the loop bench printed every figure that it printed before, with tr_gain_ratio 1.026 (1.025 before), tr_correction_ratio 1.059 (1.058), tr_dv_measured_mv 6.113 (6.143), tr_dvctrl_mv 30.78 (30.96) and every settling, model, power and probe figure unchanged, in 559 cpu_s against 652 in the run before the change. Of the run's transient time the oscillator fit took about 90 s, the probe 119 s, the settling run 124 s and the ten-cycle run 324 s. On a copy of the work tree with ``tests/faults/control_pin_open.patch`` applied, ``signoff sim`` of the loop bench at tt printed tr_gain_ratio = -0.00013, so lock_gain and lock_tt_gain were missed and the settling, correction and model rows were unmeasured, and it took 508 cpu_s (59,776 points, of which the probe took 20,820 and the ten-cycle run 20,493). The fault therefore costs about a fifth less than before, and no more can be saved without cutting the probe or the ten-cycle run, which the gain ratio needs.
+The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s). The ten-cycle run now comes before the settling run, timed with the reference buffer's delay from a deck of its own (the buffer with the reference divider and the detector as its load, 1,414 points), and the bench ends after the ten-cycle figures when the gain ratio lies outside 0.25 to 4, which a broken control path gives. At tt the small deck read 91.34 ps against 91.92 ps in the settling run, and the loop bench printed every figure that it printed before, with tr_gain_ratio 1.026 (1.025 before), tr_correction_ratio 1.059 (1.058), tr_dv_measured_mv 6.113 (6.143), tr_dvctrl_mv 30.78 (30.96) and every settling, model, power and probe figure unchanged, in 559 cpu_s against 652 in the run before the change. Of the run's transient time the oscillator fit took about 90 s, the probe 119 s, the settling run 124 s and the ten-cycle run 324 s. On a copy of the work tree with ``tests/faults/control_pin_open.patch`` applied, ``signoff sim`` of the loop bench at tt printed tr_gain_ratio = -0.00013, so lock_gain and lock_tt_gain were missed and the settling, correction and model rows were unmeasured, and it took 508 cpu_s (59,776 points, of which the probe took 20,820 and the ten-cycle run 20,493). The fault therefore costs about a fifth less than before, and no more can be saved without cutting the probe or the ten-cycle run, which the gain ratio needs. The loop bench's own share of 500 cpu_s a corner is not met at tt either, because the ten-cycle run, the probe and the settling run hold their steps and lengths for the reasons recorded under Loop bench above its share of CPU time.
 
 Oscillator bench at the default Newton tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
