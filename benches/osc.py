@@ -39,9 +39,11 @@ WINDOW_SETTLE = 1.4e-9
 # they recover, which the loop's own slew never does
 VCTRL_SLEW = 0.5e9
 # a bank switch that turns off leaves its node to recharge to 0.6 V through 21 kohm, which takes longer on the
-# larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off
+# larger bits, so the bands are visited in Gray-code order and wait by the bit that turned off; the waits for bits
+# 0 to 3 were cut by 0.5 to 1 ns after reads at tt moved by at most 1.1 MHz in the last 0.25 ns, less than after
+# any bit turning on
 BAND_SETTLE = 2.0e-9
-OFF_SETTLE = (2.0e-9, 2.5e-9, 3.0e-9, 5.0e-9, 8.0e-9)
+OFF_SETTLE = (1.5e-9, 2.0e-9, 2.5e-9, 4.0e-9, 8.0e-9)
 ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9

@@ -932,3 +932,33 @@ The goal is 1 mV. None of the changes above aimed at the window mode except the 
 2. Divider corrected for its bends: 2.43 mV at tt (23:08 UTC), 2.86 mV at tt with xc1b (23:28 UTC), 0.86 mV at ff_hot_low and 4.46 mV at slow_mos_fast_passives (23:33 UTC).
 3. Auto-zero switch of 0.45 um: 8.09 mV at slow_mos_fast_passives (23:40 UTC).
 4. Plate switches of 2 um with the trim-only pair: 5.43 mV at slow_mos_fast_passives, and no figure at ss_cold, where the lower window read high 10 mV below its threshold (23:47 UTC), and the figures of the table below.
+
+Run cost, fifth round
+---------------------
+
+The entries below come from the work on the sign-off's CPU budget on the work tree of 2026-12-22 from 23:00 UTC. Every figure is from schematic simulation with ``signoff sim signoff/nakar.toml BENCH --corner C`` or from hand runs of a bench's own deck in a copy of its run folder, with 5 to 10 jobs on the 8 cores, so every cpu_s carries the machine's load.
+
+Pump samples still above their share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mismatch sample now locks its phase-domain oscillator at the nominal design's gains and load at the corner, held in ``benches/pump.py`` from the nominal runs at tt, slow and fast (853.9 and 918.1 MHz/V with 400.3 fF, 1007 and 693.6 MHz/V with 404.3 fF, 1039 and 1292 MHz/V with 372.6 fF), and skips the oscillator run, which took 15.5 s of 101.6 cpu_s in the nominal run at tt. The nominal run stops when its own gains or load leave those values by more than 10 %, and a sample prints neither the spur nor the gains. With ``--samples 12`` at tt the twelve samples then printed 77.7 to 100.8 cpu_s and the nominal run 92.4 cpu_s, 1,147 cpu_s for the 13 runs, against about 43 s a run that the share allows. The worst sample read 12.77 ps (sample 12), against 13.1 ps in the sign-off run of commit 367dfc0, and the nominal figures were those of before to the last digit. At slow the 13 runs printed 1,125 cpu_s (samples 73.0 to 94.9 cpu_s), the worst sample read 23.07 ps (sample 2, 22.96 ps in the run recorded in the datasheet and 23.0 ps in the sign-off run of commit 367dfc0) and pump_settled 2.638 ps as before. Of the 75.8 s of transient time of sample 1, the four balances took 17.8 s and the two locks 58.1 s, so the lock runs set the cost.
+
+Coarser pump lock runs moved the static error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The high-end lock of the nominal run at tt was repeated by hand in a copy of its folder. It read 3.40 ps over the last 20 cycles with 3,261 time points. With trtol 25 it took 2,011 points and read 4.29 ps, with trtol 12 2,598 points and 1.93 ps, and with a 60 ps step limit 3,017 points and 3.74 ps. Each moves the error by more than the 0.4 ps that the bench's step is known to carry, so the lock runs keep the default trtol and the 40 ps limit. The error falls from 6.9 to 1.8 ps over the 28 cycles, with the time constant of about 31 cycles recorded earlier, so fewer cycles would change the figure as well. Storing only the written vectors gave an identical waveform and no measurable change in time (28.2 s of user time without, 32.8 s with, on a loaded machine), and it was kept.
+
+Control-pin fault behind the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted open control pin reran the whole loop bench at tt (604 to 747 cpu_s). The ten-cycle run now comes before the settling run, timed with the reference buffer's delay from a deck of its own (the buffer with the reference divider and the detector as its load, 1,414 points), and the bench ends after the ten-cycle figures when the gain ratio lies outside 0.25 to 4, which a broken control path gives. At tt the small deck read 91.34 ps against 91.92 ps in the settling run, and the loop bench printed every figure that it printed before, with tr_gain_ratio 1.026 (1.025 before), tr_correction_ratio 1.059 (1.058), tr_dv_measured_mv 6.113 (6.143), tr_dvctrl_mv 30.78 (30.96) and every settling, model, power and probe figure unchanged, in 559 cpu_s against 652 in the run before the change. Of the run's transient time the oscillator fit took about 90 s, the probe 119 s, the settling run 124 s and the ten-cycle run 324 s. On a copy of the work tree with ``tests/faults/control_pin_open.patch`` applied, ``signoff sim`` of the loop bench at tt printed tr_gain_ratio = -0.00013, so lock_gain and lock_tt_gain were missed and the settling, correction and model rows were unmeasured, and it took 508 cpu_s (59,776 points, of which the probe took 20,820 and the ten-cycle run 20,493). The fault therefore costs about a fifth less than before, and no more can be saved without cutting the probe or the ten-cycle run, which the gain ratio needs. The loop bench's own share of 500 cpu_s a corner is not met at tt either, because the ten-cycle run, the probe and the settling run hold their steps and lengths for the reasons recorded under Loop bench above its share of CPU time.
+
+Oscillator bench at the default Newton tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench printed cpu_s = 918 at tt (235,359 time points) on the committed tree before this round, against a share of 500 s a corner. Of the transient time, the band sweep took about 614 s (179,402 points, of which the band settles held 115,493 and the reads 40,203) and the divide count 417 s (40,978 points of the whole chain, which cost about three times as much a point). Two cuts were made. The sweep and the count run now use ngspice's default reltol of 1e-3 in place of 1e-4, which took about a sixth fewer Newton iterations on the divider-chain deck in the earlier trial, and the waits after a band bit turns off are 1.5, 2.0, 2.5 and 4.0 ns for bits 0 to 3 in place of 2.0, 2.5, 3.0 and 5.0 ns, since the settle check had shown those reads moving by at most 1.1 MHz in their last 0.25 ns, less than after any bit turning on. The sweep then took 170,726 points at tt, and the settle check after bits 0 to 3 turning off read at most 0.56, 0.89, 1.04 and 1.36 MHz. The rows read 14.751 and 18.655 GHz for the range (unchanged), 181.8 % for the overlap (189.3 % before), 0.1834 V for the device margin (unchanged) and 32 for the count, and tail_shift_i1_mhz moved from 3.923 to 3.455 MHz, since the tail reads are taken before their transient has settled. A second run of the same tree at tt printed the same figures and cpu_s = 832 (220,166 time points, against 235,359), with 9 to 10 jobs on the machine. At slow the bench then printed cpu_s = 821 (217,923 time points, 40,151 of them in the count run) against 865 in the sign-off run of commit 367dfc0, with 10 to 11 jobs on the machine, and read 14.112 and 17.937 GHz for the range, 154.7 % for the overlap (161.9 % in that run), 0.2339 V for the device margin and 32 for the count. The share is not met, because the count run at a 1 ps step and the band settles that the settle check needs take most of the time, as recorded in the earlier entries.
+
+Drift bench above its share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench uses the osc bench's deck and settles, so it took both cuts of the entry above and nothing of its own. At tt it then printed window_margin_v = 0.2078 V (0.210 V in the sign-off run of commit 367dfc0) and cpu_s = 243 for 66,128 time points, against a share of 160 s and 263 s in that sign-off run, with 10 to 11 jobs on the machine. Its settle check after a 0.15 V control step read up to 7.8 MHz of movement at -40 C and 5.4 MHz at 125 C in the last 0.25 ns, so the 0.7 ns step settle was not shortened, and fewer candidate bands had already been tried and dropped (see Fewer drift bands moved the lock voltages). The share is not met.
