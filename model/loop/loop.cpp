@@ -258,6 +258,8 @@ void Loop::clock_edge(bool rising)
     if (rising) {
         if (codes_.cmp_sample)
             comparator_.track(filter_.vctrl());
+        if (codes_.cmp_mode == CompareMode::trim && codes_.oscillator.tail == Tail::i2)
+            oscillator_.require_step_table(filter_.vctrl());
         const bool decision = comparator_.decide(codes_.cmp_mode, filter_.vctrl());
         if (logic_) {
             logic_->set_clk(true);

@@ -187,6 +187,7 @@ int cold_mode(const Parameters& p, const Options& options)
 {
     double worst = 0;
     bool ok = true;
+    int cal_failures = 0;
     const std::vector<std::pair<std::string, double>> references = {
         {"487_5", 487.5e6}, {"500", 500e6}, {"512_5", 512.5e6}};
     double excess = 0;
@@ -210,7 +211,10 @@ int cold_mode(const Parameters& p, const Options& options)
         std::printf("# %s MHz: lock at %.3f us in band %d, C_S code %d, bias wait %.3f us%s\n", label.c_str(),
                     result.lock_s * 1e6, result.band, result.trim, result.bias_wait_s * 1e6,
                     result.cal_fail ? ", calibration failure flagged" : "");
-        print("cold_lock_" + label + "_us", result.lock_s * 1e6);
+        if (result.cal_fail)
+            ++cal_failures;
+        else
+            print("cold_lock_" + label + "_us", result.lock_s * 1e6);
         print("cal_fail_" + label, result.cal_fail ? 1 : 0);
         print("cold_band_" + label, result.band);
         print("cold_trim_" + label, result.trim);
@@ -223,10 +227,17 @@ int cold_mode(const Parameters& p, const Options& options)
     print("ldo_start_us", p.ldo_start_s * 1e6);
     if (!ok)
         return 1;
+    print("cal_failures", cal_failures);
     if (p.ldo_start_s > regulator_allowance_s) {
         std::fprintf(stderr, "nakar_model cold: the regulator starts in %.3f us, above the %.1f us allowed\n",
                      p.ldo_start_s * 1e6, regulator_allowance_s * 1e6);
         return 3;
+    }
+    // the row is a cold start with a working trim, so a lock after a failed calibration is not one
+    if (cal_failures > 0) {
+        std::printf("# cold_lock_us is not printed: the calibration failed at %d of %zu references\n", cal_failures,
+                    references.size());
+        return 0;
     }
     print("cold_lock_us", (worst + std::max(excess, 0.0)) * 1e6);
     return 0;

@@ -2,6 +2,9 @@
 #include "interpolate.hpp"
 
 #include <cstddef>
+#include <cstdio>
+#include <stdexcept>
+#include <string>
 
 namespace nakar::loop {
 
@@ -44,18 +47,44 @@ double Oscillator::band_frequency(int band, double vctrl) const
     return f;
 }
 
-double Oscillator::trim_shift(int trim, Tail tail) const
+// held at the end rows too, because the ripple node passes them for a moment within each pump pulse
+double Oscillator::tail_step(double trim, double vctrl) const
 {
-    std::vector<double> codes(p_.tail_codes.begin(), p_.tail_codes.end());
+    if (p_.tail_step_vctrl_v.empty())
+        throw std::logic_error("the parameters hold no tail step table");
+    const std::vector<double> codes(p_.tail_step_codes.begin(), p_.tail_step_codes.end());
+    std::vector<double> column;
+    for (const auto& row : p_.tail_step_hz)
+        column.push_back(interpolate(codes, row, trim));
+    return interpolate(p_.tail_step_vctrl_v, column, vctrl);
+}
+
+void Oscillator::require_step_table(double vctrl) const
+{
+    const auto& volts = p_.tail_step_vctrl_v;
+    if (volts.empty() || (vctrl >= volts.front() && vctrl <= volts.back()))
+        return;
+    char message[128];
+    std::snprintf(message, sizeof message, "a trim decision at vctrl %.4f V lies outside the tail step table "
+                  "(%.3f to %.3f V)", vctrl, volts.front(), volts.back());
+    throw std::domain_error(message);
+}
+
+double Oscillator::trim_shift(int trim, Tail tail, double vctrl) const
+{
+    const std::vector<double> codes(p_.tail_codes.begin(), p_.tail_codes.end());
+    const double reference = interpolate(codes, p_.tail_i3_hz, p_.tail_reference_code);
+    if (tail == Tail::i2 && !p_.tail_step_vctrl_v.empty())
+        return interpolate(codes, p_.tail_i1_hz, trim) - reference + tail_step(trim, vctrl);
     const auto& table = tail == Tail::i1 ? p_.tail_i1_hz : tail == Tail::i2 ? p_.tail_i2_hz : p_.tail_i3_hz;
-    return interpolate(codes, table, trim) - interpolate(codes, p_.tail_i3_hz, p_.tail_reference_code);
+    return interpolate(codes, table, trim) - reference;
 }
 
 double Oscillator::frequency(const OscillatorCodes& codes, double vctrl) const
 {
     if (codes.tail == Tail::off)
         return 0;
-    return band_frequency(codes.band, vctrl) + trim_shift(codes.trim, codes.tail);
+    return band_frequency(codes.band, vctrl) + trim_shift(codes.trim, codes.tail, vctrl);
 }
 
 double Oscillator::gain(const OscillatorCodes& codes, double vctrl) const

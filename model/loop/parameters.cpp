@@ -64,6 +64,8 @@ public:
         return values;
     }
 
+    bool has(const std::string& key) const { return entries_.count(key) > 0; }
+
     double number(const std::string& key) { return list(key, 1).front(); }
 
     double positive(const std::string& key)
@@ -208,8 +210,23 @@ Parameters Parameters::parse(const std::string& text, const std::string& source)
     if (p.tail_codes.size() < 2 || p.tail_codes.front() != 0 || p.tail_codes.back() != trim_count - 1)
         in.fail("tail_codes", "must span 0 to " + std::to_string(trim_count - 1));
     p.tail_i1_hz = in.list("tail_i1_hz", p.tail_codes.size());
-    p.tail_i2_hz = in.list("tail_i2_hz", p.tail_codes.size());
     p.tail_i3_hz = in.list("tail_i3_hz", p.tail_codes.size());
+    if (in.has("tail_step_vctrl_v")) {
+        if (in.has("tail_i2_hz"))
+            in.fail("tail_i2_hz", "cannot stand beside the step table tail_step_hz");
+        p.tail_step_vctrl_v = in.ascending("tail_step_vctrl_v");
+        const auto listed = in.list("tail_step_codes");
+        p.tail_step_codes = in.integers("tail_step_codes", listed.size(), 0, trim_count - 1);
+        if (p.tail_step_codes.size() < 2)
+            in.fail("tail_step_codes", "needs at least two codes");
+        for (std::size_t i = 1; i < p.tail_step_codes.size(); ++i)
+            if (p.tail_step_codes[i] <= p.tail_step_codes[i - 1])
+                in.fail("tail_step_codes", "must rise strictly");
+        for (std::size_t row = 0; row < p.tail_step_vctrl_v.size(); ++row)
+            p.tail_step_hz.push_back(in.list("tail_step_hz_" + std::to_string(row), p.tail_step_codes.size()));
+    } else {
+        p.tail_i2_hz = in.list("tail_i2_hz", p.tail_codes.size());
+    }
 
     p.divider_delay_s = in.non_negative("divider_delay_s");
     p.cmp_threshold_low_v = in.number("cmp_threshold_low_v");

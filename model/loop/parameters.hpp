@@ -53,6 +53,12 @@ struct Parameters {
     std::vector<double> tail_i2_hz;
     std::vector<double> tail_i3_hz;
 
+    // f(I2) - f(I1) from settled differential readings, a row for each control voltage; when it is given,
+    // tail_i2_hz is not, and I2 is taken as I1 plus this step
+    std::vector<double> tail_step_vctrl_v;
+    std::vector<int> tail_step_codes;
+    std::vector<std::vector<double>> tail_step_hz;
+
     // divider, comparator, reference path
     double divider_delay_s = 0;
     double cmp_threshold_low_v = 0;

@@ -3,6 +3,7 @@
 #include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
+#include "oscillator.hpp"
 #include "parameters.hpp"
 
 #include <cmath>
@@ -10,8 +11,10 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <numbers>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -354,6 +357,133 @@ void test_cold_start()
     }
 }
 
+
+// the file's table: zero at code 21 at 0.35 V and at 22 at 0.85 V, 0.96 MHz per code
+void test_step_table()
+{
+    const Parameters p = Parameters::load(cases + "/step_table.params");
+    const Oscillator oscillator(p);
+    const struct {
+        double code, vctrl, expected;
+    } points[] = {{21, 0.35, 0}, {21, 0.85, -0.96e6}, {21, 0.6, -0.48e6}, {20, 0.35, -0.96e6},
+                  {22, 0.85, 0}, {19.5, 0.475, -1.68e6}, {23, 0.6, 1.44e6}};
+    for (const auto& point : points) {
+        const double got = oscillator.tail_step(point.code, point.vctrl);
+        check("step table at code " + text(point.code) + " and " + text(point.vctrl) + " V",
+              std::fabs(got - point.expected) < 1e3, text(got / 1e6) + " MHz, " + text(point.expected / 1e6) +
+                                                         " MHz expected");
+    }
+
+    // held at the end codes, so the sign outside the read codes is that of the nearest end
+    check("below the table's codes the step keeps the lowest code's value",
+          std::fabs(oscillator.tail_step(5, 0.35) + 1.92e6) < 1e3 && std::fabs(oscillator.tail_step(0, 0.85) + 2.88e6) < 1e3,
+          text(oscillator.tail_step(5, 0.35) / 1e6) + " and " + text(oscillator.tail_step(0, 0.85) / 1e6) + " MHz");
+    check("above the table's codes the step keeps the highest code's value",
+          std::fabs(oscillator.tail_step(31, 0.6) - 1.44e6) < 1e3, text(oscillator.tail_step(31, 0.6) / 1e6) + " MHz");
+
+    const OscillatorCodes i1{18, 20, Tail::i1}, i2{18, 20, Tail::i2};
+    const double step = oscillator.frequency(i2, 0.5) - oscillator.frequency(i1, 0.5);
+    check("f(I2) is f(I1) plus the table's step", std::fabs(step - oscillator.tail_step(20, 0.5)) < 1,
+          text(step / 1e6) + " MHz");
+
+    check("past the table's control voltages the step keeps the end row's value",
+          std::fabs(oscillator.tail_step(21, 0.2) - 0) < 1e3 && std::fabs(oscillator.tail_step(21, 1.0) + 0.96e6) < 1e3,
+          text(oscillator.tail_step(21, 0.2) / 1e6) + " and " + text(oscillator.tail_step(21, 1.0) / 1e6) + " MHz");
+
+    for (double vctrl : {0.3499, 0.86, -1.0}) {
+        bool failed = false;
+        std::string message;
+        try {
+            oscillator.require_step_table(vctrl);
+        } catch (const std::domain_error& error) {
+            failed = true;
+            message = error.what();
+        }
+        check("a trim decision at " + text(vctrl) + " V outside the table fails", failed, message);
+    }
+    bool inside = true;
+    try {
+        oscillator.require_step_table(0.35);
+        oscillator.require_step_table(0.85);
+        Oscillator(typical()).require_step_table(0.1);
+    } catch (const std::domain_error&) {
+        inside = false;
+    }
+    check("a trim decision at the table's ends, or without a table, passes", inside, "0.35, 0.85 V, and 0.1 V");
+}
+
+std::string replaced(const std::string& base, const std::string& key, const std::string& line)
+{
+    std::istringstream lines(base);
+    std::string out, current;
+    while (std::getline(lines, current))
+        out += (current.rfind(key + " ", 0) == 0 ? line : current) + "\n";
+    return out;
+}
+
+void test_step_table_files()
+{
+    const std::string base = read(cases + "/step_table.params");
+    const auto i2 = read(cases + "/typical.params");
+    std::string i2_line;
+    std::istringstream lines(i2);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("tail_i2_hz", 0) == 0)
+            i2_line = line;
+    const std::vector<std::pair<std::string, std::string>> cases_ = {
+        {"both the step table and tail_i2_hz", base + i2_line + "\n"},
+        {"a step row missing", replaced(base, "tail_step_hz_1", "")},
+        {"a step row of the wrong length", replaced(base, "tail_step_hz_0", "tail_step_hz_0 = -1.92e6 0")},
+        {"a third step row for two control voltages", base + "tail_step_hz_2 = 1 2 3\n"},
+        {"codes that do not rise", replaced(base, "tail_step_codes", "tail_step_codes = 21 19 23")},
+        {"a code outside the bank", replaced(base, "tail_step_codes", "tail_step_codes = 19 21 32")},
+        {"one control voltage", replaced(base, "tail_step_vctrl_v", "tail_step_vctrl_v = 0.35")},
+        {"a word in a step row", replaced(base, "tail_step_hz_1", "tail_step_hz_1 = -2.88e6 minus 0.96e6")},
+        {"a step table without tail_i2_hz or its control voltages",
+         replaced(base, "tail_step_vctrl_v", "")},
+    };
+    check("the step table file loads", !fails_to_load(cases + "/step_table.params"), "step_table.params");
+    int index = 0;
+    for (const auto& [name, content] : cases_)
+        check(name + " fails", fails_to_load(write("step_" + std::to_string(index++) + ".params", content)), name);
+}
+
+// the binary's cold mode on a step table of one sign: the loop still locks, with the calibration failure flagged
+// at every reference, and no cold-start figure
+void test_cold_mode_without_trim()
+{
+    // a regulator within its allowance, so that only the trim decides whether cold_lock_us is printed
+    const std::string base = replaced(read(cases + "/step_table.params"), "ldo_start_s", "ldo_start_s = 2.0e-6");
+    std::string one_sign = replaced(base, "tail_step_hz_0", "tail_step_hz_0 = 2e6 3e6 4e6");
+    one_sign = replaced(one_sign, "tail_step_hz_1", "tail_step_hz_1 = 2e6 3e6 4e6");
+    const std::string path = write("one_sign.params", one_sign);
+    const std::string command = "build/bin/nakar_model cold " + path + " 2>&1";
+    std::unique_ptr<FILE, int (*)(FILE*)> pipe(popen(command.c_str(), "r"), pclose);
+    std::string output;
+    char buffer[256];
+    while (pipe && std::fgets(buffer, sizeof buffer, pipe.get()))
+        output += buffer;
+    const bool counted = output.find("\ncal_failures = 3\n") != std::string::npos;
+    check("cold mode on a one-sign step table counts three calibration failures", counted,
+          counted ? "cal_failures = 3" : "output:\n" + output);
+    check("and prints no cold_lock_us, with the reason", output.find("cold_lock_us =") == std::string::npos &&
+                                                              output.find("# cold_lock_us is not printed") != std::string::npos,
+          "");
+
+    const std::string good = write("good_steps.params", base);
+    const std::string good_command = "build/bin/nakar_model cold " + good + " 2>&1";
+    std::unique_ptr<FILE, int (*)(FILE*)> good_pipe(popen(good_command.c_str(), "r"), pclose);
+    std::string good_output;
+    while (good_pipe && std::fgets(buffer, sizeof buffer, good_pipe.get()))
+        good_output += buffer;
+    const bool trimmed = good_output.find("cold_trim_500 = 21\n") != std::string::npos ||
+                         good_output.find("cold_trim_500 = 22\n") != std::string::npos;
+    const bool locked = good_output.find("\ncal_failures = 0\n") != std::string::npos &&
+                        good_output.find("\ncold_lock_us = ") != std::string::npos && trimmed;
+    check("cold mode on the step table trims to its zero and prints cold_lock_us", locked,
+          locked ? "C_S code 21 or 22 at 500 MHz" : "output:\n" + good_output);
+}
+
 }
 
 int main(int argc, char** argv)
@@ -368,7 +498,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::function<void()>> tests = {
         test_second_order_step, test_crossover_closed_form, test_wrong_sign, test_parameter_files,
-        test_filter_exact,      test_detector,              test_jitter_integral, test_cold_start};
+        test_filter_exact,      test_detector,              test_jitter_integral, test_cold_start,
+        test_step_table,        test_step_table_files,      test_cold_mode_without_trim};
     for (const auto& test : tests) {
         try {
             test();
