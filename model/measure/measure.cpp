@@ -490,6 +490,86 @@ PowerResult measure_power(const Waveform& wave, const std::vector<Supply>& suppl
 
 namespace {
 
+// least-squares slope of y against x, with x taken about its mean for precision
+double fitted_slope(const std::vector<double>& x, const std::vector<double>& y, std::size_t begin, std::size_t end)
+{
+    double count = static_cast<double>(end - begin);
+    double mean_x = 0.0;
+    double mean_y = 0.0;
+    for (std::size_t i = begin; i < end; ++i) {
+        mean_x += x[i];
+        mean_y += y[i];
+    }
+    mean_x /= count;
+    mean_y /= count;
+    double moment = 0.0;
+    double spread = 0.0;
+    for (std::size_t i = begin; i < end; ++i) {
+        moment += (x[i] - mean_x) * (y[i] - mean_y);
+        spread += (x[i] - mean_x) * (x[i] - mean_x);
+    }
+    return moment / spread;
+}
+
+}
+
+SlopeResult measure_slope(const Waveform& stepped, const Waveform& held, const std::string& signal, double threshold,
+                          const Window& window)
+{
+    constexpr std::size_t least_per_half = 4;
+    if (!std::isfinite(window.from) || !std::isfinite(window.to))
+        fail("slope: --from and --to are required");
+    check_window(window);
+
+    auto held_edges = rising_crossings(held.time(), held.signal(signal), threshold, window);
+    auto stepped_edges = rising_crossings(stepped.time(), stepped.signal(signal), threshold);
+    double middle = 0.5 * (window.from + window.to);
+    auto split = static_cast<std::size_t>(std::lower_bound(held_edges.begin(), held_edges.end(), middle) -
+                                          held_edges.begin());
+    if (split < least_per_half || held_edges.size() - split < least_per_half)
+        fail("slope: " + std::to_string(split) + " and " + std::to_string(held_edges.size() - split) +
+             " rising crossings of " + signal + " through " + number_text(threshold) + " V in the halves of the window" +
+             window_text(window) + " in " + held.source() + ", at least " + std::to_string(least_per_half) +
+             " a half are needed");
+
+    // the stepped run's phase in cycles at each held crossing, less the held run's own count
+    std::vector<double> difference;
+    int slips = 0;
+    for (std::size_t k = 0; k < held_edges.size(); ++k) {
+        double at = held_edges[k];
+        auto after = std::upper_bound(stepped_edges.begin(), stepped_edges.end(), at);
+        if (after == stepped_edges.begin() || after == stepped_edges.end())
+            fail("slope: " + stepped.source() + " has no rising crossing of " + signal + " on both sides of " +
+                 number_text(at) + " s");
+        auto index = static_cast<std::size_t>(after - stepped_edges.begin()) - 1;
+        double phase = static_cast<double>(index) + (at - stepped_edges[index]) / (*after - stepped_edges[index]);
+        double value = phase - static_cast<double>(k);
+        if (!difference.empty()) {
+            // a whole cycle between neighbours is a crossing one run has and the other lacks
+            double turns = std::round(value - difference.back());
+            if (turns != 0.0) {
+                ++slips;
+                value -= turns;
+            }
+            if (std::abs(value - difference.back()) > 0.25)
+                fail("slope: the phase of " + stepped.source() + " against " + held.source() +
+                     " moves by more than a quarter cycle in one cycle near " + number_text(at) + " s");
+        }
+        difference.push_back(value);
+    }
+
+    SlopeResult result{};
+    result.difference_hz = fitted_slope(held_edges, difference, 0, held_edges.size());
+    result.first_half_hz = fitted_slope(held_edges, difference, 0, split);
+    result.second_half_hz = fitted_slope(held_edges, difference, split, held_edges.size());
+    result.held_hz = static_cast<double>(held_edges.size() - 1) / (held_edges.back() - held_edges.front());
+    result.crossings = static_cast<int>(held_edges.size());
+    result.slips = slips;
+    return result;
+}
+
+namespace {
+
 const char* const usage_text =
     "usage: nakar_measure COMMAND FILE [options]\n"
     "  freq FILE SIGNAL [--threshold V] [--from T] [--to T]\n"
@@ -499,6 +579,7 @@ const char* const usage_text =
     "  power FILE --supply LABEL=VOLTS:NAME [--supply ...] [--from T] [--to T]\n"
     "  edges FILE SIGNAL --count N [--threshold V] [--from T]\n"
     "  extremes FILE SIGNAL [SIGNAL ...] [--from T] [--to T]\n"
+    "  slope STEPPED HELD SIGNAL --from T --to T [--threshold V]\n"
     "A differential signal is written A-B with two vector names from the header.\n";
 
 class Arguments {
@@ -731,6 +812,22 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
             print(out, "max_" + std::to_string(k), high);
             print(out, "min_" + std::to_string(k), low);
         }
+        return;
+    }
+
+    if (command == "slope") {
+        Arguments arguments(args, 3, {"threshold", "from", "to"});
+        auto window = arguments.window();
+        double threshold = arguments.number("threshold", 0.0);
+        auto stepped = Waveform::load(arguments.positional(0));
+        auto held = Waveform::load(arguments.positional(1));
+        auto result = measure_slope(stepped, held, arguments.positional(2), threshold, window);
+        print(out, "slope_hz", result.difference_hz);
+        print(out, "first_half_hz", result.first_half_hz);
+        print(out, "second_half_hz", result.second_half_hz);
+        print(out, "held_hz", result.held_hz);
+        print(out, "crossings", result.crossings);
+        print(out, "slips", result.slips);
         return;
     }
 

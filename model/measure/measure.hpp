@@ -134,6 +134,20 @@ struct PowerResult {
 
 PowerResult measure_power(const Waveform& wave, const std::vector<Supply>& supplies, const Window& window);
 
+// two runs from one shared start, one stepped and one held: their frequency difference over a window as the
+// least-squares slope of their phase difference, taken at the held run's crossings, and over each half of the window
+struct SlopeResult {
+    double difference_hz;
+    double first_half_hz;
+    double second_half_hz;
+    double held_hz;
+    int crossings;
+    int slips;
+};
+
+SlopeResult measure_slope(const Waveform& stepped, const Waveform& held, const std::string& signal, double threshold,
+                          const Window& window);
+
 // the nakar_measure command line, without the program name
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

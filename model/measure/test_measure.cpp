@@ -672,6 +672,116 @@ void test_power()
     expect_failure(outcome, "power without a supply fails", "no --supply");
 }
 
+// phase slope
+
+// a differential tone from one shared start: f0 until the first change, then f0 plus each step from its time on
+std::string write_tone(const std::string& name, double step, const std::vector<std::pair<double, double>>& changes,
+                       Noise* noise = nullptr)
+{
+    const double f0 = 16e9;
+    auto time = grid(16e-9, step);
+    std::vector<double> plus(time.size());
+    std::vector<double> minus(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double cycles = f0 * time[i];
+        for (const auto& [from, shift] : changes)
+            if (time[i] > from)
+                cycles += shift * (time[i] - from);
+        double swing = 0.3 * std::sin(2.0 * std::numbers::pi * cycles + 0.3);
+        plus[i] = 2.5 + swing;
+        minus[i] = 2.5 - swing;
+    }
+    if (noise) {
+        plus = with_noise(plus, 2e-3, *noise);
+        minus = with_noise(minus, 2e-3, *noise);
+    }
+    return write_wave(name, time, {{"v(tankp)", plus}, {"v(tankn)", minus}});
+}
+
+Outcome slope(const std::string& stepped, const std::string& held, const std::string& from = "6e-9",
+              const std::string& to = "15e-9")
+{
+    return measure({"slope", stepped, held, "v(tankp)-v(tankn)", "--from", from, "--to", to});
+}
+
+void test_slope_sign()
+{
+    // the held run on a 1 ps grid, the stepped runs on 0.9 ps, as two runs never share their time points
+    auto held = write_tone("slope_held.dat", 1e-12, {});
+    auto up = write_tone("slope_up.dat", 0.9e-12, {{2e-9, 5e6}});
+    auto down = write_tone("slope_down.dat", 0.9e-12, {{2e-9, -5e6}});
+
+    auto outcome = slope(up, held);
+    expect(outcome, "slope of a step up by 5 MHz", "slope_hz", 5e6, 20e3);
+    expect(outcome, "slope of a step up by 5 MHz, first half", "first_half_hz", 5e6, 40e3);
+    expect(outcome, "slope of a step up by 5 MHz, second half", "second_half_hz", 5e6, 40e3);
+    expect(outcome, "slope of a step up by 5 MHz, held frequency", "held_hz", 16e9, 1e5);
+    expect(outcome, "slope of a step up by 5 MHz, no slips", "slips", 0, 0);
+
+    outcome = slope(down, held);
+    expect(outcome, "slope of a step down by 5 MHz", "slope_hz", -5e6, 20e3);
+
+    outcome = slope(held, up);
+    expect(outcome, "slope with the runs given the other way round", "slope_hz", -5e6, 20e3);
+    expect(outcome, "slope with the runs given the other way round, held frequency", "held_hz", 16.005e9, 1e5);
+
+    outcome = slope(held, held);
+    expect(outcome, "slope of a run against itself", "slope_hz", 0.0, 1.0);
+}
+
+void test_slope_unequal()
+{
+    auto held = write_tone("slope_held.dat", 1e-12, {});
+    auto small = write_tone("slope_small.dat", 0.9e-12, {{2e-9, 2e6}});
+    auto large = write_tone("slope_large.dat", 0.9e-12, {{2e-9, 7e6}});
+    expect(slope(small, held), "slope of a 2 MHz step", "slope_hz", 2e6, 20e3);
+    expect(slope(large, held), "slope of a 7 MHz step", "slope_hz", 7e6, 20e3);
+
+    // 3 MHz in the first half of the window and 5 MHz in the second, then the other order; the halves meet at 10.5 ns
+    auto rising = write_tone("slope_rising.dat", 0.9e-12, {{2e-9, 3e6}, {10.5e-9, 2e6}});
+    auto outcome = slope(rising, held);
+    expect(outcome, "slope rising within the window, first half", "first_half_hz", 3e6, 40e3);
+    expect(outcome, "slope rising within the window, second half", "second_half_hz", 5e6, 40e3);
+    auto falling = write_tone("slope_falling.dat", 0.9e-12, {{2e-9, 5e6}, {10.5e-9, -2e6}});
+    outcome = slope(falling, held);
+    expect(outcome, "slope falling within the window, first half", "first_half_hz", 5e6, 40e3);
+    expect(outcome, "slope falling within the window, second half", "second_half_hz", 3e6, 40e3);
+}
+
+void test_slope_noise()
+{
+    Noise noise(0x51de5eedULL);
+    auto held = write_tone("slope_held_noise.dat", 1e-12, {}, &noise);
+    auto up = write_tone("slope_up_noise.dat", 1e-12, {{2e-9, 4e6}}, &noise);
+    auto outcome = slope(up, held);
+    expect(outcome, "slope of a 4 MHz step with 2 mV noise", "slope_hz", 4e6, 0.2e6);
+    expect(outcome, "slope of a 4 MHz step with 2 mV noise, no slips", "slips", 0, 0);
+}
+
+void test_slope_failures()
+{
+    auto held = write_tone("slope_held.dat", 1e-12, {});
+    auto up = write_tone("slope_up.dat", 0.9e-12, {{2e-9, 5e6}});
+    expect_failure(slope(case_file("no_such_file.dat"), held), "slope with a missing stepped file fails",
+                   "cannot open");
+    expect_failure(slope(up, case_file("no_such_file.dat")), "slope with a missing held file fails", "cannot open");
+    expect_failure(slope(case_file("tone_garbled.dat"), held), "slope with a garbled line fails",
+                   "line 6: field 3 ('2.4l3e+00') is not a finite number");
+    expect_failure(slope(up, case_file("tone_short.dat"), "0", "1e-9"), "slope of a file with few crossings fails",
+                   "at least 4 a half");
+    expect_failure(slope(up, held, "6e-9", "6.4e-9"), "slope over a window with few crossings fails",
+                   "at least 4 a half");
+    expect_failure(slope(up, held, "6e-9", "17e-9"), "slope past the stepped run's end fails", "on both sides");
+    expect_failure(measure({"slope", up, held, "v(tankp)-v(tankn)", "--from", "6e-9"}),
+                   "slope without a window end fails", "--from and --to are required");
+    expect_failure(measure({"slope", up, held, "v(tankp)", "--from", "6e-9", "--to", "15e-9"}),
+                   "slope at a threshold the signal never crosses fails", "rising crossings");
+
+    // a step of a quarter of the carrier cannot be unwrapped from one crossing to the next
+    auto far = write_tone("slope_far.dat", 0.9e-12, {{2e-9, 5e9}});
+    expect_failure(slope(far, held), "slope of runs a quarter cycle apart a period fails", "quarter cycle");
+}
+
 // malformed input
 
 void test_input_failures()
@@ -746,6 +856,10 @@ int main(int argc, char** argv)
     test_ratio();
     test_correction();
     test_power();
+    test_slope_sign();
+    test_slope_unequal();
+    test_slope_noise();
+    test_slope_failures();
     test_input_failures();
 
     std::printf("%d passed, %d failed\n", passed, failed);
