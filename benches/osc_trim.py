@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import phase_noise as pn  # noqa: E402
-from bench import BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
+from bench import BenchError, Corner, bias_point, fail, measure, print_cost  # noqa: E402
 from design import FREF, RATIO, RECENTRE, WINDOW  # noqa: E402
 
 TARGET = RATIO * FREF
@@ -19,6 +19,7 @@ CS_START = 16
 # the register's reset value, added to the search result as the logic adds it
 CS_OFFSET = 0
 OFFSET_HZ = 1e5
+OFFSETS = (1e5, 1e6)
 
 # band search and calibration
 SEARCH_STEP = 1.0e-12
@@ -38,15 +39,14 @@ TUNE_START = 1.5e-9
 RECENTRE_STEPS = 3
 RESTARTS = 2
 
-# trim readings, one transient a code, at one step for both currents
-# at 0.625 ps halving the step still moved the difference by 0.2 of the one-code signal at tt
-TRIM_STEP = 0.5e-12
-# the regulator output and the base bias creep for some nanoseconds after the start, which moved the second
-# I1 reading 0.5 MHz from the first with a 1.5 ns start and 0.04 MHz with 4.5 ns
-TRIM_START = 4.5e-9
-# the envelope rings near 1 ghz after a 6-leg step, and at 1.8 ns the readings still moved with the step
-TAIL_SETTLE = 2.2e-9
-TAIL_READ = 0.6e-9
+# trim readings, a stepped and a held run a code from one shared start, read as the slope of their phase
+# difference; both start at I3 to build the swing quickly and sit at I1 before the step
+TRIM_STEP = 1e-12
+PAIR_START = 1.0e-9
+PAIR_LOW = 1.0e-9
+PAIR_SETTLE = 15e-9
+PAIR_WINDOW = 3e-9
+READ_CODES = (-2, -1, 0, 1, 2)
 DRIFT_SHARE = 0.1
 CONVERGENCE_SHARE = 0.1
 
@@ -64,6 +64,8 @@ POINT_LIMIT = 500_000
 
 SPREAD_CODES = (0, 16, 31)
 HALF_CHECK_CODE = 16
+# the step checks of the reading and of the kicks run at one corner
+HALF_STEP_CORNERS = ("tt",)
 
 
 def hold_run(oscillator, bias, band, code, vctrl, name):
@@ -249,53 +251,122 @@ def operating_place(calibration, band, code):
     return min(options, key=lambda option: abs(option[1] - MIDDLE)), False
 
 
-def reading(oscillator, bias, band, code, vctrl, step, name):
-    """I1, I2, I1 at one held code and control voltage. An I2 segment comes first, so that both I1 readings
-    follow the same step from I2 and settle alike."""
-    plan = pn.Plan()
-    plan.hold(TRIM_START, 0.0, band, code, "I3", vctrl)
-    plan.hold(TAIL_SETTLE + TAIL_READ, TAIL_SETTLE, band, code, "I2", vctrl)
-    first = plan.hold(TAIL_SETTLE + TAIL_READ, TAIL_SETTLE, band, code, "I1", vctrl)
-    second = plan.hold(TAIL_SETTLE + TAIL_READ, TAIL_SETTLE, band, code, "I2", vctrl)
-    third = plan.hold(TAIL_SETTLE + TAIL_READ, TAIL_SETTLE, band, code, "I1", vctrl)
-    wave = pn.transient(oscillator, bias, plan, step, name)
-    a1, b, a2 = (pn.frequency(wave, s["begin"], s["stop"]) for s in (first, second, third))
-    return dict(code=code, band=band, vctrl=vctrl, a1=a1, b=b, a2=a2, difference=b - (a1 + a2) / 2, drift=a2 - a1)
+def pair_plans(band, code, vctrl, settle, window):
+    """Plans of the stepped and the held run of one reading, alike up to the tail step."""
+    plans = {}
+    for name, tail in (("stepped", "I2"), ("held", "I1")):
+        plan = pn.Plan()
+        plan.hold(PAIR_START, 0.0, band, code, "I3", vctrl)
+        plan.hold(PAIR_LOW, 0.0, band, code, "I1", vctrl)
+        segment = plan.hold(settle + window, settle, band, code, tail, vctrl)
+        plans[name] = (plan, segment)
+    return plans
 
 
-def trim_search(read, place=lambda code: (None, None)):
-    """The logic's search: from code 16 in steps of 8, 4, 2 and 1, the code grows when f(I2) < f(I1).
-    place gives the band and control voltage that re-centring leaves at a code; a band step after the
-    first decision restarts the steps from the current code, at most twice."""
+def reading(oscillator, bias, band, code, vctrl, step, name, settle=None, window=None):
+    """f(I2) - f(I1) at one held code and control voltage, as the slope of the phase difference of a stepped
+    and a held run from one shared start."""
+    settle = PAIR_SETTLE if settle is None else settle
+    window = PAIR_WINDOW if window is None else window
+    plans = pair_plans(band, code, vctrl, settle, window)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {key: pool.submit(pn.transient, oscillator, bias, plan, step, f"{name}_{key}")
+                for key, (plan, _) in plans.items()}
+        waves = {key: job.result() for key, job in jobs.items()}
+    segment = plans["held"][1]
+    figures = measure("slope", waves["stepped"], waves["held"], "v(tankp)-v(tankn)",
+                      "--from", segment["begin"], "--to", segment["stop"] - 2 / TARGET)
+    if figures["slips"]:
+        raise BenchError(f"{name}: the stepped and held runs slip {figures['slips']:g} cycles against each other")
+    start = shared_start(waves, segment["start"])
+    return dict(code=code, band=band, vctrl=vctrl, step=step, difference=figures["slope_hz"],
+                first=figures["first_half_hz"], second=figures["second_half_hz"], a1=figures["held_hz"],
+                drift=figures["second_half_hz"] - figures["first_half_hz"], start=start, waves=waves)
+
+
+def shared_start(waves, step_time):
+    """Largest difference of the two runs' crossings over the last nanosecond before the tail step."""
+    edges = {}
+    for key, wave in waves.items():
+        figures = measure("edges", wave, "v(tankp)-v(tankn)", "--from", step_time - 1e-9, "--count", 12)
+        edges[key] = [figures[f"edge_{k + 1}_s"] for k in range(12) if figures[f"edge_{k + 1}_s"] < step_time]
+    if len(edges["held"]) < 4 or len(edges["held"]) != len(edges["stepped"]):
+        raise BenchError("the stepped and held runs do not cross alike before the tail step")
+    return max(abs(a - b) for a, b in zip(edges["stepped"], edges["held"]))
+
+
+def read_codes(resonance):
+    """Five neighbouring codes centred on the resonance code, moved inward at the ends of the bank."""
+    low = min(max(resonance + READ_CODES[0], 0), CODES - len(READ_CODES))
+    return [low + k for k in range(len(READ_CODES))]
+
+
+def check_table(table):
+    """The read table's reason to fail: a trend that is not monotonic, or a sign that never changes."""
+    codes = sorted(table)
+    values = [table[code] for code in codes]
+    listed = ", ".join(f"{code} {value / 1e6:+.3f}" for code, value in zip(codes, values))
+    steps = [b - a for a, b in zip(values, values[1:])]
+    if not (all(s > 0 for s in steps) or all(s < 0 for s in steps)):
+        return f"f(I2) - f(I1) is not monotonic over codes {codes[0]} to {codes[-1]} ({listed} MHz)"
+    if min(values) >= 0 or max(values) < 0:
+        return f"the sign of f(I2) - f(I1) never changes over codes {codes[0]} to {codes[-1]} ({listed} MHz)"
+    return None
+
+
+def table_value(table, code):
+    """f(I2) - f(I1) at a code, past the table's ends the value at the nearer end, as its monotonic trend
+    gives the sign there."""
+    codes = sorted(table)
+    if code in table:
+        return table[code]
+    if code < codes[0]:
+        return table[codes[0]]
+    if code > codes[-1]:
+        return table[codes[-1]]
+    raise BenchError(f"code {code} lies inside the read table but was not read")
+
+
+def restart_step(step):
+    """The step after a restart: twice the step reached, at most 8, the final reading counting as 1."""
+    return 8 if step >= 4 else 4 if step == 2 else 2
+
+
+def trim_search(table, place=lambda code: (None, None)):
+    """The logic's search on a table of f(I2) - f(I1): from code 16 in steps of 8, 4, 2 and 1, the code grows
+    when f(I2) < f(I1). place gives the band and control voltage that re-centring leaves at a code; a band
+    step after the first decision restarts the search from the current code, at most twice."""
     code, step = CS_START, 8
-    readings = []
+    visits = []
+    grew = []
     band = None
     restarts = 0
     while True:
         placed = place(code)
         if placed is None:
-            return dict(readings=readings, final=None, failure=f"re-centring finds no band for code {code}")
+            return dict(visits=visits, final=None, failure=f"re-centring finds no band for code {code}")
         if band is not None and placed[0] != band:
             restarts += 1
-            step = 8
             if restarts > RESTARTS:
-                return dict(readings=readings, final=None, failure="the band moved more than twice during the trim")
+                return dict(visits=visits, final=None, failure="the band moved more than twice during the trim")
+            step = restart_step(step)
+            grew = []
         band = placed[0]
-        result = read(code, len(readings) + 1, *placed)
-        readings.append(result)
-        grow = result["difference"] < 0
-        result["grow"] = grow
+        difference = table_value(table, code)
+        grow = difference < 0
+        visits.append(dict(code=code, band=band, vctrl=placed[1], difference=difference, grow=grow,
+                           read=code in table))
+        grew.append(grow)
         if step == 0:
             final = code if grow or code == 0 else code - 1
             break
         code = min(max(code + (step if grow else -step), 0), 31)
         step >>= 1
-    grew = [r["grow"] for r in readings]
     if all(grew) or not any(grew):
-        return dict(readings=readings, final=None, failure="the sign of f(I2) - f(I1) never changes")
-    if (readings[-1]["code"] == 31 and grew[-1]) or (readings[-1]["code"] == 0 and not grew[-1]):
-        return dict(readings=readings, final=None, failure="the search ends on a range end")
-    return dict(readings=readings, final=final, failure=None, band=band)
+        return dict(visits=visits, final=None, failure="the sign of f(I2) - f(I1) never changes in the search")
+    if (visits[-1]["code"] == 31 and grew[-1]) or (visits[-1]["code"] == 0 and not grew[-1]):
+        return dict(visits=visits, final=None, failure="the search ends on a range end")
+    return dict(visits=visits, final=final, failure=None, band=band)
 
 
 def one_code_signal(readings):
@@ -312,7 +383,7 @@ def one_code_signal(readings):
 
 
 def drift_share(readings, lsb):
-    """Largest change between the two I1 readings of a code, against the one-code signal."""
+    """Largest change of a reading between the halves of its window, against the one-code signal."""
     if not readings or not lsb or lsb <= 0:
         raise BenchError("no readings or no one-code signal to judge the drift against")
     return max(abs(r["drift"]) for r in readings) / lsb
@@ -401,8 +472,28 @@ def interpolated(measured, code):
 
 
 def code_noise(rates, row, low, kvco):
-    """dBc/Hz at the offset by source for one code."""
-    return {key: values[0] for key, values in pn.budget(rates, low, row["dfdi"], kvco, [OFFSET_HZ]).items()}
+    """dBc/Hz by source for one code, a list over OFFSETS."""
+    return pn.budget(rates, low, row["dfdi"], kvco, list(OFFSETS))
+
+
+def without(parts, source):
+    """Total of the other sources, a list over OFFSETS."""
+    return [10 * math.log10(sum(10 ** (values[k] / 10) for key, values in parts.items()
+                                if key not in ("total", source) and values[k] > -math.inf))
+            for k in range(len(OFFSETS))]
+
+
+def resonance_of(args, corner, bias, band, vctrl, oscillator):
+    """The AC resonance of the emitter node, from node_e where the bench library has it, otherwise the code
+    given on the command line or in OSC_TRIM_RESONANCE."""
+    if (Path(__file__).resolve().parent / "lib" / "node_e.py").exists():
+        import node_e
+        return node_e.node_e(corner, bias, band, vctrl, oscillator=oscillator), False
+    given = args.resonance if args.resonance is not None else os.environ.get("OSC_TRIM_RESONANCE")
+    if given is None:
+        raise BenchError("no resonance code: benches/lib/node_e.py is missing and neither --resonance nor "
+                         "OSC_TRIM_RESONANCE is given")
+    return dict(code=int(given), q=None, ohm=None, least_q=None, codes=[]), True
 
 
 def placed_codes(calibration, band):
@@ -416,18 +507,14 @@ def placed_codes(calibration, band):
     return places, unplaced
 
 
-def sweep_and_spread(corner, oscillator, bias, calibration, places, period, abandon):
+def sweep_and_spread(corner, oscillator, bias, calibration, places, period):
     """The df/dI sweep, then the kicked runs and their held noise at the spread codes, each at the control voltage
     that the sweep's own frequency puts on the target. It needs no trim reading, so it runs beside the search."""
     sweep = tail_sweep(corner, bias, places)
     errors = [(row["f"] - TARGET) / gain(calibration, "I3", row["vctrl"]) for row in sweep]
     corrected = [(b, v - e) if b == calibration["band"] else (b, v) for (b, v), e in zip(places, errors)]
-    if abandon.is_set():
-        return None
     spread = sensitivities(oscillator, bias, corrected, [(code, f"isf_cs{code:02d}", pn.ISF_STEP, 1.0)
                                                          for code in SPREAD_CODES], period)
-    if abandon.is_set():
-        return None
     with ThreadPoolExecutor(max_workers=len(spread)) as pool:
         jobs = {entry["code"]: pool.submit(white_rates, oscillator, bias, corrected, entry,
                                            f"held_cs{entry['code']:02d}") for entry in spread}
@@ -438,12 +525,11 @@ def sweep_and_spread(corner, oscillator, bias, calibration, places, period, aban
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
-    parser.add_argument("--full", action="store_true",
-                        help="go on to the phase-noise sweep after a failed search, for the record")
+    parser.add_argument("--full", action="store_true", help="no bound on the time points, for the record")
+    parser.add_argument("--resonance", type=int, help="resonance code of node E where node_e is not in the library")
     args = parser.parse_args()
     # two corners can share the two simulator slots of one job
     pn.SLOTS = threading.BoundedSemaphore(int(os.environ.get("OSC_TRIM_SLOTS", pn.WORKERS)))
-    # the full sweep for the record runs outside signoff and is not bounded
     pn.POINT_LIMIT = None if args.full else POINT_LIMIT
     corner = Corner(args.corner, "osc_trim")
     problems = []
@@ -464,89 +550,92 @@ def main():
             print(f"# code shifts at {tail}, vctrl {lock:.4f} V: "
                   + ", ".join(f"{code} {shift / 1e6:+.2f} MHz" for code, shift in shifts))
 
-        # the logic's search at I1, each reading where re-centring leaves the loop
+        resonance, stand_in = resonance_of(args, corner, bias, band, lock, oscillator)
+        if stand_in:
+            print(f"# resonance code {resonance['code']} given by hand, not from an AC run of node E")
+        else:
+            print(f"# node E resonance nearest {2 * TARGET / 1e9:g} GHz at code {resonance['code']}, "
+                  f"Q {resonance['q']:.3g}, {resonance['ohm']:.3g} ohm (AC, operating point at I3)")
+
         def place_low(code):
             return recentre(calibration, "I1", band, code)
 
-        def read_low(code, number, at, vctrl):
-            result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"trim{number}_cs{code:02d}")
-            learn(calibration, "I1", at, code, vctrl, (result["a1"] + result["a2"]) / 2)
-            return result
+        # the read table at I1, each pair where re-centring leaves the loop
+        table = []
+        for code in read_codes(resonance["code"]):
+            placed = place_low(code)
+            if placed is None:
+                raise BenchError(f"re-centring finds no band for code {code} at I1")
+            at, vctrl = placed
+            result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"pair_cs{code:02d}")
+            learn(calibration, "I1", at, code, vctrl, result["a1"])
+            table.append(result)
+            print(f"# pair at code {code}, band {at}, vctrl {vctrl:.4f} V: I1 {result['a1'] / 1e6:.3f} MHz, "
+                  f"f(I2) - f(I1) {result['difference'] / 1e6:+.4f} MHz, halves {result['first'] / 1e6:+.4f} and "
+                  f"{result['second'] / 1e6:+.4f} MHz, runs apart by {result['start'] * 1e15:.3g} fs before the step")
+        worst = max(abs((r["a1"] - TARGET) / gain(calibration, "I1", r["vctrl"])) for r in table)
+        print(f"# the I1 runs sit within {worst * 1e3:.1f} mV of the vctrl that holds {TARGET / 1e9:g} GHz")
+        lsb = one_code_signal(table)
 
-        # the sweep and the spread kicks start only after the search and its checks have passed, so that a
-        # failing trim costs no more than its own readings
-        period = 1 / TARGET
-        abandon = threading.Event()
-        background = ThreadPoolExecutor(max_workers=1)
-        search = trim_search(read_low, place_low)
-        for read in search["readings"]:
-            print(f"# trim reading at code {read['code']}, band {read['band']}, vctrl {read['vctrl']:.4f} V: "
-                  f"I1 {read['a1'] / 1e6:.3f}, I2 {read['b'] / 1e6:.3f}, I1 again {read['a2'] / 1e6:.3f} MHz, "
-                  f"f(I2) - f(I1) {read['difference'] / 1e6:+.3f} MHz, {'grow' if read['grow'] else 'shrink'}")
-        if search["readings"]:
-            worst = max(abs(((r["a1"] + r["a2"]) / 2 - TARGET) / gain(calibration, "I1", r["vctrl"]))
-                        for r in search["readings"])
-            print(f"# the I1 readings sit within {worst * 1e3:.1f} mV of the vctrl that holds {TARGET / 1e9:g} GHz")
-        # without a rule code the row has no figure, so the phase-noise sweep would only cost time
-        if search["failure"] and not args.full:
-            raise BenchError(search["failure"])
-
-        # the drift of the search's own readings is judged before the half-step run, which costs two readings
+        # the logic's search replayed on the table
         rule = None
-        if search["failure"]:
-            problems.append(search["failure"])
+        failure = check_table({r["code"]: r["difference"] for r in table})
+        if failure is None:
+            search = trim_search({r["code"]: r["difference"] for r in table}, place_low)
+            for visit in search["visits"]:
+                print(f"# search at code {visit['code']}, band {visit['band']}, vctrl {visit['vctrl']:.4f} V: "
+                      f"{visit['difference'] / 1e6:+.4f} MHz{'' if visit['read'] else ' (sign from the trend)'}, "
+                      f"{'grow' if visit['grow'] else 'shrink'}")
+            failure = search["failure"]
+            if failure is None:
+                rule = min(max(search["final"] + CS_OFFSET, 0), 31)
+        if failure:
+            problems.append(failure)
+        if rule is not None:
+            print(f"rule_code = {rule}")
+            print(f"rule_to_resonance_codes = {rule - resonance['code']}")
+        if lsb is None or lsb <= 0:
+            problems.append("the table gives no one-code signal of the expected sign")
         else:
-            rule = min(max(search["final"] + CS_OFFSET, 0), 31)
-            lsb = one_code_signal(search["readings"])
-            if lsb is None or lsb <= 0:
-                problems.append("the readings give no one-code signal of the expected sign")
-            elif place_low(rule) is None:
-                problems.append(f"re-centring finds no band for the rule's code {rule}")
-            else:
-                at, vctrl = place_low(rule)
-                print(f"one_code_signal_mhz = {lsb / 1e6:.4g}")
-                print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', vctrl) * 1e3:.4g}")
-                drift = drift_share(search["readings"], lsb)
-                if drift >= DRIFT_SHARE and not args.full:
-                    print(f"reading_drift_lsb = {drift:.3g}")
-                    problems.append(f"the two I1 readings of a code differ by {drift:.2f} of the one-code signal")
-                else:
-                    done = {r["code"]: r for r in search["readings"] if r["band"] == at}
-                    with ThreadPoolExecutor(max_workers=2) as pool:
-                        half_job = pool.submit(reading, oscillator, bias, at, rule, vctrl, TRIM_STEP / 2,
-                                               f"rule_cs{rule:02d}_half_step")
-                        full = done.get(rule) or reading(oscillator, bias, at, rule, vctrl, TRIM_STEP,
-                                                         f"rule_cs{rule:02d}")
-                        half = half_job.result()
-                    drift = drift_share(search["readings"] + [full, half], lsb)
-                    print(f"reading_drift_lsb = {drift:.3g}")
-                    if drift >= DRIFT_SHARE:
-                        problems.append(f"the two I1 readings of a code differ by {drift:.2f} of the one-code signal")
-                    moved = abs(half["difference"] - full["difference"]) / lsb
-                    print(f"# at code {rule}: f(I2) - f(I1) {full['difference'] / 1e6:+.4f} MHz at "
-                          f"{TRIM_STEP * 1e12:g} ps, {half['difference'] / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps")
-                    print(f"half_step_change_lsb = {moved:.3g}")
-                    if moved >= CONVERGENCE_SHARE:
-                        problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
+            print(f"one_code_signal_mhz = {lsb / 1e6:.4g}")
+            at, vctrl = place_low(rule if rule is not None else resonance["code"])
+            print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', vctrl) * 1e3:.4g}")
+            drift = drift_share(table, lsb)
+            print(f"reading_drift_lsb = {drift:.3g}")
+            if drift >= DRIFT_SHARE:
+                problems.append(f"a reading moves by {drift:.2f} of the one-code signal between its window's halves")
 
-        if problems and not args.full:
-            raise BenchError("; ".join(problems))
+        # one pair at half the step, at the rule's code or the table's nearest to the zero
+        if corner.name in HALF_STEP_CORNERS and lsb and lsb > 0:
+            full = next((r for r in table if r["code"] == rule), None) or min(table, key=lambda r: abs(r["difference"]))
+            half = reading(oscillator, bias, full["band"], full["code"], full["vctrl"], TRIM_STEP / 2,
+                           f"pair_cs{full['code']:02d}_half_step")
+            moved = abs(half["difference"] - full["difference"]) / lsb
+            extrapolated = (4 * half["difference"] - full["difference"]) / 3
+            print(f"# at code {full['code']}: f(I2) - f(I1) {full['difference'] / 1e6:+.4f} MHz at "
+                  f"{TRIM_STEP * 1e12:g} ps, {half['difference'] / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps, "
+                  f"{extrapolated / 1e6:+.4f} MHz extrapolated to a zero step")
+            print(f"half_step_change_lsb = {moved:.3g}")
+            if moved >= CONVERGENCE_SHARE:
+                problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
+        elif corner.name not in HALF_STEP_CORNERS:
+            print(f"# the half-step pair runs at {', '.join(HALF_STEP_CORNERS)} only")
 
+        # phase noise of every code at I3, even after a failed search, for the spread that the trim could buy
         edges = add_edges(oscillator, bias, [calibration["curves"]["I3"], calibration["tuned"]["I3"]], band)
         if edges:
             print(f"# tuning at I3, code {CS_START}, window ends: "
                   + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in sorted(edges)))
-        places, unplaced = placed_codes(calibration, search.get("band") or band)
+        places, unplaced = placed_codes(calibration, band)
         for code, placed in unplaced:
             print(f"# code {code}: re-centring fails at I3, taken in band {placed[0]} at vctrl {placed[1]:.3f} V")
 
         # the sweep's own frequencies moved each code's control voltage onto the target for the kicked runs
-        spread_result = background.submit(sweep_and_spread, corner, oscillator, bias, calibration, places, period,
-                                          abandon).result()
-        background.shutdown()
+        period = 1 / TARGET
+        spread_result = sweep_and_spread(corner, oscillator, bias, calibration, places, period)
         sweep, places, spread = spread_result["sweep"], spread_result["places"], spread_result["spread"]
         measured = spread_result["measured"]
-        anchor = rule if rule is not None else CS_START
+        anchor = rule if rule is not None else resonance["code"]
         low = pn.low_frequency_noise(oscillator, bias, places[anchor][0], anchor, places[anchor][1], "low_frequency")
         print(f"# the tail sweep sits within {max(abs(e) for e in spread_result['errors']) * 1e3:.1f} mV of the vctrl "
               f"that holds {TARGET / 1e9:g} GHz at I3")
@@ -554,60 +643,69 @@ def main():
         def kvco(row):
             return gain(calibration, "I3", row["vctrl"]) if row["band"] == band else gain(calibration, "I3", lock)
 
-        noise = {row["code"]: code_noise(interpolated(measured, row["code"]), row, low, kvco(row)) for row in sweep}
-        best = min(noise, key=lambda c: noise[c]["total"])
+        def total(code):
+            return code_noise(interpolated(measured, code), sweep[code], low, kvco(sweep[code]))["total"][0]
 
-        # the rule's and the best codes kicked, one more to check the interpolation, and the kicks' own checks
+        # the rule's and the best codes kicked, and one more to check the interpolation
+        best = min(range(CODES), key=total)
         known = sorted(set(SPREAD_CODES) | {best} | ({rule} if rule is not None else set()))
         widest = max(zip(known, known[1:]), key=lambda pair: pair[1] - pair[0])
         check = (widest[0] + widest[1]) // 2
         extra = [c for c in dict.fromkeys([rule, best, check]) if c is not None and c not in measured]
-        predicted = {c: noise[c]["total"] for c in extra}
-        more = sensitivities(oscillator, bias, places,
-                             [(code, f"isf_cs{code:02d}", pn.ISF_STEP, 1.0) for code in extra]
-                             + [(HALF_CHECK_CODE, "isf_half_kick", pn.ISF_STEP, 0.5),
-                                (HALF_CHECK_CODE, "isf_half_step", pn.ISF_STEP / 2, 1.0)], period)
+        predicted = {c: total(c) for c in extra}
+        jobs = [(code, f"isf_cs{code:02d}", pn.ISF_STEP, 1.0) for code in extra]
+        if corner.name in HALF_STEP_CORNERS:
+            jobs += [(HALF_CHECK_CODE, "isf_half_kick", pn.ISF_STEP, 0.5),
+                     (HALF_CHECK_CODE, "isf_half_step", pn.ISF_STEP / 2, 1.0)]
+        more = sensitivities(oscillator, bias, places, jobs, period)
         for entry in more:
             if entry["scale"] == 1.0 and entry["step"] == pn.ISF_STEP:
                 measured[entry["code"]] = white_rates(oscillator, bias, places, entry, f"held_cs{entry['code']:02d}")
         if check in extra:
-            checked = code_noise(measured[check], sweep[check], low, kvco(sweep[check]))["total"]
-            print(f"# code {check}: interpolated {predicted[check]:.2f}, kicked {checked:.2f} dBc/Hz at 100 kHz")
-            print(f"isf_check_error_db = {checked - predicted[check]:.3g}")
-        reference = next(e for e in spread if e["code"] == HALF_CHECK_CODE)
+            print(f"# code {check}: interpolated {predicted[check]:.2f}, kicked {total(check):.2f} dBc/Hz at 100 kHz")
+            print(f"isf_check_error_db = {total(check) - predicted[check]:.3g}")
         print(f"# kicked runs drift by {max(e['drift'] for e in spread + more) * 1e6:.3g} ppm between their "
               f"reference windows")
-        for label, entry in (("half_kick", more[-2]), ("half_step", more[-1])):
-            print(f"isf_{label}_change = {isf_change(entry, reference):.3g}")
-            rates = white_rates(oscillator, bias, places, entry, f"held_{label}")
-            row = sweep[HALF_CHECK_CODE]
-            moved = code_noise(rates, row, low, kvco(row))["total"] - code_noise(measured[HALF_CHECK_CODE], row, low,
-                                                                                kvco(row))["total"]
-            print(f"isf_{label}_change_db = {moved:.3g}")
+        if corner.name in HALF_STEP_CORNERS:
+            reference = next(e for e in spread if e["code"] == HALF_CHECK_CODE)
+            for label, entry in (("half_kick", more[-2]), ("half_step", more[-1])):
+                print(f"isf_{label}_change = {isf_change(entry, reference):.3g}")
+                rates = white_rates(oscillator, bias, places, entry, f"held_{label}")
+                row = sweep[HALF_CHECK_CODE]
+                moved = code_noise(rates, row, low, kvco(row))["total"][0] - total(HALF_CHECK_CODE)
+                print(f"isf_{label}_change_db = {moved:.3g}")
+        else:
+            print(f"# the kicks' half-charge and half-step checks run at {', '.join(HALF_STEP_CORNERS)} only")
 
+        # the budget of every code, by source
         noise = {row["code"]: code_noise(interpolated(measured, row["code"]), row, low, kvco(row)) for row in sweep}
-        best = min(noise, key=lambda c: noise[c]["total"])
+        best = min(noise, key=lambda c: noise[c]["total"][0])
+        print("# phase noise at I3, estimates from impulse sensitivity and .noise, dBc/Hz at 100 kHz and 1 MHz:")
+        keys = [key for key in noise[best] if key != "total"]
         for row in sweep:
             parts = noise[row["code"]]
             where = "kicked" if row["code"] in measured else "interpolated"
-            print(f"# code {row['code']}: {parts['total']:.2f} dBc/Hz at 100 kHz ({where}), band {row['band']}, "
-                  f"vctrl {row['vctrl']:.4f} V, {row['f'] / 1e6:.2f} MHz, df/dI at I3 {row['dfdi'] / 1e9:+.3f} MHz/mA")
-        shown = rule if rule is not None else best
-        print(f"# sources at code {shown}, 100 kHz, estimates from impulse sensitivity and .noise:")
-        for key, value in noise[shown].items():
-            print(f"#   {key}: {value:.2f} dBc/Hz")
+            sources = ", ".join(f"{key} {parts[key][0]:.1f}/{parts[key][1]:.1f}" for key in keys)
+            print(f"# code {row['code']} ({where}, band {row['band']}, vctrl {row['vctrl']:.4f} V, "
+                  f"df/dI {row['dfdi'] / 1e9:+.3f} MHz/mA): total {parts['total'][0]:.2f}/{parts['total'][1]:.2f}, "
+                  f"{sources}")
         if best not in measured:
             print(f"# the best code {best} has interpolated white sources only")
+        for index, label in enumerate(("100k", "1m")):
+            totals = [noise[c]["total"][index] for c in noise]
+            others = [without(noise[c], "varactor_bias")[index] for c in noise]
+            print(f"spread_{label}_db = {max(totals) - min(totals):.3g}")
+            print(f"# spread at {label.replace('k', ' kHz').replace('1m', '1 MHz')} without the varactor bias "
+                  f"source {max(others) - min(others):.3g} dB")
         print(f"tail_noise_na_per_rthz = {math.sqrt(pn.at_frequency(low['tail'], OFFSET_HZ)) * 1e9:.4g}")
         print(f"best_code = {best}")
-        print(f"best_phase_noise_dbc = {noise[best]['total']:.4g}")
+        print(f"best_phase_noise_dbc = {noise[best]['total'][0]:.4g}")
         print(f"lock_band = {band}")
         print(f"lock_vctrl_v = {lock:.4g}")
         if problems:
             raise BenchError("; ".join(problems))
-        print(f"rule_code = {rule}")
-        print(f"rule_phase_noise_dbc = {noise[rule]['total']:.4g}")
-        print(f"rule_penalty_db = {noise[rule]['total'] - noise[best]['total']:.4g}")
+        print(f"rule_phase_noise_dbc = {noise[rule]['total'][0]:.4g}")
+        print(f"rule_penalty_db = {noise[rule]['total'][0] - noise[best]['total'][0]:.4g}")
         print_cost()
     except BenchError as error:
         print_cost()
