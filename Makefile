@@ -44,6 +44,7 @@ UNIT_TESTS := \
 	"build/bin/test_model tests/cases/model $(MODEL_OBJ)/scratch" \
 	"python3 benches/lib/test_bench.py" \
 	"python3 benches/lib/test_phase_noise.py" \
+	"python3 benches/lib/test_node_e.py" \
 	"python3 benches/pump.py --test" \
 	"python3 benches/icp_table.py --test" \
 	"python3 benches/test_osc.py"
