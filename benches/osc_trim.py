@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import node_e  # noqa: E402
 import phase_noise as pn  # noqa: E402
 from bench import BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
 from design import FREF, RATIO, RECENTRE, WINDOW  # noqa: E402
@@ -463,6 +464,16 @@ def main():
         for tail, shifts in calibration["shifts"].items():
             print(f"# code shifts at {tail}, vctrl {lock:.4f} V: "
                   + ", ".join(f"{code} {shift / 1e6:+.2f} MHz" for code, shift in shifts))
+
+        # emitter node at the lock point, AC at the operating point
+        node = node_e.node_e(corner, bias, band, lock, oscillator=oscillator)
+        for code, resonance, q, ohm in node["codes"]:
+            print(f"# code {code}: emitter node resonance {resonance / 1e9:.3f} GHz, "
+                  f"Q {q:.3g} and {ohm:.3g} ohm at 32 GHz (schematic)")
+        print(f"resonance_code = {node['code']}")
+        print(f"node_q = {node['q']:.4g}")
+        print(f"node_ohm = {node['ohm']:.4g}")
+        print(f"node_q_least = {node['least_q']:.4g}")
 
         # the logic's search at I1, each reading where re-centring leaves the loop
         def place_low(code):
