@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import node_e  # noqa: E402
 import phase_noise as pn  # noqa: E402
 from bench import BenchError, Corner, bias_point, fail, measure, print_cost  # noqa: E402
 from design import FREF, RATIO, RECENTRE, WINDOW  # noqa: E402
@@ -57,9 +58,9 @@ SWEEP_START = 1.5e-9
 SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
-# bound on the nominal time points (length over step) of all transients of a corner: the search and its checks
-# take up to about 340,000 and the noise sweep about 150,000 more, so a search that restarts fails here and not
-# at signoff's time limit
+# bound on the nominal time points (length over step) of all transients of a corner: band search and calibration
+# about 65,000, the five pairs 200,000, the half-step pair 80,000 (tt only), the df/dI sweep 48,000 and the kicked
+# runs 65,000 (97,000 at tt), so a run that goes astray fails here and not at signoff's time limit
 POINT_LIMIT = 500_000
 
 SPREAD_CODES = (0, 16, 31)
@@ -483,19 +484,6 @@ def without(parts, source):
             for k in range(len(OFFSETS))]
 
 
-def resonance_of(args, corner, bias, band, vctrl, oscillator):
-    """The AC resonance of the emitter node, from node_e where the bench library has it, otherwise the code
-    given on the command line or in OSC_TRIM_RESONANCE."""
-    if (Path(__file__).resolve().parent / "lib" / "node_e.py").exists():
-        import node_e
-        return node_e.node_e(corner, bias, band, vctrl, oscillator=oscillator), False
-    given = args.resonance if args.resonance is not None else os.environ.get("OSC_TRIM_RESONANCE")
-    if given is None:
-        raise BenchError("no resonance code: benches/lib/node_e.py is missing and neither --resonance nor "
-                         "OSC_TRIM_RESONANCE is given")
-    return dict(code=int(given), q=None, ohm=None, least_q=None, codes=[]), True
-
-
 def placed_codes(calibration, band):
     """Band and control voltage of every code at I3, with the codes where re-centring fails."""
     places, unplaced = [], []
@@ -526,7 +514,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner when signoff gives none")
     parser.add_argument("--full", action="store_true", help="no bound on the time points, for the record")
-    parser.add_argument("--resonance", type=int, help="resonance code of node E where node_e is not in the library")
     args = parser.parse_args()
     # two corners can share the two simulator slots of one job
     pn.SLOTS = threading.BoundedSemaphore(int(os.environ.get("OSC_TRIM_SLOTS", pn.WORKERS)))
@@ -550,12 +537,15 @@ def main():
             print(f"# code shifts at {tail}, vctrl {lock:.4f} V: "
                   + ", ".join(f"{code} {shift / 1e6:+.2f} MHz" for code, shift in shifts))
 
-        resonance, stand_in = resonance_of(args, corner, bias, band, lock, oscillator)
-        if stand_in:
-            print(f"# resonance code {resonance['code']} given by hand, not from an AC run of node E")
-        else:
-            print(f"# node E resonance nearest {2 * TARGET / 1e9:g} GHz at code {resonance['code']}, "
-                  f"Q {resonance['q']:.3g}, {resonance['ohm']:.3g} ohm (AC, operating point at I3)")
+        # emitter node at the lock point, AC at the operating point
+        resonance = node_e.node_e(corner, bias, band, lock, oscillator=oscillator)
+        for code, frequency, q, ohm in resonance["codes"]:
+            print(f"# code {code}: emitter node resonance {frequency / 1e9:.3f} GHz, "
+                  f"Q {q:.3g} and {ohm:.3g} ohm at 32 GHz (schematic)")
+        print(f"resonance_code = {resonance['code']}")
+        print(f"node_q = {resonance['q']:.4g}")
+        print(f"node_ohm = {resonance['ohm']:.4g}")
+        print(f"node_q_least = {resonance['least_q']:.4g}")
 
         def place_low(code):
             return recentre(calibration, "I1", band, code)
