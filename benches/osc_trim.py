@@ -588,8 +588,8 @@ def main():
             problems.append("the table gives no one-code signal of the expected sign")
         else:
             print(f"one_code_signal_mhz = {lsb / 1e6:.4g}")
-            at, vctrl = place_low(rule if rule is not None else resonance["code"])
-            print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', vctrl) * 1e3:.4g}")
+            nearest = min(table, key=lambda r: abs(r["code"] - (rule if rule is not None else resonance["code"])))
+            print(f"vctrl_per_lsb_mv = {lsb / tuned_gain(calibration, 'I1', nearest['vctrl']) * 1e3:.4g}")
             drift = drift_share(table, lsb)
             print(f"reading_drift_lsb = {drift:.3g}")
             if drift >= DRIFT_SHARE:
@@ -681,12 +681,11 @@ def main():
                   f"{sources}")
         if best not in measured:
             print(f"# the best code {best} has interpolated white sources only")
-        for index, label in enumerate(("100k", "1m")):
+        for index, (label, offset) in enumerate((("100k", "100 kHz"), ("1m", "1 MHz"))):
             totals = [noise[c]["total"][index] for c in noise]
             others = [without(noise[c], "varactor_bias")[index] for c in noise]
             print(f"spread_{label}_db = {max(totals) - min(totals):.3g}")
-            print(f"# spread at {label.replace('k', ' kHz').replace('1m', '1 MHz')} without the varactor bias "
-                  f"source {max(others) - min(others):.3g} dB")
+            print(f"# spread at {offset} without the varactor bias source {max(others) - min(others):.3g} dB")
         print(f"tail_noise_na_per_rthz = {math.sqrt(pn.at_frequency(low['tail'], OFFSET_HZ)) * 1e9:.4g}")
         print(f"best_code = {best}")
         print(f"best_phase_noise_dbc = {noise[best]['total'][0]:.4g}")

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import drift  # noqa: E402
 import osc  # noqa: E402
+import osc_trim  # noqa: E402
 from bench import BenchError  # noqa: E402
 
 results = []
@@ -202,6 +203,78 @@ def _():
     close(table[("cs", "settle")][0], 0.5e-9, 1e-18)
     raises(osc.BenchError, osc.segment_cost, plan, 5e-9, [], 1.0)
     raises(osc.BenchError, osc.segment_cost, plan[::-1], 5e-9, times, 1.0)
+
+
+# the trim search replayed on a read table
+
+def rising_table(zero, codes=range(14, 19), per_code=2e6):
+    return {code: (code - zero) * per_code for code in codes}
+
+
+@case("read codes centre on the resonance and stay inside the bank")
+def _():
+    assert osc_trim.read_codes(16) == [14, 15, 16, 17, 18]
+    assert osc_trim.read_codes(1) == [0, 1, 2, 3, 4]
+    assert osc_trim.read_codes(31) == [27, 28, 29, 30, 31]
+
+
+@case("table check passes a rising table with a sign change and fails the others")
+def _():
+    assert osc_trim.check_table(rising_table(16.5)) is None
+    assert "not monotonic" in osc_trim.check_table({14: -3e6, 15: -1e6, 16: -2e6, 17: 1e6, 18: 2e6})
+    assert "never changes" in osc_trim.check_table(rising_table(10.5))
+    assert "never changes" in osc_trim.check_table(rising_table(20.5))
+    falling = {code: -value for code, value in rising_table(16.5).items()}
+    assert osc_trim.check_table(falling) is None
+
+
+@case("search ends below the zero of a rising table")
+def _():
+    for zero, final in ((16.5, 16), (14.5, 14), (17.5, 17)):
+        search = osc_trim.trim_search(rising_table(zero), lambda code: (10, 0.6))
+        assert search["failure"] is None and search["final"] == final, (zero, search)
+        assert [v["code"] for v in search["visits"]][:2] in ([16, 8], [16, 24])
+
+
+@case("search on a falling table gives no code")
+def _():
+    falling = {code: -value for code, value in rising_table(16.5).items()}
+    search = osc_trim.trim_search(falling, lambda code: (10, 0.6))
+    assert search["final"] is None and search["failure"], search
+    assert [v["code"] for v in search["visits"]] == [16, 8, 4, 2, 1], search
+
+
+@case("a band step restarts the search with twice the step reached")
+def _():
+    assert [osc_trim.restart_step(s) for s in (8, 4, 2, 1, 0)] == [8, 8, 4, 2, 2]
+    # re-centring moves to band 11 from the third reading on, at code 20 with a step of 2 to come
+    calls = []
+
+    def place(code):
+        calls.append(code)
+        return (10 if len(calls) < 3 else 11, 0.6)
+
+    search = osc_trim.trim_search(rising_table(16.5), place)
+    assert [v["code"] for v in search["visits"]] == [16, 24, 20, 16, 18, 17], search
+    assert search["final"] == 16 and search["band"] == 11, search
+    always = osc_trim.trim_search(rising_table(16.5), lambda code: (code, 0.6))
+    assert "more than twice" in always["failure"], always
+
+
+@case("one-code signal from the readings either side of the zero")
+def _():
+    readings = [dict(code=code, difference=value) for code, value in rising_table(16.4).items()]
+    close(osc_trim.one_code_signal(readings), 2e6, 1e-3)
+    readings = [dict(code=code, difference=value) for code, value in rising_table(10.5).items()]
+    assert osc_trim.one_code_signal(readings) is None
+
+
+@case("reading drift is the largest change between halves, either sign")
+def _():
+    readings = [dict(drift=0.1e6), dict(drift=-0.3e6), dict(drift=0.2e6)]
+    close(osc_trim.drift_share(readings, 2e6), 0.15, 1e-12)
+    close(osc_trim.drift_share(readings[::-1], 2e6), 0.15, 1e-12)
+    raises(osc_trim.BenchError, osc_trim.drift_share, readings, None)
 
 
 failed = [(name, error) for name, error in results if error]
