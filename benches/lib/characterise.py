@@ -5,6 +5,7 @@ import subprocess
 import threading
 
 import design
+import node_e
 from bench import ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl
 
 MODEL = ROOT / "build/bin/nakar_model"
@@ -28,10 +29,26 @@ CURVE_VCTRL = (design.WINDOW[0], design.RECENTRE[0], design.HOLD_V, design.RECEN
 TAIL_CODES = (0, 8, 16, 24, 31)
 TAIL_REFERENCE = 16
 # I1 follows the large step down from I3 and still moved by 7 MHz in the last 0.1 ns of a 0.9 ns settle
-TAIL_SETTLE = {"i1": 1.2e-9, "i2": 0.9e-9}
+TAIL_SETTLE = {"i1": 1.2e-9}
 TAIL_PRECHARGE = 0.5e-9
 TAIL_READ = 0.4e-9
 TSEL = {"i1": 1, "i2": 2, "i3": 3}
+
+# settled I1 to I2 step: a stepped and a held run from one shared start, read as the slope of their phase
+# difference at the trim bench's step; both start at I3 to build the swing quickly and sit at I1 before the step
+PAIR_STEP = 1e-12
+PAIR_START = 1.5e-9
+PAIR_LOW = 1.0e-9
+# the base bias (3.3 ns) and the pair's self-heating (5 ns) settle after the tail step
+PAIR_SETTLE = 15e-9
+# a code or control change moves node E's second harmonic, the base bias and the pair's temperature, and
+# after 1.2 ns the two halves of a 1.2 ns read still differed by 3.6 and 10.2 MHz
+PAIR_CHANGE_SETTLE = 10e-9
+PAIR_READ = 1.5e-9
+STEP_VCTRL = design.WINDOW
+STEP_SPREAD = 2
+# the two runs are one until the step, so their phase difference there stays flat far below a code's signal
+PAIR_AGREEMENT = 10e3
 
 # the blocks that load the tank in the oscillator decks; the rest of the divider loads only its own stages
 OSC_BLOCKS = ("xbg", "xldo", "xvco", "xbuf", "xdiv1", "xdiv2", "xout")
@@ -135,9 +152,9 @@ def icp_table():
         raise BenchError(str(error)) from None
 
 
-def trapezoid_corrected(frequency):
+def trapezoid_corrected(frequency, step=STEP):
     """The trapezoidal rule at a fixed step runs an LC tank slow, f = atan(pi f0 h) / (pi h); this inverts it."""
-    return math.tan(math.pi * frequency * STEP) / (math.pi * STEP)
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
 
 
 # filter
@@ -366,7 +383,7 @@ def top_body(corner, keep=None):
     return ports, "\n".join(lines) + "\n"
 
 
-def oscillator_deck(corner, title, segments, waves, keep=None):
+def oscillator_deck(corner, title, segments, waves, keep=None, step=STEP):
     """One transient of the top level, or of the blocks kept, with stepped codes and control voltage."""
     ports, body = top_body(corner, keep)
     driven = {"band": 5, "cs": 5, "tsel": 2, "icp": 3}
@@ -415,7 +432,7 @@ def oscillator_deck(corner, title, segments, waves, keep=None):
             "* a loose truncation tolerance holds the step at its maximum, so that the trapezoidal frequency error",
             "* is the known one that the bench takes out",
             ".options method=trap maxord=2 reltol=1e-4 rshunt=1e9 trtol=1000",
-            f".tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+            f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control", "run", "rusage trantime tranpoints", "set wr_singlescale", "set wr_vecnames"]
     deck += [f"wrdata {name} " + " ".join(signals) for name, signals in waves.items()]
     deck += ["quit", ".endc", ".end"]
@@ -439,10 +456,10 @@ def place(segments, start=START):
     return segments
 
 
-def frequency(wave, segment):
+def frequency(wave, segment, step=STEP):
     end = segment["start"] + segment["length"] - RECORD_MARGIN
     figures = measure("freq", wave, "v(tankp)-v(tankn)", "--from", end - segment["read"], "--to", end)
-    return trapezoid_corrected(figures["freq_hz"])
+    return trapezoid_corrected(figures["freq_hz"], step)
 
 
 def oscillator_bands(corner, icp):
@@ -538,8 +555,8 @@ def divider_delay(corner, wave, begin, end):
 
 
 def tail_table(corner, band, icp):
-    """In the lock band: its curve against vctrl, then f at I3, I1 and I2 for a spread of trim codes at the hold
-    level."""
+    """In the lock band: its curve against vctrl, then f at I3 and I1 for a spread of trim codes at the hold
+    level. The I1 to I2 step is read apart, settled (step_table)."""
     segments = []
     for k, vctrl in enumerate(CURVE_VCTRL):
         segments.append(dict(band=band, cs=TAIL_REFERENCE, tsel=3, icp=icp, vctrl=vctrl, name="curve", code=vctrl,
@@ -547,7 +564,7 @@ def tail_table(corner, band, icp):
     for code in TAIL_CODES:
         segments.append(dict(band=band, cs=code, tsel=3, icp=icp, vctrl=design.HOLD_V, name="i3", code=code,
                              length=BAND_SETTLE + TAIL_READ, read=TAIL_READ))
-        for name in ("i1", "i2"):
+        for name in ("i1",):
             # pre closes briefly, as the logic does after every tail change
             segments.append(dict(band=band, cs=code, tsel=TSEL[name], icp=icp, vctrl=design.HOLD_V, name=name,
                                  code=code, pre=1, length=TAIL_PRECHARGE, read=0))
@@ -578,9 +595,84 @@ def tail_table(corner, band, icp):
         raise BenchError(f"vctrl load of {load * 1e15:.1f} fF is not plausible")
     result = {"tail_band": band, "tail_vctrl_v": design.HOLD_V, "tail_reference_code": TAIL_REFERENCE,
               "tail_codes": list(TAIL_CODES)}
-    for name in ("i1", "i2", "i3"):
+    for name in ("i1", "i3"):
         result[f"tail_{name}_hz"] = [found[(name, code)] for code in TAIL_CODES]
     return result, curve, load
+
+
+def pair_segments(band, icp, codes, stepped):
+    """The stepped or the held run of a pair: a shared start at I3 and then I1, the tail step, and after its
+    settling one read for every code and control voltage, codes in zigzag so that one moves at a time."""
+    tail = 2 if stepped else 1
+    places = []
+    for k, vctrl in enumerate(STEP_VCTRL):
+        places += [(code, vctrl) for code in (codes if k % 2 == 0 else codes[::-1])]
+    code, vctrl = places[0]
+    segments = [dict(band=band, cs=code, tsel=3, icp=icp, vctrl=vctrl, name="start", length=PAIR_START, read=0),
+                dict(band=band, cs=code, tsel=1, icp=icp, vctrl=vctrl, name="low", pre=1, length=TAIL_PRECHARGE,
+                     read=0),
+                dict(band=band, cs=code, tsel=1, icp=icp, vctrl=vctrl, name="shared",
+                     length=PAIR_LOW - TAIL_PRECHARGE, read=0),
+                dict(band=band, cs=code, tsel=tail, icp=icp, vctrl=vctrl, name="step", pre=1,
+                     length=TAIL_PRECHARGE, read=0)]
+    for k, (code, vctrl) in enumerate(places):
+        settle = PAIR_SETTLE - TAIL_PRECHARGE if k == 0 else PAIR_CHANGE_SETTLE
+        segments.append(dict(band=band, cs=code, tsel=tail, icp=icp, vctrl=vctrl, name="step_read", code=code,
+                             length=settle + PAIR_READ, read=PAIR_READ))
+    return place(segments, 0.0)
+
+
+def pair_slope(waves, segment):
+    end = segment["start"] + segment["length"] - RECORD_MARGIN
+    figures = measure("slope", waves[True], waves[False], "v(tankp)-v(tankn)", "--from", end - segment["read"],
+                      "--to", end)
+    if figures["slips"]:
+        raise BenchError(f"the stepped and held runs slip {figures['slips']:g} cycles against each other "
+                         f"before {end:.4g} s")
+    return figures
+
+
+def step_table(corner, bias, band, icp, vctrl):
+    """f(I2) - f(I1) two codes either side of node E's resonance code, at both ends of the control window, each
+    the slope of the phase difference of two runs from one shared start after the tail step has settled."""
+    resonance = node_e.node_e(corner, bias, band, vctrl, name="node_e")
+    centre = resonance["code"]
+    print(f"# node E resonates at twice the carrier at C_S code {centre} (band {band}, {vctrl:.3f} V, I3), "
+          f"Q {resonance['q']:.3g}, {resonance['ohm']:.3g} ohm")
+    codes = sorted({min(max(centre + offset, 0), 31) for offset in (-STEP_SPREAD, STEP_SPREAD)})
+    waves = {}
+    for stepped in (True, False):
+        name = "pair_stepped" if stepped else "pair_held"
+        segments = pair_segments(band, icp, codes, stepped)
+        run(corner, name, oscillator_deck(corner, f"NAKAR oscillator in band {band}, tail "
+                                          f"{'stepped from I1 to I2' if stepped else 'held at I1'}, codes "
+                                          f"{', '.join(map(str, codes))}", segments,
+                                          {f"{name}_wave.txt": ["v(tankp)", "v(tankn)"]}, OSC_BLOCKS, PAIR_STEP))
+        waves[stepped] = corner.rundir / f"{name}_wave.txt"
+
+    # before the step both runs are one, so any slope there is the reading's own error
+    step_time = next(s for s in segments if s["name"] == "step")["start"]
+    before = pair_slope(waves, dict(start=0.0, length=step_time, read=PAIR_START))["slope_hz"]
+    print(f"# step pair before the step: {before / 1e3:+.3f} kHz apart")
+    if abs(before) > PAIR_AGREEMENT:
+        raise BenchError(f"the stepped and held runs differ by {before / 1e3:.3f} kHz before the step")
+
+    table = {}
+    drifts = []
+    for segment in segments:
+        if segment["name"] == "step_read":
+            figures = pair_slope(waves, segment)
+            table[(segment["code"], segment["vctrl"])] = figures["slope_hz"]
+            drifts.append(figures["second_half_hz"] - figures["first_half_hz"])
+    for level in STEP_VCTRL:
+        print(f"# f(I2) - f(I1) at {level:.2f} V: " +
+              ", ".join(f"code {code} {table[(code, level)] / 1e6:+.3f} MHz" for code in codes))
+    print("# change of each step reading between the halves of its window: " +
+          ", ".join(f"{d / 1e6:+.3f}" for d in drifts) + " MHz")
+    result = {"tail_step_vctrl_v": list(STEP_VCTRL), "tail_step_codes": codes}
+    for k, level in enumerate(STEP_VCTRL):
+        result[f"tail_step_hz_{k}"] = [table[(code, level)] for code in codes]
+    return result
 
 
 # noise
@@ -709,6 +801,7 @@ def characterise(corner):
     values.update(band_table(hold, curve))
     values["vctrl_load_f"] = load + vctrl_side_load(corner)
     values.update(tail)
+    values.update(step_table(corner, bias, band, icp[band], vctrl))
     chain = divider_chain(corner, band, vctrl, icp[band])
     values["divider_delay_s"] = chain["divider_delay_s"]
     values.update(comparator_thresholds(corner))
