@@ -41,9 +41,10 @@ PAIR_START = 1.5e-9
 PAIR_LOW = 1.0e-9
 # the base bias (3.3 ns) and the pair's self-heating (5 ns) settle after the tail step
 PAIR_SETTLE = 15e-9
-# a code or control change moves node E's second harmonic, the base bias and the pair's temperature, and
-# after 1.2 ns the two halves of a 1.2 ns read still differed by 3.6 and 10.2 MHz
-PAIR_CHANGE_SETTLE = 10e-9
+# a code or control change moves node E's second harmonic, the base bias and the pair's temperature: 1.2 ns
+# after a change the halves of a 1.2 ns read differed by 3.6 and 10.2 MHz, and at tt a read 6 ns after a change
+# lay within 0.05 MHz of one 10 ns after it
+PAIR_CHANGE_SETTLE = 6e-9
 PAIR_READ = 1.5e-9
 STEP_VCTRL = design.WINDOW
 STEP_SPREAD = 2
