@@ -624,7 +624,8 @@ def pair_segments(band, icp, codes, stepped):
 
 
 def pair_slope(waves, segment):
-    end = segment["start"] + segment["length"] - RECORD_MARGIN
+    # the window ends two periods early, so that the held run's last crossing has a stepped one after it
+    end = segment["start"] + segment["length"] - 2 / (design.RATIO * design.FREF)
     figures = measure("slope", waves[True], waves[False], "v(tankp)-v(tankn)", "--from", end - segment["read"],
                       "--to", end)
     if figures["slips"]:
