@@ -806,3 +806,62 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+Loop model, fifth round
+-----------------------
+
+The model's tail table now holds f(I2) - f(I1) as the slope of the phase difference of a stepped and a held run from one shared start, read after the tail step has settled, at two C_S codes either side of node E's resonance code (from the AC run of the emitter node at the lock point) and at both ends of the control window. A cold start that flags a calibration failure prints no cold_lock_us, and cal_failures counts the references at which it does. Every figure below is from the model bench on the schematic (``signoff sim signoff/nakar.toml model --corner C``), with the oscillator of commit 62dc3cb.
+
+Chained readings read too soon after a change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first table took six readings in one pair (codes 17, 19 and 21 at tt, at 0.35 and 0.85 V), 15 ns after the tail step for the first and only 1.2 ns after each later code change and 2 ns after the change of vctrl, each as the difference of the two runs' mean frequencies over 1.2 ns (work tree of 23:12 UTC). Read again as phase slopes, the first reading's window halves agreed (4.11 and 4.14 MHz), while the reading at code 19 gave 3.63 and 10.18 MHz, because a code change moves node E's second harmonic, the base bias and the pair's temperature, and the two runs follow at different currents. In the next run (commit c5d5e27, 10 ns after each change) a 1.5 ns window 6 ns after a change lay within 0.05 MHz of one 10 ns after it at tt, so the settle after a change is 6 ns. The first reading still moved by about 0.07 MHz a nanosecond at 14 ns after the tail step (from 1.85 MHz at 6 ns to 2.30 MHz at 14 ns, code 16 at tt), about 3 % of the one-code signal a nanosecond. The 15 ns settle was kept.
+
+Bands from the bank bits alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To save time, band 0 and the five single-bit bands were read and the rest taken as the sum of the bits' capacitance (1/f^2). At tt band 31 read 55.9 MHz off that sum against a bit-0 step of 140.3 MHz, and in the earlier run of all 32 bands (commit 62dc3cb) the sum missed the read bands by up to 25 MHz (bands 24 to 31). That is a sixth to a third of a band step, so all 32 bands are read as before.
+
+Last read of the pair at the end of the record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow and fast (commit bd53bd0) the phase slope of the last reading failed, because its window ended 0.1 ps before the record's end, where the held run has a crossing and the stepped run none after it. The windows now end two carrier periods before their segment.
+
+Calibration in the model's cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settled step keeps one sign over the read codes at tt and slow, so the trim's search never sees the zero and the cold start flags a calibration failure at every reference, with C_S left at code 16. The zero lies below the read codes, about where osc_trim's rule found it (15.4 at tt and 8 at slow) and three or more codes below node E's resonance, which is the displacement that the oscillator's node-E and varactor work is to remove. It is not mended here. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner, codes
+     - f(I2) - f(I1) at 0.35 V (MHz)
+     - at 0.85 V (MHz)
+     - cal_failures, end code
+   * - work tree of 23:12 UTC, mean-frequency difference, chained reads (not settled, above)
+     - tt, 17 19 21
+     - +4.21, +8.55, +13.30
+     - +5.41, +10.20, +14.96
+     - 3, 16
+   * - same
+     - slow, 16 18 20
+     - +6.69, +10.45, +14.38
+     - +13.25, +16.96, +19.72
+     - 3, 16
+   * - commit c5d5e27, phase slope, 10 ns after a change
+     - tt, 16 20
+     - +2.33, +11.50
+     - +3.08, +13.38
+     - 3, 16
+   * - commit bd53bd0, 6 ns after a change (stopped at the last read, read again from its waves)
+     - slow, 16 20
+     - +6.65, +13.52
+     - +12.48, +19.11
+     - not run
+   * - same
+     - fast, 18 22
+     - +8.13, +16.46
+     - -9.14, +1.02
+     - not run

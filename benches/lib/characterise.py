@@ -29,10 +29,9 @@ CURVE_VCTRL = (design.WINDOW[0], design.RECENTRE[0], design.HOLD_V, design.RECEN
 TAIL_CODES = (0, 8, 16, 24, 31)
 TAIL_REFERENCE = 16
 # I1 follows the large step down from I3 and still moved by 7 MHz in the last 0.1 ns of a 0.9 ns settle
-TAIL_SETTLE = {"i1": 1.2e-9}
+TAIL_SETTLE = 1.2e-9
 TAIL_PRECHARGE = 0.5e-9
 TAIL_READ = 0.4e-9
-TSEL = {"i1": 1, "i2": 2, "i3": 3}
 
 # settled I1 to I2 step: a stepped and a held run from one shared start, read as the slope of their phase
 # difference at the trim bench's step; both start at I3 to build the swing quickly and sit at I1 before the step
@@ -153,9 +152,9 @@ def icp_table():
         raise BenchError(str(error)) from None
 
 
-def trapezoid_corrected(frequency, step=STEP):
+def trapezoid_corrected(frequency):
     """The trapezoidal rule at a fixed step runs an LC tank slow, f = atan(pi f0 h) / (pi h); this inverts it."""
-    return math.tan(math.pi * frequency * step) / (math.pi * step)
+    return math.tan(math.pi * frequency * STEP) / (math.pi * STEP)
 
 
 # filter
@@ -457,10 +456,10 @@ def place(segments, start=START):
     return segments
 
 
-def frequency(wave, segment, step=STEP):
+def frequency(wave, segment):
     end = segment["start"] + segment["length"] - RECORD_MARGIN
     figures = measure("freq", wave, "v(tankp)-v(tankn)", "--from", end - segment["read"], "--to", end)
-    return trapezoid_corrected(figures["freq_hz"], step)
+    return trapezoid_corrected(figures["freq_hz"])
 
 
 def oscillator_bands(corner, icp):
@@ -565,12 +564,11 @@ def tail_table(corner, band, icp):
     for code in TAIL_CODES:
         segments.append(dict(band=band, cs=code, tsel=3, icp=icp, vctrl=design.HOLD_V, name="i3", code=code,
                              length=BAND_SETTLE + TAIL_READ, read=TAIL_READ))
-        for name in ("i1",):
-            # pre closes briefly, as the logic does after every tail change
-            segments.append(dict(band=band, cs=code, tsel=TSEL[name], icp=icp, vctrl=design.HOLD_V, name=name,
-                                 code=code, pre=1, length=TAIL_PRECHARGE, read=0))
-            segments.append(dict(band=band, cs=code, tsel=TSEL[name], icp=icp, vctrl=design.HOLD_V, name=name,
-                                 code=code, length=TAIL_SETTLE[name] - TAIL_PRECHARGE + TAIL_READ, read=TAIL_READ))
+        # pre closes briefly, as the logic does after every tail change
+        segments.append(dict(band=band, cs=code, tsel=1, icp=icp, vctrl=design.HOLD_V, name="i1", code=code, pre=1,
+                             length=TAIL_PRECHARGE, read=0))
+        segments.append(dict(band=band, cs=code, tsel=1, icp=icp, vctrl=design.HOLD_V, name="i1", code=code,
+                             length=TAIL_SETTLE - TAIL_PRECHARGE + TAIL_READ, read=TAIL_READ))
     place(segments)
     run(corner, "tail", oscillator_deck(corner, f"NAKAR oscillator in band {band}: control curve, trim codes and "
                                         "tail settings", segments,
@@ -817,6 +815,8 @@ def characterise(corner):
     write_parameters(path, corner, values, [
         "written by benches/lib/characterise.py from the block runs in this folder (schematic)",
         "oscillator frequencies corrected for the trapezoidal rule at the fixed step",
+        f"tail step table: phase slope of a stepped and a held run at {PAIR_STEP * 1e12:g} ps, not corrected for the "
+        "step",
         f"reference source phase noise {REFERENCE_SOURCE_DBC} dBc/Hz, an assumed figure, not a run"])
     return path, band, vctrl
 
