@@ -855,13 +855,51 @@ The settled step keeps one sign over the read codes at tt and slow, so the trim'
      - +2.33, +11.50
      - +3.08, +13.38
      - 3, 16
-   * - commit bd53bd0, 6 ns after a change (stopped at the last read, read again from its waves)
+   * - commit a55b606, 6 ns after a change
      - slow, 16 20
      - +6.65, +13.52
      - +12.48, +19.11
-     - not run
+     - 3, 16
    * - same
      - fast, 18 22
      - +8.13, +16.46
      - -9.14, +1.02
-     - not run
+     - 2, 16 at 487.5 and 500 MHz, 14 at 512.5 MHz
+   * - commit 943ab18
+     - tt, 16 20
+     - +2.32, +11.56
+     - +3.20, +13.29
+     - 3, 16
+
+At fast the step changes sign with vctrl inside the read codes, and the cold start trims at 512.5 MHz. At 487.5 and 500 MHz the trim runs near 0.52 to 0.55 V, where the table interpolates to +2.3 MHz at code 18, so the search runs to code 0 and flags the failure.
+
+Run cost over the model's share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's share is about 300 cpu_s a corner. Before this round it took 344 cpu_s and 82,143 time points at tt (commit 62dc3cb, work tree of 23:00 UTC). The step pair adds 83,126 points at 1 ps a corner, two runs of 41,563, and dropping the old I2 readings saved 5,260 (the tail run fell from 20,712 to 15,452 points). A settled reading cannot cost less than its 15 ns settle and start, about 35,000 points a pair, so the share cannot hold even one reading beside the rest of the bench. Reading only band 0 and the bank bits saved 15,870 points but was dropped (Bands from the bank bits alone). The runs printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - cpu_s
+     - time_steps
+   * - commit c5d5e27 (10 ns after a change)
+     - tt
+     - 736.6
+     - 184,506
+   * - commit a55b606
+     - slow
+     - 765.3
+     - 155,151
+   * - same
+     - fast
+     - 851.6
+     - 166,626
+   * - commit 943ab18
+     - tt
+     - 670.7
+     - 160,506
+
+Six to eight other jobs shared the machine's eight cores during these runs, and the same decks took up to twice as long as in the run of 23:00 UTC (the comparator run 53.4 s against 24.6 s). The model bench is over its share and stands so.
