@@ -812,10 +812,10 @@ Loop model, fifth round
 
 The model's tail table now holds f(I2) - f(I1) as the slope of the phase difference of a stepped and a held run from one shared start, read after the tail step has settled, at two C_S codes either side of node E's resonance code (from the AC run of the emitter node at the lock point) and at both ends of the control window. A cold start that flags a calibration failure prints no cold_lock_us, and cal_failures counts the references at which it does. Every figure below is from the model bench on the schematic (``signoff sim signoff/nakar.toml model --corner C``), with the oscillator of commit 62dc3cb.
 
-Chained readings read too soon after a change
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Settling after a code or control change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first table took six readings in one pair (codes 17, 19 and 21 at tt, at 0.35 and 0.85 V), 15 ns after the tail step for the first and only 1.2 ns after each later code change and 2 ns after the change of vctrl, each as the difference of the two runs' mean frequencies over 1.2 ns (work tree of 23:12 UTC). Read again as phase slopes, the first reading's window halves agreed (4.11 and 4.14 MHz), while the reading at code 19 gave 3.63 and 10.18 MHz, because a code change moves node E's second harmonic, the base bias and the pair's temperature, and the two runs follow at different currents. In the next run (commit c5d5e27, 10 ns after each change) a 1.5 ns window 6 ns after a change lay within 0.05 MHz of one 10 ns after it at tt, so the settle after a change is 6 ns. The first reading still moved by about 0.07 MHz a nanosecond at 14 ns after the tail step (from 1.85 MHz at 6 ns to 2.30 MHz at 14 ns, code 16 at tt), about 3 % of the one-code signal a nanosecond. The 15 ns settle was kept.
+The first table took six readings in one pair (codes 17, 19 and 21 at tt, at 0.35 and 0.85 V), 15 ns after the tail step for the first, 1.2 ns after each later code change and 2 ns after the change of vctrl, each as the difference of the two runs' mean frequencies over 1.2 ns (work tree of 23:12 UTC). It cost 65,126 points a pair. The readings became phase slopes once the measurement tool had them, and the next run (commit c5d5e27) waited 10 ns after each change. On that run's waves at tt, a 1.5 ns window starting 1 to 2 ns after a change lay up to 0.24 MHz from one starting 10 ns after it, about a tenth of the one-code signal (2.3 MHz a code), and one starting 6 ns after lay within 0.05 MHz, so the settle after a change is 6 ns. A 2 ns settle would save about 24,000 points a corner for an error near a tenth of a code at tt, and was not tried at slow or fast. The first reading still moved by about 0.07 MHz a nanosecond 14 ns after the tail step (1.85 MHz at 6 ns, 2.30 MHz at 14 ns, code 16 at tt), about 3 % of the one-code signal a nanosecond, and the 15 ns settle was kept.
 
 Bands from the bank bits alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -830,7 +830,7 @@ At slow and fast (commit bd53bd0) the phase slope of the last reading failed, be
 Calibration in the model's cold start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The settled step keeps one sign over the read codes at tt and slow, so the trim's search never sees the zero and the cold start flags a calibration failure at every reference, with C_S left at code 16. The zero lies below the read codes, about where osc_trim's rule found it (15.4 at tt and 8 at slow) and three or more codes below node E's resonance, which is the displacement that the oscillator's node-E and varactor work is to remove. It is not mended here. The attempts:
+The settled step keeps one sign over the read codes at tt and slow, so the trim's search never sees the zero and the cold start flags a calibration failure at every reference, with C_S left at code 16. Extended linearly from the two read codes, the zero lies near code 15 at tt and between codes 8 and 12 at slow, three or more codes below node E's resonance (code 18 at both), a displacement that only the oscillator's node E and varactor bias can remove. It is not mended here, and cold_start stays unmeasured wherever calibration fails. The attempts:
 
 .. list-table::
    :header-rows: 1
@@ -840,7 +840,7 @@ The settled step keeps one sign over the read codes at tt and slow, so the trim'
      - f(I2) - f(I1) at 0.35 V (MHz)
      - at 0.85 V (MHz)
      - cal_failures, end code
-   * - work tree of 23:12 UTC, mean-frequency difference, chained reads (not settled, above)
+   * - work tree of 23:12 UTC, mean-frequency difference, 1.2 and 2 ns after a change
      - tt, 17 19 21
      - +4.21, +8.55, +13.30
      - +5.41, +10.20, +14.96

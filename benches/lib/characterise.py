@@ -40,9 +40,8 @@ PAIR_START = 1.5e-9
 PAIR_LOW = 1.0e-9
 # the base bias (3.3 ns) and the pair's self-heating (5 ns) settle after the tail step
 PAIR_SETTLE = 15e-9
-# a code or control change moves node E's second harmonic, the base bias and the pair's temperature: 1.2 ns
-# after a change the halves of a 1.2 ns read differed by 3.6 and 10.2 MHz, and at tt a read 6 ns after a change
-# lay within 0.05 MHz of one 10 ns after it
+# after a code or control change, a read at tt starting 1 to 2 ns later lay up to 0.24 MHz from one 10 ns later,
+# and one starting 6 ns later within 0.05 MHz
 PAIR_CHANGE_SETTLE = 6e-9
 PAIR_READ = 1.5e-9
 STEP_VCTRL = design.WINDOW
