@@ -806,3 +806,16 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+Trim reading from stepped and held pairs
+----------------------------------------
+
+Each reading of osc_trim is now a pair of transients from one shared start, one stepped from I1 to I2 and one held at I1, read 15 ns after the step as the slope of their phase difference (``nakar_measure slope``). In every pair of the runs below the two runs' crossings over the last nanosecond before the step agree to 0 fs. Figures are from the schematic.
+
+Reading still moving 15 ns after the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 28 ns at code 16, band 18, vctrl 0.6 V at tt and 1 ps (a standalone script calling the bench's ``reading`` on the work tree of 2026-12-22 23:03 UTC, not committed) was read over 2 ns windows at several delays after the step. f(I2) - f(I1) was 4.37 MHz 2 to 4 ns after the step, 4.28 MHz at 3 to 5 ns, 4.84 MHz at 10 to 12 ns, 4.94 MHz at 12 to 14 ns, 4.85 MHz at 16 to 18 ns and 4.60 MHz at 20 to 22 ns. The held run's base voltage rose from 1.656 to 1.676 V over the first 14 ns and then swung between 1.672 and 1.676 V, and its frequency moved by about 0.3 MHz with it, so a slow ring near 50 MHz is left after the base bias and the pair's temperature have settled. Its source was not traced (the regulator's output impedance peaks in that range). The bench keeps a 15 ns settle and a 3 ns window, and the drift check judges what the ring leaves. A fitted settling was not tried, because a fit would have to follow the ring as well as the two exponentials.
+
+Window end past the stepped run's last crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pilot read its window up to the end of the record, and the held run's last crossing lay after the stepped run's last one, so the slope tool rightly refused to interpolate there. The bench now ends the window two carrier periods before the end of the runs.
