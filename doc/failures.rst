@@ -819,3 +819,17 @@ A pair of 28 ns at code 16, band 18, vctrl 0.6 V at tt and 1 ps (a standalone sc
 Window end past the stepped run's last crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first pilot read its window up to the end of the record, and the held run's last crossing lay after the stepped run's last one, so the slope tool rightly refused to interpolate there. The bench now ends the window two carrier periods before the end of the runs.
+
+Trim rule on the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The paired reading was run on the present core, ``signoff sim signoff/nakar.toml osc_trim`` on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), schematic, phase noise estimated from impulse sensitivity and .noise. Each corner is an attempt on trim_rule, numbered on from the six above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Result
+   * - 7
+     - tt, band 19, resonance code 18 (node Q 2.49)
+     - f(I2) - f(I1) of -3.722, -4.127, -4.032, -4.882 and -4.073 MHz at codes 16 to 20 (vctrl 0.564 to 0.527 V), not monotonic and of one sign, so no rule code. The halves of each window differ by 0.06 to 0.07 MHz. Phase noise at 100 kHz runs from -75.65 to -76.32 dBc/Hz over the codes (spread_100k_db 0.673, 1.92 dB without the varactor bias source, spread_1m_db 1.72), led by the varactor bias at -77.0 to -78.1 dBc/Hz. cpu_s 1,796, time_steps 483,856, 23 minutes of wall time
