@@ -383,6 +383,17 @@ def one_code_signal(readings):
     return (b["difference"] - a["difference"]) / (b["code"] - a["code"])
 
 
+def trend(readings):
+    """Least-squares change of f(I2) - f(I1) per code over the readings."""
+    codes = [r["code"] for r in readings]
+    values = [r["difference"] for r in readings]
+    middle = sum(codes) / len(codes)
+    spread = sum((c - middle) ** 2 for c in codes)
+    if not spread:
+        return None
+    return sum((c - middle) * v for c, v in zip(codes, values)) / spread
+
+
 def drift_share(readings, lsb):
     """Largest change of a reading between the halves of its window, against the one-code signal."""
     if not readings or not lsb or lsb <= 0:
@@ -566,6 +577,9 @@ def main():
         worst = max(abs((r["a1"] - TARGET) / gain(calibration, "I1", r["vctrl"])) for r in table)
         print(f"# the I1 runs sit within {worst * 1e3:.1f} mV of the vctrl that holds {TARGET / 1e9:g} GHz")
         lsb = one_code_signal(table)
+        if lsb is None:
+            lsb = trend(table)
+            print("# no zero lies within the table, so the one-code signal is its least-squares trend")
 
         # the logic's search replayed on the table
         rule = None
@@ -610,6 +624,8 @@ def main():
                 problems.append(f"halving the step moves f(I2) - f(I1) by {moved:.2f} of the one-code signal")
         elif corner.name not in HALF_STEP_CORNERS:
             print(f"# the half-step pair runs at {', '.join(HALF_STEP_CORNERS)} only")
+        else:
+            print("# no half-step pair, because the table gives no one-code signal to judge it against")
 
         # phase noise of every code at I3, even after a failed search, for the spread that the trim could buy
         edges = add_edges(oscillator, bias, [calibration["curves"]["I3"], calibration["tuned"]["I3"]], band)
@@ -692,13 +708,13 @@ def main():
         print(f"lock_band = {band}")
         print(f"lock_vctrl_v = {lock:.4g}")
         if problems:
-            raise BenchError("; ".join(problems))
+            raise BenchError(problems.pop())
         print(f"rule_phase_noise_dbc = {noise[rule]['total'][0]:.4g}")
         print(f"rule_penalty_db = {noise[rule]['total'][0] - noise[best]['total'][0]:.4g}")
         print_cost()
     except BenchError as error:
         print_cost()
-        fail(str(error))
+        fail("; ".join(problems + [str(error)]))
 
 
 if __name__ == "__main__":

@@ -269,6 +269,15 @@ def _():
     assert osc_trim.one_code_signal(readings) is None
 
 
+@case("table trend is the least-squares change a code")
+def _():
+    readings = [dict(code=code, difference=value) for code, value in rising_table(10.5, per_code=1.5e6).items()]
+    close(osc_trim.trend(readings), 1.5e6, 1e-3)
+    close(osc_trim.trend(readings[::-1]), 1.5e6, 1e-3)
+    readings = [dict(code=code, difference=-value) for code, value in rising_table(10.5, per_code=1.5e6).items()]
+    close(osc_trim.trend(readings), -1.5e6, 1e-3)
+
+
 @case("reading drift is the largest change between halves, either sign")
 def _():
     readings = [dict(drift=0.1e6), dict(drift=-0.3e6), dict(drift=0.2e6)]

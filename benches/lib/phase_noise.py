@@ -525,18 +525,22 @@ def held_noise(oscillator, bias, band, code, vctrl, points, f0, name):
     # each point runs alone, and a point that fails is moved a little towards its neighbour
     spectra = []
     for index, point in enumerate(points):
-        # the points cover half a cycle, so the last one leans towards the one before it
-        following = points[index + 1] if index + 1 < len(points) else points[index - 1]
-        for share in NUDGES:
-            hold = nudged(point, following, share)
+        # the points cover half a cycle, so the last one leans towards the one before it; where one side
+        # fails at every share the other neighbour is tried (slow, code 16, point 4 of ten)
+        sides = [(points[k], side) for k, side in ((index + 1, "next"), (index - 1, "previous"))
+                 if 0 <= k < len(points)]
+        tries = [(neighbour, side, share) for number, (neighbour, side) in enumerate(sides) for share in NUDGES
+                 if share or not number]
+        for attempt, (neighbour, side, share) in enumerate(tries):
+            hold = nudged(point, neighbour, share)
             try:
                 runs = noise_runs(oscillator, bias, band, code, vctrl, f"{name}_{index:02d}", analyses, holds=[hold])
             except BenchError as error:
-                if not unsolved(error) or share == NUDGES[-1]:
+                if not unsolved(error) or attempt == len(tries) - 1:
                     raise
                 continue
             if share:
-                print(f"# {name}: bias point {index} held {100 * share:.0f} % of the way to its neighbour, "
+                print(f"# {name}: bias point {index} held {100 * share:.0f} % of the way to its {side} neighbour, "
                       f"because its operating point failed")
             spectra.append(runs[0])
             break

@@ -143,23 +143,22 @@ close("tail through the emitter terms", rates["tail_2f0"], 2 * 0.25 * (1e12) ** 
 
 # the logic's search
 def search(zero, slope, place=lambda code: (18, 0.6)):
-    return osc_trim.trim_search(lambda code, number, band, vctrl: dict(code=code, band=band,
-                                                                       difference=slope * (code - zero)), place)
+    return osc_trim.trim_search({code: slope * (code - zero) for code in range(32)}, place)
 
 
 result = search(21.4, 0.9e6)
 check(f"search ends below a zero at 21.4 ({result['final']})", result["final"] == 21 and not result["failure"])
 result = search(5.6, 0.9e6)
 check(f"search ends below a zero at 5.6 ({result['final']})", result["final"] == 5)
-check("search reads five codes", len(result["readings"]) == 5)
+check("search reads five codes", len(result["visits"]) == 5)
 result = search(21.4, -0.9e6)
 check("a reversed sign never changes and is flagged", result["final"] is None and "never changes" in result["failure"])
 result = search(40.0, 0.9e6)
 check("a zero beyond the bank is flagged", result["final"] is None)
 calls = []
 result = search(21.4, 0.9e6, place=lambda code: calls.append(code) or (18 if len(calls) == 1 else 19, 0.6))
-check(f"a band step after the first decision restarts the steps ({[r['code'] for r in result['readings']]})",
-      [r["code"] for r in result["readings"]] == [16, 24, 16, 20, 22, 21] and result["final"] == 21)
+check(f"a band step after the first decision restarts the steps ({[r['code'] for r in result['visits']]})",
+      [r["code"] for r in result["visits"]] == [16, 24, 16, 20, 22, 21] and result["final"] == 21)
 result = search(21.4, 0.9e6, place=lambda code: (18 if code <= 20 else 19, 0.6))
 check("a band that moves with every decision fails after two restarts", result["final"] is None
       and "more than twice" in result["failure"])
@@ -176,26 +175,33 @@ fails("drift without readings", lambda: osc_trim.drift_share([], 1e6), "no readi
 fails("drift without a one-code signal", lambda: osc_trim.drift_share([dict(drift=0.1e6)], None), "no readings")
 
 
-# one reading: start and I1, I2, I1 segments, with known frequencies per segment
-def fake_reading(levels):
-    plans = []
-    saved = pn.transient, pn.frequency
-    pn.transient = lambda oscillator, bias, plan, step, name: plans.append(plan) or plan
-    pn.frequency = lambda plan, begin, stop: next(levels[s["tsel"]] + 1e3 * index for index, s in
-                                                enumerate(plan.segments) if s["begin"] == begin)
+# one reading: a stepped and a held run alike up to the step, read by the slope tool
+def fake_reading(figures):
+    plans = {}
+    calls = []
+    saved = pn.transient, osc_trim.measure
+    pn.transient = lambda oscillator, bias, plan, step, name: plans.setdefault(name, plan) and name
+    osc_trim.measure = lambda *args: calls.append(args) or (
+        figures if args[0] == "slope" else {f"edge_{k + 1}_s": 1.2e-9 + k * 62.5e-12 for k in range(12)})
     try:
-        return osc_trim.reading(None, {}, 19, 16, 0.55, osc_trim.TRIM_STEP, "fake"), plans[0]
+        return osc_trim.reading(None, {}, 19, 16, 0.55, osc_trim.TRIM_STEP, "fake"), plans, calls
     finally:
-        pn.transient, pn.frequency = saved
+        pn.transient, osc_trim.measure = saved
 
 
-result, plan = fake_reading({"I1": 16.000e9, "I2": 16.002e9})
-check(f"a reading starts at I3 and alternates ({[s['tsel'] for s in plan.segments]})",
-      [s["tsel"] for s in plan.segments] == ["I3", "I2", "I1", "I2", "I1"])
-close("f(I2) - f(I1) with the A-B-A mean", result["difference"], 2e6, 1e-9)
-close("drift of the two I1 readings", result["drift"], 2e3, 1e-9)
-result, _ = fake_reading({"I1": 16.002e9, "I2": 16.000e9})
-close("a faster I1 reads negative", result["difference"], -2e6, 1e-9)
+slope_figures = dict(slope_hz=-2e6, first_half_hz=-1.9e6, second_half_hz=-2.1e6, held_hz=16e9, crossings=47,
+                     slips=0)
+result, plans, calls = fake_reading(slope_figures)
+stepped, held = plans["fake_stepped"], plans["fake_held"]
+check(f"the pair starts alike ({[s['tsel'] for s in stepped.segments]}, {[s['tsel'] for s in held.segments]})",
+      [s["tsel"] for s in stepped.segments] == ["I3", "I1", "I2"] and [s["tsel"] for s in held.segments]
+      == ["I3", "I1", "I1"] and stepped.segments[:2] == held.segments[:2])
+slope_call = next(c for c in calls if c[0] == "slope")
+check("the stepped run is given first", slope_call[1:3] == ("fake_stepped", "fake_held"))
+close("the window opens after the settle", slope_call[5], held.segments[2]["start"] + osc_trim.PAIR_SETTLE, 1e-18)
+close("f(I2) - f(I1) is the slope", result["difference"], -2e6, 1e-12)
+close("drift is the second half less the first", result["drift"], -0.2e6, 1e-9)
+fails("a slip between the runs", lambda: fake_reading(dict(slope_figures, slips=1)), "slip")
 
 # the I3 curve's window ends, added to every copy of the curve
 saved = osc_trim.hold_run
@@ -252,6 +258,18 @@ spectra = pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held")
 check(f"failed points are moved 3 % towards a neighbour ({[s['tank'] for s in spectra]})",
       [s["tank"] for s in spectra] == [0.0, 1.03, 2.0 - 0.03])
 check("the first try holds every point at once", len(calls[0][1]) == 3)
+
+
+def one_sided(oscillator, bias, band, code, vctrl, name, analyses, holds=None):
+    if len(holds) > 1 or 1.0 <= holds[0]["emit"] < 1.5:
+        raise BenchError("ngspice failed: Error: The operating point could not be simulated successfully.")
+    return {0: {"tank": holds[0]["emit"]}}
+
+
+pn.noise_runs = one_sided
+spectra = pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held")
+check(f"a point that fails towards its next neighbour is moved towards the previous ({[s['tank'] for s in spectra]})",
+      [s["tank"] for s in spectra] == [0.0, 0.97, 2.0])
 pn.noise_runs = lambda *args, **kwargs: (_ for _ in ()).throw(BenchError("ngspice failed: no such vector"))
 fails("another error is not retried", lambda: pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held"),
       "no such vector")
