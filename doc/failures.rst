@@ -833,3 +833,16 @@ The paired reading was run on the present core, ``signoff sim signoff/nakar.toml
    * - 7
      - tt, band 19, resonance code 18 (node Q 2.49)
      - f(I2) - f(I1) of -3.722, -4.127, -4.032, -4.882 and -4.073 MHz at codes 16 to 20 (vctrl 0.564 to 0.527 V), not monotonic and of one sign, so no rule code. The halves of each window differ by 0.06 to 0.07 MHz. Phase noise at 100 kHz runs from -75.65 to -76.32 dBc/Hz over the codes (spread_100k_db 0.673, 1.92 dB without the varactor bias source, spread_1m_db 1.72), led by the varactor bias at -77.0 to -78.1 dBc/Hz. cpu_s 1,796, time_steps 483,856, 23 minutes of wall time
+   * - 8
+     - slow, band 13, resonance code 18 (node Q 1.97)
+     - f(I2) - f(I1) of +11.501, +13.066, +14.839, +16.165 and +18.082 MHz at codes 16 to 20 (vctrl 0.654 to 0.653 V), rising by about 1.6 MHz a code but of one sign, so no rule code; extrapolated, the zero lies near code 9. The halves of each window differ by 0.17 MHz. The bench then stopped in the held-noise run of code 16 (below), so no phase-noise figure was printed. cpu_s 1,559, time_steps 358,290
+
+The zero lies outside the five codes read at both corners, on opposite sides of the resonance code (one sign below it at tt, above it at slow), so a register code offset cannot place the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
+
+Held-noise point without an operating point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the slow attempt above, bias point 4 of the ten held points of code 16 found no operating point when held as sampled, nor 3 % or 10 % of the way towards point 5, and the bench stopped. A point that fails towards its next neighbour is now moved 3 % and 10 % towards the previous one as well, and only a point that fails all five tries stops the bench. The change was not yet run at slow when this entry was written.
+
+Cost of the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met, and a tt run with the half-step pair would come close to signoff's 25-minute limit.
