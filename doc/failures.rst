@@ -837,7 +837,7 @@ The paired reading was run on the present core, ``signoff sim signoff/nakar.toml
      - slow, band 13, resonance code 18 (node Q 1.97)
      - f(I2) - f(I1) of +11.501, +13.066, +14.839, +16.165 and +18.082 MHz at codes 16 to 20 (vctrl 0.654 to 0.653 V), rising by about 1.6 MHz a code but of one sign, so no rule code; extrapolated, the zero lies near code 9. The halves of each window differ by 0.17 MHz. The bench then stopped in the held-noise run of code 16 (below), so no phase-noise figure was printed. cpu_s 1,559, time_steps 358,290
 
-The zero lies outside the five codes read at both corners, on opposite sides of the resonance code (one sign below it at tt, above it at slow), so a register code offset cannot place the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
+f(I2) - f(I1) is negative at every code read at tt and positive at every code read at slow, so the zero lies above the table at tt, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
 
 Held-noise point without an operating point at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
