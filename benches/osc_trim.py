@@ -27,7 +27,7 @@ SEARCH_STEP = 1.0e-12
 SEARCH_LENGTH = 2.5e-9
 SEARCH_FROM = 1.7e-9
 TUNE_POINTS = (0.5, 0.6, 0.7)
-# the I3 curve's window ends place only the noise sweep's codes, so they are run after a search that passed,
+# the I3 curve's window ends place only the noise sweep's codes, so they are run after the trim readings,
 # or at once when the lock voltage lies outside the inner points
 TUNE_EDGES = (0.35, 0.85)
 # I1 is tuned over the re-centring window only, and every trim reading adds a point
@@ -45,6 +45,8 @@ RESTARTS = 2
 TRIM_STEP = 1e-12
 PAIR_START = 1.0e-9
 PAIR_LOW = 1.0e-9
+# the base bias and the pair's temperature settle within about 3 and 5 ns, but a ring near 50 MHz is still
+# moving the reading by about 0.1 MHz a nanosecond at 15 ns; the drift check judges what it leaves
 PAIR_SETTLE = 15e-9
 PAIR_WINDOW = 3e-9
 READ_CODES = (-2, -1, 0, 1, 2)
