@@ -836,8 +836,11 @@ The paired reading was run on the present core, ``signoff sim signoff/nakar.toml
    * - 8
      - slow, band 13, resonance code 18 (node Q 1.97)
      - f(I2) - f(I1) of +11.501, +13.066, +14.839, +16.165 and +18.082 MHz at codes 16 to 20 (vctrl 0.654 to 0.653 V), rising by about 1.6 MHz a code but of one sign, so no rule code; extrapolated, the zero lies near code 9. The halves of each window differ by 0.17 MHz. The bench then stopped in the held-noise run of code 16 (below), so no phase-noise figure was printed. cpu_s 1,559, time_steps 358,290
+   * - 9
+     - fast, band 27, resonance code 20 (node Q 2.74)
+     - f(I2) - f(I1) of -18.093, -20.056, -21.219, -23.228 and -22.193 MHz at codes 18 to 22 (vctrl 0.597 to 0.528 V), falling with the code, not monotonic and of one sign, so no rule code. The halves of each window differ by 0.02 to 0.08 MHz. signoff stopped the bench at its 25-minute limit in the df/dI sweep, so no phase-noise figure and no cost line were printed. The pairs alone took 1,409 s of transient time (23,400 to 28,800 time points a run)
 
-f(I2) - f(I1) is negative at every code read at tt and positive at every code read at slow, so the zero lies above the table at tt, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
+f(I2) - f(I1) is negative at every code read at tt and fast and positive at every code read at slow, so the zero lies above the table at tt and fast, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
 
 Held-noise point without an operating point at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -845,4 +848,4 @@ In the slow attempt above, bias point 4 of the ten held points of code 16 found 
 
 Cost of the paired reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
-A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met, and a tt run with the half-step pair would come close to signoff's 25-minute limit.
+A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met. At fast the pairs took 1,409 s of transient time and the corner ran past signoff's 25-minute limit, and a tt run with the half-step pair would come close to it.
