@@ -822,7 +822,7 @@ The first pilot read its window up to the end of the record, and the held run's 
 
 Trim rule on the paired reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The paired reading was run on the present core, ``signoff sim signoff/nakar.toml osc_trim`` on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), schematic, phase noise estimated from impulse sensitivity and .noise. Each corner is an attempt on trim_rule, numbered on from the six above.
+The paired reading was run on the present core with ``signoff sim signoff/nakar.toml osc_trim``, schematic, phase noise estimated from impulse sensitivity and .noise: tt on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), slow at commit 5155162 and fast at commit 3265867, which run the same bench. Each corner is an attempt on trim_rule, numbered on from the six above.
 
 .. list-table::
    :header-rows: 1
