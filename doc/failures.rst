@@ -807,6 +807,49 @@ Filter-resistor fault patch out of date
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
 
+Trim reading from stepped and held pairs
+----------------------------------------
+
+Each reading of osc_trim is now a pair of transients from one shared start, one stepped from I1 to I2 and one held at I1, read 15 ns after the step as the slope of their phase difference (``nakar_measure slope``). In every pair of the runs below the two runs' crossings over the last nanosecond before the step agree to 0 fs. Figures are from the schematic.
+
+Reading still moving 15 ns after the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 28 ns at code 16, band 18, vctrl 0.6 V at tt and 1 ps (a standalone script calling the bench's ``reading`` on the work tree of 2026-12-22 23:03 UTC, not committed) was read over 2 ns windows at several delays after the step. f(I2) - f(I1) was 4.37 MHz 2 to 4 ns after the step, 4.28 MHz at 3 to 5 ns, 4.84 MHz at 10 to 12 ns, 4.94 MHz at 12 to 14 ns, 4.85 MHz at 16 to 18 ns and 4.60 MHz at 20 to 22 ns. The held run's base voltage rose from 1.656 to 1.676 V over the first 14 ns and then swung between 1.672 and 1.676 V, and its frequency moved by about 0.3 MHz with it, so a slow ring near 50 MHz is left after the base bias and the pair's temperature have settled. Its source was not traced (the regulator's output impedance peaks in that range). The bench keeps a 15 ns settle and a 3 ns window, and the drift check judges what the ring leaves. A fitted settling was not tried, because a fit would have to follow the ring as well as the two exponentials.
+
+Window end past the stepped run's last crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pilot read its window up to the end of the record, and the held run's last crossing lay after the stepped run's last one, so the slope tool rightly refused to interpolate there. The bench now ends the window two carrier periods before the end of the runs.
+
+Trim rule on the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The paired reading was run on the present core with ``signoff sim signoff/nakar.toml osc_trim``, schematic, phase noise estimated from impulse sensitivity and .noise: tt on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), slow at commit 5155162 and fast at commit 3265867, which run the same bench. Each corner is an attempt on trim_rule, numbered on from the six above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Result
+   * - 7
+     - tt, band 19, resonance code 18 (node Q 2.49)
+     - f(I2) - f(I1) of -3.722, -4.127, -4.032, -4.882 and -4.073 MHz at codes 16 to 20 (vctrl 0.564 to 0.527 V), not monotonic and of one sign, so no rule code. The halves of each window differ by 0.06 to 0.07 MHz. Phase noise at 100 kHz runs from -75.65 to -76.32 dBc/Hz over the codes (spread_100k_db 0.673, 1.92 dB without the varactor bias source, spread_1m_db 1.72), led by the varactor bias at -77.0 to -78.1 dBc/Hz. cpu_s 1,796, time_steps 483,856, 23 minutes of wall time
+   * - 8
+     - slow, band 13, resonance code 18 (node Q 1.97)
+     - f(I2) - f(I1) of +11.501, +13.066, +14.839, +16.165 and +18.082 MHz at codes 16 to 20 (vctrl 0.654 to 0.653 V), rising by about 1.6 MHz a code but of one sign, so no rule code; extrapolated, the zero lies near code 9. The halves of each window differ by 0.17 MHz. The bench then stopped in the held-noise run of code 16 (below), so no phase-noise figure was printed. cpu_s 1,559, time_steps 358,290
+   * - 9
+     - fast, band 27, resonance code 20 (node Q 2.74)
+     - f(I2) - f(I1) of -18.093, -20.056, -21.219, -23.228 and -22.193 MHz at codes 18 to 22 (vctrl 0.597 to 0.528 V), falling with the code, not monotonic and of one sign, so no rule code. The halves of each window differ by 0.02 to 0.08 MHz. signoff stopped the bench at its 25-minute limit in the df/dI sweep, so no phase-noise figure and no cost line were printed. The pairs alone took 1,409 s of transient time (23,400 to 28,800 time points a run)
+
+f(I2) - f(I1) is negative at every code read at tt and fast and positive at every code read at slow, so the zero lies above the table at tt and fast, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
+
+Held-noise point without an operating point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the slow attempt above, bias point 4 of the ten held points of code 16 found no operating point when held as sampled, nor 3 % or 10 % of the way towards point 5, and the bench stopped. A point that fails towards its next neighbour is now moved 3 % and 10 % towards the previous one as well, and only a point that fails all five tries stops the bench. The change was not yet run at slow when this entry was written.
+
+Cost of the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met. At fast the pairs took 1,409 s of transient time and the corner ran past signoff's 25-minute limit, and a tt run with the half-step pair would come close to it.
+
 Loop model, fifth round
 -----------------------
 
@@ -872,6 +915,11 @@ The settled step keeps one sign over the read codes at tt and slow, so the trim'
      - 3, 16
 
 At fast the step changes sign with vctrl inside the read codes, and the cold start trims at 512.5 MHz. At 487.5 and 500 MHz the trim runs near 0.52 to 0.55 V, where the table interpolates to +2.3 MHz at code 18, so the search runs to code 0 and flags the failure.
+
+Sign of the step against osc_trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+osc_trim's paired readings (Trim reading from stepped and held pairs, above) give f(I2) - f(I1) of -3.7 to -4.9 MHz at codes 16 to 20 at tt and -18 to -23 MHz at codes 18 to 22 at fast, while the model bench reads +2.3 to +13.3 MHz at codes 16 and 20 at tt and +8.1 to +16.5 MHz at 0.35 V at fast. Both read +6.6 to +19 MHz at slow. The two benches differ in their decks: the model bench runs the top level's own lines with their wire loads, closes the tail precharge for 0.5 ns after every tail change as the logic does, and drives vctrl through 50 ohm without the filter, while osc_trim runs the oscillator in its own deck with the precharge held open from the start and vctrl through the filter. The cause of the disagreement was not looked into. Until it is, the model's cold start and osc_trim's rule cannot be expected to end within one code of each other.
 
 Run cost over the model's share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
