@@ -919,7 +919,7 @@ At fast the step changes sign with vctrl inside the read codes, and the cold sta
 Sign of the step against osc_trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-osc_trim's paired readings (Trim reading from stepped and held pairs, above) give f(I2) - f(I1) of -3.7 to -4.9 MHz at codes 16 to 20 at tt and -18 to -23 MHz at codes 18 to 22 at fast, while the model bench reads +2.3 to +13.3 MHz at codes 16 and 20 at tt and +8.1 to +16.5 MHz at 0.35 V at fast. Both read +6.6 to +19 MHz at slow. The two benches differ in their decks: the model bench runs the top level's own lines with their wire loads, closes the tail precharge for 0.5 ns after every tail change as the logic does, and drives vctrl through 50 ohm without the filter, while osc_trim runs the oscillator in its own deck with the precharge held open from the start and vctrl through the filter. The cause of the disagreement was not looked into. Until it is, the model's cold start and osc_trim's rule cannot be expected to end within one code of each other.
+osc_trim's paired readings (Trim reading from stepped and held pairs, above) give f(I2) - f(I1) of -3.7 to -4.9 MHz at codes 16 to 20 at tt (band 19, against the model bench's lock band 18) and -18 to -23 MHz at codes 18 to 22 at fast, while the model bench reads +2.3 to +13.3 MHz at codes 16 and 20 at tt and +8.1 to +16.5 MHz at 0.35 V at fast. Both read +6.6 to +19 MHz at slow. The two benches differ in their decks: the model bench runs the top level's own lines with their wire loads, closes the tail precharge for 0.5 ns after every tail change as the logic does, and drives vctrl through 50 ohm without the filter, while osc_trim runs the oscillator in its own deck with the precharge held open from the start and vctrl through the filter. The cause of the disagreement was not looked into. Until it is, the model's cold start and osc_trim's rule cannot be expected to end within one code of each other.
 
 Run cost over the model's share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
