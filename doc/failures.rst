@@ -949,5 +949,13 @@ The bench's share is about 300 cpu_s a corner. Before this round it took 344 cpu
      - tt
      - 670.7
      - 160,506
+   * - commit 84914c5, the same figures as above
+     - tt
+     - 678.2
+     - 160,506
+   * - same
+     - slow
+     - 774.9
+     - 155,151
 
 Six to eight other jobs shared the machine's eight cores during these runs, and the same decks took up to twice as long as in the run of 23:00 UTC (the comparator run 53.4 s against 24.6 s). The model bench is over its share and stands so.
