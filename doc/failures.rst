@@ -869,6 +869,23 @@ Figures of the committed comparator
 
 Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7b7fc5 (tt and ss_cold) and 22639a6 (the others, which changed only the deck's comments), between 00:20 and 00:50 UTC, schematic. The noise is an estimate from .noise on the auto-zero state, and the one-code signal that the trim needs is four times trim_error_mv.
 
+Trim reading from stepped and held pairs
+----------------------------------------
+
+Each reading of osc_trim is now a pair of transients from one shared start, one stepped from I1 to I2 and one held at I1, read 15 ns after the step as the slope of their phase difference (``nakar_measure slope``). In every pair of the runs below the two runs' crossings over the last nanosecond before the step agree to 0 fs. Figures are from the schematic.
+
+Reading still moving 15 ns after the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 28 ns at code 16, band 18, vctrl 0.6 V at tt and 1 ps (a standalone script calling the bench's ``reading`` on the work tree of 2026-12-22 23:03 UTC, not committed) was read over 2 ns windows at several delays after the step. f(I2) - f(I1) was 4.37 MHz 2 to 4 ns after the step, 4.28 MHz at 3 to 5 ns, 4.84 MHz at 10 to 12 ns, 4.94 MHz at 12 to 14 ns, 4.85 MHz at 16 to 18 ns and 4.60 MHz at 20 to 22 ns. The held run's base voltage rose from 1.656 to 1.676 V over the first 14 ns and then swung between 1.672 and 1.676 V, and its frequency moved by about 0.3 MHz with it, so a slow ring near 50 MHz is left after the base bias and the pair's temperature have settled. Its source was not traced (the regulator's output impedance peaks in that range). The bench keeps a 15 ns settle and a 3 ns window, and the drift check judges what the ring leaves. A fitted settling was not tried, because a fit would have to follow the ring as well as the two exponentials.
+
+Window end past the stepped run's last crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pilot read its window up to the end of the record, and the held run's last crossing lay after the stepped run's last one, so the slope tool rightly refused to interpolate there. The bench now ends the window two carrier periods before the end of the runs.
+
+Trim rule on the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The paired reading was run on the present core with ``signoff sim signoff/nakar.toml osc_trim``, schematic, phase noise estimated from impulse sensitivity and .noise: tt on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), slow at commit 5155162 and fast at commit 3265867, which run the same bench. Each corner is an attempt on trim_rule, numbered on from the six above.
+
 .. list-table::
    :header-rows: 1
 
@@ -962,3 +979,136 @@ Drift bench above its share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The drift bench uses the osc bench's deck and settles, so it took both cuts of the entry above and nothing of its own. At tt it then printed window_margin_v = 0.2078 V (0.210 V in the sign-off run of commit 367dfc0) and cpu_s = 243 for 66,128 time points, against a share of 160 s and 263 s in that sign-off run, with 10 to 11 jobs on the machine. Its settle check after a 0.15 V control step read up to 7.8 MHz of movement at -40 C and 5.4 MHz at 125 C in the last 0.25 ns, so the 0.7 ns step settle was not shortened, and fewer candidate bands had already been tried and dropped (see Fewer drift bands moved the lock voltages). The share is not met.
+
+   * - Attempt
+     - Corner
+     - Result
+   * - 7
+     - tt, band 19, resonance code 18 (node Q 2.49)
+     - f(I2) - f(I1) of -3.722, -4.127, -4.032, -4.882 and -4.073 MHz at codes 16 to 20 (vctrl 0.564 to 0.527 V), not monotonic and of one sign, so no rule code. The halves of each window differ by 0.06 to 0.07 MHz. Phase noise at 100 kHz runs from -75.65 to -76.32 dBc/Hz over the codes (spread_100k_db 0.673, 1.92 dB without the varactor bias source, spread_1m_db 1.72), led by the varactor bias at -77.0 to -78.1 dBc/Hz. cpu_s 1,796, time_steps 483,856, 23 minutes of wall time
+   * - 8
+     - slow, band 13, resonance code 18 (node Q 1.97)
+     - f(I2) - f(I1) of +11.501, +13.066, +14.839, +16.165 and +18.082 MHz at codes 16 to 20 (vctrl 0.654 to 0.653 V), rising by about 1.6 MHz a code but of one sign, so no rule code; extrapolated, the zero lies near code 9. The halves of each window differ by 0.17 MHz. The bench then stopped in the held-noise run of code 16 (below), so no phase-noise figure was printed. cpu_s 1,559, time_steps 358,290
+   * - 9
+     - fast, band 27, resonance code 20 (node Q 2.74)
+     - f(I2) - f(I1) of -18.093, -20.056, -21.219, -23.228 and -22.193 MHz at codes 18 to 22 (vctrl 0.597 to 0.528 V), falling with the code, not monotonic and of one sign, so no rule code. The halves of each window differ by 0.02 to 0.08 MHz. signoff stopped the bench at its 25-minute limit in the df/dI sweep, so no phase-noise figure and no cost line were printed. The pairs alone took 1,409 s of transient time (23,400 to 28,800 time points a run)
+
+f(I2) - f(I1) is negative at every code read at tt and fast and positive at every code read at slow, so the zero lies above the table at tt and fast, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
+
+Held-noise point without an operating point at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the slow attempt above, bias point 4 of the ten held points of code 16 found no operating point when held as sampled, nor 3 % or 10 % of the way towards point 5, and the bench stopped. A point that fails towards its next neighbour is now moved 3 % and 10 % towards the previous one as well, and only a point that fails all five tries stops the bench. The change was not yet run at slow when this entry was written.
+
+Cost of the paired reading
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met. At fast the pairs took 1,409 s of transient time and the corner ran past signoff's 25-minute limit, and a tt run with the half-step pair would come close to it.
+
+Loop model, fifth round
+-----------------------
+
+The model's tail table now holds f(I2) - f(I1) as the slope of the phase difference of a stepped and a held run from one shared start, read after the tail step has settled, at two C_S codes either side of node E's resonance code (from the AC run of the emitter node at the lock point) and at both ends of the control window. A cold start that flags a calibration failure prints no cold_lock_us, and cal_failures counts the references at which it does. Every figure below is from the model bench on the schematic (``signoff sim signoff/nakar.toml model --corner C``), with the oscillator of commit 62dc3cb.
+
+Settling after a code or control change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first table took six readings in one pair (codes 17, 19 and 21 at tt, at 0.35 and 0.85 V), 15 ns after the tail step for the first, 1.2 ns after each later code change and 2 ns after the change of vctrl, each as the difference of the two runs' mean frequencies over 1.2 ns (work tree of 23:12 UTC). It cost 65,126 points a pair. The readings became phase slopes once the measurement tool had them, and the next run (commit c5d5e27) waited 10 ns after each change. On that run's waves at tt, a 1.5 ns window starting 1 to 2 ns after a change lay up to 0.24 MHz from one starting 10 ns after it, about a tenth of the one-code signal (2.3 MHz a code), and one starting 6 ns after lay within 0.05 MHz, so the settle after a change is 6 ns. A 2 ns settle would save about 24,000 points a corner for an error near a tenth of a code at tt, and was not tried at slow or fast. The first reading still moved by about 0.07 MHz a nanosecond 14 ns after the tail step (1.85 MHz at 6 ns, 2.30 MHz at 14 ns, code 16 at tt), about 3 % of the one-code signal a nanosecond, and the 15 ns settle was kept.
+
+Bands from the bank bits alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To save time, band 0 and the five single-bit bands were read and the rest taken as the sum of the bits' capacitance (1/f^2). At tt band 31 read 55.9 MHz off that sum against a bit-0 step of 140.3 MHz, and in the earlier run of all 32 bands (commit 62dc3cb) the sum missed the read bands by up to 25 MHz (bands 24 to 31). That is a sixth to a third of a band step, so all 32 bands are read as before.
+
+Last read of the pair at the end of the record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow and fast (commit bd53bd0) the phase slope of the last reading failed, because its window ended 0.1 ps before the record's end, where the held run has a crossing and the stepped run none after it. The windows now end two carrier periods before their segment.
+
+Calibration in the model's cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settled step keeps one sign over the read codes at tt and slow, so the trim's search never sees the zero and the cold start flags a calibration failure at every reference, with C_S left at code 16. Extended linearly from the two read codes, the zero lies near code 15 at tt and between codes 8 and 12 at slow, three or more codes below node E's resonance (code 18 at both), a displacement that only the oscillator's node E and varactor bias can remove. It is not mended here, and cold_start stays unmeasured wherever calibration fails. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner, codes
+     - f(I2) - f(I1) at 0.35 V (MHz)
+     - at 0.85 V (MHz)
+     - cal_failures, end code
+   * - work tree of 23:12 UTC, mean-frequency difference, 1.2 and 2 ns after a change
+     - tt, 17 19 21
+     - +4.21, +8.55, +13.30
+     - +5.41, +10.20, +14.96
+     - 3, 16
+   * - same
+     - slow, 16 18 20
+     - +6.69, +10.45, +14.38
+     - +13.25, +16.96, +19.72
+     - 3, 16
+   * - commit c5d5e27, phase slope, 10 ns after a change
+     - tt, 16 20
+     - +2.33, +11.50
+     - +3.08, +13.38
+     - 3, 16
+   * - commit a55b606, 6 ns after a change
+     - slow, 16 20
+     - +6.65, +13.52
+     - +12.48, +19.11
+     - 3, 16
+   * - same
+     - fast, 18 22
+     - +8.13, +16.46
+     - -9.14, +1.02
+     - 2, 16 at 487.5 and 500 MHz, 14 at 512.5 MHz
+   * - commit 943ab18
+     - tt, 16 20
+     - +2.32, +11.56
+     - +3.20, +13.29
+     - 3, 16
+
+At fast the step changes sign with vctrl inside the read codes, and the cold start trims at 512.5 MHz. At 487.5 and 500 MHz the trim runs near 0.52 to 0.55 V, where the table interpolates to +2.3 MHz at code 18, so the search runs to code 0 and flags the failure.
+
+Sign of the step against osc_trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+osc_trim's paired readings (Trim reading from stepped and held pairs, above) give f(I2) - f(I1) of -3.7 to -4.9 MHz at codes 16 to 20 at tt (band 19, against the model bench's lock band 18) and -18 to -23 MHz at codes 18 to 22 at fast, while the model bench reads +2.3 to +13.3 MHz at codes 16 and 20 at tt and +8.1 to +16.5 MHz at 0.35 V at fast. Both read +6.6 to +19 MHz at slow. The two benches differ in their decks: the model bench runs the top level's own lines with their wire loads, closes the tail precharge for 0.5 ns after every tail change as the logic does, and drives vctrl through 50 ohm without the filter, while osc_trim runs the oscillator in its own deck with the precharge held open from the start and vctrl through the filter. The cause of the disagreement was not looked into. Until it is, the model's cold start and osc_trim's rule cannot be expected to end within one code of each other.
+
+Run cost over the model's share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's share is about 300 cpu_s a corner. Before this round it took 344 cpu_s and 82,143 time points at tt (commit 62dc3cb, work tree of 23:00 UTC). The step pair adds 83,126 points at 1 ps a corner, two runs of 41,563, and dropping the old I2 readings saved 5,260 (the tail run fell from 20,712 to 15,452 points). A settled reading cannot cost less than its 15 ns settle and start, about 35,000 points a pair, so the share cannot hold even one reading beside the rest of the bench. Reading only band 0 and the bank bits saved 15,870 points but was dropped (Bands from the bank bits alone). The runs printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - cpu_s
+     - time_steps
+   * - commit c5d5e27 (10 ns after a change)
+     - tt
+     - 736.6
+     - 184,506
+   * - commit a55b606
+     - slow
+     - 765.3
+     - 155,151
+   * - same
+     - fast
+     - 851.6
+     - 166,626
+   * - commit 943ab18
+     - tt
+     - 670.7
+     - 160,506
+   * - commit 84914c5, the same figures as above
+     - tt
+     - 678.2
+     - 160,506
+   * - same
+     - slow
+     - 774.9
+     - 155,151
+
+Six to eight other jobs shared the machine's eight cores during these runs, and the same decks took up to twice as long as in the run of 23:00 UTC (the comparator run 53.4 s against 24.6 s). The model bench is over its share and stands so.
