@@ -839,12 +839,15 @@ The paired reading was run on the present core with ``signoff sim signoff/nakar.
    * - 9
      - fast, band 27, resonance code 20 (node Q 2.74)
      - f(I2) - f(I1) of -18.093, -20.056, -21.219, -23.228 and -22.193 MHz at codes 18 to 22 (vctrl 0.597 to 0.528 V), falling with the code, not monotonic and of one sign, so no rule code. The halves of each window differ by 0.02 to 0.08 MHz. signoff stopped the bench at its 25-minute limit in the df/dI sweep, so no phase-noise figure and no cost line were printed. The pairs alone took 1,409 s of transient time (23,400 to 28,800 time points a run)
+   * - 10
+     - slow, as attempt 8, with the held-noise retry below, ``make trim-full CORNER=slow`` at commit 24c2e17 (outside signoff, no bound on time points)
+     - the same table to the printed digit, a trend of 1.626 MHz a code (1.82 mV of vctrl) and reading_drift_lsb 0.107 against that trend, so no rule code. Phase noise at 100 kHz runs from -73.45 to -73.85 dBc/Hz over the codes (spread_100k_db 0.405, 0.777 dB without the varactor bias source, spread_1m_db 0.715), led by the tank sides at -76.6 to -77.3 dBc/Hz and the varactor bias at -76.1 to -76.8 dBc/Hz, best code 31. The interpolation check at code 8 was within 0.013 dB. cpu_s 1,755, time_steps 371,341, about 26 minutes of wall time
 
 f(I2) - f(I1) is negative at every code read at tt and fast and positive at every code read at slow, so the zero lies above the table at tt and fast, if anywhere, and below it at slow, and a register code offset cannot bring the rule near the resonance at both. At tt the table is not monotonic either: the odd codes 17 and 19 read 0.4 to 0.8 MHz below their even neighbours, while each window's halves agree within 0.07 MHz, so the scatter is not the reading's own. Its cause was not looked into.
 
 Held-noise point without an operating point at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the slow attempt above, bias point 4 of the ten held points of code 16 found no operating point when held as sampled, nor 3 % or 10 % of the way towards point 5, and the bench stopped. A point that fails towards its next neighbour is now moved 3 % and 10 % towards the previous one as well, and only a point that fails all five tries stops the bench. The change was not yet run at slow when this entry was written.
+In the slow attempt above, bias point 4 of the ten held points of code 16 found no operating point when held as sampled, nor 3 % or 10 % of the way towards point 5, and the bench stopped. A point that fails towards its next neighbour is now moved 3 % and 10 % towards the previous one as well, and only a point that fails all five tries stops the bench. In attempt 10 code 16 then held point 4 at 3 % towards point 3, and every held-noise run of that corner completed.
 
 Cost of the paired reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
