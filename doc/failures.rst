@@ -851,4 +851,4 @@ In the slow attempt above, bias point 4 of the ten held points of code 16 found 
 
 Cost of the paired reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
-A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met. At fast the pairs took 1,409 s of transient time and the corner ran past signoff's 25-minute limit, and a tt run with the half-step pair would come close to it.
+A pair of 20 ns runs at 1 ps takes about 20,600 time points for the held run and 24,500 for the stepped one, which takes smaller steps at I2, and 80 to 135 s of transient time each at tt with other jobs on the machine. The five pairs of a corner take about 225,000 time points and 1,000 s, more than the bench's share of about 750 cpu_s a corner on their own. The tt attempt took 1,796 cpu_s and 23 minutes of wall time without the half-step pair (about 90,000 more time points at 0.5 ps, run only where the table gives a one-code signal), and the slow attempt 1,559 cpu_s before it stopped. The share is not met. At fast the pairs took 1,409 s of transient time and the corner ran past signoff's 25-minute limit, the whole slow corner took about 26 minutes outside signoff, and a tt run with the half-step pair would pass the limit too. Every corner has to be split into jobs or its pairs made cheaper before the bench can run in the sign-off.
