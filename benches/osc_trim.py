@@ -629,7 +629,12 @@ def main():
         else:
             print("# no half-step pair, because the table gives no one-code signal to judge it against")
 
-        # phase noise of every code at I3, even after a failed search, for the spread that the trim could buy
+        # without a rule code the row has no figure, and the sweep would double the corner's cost, so the
+        # sweep after a failed search runs only with --full (make trim-full), for the record
+        if problems and not args.full:
+            raise BenchError(problems.pop())
+
+        # phase noise of every code at I3, for the spread that the trim could buy
         edges = add_edges(oscillator, bias, [calibration["curves"]["I3"], calibration["tuned"]["I3"]], band)
         if edges:
             print(f"# tuning at I3, code {CS_START}, window ends: "
