@@ -40,7 +40,8 @@ rt0 t0 tsel0 1k
 rt1 t1 tsel1 1k
 rctrl vctrl_src vctrl 50
 
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 iptat vdda vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 gate_pre iptat vdda vdd 0 vco
+rgate_pre 0 gate_pre 1k
 xbuf tankp tankn bufp bufn vdda 0 vco_buf
 xdiv bufp bufn divp divn vdda 0 cml_div2 itail=4m
 xout bufp bufn outp outn vdda 0 out_buf

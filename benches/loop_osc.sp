@@ -35,13 +35,14 @@ vtsel tsel_level 0 {vdd}
 rtsel0 tsel_level tsel0 1k
 rtsel1 tsel_level tsel1 1k
 rpre 0 pre 1k
+rgate_pre 0 gate_pre 1k
 
 * control voltage, ramped from vstart to vstop
 * the filter's c2 shunts vctrl at the carrier in the loop, and 100 ohm stands in for it here
 vctrl vctrl_src 0 pwl(0 {vstart} {tramp} {vstart} {tramp + ramp} {vstop})
 rctrl vctrl_src vctrl 100
 
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre gate_pre iptat vdda vdd 0 vco
 xbuf tankp tankn bufp bufn vdda 0 vco_buf
 xdiv bufp bufn divp divn vdda 0 cml_div2 itail=4m
 xdiv2 divp divn div2p div2n vdda 0 cml_div2 itail=2.5m

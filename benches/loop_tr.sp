@@ -41,6 +41,7 @@ ricp1 icp1_level icp1 1k
 ricp2 icp2_level icp2 1k
 rhold low hold 1k
 rtail_pre low tail_pre 1k
+rgate_pre low gate_pre 1k
 rrst high rst_n 1k
 
 * comparator idle, as in lock
@@ -53,7 +54,7 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 ren en_src pfd_en 1k
 
 xtop ref outp outn band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1
-+ icp0 icp1 icp2 hold tail_pre pfd_en rst_n cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd 0 nakar
++ icp0 icp1 icp2 hold tail_pre gate_pre pfd_en rst_n cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd 0 nakar
 
 * the logic's inputs
 ccmp_out cmp_out 0 5f

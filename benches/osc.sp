@@ -29,10 +29,11 @@ rc4 c4 cs4 1k
 rt0 t0 tsel0 1k
 rt1 t1 tsel1 1k
 rpre p0 pre 1k
+rgate_pre 0 gate_pre 1k
 rctrl vctrl_src vctrl 50
 
 * oscillator, buffer, output
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre gate_pre iptat vdda vdd 0 vco
 xbuf tankp tankn bufp bufn vdda 0 vco_buf
 xout bufp bufn outp outn vdda 0 out_buf
 

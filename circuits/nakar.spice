@@ -1,5 +1,5 @@
 .subckt nakar ref clk_out_p clk_out_n band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1
-+ icp0 icp1 icp2 hold tail_pre pfd_en rst_n cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd vss
++ icp0 icp1 icp2 hold tail_pre gate_pre pfd_en rst_n cmp_sample cmp_sel0 cmp_sel1 cmp_out clk_ctrl fb8 vddh vdd vss
 
 * regulator and bias
 xbg vddh vbg ibias iptat vss bandgap
@@ -16,7 +16,7 @@ xlf vctrl vss loop_filter
 xcmp clk_ctrl cmp_sample cmp_sel0 cmp_sel1 vctrl vdda cmp_out vdd vss cmp
 
 * oscillator and buffer
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 tail_pre iptat vdda vdd vss vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 tail_pre gate_pre iptat vdda vdd vss vco
 xbuf tankp tankn bufp bufn vdda vss vco_buf
 
 * feedback divider, 32 in all

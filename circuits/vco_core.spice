@@ -1,4 +1,4 @@
-.subckt vco_core colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd vss
+.subckt vco_core colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre gate_pre iptat vdda vdd vss
 * cross-coupled pair
 xqp colp basep emit vss npn13G2 Nx=2 ; two emitters carry the full 4 ma at the peak
 xqn coln basen emit vss npn13G2 Nx=2
@@ -38,30 +38,56 @@ xrvcn gatecn vgatec vss rppd w=0.5u l=1.69u
 * varactor gate bias
 * every tap falls with temperature to cancel the tank's drift, from a copy of the bandgap's ptat current
 * the taps sit at 0.8, 1.1 and 1.17 v at -40 c, each from a 10 kohm source for -0.3 mv/k
+* the filters must hold the gate noise at 100 khz well under the gate resistors' own, so each is 10 mohm with 100 pf
 xmptd iptat iptat vss vss sg13_lv_nmos w=2u l=2u ; takes the bandgap's ptat current
 xrvtop vdda gatediv vss rppd w=0.5u l=54.35u ; 28 kohm, with xrvbot a 10 kohm source at 0.88 v
 xrvbot gatediv vss vss rppd w=0.5u l=29.4u ; 15 kohm
 xmptm gatediv iptat vss vss sg13_lv_nmos w=2u l=2u ; pulls the ptat current out of the divider
-xrvf gatediv vgate vss rppd w=0.5u l=1972u ; 1 mohm, with xcvgate a 16 khz corner that cuts the divider's noise at 100 khz
-xcvgate vgate vss cap_cmim w=80u l=80u ; 10 pf
+xrvf gatediv vgate vss rhigh w=0.5u l=676u ; 2 mohm, about 1.5 nv/sqrt(hz) on the filter at 100 khz
+xcvgate vgate vss cap_cmim w=256u l=256u ; 100 pf, an 800 hz corner
 xrvbtop vdda gatedivb vss rppd w=0.5u l=40.43u ; 20.8 kohm, with xrvbbot a 10 kohm source at 1.18 v
 xrvbbot gatedivb vss vss rppd w=0.5u l=36.04u ; 18.5 kohm
 xmptmb gatedivb iptat vss vss sg13_lv_nmos w=2u l=2u
-xrvbf gatedivb vgateb vss rppd w=0.5u l=1972u
-xcvgateb vgateb vss cap_cmim w=80u l=80u
+xrvbf gatedivb vgateb vss rhigh w=0.5u l=676u
+xcvgateb vgateb vss cap_cmim w=256u l=256u
 xrvctop vdda gatedivc vss rppd w=0.5u l=39.2u ; 20 kohm, with xrvcbot a 10 kohm source at 1.25 v
 xrvcbot gatedivc vss vss rppd w=0.5u l=39.13u ; 20 kohm
 xmptmc gatedivc iptat vss vss sg13_lv_nmos w=2u l=2u
-xrvcf gatedivc vgatec vss rppd w=0.5u l=1972u
-xcvgatec vgatec vss cap_cmim w=80u l=80u
+xrvcf gatedivc vgatec vss rhigh w=0.5u l=676u
+xcvgatec vgatec vss cap_cmim w=256u l=256u
 
 * gate bias precharge
-* the bias filters take 10 us to settle, so pre shorts their resistors in the sequencer's bias phase
-xgsw gatediv gateprebar vgate gatediv sg13_lv_pmos w=1u l=0.13u
-xgswb gatedivb gateprebar vgateb gatedivb sg13_lv_pmos w=1u l=0.13u
-xgswc gatedivc gateprebar vgatec gatedivc sg13_lv_pmos w=1u l=0.13u
-xgpinvn gateprebar pre vss vss sg13_lv_nmos w=0.5u l=0.13u
-xgpinvp gateprebar pre vdd vdd sg13_lv_pmos w=1u l=0.13u
+* the filters take milliseconds to settle, so gate_pre connects each one to a follower of its tap in the
+* sequencer's bias wait, and the tail's pre never touches them
+* the followers stay on at a trickle, so that the open switches see almost no voltage and leak nothing into the filters
+xpfref fref fref vdda vdda sg13_hv_pmos w=20u l=1u ; reference for the follower tails
+xrftrickle fref vss vss rppd w=0.5u l=1800u ; about 1.5 ua, the followers' idle current
+xrfboost fref fboost vss rppd w=0.5u l=12u ; about 0.25 ma while gate_pre is high
+xnfboost fboost gate_pre vss vss sg13_hv_nmos w=8u l=0.45u
+
+xpft ftail fref vdda vdda sg13_hv_pmos w=20u l=1u m=2 ; twice the reference, slews 100 pf by 1.2 v in under 1 us
+xpfin fmir gatediv ftail vdda sg13_hv_pmos w=100u l=1u ; wide enough to keep the tail saturated at slow
+xpfout gatebuf gatebuf ftail vdda sg13_hv_pmos w=100u l=1u
+xnfmir fmir fmir vss vss sg13_hv_nmos w=160u l=2u ; holds fmir near the tap, so both halves see one drain voltage and the offset stays under 0.5 mv
+xnfout gatebuf fmir vss vss sg13_hv_nmos w=160u l=2u
+xgsw gatebuf gateprebar vgate gatebuf sg13_lv_pmos w=10u l=0.13u ; about 300 ohm on
+
+xpftb ftailb fref vdda vdda sg13_hv_pmos w=20u l=1u m=2
+xpfinb fmirb gatedivb ftailb vdda sg13_hv_pmos w=100u l=1u
+xpfoutb gatebufb gatebufb ftailb vdda sg13_hv_pmos w=100u l=1u
+xnfmirb fmirb fmirb vss vss sg13_hv_nmos w=24u l=2u ; narrower for the higher tap
+xnfoutb gatebufb fmirb vss vss sg13_hv_nmos w=24u l=2u
+xgswb gatebufb gateprebar vgateb gatebufb sg13_lv_pmos w=10u l=0.13u
+
+xpftc ftailc fref vdda vdda sg13_hv_pmos w=20u l=1u m=2
+xpfinc fmirc gatedivc ftailc vdda sg13_hv_pmos w=100u l=1u
+xpfoutc gatebufc gatebufc ftailc vdda sg13_hv_pmos w=100u l=1u
+xnfmirc fmirc fmirc vss vss sg13_hv_nmos w=20u l=2u
+xnfoutc gatebufc fmirc vss vss sg13_hv_nmos w=20u l=2u
+xgswc gatebufc gateprebar vgatec gatebufc sg13_lv_pmos w=10u l=0.13u
+
+xgpinvn gateprebar gate_pre vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgpinvp gateprebar gate_pre vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * fixed tank capacitance
 xcfix colp coln cap_cmim w=4.22u l=4.22u ; centres band 16 at 16 ghz at typical

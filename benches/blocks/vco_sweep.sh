@@ -10,7 +10,7 @@ setup() {
   mkdir -p "$1"
   bash "$root/benches/lib/header.sh" "$corner" > "$1/header.spice"
   bash "$root/benches/lib/spiceinit.sh" "$1"
-  for cell in coil tail_inductor vco_core vco vco_buf; do
+  for cell in coil tail_inductor vco_core vco vco_buf bandgap; do
     echo ".include $root/circuits/$cell.spice"
   done > "$1/netlist.spice"
 }
@@ -36,7 +36,12 @@ vcs1 cs1 0 dc {vdd*bit($cs,1)}
 vcs2 cs2 0 dc {vdd*bit($cs,2)}
 vcs3 cs3 0 dc {vdd*bit($cs,3)}
 vcs4 cs4 0 dc {vdd*bit($cs,4)}
-xcore tankp tankn emit tail vctrl band band band band band cs0 cs1 cs2 cs3 cs4 tsel tsel vdda vdd 0 vco_core
+vvddh vddh 0 dc {vddh}
+xbg vddh vbg ibias iptat 0 bandgap
+rbias vdd ibias 20k
+rpre 0 pre 1k
+rgate_pre 0 gate_pre 1k
+xcore tankp tankn emit tail vctrl band band band band band cs0 cs1 cs2 cs3 cs4 tsel tsel pre gate_pre iptat vdda vdd 0 vco_core
 xcoil tankp tankn vdda 0 coil
 * the tail inductor is replaced by a choke so that the emitter node is seen alone
 lchoke tail emit 1u

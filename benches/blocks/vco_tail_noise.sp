@@ -26,9 +26,10 @@ rc4 high cs4 1k
 rt0 high tsel0 1k
 rt1 high tsel1 1k
 rpre 0 pre 1k
+rgate_pre 0 gate_pre 1k
 
 * the oscillator opened at the emitter node to sense the tail current
-xcore colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd 0 vco_core
+xcore colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre gate_pre iptat vdda vdd 0 vco_core
 xcoil colp coln vdda 0 coil
 xlx tail sense 0 tail_inductor
 xcx tail 0 cap_cmim w=44.7u l=44.7u

@@ -32,11 +32,12 @@ vp p 0 pwl(0 0 1u 0 1.001u {vdd*precharge} 1.1u {vdd*precharge} 1.101u 0 3u 0 3.
 rt0 t0 tsel0 1k
 rt1 t1 tsel1 1k
 rpre p pre 1k
+rgate_pre 0 gate_pre 1k
 
 * the oscillator at rest, its tail current sensed at the emitter node
 * with no start-up kick the noiseless tank stays at its operating point, and the tail reference sees the same leg
 * switching as when it runs
-xcore colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre iptat vdda vdd 0 vco_core
+xcore colp coln emit tail vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 pre gate_pre iptat vdda vdd 0 vco_core
 xcoil colp coln vdda 0 coil
 xlx tail sense 0 tail_inductor
 xcx tail 0 cap_cmim w=44.7u l=44.7u

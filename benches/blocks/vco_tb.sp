@@ -45,7 +45,8 @@ rtsel0 t0 tsel0 1k
 rtsel1 t1 tsel1 1k
 
 * oscillator and buffer
-xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 iptat vddavco vdd 0 vco
+xvco tankp tankn vctrl band0 band1 band2 band3 band4 cs0 cs1 cs2 cs3 cs4 tsel0 tsel1 0 gate_pre iptat vddavco vdd 0 vco
+rgate_pre 0 gate_pre 1k
 xbuf tankp tankn clkp clkn vdda 0 vco_buf
 
 * divider clock pair, 4 ma

@@ -378,12 +378,13 @@ def oscillator_deck(corner, title, segments, waves, keep=None):
             sources.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k")
     sources.append(f"vpre tail_pre_src 0 {stepped(segments, lambda s: corner.vdd * s.get('pre', 0))}")
     sources.append("rpre tail_pre_src tail_pre 1k")
+    sources.append("rgate_pre 0 gate_pre 1k")
     sources.append(f"vvctrl vctrl_src 0 {stepped(segments, lambda s: s['vctrl'])}")
     sources.append("rctrl vctrl_src vctrl 50")
     fixed = {"hold": 0, "pfd_en": 0, "rst_n": 0, "cmp_sample": 0, "cmp_sel0": 1, "cmp_sel1": 1, "clk_ctrl": 0,
              "ref": 0}
     handled = set(fixed) | {"vddh", "vdd", "vss", "clk_out_p", "clk_out_n", "cmp_out", "fb8"}
-    handled |= {f"{prefix}{bit}" for prefix, count in driven.items() for bit in range(count)} | {"tail_pre"}
+    handled |= {f"{prefix}{bit}" for prefix, count in driven.items() for bit in range(count)} | {"tail_pre", "gate_pre"}
     unknown = [port for port in ports if port not in handled]
     if unknown:
         raise BenchError(f"the top level has ports that the oscillator deck does not drive: {', '.join(unknown)}")

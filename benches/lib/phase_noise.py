@@ -148,6 +148,8 @@ class Oscillator:
             lines.append("xriptat iptat 0 0 rppd w=1u l=230u b=0")
         if self.has_pre:
             lines.append("rpre pre_src pre 1k")
+        if "gate_pre" in self.vco_ports:
+            lines.append("rgate_pre 0 gate_pre 1k")
         return "\n".join(lines) + "\n"
 
     def folder(self, name):
