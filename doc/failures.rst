@@ -806,3 +806,65 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+Varactor gate bias, fifth round
+-------------------------------
+
+The figures in this section are schematic. The phase-noise figures are estimates from impulse sensitivity and .noise (``phase_noise()`` of ``benches/lib/phase_noise.py``, called from a script outside the repository at tt, band 19, vctrl 0.6 V), and the settling figures come from ``bash benches/blocks/run.sh vco_gate_settle CORNER`` on commit dfc55e0.
+
+Gate bias noise above the tank's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1 Mohm and 10 pF a group, the varactor gate bias gave -76.9, -76.7 and -76.8 dBc/Hz at 100 kHz at codes 0, 16 and 31, against -82.6, -81.0 and -81.5 dBc/Hz from the tank sides (commit 62dc3cb). The filters are now 2 Mohm of rhigh and 100 pF of MIM a group, and the same runs on commit dfc55e0 give -91.6, -91.4 and -91.6 dBc/Hz, 9.0, 10.4 and 9.9 dB below the tank sides. What remains is the gate resistors' own noise (2 kohm and 1 kohm, 4 to 6 nV/sqrt(Hz) at the gates), which no filter behind them can remove. The margin shrinks as the square of the control gain, so a lock nearer the bottom of the window, where the gain was up to 1.2 GHz/V, leaves about 6 to 7 dB.
+
+Gate current through a 10 Mohm filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 10 Mohm of rhigh the top group's gate sat 1.0, 0.6 and 3.0 mV below its tap at tt, slow and fast, from the varactors' gate current (about 0.1 to 0.3 nA a group). The precharge charges the filter to the tap, so at the end of the wait the gate was still 1.7 mV from its final value, and it would have crept there with a time constant of 1 ms. At 2 Mohm the drops are 0.21, 0.14 and 0.61 mV, and the noise share stays about 9 dB below the tank's.
+
+Follower offset and slew
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tap follower (a PMOS pair on vdda with a narrow NMOS mirror, run alone in a scratch deck at the three corners) left up to 2.7 mV of offset and settled with a 0.45 us time constant at slow, because its tail device sat in triode behind a pair that needed 1.2 V of gate drive at 125 C. The pair is now 100 um wide, and each mirror is sized to put its diode near its own tap, so that both halves of the follower see the same drain voltage. The gates then end the wait within 0.37 mV of their final values at every corner, and the tail's steps afterwards move them by less than 0.01 mV.
+
+Oscillator started in the settling testbench at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling testbench first held the oscillator at rest with no kick, as the tail step testbench does. At fast it started, and the 4.5 us run at 5 ns steps had not ended after 10 minutes. A 50 ohm resistor across the tank now keeps it at rest, so the testbench does not see any gate current rectified from the swing.
+
+Varactor conversion not cut by the gate bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shift f(I2) - f(I1) was read with osc_trim's ``reading()`` (I2, I1, I2, I1 after a 4.5 ns start, 2.2 ns of settling a segment, 1 ps step) at C_S code 16 in the band that the band search picks for 16 GHz, from a script outside the repository. The 1 ps step leaves a trapezoid error of a few MHz, the same before and after, and the two I1 readings of each run differ by 0.2 to 1.1 MHz. The table gives the shift in MHz on commit 62dc3cb, and on the same tree with the lowest tap 0.12 V lower (0.68 V at -40 C, same slope, the attempt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band
+     - vctrl 0.45 V, before
+     - 0.6 V, before
+     - 0.75 V, before
+     - 0.45 V, attempt
+     - 0.6 V, attempt
+   * - tt, 19
+     - -17.9
+     - +3.9
+     - -5.4
+     - -9.0
+     - +11.2
+   * - slow, 13
+     - -5.7
+     - +14.8
+     - +7.3
+     - +9.7
+     - +16.5
+   * - fast, 27
+     - -20.8
+     - -19.1
+     - -14.4
+     - -31.1
+     - -0.3
+
+With fixed MIM capacitors of the varactors' average capacitance at 0.6 V in their place, the tail network alone gives +5.4 MHz at tt, so the varactors' share there was about -1.5 MHz before and +5.8 MHz with the attempt. The attempt only moves the lowest group's negative lobe down the window (fast at 0.45 V went from -20.8 to -31.1 MHz) and cost about a quarter of the control gain in a describing-function estimate, so it was not kept, and the taps are unchanged.
+
+The cause is the C-V curve's shape. An AC sweep of one varactor finger at 16 GHz (rfmode=1, channel at 0.6 V, tt) rises from 1.7 to 4.2 fF/um between a gate-to-channel voltage of 0.36 and 0.56 V and then creeps to 5.3 fF/um by 1.9 V. Averaged over the gate swing (about 0.12 V at I1 and 0.22 V at I2 on the lowest group, from a 0.20 and 0.36 V swing of each tank side), a group biased below the knee gives a strong negative shift, and one above it a weak positive shift. The lowest group's knee lies near vctrl 0.3 V, so it is below the knee over the whole window, and a scan of the upper taps by 50 mV either way moved the estimate at 0.6 V by at most 1.6 MHz. Biasing the lowest group at its knee at 0.6 V needs about 1.1 V on its gate, against the 0.8 V held at -40 C for its gate-to-bulk peak. A smaller gate swing on that group or a gate that tolerates the higher bias is needed, and the conversion stays as it was.
