@@ -815,7 +815,7 @@ The figures in this section are schematic. The phase-noise figures are estimates
 Gate bias noise above the tank's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 1 Mohm and 10 pF a group, the varactor gate bias gave -76.9, -76.7 and -76.8 dBc/Hz at 100 kHz at codes 0, 16 and 31, against -82.6, -81.0 and -81.5 dBc/Hz from the tank sides (commit 62dc3cb). The filters are now 2 Mohm of rhigh and 100 pF of MIM a group, and the same runs on commit dfc55e0 give -91.6, -91.4 and -91.6 dBc/Hz, 9.0, 10.4 and 9.9 dB below the tank sides. What remains is the gate resistors' own noise (2 kohm and 1 kohm, 4 to 6 nV/sqrt(Hz) at the gates), which no filter behind them can remove. The margin shrinks as the square of the control gain, so a lock nearer the bottom of the window, where the gain was up to 1.2 GHz/V, leaves about 6 to 7 dB.
+With 1 Mohm and 10 pF a group, the varactor gate bias gave -76.9, -76.7 and -76.8 dBc/Hz at 100 kHz at codes 0, 16 and 31, against -82.6, -81.0 and -81.5 dBc/Hz from the tank sides (commit 62dc3cb). The filters are now 2 Mohm of rhigh and 100 pF of MIM a group, and the same runs on commit dfc55e0 give -91.6, -91.4 and -91.6 dBc/Hz, 9.0, 10.4 and 10.1 dB below the tank sides. What remains is the gate resistors' own noise (2 kohm and 1 kohm, 4 to 6 nV/sqrt(Hz) at the gates), which no filter behind them can remove. At vctrl 0.45 V the same runs give -93.6 and -93.1 dBc/Hz at codes 0 and 31 against -87.0 and -81.5 dBc/Hz from the tank sides, so the tightest case found is 6.6 dB (code 0, 0.45 V), where the tank's own share is lowest. The three capacitors take about 0.2 mm2 of MIM. The followers that precharge them draw 1.4 to 1.8 mA more from vddh during the wait (settling testbench).
 
 Gate current through a 10 Mohm filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
