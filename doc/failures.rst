@@ -810,7 +810,7 @@ The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/fault
 Varactor gate bias, fifth round
 -------------------------------
 
-The figures in this section are schematic. The phase-noise figures are estimates from impulse sensitivity and .noise (``phase_noise()`` of ``benches/lib/phase_noise.py``, called from a script outside the repository at tt, band 19, vctrl 0.6 V), and the settling figures come from ``bash benches/blocks/run.sh vco_gate_settle CORNER`` on commit dfc55e0.
+The figures in this section are schematic. The phase-noise figures are estimates from impulse sensitivity and .noise (``phase_noise()`` of ``benches/lib/phase_noise.py``, called from a script outside the repository at tt in band 19, at vctrl 0.6 V unless given), and the settling figures come from ``bash benches/blocks/run.sh vco_gate_settle CORNER`` on commit dfc55e0.
 
 Gate bias noise above the tank's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -835,7 +835,7 @@ The settling testbench first held the oscillator at rest with no kick, as the ta
 Varactor conversion not cut by the gate bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shift f(I2) - f(I1) was read with osc_trim's ``reading()`` (I2, I1, I2, I1 after a 4.5 ns start, 2.2 ns of settling a segment, 1 ps step) at C_S code 16 in the band that the band search picks for 16 GHz, from a script outside the repository. The 1 ps step leaves a trapezoid error of a few MHz, the same before and after, and the two I1 readings of each run differ by 0.2 to 1.1 MHz. The table gives the shift in MHz on commit 62dc3cb, and on the same tree with the lowest tap 0.12 V lower (0.68 V at -40 C, same slope, the attempt).
+The shift f(I2) - f(I1) was read with osc_trim's ``reading()`` (I2, I1, I2, I1 after a 4.5 ns start, 2.2 ns of settling a segment, 1 ps step) at C_S code 16 in the band that the band search picks for 16 GHz, from a script outside the repository. The 1 ps step leaves a trapezoid error of a few MHz, the same before and after, and the two I1 readings of each run differ by 0.2 to 1.1 MHz. The table gives the shift in MHz on commit 62dc3cb, and on commit dfc55e0 with the lowest tap 0.12 V lower (0.68 V at -40 C, same slope, the attempt). The new filters alone do not move it (-18.0 MHz at tt and 0.45 V on commit dfc55e0).
 
 .. list-table::
    :header-rows: 1
