@@ -586,6 +586,8 @@ def main():
         # the logic's search replayed on the table
         rule = None
         failure = check_table({r["code"]: r["difference"] for r in table})
+        if failure and "not monotonic" in failure:
+            raise BenchError(failure)
         if failure is None:
             search = trim_search({r["code"]: r["difference"] for r in table}, place_low)
             for visit in search["visits"]:
@@ -630,9 +632,13 @@ def main():
             print("# no half-step pair, because the table gives no one-code signal to judge it against")
 
         # without a rule code the row has no figure, and the sweep would double the corner's cost, so the
-        # sweep after a failed search runs only with --full (make trim-full), for the record
+        # sweep after a failed search runs only with --full (make trim-full), for the record; the run itself
+        # has not failed, so the node and reading figures above stand and the missing rule code fails its row
         if problems and not args.full:
-            raise BenchError(problems.pop())
+            for problem in problems:
+                print(f"# rule_penalty_db is not printed: {problem}")
+            print_cost()
+            return
 
         # phase noise of every code at I3, for the spread that the trim could buy
         edges = add_edges(oscillator, bias, [calibration["curves"]["I3"], calibration["tuned"]["I3"]], band)
