@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases R1 to R5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
+The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases S1 to S5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The calibrating loop of the third landing was reviewed in the same way (R1 to R11), and so was the plan revised after it (P1 to P5), in the second table. The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
 
 .. list-table::
    :header-rows: 1
@@ -67,27 +67,27 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - costs margin
      - Design at x = 5 for 5.0 MHz at tt (now 3.62 kohm, 44.0 pF and 1.83 pF with the vctrl loading), and model the delays.
      - Model bench, met at tt in the sign-off run of commit 367dfc0: 5.33 MHz and 61.1 deg with the measured delays and vctrl load and the pump table that ``benches/icp_table.py`` generated into ``rtl/nakar_icp_table.svh``.
-   * - R1
+   * - S1
      - The loop locks cold with vctrl high in the window, and the die then warms. The oscillator drifts far more than the window can follow, and re-centring runs only at start-up, so lock is lost in service while every bench, each started afresh at its own temperature, passes.
      - loses lock
      - Three varactor groups whose gate biases (0.8, 1.1 and 1.17 V at -40 C) fall by about 0.3 mV/K, taken from the bandgap's PTAT current, and the metal's coefficient in the inductor models.
      - Drift bench, temperature_hold met at every corner in the sign-off run of commit 367dfc0 (0.210, 0.145 and 0.153 V at tt, slow and fast). The bench's coarse band estimate now extrapolates past the outer bands, because at fast and -40 C band 31 reads 15.607 GHz at mid window, and the run of commit 271c30f had stopped there.
-   * - R2
+   * - S2
      - The trim needs the loop locked at I1 and I2, where the tank swing is far below that at I3. If the first CML divider misses cycles there, the trim reads a false sign. No row shows it, because the ten-cycle transistor run starts at I3.
      - misses trim_rule
      - I1 at 8 legs, and a divide count at the trim currents read at the re-centring thresholds, where the trim reads.
      - Project row trim_divide_ratio (osc bench): the whole divider chain counts 32 at I1 and I2 in the bands for 15.6 and 16.4 GHz, met at every corner in the sign-off run of commit 367dfc0. The ten-cycle loop run at I1 is not built. The converter has since had a current-biased first stage, which gives 1.26 V of clock at ss_cold in its testbench (Design failures). The datasheet's crossings table, in which it gave no feedback clock at ss_cold and slow_mos_fast_passives, predates that change and was not rerun.
-   * - R3
+   * - S3
      - Re-centring stops with vctrl just inside the window, the tail steps to I1, and the frequency shift takes vctrl out of the window. The reading is discarded, no C_S decision follows, and re-centring does not run again, so the trim retries forever or skips a bit.
      - blocks trim
      - Re-centre after entering I1, and step the band away from the crossed threshold after every discarded reading before repeating it, with three retries before a failure.
      - Logic bench case discarded_reading (one reading discarded, C_S 21, lock at 30.22 us).
-   * - R4
+   * - S4
      - When f(I2) - f(I1) never changes sign, the search ends on a range end at every die and a fixed code offset gives the same code everywhere, which is no calibration. The logic then flags a failure and keeps the old codes.
      - misses trim_rule
      - The logic flags cal_fail, keeps the last good code and still closes the loop. osc_trim uses the logic's search and failure rules and fails without a crossing. The tail network must give a sign change inside the code range at every corner.
      - Logic bench cases cannot_succeed_high, cannot_succeed_low and cannot_succeed_keeps_last_good. osc_trim uses the same rules. No corner gives a usable sign change yet, and trim_rule stands in ``signoff/pending``.
-   * - R5
+   * - S5
      - One pump run at an unstated vctrl meets the static phase error at mid window while the pump fails at 0.85 V, where the slow corner leaves 0.29 V across the cascoded PMOS source.
      - misses static_phase_error
      - Run the pump bench in lock near both ends of the window with mismatch, and report the larger error, and the spur at the larger gain.
