@@ -123,26 +123,25 @@ xrbun4 bankbias bandn4 vss rppd w=0.5u l=154u
 xrbdn4 bandn4 vss vss rppd w=0.5u l=54u
 
 * tail trim bank at the emitter node
-* the bank spans the three corners and 31.2 to 32.8 ghz at twice the carrier with four codes spare at either end, and the mim corners alone move the resonance by 4 % either way
-xcefix emit vss cap_cmim w=13.08u l=13.08u ; 258 ff, puts the 32 ghz resonance near code 15 at tt
-xcs0 emit trim0 cap_cmim w=6.485u l=6.485u m=1 ; 65 ff a unit, 23 ff more when on than off
-xst0 trim0 cs0 vss vss sg13_lv_nmos w=196u l=0.13u ng=78 m=1 ; 3.3 ohm on for q 24 at 32 ghz, 16 at ss and 125 c, with 118 ff off
+* the bank spans 31.2 to 32.8 ghz at twice the carrier at all three corners with four codes spare at either end, and the mim corners alone move the resonance by 4 % either way
+xcs0 emit trim0 cap_cmim w=6.872u l=6.872u m=1 ; 72 ff a unit, 26 ff more when on than off
+xst0 trim0 cs0 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=1 ; 2.9 ohm on for q 24 at 32 ghz and 16 at ss and 125 c, 132 ff off
 xrtu0 bankbias trim0 vss rppd w=0.5u l=154u ; as the band switch bias
 xrtd0 trim0 vss vss rppd w=0.5u l=54u
-xcs1 emit trim1 cap_cmim w=6.485u l=6.485u m=2
-xst1 trim1 cs1 vss vss sg13_lv_nmos w=196u l=0.13u ng=78 m=2
+xcs1 emit trim1 cap_cmim w=6.872u l=6.872u m=2
+xst1 trim1 cs1 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=2
 xrtu1 bankbias trim1 vss rppd w=0.5u l=154u
 xrtd1 trim1 vss vss rppd w=0.5u l=54u
-xcs2 emit trim2 cap_cmim w=6.485u l=6.485u m=4
-xst2 trim2 cs2 vss vss sg13_lv_nmos w=196u l=0.13u ng=78 m=4
+xcs2 emit trim2 cap_cmim w=6.872u l=6.872u m=4
+xst2 trim2 cs2 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=4
 xrtu2 bankbias trim2 vss rppd w=0.5u l=154u
 xrtd2 trim2 vss vss rppd w=0.5u l=54u
-xcs3 emit trim3 cap_cmim w=6.485u l=6.485u m=8
-xst3 trim3 cs3 vss vss sg13_lv_nmos w=196u l=0.13u ng=78 m=8
+xcs3 emit trim3 cap_cmim w=6.872u l=6.872u m=8
+xst3 trim3 cs3 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=8
 xrtu3 bankbias trim3 vss rppd w=0.5u l=154u
 xrtd3 trim3 vss vss rppd w=0.5u l=54u
-xcs4 emit trim4 cap_cmim w=6.485u l=6.485u m=16
-xst4 trim4 cs4 vss vss sg13_lv_nmos w=196u l=0.13u ng=78 m=16 ; the off drain takes about 40 ns to return to 0.6 v through the 21 kohm bias
+xcs4 emit trim4 cap_cmim w=6.872u l=6.872u m=16
+xst4 trim4 cs4 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=16 ; an off drain returns to 0.6 v through the 21 kohm bias in about 50 ns
 xrtu4 bankbias trim4 vss rppd w=0.5u l=154u
 xrtd4 trim4 vss vss rppd w=0.5u l=54u
 
