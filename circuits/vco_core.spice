@@ -124,24 +124,24 @@ xrbdn4 bandn4 vss vss rppd w=0.5u l=54u
 
 * tail trim bank at the emitter node
 * the bank spans 31.2 to 32.8 ghz at twice the carrier at all three corners with four codes spare at either end, and the mim corners alone move the resonance by 4 % either way
-xcs0 emit trim0 cap_cmim w=6.872u l=6.872u m=1 ; 72 ff a unit, 26 ff more when on than off
-xst0 trim0 cs0 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=1 ; 2.9 ohm on for q 24 at 32 ghz and 16 at ss and 125 c, 132 ff off
+xcs0 emit trim0 cap_cmim w=7.38u l=7.38u m=1 ; 83 ff a unit, 28 ff more when on than off
+xst0 trim0 cs0 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=1 ; 2.7 ohm on for q 22 at 32 ghz and 15 at ss and 125 c, 144 ff off
 xrtu0 bankbias trim0 vss rppd w=0.5u l=154u ; as the band switch bias
 xrtd0 trim0 vss vss rppd w=0.5u l=54u
-xcs1 emit trim1 cap_cmim w=6.872u l=6.872u m=2
-xst1 trim1 cs1 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=2
+xcs1 emit trim1 cap_cmim w=7.38u l=7.38u m=2
+xst1 trim1 cs1 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=2
 xrtu1 bankbias trim1 vss rppd w=0.5u l=154u
 xrtd1 trim1 vss vss rppd w=0.5u l=54u
-xcs2 emit trim2 cap_cmim w=6.872u l=6.872u m=4
-xst2 trim2 cs2 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=4
+xcs2 emit trim2 cap_cmim w=7.38u l=7.38u m=4
+xst2 trim2 cs2 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=4
 xrtu2 bankbias trim2 vss rppd w=0.5u l=154u
 xrtd2 trim2 vss vss rppd w=0.5u l=54u
-xcs3 emit trim3 cap_cmim w=6.872u l=6.872u m=8
-xst3 trim3 cs3 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=8
+xcs3 emit trim3 cap_cmim w=7.38u l=7.38u m=8
+xst3 trim3 cs3 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=8
 xrtu3 bankbias trim3 vss rppd w=0.5u l=154u
 xrtd3 trim3 vss vss rppd w=0.5u l=54u
-xcs4 emit trim4 cap_cmim w=6.872u l=6.872u m=16
-xst4 trim4 cs4 vss vss sg13_lv_nmos w=220u l=0.13u ng=88 m=16 ; an off drain returns to 0.6 v through the 21 kohm bias in about 50 ns
+xcs4 emit trim4 cap_cmim w=7.38u l=7.38u m=16
+xst4 trim4 cs4 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=16 ; an off drain returns to 0.6 v through the 21 kohm bias in about 50 ns
 xrtu4 bankbias trim4 vss rppd w=0.5u l=154u
 xrtd4 trim4 vss vss rppd w=0.5u l=54u
 

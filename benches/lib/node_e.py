@@ -35,11 +35,15 @@ def columns(path):
 
 
 def resonance(frequencies, impedances):
-    """Frequency of the impedance peak, from a parabola through the largest sample and its neighbours."""
+    """Frequency of the impedance peak nearest twice the carrier, from a parabola through the largest sample and
+    its neighbours. Below the series resonance of the tail inductor with C_X the node is capacitive and its
+    impedance rises towards the sweep's start, so only an inner peak counts."""
     magnitudes = [abs(z) for z in impedances]
-    top = max(range(len(magnitudes)), key=magnitudes.__getitem__)
-    if top == 0 or top == len(magnitudes) - 1:
-        raise BenchError(f"the emitter node's impedance peaks at the sweep's end ({frequencies[top] / 1e9:.3g} GHz)")
+    peaks = [k for k in range(1, len(magnitudes) - 1) if magnitudes[k - 1] < magnitudes[k] >= magnitudes[k + 1]]
+    if not peaks:
+        raise BenchError(f"the emitter node's impedance has no peak between {frequencies[0] / 1e9:.3g} and "
+                         f"{frequencies[-1] / 1e9:.3g} GHz")
+    top = min(peaks, key=lambda k: abs(frequencies[k] - TWICE_CARRIER))
     y1, y2, y3 = magnitudes[top - 1:top + 2]
     shift = 0.5 * (y1 - y3) / (y1 - 2 * y2 + y3)
     return frequencies[top] + shift * (frequencies[top + 1] - frequencies[top])

@@ -44,9 +44,19 @@ close("Q above the peak", node_e.quality(frequencies, impedances, 32e9)[1],
       100 * (omega * capacitance + 1 / (omega * 50e-12)) / 2, 1e-3)
 close("|Z| above the peak", node_e.quality(frequencies, impedances, 32e9)[0],
       abs(1 / complex(0.01, omega * capacitance - 1 / (omega * 50e-12))), 1e-6)
+# the same node behind a tail inductor on C_X, capacitive and rising below the inductor's series resonance
+def branch_impedance(f):
+    w = 2 * math.pi * f
+    return 1 / (0.02 + 1j * w * 1.5e-12 + 1 / complex(0.3, w * 20e-12 - 1 / (w * 3e-12)))
+
+
+peak = max((20e9 + k * 1e6 for k in range(40001)), key=lambda f: abs(branch_impedance(f)))
+close("inner peak above a rising start", node_e.resonance(*node_e.columns(CASES / "tail_branch.txt")), peak, 1e-3)
+check("inner peak lies well above the sweep's start", peak > 25e9)
+
 fails("a frequency between points", lambda: node_e.quality(frequencies, impedances, 32.01e9), "inner point")
 fails("a frequency outside the sweep", lambda: node_e.quality(frequencies, impedances, 45e9), "inner point")
-fails("a peak beyond the sweep", lambda: node_e.resonance(*node_e.columns(CASES / "rlc_above.txt")), "sweep's end")
+fails("a peak beyond the sweep", lambda: node_e.resonance(*node_e.columns(CASES / "rlc_above.txt")), "no peak")
 fails("a negative conductance", lambda: node_e.quality(*node_e.columns(CASES / "rlc_negative.txt"), 32e9), "not positive")
 
 # files
