@@ -806,3 +806,28 @@ Filter-resistor fault patch out of date
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sign-off run of commit 367dfc0 ended SIGNOFF FAIL only because ``tests/faults/filter_resistor.patch`` no longer applied: a comment in ``circuits/loop_filter.spice`` had been put in lower case, which changed the patch's context. The patch was rebased on the present file, and in the sign-off run of commit 814ff26 the fault failed phase_margin as it must.
+
+
+Emitter node
+------------
+
+The figures in this section come from ``python3 benches/lib/node_e.py --corner CORNER`` (AC at the oscillator's DC operating point with the tail at I3, band 16, vctrl 0.6 V, schematic) and from scratch transients of ``benches/osc_trim.sp``, each with its commit or work tree. Q is f (dB/df) / 2G of the node's admittance at 32 GHz.
+
+Emitter node Q below 3 with the 43 pH tail inductor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 62dc3cb the resonance lay at code 19 (tt), 18 (slow) and 22 (fast), with Q 2.57, 1.88 and 3.32 there, 14.6, 12.3 and 16.2 ohm at 32 GHz, and a least Q over the codes of 2.28, 1.55 and 3.09. At code 0 at tt the node's conductance at 32 GHz was 41.0 mS. With the bank removed it was 39.9 mS, and with the tail inductor also lossless 26.1 mS, which is the pair's emitters at the operating point with the wire and tail loads. The inductor's series resistance gave the other 13.8 mS, because the 3 pF C_X cancels 1.66 of its 8.65 ohm at 32 GHz and leaves it a Q near 10. At slow the pair gave 23.8 mS and the inductor 18.1 mS, and at fast 26.5 and 10.8 mS. Against about 140 mS of susceptance at resonance the pair alone held Q near 5 and the inductor near 10, before the switches (Q near 5) were counted.
+
+The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 30 fF of change out of 83 fF, and the bank now has no fixed capacitor.
+
+C_X of 10 pF made the envelope squeg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first resize (commit 7d305b8 and the work tree of 23:24 UTC: 16.6 pH, C_X 10 pF, 72 fF units behind 220 um switches) gave Q 5.71 at tt, a least Q of 4.49 at slow and 6.79 at fast. C_X had been raised so that its reactance no longer ate the inductor's Q. The osc bench (``signoff sim signoff/nakar.toml osc --corner tt``) then stopped at band 13 with "frequency does not rise with vctrl", and its settle checks read -174 MHz after the start and up to -327 MHz after a window step. A transient of band 13 at code 16 and tt, with vctrl stepped from 0.45 to 0.6 V, showed the tank envelope swinging between 0.18 and 1.89 V with a period near 1.5 ns and no decay. Nodes E and T form one capacitance at envelope frequencies, 1.8 pF at E with the new bank plus C_X. With 3 pF the same run settled at 0.90 V within about 2 ns, 4 pF rang for about 3 ns and 5 pF still rang by 10 % after 5 ns. C_X is back at 3 pF and the inductor is 20.8 pH.
+
+Bank span on the 3 pF C_X
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 3 pF in series with the inductor, the branch's reactance falls faster with frequency than an inductor's, so a code moves the resonance about 0.6 times as far as the same step would with a large C_X, while a change of L_X moves it fully. With 72 fF units behind 220 um switches (work tree of 23:42 UTC) 32.8 GHz at slow and 31.2 GHz at fast lay 23.4 codes apart, and with 83 fF units behind 253 um switches 24.1 codes, because a larger unit behind a switch of the same Q adds off capacitance in proportion to its span. With 240 um switches, which still give Q 15 at slow, they lie 22.6 codes apart (work tree of 23:50 UTC, identical in circuit to commit 7a474af). L_X sets the centre, with 32.8 GHz at slow on code 4.1 and 31.2 GHz at fast on code 26.7, so four codes are spare at either end. This leaves 32 GHz at tt on code 12.7 rather than near 16, because fast needs about 14 codes above that point and slow about 8.5 below it.
+
+The node's impedance at its resonance is now lower than before (10.8 ohm at tt against 14.6), because its conductance is larger with the smaller inductor, while its Q is higher. It is not mended, since the inductor's Q of 11.9, the 3 pF C_X and the pair's emitter conductance bound both figures together.
