@@ -818,7 +818,7 @@ Emitter node Q below 3 with the 43 pH tail inductor
 
 On commit 62dc3cb the resonance lay at code 19 (tt), 18 (slow) and 22 (fast), with Q 2.57, 1.88 and 3.32 there, 14.6, 12.3 and 16.2 ohm at 32 GHz, and a least Q over the codes of 2.28, 1.55 and 3.09. At code 0 at tt the node's conductance at 32 GHz was 41.0 mS. With the bank removed it was 39.9 mS, and with the tail inductor also lossless 26.1 mS, which is the pair's emitters at the operating point with the wire and tail loads. The inductor's series resistance gave the other 13.8 mS, because the 3 pF C_X cancels 1.66 of its 8.65 ohm at 32 GHz and leaves it a Q near 10. At slow the pair gave 23.8 mS and the inductor 18.1 mS, and at fast 26.5 and 10.8 mS. Against about 140 mS of susceptance at resonance the pair alone held Q near 5 and the inductor near 10, before the switches (Q near 5) were counted.
 
-The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 30 fF of change out of 83 fF, and the bank now has no fixed capacitor.
+The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 31 fF of change out of 82 fF (AC of one unit and switch alone at tt, Q 22.2 on, 15.0 at slow), and the bank now has no fixed capacitor.
 
 C_X of 10 pF made the envelope squeg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -831,3 +831,8 @@ Bank span on the 3 pF C_X
 With 3 pF in series with the inductor, the branch's reactance falls faster with frequency than an inductor's, so a code moves the resonance about 0.6 times as far as the same step would with a large C_X, while a change of L_X moves it fully. With 72 fF units behind 220 um switches (work tree of 23:42 UTC) 32.8 GHz at slow and 31.2 GHz at fast lay 23.4 codes apart, and with 83 fF units behind 253 um switches 24.1 codes, because a larger unit behind a switch of the same Q adds off capacitance in proportion to its span. With 240 um switches, which still give Q 15 at slow, they lie 22.6 codes apart (work tree of 23:50 UTC, identical in circuit to commit 7a474af). L_X sets the centre, with 32.8 GHz at slow on code 4.1 and 31.2 GHz at fast on code 26.7, so four codes are spare at either end. This leaves 32 GHz at tt on code 12.7 rather than near 16, because fast needs about 14 codes above that point and slow about 8.5 below it.
 
 The node's impedance at its resonance is now lower than before (10.8 ohm at tt against 14.6), because its conductance is larger with the smaller inductor, while its Q is higher. It is not mended, since the inductor's Q of 11.9, the 3 pF C_X and the pair's emitter conductance bound both figures together.
+
+Slow recovery of the trim switches' drains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An off drain of bit 4 now carries 16 units of 144 fF of switch and 83 fF of MIM, about 3.6 pF behind the 21 kohm bias, so it returns to 0.6 V with a time constant near 76 ns against about 4 ns before. The logic's 512 ns between decisions covers this, but a bench that reads within nanoseconds of a code change reads a bank whose off drains are still near 0 V. A scratch transient at tt (band 20, vctrl 0.659 V, work tree of 00:16 UTC identical in circuit to commit 93b2223, 1 ps step) stepped the codes 4, 8, 12, 16, 20 and 24 in turn, each read at I1 and at I2 after 3 ns of settling, and gave f(I2) - f(I1) of +0.40, +5.49, +16.23, +60.97, +27.56 and +27.39 MHz, positive at every code and not monotonic, while the AC resonance lies at code 13. These readings fall inside the drains' recovery and the tail's ringing, so they show neither the rule's zero nor its one-code signal. The drain bias keeps its 21 kohm, and no precharge of the trim drains was tried.
