@@ -836,3 +836,8 @@ Slow recovery of the trim switches' drains
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An off drain of bit 4 now carries 16 units of 144 fF of switch and 83 fF of MIM, about 3.6 pF behind the 21 kohm bias, so it returns to 0.6 V with a time constant near 76 ns against about 4 ns before. The logic's 512 ns between decisions covers this, but a bench that reads within nanoseconds of a code change reads a bank whose off drains are still near 0 V. A scratch transient at tt (band 20, vctrl 0.659 V, work tree of 00:16 UTC identical in circuit to commit 93b2223, 1 ps step) stepped the codes 4, 8, 12, 16, 20 and 24 in turn, each read at I1 and at I2 after 3 ns of settling, and gave f(I2) - f(I1) of +0.40, +5.49, +16.23, +60.97, +27.56 and +27.39 MHz, positive at every code and not monotonic, while the AC resonance lies at code 13. These readings fall inside the drains' recovery and the tail's ringing, so they show neither the rule's zero nor its one-code signal. The drain bias keeps its 21 kohm, and no precharge of the trim drains was tried.
+
+Osc bench stopped at fast with the resized node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. It is not mended.
