@@ -123,7 +123,7 @@ xrbun4 bankbias bandn4 vss rppd w=0.5u l=154u
 xrbdn4 bandn4 vss vss rppd w=0.5u l=54u
 
 * tail trim bank at the emitter node
-* the bank spans 31.2 to 32.8 ghz at twice the carrier at all three corners with four codes spare at either end, and the mim corners alone move the resonance by 4 % either way
+* 32 ghz lies on code 4 at slow, 11 at tt and 22 at fast, and 32.8 ghz at slow and 31.2 ghz at fast sit on the end codes, because the corners move the resonance by 6.5 %
 xcs0 emit trim0 cap_cmim w=7.38u l=7.38u m=1 ; 83 ff a unit, 31 ff more when on than off
 xst0 trim0 cs0 vss vss sg13_lv_nmos w=240u l=0.13u ng=96 m=1 ; 2.7 ohm on for q 22 at 32 ghz and 15 at ss and 125 c, 144 ff off
 xrtu0 bankbias trim0 vss rppd w=0.5u l=154u ; as the band switch bias
