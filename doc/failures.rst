@@ -840,4 +840,70 @@ An off drain of bit 4 now carries 16 units of 144 fF of switch and 83 fF of MIM,
 Osc bench stopped at fast with the resized node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. It is not mended.
+On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. The cause was squegging in the upper bands, described next.
+
+Envelope squegging in the upper bands at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch transient at fast of the bench's own deck and sources (band 8 at 0.85 and then 0.35 V, then band 24 through the stair, code 16, I3, work tree of 00:50 UTC identical in circuit to commit 0ea2cc8, schematic) showed band 8 squegging without decay for 10 ns. The tank's differential amplitude swung between 0.87 and 1.8 V with a period near 1 ns, and the frequency read within a quarter of a nanosecond moved by up to 300 MHz. Band 24 on its own settled at 1.13 V within about 2 ns and rose monotonically from 16.12 to 16.52 GHz. In the bench, band 24 is entered from band 8 as bit 4 turns on, so its first reads fell inside the recovery from squegging, and the same squegging scattered the gains of bands 0 to 18 (707 to 1387 MHz/V). With the larger bank the node is mostly capacitive at twice the carrier in the upper bands, which likely drives the pair deeper into class C there.
+
+The candidates were tried in scratch transients at fast (band 8 at 0.35 V for 6 ns, then band 0 at 0.35 and 0.85 V for 6 ns each, code 16, I3, schematic, work tree of 00:55 to 01:10 UTC). A candidate that cut the loop gain was also run at slow (band 17 at I3 for 1.6 ns, then I1 at 0.45 V for 6 ns), where the present circuit holds 0.15 V at I1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Fast, band 8 and band 0
+     - Slow, I1
+   * - base coupling 4.0 by 4.0 um (about 26 fF)
+     - band 8 settled, band 0 squegged between 1.13 and 1.81 V
+     - not run
+   * - C_X 1.8 pF with 26.3 pH
+     - band 8 settled, band 0 squegged between 1.23 and 1.72 V
+     - not run
+   * - base coupling 3.5 by 3.5 um (about 20 fF)
+     - both settled within about 1.5 ns
+     - the tank died out
+   * - 26 fF coupling with C_X 1.8 pF and 26.3 pH
+     - both settled within about 2 ns
+     - the tank died out
+   * - rppd of 50 ohm and 20 pF in series from T to ground
+     - both squegged, with a period near 2 ns
+     - not run
+   * - the same with 100 ohm
+     - band 8 settled, band 0 squegged
+     - not run
+   * - base divider ten times stiffer
+     - both squegged
+     - not run
+   * - C_X 1.2 pF with 33.1 pH
+     - both settled within about 2.5 ns, band 0 at 1.41 V
+     - not run
+
+Every change to the base coupling that stopped the squegging also stopped the slow corner at I1, so the coupling stays at 33 fF. C_X is now 1.2 pF, which lowers the capacitance on the E and T nodes that the tail current must discharge while the pair is cut off. The tail inductor is 30.9 pH with 0.506 ohm for the same Q of 11.9, to keep the branch's reactance and to centre the resonance (commit 3707989). ``python3 benches/lib/node_e.py --corner CORNER`` on that commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code for 32 GHz
+     - Q there
+     - Least Q over the codes
+     - Resonance at code 0 and 31
+   * - tt
+     - 11
+     - 6.49
+     - 6.31
+     - 33.86 and 29.97 GHz
+   * - slow
+     - 4
+     - 5.27
+     - 4.82
+     - 32.82 and 28.97 GHz
+   * - fast
+     - 22
+     - 7.85
+     - 7.80
+     - 35.01 and 31.21 GHz
+
+The corners move the resonance by about 6.5 % at one code, so 32.8 GHz at slow and 31.2 GHz at fast now sit on the end codes, with none spare. The switches are unchanged, and their Q at slow was not rerun.
