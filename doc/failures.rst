@@ -907,3 +907,35 @@ Every change to the base coupling that stopped the squegging also stopped the sl
      - 35.01 and 31.21 GHz
 
 The corners move the resonance by about 6.5 % at one code, so 32.8 GHz at slow and 31.2 GHz at fast now sit on the end codes, with none spare. The switches are unchanged, and their Q at slow was not rerun.
+
+On commit 3707989, ``signoff sim signoff/nakar.toml osc --corner CORNER`` (schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - fast
+     - slow
+   * - range_low
+     - 14.79 GHz
+     - 15.532 GHz
+     - 14.121 GHz
+   * - range_high
+     - 18.627 GHz
+     - 19.321 GHz
+     - 17.935 GHz
+   * - band_overlap
+     - 194.6 %
+     - 213.7 %
+     - 163.7 %
+   * - osc_device_limits
+     - 0.1833 V
+     - 0.1348 V
+     - 0.2339 V
+   * - trim_divide_ratio
+     - 32
+     - 32
+     - 32
+
+At fast every band now rises with vctrl, and the settle checks read at most 12.6 MHz after a window step, 53 MHz after a band bit turned on (bit 3) and 47 MHz after a tail step, against 9.6, 25.5 and 13.7 MHz at tt. The lowest frequency at fast has 68 MHz of margin to the specification's 15.6 GHz. At slow the tank holds 0.19 V at I1 as before, and the buffer 35 mV a side at 15.45 GHz.
