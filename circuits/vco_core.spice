@@ -90,7 +90,7 @@ xgpinvn gateprebar gate_pre vss vss sg13_lv_nmos w=0.5u l=0.13u
 xgpinvp gateprebar gate_pre vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * fixed tank capacitance
-xcfix colp coln cap_cmim w=4.22u l=4.22u ; centres band 16 at 16 ghz at typical
+xcfix colp coln cap_cmim w=4.42u l=4.42u ; about 0.5 % lower than band 16 at 16 ghz at typical, so that 15.6 ghz holds inside the re-centring thresholds at fast and 125 c
 
 * switch drain bias
 xrbank vdda bankbias vss rppd w=4u l=7u ; 500 ohm

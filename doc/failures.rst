@@ -741,7 +741,7 @@ Phase-noise estimate without an operating point at slow
 At slow on the tree of 06:37 UTC the held-bias .noise run of the phase-noise estimate found no operating point at its eighth bias point after gmin stepping, so the bench exited with an error after the model had printed its loop and cold-start figures, and no slow figure was judged. The estimate is the trim part's, and the finding went to its owner.
 
 Loop bench at fast, the pump's bias in the ten-cycle run
--------------------------------------------------------
+--------------------------------------------------------
 
 lock_correction missed at fast (2.495) because the pump gave 0.9 to 1.0 mA in the ten-cycle run with code 4, against 477 uA in the pump's own DC deck at the same corner. A copy of the fast run folder with current sense sources on the pump, comparator and oscillator vctrl pins showed the pump's gate nodes at 0.641 V (up) and 0.479 V (down) from the first time point, while the deck's own driven solution and a DC run of the pump alone put them at 0.726 and 0.401 V. The transient's .ic held the bandgap core at the value from the bias deck, 5 mV off this deck's own point, and the pump bias moved with it for the whole run. With that .ic removed (the regulator starts from the nodeset of the deck's own driven solution), the first pulse delivered 51.9 fC for 103 ps of error, 504 uA. The ten-cycle, probe and settling decks now start that way; the loop bench has not been rerun at fast since.
 
@@ -811,7 +811,7 @@ Held bias point without an operating point at slow
 After the bandgap change the model bench at slow stopped in the held-bias .noise run of the phase-noise estimate. One of the ten held points of the cycle (tank sides at 2.768 and 2.215 V, base-emitter 0.89 V on one side) found no operating point after gmin and source stepping, and holding the pair's thermal nodes or raising the iteration limits did not help, while the same point moved 3 % of the way to either neighbour converged. The held points now run together first, and when one fails, each runs alone and a failing one is moved 3 % (then 10 %) of the way to the next point of the cycle, with a comment line in the bench's output. A point that fails at every share still stops the bench.
 
 Calibration failure in the model's cold start at slow and fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the sign-off run of commit 367dfc0 (model, on block figures from the schematic) every cold start at slow and fast ends with the calibration failure flagged, and C_S stays at code 16, while at tt the trim ends on code 21. The model's tail table, read from the model bench's own oscillator runs at I1 and I2, gives f(I2) - f(I1) of one sign over the codes at those corners, so the search never sees the sign change and the logic closes the loop with the last good code, as it is designed to. cold_start is still met (29.3 and 35.3 us). The cause has not been looked into. The model's tail table and osc_trim disagree at slow, where osc_trim's search does find a sign change and ends on code 10, and the model's I1 and I2 readings were seen still moving by 2 to 6 MHz at the end of their settle on an earlier tree (Tail table's I1 reading not settled, above). It is not mended and stands in ``signoff/pending`` as trim_calibration_corners.
 
@@ -865,7 +865,7 @@ The goal is about 1 mV at every corner and crossing. Trips are for the up and do
 6. The pair's pmos at 1.8 um: 0.77 at ff_hot_low and at slow_mos_fast_passives (23:58 UTC), and the figures of the table below once xc1b floats in idle.
 
 Figures of the committed comparator
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Runs of ``bash benches/crossings.sh cmp_tb CORNER`` on the circuits of commit a7b7fc5 (tt and ss_cold) and 22639a6 (the others, which changed only the deck's comments), between 00:20 and 00:50 UTC, schematic. The noise is an estimate from .noise on the auto-zero state, and the one-code signal that the trim needs is four times trim_error_mv.
 
@@ -900,7 +900,7 @@ On commit 62dc3cb the resonance lay at code 19 (tt), 18 (slow) and 22 (fast), wi
 The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 31 fF of change out of 82 fF (AC of one unit and switch alone at tt, Q 22.2 on, 15.0 at slow), and the bank now has no fixed capacitor.
 
 C_X of 10 pF made the envelope squeg
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first resize (commit 7d305b8 and the work tree of 23:24 UTC: 16.6 pH, C_X 10 pF, 72 fF units behind 220 um switches) gave Q 5.71 at tt, a least Q of 4.49 at slow and 6.79 at fast. C_X had been raised so that its reactance no longer ate the inductor's Q. The osc bench (``signoff sim signoff/nakar.toml osc --corner tt``) then stopped at band 13 with "frequency does not rise with vctrl", and its settle checks read -174 MHz after the start and up to -327 MHz after a window step. A transient of band 13 at code 16 and tt, with vctrl stepped from 0.45 to 0.6 V, showed the tank envelope swinging between 0.18 and 1.89 V with a period near 1.5 ns and no decay. Nodes E and T form one capacitance at envelope frequencies, 1.8 pF at E with the new bank plus C_X. With 3 pF the same run settled at 0.90 V within about 2 ns, 4 pF rang for about 3 ns and 5 pF still rang by 10 % after 5 ns. C_X is back at 3 pF and the inductor is 20.8 pH.
 
@@ -922,7 +922,7 @@ Osc bench stopped at fast with the resized node
 On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. The cause was squegging in the upper bands, described next.
 
 Envelope squegging in the upper bands at fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A scratch transient at fast of the bench's own deck and sources (band 8 at 0.85 and then 0.35 V, then band 24 through the stair, code 16, I3, work tree of 00:50 UTC identical in circuit to commit 0ea2cc8, schematic) showed band 8 squegging without decay for 10 ns. The tank's differential amplitude swung between 0.87 and 1.8 V with a period near 1 ns, and the frequency read within a quarter of a nanosecond moved by up to 300 MHz. Band 24 on its own settled at 1.13 V within about 2 ns and rose monotonically from 16.12 to 16.52 GHz. In the bench, band 24 is entered from band 8 as bit 4 turns on, so its first reads fell inside the recovery from squegging, and the same squegging scattered the gains of bands 0 to 18 (707 to 1387 MHz/V). With the larger bank the node is mostly capacitive at twice the carrier in the upper bands, which likely drives the pair deeper into class C there.
 
