@@ -50,11 +50,11 @@ VCTRL_LOAD = 0.35e-12
 
 # a mismatch sample locks its phase-domain oscillator at the nominal design's gains and load at the corner, so it
 # skips the oscillator run (about a sixth of a run's time); the values are the nominal runs' of the work tree of
-# 2026-12-22 23:00 UTC, and the nominal run stops when its own differ by more than GAIN_MATCH
+# 2026-12-23 02:10 UTC, and the nominal run stops when its own differ by more than GAIN_MATCH
 SAMPLE_OSCILLATOR = {
-    "tt": {"kvco": (853.9e6, 918.1e6), "load": 400.3e-15},
-    "slow": {"kvco": (1007e6, 693.6e6), "load": 404.3e-15},
-    "fast": {"kvco": (1039e6, 1292e6), "load": 372.6e-15},
+    "tt": {"kvco": (849.6e6, 892.9e6), "load": 435.3e-15},
+    "slow": {"kvco": (984.1e6, 659.6e6), "load": 364.7e-15},
+    "fast": {"kvco": (856.6e6, 1214e6), "load": 364.3e-15},
 }
 GAIN_MATCH = 0.1
 
