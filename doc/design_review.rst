@@ -197,3 +197,96 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - noted
      - A start-up branch in the LDO, no gate capacitor to vddh, and a 20 kohm bandgap filter.
      - ``benches/ldo_start.sp`` gives 2.19, 2.20 and 2.13 us at tt, slow and fast and 1.93 to 2.18 us at the four crossings (work tree of 05:29 UTC on commit 66fd5ed). The model bench adds any excess over the bias wait to cold_lock_us. In the sign-off run of commit 271c30f vdda sat at 2.607 V for one mismatch sample at slow and the pump bench stopped. The kit draws HBT area mismatch per instance, and the bandgap's one-emitter side was one device, so vdda spread by 63 mV (one sigma). That side is now four devices (33 mV), and in the sign-off run of commit 367dfc0 every sample ran.
+
+Calibrating loop
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The C_S switches have a Q near 5 at 32 GHz, so node E's Q is 1.6 to 2.5 and its impedance 11 to 16 ohm over the codes. One code moves the tail filter's effect by 0.1 to 0.2 dB, and L_X was chosen to centre a displaced zero rather than the resonance.
+     - the technique has no effect
+     - An AC run of node E at the operating point over all 32 codes gives the resonance code, the impedance and the Q at 32 GHz. The switches are sized for a Q of 15 at ss, 125 C and 1.14 V, the bank holds the span that the corners need, and L_X is sized from the AC resonance.
+     - ``benches/lib/node_e.py`` and ``benches/node_e_ac.sp``, printed by osc_trim (resonance_code, node_q, node_ohm, node_q_least) and judged by the project row node_q. The bank is 83 fF units behind 240 um switches, L_X 30.9 pH and C_X 1.2 pF: the AC run gives the 32 GHz resonance at codes 11, 4 and 22 with Q 6.49, 5.27 and 7.85 there and a least Q of 6.31, 4.82 and 7.80 over the codes at tt, slow and fast (schematic, work tree of 2026-12-23 01:30 UTC, band 16, vctrl 0.6 V). The first cut gave Q 2.57, 1.88 and 3.32. The smaller C_X, needed against squegging at fast, leaves no spare code at either end: 32.8 GHz at slow and 31.2 GHz at fast fall on codes 0 and 31. The rule's zero is not yet within two codes of the resonance (R2, P4)
+   * - R2
+     - The trim bench read f(I2) - f(I1) 2.2 ns after each tail step, while the base bias and the pair's self-heating still moved, and the time-step error did not cancel between readings.
+     - row unmeasurable
+     - Each reading is a stepped and a held run from one shared start at a fixed 1 ps step, read 15 ns after the step as the slope of their phase difference (``nakar_measure slope``), at the AC resonance code and two codes either side. The logic's search is replayed on that table where it is monotonic, and a 0.5 ps pair runs at tt.
+     - The slope reading's unit tests (tones with known steps of either sign, unequal steps, a missing file, a garbled line and too few crossings) in ``make test``. osc_trim at every corner: on the core of this tree the five-code table keeps one sign at every corner, so trim_rule stands in ``signoff/pending`` (Design failures, Trim reading from stepped and held pairs).
+   * - R3
+     - One code moves vctrl by 4.5 mV at tt and 0.85 mV at slow, while the comparator erred by 5 to 10 mV in trim mode at ss_cold, and the logic bench's comparator had 0.34 mV of offset.
+     - calibration fails at slow and cold
+     - The comparator's second stage opens at the falling clock edge after sample, a trim-only hold capacitor brings the trim's hold to 0.29 pF, and wider plate and auto-zero switches serve ss at 1.14 V. The logic bench takes the measured error and the one-code signal of each corner from one table.
+     - ``benches/blocks/cmp_tb.sp``: trim_error_mv 0.77, 0.74 and 0.64 mV at tt, slow and fast and 0.61 to 0.87 mV at the four crossings (schematic). Logic bench cases comparator_tt, comparator_slow and comparator_fast, each with either sign of offset, from ``tests/cases/logic/corners.txt``. The one-code signal is at least four times that error only where osc_trim reads one, which no corner does yet. The window mode resolves 2.8 to 6.1 mV and not 10 mV at ss_cold (cmp_window_resolution in ``signoff/pending``).
+   * - R4
+     - The varactor gate bias (1 Mohm and 10 pF filters) sets the phase noise at 100 kHz at every code, about 15 dB above the tank's own estimate, so the tail trim moves the total by 0.009 dB and trim_rule would pass at any code.
+     - row cannot fail
+     - Each gate filter is 2 Mohm of rhigh with 100 pF of MIM. 10 Mohm left the top group up to 3 mV below its tap at fast through the gate's leakage.
+     - Estimate from impulse sensitivity and .noise at tt, band 19 (schematic, work tree of 2026-12-23 00:30 UTC): the gate-bias share lies 6.6 to 11.6 dB below the tank's white share at codes 0, 16 and 31 and vctrl 0.45 and 0.6 V. osc_trim prints the spread over the codes with and without the bias source in ``make trim-full``. Slow and fast were not run.
+   * - R5
+     - The model's tail table was read 0.9 to 1.6 ns after the tail step at 0.6 V only, so the trim kept one sign at slow and fast.
+     - calibration fails in the model
+     - The model bench reads a stepped and a held pair at two codes either side of the AC resonance and at 0.35 and 0.85 V, and the model interpolates the step in code and vctrl.
+     - Model unit tests on a known step table, a decision outside the table and garbled files. Project row calibration (model.cal_failures): not met, 3, 3 and 2 failed references at tt, slow and fast, because the step keeps one sign over the codes read (``signoff/pending``).
+   * - R6
+     - The pump bench drives the feedback net without tspc_div8's load and at the top band's pump code, while the 16 GHz lock bands use codes 3 and 4. The static error at slow moves from -11.3 to -19.5 ps with both.
+     - misses static_phase_error
+     - Load the feedback net as the top level does, buffer tspc_div8, read the error at the lock bands' pump code.
+     - Not built. It is repaired with the drawn core, when the pump bench is rebuilt on the extracted oscillator.
+   * - R7
+     - pump_settled is judged on the nominal runs only, and two slow samples drift by 3.02 and 3.33 ps against 3.
+     - a validity check skipped
+     - Judge pump_settled on every sample.
+     - Not built. It is repaired with the drawn core, together with R6.
+   * - R8
+     - cold_start was met at slow and fast while the calibration failed at all three references.
+     - a met row that is unmet
+     - A cold start whose calibration fails prints no cold_lock_us, and cal_failures counts the references that failed.
+     - Model bench at every corner. No corner calibrates yet, so cold_start and calibration stand in ``signoff/pending``.
+   * - R9
+     - The sign-off costs 276 CPU-minutes, so a 2-core machine needs at least 138 minutes against CI's 120, and two benches allowed 30 and 40 minutes.
+     - CI cannot land on 2 cores
+     - Pump samples lock at the nominal design's oscillator gains, the loop bench runs its ten-cycle run first, the osc sweep runs at the default reltol with shorter waits after a bit turns off, every bench's minutes key is 25 or less, and osc_trim stops after a failed search.
+     - @R9@
+   * - R10
+     - The regulator benches load vdda with 100 ohm, which damps its output. With current sinks the output impedance peaks at 26.3 ohm at 33.5 MHz at slow.
+     - costs settling margin
+     - Load vdda with current sinks of the blocks' currents in every regulator bench.
+     - Not built. It is repaired with the supply-ripple study.
+   * - R11
+     - Datasheet tables came from uncommitted work trees, and the datasheet holds the run history.
+     - figures no run reproduces
+     - Regenerate every table from one clean-clone sign-off run named by commit, and move the history to the failure log.
+     - Not done. It is repaired when the datasheet is regenerated on the drawn core.
+   * - P1
+     - A 100 pF gate filter precharged by the tail's 0.1 us pulse settles too slowly, and the pulse after each tsel change then moves every gate by 3 to 6 mV between the comparator's two samples.
+     - blocks calibration
+     - Each gate filter has its own precharge switch on the new pin gate_pre, driven from a follower of its tap, and the logic asserts gate_pre in the bias wait only.
+     - ``benches/blocks/vco_gate_settle.sp`` at tt, slow and fast: the taps lie within 0.37 mV of their final values at the end of a 2.5 us wait and move by at most 0.002 mV when tsel and pre step (schematic). The logic bench checks gate_pre high in the bias wait only, and the reset test finds it known after reset.
+   * - P2
+     - The paired reading costs about 42,000 points a code, so five codes, the Richardson pair and the noise sweep come to 30 to 65 CPU-minutes a corner.
+     - breaks CI time
+     - Five codes, the half-step pair at tt only, and the noise sweep only after a search that passes (``make trim-full`` for the record).
+     - @P2@
+   * - P3
+     - At slow L_X's Q falls to about 8.7 and the switches' channel resistance doubles, so switches sized for Q 15 at 27 C leave node E at 4.2 to 4.9.
+     - the filter buys little at slow
+     - Size the switches for a Q of 15 at ss, 125 C and 1.14 V.
+     - A unit and its switch alone: Q 22.2 at tt and 15.0 at ss, 125 C and 1.14 V (schematic, work tree of 2026-12-22 23:40 UTC). The node's least Q at slow is 4.82 (R1)
+   * - P4
+     - The one-code signal can grow only about five times, while the comparator erred by 5 to 10 mV at ss_cold, and a smaller varactor share of the swing would cut Kvco.
+     - calibration fails at slow and cold
+     - A comparator error of about 1 mV everywhere, and the varactors' conversion cut by a symmetric gate bias.
+     - The comparator's trim error is 0.61 to 0.87 mV at every corner and crossing (R3). The symmetric bias is not met: the lowest group sits below its C-V knee over the whole window, and its knee needs about 1.1 V on the gate against the 0.8 V held at -40 C (Design failures, Varactor gate bias, fifth round).
+   * - P5
+     - A restart set the search's step back to 8, so the worst sequence that the limits allow took about 52 us against 40.
+     - misses cold_start
+     - A restart keeps twice the step still to come, between 1 and 8, and the lock windows start when the tail returns to I3.
+     - Logic bench case worst_sequence_487_5: three discarded readings and two restarts lock at 39.68 us at 487.5 MHz.
