@@ -119,6 +119,9 @@ These are the ports of ``circuits/nakar.spice``. Every control input is a logic 
    * - tail_pre
      - input
      - high precharges the tail reference filter, must be low in lock
+   * - gate_pre
+     - input
+     - high precharges the three varactor gate filters from followers of their taps, must be low in lock
    * - pfd_en
      - input
      - low holds the PFD in reset
@@ -176,6 +179,9 @@ nakar_ctrl (``rtl/nakar_ctrl.sv`` with ``rtl/nakar_spi.sv`` and ``rtl/nakar_fbco
    * - tail_pre
      - output
      - asserted during the bias wait and for 13 clk cycles after every change of tsel
+   * - gate_pre
+     - output
+     - asserted during the bias wait only, including the wait after a restart through the register port
    * - cmp_sample, cmp_sel[1:0]
      - output
      - comparator sample and mode
@@ -297,34 +303,25 @@ ICP_TABLE holds one 3-bit pump code for each band, band 31 first. It is generate
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
 
-After reset the tail is at I3 with tail_pre asserted, and vctrl is held at mid window. The steps and their durations at the 487.5 MHz reference below come from the cold_487_5 case of the logic bench on the C++ loop model (run before 00:05 UTC, when ICP_TABLE held code 3 in every band). They are model figures, on the first cut's oscillator tables described under Logic bench.
+After reset the tail is at I3 with tail_pre and gate_pre asserted, and vctrl is held at mid window.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Action
-     - Time at 487.5 MHz (us)
    * - bias wait
-     - 388 clk cycles with tail_pre asserted (3.03 us at 128.125 MHz)
-     - 3.2
+     - 388 clk cycles with tail_pre and gate_pre asserted (3.03 us at 128.125 MHz)
    * - band search
      - five windows of 256 cycles, each after 16 cycles of settling, with vctrl held
-     - 11.2
    * - acquisition
      - loop closed, 100 cycles, then a window test
-     - 0.9
    * - tail trim
-     - tail to I1, five readings, one search restart after a band step in this run
-     - 8.9
+     - tail to I1, five readings, with a search restart after any band step
    * - hand-over
-     - I3 restored, 100 cycles, window test, two lock windows
-     - 5.2
-   * - total
-     -
-     - 29.4
+     - I3 restored, lock windows started at once while the final window test runs, two good windows
 
-The regulator starts within the bias wait (2.13 to 2.20 us at the three corners, see Regulator), so it adds nothing. The model bench repeats the cold start with the blocks characterised at the corner. At tt (``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree, model) it locks in 29.30, 28.56 and 30.52 us at 487.5, 500 and 512.5 MHz, in bands 23, 18 and 15, each with C_S code 21 and no calibration failure. A reading with its window tests takes about 1.5 us. The worst sequence that the retry limits allow (two restarts after the fourth decision and three retries, with their band steps) adds about 20 us and would exceed the specification's 40 us. No case of the logic bench reaches it.
+On the logic bench (C++ loop model) the cold start at 487.5 MHz locks in 30.96 us, about 1.1 us sooner than with lock windows that waited for the final re-centring (32.10 us). The regulator starts within the bias wait (2.13 to 2.20 us at the three corners, see Regulator), so it adds nothing. The worst sequence that the retry limits allow (three discarded readings and two restarts, case worst_sequence_487_5) locks at 39.68 us, within the specification's 40 us. The model bench's cold starts on the present circuits come from the sign-off run (see Run cost).
 
 .. figure:: lock.png
 
@@ -347,92 +344,66 @@ Tail trim
 
 A reading is taken at I1 with cmp_sel = 00 and cmp_sample high for four cycles. cmp_sample then falls, tsel steps to I2, and after the trim settling time the decision is read. out = 1 means vctrl rose, so f(I2) < f(I1), the tail resonance lies above twice the carrier and C_S must grow. The search starts at code 16 and steps by 8, 4, 2 and 1 toward the decided sign, saturating at 0 and 31. The fifth reading keeps the last code if it says grow and takes the code below otherwise, which gives the result of a 5-bit successive approximation. The signed cs_offset is then added, saturating at 0 and 31.
 
-A reading whose window test at I2 fails is discarded, and the band steps by one away from the crossed threshold before the reading is repeated at I1. Any band step after the first decision restarts the search from the current code with steps of 8, 4, 2 and 1, because the zero of f(I2) - f(I1) follows vctrl. Three retries and two restarts are allowed.
+A reading whose window test at I2 fails is discarded, and the band steps by one away from the crossed threshold before the reading is repeated at I1. Any band step after the first decision restarts the search from the current code, because the zero of f(I2) - f(I1) follows vctrl. The restarted search begins with twice the step that was still to come, held between 1 and 8, so a late restart does not throw away the resolution already reached. Three retries and two restarts are allowed.
 
 cal_fail is flagged, C_S returns to the last good code and the loop is still closed when the retries or restarts run out, when re-centring fails, when the readings never change sign, or when a reading at code 31 says grow or one at code 0 says shrink. The last good code is the result of the last successful trim, or cs_default before any.
 
 Lock detection
 ~~~~~~~~~~~~~~
 
-After the hand-over, windows of 256 cycles run back to back. Lock is asserted after lock_windows (2) windows in a row with a count within one of 128. Because the windows are contiguous, the sum of the count errors since lock equals the fb8 phase, which stays within about one count in lock and grows with any average frequency error. Loss of lock is declared after loss_windows (2) windows in a row with that sum beyond loss_tolerance (2 counts), which also catches a loop railed less than one count off. A relock restarts the sequence at the band search, with the trim, and counts in the relocks register. While any override is enabled, a loss only returns the detector to its wait.
+Windows of 256 cycles run back to back from the moment the tail returns to I3, so they overlap the final re-centring. When that re-centring steps the band, the windows start again after the acquisition wait. Lock is asserted after lock_windows (2) windows in a row with a count within one of 128. Because the windows are contiguous, the sum of the count errors since lock equals the fb8 phase, which stays within about one count in lock and grows with any average frequency error. Loss of lock is declared after loss_windows (2) windows in a row with that sum beyond loss_tolerance (2 counts), which also catches a loop railed less than one count off. A relock restarts the sequence at the band search, with the trim, and counts in the relocks register. While any override is enabled, a loss only returns the detector to its wait.
 
 Logic bench
 ~~~~~~~~~~~
 
 ``make -s logic-bench`` builds the Verilated logic into the C++ loop model and runs ``tb/logic_bench.cpp`` on a parameter file that ``tests/cases/logic/make_params.py`` writes at build time. Its bank and tail tables are the first cut's tt figures (the osc bench of commit ff454ba with 534 MHz/V near 16 GHz, and the f(I) sweep at 5, 6 and 16 legs, whose f(I2) - f(I1) crosses zero at code 21.62), and its pump codes are read from ICP_TABLE. The bench then runs the reset test in Icarus, after checking that the same test counts an output that is forced unknown. Every case also checks, every 20 ns, that hold and pfd_en are complementary, that the comparator is idle with vctrl held and in lock, that tail_pre stays high for 90 to 140 ns after every change of tsel, that the codes stay put in lock, and that vctrl lies within the thresholds (10 mV allowed for settling) whenever cmp_sample is high.
 
-.. list-table:: Logic bench, ``signoff sim signoff/nakar.toml logic``, uncommitted work tree of 2026-12-22, before 00:05 UTC, ICP_TABLE at code 3 in every band (model)
+The bench holds 27 cases, among them the cases below.
+
+.. list-table:: Logic bench cases
    :header-rows: 1
 
    * - Case
      - Condition
-     - Result
    * - cold_487_5, cold_500, cold_512_5
      - cold start at each reference
-     - lock at 29.38, 28.64 and 26.68 us in bands 22, 18 and 14, C_S 21 against a zero at 21.62
+   * - worst_sequence_487_5
+     - three discarded readings and two restarts at 487.5 MHz
+   * - final_band_step
+     - the final re-centring steps the band while the lock windows run
    * - band_edge_one_count
-     - target 0.9 of a count below band 17
-     - search chose band 17, re-centring moved to band 18, lock at 27.36 us
-   * - range_end_band_0, range_end_band_31
-     - target in band 0, and in band 31 at vctrl 0.7 V
-     - lock at 28.64 and 26.46 us
-   * - range_end_band_31_no_step
-     - target at mid window of band 31, where I1 takes vctrl below 0.45 V
-     - cal_fail with the re-centring flag, C_S 16, lock at 22.84 us
+     - target 0.9 of a count below a band
+   * - range_end_band_0, range_end_band_31, range_end_band_31_no_step
+     - targets at the ends of the band range
    * - noisy_comparator
-     - offset 0.34 mV and 0.04 mV rms of noise (seed 7), a quarter of the 1.8 mV one-LSB signal at 3 sigma
-     - C_S 21, lock at 28.64 us
-   * - discarded_reading
-     - I1-to-I2 step six times larger, bands 20 MHz lower
-     - one reading discarded, C_S 21, lock at 30.22 us
-   * - trial_leaves_window
-     - df/dC_S three times the sweep's
-     - two band steps inside the trim, C_S 21, lock at 30.46 us
-   * - band_step_restarts_search
-     - zero moves six codes with every band step inside the trim
-     - one restart, C_S 27 against a zero at 27.62
-   * - cannot_succeed_high, cannot_succeed_low
+     - comparator offset and noise
+   * - comparator_tt, comparator_slow, comparator_fast
+     - comparator error and one-code signal of the corner, with either sign of offset
+   * - discarded_reading, trial_leaves_window, band_step_restarts_search
+     - readings that leave the window or move the zero
+   * - cannot_succeed_high, cannot_succeed_low, cannot_succeed_keeps_last_good
      - f(I2) - f(I1) of one sign at every code
-     - cal_fail, C_S 16, lock at 29.56 and 26.46 us
-   * - cannot_succeed_keeps_last_good
-     - trimmed once, then restarted by register with no sign change
-     - cal_fail, C_S kept at 21, lock 28.44 us after the restart
-   * - loss_of_lock_relock
-     - reference steps from 500 to 512.5 MHz in lock
-     - lock lost after 6.04 us, relock 23.64 us later on band 14
-   * - loss_near_target
-     - reference steps to 507 MHz, the loop slips 0.57 counts a window
-     - lock lost after 10.16 us, relock 25.80 us later on band 16
-   * - code_offset
-     - offset -3 and +20
-     - C_S 18 and 31 from a result of 21
-   * - manual_override
-     - manual codes and the loop held open, in lock
-     - outputs follow, then return to the sequencer and lock again
-   * - serial_port
-     - 13 registers written and read back
-     - all equal
+   * - loss_of_lock_relock, loss_near_target
+     - reference steps in lock
+   * - code_offset, manual_override, serial_port
+     - register functions
 
-.. list-table:: Logic bench figures, same run
+.. list-table:: Logic bench, ``make -s logic-bench`` on the loop model (model)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - cases
-     - 19
+     - 27
      - at least 6
    * - failed_cases
      - 0
      - 0
-   * - reset_unknown_outputs
-     - 0
-     - 0
-   * - cpu_s (logic_bench process, no ngspice)
-     - 2.46
-     -
 
-Yosys 0.69 (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesises the logic into 2005 generic cells, 341 of them flip-flops, with no latch, warning or error. The OpenROAD flow of the logic is not set up, so its routing and slack rows stand in ``signoff/pending``. The model's tail tables hold f(I) at one band and one vctrl, so the band_step_restarts_search case moves the tables itself whenever the band steps inside the trim. The planted fault ``tests/faults/trim_sign.patch`` inverts the trim's reading, and on a patched copy the logic bench reports 15 failed cases of 19.
+worst_sequence_487_5 locks at 39.68 us. The comparator cases take their figures from ``tests/cases/logic/corners.txt``, a comparator error of 0.77, 0.87 and 0.77 mV and a one-code signal of 4.47, 1.822 and 2.0 mV at tt, slow and fast. All six end within one code of the zero.
+
+Yosys (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesises the logic into about 2100 generic cells with no latch. The OpenROAD flow of the logic is not set up, so its routing and slack rows stand in ``signoff/pending``. The model's tail tables in this bench hold f(I) at one band and one vctrl, so the band_step_restarts_search case moves the tables itself whenever the band steps inside the trim. The planted fault ``tests/faults/trim_sign.patch`` inverts the trim's reading and must make cases of the bench fail.
 
 Oscillator
 ----------
