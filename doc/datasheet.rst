@@ -408,9 +408,37 @@ Yosys (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesise
 Oscillator
 ----------
 
-The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through about 33 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by three groups of AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor (43 pH) joins the tail node (3 pF to ground) to the emitter node, which carries the 5-bit C_S bank of 32 fF units that the trim sets.
+The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through about 33 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by three groups of AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor L_X (30.9 pH) joins the tail node, which carries C_X (1.2 pF) to ground, to the emitter node E, which carries the 5-bit C_S bank that the trim sets.
 
-Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd. The vco subcircuit's ports are those of the top level's oscillator controls, with pre on tail_pre, iptat from the bandgap, and the tank nodes outp and outn to vco_buf.
+Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd.
+
+.. list-table:: Ports of vco (vco_core has the same controls, with the collectors, emitter node and tail node in place of outp and outn)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - outp, outn
+     - output
+     - tank nodes, to vco_buf
+   * - vctrl
+     - input
+     - control voltage, the frequency rises with it
+   * - band0 to band4, cs0 to cs4, tsel0, tsel1
+     - input
+     - band code, C_S code and tail setting, logic levels on vdd
+   * - pre
+     - input
+     - high precharges the tail reference filter (tail_pre in the top level)
+   * - gate_pre
+     - input
+     - high precharges the varactor gate filters, held low through 1 kohm by the benches
+   * - iptat
+     - input
+     - PTAT current from the bandgap
+   * - vdda, vdd, vss
+     - supply
+     - 2.5 V, 1.2 V and ground
 
 Tail current and its filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -419,55 +447,70 @@ The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degene
 
 Switching legs off kicks the gate voltage, and the filter would hold that error for tens of microseconds. pre shorts the filter resistor with an sg13_lv_pmos switch, so the logic raises it during the bias phase and for about 0.1 us after each change of the tail setting. pre must be low in lock, because the filter is bypassed while it is high.
 
-.. list-table:: Tail noise and settling at tt (schematic, block testbenches)
+The step testbench (``benches/blocks/vco_tail_step.sp``) holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The tail noise testbench (``benches/blocks/vco_tail_noise.sp``) gives the tail's noise current into the emitter node. Their figures on the present circuits come from the sign-off run (see Run cost).
+
+Emitter node
+~~~~~~~~~~~~
+
+L_X is 30.9 pH with 0.506 ohm in series, a Q of 11.9 at 32 GHz and 27 C. C_X is 1.2 pF of cap_cmim (28.3 um square). With 3 pF the larger capacitance at node E made the envelope squeg in the upper bands at fast (Design failures, Emitter node). The C_S bank is binary, with units of 83 fF of cap_cmim each behind its own sg13_lv_nmos switch (w = 240 um in 96 fingers), so bit n carries 2^n units and switches. Node E has no fixed capacitor, and its wire load is estimated at 20 fF (xwe). The switch Q at 32 GHz is 22.2 at tt and 15.0 at ss, 125 C and 1.14 V. The off drains are biased at 0.6 V through 21 kohm of rppd, and an off drain of bit 4 recovers with a time constant near 76 ns.
+
+``benches/node_e_ac.sp`` with ``benches/lib/node_e.py`` is an AC run of node E. The resonance is the impedance peak nearest 32 GHz, and Q is f (dB/df) / 2G of the node's admittance at 32 GHz. osc_trim prints the results as resonance_code, node_q, node_ohm and node_q_least, and the project row node_q (osc_trim.node_q) needs at least 4 at every corner.
+
+.. list-table:: Node E in band 16 at vctrl 0.6 V and I3, AC run, work tree of 2026-12-23 01:30 UTC (schematic)
    :header-rows: 1
 
    * - Figure
-     - First cut
-     - Now
-     - Run
-   * - tail noise current into the emitter node at 100 kHz (nA/sqrt(Hz))
-     - 0.591
-     - 0.057 (20.4 dB less)
-     - ``benches/blocks/vco_tail_noise.sp``
-   * - tail current change from 0.5 to 1.6 us after a step, pre high for 0.1 us (uA)
-     -
-     - +0.20 to +0.27
-     - ``benches/blocks/vco_tail_step.sp``
+     - tt
+     - slow
+     - fast
+   * - C_S code for 32 GHz (resonance_code)
+     - 11
+     - 4
+     - 22
+   * - Q at that code (node_q)
+     - 6.49
+     - 5.27
+     - 7.85
+   * - least Q over the codes (node_q_least)
+     - 6.31
+     - 4.82
+     - 7.80
 
-The tail noise at 100 kHz is 0.057 nA/sqrt(Hz) at slow and 0.063 nA/sqrt(Hz) at fast in the same testbench. These testbench runs predate the 14-leg I2. The step testbench holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The precharge of 0.1 us leaves part of each kick. I1 entered from I3 reads 2.021 mA and I1 entered from I2 reads 2.016 mA, a difference of 0.23 %, which a longer precharge would reduce.
+The first cut (43 pH, 32 fF units and 3 pF) gave codes 19, 18 and 22 with a Q of 2.57, 1.88 and 3.32. With 1.2 pF the corners move the resonance by about 6.5 %, so 32.8 GHz at slow and 31.2 GHz at fast fall on the end codes 0 and 31 and no code is spare.
 
 Varactor gate bias
 ~~~~~~~~~~~~~~~~~~
 
 The varactor is three groups, each a pair behind its own coupling capacitors (about 70, 37 and 25 fF) with its own gate bias, 0.8, 1.1 and 1.17 V at -40 C. Staggering the biases spreads the knees of the three C-V curves over the control window, so that the local gain varies far less across the window than with one group. In the oscillator alone in band 16 the local Kvco spread over the window is 1.23 at tt, 1.17 at slow and 1.41 at fast, where one group gave a slope spread of 12.9 at tt and 20 at slow (Design failures, Oscillator tuning, third round). Each higher bias has a smaller coupling capacitor, so that its gate peak stays under 1.45 V at fast and -40 C.
 
-Each bias comes from a divider on vdda with a 10 kohm source, from which an NMOS mirror draws the bandgap's PTAT current, and then through a 1 Mohm and 10 pF filter (16 kHz) and a gate resistor of 2 kohm (lowest group) or 1 kohm (upper groups). The biases fall by about 0.3 mV/K, because the tank slows as it warms. The lowest is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the biases at -40 C are nearly the same at every process corner. The filters take about 10 us to settle, so pre also shorts their resistors during the sequencer's bias phase. A control step couples onto the upper gates faster than their resistors restore the bias, so the benches slew vctrl at 0.5 V/ns at most, which the loop never exceeds.
+Each bias comes from a divider on vdda with a 10 kohm source, from which an NMOS mirror draws the bandgap's PTAT current, and then through a filter of 2 Mohm of rhigh and 100 pF of cap_cmim (256 um square) and a gate resistor of 2 kohm (lowest group) or 1 kohm (upper groups). The biases fall by about 0.3 mV/K, because the tank slows as it warms. The lowest is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the biases at -40 C are nearly the same at every process corner. The filter resistor is a compromise between the gate noise it passes and the drop of the lv gate's leakage (0.1 to 0.3 nA a group) across it. 10 Mohm left the top group up to 3 mV below its tap at fast, and 2 Mohm leaves 0.21, 0.14 and 0.61 mV at tt, slow and fast. A control step couples onto the upper gates faster than their resistors restore the bias, so the benches slew vctrl at 0.5 V/ns at most, which the loop never exceeds.
 
-.. list-table:: Gate bias of the lowest group (V), operating point of vco_core with the bandgap, before the upper groups were added (schematic)
+The filters would take milliseconds to settle from cold, so each has its own precharge. A PMOS-input hv follower of the filter's tap on vdda is switched onto the filter by an lv PMOS driven from gate_pre. The followers run at full current only while gate_pre is high and trickle otherwise, so that the open switches see almost no voltage across them. The logic asserts gate_pre in the bias wait only, and the tail's pre no longer touches the gate filters. The precharge draws 1.4 to 1.8 mA more from vddh during the bias wait. The benches hold gate_pre low through 1 kohm.
+
+``benches/blocks/vco_gate_settle.sp`` raises gate_pre from 10 ns to 2.5 us with the filters cold, and then steps tsel with pre pulses at 3.0 and 3.8 us. The testbench damps the tank with 50 ohm, so it does not see gate current rectified from the swing.
+
+.. list-table:: Gate settling, ``vco_gate_settle.sp``, work tree of 2026-12-23 00:30 UTC (schematic)
    :header-rows: 1
 
-   * - Process
-     - -40 C
-     - 27 C
-     - 125 C
-   * - tt
-     - 0.798
-     - 0.778
-     - 0.745
-   * - ss, wcs (slow supplies)
-     - 0.801
-     - 0.782
-     - 0.743
-   * - ff, bcs (fast supplies)
-     - 0.796
-     - 0.776
-     - 0.743
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - error at the end of the wait, groups a / b / c (mV)
+     - 0.22 / 0.18 / 0.12
+     - 0.02 / 0.37 / 0.27
+     - 0.04 / 0.11 / 0.33
+
+After the tsel steps no group moves by more than 0.002 mV.
+
+The gate bias's share of the phase noise at 100 kHz at tt in band 19 is -91.4 to -93.6 dBc/Hz, against -81.0 to -87.0 dBc/Hz from the tank's white noise, a margin of 6.6 to 11.6 dB at codes 0, 16 and 31 and vctrl 0.45 and 0.6 V. With the 1 Mohm and 10 pF filters it was -76.7 to -76.9 dBc/Hz. These are estimates from impulse sensitivity and .noise on the work tree of 2026-12-23 00:30 UTC, before the emitter node was resized (schematic), and slow and fast were not run.
+
+A symmetric gate bias, which would cut the varactors' amplitude-to-frequency conversion, was not reached. The lowest group sits below its C-V knee over the whole window, and its knee needs about 1.1 V on the gate against the 0.8 V allowed at -40 C (Design failures, Varactor gate bias, fifth round).
 
 Coil and tail inductor models
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm. The tail inductor is 43 pH, which with the varactors' conversion puts the bias-step zero near C_S code 16 at tt.
+The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm. The tail inductor is 30.9 pH with 0.506 ohm, which keeps its Q of 11.9 at 32 GHz and 27 C.
 
 .. list-table:: Inductor models, ``benches/blocks/vco_coil_q.sp`` (model)
    :header-rows: 1
@@ -484,10 +527,12 @@ The coil and the tail inductor are pi models and are never drawn. Their series r
      - 0.406
      -
      -
-   * - tail inductor Q at 32 GHz
+   * - tail inductor Q at 32 GHz (43 pH model)
      - 11.9
      - 8.7
      - 16.0
+
+The tail inductor row was read on the earlier 43 pH model. The present model was scaled to the same Q at 27 C, and its resistance carries the same temperature coefficient.
 
 Dividers
 ~~~~~~~~
