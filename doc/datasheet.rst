@@ -570,73 +570,15 @@ cml_div2 is symmetric, and a noiseless run can hold its latches balanced. Every 
 Oscillator bench
 ~~~~~~~~~~~~~~~~
 
-The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 2 to 8 ns after one turns off (by the bit), 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
+The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 1.5, 2.0, 2.5, 4.0 and 8.0 ns after bits 0 to 4 turn off, 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the unchanged 1.0 ps bound, so the step mostly sits at the bound. In hand runs of the sweep deck at fast and -40 C (work tree of 2026-12-22 afternoon, schematic) this read 1.5 to 4.5 MHz lower than the default tolerance, which itself reads 6.5 to 8 MHz below a 0.5 ps run. The divide-count run keeps the default, because its divider chain once stalled at a longer step. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. The settle check of the osc runs of the same tree shows the reading still moving by 18 to 32 MHz after a band bit turns on at tt, and by up to 48 MHz at fast after bit 3, so the settles were not shortened.
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the 1.0 ps bound, so the step mostly sits at the bound, and read 1.5 to 4.5 MHz lower than the default tolerance in hand runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
-.. list-table:: osc bench at tt, ``signoff sim signoff/nakar.toml osc --corner tt --out build/docs/osc_tt``, commit 21ff165 with a clean work tree (schematic)
-   :header-rows: 1
+The fixed tank capacitor (xcfix, 4.42 um square) places the bands about 0.5 % lower than before the emitter node was resized, so that 15.6 GHz holds inside the re-centring thresholds at fast and 125 C.
 
-   * - Figure
-     - tt
-     - Limit
-   * - fmin_ghz, lowest frequency of all bands
-     - 14.753
-     - at most 15.6
-   * - fmax_ghz, highest frequency of all bands
-     - 18.660
-     - at least 16.4
-   * - overlap_pct, least overlap of adjacent bands (% of the local step)
-     - 189
-     - at least 30
-   * - band step, least / largest (MHz)
-     - 75.8 / 152.2
-     -
-   * - Kvco over the window, least / largest band (MHz/V)
-     - 566 / 1101
-     -
-   * - band for 16 GHz, its vctrl, and its local gain at 0.45 / 0.6 / 0.75 V (MHz/V)
-     - 19, 0.589 V, 716 / 892 / 701
-     -
-   * - kvco_spread, largest local gain over least in one band
-     - 1.42 (band 0)
-     -
-   * - df/dC_S in band 16 (MHz per LSB)
-     - 3.68
-     -
-   * - shift from I3 to I1 / I2 in band 16 (MHz)
-     - +1.33 / +5.35
-     -
-   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
-     - 0.43 / 0.75 / 0.86
-     -
-   * - buffer output amplitude a side, I1 / I2 / I3 (V)
-     - 0.156 / 0.251 / 0.280
-     -
-   * - pushing_vdda_mhz_per_v, pushing_vdd_mhz_per_v
-     - 86.0, 20.2
-     -
-   * - trim_divide_ratio, count furthest from 32
-     - 32
-     - 32 (project row)
-   * - least buffer amplitude a side in the count segments (mV)
-     - 136
-     -
-   * - soa_margin_v, least margin to a device limit (V)
-     - 0.183 (gate-bias precharge inverter, drain to source)
-     - at least 0 (project row)
-   * - npn_vce_max_v, largest collector-emitter voltage (V)
-     - 2.115
-     -
-   * - cpu_s, time_steps
-     - 969, 331,665
-     -
-
-The 15.6, 16.0 and 16.4 GHz targets fall in bands 23, 19 and 15 at 0.597, 0.589 and 0.591 V on the measured curves. The table below is from the earlier runs at all three corners, with one varactor group, I2 at 10 legs and a 16 fF C_S unit.
-
-.. list-table:: osc bench, ``signoff sim signoff/nakar.toml osc``, uncommitted work tree of 2026-12-22, runs between 00:53 and 01:54 UTC (schematic)
+.. list-table:: osc bench, ``signoff sim``, single-corner runs on the work tree of 2026-12-23 02:00 UTC (schematic)
    :header-rows: 1
 
    * - Figure
@@ -644,106 +586,39 @@ The 15.6, 16.0 and 16.4 GHz targets fall in bands 23, 19 and 15 at 0.597, 0.589 
      - slow
      - fast
      - Limit
-   * - fmin_ghz, lowest frequency of all bands
-     - 14.63
-     - 14.03
-     - 15.31
+   * - range_low, lowest frequency of all bands (GHz)
+     - 14.725
+     - 14.059
+     - 15.463
      - at most 15.6
-   * - fmax_ghz, highest frequency of all bands
-     - 18.38
-     - 17.68
-     - 19.12
+   * - range_high, highest frequency of all bands (GHz)
+     - 18.495
+     - 17.805
+     - 19.185
      - at least 16.4
-   * - overlap_pct, least overlap of adjacent bands (% of the local step)
-     - 119.8
-     - 70.8
-     - 162.4
+   * - band_overlap, least overlap of adjacent bands (% of the local step)
+     - 190.8
+     - 148.4
+     - 214.8
      - at least 30
-   * - band step, least / largest (MHz)
-     - 70 / 153
-     - 68 / 153
-     - 70 / 149
-     -
-   * - Kvco over the window, least / largest band (MHz/V)
-     - 452 / 884
-     - 346 / 715
-     - 542 / 1080
-     -
-   * - band for 16 GHz, and its Kvco over the window (MHz/V)
-     - 17, 612
-     - 11, 499
-     - 24, 622
-     -
-   * - df/dC_S in band 16 (MHz per LSB)
-     - 4.03
-     - 1.83
-     - 6.17
-     -
-   * - shift from I3 to I1 / I2 in band 16 (MHz)
-     - +28.1 / +25.3
-     - +13.4 / +12.0
-     - +53.5 / +47.2
-     -
-   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
-     - 0.42 / 0.51 / 0.81
-     - 0.22 / 0.30 / 0.54
-     - 0.55 / 0.67 / 1.03
-     -
-   * - buffer output amplitude a side, I1 / I2 / I3 (V)
-     - 0.152 / 0.184 / 0.270
-     - 0.066 / 0.091 / 0.156
-     - 0.224 / 0.268 / 0.382
-     -
-   * - pushing_vdda_mhz_per_v
-     - 48.1
-     - 49.1
-     - 42.5
-     -
-   * - pushing_vdd_mhz_per_v
-     - -21.2
-     - -47.5
-     - -13.6
-     -
+   * - soa_margin_v, least margin to a device limit (V)
+     - 0.1927
+     - 0.2517
+     - 0.1409
+     - at least 0 (project row)
    * - trim_divide_ratio, count furthest from 32
      - 32
      - 32
      - 32
      - 32 (project row)
-   * - least buffer amplitude a side in the count segments (mV)
-     - 121
-     - 44
-     - 181
-     -
-   * - period spread within a segment, largest (ps)
-     - 0.046
-     - 0.074
-     - 0.125
-     -
-   * - envelope change within a band or code segment, largest (%)
-     - 4.7
-     - 4.0
-     - 12.8
-     -
-   * - soa_margin_v, least margin to a device limit (V)
-     - 0.206
-     - 0.266
-     - 0.146
-     - at least 0 (project row)
-   * - npn_vce_max_v, largest collector-emitter voltage (V)
-     - 2.03
-     - 1.98
-     - 2.10
-     -
 
-The band table of each run (``osc_bands.csv``, with both band ends, the chord over the window and the local gains) is in its run folder. These runs used one varactor group, whose tuning curve was far from linear. Most of a band's range lay between 0.35 and 0.6 V, and at slow a band gained only about 28 MHz from 0.6 to 0.85 V (drift bench), because the varactor was depleted there. The gain at a band's lock voltage therefore differed from the chord by up to ten times, which is why the pump table is taken from the gain at the lock voltage (see Loop filter and pump code). With the three groups the curve is far straighter. In band 0 of the model bench's run at tt on commit 21ff165 it rises by 1.0, 1.2, 1.3 and 0.7 GHz/V over the four spans between 0.35, 0.45, 0.6, 0.75 and 0.85 V.
+The other figures of the bench on the present circuits (band steps, gains, amplitudes, pushing and cost) come from the sign-off run (see Run cost). The band table of each run (``osc_bands.csv``, with both band ends, the chord over the window and the local gains) is in its run folder.
 
 .. figure:: tuning.png
 
    Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from the sign-off run of commit 367dfc0 (fresh clone), in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench at tt in the same sign-off run. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
 
-In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. In the osc run at slow on the work tree of 2026-12-22 afternoon (schematic) the band for 15.6 GHz at I1 still gave the first divider stage only 39 mV a side in the count run, and the count was 32, so the divider's margin at I1 at slow is thin. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
-
-At the settles that the band sweep uses, the frequency is still moving when a read starts, by a median of -15.8 MHz over the 0.4 ns before a read after a control step down to 0.35 V, and by -34.7 MHz after band bit 4 turns on (osc band sweep at tt, ``signoff sim`` of 2026-12-22 with output folder ``build/signoff/budget-osc-tt``). The frequency at the bottom of the window therefore reads high by several MHz in every band, so fmin_ghz and overlap_pct are slightly pessimistic and the least Kvco slightly low.
+The divide count is read at the re-centring thresholds, because the tank at I1 is weakest at the low end of the window in the band for 15.6 GHz at slow. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open. The runs of earlier rounds, with one varactor group and the first emitter node, are recorded in Design failures (Oscillator, second round, and Emitter node).
 
 Tail trim and phase-noise estimate
 ----------------------------------
