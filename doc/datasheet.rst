@@ -623,130 +623,35 @@ The divide count is read at the re-centring thresholds, because the tank at I1 i
 Tail trim and phase-noise estimate
 ----------------------------------
 
-``benches/osc_trim.py`` repeats the logic's search on transistors and judges the chosen code by its phase noise at 100 kHz against the best code of a full sweep, which the specification's trim_rule row holds within 1 dB at every corner. The search follows nakar_ctrl's rules (start at 16, steps of 8, 4, 2 and 1, the offset at its reset value, a failure when the sign never changes, the search ends on a range end, re-centring finds no band within three steps, or a band step restarts the search a third time). Every figure is from the schematic, and the phase-noise figures are estimates from impulse sensitivity and .noise, never from a noise transient.
+``benches/osc_trim.py`` repeats the logic's search on transistors and judges the chosen code by its phase noise at 100 kHz against the best code of a full sweep, which the specification's trim_rule row holds within 1 dB at every corner. Every figure is from the schematic, and the phase-noise figures are estimates from impulse sensitivity and .noise, never from a noise transient.
 
-The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre is held low, as the sequencer leaves it after its precharge pulse, and iptat is fed by the bandgap as in the top level.
+The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre and gate_pre are held low, as the sequencer leaves them after the bias wait, and iptat is fed by the bandgap as in the top level. The bench also runs the AC run of node E (see Emitter node).
 
-.. list-table:: Runs of one corner
+A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The reading is taken 15 ns after the step over 3 ns. The measure's unit tests use tones with known steps.
+
+The bench reads the resonance code and two codes either side. Where that table of f(I2) - f(I1) is monotonic, the logic's search is replayed on it and gives the rule code. A table that is not monotonic fails the bench, and a table whose sign never changes prints no rule code. The pair at 0.5 ps is run at tt only. The phase-noise sweep (every code, at 100 kHz and 1 MHz, by source, with the spread over the codes) runs after a search that passes, or with ``make trim-full``.
+
+Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate.
+
+.. list-table:: Trim readings on the core before the emitter node was resized, work tree of 2026-12-22 23:06 UTC to 2026-12-23 00:20 UTC (schematic)
    :header-rows: 1
 
-   * - Step
-     - Runs
-     - Time step
-   * - band search at I3, code 16, 0.6 V, and both neighbours
-     - 6 to 8 held runs of 2.5 ns
-     - 1.0 ps
-   * - tuning curves at code 16
-     - I3 at 0.35, 0.5, 0.6, 0.7 and 0.85 V, I1 at 0.45, 0.6 and 0.75 V
-     - 1.0 ps
-   * - code shifts at the lock voltage
-     - codes 0, 8, 16, 24 and 31 at I3 and I1 in one transient
-     - 1.0 ps
-   * - trim readings
-     - one run a code, 4.5 ns at I3, then I2, I1, I2, I1 with 2.2 ns of settling and 0.6 ns of reading each
-     - 0.5 ps, and 0.25 ps once at the rule's code
-   * - df/dI at I3
-     - every code in one transient, 16 and 15 legs in two runs with the same code sequence
-     - 1.25 ps
-   * - impulse sensitivity
-     - one run a code, 20 kicks of 8 fC over a cycle on one tank side and 10 of 2 fC over half a cycle at the emitter node, at codes 0, 16 and 31, the rule's and the best codes and one check code, and half the kick and half the step once at code 16
-     - 1.25 ps, 0.625 ps for the step check
-   * - .noise
-     - the operating point for the tail current and the varactor gate nodes (1 kHz to 100 MHz), and the pair, tank sides and emitter node held at 10 bias points of the cycle for the white sources at f0 to 4 f0
-     -
+   * - Corner
+     - f(I2) - f(I1) over the table (MHz)
+     - Result
+   * - tt
+     - -3.8 to -4.9 over codes 16 to 20
+     - not monotonic, no rule code
+   * - slow
+     - +11.5 to +18.1
+     - one sign, no rule code
+   * - fast
+     - -18.1 to -23.2
+     - not monotonic, no rule code
 
-Each reading is taken at the band and vctrl that hold 16.0 GHz at I1 for that code, as the loop holds it. That vctrl comes from the tuning curves, the code shifts and the band steps, and every reading adds its own point to the I1 curve. The two I1 readings of a code must agree within a tenth of the one-code signal of f(I2) - f(I1) (reading_drift_lsb), and the rule's code is read again at half the step, where the difference must move by less than a tenth of that signal (half_step_change_lsb).
+``make trim-full CORNER=slow`` on the same core gave a trend of 1.626 MHz a code (1.822 mV of vctrl a code), a spread over the codes of 0.405 dB at 100 kHz and 0.715 dB at 1 MHz, and the best code at 31 with -73.85 dBc/Hz at 100 kHz (estimates). No corner printed a rule code, so trim_rule stands in ``signoff/pending``. The readings on the present emitter node come from the sign-off run (see Run cost). Earlier benches and readings are recorded in Design failures (Tail trim, third round, and Trim reading from stepped and held pairs).
 
-Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate. Codes between kicked codes take log-linear interpolated white sources and their own df/dI and control gain.
-
-The runs on the present netlist (I2 at 14 legs, a 32 fF C_S unit, L_X at 43 pH and the three-group varactor, uncommitted work tree of 2026-12-22, schematic) print no rule code either, and trim_rule stands in ``signoff/pending``. At tt the search ends on code 15. f(I2) - f(I1) is -1.49 MHz at code 15 and +2.27 MHz at code 16, a one-code signal of 3.76 MHz or 4.5 mV of vctrl, but halving the 0.5 ps step moves the reading by 0.101 of that signal against less than 0.1, because the envelope still rings 1.8 ns after each tail step. With 2.2 ns of settling the run passed signoff's 25-minute limit and its readings drifted by about 0.12 of the signal. At slow the zero lies on the shallow end of the tail curve (the search ends on code 8, 0.93 MHz a code), the two I1 readings of every code differ by about 1 MHz, and the run passed the 25-minute limit. Fast was not rerun on this netlist, and a stepped-code run puts its zero near code 26.7 at 0.6 V. The varactors' amplitude-to-frequency conversion (about -8 MHz at slow and -30 to -45 MHz at fast) sets this spread. The attempts are recorded in Design failures (Tail trim, third round).
-
-The tables below are from the earlier circuits, with I2 at 10 legs, a 16 fF C_S unit and one varactor group, and show how the bench reports a corner.
-
-.. list-table:: osc_trim, ``signoff sim signoff/nakar.toml osc_trim``, uncommitted work tree of 2026-12-22, circuits of 01:05 UTC (schematic, phase noise estimated)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - lock band, vctrl at code 16
-     - 18, 0.548 V
-     - 12, 0.579 V
-     - 25, 0.535 V
-   * - trim search
-     - fails, the band moved more than twice
-     - ends on code 26, readings fail (drift 4.5, step 0.27 of the one-code signal)
-     - fails, the sign never changes
-   * - rule_code
-     - none
-     - 26 (not printed, readings failed)
-     - none
-   * - best_code (estimate)
-     - 8, -72.56 dBc/Hz at 100 kHz
-     - not reached, time-out in the held-noise run
-     - 11, -72.51 dBc/Hz at 100 kHz
-   * - rule_penalty_db (estimate)
-     - not printed
-     - not printed
-     - not printed
-   * - tail_noise_na_per_rthz (.noise)
-     - 0.0651
-     - not reached
-     - 0.0694
-   * - cpu_s, time_steps
-     - 874 s, 325,199
-     - time-out after 25 minutes
-     - 1,274 s, 425,925
-
-On those circuits the readings at tt go to code 16 (band 18, vctrl 0.481 V, f(I2) - f(I1) = -16.37 MHz, grow), 24 (re-centred into band 19 at 0.606 V, +1.36 MHz, shrink) and 16 (band 18, 0.470 V, -16.83 MHz, grow). The zero follows vctrl. At the low vctrl of band 18 the difference stays negative up to code 31, and in band 19 it changes sign near code 21. The logic bounces between the bands in the same way and flags a failure. df/dI at I3 stays between -17 and -26 MHz/mA at every code, so the tail resonance lies above twice the carrier at every code at I3 as well.
-
-At slow (125 C) the readings go to codes 16 (-4.52 MHz, grow), 24 (-1.01 MHz, grow), 28 (+0.68 MHz, shrink), 26 (-0.25 MHz, grow) and 27 (+0.003 MHz, shrink), all in band 12 between 0.49 and 0.51 V, so the search ends on code 26. The one-code signal is only 0.255 MHz, or 0.23 mV of vctrl, far below the 1 mV per code that the comparator needs. The second I1 reading of every code sits about 1.1 MHz above the first (4.5 times the one-code signal), and halving the step to 0.3125 ps moves f(I2) - f(I1) at code 26 from -0.251 to -0.320 MHz (0.27 of the signal). Both checks fail, so no rule code is printed. The bench then stopped at signoff's 25-minute limit in the held-noise run of code 0, whose operating point at one bias point did not converge by gmin or source stepping and fell back to ngspice's transient operating point.
-
-At fast (-40 C) the readings go to code 16 (band 25, -18.93 MHz), 24 (band 26, -16.76 MHz) and then code 31 four times (band 26, -10.24 to -10.83 MHz), all grow, so the sign never changes and the search ends on the range end. The second I1 reading sits 0.8 to 1.4 MHz below the first.
-
-.. list-table:: Phase noise at 100 kHz by source at the best code (8) at tt, same run (estimate)
-   :header-rows: 1
-
-   * - Source
-     - dBc/Hz
-   * - varactor gate bias (vgate 81 nV/sqrt(Hz) at 100 kHz)
-     - -73.29
-   * - tank sides, white
-     - -81.33
-   * - pair into the emitter node, white
-     - -91.31
-   * - tail near 2 f0 and 4 f0
-     - -94.23
-   * - tail, low frequency, through df/dI
-     - -100.37
-   * - total
-     - -72.56
-
-At fast the phase noise at 100 kHz runs from -69.0 dBc/Hz (code 26) to -72.5 dBc/Hz (code 11), again led by the varactor gate bias (-72.95 dBc/Hz at code 11), with the tank sides at -83.96, the pair into the emitter node at -90.73, the tail near 2 f0 at -93.93 and the tail through df/dI at -97.79 dBc/Hz. The varactor gate bias sets the phase noise at 100 kHz at every code. Its noise is not filtered at 100 kHz, and it acts through the control gain, which falls from about 1.2 GHz/V at 0.4 V to below 0.1 GHz/V above 0.7 V. The spread over codes (-66.6 to -72.6 dBc/Hz at tt) therefore follows the vctrl at which each code holds 16 GHz more than it follows the tail resonance. The tail noise current of 0.065 nA/sqrt(Hz) at 100 kHz is 19 dB below the first cut's.
-
-.. list-table:: Checks of the estimate, same runs
-   :header-rows: 1
-
-   * - Check
-     - tt
-     - fast
-   * - interpolation, kicked at one more code
-     - code 23, 0.02 dB from the interpolated value
-     - code 11, 0.04 dB
-   * - half the kick at code 16
-     - responses within 8 % of the peak, phase noise 0.015 dB
-     - within 15 %, 0.03 dB
-   * - half the step (0.625 ps) at code 16
-     - responses within 18 % of the peak, phase noise 0.02 dB
-     - within 26 %, 0.007 dB
-   * - drift of a kicked run between its reference windows
-     - at most 30 ppm
-     - at most 150 ppm
-
-A corner of osc_trim stops as soon as a check of the search fails, and then costs only the band search, the tuning and code-shift runs and the search's own readings. The two I1 readings of every code are judged against the one-code signal before the rule's code is read again at half the step, and the I3 tuning runs at the window ends, which only place the codes of the noise sweep, run after the search has passed. The nominal time points of all transients of a corner together (run length over time step) may not pass 500,000, and a transient that would pass that bound is refused with an error before it starts. A corner that stops at the search takes 210,000 to 225,000 time points (590 cpu_s at tt, 576 at slow and 728 at fast, schematic, work tree of 2026-12-22 afternoon, six to eight other jobs on the machine), and a corner that goes on to the phase-noise sweep would take about 490,000, above the 720 cpu_s allowed to the bench.
-
-In those runs no corner prints a rule code. At tt the search ends on code 27 with a one-code signal of 1.24 MHz (2.5 mV of vctrl), and the two I1 readings of a code differ by 0.24 of it. At slow it ends on code 10 with 1.20 MHz (1.4 mV) and a drift of 0.89. At fast re-centring steps the band more than twice during the search (bands 27, 28 and 27 at codes 24, 28 and 20), so the search fails. The readings drift because the regulator output, the base bias and the temperature of the pair (a thermal time constant of about 5 ns in the kit's npn13G2) still move through the 15.7 ns reading, whereas in the loop each decision lasts about 1.6 us and these states settle. Halving the 0.5 ps step moves f(I2) - f(I1) at the rule's code at tt by 0.066 of the one-code signal, which passes. Six attempts on the trim_rule row, each with what was changed and what it gave, are recorded in Design failures. A register code offset can only act on a search that ends, so it was not tried. ``make trim-full`` runs osc_trim's full phase-noise sweep after a failed search. The f(I) sweep of every code at several tail currents (``make fi-sweep``) has been updated for the present ports and leg groups but not rerun, so its first-cut record (I1 and I2 at 5 and 6 legs, sign change at codes 21/22) no longer describes the circuit.
+``make fi-sweep`` runs f(I) of every code at several tail currents. It has been updated for the present ports and leg groups but not rerun.
 
 Temperature drift
 -----------------
