@@ -658,7 +658,7 @@ Temperature drift
 
 The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from bands 0, 16 and 31 read at 0.6 V and -40 C, extrapolating past the outer ones when a target lies beyond them, measures those bands and their neighbours at 0.45, 0.6 and 0.75 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
 
-.. list-table:: drift bench, ``signoff sim signoff/nakar.toml drift``, uncommitted work tree of 2026-12-22, tt and fast between 00:53 and 01:54 UTC, slow at 02:26 UTC (schematic)
+.. list-table:: drift bench, ``signoff sim``, single-corner runs on the work tree of 2026-12-23 02:00 UTC (schematic)
    :header-rows: 1
 
    * - Figure
@@ -667,26 +667,12 @@ The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's 
      - fast
      - Limit
    * - window_margin_v
-     - 0.211
-     - -0.164
-     - 0.205
+     - 0.1313
+     - 0.07509
+     - 0.1638
      - at least 0
-   * - vctrl_move_max_v, largest change of the needed vctrl
-     - +0.037
-     - +0.417
-     - -0.043
-     -
-   * - worst case
-     - band 18, 0.579 V at -40 C, 0.611 V at 125 C
-     - band 16, 0.597 V at -40 C, 1.014 V at 125 C (extrapolated)
-     - band 25, 0.573 V at -40 C, 0.555 V at 125 C
-     -
 
-These runs used one varactor group. At slow a lock above the varactor's knee had no room at the far temperature, and three attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
-
-The three-group varactor moved the knee into the window. With it the drift bench (two candidate bands a target, reads at 0.45, 0.6 and 0.75 V) gave a window margin of 0.141 V at tt, 0.078 V at slow and 0.160 V at fast on the work tree of 07:00 UTC (schematic), with the needed control voltage moving by +0.079, +0.135 and -0.055 V from one temperature end to the other. The tank drifts by about 124 MHz from -40 to 125 C in band 10 at slow. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept.
-
-In the sign-off run of commit 271c30f, after the base coupling went from 40 to 33 fF, the bench stopped at fast with "15.6 GHz lies outside bands 0 to 31 at mid window", because band 31 reads 15.607 GHz at 0.6 V and -40 C and the coarse estimate only interpolated between bands 0, 16 and 31. It now extrapolates past the outer bands. In the sign-off run of commit 367dfc0 temperature_hold is met at every corner, with 0.210 V at tt, 0.145 V at slow and 0.153 V at fast (schematic), and the needed control voltage moves by +0.052, +0.107 and -0.092 V from one temperature end to the other in the runs of the work tree of 2026-12-22 afternoon.
+The three-group varactor places its knee inside the window, which gives the lock room at the far temperature. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept. The runs with one varactor group and the attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
 
 Regulator
 ---------
