@@ -337,8 +337,6 @@ Re-centring
 
 The window test compares vctrl with 0.45 V (cmp_sel = 01) and 0.75 V (cmp_sel = 10) and reads each decision six clk cycles after the mode is set. Below 0.45 V the band code rises by one, above 0.75 V it falls by one, and the test repeats after the acquisition wait. After three steps, or when the band is already at 0 or 31, cal_fail is flagged. The test runs after the loop closes, after the tail enters I1, after each C_S decision at I1, after each pair of tail states at I2 (where it only accepts or discards the reading) and after I3 is restored. The comparator is idle (cmp_sel = 11) during waits, during the band search and from the hand-over on, because its window mode kicks vctrl.
 
-Note that at slow the comparator's upper window needs up to 14 clk cycles after a 0.3 V step of vctrl and a switch from the lower window before it decides right (see Comparator), so the first decisions of such a re-centring can be wrong there.
-
 Tail trim
 ~~~~~~~~~
 
@@ -1041,6 +1039,8 @@ Comparator
 
 The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. It samples vctrl in both tail states onto one capacitor, so that its offset cancels in the trim, and compares vctrl with two thresholds taken from vdda in its window modes. In idle both auto-zero switches stay closed and the left plate stays on vctrl, so nothing switches on vctrl. The logic uses idle in lock and the window modes only during calibration.
 
+In trim mode a second hold capacitor (xc1b, 0.19 pF) joins vctrl, so the trim holds 0.29 pF. It floats in the window and idle modes, which leaves the load on vctrl in lock unchanged. The second stage opens at the first falling clk edge after cmp_sample falls. The plate switches and xc1b's switch are 2 um wide. Outside the window modes a trim-only auto-zero pair (1.5 um nmos and 1.8 um pmos) joins the 0.15 um auto-zero switch. The top resistor of the threshold divider is 49.48 um a fold.
+
 .. list-table:: Comparator modes
    :header-rows: 1
 
@@ -1055,9 +1055,37 @@ The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. 
    * - 11
      - idle
 
-``cmp_tb`` makes twelve decisions (window low and high at 1 and 10 mV either side of 0.45 and 0.75 V, and the trim mode with a 1 and 10 mV step either way). At tt, slow and fast (``bash benches/crossings.sh cmp_tb C``, circuits of commit 3413d3a, schematic) it makes 10 right decisions of 12. The window mode reads 1 mV below either threshold as above it, and decides right at 10 mV, which stands in ``signoff/pending`` as cmp_window_resolution. The trim mode decides right at 1 mV of either sign. The model bench's threshold runs (work tree of 2026-12-22, 01:08 to 01:45 UTC, schematic) put the thresholds as decided at 0.4476 and 0.7436 V at tt, 0.4436 and 0.7396 V at slow and 0.4475 and 0.7435 V at fast. At slow the upper window reports 1 at 30 mV below its threshold for 2 to 6 ref/4 cycles after a 0.3 V step of vctrl and a switch from the lower window, and decides right after 14 cycles. At tt it needs about 6.
+``benches/blocks/cmp_tb.sp`` prints trim_error_mv and window_resolution_mv. trim_error_mv is the worst of three ramp trips after a 64-cycle hold plus three times the rms held noise from .noise.
 
-A reworked comparator with a single auto-zero after each change of mode was tried and not taken into the design, because the model bench's threshold run holds a window mode from its first instant and never lets it auto-zero (Design failures, Comparator, third round).
+.. list-table:: Comparator, ``bash benches/crossings.sh cmp_tb CORNER``, work tree of 2026-12-23 00:00 UTC (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - trim_error_mv
+     - window_resolution_mv
+   * - tt
+     - 0.77
+     - 4.76
+   * - slow
+     - 0.74
+     - 6.10
+   * - fast
+     - 0.64
+     - 4.57
+   * - ss_cold
+     - 0.87
+     - beyond 10
+   * - ff_hot_low
+     - 0.77
+     - 2.76
+   * - slow_mos_fast_passives
+     - 0.67
+     - 5.43
+   * - fast_mos_slow_passives
+     - 0.61
+     - 5.90
+
+The comparator draws 25 to 69 uA from vdd and 8.7 to 11 uA from vdda over these conditions (44 and 10 uA at tt). Its earlier forms are recorded in Design failures (Comparator, third round, and Comparator, trim error).
 
 Block figures
 ~~~~~~~~~~~~~
@@ -1480,41 +1508,7 @@ The three sign-off corners move process, supply and temperature together. The sh
 
 Start-up and rejection hold at every crossing. vdda misses its 1 % band at both hot crossings with bcs resistors, where vbg sits about 10 mV lower than at the slow corner. Over the three corners and four crossings vdda spans 2.4696 to 2.5089 V (1.6 %), which fits a 2 % band only when centred. Raising the set point by about 0.45 % (the feedback divider's xrtop from 23.4 to about 23.6 um) would give roughly 2.481 to 2.520 V, but this was not simulated.
 
-.. list-table:: Comparator at the crossings, ``cmp_tb``, twelve decisions that must all be right
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold
-     - ff_hot_low
-     - slow_mos_fast_passives
-     - fast_mos_slow_passives
-   * - right decisions (of 12)
-     - **10**
-     - **10**
-     - **10**
-     - **10**
-   * - window low, 0.449 V (expects 0)
-     - right
-     - wrong
-     - wrong
-     - wrong
-   * - window high, 0.749 V (expects 0)
-     - wrong
-     - wrong
-     - wrong
-     - wrong
-   * - trim, vctrl 1 mV higher (expects 1)
-     - **wrong**
-     - right
-     - right
-     - right
-   * - cpu_s
-     - 69.6
-     - 63.3
-     - 65.0
-     - 66.1
-
-The window mode's 1 mV misses are its known limit (cmp_window_resolution in ``signoff/pending``), and it decides right at 10 mV at every crossing. The trim mode decides right at 1 mV everywhere except ss_cold, where a rise of 1, 2 or 5 mV reads as no rise and 10 mV reads right (probe copies of the testbench in ``build/crossings/cmp_probe``, not kept as benches). At ss_cold the trim mode's error therefore lies between 5 and 10 mV, far above a quarter of the trim's signal of about 1 mV per code, so its readings near the zero cannot be trusted there. The upper threshold sits between 0.740 and 0.745 V at that crossing, and the thresholds' offsets change sign with the crossing.
+The comparator's figures at the crossings are given under Comparator.
 
 .. list-table:: Dividers at the crossings, ``div_tb``, 16 GHz sine of 32 mV a side
    :header-rows: 1
