@@ -1181,8 +1181,8 @@ The loop model (``model/loop``) is an event-driven C++20 simulator of the whole 
      - admittance of ``circuits/loop_filter.spice`` at 1 kHz and 5 MHz, checked at 20 MHz
    * - osc_band_hz_N, osc_vctrl_v
      - every band at the hold level in one transient (Gray-code order), and the lock band's curve at five control voltages
-   * - tail_i1_hz, tail_i2_hz, tail_i3_hz, tail_codes
-     - lock band at the hold level, C_S codes 0, 8, 16, 24 and 31 at I3, I1 and I2
+   * - tail step table
+     - f(I2) - f(I1) from a stepped and a held pair at 1 ps, read with ``nakar_measure slope`` at two codes (the resonance code and two either side) and at vctrl 0.35 and 0.85 V
    * - vctrl_load_f
      - charge of the control steps in the lock band, and an AC run of the pump (switches off) and idle comparator
    * - divider_delay_s
@@ -1210,7 +1210,7 @@ The oscillator decks run at a fixed 1.25 ps step (trtol 1000), at which the trap
    * - loop
      - bandwidth_mhz (open-loop unity-gain frequency), phase_margin_deg and peaking_db at the lock band, and crossover_band_N_mhz for every band with its pump code
    * - cold
-     - cold_lock_us, the worst of 487.5, 500 and 512.5 MHz from reset to lock with the logic, plus any excess of the regulator's start-up over the bias wait, not printed if the regulator needs more than 3 us
+     - cold_lock_<ref>_us for each of 487.5, 500 and 512.5 MHz from reset to lock with the logic, and cold_lock_us, the worst of them plus any excess of the regulator's start-up over the bias wait, not printed if the regulator needs more than 3 us, and cal_failures
    * - jitter
      - jitter_rms_ps from 10 kHz to 100 MHz and a line for each source, and with ``--table FILE`` the phase noise by source against offset
    * - step
@@ -1220,106 +1220,13 @@ The loop delay is the pump's half-period sampling lag, the PFD's clock-to-output
 
 The jitter is an estimate. The oscillator's free-running phase noise comes from impulse sensitivity and .noise (``benches/lib/phase_noise.py``) at the band, C_S code and control voltage that the model's cold start at 500 MHz ends on, and is shaped by 1/(1+G). The pump, the reference path, the divider and the reference source are shaped by N G/(1+G), and the filter resistor's noise by 1/(1+G) through the oscillator's gain. The reference source is taken as -150 dBc/Hz, a figure assumed for the source outside the IP and not a run. The divider's noise is that of the converter alone, and the CML stages and the TSPC divider are not included.
 
-.. list-table:: Model bench at tt, ``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree (model, jitter estimated)
-   :header-rows: 1
+The model interpolates the tail step table in code and vctrl and holds the end values outside it. A trim decision at a vctrl outside the table stops the model. A cold start whose calibration fails prints no cold_lock_<ref>_us, cold_lock_us is left out when any reference fails, and cal_failures counts the failures. The project row calibration (model.cal_failures) allows none. The model bench's figures on the present circuits come from the sign-off run (see Run cost), and the earlier model runs are recorded in Design failures (Loop model, fifth round).
 
-   * - Figure
-     - tt
-     - Limit
-   * - lock band, vctrl (V)
-     - 18, 0.555
-     -
-   * - Kvco at the lock voltage (MHz/V)
-     - 826
-     -
-   * - pump code and current (uA)
-     - 2, 325
-     -
-   * - loop delay (ns)
-     - 1.76
-     -
-   * - bandwidth_mhz
-     - 4.58
-     - 4.5 to 5.5 at tt
-   * - phase_margin_deg
-     - 61.9
-     - at least 60 at tt
-   * - peaking_db
-     - 1.42
-     - at most 2 (stretch)
-   * - crossover over all bands (MHz)
-     - 4.54 to 5.70
-     -
-   * - least phase margin over all bands (deg)
-     - 60.5
-     -
-   * - cold_lock_us, worst of three references
-     - 30.52
-     - at most 40
-   * - jitter_rms_ps, estimate
-     - 0.33
-     - at most 1.5 (1.0 stretch)
-   * - cpu_s, time_steps
-     - 243, 82,139
-     -
-
-The table above is from a run before the pump table was generated again on the present oscillator. In the sign-off run of commit 367dfc0, with the regenerated table, the model bench gives 5.33 MHz and 61.1 deg at tt in band 18, every band crosses over at 4.58 to 5.38 MHz, and peaking is 1.29, 1.06 and 1.50 dB at tt, slow and fast. Jitter is 0.351, 0.455 and 0.273 ps rms (estimate) and the worst cold start 30.5, 29.3 and 35.3 us. At slow and fast every cold start ends with the calibration failure flagged: f(I2) - f(I1) in the model's tail table keeps one sign over the codes there, so the trim keeps C_S code 16 and the loop closes, as the logic does by design. At tt the trim ends on code 21 at all three references. No ripple figure is printed, because the regulator-and-oscillator ripple run is not built (ripple_jitter in ``signoff/pending``).
-
-At tt every cold start locks without a calibration failure. The model's tail table comes from the lock band at the hold level, and on the tree of 06:31 UTC its I1 and I2 readings still moved by 2 to 6 MHz over their last 0.1 ns (Design failures, Loop model and pump table), so the trimmed code carries that error.
-
-.. list-table:: Jitter by source at tt, 10 kHz to 100 MHz, same run (estimate, ps rms)
-   :header-rows: 1
-
-   * - Source
-     - ps
-   * - pump
-     - 0.304
-   * - oscillator, tank white noise
-     - 0.086
-   * - reference source (-150 dBc/Hz, assumed)
-     - 0.045
-   * - divider (converter)
-     - 0.045
-   * - filter resistor
-     - 0.038
-   * - oscillator, pair and emitter white noise
-     - 0.030
-   * - oscillator, varactor bias
-     - 0.022
-   * - oscillator, tail at twice the carrier
-     - 0.015
-   * - reference buffer
-     - 0.007
-   * - oscillator, tail low-frequency noise
-     - 0.001
-   * - total
-     - 0.327
-
-The oscillator's free-running phase noise in that run, at band 18, C_S code 21 and 0.510 V, is -76.0 dBc/Hz at 100 kHz, -100.0 dBc/Hz at 1 MHz and -120.1 dBc/Hz at 10 MHz (estimate). The bench writes the closed-loop phase noise by source against offset to ``phase_noise_by_source.txt`` and ``phase_noise.csv`` in its run folder.
+The bench writes the closed-loop phase noise by source against offset to ``phase_noise_by_source.txt`` and ``phase_noise.csv`` in its run folder.
 
 .. figure:: phase_noise.png
 
    Closed-loop phase noise by source at tt, an estimate from impulse sensitivity and .noise of the schematic blocks, shaped by the loop model. Model bench at tt in the sign-off run of commit 367dfc0 (fresh clone). Drawn by ``doc/plots.py`` from the run's ``phase_noise.csv``. The reference source is an assumed -150 dBc/Hz.
-
-.. list-table:: Block figures that the model took at tt, same run (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - filter R, C1, C2 from its admittance
-     - 3623 ohm, 44.04 pF, 1.49 pF
-   * - vctrl load (oscillator, pump, comparator, wire)
-     - 829 fF
-   * - hold level
-     - 0.600 V
-   * - PFD clock-to-output, reset overlap
-     - 0.16 ns, 0.21 ns
-   * - divider latency (three CML stages, converter, TSPC)
-     - 18.2 + 12.9 + 14.9 + 247.9 + 311.8 ps
-   * - comparator thresholds as decided
-     - 0.4476 V, 0.7436 V (4 mV steps)
-   * - regulator start-up
-     - 2.19 us
 
 The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resistor to a tenth. On a patched copy of the work tree of 01:45 UTC at tt the bench read R as 365 ohm and gave a phase margin of 13.6 deg, against 59.5 deg on that tree unpatched. No later run of the fault is recorded here.
 
