@@ -1,18 +1,18 @@
 # NAKAR
 
-NAKAR is a 16 GHz transmit-clock PLL for a 32 Gb/s half-rate serializer on IHP SG13G2, delivered as hard IP with its own supply regulator. It is an integer-N charge-pump loop around an npn13G2 cross-coupled LC oscillator with a switched-capacitor band bank and a Hegazi-Abidi tail filter, whose emitter-node capacitance is trimmed at start-up by a 5-bit C_S bank. A 500 MHz reference (487.5 to 512.5 MHz) is multiplied by 32 to 15.6 to 16.4 GHz.
+NAKAR is a 16 GHz transmit-clock PLL for a 32 Gb/s half-rate serializer on IHP SG13G2, delivered as hard IP with its own supply regulator. It is an integer-N charge-pump loop around an npn13G2 cross-coupled LC oscillator with a switched-capacitor band bank and a Hegazi-Abidi tail filter. Its tail inductor (30.9 pH, with 1.2 pF at the tail node) resonates with the emitter node's capacitance near twice the carrier, and a 5-bit C_S bank of 83 fF units at that node is trimmed at start-up. A 500 MHz reference (487.5 to 512.5 MHz) is multiplied by 32 to 15.6 to 16.4 GHz.
 
 ```
  ref ──► ref_buf ──► pfd ──► cp ──► loop_filter ──vctrl──► vco ──► vco_buf ──┬──► out_buf ──► clk_out_p/n (50 fF a side)
           │           ▲      ▲icp[2:0]     band[4:0]▲ ▲cs[4:0] ▲tsel[1:0]    │
-          │           │      ▲hold          tail_pre▲ ▲iptat                 │
+          │           │      ▲hold tail_pre,gate_pre▲ ▲iptat                 │
           ▼           └── tspc_div4 ◄── cml2cmos ◄── cml_div2 x3 ◄───────────┘
        ref_div4                      └──► tspc_div8 ──fb8──► nakar_ctrl (SystemVerilog, ref/4)
           └──────────── clk_ctrl (ref/4) ────────────────►   ▲ cmp_out ◄── cmp ◄── vctrl
  vddh 3.3 V ──► bandgap ──► ldo ──► vdda 2.5 V (vco, vco_buf, cml_div2, out_buf)
 ```
 
-Every analog block is a hand-written ngspice subcircuit in `circuits/`, one block a file, built from the kit's devices. `circuits/vco.spice` and `circuits/nakar.spice` are the two parents. The control logic nakar_ctrl in `rtl/` runs the start-up sequence, band search, re-centring, tail trim, lock detection and a serial register port, and drives the codes and controls of the top level (icp, hold, tail_pre, pfd_en and the comparator's sample and mode). The C++20 loop model in `model/loop` simulates the whole loop around the Verilated logic from block runs at each corner, and gives bandwidth, phase margin, cold start and the jitter estimate. The oscillator core is not drawn yet, so nothing is extracted.
+Every analog block is a hand-written ngspice subcircuit in `circuits/`, one block a file, built from the kit's devices. `circuits/vco.spice` and `circuits/nakar.spice` are the two parents. The control logic nakar_ctrl in `rtl/` runs the start-up sequence, band search, re-centring, tail trim, lock detection and a serial register port, and drives the codes and controls of the top level (icp, hold, tail_pre, gate_pre, pfd_en and the comparator's sample and mode). The C++20 loop model in `model/loop` simulates the whole loop around the Verilated logic from block runs at each corner, and gives bandwidth, phase margin, cold start and the jitter estimate. The oscillator core is not drawn yet, so nothing is extracted.
 
 ## Results
 
