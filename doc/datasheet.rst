@@ -48,7 +48,7 @@ The tail filter is the design's special technique. The tail inductor resonates w
      - control logic (``rtl/``)
      - vdd
 
-Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Most runs were made on the uncommitted work tree of 2026-12-22 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. The plots and the tt tables of the osc and model benches come from runs on commit 21ff165 with a clean work tree. Each table gives its state. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
+Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Most runs were made on the uncommitted work tree of 2026-12-22 and 2026-12-23 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. Each table and plot gives its state, and a plot drawn from an earlier sign-off run shows circuits that have since changed. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
 
 Operating conditions
 --------------------
