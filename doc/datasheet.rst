@@ -1491,7 +1491,7 @@ The detector has changed since the run below. The reset overlaps on the later ci
 
 The overlap at ss_cold is 295 ps, over the 0.25 ns allowed at slow-like corners. The transistor PFD's reset path slows at ss, -40 C and vdd 1.14 V, and its delay must be shortened for that corner while it stays above the pump switches' turn-on at fast. This stands in ``signoff/pending`` as pfd_overlap_crossings. The run at ss_cold was stopped in its last analysis (vctrl pulled from 0.4 V by hold over 2 us) after 15 minutes of CPU time, so it gives no hold figure and no cost. The other three crossings of this testbench were not run.
 
-The osc bench was not run at the crossings, because it costs 690 to 950 s of ngspice time a corner. The block testbench ``vco_tb`` was run instead on the circuits of commit 3115bbf (work tree of 2026-12-22, 02:30 UTC). It holds vdda at 2.5 V through 0.2 ohm, loads the buffer with a divider pair and an output pair on current sinks, and reads 20 cycles after 3 ns, at C_S code 16 and I3, in band 0 at 0.85 V and band 31 at 0.35 V. It checks the oscillator and its buffer only, not cml_div2 or out_buf.
+The osc bench was not run at the crossings, because it costs 690 to 950 s of ngspice time a corner. The block testbench ``vco_tb`` was run instead on the circuits of commit 3115bbf (work tree of 2026-12-22, 02:30 UTC). It holds vdda at 2.5 V through 0.2 ohm, loads the buffer with a divider pair and an output pair on current sinks, and reads 20 cycles after 3 ns, at C_S code 16 and I3, in band 0 at 0.85 V and band 31 at 0.35 V. It checks the oscillator and its buffer only, not cml_div2 or out_buf. Those circuits predate the present emitter node and varactor gate filters, and no figures of the present oscillator at the crossings are recorded here.
 
 .. list-table:: Oscillator at the ends of the tuning range, ``vco_tb`` (schematic)
    :header-rows: 1
