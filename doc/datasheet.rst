@@ -445,7 +445,7 @@ The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degene
 
 Switching legs off kicks the gate voltage, and the filter would hold that error for tens of microseconds. pre shorts the filter resistor with an sg13_lv_pmos switch, so the logic raises it during the bias phase and for about 0.1 us after each change of the tail setting. pre must be low in lock, because the filter is bypassed while it is high.
 
-The step testbench (``benches/blocks/vco_tail_step.sp``) holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The tail noise testbench (``benches/blocks/vco_tail_noise.sp``) gives the tail's noise current into the emitter node. Their figures on the present circuits come from the sign-off run (see Run cost).
+The step testbench (``benches/blocks/vco_tail_step.sp``) holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The tail noise testbench (``benches/blocks/vco_tail_noise.sp``) gives the tail's noise current into the emitter node. Their earlier figures were read on the first emitter node, and no figures of the present circuits are recorded here.
 
 Emitter node
 ~~~~~~~~~~~~
