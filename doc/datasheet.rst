@@ -1085,7 +1085,7 @@ In trim mode a second hold capacitor (xc1b, 0.19 pF) joins vctrl, so the trim ho
      - 0.61
      - 5.90
 
-The comparator draws 25 to 69 uA from vdd and 8.7 to 11 uA from vdda over these conditions (44 and 10 uA at tt). Its earlier forms are recorded in Design failures (Comparator, third round, and Comparator, trim error).
+The window mode does not resolve 10 mV at ss_cold, which stands in ``signoff/pending`` as cmp_window_resolution. The comparator draws 25 to 69 uA from vdd and 8.7 to 11 uA from vdda over these conditions (44 and 10 uA at tt). Its earlier forms are recorded in Design failures (Comparator, third round, and Comparator, trim error).
 
 Block figures
 ~~~~~~~~~~~~~
