@@ -48,7 +48,7 @@ The tail filter is the design's special technique. The tail inductor resonates w
      - control logic (``rtl/``)
      - vdd
 
-Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Most runs were made on the uncommitted work tree of 2026-12-22 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. The plots and the tt tables of the osc and model benches come from runs on commit 21ff165 with a clean work tree. Each table gives its state. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
+Every figure in this datasheet comes from ngspice 45 on the schematics, with kit junction areas and estimated wire loads, or from the C++ loop model fed by those schematics, and each table names its run and says which. Nothing is extracted, because the oscillator core is not drawn yet. Phase noise and random jitter are estimates from simulated impulse sensitivity and .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Most runs were made on the uncommitted work tree of 2026-12-22 and 2026-12-23 while the circuits were still changing, so different benches, and at times different corners of one bench, saw different states of the tree. Each table and plot gives its state, and a plot drawn from an earlier sign-off run shows circuits that have since changed. The rows that are not met and the parts that are not built are listed in ``signoff/pending``.
 
 Operating conditions
 --------------------
@@ -119,6 +119,9 @@ These are the ports of ``circuits/nakar.spice``. Every control input is a logic 
    * - tail_pre
      - input
      - high precharges the tail reference filter, must be low in lock
+   * - gate_pre
+     - input
+     - high precharges the three varactor gate filters from followers of their taps, must be low in lock
    * - pfd_en
      - input
      - low holds the PFD in reset
@@ -176,6 +179,9 @@ nakar_ctrl (``rtl/nakar_ctrl.sv`` with ``rtl/nakar_spi.sv`` and ``rtl/nakar_fbco
    * - tail_pre
      - output
      - asserted during the bias wait and for 13 clk cycles after every change of tsel
+   * - gate_pre
+     - output
+     - asserted during the bias wait only, including the wait after a restart through the register port
    * - cmp_sample, cmp_sel[1:0]
      - output
      - comparator sample and mode
@@ -297,34 +303,25 @@ ICP_TABLE holds one 3-bit pump code for each band, band 31 first. It is generate
 Start-up sequence
 ~~~~~~~~~~~~~~~~~
 
-After reset the tail is at I3 with tail_pre asserted, and vctrl is held at mid window. The steps and their durations at the 487.5 MHz reference below come from the cold_487_5 case of the logic bench on the C++ loop model (run before 00:05 UTC, when ICP_TABLE held code 3 in every band). They are model figures, on the first cut's oscillator tables described under Logic bench.
+After reset the tail is at I3 with tail_pre and gate_pre asserted, and vctrl is held at mid window.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Action
-     - Time at 487.5 MHz (us)
    * - bias wait
-     - 388 clk cycles with tail_pre asserted (3.03 us at 128.125 MHz)
-     - 3.2
+     - 388 clk cycles with tail_pre and gate_pre asserted (3.03 us at 128.125 MHz)
    * - band search
      - five windows of 256 cycles, each after 16 cycles of settling, with vctrl held
-     - 11.2
    * - acquisition
      - loop closed, 100 cycles, then a window test
-     - 0.9
    * - tail trim
-     - tail to I1, five readings, one search restart after a band step in this run
-     - 8.9
+     - tail to I1, five readings, with a search restart after any band step
    * - hand-over
-     - I3 restored, 100 cycles, window test, two lock windows
-     - 5.2
-   * - total
-     -
-     - 29.4
+     - I3 restored, lock windows started at once while the final window test runs, two good windows
 
-The regulator starts within the bias wait (2.13 to 2.20 us at the three corners, see Regulator), so it adds nothing. The model bench repeats the cold start with the blocks characterised at the corner. At tt (``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree, model) it locks in 29.30, 28.56 and 30.52 us at 487.5, 500 and 512.5 MHz, in bands 23, 18 and 15, each with C_S code 21 and no calibration failure. A reading with its window tests takes about 1.5 us. The worst sequence that the retry limits allow (two restarts after the fourth decision and three retries, with their band steps) adds about 20 us and would exceed the specification's 40 us. No case of the logic bench reaches it.
+On the logic bench (C++ loop model) the cold start at 487.5 MHz locks in 30.96 us, about 1.1 us sooner than with lock windows that waited for the final re-centring (32.10 us). The regulator starts within the bias wait (2.13 to 2.20 us at the three corners, see Regulator), so it adds nothing. The worst sequence that the retry limits allow (three discarded readings and two restarts, case worst_sequence_487_5) locks at 39.68 us, within the specification's 40 us. The model bench's cold starts on the present circuits come from the sign-off run (see Run cost).
 
 .. figure:: lock.png
 
@@ -340,106 +337,106 @@ Re-centring
 
 The window test compares vctrl with 0.45 V (cmp_sel = 01) and 0.75 V (cmp_sel = 10) and reads each decision six clk cycles after the mode is set. Below 0.45 V the band code rises by one, above 0.75 V it falls by one, and the test repeats after the acquisition wait. After three steps, or when the band is already at 0 or 31, cal_fail is flagged. The test runs after the loop closes, after the tail enters I1, after each C_S decision at I1, after each pair of tail states at I2 (where it only accepts or discards the reading) and after I3 is restored. The comparator is idle (cmp_sel = 11) during waits, during the band search and from the hand-over on, because its window mode kicks vctrl.
 
-Note that at slow the comparator's upper window needs up to 14 clk cycles after a 0.3 V step of vctrl and a switch from the lower window before it decides right (see Comparator), so the first decisions of such a re-centring can be wrong there.
-
 Tail trim
 ~~~~~~~~~
 
 A reading is taken at I1 with cmp_sel = 00 and cmp_sample high for four cycles. cmp_sample then falls, tsel steps to I2, and after the trim settling time the decision is read. out = 1 means vctrl rose, so f(I2) < f(I1), the tail resonance lies above twice the carrier and C_S must grow. The search starts at code 16 and steps by 8, 4, 2 and 1 toward the decided sign, saturating at 0 and 31. The fifth reading keeps the last code if it says grow and takes the code below otherwise, which gives the result of a 5-bit successive approximation. The signed cs_offset is then added, saturating at 0 and 31.
 
-A reading whose window test at I2 fails is discarded, and the band steps by one away from the crossed threshold before the reading is repeated at I1. Any band step after the first decision restarts the search from the current code with steps of 8, 4, 2 and 1, because the zero of f(I2) - f(I1) follows vctrl. Three retries and two restarts are allowed.
+A reading whose window test at I2 fails is discarded, and the band steps by one away from the crossed threshold before the reading is repeated at I1. Any band step after the first decision restarts the search from the current code, because the zero of f(I2) - f(I1) follows vctrl. The restarted search begins with twice the step that was still to come, held between 1 and 8, so a late restart does not throw away the resolution already reached. Three retries and two restarts are allowed.
 
 cal_fail is flagged, C_S returns to the last good code and the loop is still closed when the retries or restarts run out, when re-centring fails, when the readings never change sign, or when a reading at code 31 says grow or one at code 0 says shrink. The last good code is the result of the last successful trim, or cs_default before any.
 
 Lock detection
 ~~~~~~~~~~~~~~
 
-After the hand-over, windows of 256 cycles run back to back. Lock is asserted after lock_windows (2) windows in a row with a count within one of 128. Because the windows are contiguous, the sum of the count errors since lock equals the fb8 phase, which stays within about one count in lock and grows with any average frequency error. Loss of lock is declared after loss_windows (2) windows in a row with that sum beyond loss_tolerance (2 counts), which also catches a loop railed less than one count off. A relock restarts the sequence at the band search, with the trim, and counts in the relocks register. While any override is enabled, a loss only returns the detector to its wait.
+Windows of 256 cycles run back to back from the moment the tail returns to I3, so they overlap the final re-centring. When that re-centring steps the band, the windows start again after the acquisition wait. Lock is asserted after lock_windows (2) windows in a row with a count within one of 128. Because the windows are contiguous, the sum of the count errors since lock equals the fb8 phase, which stays within about one count in lock and grows with any average frequency error. Loss of lock is declared after loss_windows (2) windows in a row with that sum beyond loss_tolerance (2 counts), which also catches a loop railed less than one count off. A relock restarts the sequence at the band search, with the trim, and counts in the relocks register. While any override is enabled, a loss only returns the detector to its wait.
 
 Logic bench
 ~~~~~~~~~~~
 
 ``make -s logic-bench`` builds the Verilated logic into the C++ loop model and runs ``tb/logic_bench.cpp`` on a parameter file that ``tests/cases/logic/make_params.py`` writes at build time. Its bank and tail tables are the first cut's tt figures (the osc bench of commit ff454ba with 534 MHz/V near 16 GHz, and the f(I) sweep at 5, 6 and 16 legs, whose f(I2) - f(I1) crosses zero at code 21.62), and its pump codes are read from ICP_TABLE. The bench then runs the reset test in Icarus, after checking that the same test counts an output that is forced unknown. Every case also checks, every 20 ns, that hold and pfd_en are complementary, that the comparator is idle with vctrl held and in lock, that tail_pre stays high for 90 to 140 ns after every change of tsel, that the codes stay put in lock, and that vctrl lies within the thresholds (10 mV allowed for settling) whenever cmp_sample is high.
 
-.. list-table:: Logic bench, ``signoff sim signoff/nakar.toml logic``, uncommitted work tree of 2026-12-22, before 00:05 UTC, ICP_TABLE at code 3 in every band (model)
+The bench holds 27 cases, among them the cases below.
+
+.. list-table:: Logic bench cases
    :header-rows: 1
 
    * - Case
      - Condition
-     - Result
    * - cold_487_5, cold_500, cold_512_5
      - cold start at each reference
-     - lock at 29.38, 28.64 and 26.68 us in bands 22, 18 and 14, C_S 21 against a zero at 21.62
+   * - worst_sequence_487_5
+     - three discarded readings and two restarts at 487.5 MHz
+   * - final_band_step
+     - the final re-centring steps the band while the lock windows run
    * - band_edge_one_count
-     - target 0.9 of a count below band 17
-     - search chose band 17, re-centring moved to band 18, lock at 27.36 us
-   * - range_end_band_0, range_end_band_31
-     - target in band 0, and in band 31 at vctrl 0.7 V
-     - lock at 28.64 and 26.46 us
-   * - range_end_band_31_no_step
-     - target at mid window of band 31, where I1 takes vctrl below 0.45 V
-     - cal_fail with the re-centring flag, C_S 16, lock at 22.84 us
+     - target 0.9 of a count below a band
+   * - range_end_band_0, range_end_band_31, range_end_band_31_no_step
+     - targets at the ends of the band range
    * - noisy_comparator
-     - offset 0.34 mV and 0.04 mV rms of noise (seed 7), a quarter of the 1.8 mV one-LSB signal at 3 sigma
-     - C_S 21, lock at 28.64 us
-   * - discarded_reading
-     - I1-to-I2 step six times larger, bands 20 MHz lower
-     - one reading discarded, C_S 21, lock at 30.22 us
-   * - trial_leaves_window
-     - df/dC_S three times the sweep's
-     - two band steps inside the trim, C_S 21, lock at 30.46 us
-   * - band_step_restarts_search
-     - zero moves six codes with every band step inside the trim
-     - one restart, C_S 27 against a zero at 27.62
-   * - cannot_succeed_high, cannot_succeed_low
+     - comparator offset and noise
+   * - comparator_tt, comparator_slow, comparator_fast
+     - comparator error and one-code signal of the corner, with either sign of offset
+   * - discarded_reading, trial_leaves_window, band_step_restarts_search
+     - readings that leave the window or move the zero
+   * - cannot_succeed_high, cannot_succeed_low, cannot_succeed_keeps_last_good
      - f(I2) - f(I1) of one sign at every code
-     - cal_fail, C_S 16, lock at 29.56 and 26.46 us
-   * - cannot_succeed_keeps_last_good
-     - trimmed once, then restarted by register with no sign change
-     - cal_fail, C_S kept at 21, lock 28.44 us after the restart
-   * - loss_of_lock_relock
-     - reference steps from 500 to 512.5 MHz in lock
-     - lock lost after 6.04 us, relock 23.64 us later on band 14
-   * - loss_near_target
-     - reference steps to 507 MHz, the loop slips 0.57 counts a window
-     - lock lost after 10.16 us, relock 25.80 us later on band 16
-   * - code_offset
-     - offset -3 and +20
-     - C_S 18 and 31 from a result of 21
-   * - manual_override
-     - manual codes and the loop held open, in lock
-     - outputs follow, then return to the sequencer and lock again
-   * - serial_port
-     - 13 registers written and read back
-     - all equal
+   * - loss_of_lock_relock, loss_near_target
+     - reference steps in lock
+   * - code_offset, manual_override, serial_port
+     - register functions
 
-.. list-table:: Logic bench figures, same run
+.. list-table:: Logic bench, ``make -s logic-bench`` on the loop model (model)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - cases
-     - 19
+     - 27
      - at least 6
    * - failed_cases
      - 0
      - 0
-   * - reset_unknown_outputs
-     - 0
-     - 0
-   * - cpu_s (logic_bench process, no ngspice)
-     - 2.46
-     -
 
-Yosys 0.69 (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesises the logic into 2005 generic cells, 341 of them flip-flops, with no latch, warning or error. The OpenROAD flow of the logic is not set up, so its routing and slack rows stand in ``signoff/pending``. The model's tail tables hold f(I) at one band and one vctrl, so the band_step_restarts_search case moves the tables itself whenever the band steps inside the trim. The planted fault ``tests/faults/trim_sign.patch`` inverts the trim's reading, and on a patched copy the logic bench reports 15 failed cases of 19.
+worst_sequence_487_5 locks at 39.68 us. The comparator cases take their figures from ``tests/cases/logic/corners.txt``, a comparator error of 0.77, 0.87 and 0.77 mV and a one-code signal of 4.47, 1.822 and 2.0 mV at tt, slow and fast. All six end within one code of the zero.
+
+Yosys (``read_slang rtl/*.sv; synth -top nakar_ctrl; check -assert``) synthesises the logic into about 2100 generic cells with no latch. The OpenROAD flow of the logic is not set up, so its routing and slack rows stand in ``signoff/pending``. The model's tail tables in this bench hold f(I) at one band and one vctrl, so the band_step_restarts_search case moves the tables itself whenever the band steps inside the trim. The planted fault ``tests/faults/trim_sign.patch`` inverts the trim's reading and must make cases of the bench fail.
 
 Oscillator
 ----------
 
-The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through about 33 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by three groups of AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor (43 pH) joins the tail node (3 pF to ground) to the emitter node, which carries the 5-bit C_S bank of 32 fF units that the trim sets.
+The oscillator (``circuits/vco.spice``) is an npn13G2 cross-coupled pair (``vco_core``) on a 0.4 nH centre-tapped coil, with a Hegazi-Abidi tail filter. The pair's bases are AC-coupled from the opposite collectors through about 33 fF and biased at 1.7 V through 600 ohm. The tank is tuned coarsely by a 5-bit binary band bank of MIM capacitors behind sg13_lv_nmos switches, and finely by three groups of AC-coupled MOS varactors (sg13_lv_nmos, rfmode=1) whose channel side is vctrl, so the frequency rises with vctrl. The tail inductor L_X (30.9 pH) joins the tail node, which carries C_X (1.2 pF) to ground, to the emitter node E, which carries the 5-bit C_S bank that the trim sets.
 
-Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd. The vco subcircuit's ports are those of the top level's oscillator controls, with pre on tail_pre, iptat from the bandgap, and the tank nodes outp and outn to vco_buf.
+Every bias of the core is taken from vdda or the bandgap. The switch drains of both banks sit at 0.6 V through 21 kohm from a node filtered from vdda (500 ohm and 20 pF). The gates of the bank and tail switches are logic levels on vdd.
+
+.. list-table:: Ports of vco (vco_core has the same controls, with the collectors, emitter node and tail node in place of outp and outn)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - outp, outn
+     - output
+     - tank nodes, to vco_buf
+   * - vctrl
+     - input
+     - control voltage, the frequency rises with it
+   * - band0 to band4, cs0 to cs4, tsel0, tsel1
+     - input
+     - band code, C_S code and tail setting, logic levels on vdd
+   * - pre
+     - input
+     - high precharges the tail reference filter (tail_pre in the top level)
+   * - gate_pre
+     - input
+     - high precharges the varactor gate filters, held low through 1 kohm by the benches
+   * - iptat
+     - input
+     - PTAT current from the bandgap
+   * - vdda, vdd, vss
+     - supply
+     - 2.5 V, 1.2 V and ground
 
 Tail current and its filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -448,55 +445,70 @@ The tail is 16 legs of 0.25 mA, each an sg13_hv_nmos with 500 ohm of rppd degene
 
 Switching legs off kicks the gate voltage, and the filter would hold that error for tens of microseconds. pre shorts the filter resistor with an sg13_lv_pmos switch, so the logic raises it during the bias phase and for about 0.1 us after each change of the tail setting. pre must be low in lock, because the filter is bypassed while it is high.
 
-.. list-table:: Tail noise and settling at tt (schematic, block testbenches)
+The step testbench (``benches/blocks/vco_tail_step.sp``) holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The tail noise testbench (``benches/blocks/vco_tail_noise.sp``) gives the tail's noise current into the emitter node. Their earlier figures were read on the first emitter node, and no figures of the present circuits are recorded here.
+
+Emitter node
+~~~~~~~~~~~~
+
+L_X is 30.9 pH with 0.506 ohm in series, a Q of 11.9 at 32 GHz and 27 C. C_X is 1.2 pF of cap_cmim (28.3 um square). With 3 pF the larger capacitance at node E made the envelope squeg in the upper bands at fast (Design failures, Emitter node). The C_S bank is binary, with units of 83 fF of cap_cmim each behind its own sg13_lv_nmos switch (w = 240 um in 96 fingers), so bit n carries 2^n units and switches. Node E has no fixed capacitor, and its wire load is estimated at 20 fF (xwe). The switch Q at 32 GHz is 22.2 at tt and 15.0 at ss, 125 C and 1.14 V. The off drains are biased at 0.6 V through 21 kohm of rppd, and an off drain of bit 4 recovers with a time constant near 76 ns.
+
+``benches/node_e_ac.sp`` with ``benches/lib/node_e.py`` is an AC run of node E. The resonance is the impedance peak nearest 32 GHz, and Q is f (dB/df) / 2G of the node's admittance at 32 GHz. osc_trim prints the results as resonance_code, node_q, node_ohm and node_q_least, and the project row node_q (osc_trim.node_q) needs at least 4 at every corner.
+
+.. list-table:: Node E in band 16 at vctrl 0.6 V and I3, AC run, work tree of 2026-12-23 01:30 UTC (schematic)
    :header-rows: 1
 
    * - Figure
-     - First cut
-     - Now
-     - Run
-   * - tail noise current into the emitter node at 100 kHz (nA/sqrt(Hz))
-     - 0.591
-     - 0.057 (20.4 dB less)
-     - ``benches/blocks/vco_tail_noise.sp``
-   * - tail current change from 0.5 to 1.6 us after a step, pre high for 0.1 us (uA)
-     -
-     - +0.20 to +0.27
-     - ``benches/blocks/vco_tail_step.sp``
+     - tt
+     - slow
+     - fast
+   * - C_S code for 32 GHz (resonance_code)
+     - 11
+     - 4
+     - 22
+   * - Q at that code (node_q)
+     - 6.49
+     - 5.27
+     - 7.85
+   * - least Q over the codes (node_q_least)
+     - 6.31
+     - 4.82
+     - 7.80
 
-The tail noise at 100 kHz is 0.057 nA/sqrt(Hz) at slow and 0.063 nA/sqrt(Hz) at fast in the same testbench. These testbench runs predate the 14-leg I2. The step testbench holds the tank at rest, so that a microsecond run stays cheap, and steps the tail from I3 to I1, I2 and I1 again. The precharge of 0.1 us leaves part of each kick. I1 entered from I3 reads 2.021 mA and I1 entered from I2 reads 2.016 mA, a difference of 0.23 %, which a longer precharge would reduce.
+The first cut (43 pH, 32 fF units and 3 pF) gave codes 19, 18 and 22 with a Q of 2.57, 1.88 and 3.32. With 1.2 pF the corners move the resonance by about 6.5 %, so 32.8 GHz at slow and 31.2 GHz at fast fall on the end codes 0 and 31 and no code is spare.
 
 Varactor gate bias
 ~~~~~~~~~~~~~~~~~~
 
 The varactor is three groups, each a pair behind its own coupling capacitors (about 70, 37 and 25 fF) with its own gate bias, 0.8, 1.1 and 1.17 V at -40 C. Staggering the biases spreads the knees of the three C-V curves over the control window, so that the local gain varies far less across the window than with one group. In the oscillator alone in band 16 the local Kvco spread over the window is 1.23 at tt, 1.17 at slow and 1.41 at fast, where one group gave a slope spread of 12.9 at tt and 20 at slow (Design failures, Oscillator tuning, third round). Each higher bias has a smaller coupling capacitor, so that its gate peak stays under 1.45 V at fast and -40 C.
 
-Each bias comes from a divider on vdda with a 10 kohm source, from which an NMOS mirror draws the bandgap's PTAT current, and then through a 1 Mohm and 10 pF filter (16 kHz) and a gate resistor of 2 kohm (lowest group) or 1 kohm (upper groups). The biases fall by about 0.3 mV/K, because the tank slows as it warms. The lowest is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the biases at -40 C are nearly the same at every process corner. The filters take about 10 us to settle, so pre also shorts their resistors during the sequencer's bias phase. A control step couples onto the upper gates faster than their resistors restore the bias, so the benches slew vctrl at 0.5 V/ns at most, which the loop never exceeds.
+Each bias comes from a divider on vdda with a 10 kohm source, from which an NMOS mirror draws the bandgap's PTAT current, and then through a filter of 2 Mohm of rhigh and 100 pF of cap_cmim (256 um square) and a gate resistor of 2 kohm (lowest group) or 1 kohm (upper groups). The biases fall by about 0.3 mV/K, because the tank slows as it warms. The lowest is held at 0.8 V at -40 C because the varactor's gate-to-bulk peak reached 1.44 V there at the fast corner in the first cut. The product of the PTAT current and the divider's source resistance does not depend on the rppd corner, so the biases at -40 C are nearly the same at every process corner. The filter resistor is a compromise between the gate noise it passes and the drop of the lv gate's leakage (0.1 to 0.3 nA a group) across it. 10 Mohm left the top group up to 3 mV below its tap at fast, and 2 Mohm leaves 0.21, 0.14 and 0.61 mV at tt, slow and fast. A control step couples onto the upper gates faster than their resistors restore the bias, so the benches slew vctrl at 0.5 V/ns at most, which the loop never exceeds.
 
-.. list-table:: Gate bias of the lowest group (V), operating point of vco_core with the bandgap, before the upper groups were added (schematic)
+The filters would take milliseconds to settle from cold, so each has its own precharge. A PMOS-input hv follower of the filter's tap on vdda is switched onto the filter by an lv PMOS driven from gate_pre. The followers run at full current only while gate_pre is high and trickle otherwise, so that the open switches see almost no voltage across them. The logic asserts gate_pre in the bias wait only, and the tail's pre no longer touches the gate filters. The precharge draws 1.4 to 1.8 mA more from vddh during the bias wait. The benches hold gate_pre low through 1 kohm.
+
+``benches/blocks/vco_gate_settle.sp`` raises gate_pre from 10 ns to 2.5 us with the filters cold, and then steps tsel with pre pulses at 3.0 and 3.8 us. The testbench damps the tank with 50 ohm, so it does not see gate current rectified from the swing.
+
+.. list-table:: Gate settling, ``vco_gate_settle.sp``, work tree of 2026-12-23 00:30 UTC (schematic)
    :header-rows: 1
 
-   * - Process
-     - -40 C
-     - 27 C
-     - 125 C
-   * - tt
-     - 0.798
-     - 0.778
-     - 0.745
-   * - ss, wcs (slow supplies)
-     - 0.801
-     - 0.782
-     - 0.743
-   * - ff, bcs (fast supplies)
-     - 0.796
-     - 0.776
-     - 0.743
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - error at the end of the wait, groups a / b / c (mV)
+     - 0.22 / 0.18 / 0.12
+     - 0.02 / 0.37 / 0.27
+     - 0.04 / 0.11 / 0.33
+
+After the tsel steps no group moves by more than 0.002 mV.
+
+The gate bias's share of the phase noise at 100 kHz at tt in band 19 is -91.4 to -93.6 dBc/Hz, against -81.0 to -87.0 dBc/Hz from the tank's white noise, a margin of 6.6 to 11.6 dB at codes 0, 16 and 31 and vctrl 0.45 and 0.6 V. With the 1 Mohm and 10 pF filters it was -76.7 to -76.9 dBc/Hz. These are estimates from impulse sensitivity and .noise on the work tree of 2026-12-23 00:30 UTC, before the emitter node was resized (schematic), and slow and fast were not run.
+
+A symmetric gate bias, which would cut the varactors' amplitude-to-frequency conversion, was not reached. The lowest group sits below its C-V knee over the whole window, and its knee needs about 1.1 V on the gate against the 0.8 V allowed at -40 C (Design failures, Varactor gate bias, fifth round).
 
 Coil and tail inductor models
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm. The tail inductor is 43 pH, which with the varactors' conversion puts the bias-step zero near C_S code 16 at tt.
+The coil and the tail inductor are pi models and are never drawn. Their series resistances carry the 3800 ppm/K of the aluminium top metal (TopMetal2, TC1RSTM2 in the table of resistance parameters of the SG13G2 process specification). The coil's halves are coupled with k = 0.4, a typical figure for a single-turn symmetric octagon, so its common-mode inductance at twice the carrier is about 43 pH. Each end carries 8 fF (3 fF for the tail inductor) of substrate capacitance in series with 400 ohm. The tail inductor is 30.9 pH with 0.506 ohm, which keeps its Q of 11.9 at 32 GHz and 27 C.
 
 .. list-table:: Inductor models, ``benches/blocks/vco_coil_q.sp`` (model)
    :header-rows: 1
@@ -513,10 +525,12 @@ The coil and the tail inductor are pi models and are never drawn. Their series r
      - 0.406
      -
      -
-   * - tail inductor Q at 32 GHz
+   * - tail inductor Q at 32 GHz (43 pH model)
      - 11.9
      - 8.7
      - 16.0
+
+The tail inductor row was read on the earlier 43 pH model. The present model was scaled to the same Q at 27 C, and its resistance carries the same temperature coefficient.
 
 Dividers
 ~~~~~~~~
@@ -554,73 +568,15 @@ cml_div2 is symmetric, and a noiseless run can hold its latches balanced. Every 
 Oscillator bench
 ~~~~~~~~~~~~~~~~
 
-The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 2 to 8 ns after one turns off (by the bit), 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
+The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 1.5, 2.0, 2.5, 4.0 and 8.0 ns after bits 0 to 4 turn off, 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the unchanged 1.0 ps bound, so the step mostly sits at the bound. In hand runs of the sweep deck at fast and -40 C (work tree of 2026-12-22 afternoon, schematic) this read 1.5 to 4.5 MHz lower than the default tolerance, which itself reads 6.5 to 8 MHz below a 0.5 ps run. The divide-count run keeps the default, because its divider chain once stalled at a longer step. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. The settle check of the osc runs of the same tree shows the reading still moving by 18 to 32 MHz after a band bit turns on at tt, and by up to 48 MHz at fast after bit 3, so the settles were not shortened.
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the 1.0 ps bound, so the step mostly sits at the bound, and read 1.5 to 4.5 MHz lower than the default tolerance in hand runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
-.. list-table:: osc bench at tt, ``signoff sim signoff/nakar.toml osc --corner tt --out build/docs/osc_tt``, commit 21ff165 with a clean work tree (schematic)
-   :header-rows: 1
+The fixed tank capacitor (xcfix, 4.42 um square) places the bands about 0.5 % lower than before the emitter node was resized, so that 15.6 GHz holds inside the re-centring thresholds at fast and 125 C.
 
-   * - Figure
-     - tt
-     - Limit
-   * - fmin_ghz, lowest frequency of all bands
-     - 14.753
-     - at most 15.6
-   * - fmax_ghz, highest frequency of all bands
-     - 18.660
-     - at least 16.4
-   * - overlap_pct, least overlap of adjacent bands (% of the local step)
-     - 189
-     - at least 30
-   * - band step, least / largest (MHz)
-     - 75.8 / 152.2
-     -
-   * - Kvco over the window, least / largest band (MHz/V)
-     - 566 / 1101
-     -
-   * - band for 16 GHz, its vctrl, and its local gain at 0.45 / 0.6 / 0.75 V (MHz/V)
-     - 19, 0.589 V, 716 / 892 / 701
-     -
-   * - kvco_spread, largest local gain over least in one band
-     - 1.42 (band 0)
-     -
-   * - df/dC_S in band 16 (MHz per LSB)
-     - 3.68
-     -
-   * - shift from I3 to I1 / I2 in band 16 (MHz)
-     - +1.33 / +5.35
-     -
-   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
-     - 0.43 / 0.75 / 0.86
-     -
-   * - buffer output amplitude a side, I1 / I2 / I3 (V)
-     - 0.156 / 0.251 / 0.280
-     -
-   * - pushing_vdda_mhz_per_v, pushing_vdd_mhz_per_v
-     - 86.0, 20.2
-     -
-   * - trim_divide_ratio, count furthest from 32
-     - 32
-     - 32 (project row)
-   * - least buffer amplitude a side in the count segments (mV)
-     - 136
-     -
-   * - soa_margin_v, least margin to a device limit (V)
-     - 0.183 (gate-bias precharge inverter, drain to source)
-     - at least 0 (project row)
-   * - npn_vce_max_v, largest collector-emitter voltage (V)
-     - 2.115
-     -
-   * - cpu_s, time_steps
-     - 969, 331,665
-     -
-
-The 15.6, 16.0 and 16.4 GHz targets fall in bands 23, 19 and 15 at 0.597, 0.589 and 0.591 V on the measured curves. The table below is from the earlier runs at all three corners, with one varactor group, I2 at 10 legs and a 16 fF C_S unit.
-
-.. list-table:: osc bench, ``signoff sim signoff/nakar.toml osc``, uncommitted work tree of 2026-12-22, runs between 00:53 and 01:54 UTC (schematic)
+.. list-table:: osc bench, ``signoff sim``, single-corner runs on the work tree of 2026-12-23 02:00 UTC (schematic)
    :header-rows: 1
 
    * - Figure
@@ -628,241 +584,79 @@ The 15.6, 16.0 and 16.4 GHz targets fall in bands 23, 19 and 15 at 0.597, 0.589 
      - slow
      - fast
      - Limit
-   * - fmin_ghz, lowest frequency of all bands
-     - 14.63
-     - 14.03
-     - 15.31
+   * - range_low, lowest frequency of all bands (GHz)
+     - 14.725
+     - 14.059
+     - 15.463
      - at most 15.6
-   * - fmax_ghz, highest frequency of all bands
-     - 18.38
-     - 17.68
-     - 19.12
+   * - range_high, highest frequency of all bands (GHz)
+     - 18.495
+     - 17.805
+     - 19.185
      - at least 16.4
-   * - overlap_pct, least overlap of adjacent bands (% of the local step)
-     - 119.8
-     - 70.8
-     - 162.4
+   * - band_overlap, least overlap of adjacent bands (% of the local step)
+     - 190.8
+     - 148.4
+     - 214.8
      - at least 30
-   * - band step, least / largest (MHz)
-     - 70 / 153
-     - 68 / 153
-     - 70 / 149
-     -
-   * - Kvco over the window, least / largest band (MHz/V)
-     - 452 / 884
-     - 346 / 715
-     - 542 / 1080
-     -
-   * - band for 16 GHz, and its Kvco over the window (MHz/V)
-     - 17, 612
-     - 11, 499
-     - 24, 622
-     -
-   * - df/dC_S in band 16 (MHz per LSB)
-     - 4.03
-     - 1.83
-     - 6.17
-     -
-   * - shift from I3 to I1 / I2 in band 16 (MHz)
-     - +28.1 / +25.3
-     - +13.4 / +12.0
-     - +53.5 / +47.2
-     -
-   * - tank amplitude, differential peak, I1 / I2 / I3 (V)
-     - 0.42 / 0.51 / 0.81
-     - 0.22 / 0.30 / 0.54
-     - 0.55 / 0.67 / 1.03
-     -
-   * - buffer output amplitude a side, I1 / I2 / I3 (V)
-     - 0.152 / 0.184 / 0.270
-     - 0.066 / 0.091 / 0.156
-     - 0.224 / 0.268 / 0.382
-     -
-   * - pushing_vdda_mhz_per_v
-     - 48.1
-     - 49.1
-     - 42.5
-     -
-   * - pushing_vdd_mhz_per_v
-     - -21.2
-     - -47.5
-     - -13.6
-     -
+   * - soa_margin_v, least margin to a device limit (V)
+     - 0.1927
+     - 0.2517
+     - 0.1409
+     - at least 0 (project row)
    * - trim_divide_ratio, count furthest from 32
      - 32
      - 32
      - 32
      - 32 (project row)
-   * - least buffer amplitude a side in the count segments (mV)
-     - 121
-     - 44
-     - 181
-     -
-   * - period spread within a segment, largest (ps)
-     - 0.046
-     - 0.074
-     - 0.125
-     -
-   * - envelope change within a band or code segment, largest (%)
-     - 4.7
-     - 4.0
-     - 12.8
-     -
-   * - soa_margin_v, least margin to a device limit (V)
-     - 0.206
-     - 0.266
-     - 0.146
-     - at least 0 (project row)
-   * - npn_vce_max_v, largest collector-emitter voltage (V)
-     - 2.03
-     - 1.98
-     - 2.10
-     -
 
-The band table of each run (``osc_bands.csv``, with both band ends, the chord over the window and the local gains) is in its run folder. These runs used one varactor group, whose tuning curve was far from linear. Most of a band's range lay between 0.35 and 0.6 V, and at slow a band gained only about 28 MHz from 0.6 to 0.85 V (drift bench), because the varactor was depleted there. The gain at a band's lock voltage therefore differed from the chord by up to ten times, which is why the pump table is taken from the gain at the lock voltage (see Loop filter and pump code). With the three groups the curve is far straighter. In band 0 of the model bench's run at tt on commit 21ff165 it rises by 1.0, 1.2, 1.3 and 0.7 GHz/V over the four spans between 0.35, 0.45, 0.6, 0.75 and 0.85 V.
+The other figures of the bench on the present circuits (band steps, gains, amplitudes, pushing and cost) come from the sign-off run (see Run cost). The band table of each run (``osc_bands.csv``, with both band ends, the chord over the window and the local gains) is in its run folder.
 
 .. figure:: tuning.png
 
    Tuning curves of the 32 bands at tt (schematic). The lines are the model bench's band table from the sign-off run of commit 367dfc0 (fresh clone), in which every band is read at 0.6 V and the lock band at 0.35, 0.45, 0.6, 0.75 and 0.85 V, and the other bands take the lock band's varactor capacitance. The markers are the band ends read by the osc bench at tt in the same sign-off run. Drawn by ``doc/plots.py`` from the runs' ``model.params`` and ``osc_bands.csv``. The dotted lines mark the re-centring thresholds.
 
-In those runs the tank at I1 died at vctrl 0.35 V in the band for 15.6 GHz at slow and held 0.17 V at 0.45 V, which is why the divide count is read at the re-centring thresholds. In the osc run at slow on the work tree of 2026-12-22 afternoon (schematic) the band for 15.6 GHz at I1 still gave the first divider stage only 39 mV a side in the count run, and the count was 32, so the divider's margin at I1 at slow is thin. The tightest device was a tail switch, gate to source, at 1.23 to 1.35 V, where the gate overshoots the logic level while its legs switch. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open.
-
-At the settles that the band sweep uses, the frequency is still moving when a read starts, by a median of -15.8 MHz over the 0.4 ns before a read after a control step down to 0.35 V, and by -34.7 MHz after band bit 4 turns on (osc band sweep at tt, ``signoff sim`` of 2026-12-22 with output folder ``build/signoff/budget-osc-tt``). The frequency at the bottom of the window therefore reads high by several MHz in every band, so fmin_ghz and overlap_pct are slightly pessimistic and the least Kvco slightly low.
+The divide count is read at the re-centring thresholds, because the tank at I1 is weakest at the low end of the window in the band for 15.6 GHz at slow. The pair's collector-emitter voltage exceeds the model's vce_max of 1.6 V, with the bases driven through 600 ohm from a decoupled divider. The figure is printed (npn_vce_max_v) and gates nothing, because whether 600 ohm counts as the low-impedance base drive under which the kit allows the excursion is open. The runs of earlier rounds, with one varactor group and the first emitter node, are recorded in Design failures (Oscillator, second round, and Emitter node).
 
 Tail trim and phase-noise estimate
 ----------------------------------
 
-``benches/osc_trim.py`` repeats the logic's search on transistors and judges the chosen code by its phase noise at 100 kHz against the best code of a full sweep, which the specification's trim_rule row holds within 1 dB at every corner. The search follows nakar_ctrl's rules (start at 16, steps of 8, 4, 2 and 1, the offset at its reset value, a failure when the sign never changes, the search ends on a range end, re-centring finds no band within three steps, or a band step restarts the search a third time). Every figure is from the schematic, and the phase-noise figures are estimates from impulse sensitivity and .noise, never from a noise transient.
+``benches/osc_trim.py`` repeats the logic's search on transistors and judges the chosen code by its phase noise at 100 kHz against the best code of a full sweep, which the specification's trim_rule row holds within 1 dB at every corner. Every figure is from the schematic, and the phase-noise figures are estimates from impulse sensitivity and .noise, never from a noise transient.
 
-The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre is held low, as the sequencer leaves it after its precharge pulse, and iptat is fed by the bandgap as in the top level.
+The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre and gate_pre are held low, as the sequencer leaves them after the bias wait, and iptat is fed by the bandgap as in the top level. The bench also runs the AC run of node E (see Emitter node).
 
-.. list-table:: Runs of one corner
+A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The reading is taken 15 ns after the step over 3 ns. The measure's unit tests use tones with known steps.
+
+The bench reads the resonance code and two codes either side. Where that table of f(I2) - f(I1) is monotonic, the logic's search is replayed on it and gives the rule code. A table that is not monotonic fails the bench, and a table whose sign never changes prints no rule code. The pair at 0.5 ps is run at tt only. The phase-noise sweep (every code, at 100 kHz and 1 MHz, by source, with the spread over the codes) runs after a search that passes, or with ``make trim-full``.
+
+Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate.
+
+.. list-table:: Trim readings on the core before the emitter node was resized, work tree of 2026-12-22 23:06 UTC to 2026-12-23 00:20 UTC (schematic)
    :header-rows: 1
 
-   * - Step
-     - Runs
-     - Time step
-   * - band search at I3, code 16, 0.6 V, and both neighbours
-     - 6 to 8 held runs of 2.5 ns
-     - 1.0 ps
-   * - tuning curves at code 16
-     - I3 at 0.35, 0.5, 0.6, 0.7 and 0.85 V, I1 at 0.45, 0.6 and 0.75 V
-     - 1.0 ps
-   * - code shifts at the lock voltage
-     - codes 0, 8, 16, 24 and 31 at I3 and I1 in one transient
-     - 1.0 ps
-   * - trim readings
-     - one run a code, 4.5 ns at I3, then I2, I1, I2, I1 with 2.2 ns of settling and 0.6 ns of reading each
-     - 0.5 ps, and 0.25 ps once at the rule's code
-   * - df/dI at I3
-     - every code in one transient, 16 and 15 legs in two runs with the same code sequence
-     - 1.25 ps
-   * - impulse sensitivity
-     - one run a code, 20 kicks of 8 fC over a cycle on one tank side and 10 of 2 fC over half a cycle at the emitter node, at codes 0, 16 and 31, the rule's and the best codes and one check code, and half the kick and half the step once at code 16
-     - 1.25 ps, 0.625 ps for the step check
-   * - .noise
-     - the operating point for the tail current and the varactor gate nodes (1 kHz to 100 MHz), and the pair, tank sides and emitter node held at 10 bias points of the cycle for the white sources at f0 to 4 f0
-     -
+   * - Corner
+     - f(I2) - f(I1) over the table (MHz)
+     - Result
+   * - tt
+     - -3.8 to -4.9 over codes 16 to 20
+     - not monotonic, no rule code
+   * - slow
+     - +11.5 to +18.1
+     - one sign, no rule code
+   * - fast
+     - -18.1 to -23.2
+     - not monotonic, no rule code
 
-Each reading is taken at the band and vctrl that hold 16.0 GHz at I1 for that code, as the loop holds it. That vctrl comes from the tuning curves, the code shifts and the band steps, and every reading adds its own point to the I1 curve. The two I1 readings of a code must agree within a tenth of the one-code signal of f(I2) - f(I1) (reading_drift_lsb), and the rule's code is read again at half the step, where the difference must move by less than a tenth of that signal (half_step_change_lsb).
+``make trim-full CORNER=slow`` on the same core gave a trend of 1.626 MHz a code (1.822 mV of vctrl a code), a spread over the codes of 0.405 dB at 100 kHz and 0.715 dB at 1 MHz, and the best code at 31 with -73.85 dBc/Hz at 100 kHz (estimates). No corner printed a rule code, so trim_rule stands in ``signoff/pending``. The readings on the present emitter node come from the sign-off run (see Run cost). Earlier benches and readings are recorded in Design failures (Tail trim, third round, and Trim reading from stepped and held pairs).
 
-Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate. Codes between kicked codes take log-linear interpolated white sources and their own df/dI and control gain.
-
-The runs on the present netlist (I2 at 14 legs, a 32 fF C_S unit, L_X at 43 pH and the three-group varactor, uncommitted work tree of 2026-12-22, schematic) print no rule code either, and trim_rule stands in ``signoff/pending``. At tt the search ends on code 15. f(I2) - f(I1) is -1.49 MHz at code 15 and +2.27 MHz at code 16, a one-code signal of 3.76 MHz or 4.5 mV of vctrl, but halving the 0.5 ps step moves the reading by 0.101 of that signal against less than 0.1, because the envelope still rings 1.8 ns after each tail step. With 2.2 ns of settling the run passed signoff's 25-minute limit and its readings drifted by about 0.12 of the signal. At slow the zero lies on the shallow end of the tail curve (the search ends on code 8, 0.93 MHz a code), the two I1 readings of every code differ by about 1 MHz, and the run passed the 25-minute limit. Fast was not rerun on this netlist, and a stepped-code run puts its zero near code 26.7 at 0.6 V. The varactors' amplitude-to-frequency conversion (about -8 MHz at slow and -30 to -45 MHz at fast) sets this spread. The attempts are recorded in Design failures (Tail trim, third round).
-
-The tables below are from the earlier circuits, with I2 at 10 legs, a 16 fF C_S unit and one varactor group, and show how the bench reports a corner.
-
-.. list-table:: osc_trim, ``signoff sim signoff/nakar.toml osc_trim``, uncommitted work tree of 2026-12-22, circuits of 01:05 UTC (schematic, phase noise estimated)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - lock band, vctrl at code 16
-     - 18, 0.548 V
-     - 12, 0.579 V
-     - 25, 0.535 V
-   * - trim search
-     - fails, the band moved more than twice
-     - ends on code 26, readings fail (drift 4.5, step 0.27 of the one-code signal)
-     - fails, the sign never changes
-   * - rule_code
-     - none
-     - 26 (not printed, readings failed)
-     - none
-   * - best_code (estimate)
-     - 8, -72.56 dBc/Hz at 100 kHz
-     - not reached, time-out in the held-noise run
-     - 11, -72.51 dBc/Hz at 100 kHz
-   * - rule_penalty_db (estimate)
-     - not printed
-     - not printed
-     - not printed
-   * - tail_noise_na_per_rthz (.noise)
-     - 0.0651
-     - not reached
-     - 0.0694
-   * - cpu_s, time_steps
-     - 874 s, 325,199
-     - time-out after 25 minutes
-     - 1,274 s, 425,925
-
-On those circuits the readings at tt go to code 16 (band 18, vctrl 0.481 V, f(I2) - f(I1) = -16.37 MHz, grow), 24 (re-centred into band 19 at 0.606 V, +1.36 MHz, shrink) and 16 (band 18, 0.470 V, -16.83 MHz, grow). The zero follows vctrl. At the low vctrl of band 18 the difference stays negative up to code 31, and in band 19 it changes sign near code 21. The logic bounces between the bands in the same way and flags a failure. df/dI at I3 stays between -17 and -26 MHz/mA at every code, so the tail resonance lies above twice the carrier at every code at I3 as well.
-
-At slow (125 C) the readings go to codes 16 (-4.52 MHz, grow), 24 (-1.01 MHz, grow), 28 (+0.68 MHz, shrink), 26 (-0.25 MHz, grow) and 27 (+0.003 MHz, shrink), all in band 12 between 0.49 and 0.51 V, so the search ends on code 26. The one-code signal is only 0.255 MHz, or 0.23 mV of vctrl, far below the 1 mV per code that the comparator needs. The second I1 reading of every code sits about 1.1 MHz above the first (4.5 times the one-code signal), and halving the step to 0.3125 ps moves f(I2) - f(I1) at code 26 from -0.251 to -0.320 MHz (0.27 of the signal). Both checks fail, so no rule code is printed. The bench then stopped at signoff's 25-minute limit in the held-noise run of code 0, whose operating point at one bias point did not converge by gmin or source stepping and fell back to ngspice's transient operating point.
-
-At fast (-40 C) the readings go to code 16 (band 25, -18.93 MHz), 24 (band 26, -16.76 MHz) and then code 31 four times (band 26, -10.24 to -10.83 MHz), all grow, so the sign never changes and the search ends on the range end. The second I1 reading sits 0.8 to 1.4 MHz below the first.
-
-.. list-table:: Phase noise at 100 kHz by source at the best code (8) at tt, same run (estimate)
-   :header-rows: 1
-
-   * - Source
-     - dBc/Hz
-   * - varactor gate bias (vgate 81 nV/sqrt(Hz) at 100 kHz)
-     - -73.29
-   * - tank sides, white
-     - -81.33
-   * - pair into the emitter node, white
-     - -91.31
-   * - tail near 2 f0 and 4 f0
-     - -94.23
-   * - tail, low frequency, through df/dI
-     - -100.37
-   * - total
-     - -72.56
-
-At fast the phase noise at 100 kHz runs from -69.0 dBc/Hz (code 26) to -72.5 dBc/Hz (code 11), again led by the varactor gate bias (-72.95 dBc/Hz at code 11), with the tank sides at -83.96, the pair into the emitter node at -90.73, the tail near 2 f0 at -93.93 and the tail through df/dI at -97.79 dBc/Hz. The varactor gate bias sets the phase noise at 100 kHz at every code. Its noise is not filtered at 100 kHz, and it acts through the control gain, which falls from about 1.2 GHz/V at 0.4 V to below 0.1 GHz/V above 0.7 V. The spread over codes (-66.6 to -72.6 dBc/Hz at tt) therefore follows the vctrl at which each code holds 16 GHz more than it follows the tail resonance. The tail noise current of 0.065 nA/sqrt(Hz) at 100 kHz is 19 dB below the first cut's.
-
-.. list-table:: Checks of the estimate, same runs
-   :header-rows: 1
-
-   * - Check
-     - tt
-     - fast
-   * - interpolation, kicked at one more code
-     - code 23, 0.02 dB from the interpolated value
-     - code 11, 0.04 dB
-   * - half the kick at code 16
-     - responses within 8 % of the peak, phase noise 0.015 dB
-     - within 15 %, 0.03 dB
-   * - half the step (0.625 ps) at code 16
-     - responses within 18 % of the peak, phase noise 0.02 dB
-     - within 26 %, 0.007 dB
-   * - drift of a kicked run between its reference windows
-     - at most 30 ppm
-     - at most 150 ppm
-
-A corner of osc_trim stops as soon as a check of the search fails, and then costs only the band search, the tuning and code-shift runs and the search's own readings. The two I1 readings of every code are judged against the one-code signal before the rule's code is read again at half the step, and the I3 tuning runs at the window ends, which only place the codes of the noise sweep, run after the search has passed. The nominal time points of all transients of a corner together (run length over time step) may not pass 500,000, and a transient that would pass that bound is refused with an error before it starts. A corner that stops at the search takes 210,000 to 225,000 time points (590 cpu_s at tt, 576 at slow and 728 at fast, schematic, work tree of 2026-12-22 afternoon, six to eight other jobs on the machine), and a corner that goes on to the phase-noise sweep would take about 490,000, above the 720 cpu_s allowed to the bench.
-
-In those runs no corner prints a rule code. At tt the search ends on code 27 with a one-code signal of 1.24 MHz (2.5 mV of vctrl), and the two I1 readings of a code differ by 0.24 of it. At slow it ends on code 10 with 1.20 MHz (1.4 mV) and a drift of 0.89. At fast re-centring steps the band more than twice during the search (bands 27, 28 and 27 at codes 24, 28 and 20), so the search fails. The readings drift because the regulator output, the base bias and the temperature of the pair (a thermal time constant of about 5 ns in the kit's npn13G2) still move through the 15.7 ns reading, whereas in the loop each decision lasts about 1.6 us and these states settle. Halving the 0.5 ps step moves f(I2) - f(I1) at the rule's code at tt by 0.066 of the one-code signal, which passes. Six attempts on the trim_rule row, each with what was changed and what it gave, are recorded in Design failures. A register code offset can only act on a search that ends, so it was not tried. ``make trim-full`` runs osc_trim's full phase-noise sweep after a failed search. The f(I) sweep of every code at several tail currents (``make fi-sweep``) has been updated for the present ports and leg groups but not rerun, so its first-cut record (I1 and I2 at 5 and 6 legs, sign change at codes 21/22) no longer describes the circuit.
+``make fi-sweep`` runs f(I) of every code at several tail currents. It has been updated for the present ports and leg groups but not rerun.
 
 Temperature drift
 -----------------
 
 The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from bands 0, 16 and 31 read at 0.6 V and -40 C, extrapolating past the outer ones when a target lies beyond them, measures those bands and their neighbours at 0.45, 0.6 and 0.75 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
 
-.. list-table:: drift bench, ``signoff sim signoff/nakar.toml drift``, uncommitted work tree of 2026-12-22, tt and fast between 00:53 and 01:54 UTC, slow at 02:26 UTC (schematic)
+.. list-table:: drift bench, ``signoff sim``, single-corner runs on the work tree of 2026-12-23 02:00 UTC (schematic)
    :header-rows: 1
 
    * - Figure
@@ -871,26 +665,12 @@ The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's 
      - fast
      - Limit
    * - window_margin_v
-     - 0.211
-     - -0.164
-     - 0.205
+     - 0.1313
+     - 0.07509
+     - 0.1638
      - at least 0
-   * - vctrl_move_max_v, largest change of the needed vctrl
-     - +0.037
-     - +0.417
-     - -0.043
-     -
-   * - worst case
-     - band 18, 0.579 V at -40 C, 0.611 V at 125 C
-     - band 16, 0.597 V at -40 C, 1.014 V at 125 C (extrapolated)
-     - band 25, 0.573 V at -40 C, 0.555 V at 125 C
-     -
 
-These runs used one varactor group. At slow a lock above the varactor's knee had no room at the far temperature, and three attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
-
-The three-group varactor moved the knee into the window. With it the drift bench (two candidate bands a target, reads at 0.45, 0.6 and 0.75 V) gave a window margin of 0.141 V at tt, 0.078 V at slow and 0.160 V at fast on the work tree of 07:00 UTC (schematic), with the needed control voltage moving by +0.079, +0.135 and -0.055 V from one temperature end to the other. The tank drifts by about 124 MHz from -40 to 125 C in band 10 at slow. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept.
-
-In the sign-off run of commit 271c30f, after the base coupling went from 40 to 33 fF, the bench stopped at fast with "15.6 GHz lies outside bands 0 to 31 at mid window", because band 31 reads 15.607 GHz at 0.6 V and -40 C and the coarse estimate only interpolated between bands 0, 16 and 31. It now extrapolates past the outer bands. In the sign-off run of commit 367dfc0 temperature_hold is met at every corner, with 0.210 V at tt, 0.145 V at slow and 0.153 V at fast (schematic), and the needed control voltage moves by +0.052, +0.107 and -0.092 V from one temperature end to the other in the runs of the work tree of 2026-12-22 afternoon.
+The three-group varactor places its knee inside the window, which gives the lock room at the far temperature. A common slope of -0.3 mV/K on every tap cannot centre all three corners, so the slope was kept. The runs with one varactor group and the attempts at the gate bias slope are recorded in Design failures (Oscillator, second round).
 
 Regulator
 ---------
@@ -1259,6 +1039,8 @@ Comparator
 
 The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. It samples vctrl in both tail states onto one capacitor, so that its offset cancels in the trim, and compares vctrl with two thresholds taken from vdda in its window modes. In idle both auto-zero switches stay closed and the left plate stays on vctrl, so nothing switches on vctrl. The logic uses idle in lock and the window modes only during calibration.
 
+In trim mode a second hold capacitor (xc1b, 0.19 pF) joins vctrl, so the trim holds 0.29 pF. It floats in the window and idle modes, which leaves the load on vctrl in lock unchanged. The second stage opens at the first falling clk edge after cmp_sample falls. The plate switches and xc1b's switch are 2 um wide. Outside the window modes a trim-only auto-zero pair (1.5 um nmos and 1.8 um pmos) joins the 0.15 um auto-zero switch. The top resistor of the threshold divider is 49.48 um a fold.
+
 .. list-table:: Comparator modes
    :header-rows: 1
 
@@ -1273,9 +1055,37 @@ The comparator (``cmp``) is clocked by clk_ctrl and decides on its rising edge. 
    * - 11
      - idle
 
-``cmp_tb`` makes twelve decisions (window low and high at 1 and 10 mV either side of 0.45 and 0.75 V, and the trim mode with a 1 and 10 mV step either way). At tt, slow and fast (``bash benches/crossings.sh cmp_tb C``, circuits of commit 3413d3a, schematic) it makes 10 right decisions of 12. The window mode reads 1 mV below either threshold as above it, and decides right at 10 mV, which stands in ``signoff/pending`` as cmp_window_resolution. The trim mode decides right at 1 mV of either sign. The model bench's threshold runs (work tree of 2026-12-22, 01:08 to 01:45 UTC, schematic) put the thresholds as decided at 0.4476 and 0.7436 V at tt, 0.4436 and 0.7396 V at slow and 0.4475 and 0.7435 V at fast. At slow the upper window reports 1 at 30 mV below its threshold for 2 to 6 ref/4 cycles after a 0.3 V step of vctrl and a switch from the lower window, and decides right after 14 cycles. At tt it needs about 6.
+``benches/blocks/cmp_tb.sp`` prints trim_error_mv and window_resolution_mv. trim_error_mv is the worst of three ramp trips after a 64-cycle hold plus three times the rms held noise from .noise.
 
-A reworked comparator with a single auto-zero after each change of mode was tried and not taken into the design, because the model bench's threshold run holds a window mode from its first instant and never lets it auto-zero (Design failures, Comparator, third round).
+.. list-table:: Comparator, ``bash benches/crossings.sh cmp_tb CORNER``, work tree of 2026-12-23 00:00 UTC (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - trim_error_mv
+     - window_resolution_mv
+   * - tt
+     - 0.77
+     - 4.76
+   * - slow
+     - 0.74
+     - 6.10
+   * - fast
+     - 0.64
+     - 4.57
+   * - ss_cold
+     - 0.87
+     - beyond 10
+   * - ff_hot_low
+     - 0.77
+     - 2.76
+   * - slow_mos_fast_passives
+     - 0.67
+     - 5.43
+   * - fast_mos_slow_passives
+     - 0.61
+     - 5.90
+
+The window mode does not resolve 10 mV at ss_cold, which stands in ``signoff/pending`` as cmp_window_resolution. The comparator draws 25 to 69 uA from vdd and 8.7 to 11 uA from vdda over these conditions (44 and 10 uA at tt). Its earlier forms are recorded in Design failures (Comparator, third round, and Comparator, trim error).
 
 Block figures
 ~~~~~~~~~~~~~
@@ -1325,9 +1135,27 @@ Pump bench
 
 ``benches/pump.py`` runs the reference buffer, detector, pump, filter, ref_div4 and the idle comparator as they are connected in the top level, on the bandgap and regulator, around the phase-domain oscillator and divider of ``benches/lib/osc_divider_pd.spice``. One oscillator run in the top band (band 0, the least fixed capacitance) steps vctrl through 0.35, 0.45, 0.75 and 0.85 V on the real oscillator with its buffer, dividers and output load, and gives the gain at each window end and the oscillator's load on vctrl for the phase-domain block. At 0.4 and 0.8 V two short runs with vctrl held give the net charge per cycle at two feedback phases, and the loop is then started free at the phase where the secant through them gives zero charge. It runs 28 reference cycles, and the static error is the mean over the last 20 (40 ns). A run fails when that mean moves by more than 3 ps between the two halves of the window. The pump code is the top band's. The spur is 20 log10(Kvco A / (2 fref)) at the end with the larger gain, where A is the ripple of vctrl at fref over the same 40 ns. ``python3 benches/pump.py --test`` checks the tone, spur and worst-of code on known signals and garbled inputs.
 
+Only the nominal run makes the oscillator run. A mismatch sample skips it and locks its phase-domain oscillator at the nominal design's gains and load at the corner, which ``benches/pump.py`` holds in a table taken from the nominal runs. The nominal run stops when its own gains or load differ from the table by more than 10 %, so the table must be taken again whenever the oscillator changes.
+
+.. list-table:: Oscillator table of the mismatch samples, nominal runs on the work tree of 2026-12-23 02:10 UTC (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Gain at the low / high window end (MHz/V)
+     - Load on vctrl (fF)
+   * - tt
+     - 849.6 / 892.9
+     - 435.3
+   * - slow
+     - 984.1 / 659.6
+     - 364.7
+   * - fast
+     - 856.6 / 1214
+     - 364.3
+
 Two or three balances are taken at each window end: a third when the first two neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (hand runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
 
-.. list-table:: Pump bench with 12 mismatch samples, ``signoff sim signoff/nakar.toml pump --corner C --samples 12``, work tree of 2026-12-22 afternoon (schematic with the phase-domain oscillator)
+.. list-table:: Pump bench with 12 mismatch samples, ``signoff sim signoff/nakar.toml pump --corner C --samples 12``, work tree of 2026-12-22 afternoon, every sample with its own oscillator run (schematic with the phase-domain oscillator)
    :header-rows: 1
 
    * - Corner
@@ -1371,8 +1199,8 @@ The loop model (``model/loop``) is an event-driven C++20 simulator of the whole 
      - admittance of ``circuits/loop_filter.spice`` at 1 kHz and 5 MHz, checked at 20 MHz
    * - osc_band_hz_N, osc_vctrl_v
      - every band at the hold level in one transient (Gray-code order), and the lock band's curve at five control voltages
-   * - tail_i1_hz, tail_i2_hz, tail_i3_hz, tail_codes
-     - lock band at the hold level, C_S codes 0, 8, 16, 24 and 31 at I3, I1 and I2
+   * - tail step table
+     - f(I2) - f(I1) from a stepped and a held pair at 1 ps, read with ``nakar_measure slope`` at two codes (the resonance code and two either side) and at vctrl 0.35 and 0.85 V
    * - vctrl_load_f
      - charge of the control steps in the lock band, and an AC run of the pump (switches off) and idle comparator
    * - divider_delay_s
@@ -1388,7 +1216,7 @@ The loop model (``model/loop``) is an event-driven C++20 simulator of the whole 
    * - icp_code
      - ICP_TABLE in ``rtl/nakar_icp_table.svh``
 
-The oscillator decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
+The band and curve decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The tail step pairs run at 1 ps. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
 
 ``build/bin/nakar_model MODE PARAMS`` prints ``name = number`` lines.
 
@@ -1400,7 +1228,7 @@ The oscillator decks run at a fixed 1.25 ps step (trtol 1000), at which the trap
    * - loop
      - bandwidth_mhz (open-loop unity-gain frequency), phase_margin_deg and peaking_db at the lock band, and crossover_band_N_mhz for every band with its pump code
    * - cold
-     - cold_lock_us, the worst of 487.5, 500 and 512.5 MHz from reset to lock with the logic, plus any excess of the regulator's start-up over the bias wait, not printed if the regulator needs more than 3 us
+     - cold_lock_<ref>_us for each of 487.5, 500 and 512.5 MHz from reset to lock with the logic, and cold_lock_us, the worst of them plus any excess of the regulator's start-up over the bias wait, not printed if the regulator needs more than 3 us, and cal_failures
    * - jitter
      - jitter_rms_ps from 10 kHz to 100 MHz and a line for each source, and with ``--table FILE`` the phase noise by source against offset
    * - step
@@ -1410,106 +1238,13 @@ The loop delay is the pump's half-period sampling lag, the PFD's clock-to-output
 
 The jitter is an estimate. The oscillator's free-running phase noise comes from impulse sensitivity and .noise (``benches/lib/phase_noise.py``) at the band, C_S code and control voltage that the model's cold start at 500 MHz ends on, and is shaped by 1/(1+G). The pump, the reference path, the divider and the reference source are shaped by N G/(1+G), and the filter resistor's noise by 1/(1+G) through the oscillator's gain. The reference source is taken as -150 dBc/Hz, a figure assumed for the source outside the IP and not a run. The divider's noise is that of the converter alone, and the CML stages and the TSPC divider are not included.
 
-.. list-table:: Model bench at tt, ``signoff sim signoff/nakar.toml model --corner tt --out build/docs/model_tt``, commit 21ff165 with a clean work tree (model, jitter estimated)
-   :header-rows: 1
+The model interpolates the tail step table in code and vctrl and holds the end values outside it. A trim decision at a vctrl outside the table stops the model. A cold start whose calibration fails prints no cold_lock_<ref>_us, cold_lock_us is left out when any reference fails, and cal_failures counts the failures. The project row calibration (model.cal_failures) allows none. The model bench's figures on the present circuits come from the sign-off run (see Run cost), and the earlier model runs are recorded in Design failures (Loop model, fifth round).
 
-   * - Figure
-     - tt
-     - Limit
-   * - lock band, vctrl (V)
-     - 18, 0.555
-     -
-   * - Kvco at the lock voltage (MHz/V)
-     - 826
-     -
-   * - pump code and current (uA)
-     - 2, 325
-     -
-   * - loop delay (ns)
-     - 1.76
-     -
-   * - bandwidth_mhz
-     - 4.58
-     - 4.5 to 5.5 at tt
-   * - phase_margin_deg
-     - 61.9
-     - at least 60 at tt
-   * - peaking_db
-     - 1.42
-     - at most 2 (stretch)
-   * - crossover over all bands (MHz)
-     - 4.54 to 5.70
-     -
-   * - least phase margin over all bands (deg)
-     - 60.5
-     -
-   * - cold_lock_us, worst of three references
-     - 30.52
-     - at most 40
-   * - jitter_rms_ps, estimate
-     - 0.33
-     - at most 1.5 (1.0 stretch)
-   * - cpu_s, time_steps
-     - 243, 82,139
-     -
-
-The table above is from a run before the pump table was generated again on the present oscillator. In the sign-off run of commit 367dfc0, with the regenerated table, the model bench gives 5.33 MHz and 61.1 deg at tt in band 18, every band crosses over at 4.58 to 5.38 MHz, and peaking is 1.29, 1.06 and 1.50 dB at tt, slow and fast. Jitter is 0.351, 0.455 and 0.273 ps rms (estimate) and the worst cold start 30.5, 29.3 and 35.3 us. At slow and fast every cold start ends with the calibration failure flagged: f(I2) - f(I1) in the model's tail table keeps one sign over the codes there, so the trim keeps C_S code 16 and the loop closes, as the logic does by design. At tt the trim ends on code 21 at all three references. No ripple figure is printed, because the regulator-and-oscillator ripple run is not built (ripple_jitter in ``signoff/pending``).
-
-At tt every cold start locks without a calibration failure. The model's tail table comes from the lock band at the hold level, and on the tree of 06:31 UTC its I1 and I2 readings still moved by 2 to 6 MHz over their last 0.1 ns (Design failures, Loop model and pump table), so the trimmed code carries that error.
-
-.. list-table:: Jitter by source at tt, 10 kHz to 100 MHz, same run (estimate, ps rms)
-   :header-rows: 1
-
-   * - Source
-     - ps
-   * - pump
-     - 0.304
-   * - oscillator, tank white noise
-     - 0.086
-   * - reference source (-150 dBc/Hz, assumed)
-     - 0.045
-   * - divider (converter)
-     - 0.045
-   * - filter resistor
-     - 0.038
-   * - oscillator, pair and emitter white noise
-     - 0.030
-   * - oscillator, varactor bias
-     - 0.022
-   * - oscillator, tail at twice the carrier
-     - 0.015
-   * - reference buffer
-     - 0.007
-   * - oscillator, tail low-frequency noise
-     - 0.001
-   * - total
-     - 0.327
-
-The oscillator's free-running phase noise in that run, at band 18, C_S code 21 and 0.510 V, is -76.0 dBc/Hz at 100 kHz, -100.0 dBc/Hz at 1 MHz and -120.1 dBc/Hz at 10 MHz (estimate). The bench writes the closed-loop phase noise by source against offset to ``phase_noise_by_source.txt`` and ``phase_noise.csv`` in its run folder.
+The bench writes the closed-loop phase noise by source against offset to ``phase_noise_by_source.txt`` and ``phase_noise.csv`` in its run folder.
 
 .. figure:: phase_noise.png
 
    Closed-loop phase noise by source at tt, an estimate from impulse sensitivity and .noise of the schematic blocks, shaped by the loop model. Model bench at tt in the sign-off run of commit 367dfc0 (fresh clone). Drawn by ``doc/plots.py`` from the run's ``phase_noise.csv``. The reference source is an assumed -150 dBc/Hz.
-
-.. list-table:: Block figures that the model took at tt, same run (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - filter R, C1, C2 from its admittance
-     - 3623 ohm, 44.04 pF, 1.49 pF
-   * - vctrl load (oscillator, pump, comparator, wire)
-     - 829 fF
-   * - hold level
-     - 0.600 V
-   * - PFD clock-to-output, reset overlap
-     - 0.16 ns, 0.21 ns
-   * - divider latency (three CML stages, converter, TSPC)
-     - 18.2 + 12.9 + 14.9 + 247.9 + 311.8 ps
-   * - comparator thresholds as decided
-     - 0.4476 V, 0.7436 V (4 mV steps)
-   * - regulator start-up
-     - 2.19 us
 
 The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resistor to a tenth. On a patched copy of the work tree of 01:45 UTC at tt the bench read R as 365 ohm and gave a phase margin of 13.6 deg, against 59.5 deg on that tree unpatched. No later run of the fault is recorded here.
 
@@ -1518,13 +1253,13 @@ The planted fault ``tests/faults/filter_resistor.patch`` cuts the filter resisto
 Loop bench
 ----------
 
-The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition.
+The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition. The ten-cycle run is made before the settling run and prints tr_gain_ratio first. When tr_gain_ratio lies outside 0.25 to 4, the loop is broken on the oscillator side, so the bench prints the ten-cycle figures and stops with exit code 0 without the settling run.
 
 The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A binary search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
 
 The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
 
-A probe run of the top level without its reference path, detector, comparator and band-count divider (``benches/loop_probe.sp``) gives the first feedback edge after 1.8 ns, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. Leaving those blocks out costs the probe about 40 % of the whole top level's time a point. The reference buffer's delay is read in the settling run. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold and tail_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Every deck's operating point is solved first with vctrl forced at the lock voltage and 100 Mohm on every node, and handed to ngspice as .nodeset, because the whole top level has no operating point by gmin or source stepping with 1 Gohm alone. The run itself keeps 1 Gohm, which the varactor bias filters' 1 Mohm nodes need. The regulator starts from that nodeset too, with no .ic on the bandgap, because an .ic taken from another deck held the pump's bias 5 mV off for the whole run.
+A probe run of the top level without its reference path, detector, comparator and band-count divider (``benches/loop_probe.sp``) gives the first feedback edge after 1.8 ns, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. Leaving those blocks out costs the probe about 40 % of the whole top level's time a point. The reference buffer's delay is read from ``benches/loop_refbuf.sp``. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold, tail_pre and gate_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Every deck's operating point is solved first with vctrl forced at the lock voltage and 100 Mohm on every node, and handed to ngspice as .nodeset, because the whole top level has no operating point by gmin or source stepping with 1 Gohm alone. The run itself keeps 1 Gohm, which the varactor bias filters' 2 Mohm nodes need. The regulator starts from that nodeset too, with no .ic on the bandgap, because an .ic taken from another deck held the pump's bias 5 mV off for the whole run.
 
 When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
 
@@ -1698,41 +1433,7 @@ The three sign-off corners move process, supply and temperature together. The sh
 
 Start-up and rejection hold at every crossing. vdda misses its 1 % band at both hot crossings with bcs resistors, where vbg sits about 10 mV lower than at the slow corner. Over the three corners and four crossings vdda spans 2.4696 to 2.5089 V (1.6 %), which fits a 2 % band only when centred. Raising the set point by about 0.45 % (the feedback divider's xrtop from 23.4 to about 23.6 um) would give roughly 2.481 to 2.520 V, but this was not simulated.
 
-.. list-table:: Comparator at the crossings, ``cmp_tb``, twelve decisions that must all be right
-   :header-rows: 1
-
-   * - Figure
-     - ss_cold
-     - ff_hot_low
-     - slow_mos_fast_passives
-     - fast_mos_slow_passives
-   * - right decisions (of 12)
-     - **10**
-     - **10**
-     - **10**
-     - **10**
-   * - window low, 0.449 V (expects 0)
-     - right
-     - wrong
-     - wrong
-     - wrong
-   * - window high, 0.749 V (expects 0)
-     - wrong
-     - wrong
-     - wrong
-     - wrong
-   * - trim, vctrl 1 mV higher (expects 1)
-     - **wrong**
-     - right
-     - right
-     - right
-   * - cpu_s
-     - 69.6
-     - 63.3
-     - 65.0
-     - 66.1
-
-The window mode's 1 mV misses are its known limit (cmp_window_resolution in ``signoff/pending``), and it decides right at 10 mV at every crossing. The trim mode decides right at 1 mV everywhere except ss_cold, where a rise of 1, 2 or 5 mV reads as no rise and 10 mV reads right (probe copies of the testbench in ``build/crossings/cmp_probe``, not kept as benches). At ss_cold the trim mode's error therefore lies between 5 and 10 mV, far above a quarter of the trim's signal of about 1 mV per code, so its readings near the zero cannot be trusted there. The upper threshold sits between 0.740 and 0.745 V at that crossing, and the thresholds' offsets change sign with the crossing.
+The comparator's figures at the crossings are given under Comparator.
 
 .. list-table:: Dividers at the crossings, ``div_tb``, 16 GHz sine of 32 mV a side
    :header-rows: 1
@@ -1790,7 +1491,7 @@ The detector has changed since the run below. The reset overlaps on the later ci
 
 The overlap at ss_cold is 295 ps, over the 0.25 ns allowed at slow-like corners. The transistor PFD's reset path slows at ss, -40 C and vdd 1.14 V, and its delay must be shortened for that corner while it stays above the pump switches' turn-on at fast. This stands in ``signoff/pending`` as pfd_overlap_crossings. The run at ss_cold was stopped in its last analysis (vctrl pulled from 0.4 V by hold over 2 us) after 15 minutes of CPU time, so it gives no hold figure and no cost. The other three crossings of this testbench were not run.
 
-The osc bench was not run at the crossings, because it costs 690 to 950 s of ngspice time a corner. The block testbench ``vco_tb`` was run instead on the circuits of commit 3115bbf (work tree of 2026-12-22, 02:30 UTC). It holds vdda at 2.5 V through 0.2 ohm, loads the buffer with a divider pair and an output pair on current sinks, and reads 20 cycles after 3 ns, at C_S code 16 and I3, in band 0 at 0.85 V and band 31 at 0.35 V. It checks the oscillator and its buffer only, not cml_div2 or out_buf.
+The osc bench was not run at the crossings, because it costs 690 to 950 s of ngspice time a corner. The block testbench ``vco_tb`` was run instead on the circuits of commit 3115bbf (work tree of 2026-12-22, 02:30 UTC). It holds vdda at 2.5 V through 0.2 ohm, loads the buffer with a divider pair and an output pair on current sinks, and reads 20 cycles after 3 ns, at C_S code 16 and I3, in band 0 at 0.85 V and band 31 at 0.35 V. It checks the oscillator and its buffer only, not cml_div2 or out_buf. Those circuits predate the present emitter node and varactor gate filters, and no figures of the present oscillator at the crossings are recorded here.
 
 .. list-table:: Oscillator at the ends of the tuning range, ``vco_tb`` (schematic)
    :header-rows: 1
