@@ -38,7 +38,7 @@ xrvcn gatecn vgatec vss rppd w=0.5u l=1.69u
 * varactor gate bias
 * every tap falls with temperature to cancel the tank's drift, from a copy of the bandgap's ptat current
 * the taps sit at 0.8, 1.1 and 1.17 v at -40 c, each from a 10 kohm source for -0.3 mv/k
-* the filters must hold the gate noise at 100 khz well under the gate resistors' own, so each is 10 mohm with 100 pf
+* the filters must hold the gate noise at 100 khz well under the gate resistors' own, so each is 2 mohm with 100 pf, because the gate leakage through 10 mohm moved the top group by 3 mv
 xmptd iptat iptat vss vss sg13_lv_nmos w=2u l=2u ; takes the bandgap's ptat current
 xrvtop vdda gatediv vss rppd w=0.5u l=54.35u ; 28 kohm, with xrvbot a 10 kohm source at 0.88 v
 xrvbot gatediv vss vss rppd w=0.5u l=29.4u ; 15 kohm
