@@ -651,6 +651,26 @@ Phase noise per code adds five sources at 100 kHz. The tail's low-frequency curr
 
 ``make fi-sweep`` runs f(I) of every code at several tail currents. It has been updated for the present ports and leg groups but not rerun.
 
+.. list-table:: Trim codes at each corner, sign-off run in a fresh clone of commit 34fbd7c (schematic for osc_trim, model for the cold start)
+   :header-rows: 1
+
+   * - Corner
+     - node E resonance code (osc_trim, AC)
+     - osc_trim rule code
+     - model cold start, final C_S code at 487.5 / 500 / 512.5 MHz
+   * - tt
+     - 11
+     - none, the table keeps one sign (+20.7 to +25.6 MHz)
+     - 16 / 16 / 16, calibration failed
+   * - slow
+     - 4
+     - none, the table keeps one sign (+25.0 to +28.9 MHz)
+     - 16 / 16 / 16, calibration failed
+   * - fast
+     - 21
+     - none, the table is not monotonic (+2.3 to +5.7 MHz)
+     - 16 / 16 / 16, calibration failed
+
 Temperature drift
 -----------------
 
@@ -1592,7 +1612,7 @@ Run cost
 
 Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). Before the sign-off run of commit 367dfc0, cpu_s counted ngspice's transient time alone and so read low. The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes.
 
-.. list-table:: cpu_s of the sign-off run in a fresh clone of commit 367dfc0 (schematic, 8 cores, up to eight jobs side by side; the pump row holds the nominal run and 12 mismatch samples of each corner)
+.. list-table:: cpu_s of the spec check of the sign-off run in a fresh clone of commit 34fbd7c (schematic, 8 cores, up to eight jobs side by side)
    :header-rows: 1
 
    * - Bench
@@ -1602,55 +1622,49 @@ Each bench prints cpu_s, the processor time of the bench and of every process it
      - Sum
      - Share
    * - osc
-     - 829 s
-     - 865 s
-     - 1,186 s
-     - 2,879 s
-     - 21 %
-   * - osc_trim (every corner stops at its search)
-     - 662 s
-     - 626 s
-     - 739 s
-     - 2,026 s
-     - 15 %
+     - 880 s
+     - 874 s
+     - 1,147 s
+     - 2,901 s
+     - 20 %
+   * - osc_trim
+     - 1,424 s
+     - 1,112 s
+     - 1,447 s
+     - 3,983 s
+     - 28 %
    * - drift
-     - 263 s
-     - 256 s
-     - 242 s
-     - 761 s
+     - 276 s
+     - 283 s
+     - 249 s
+     - 808 s
      - 6 %
-   * - pump, 39 runs
-     - 1,326 s
-     - 1,363 s
-     - 1,531 s
-     - 4,221 s
-     - 31 %
+   * - pump, nominal run and 12 samples
+     - 1,080 s
+     - 1,069 s
+     - 1,054 s
+     - 3,203 s
+     - 22 %
    * - model
-     - 335 s
-     - 401 s
-     - 446 s
-     - 1,182 s
-     - 9 %
+     - 630 s
+     - 725 s
+     - 792 s
+     - 2,148 s
+     - 15 %
    * - loop
-     - 601 s
-     - 595 s
-     - 751 s
-     - 1,947 s
-     - 14 %
+     - 597 s
+     - failed, no figure
+     - 707 s
+     - 1,304 s
+     - 9 %
    * - logic
-     - 3 s (no corners)
+     - 4 s (no corners)
      - -
      - -
-     - 3 s
+     - 4 s
      - 0 %
-   * - faults at tt: control pin 604 s, equaliser 95 s, trim sign 3 s
-     - 702 s
-     - -
-     - -
-     - 702 s
-     - 5 %
 
-The run's benches printed 13,721 CPU-seconds (229 CPU-minutes) against the budget of 150, and the filter-resistor fault, whose patch did not apply in that run, adds one model run at tt. The spec check took 2,031 s and the fault check 605 s of wall time. The sign-off run in a fresh clone of commit 814ff26, which differs only in comments and the rebased fault patch, printed the same figures for every row and 15,278 CPU-seconds (255 CPU-minutes) with all four faults (control pin 747 s, filter resistor 397 s, equaliser 119 s, trim sign 3 s), with 2,232 s and 748 s of wall time. The difference of 11 % in the benches' own time is the scatter of a shared machine's load. On a machine of 2 cores the sign-off would take close to two hours, at the limit of CI's 120 minutes, so the budget stands in ``signoff/pending``. The pump carries the largest share because its 12-sample row runs 36 full benches, each with its own oscillator fit and two locks of 28 reference cycles at a charge tolerance fine enough for the static error to hold within about 0.4 ps. The osc bench's band settles and divide count, and the whole-loop ten-cycle run (11 to 19 ms a time point), cannot be shortened at their present accuracy, as the sections on each bench record. The cuts that were kept in this revision were the eight-point stair of the osc bench in the bands near the targets only, a larger truncation tolerance in the osc and drift sweeps, a fail-fast order and a bound on time points in osc_trim, the default reltol in the loop's probe and ten-cycle runs, and the equaliser fault aimed at a row held at tt alone.
+The spec check printed 14,452 CPU-seconds (241 CPU-minutes) before the planted faults, against the project's budget of 150 CPU-minutes, so the budget stands in ``signoff/pending``. The shares that the architecture sets are osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes, and the run took 48, 66, 53, 22 without its slow corner, 36, 13 and under 1. A pump sample locks its phase-domain oscillator at the nominal design's gains and load, held in ``benches/pump.py``, so its cost is the two locks of 28 reference cycles. osc_trim reads five pairs of about 45,000 time points a corner and stops after a search that finds no rule code, and ``make trim-full`` runs its phase-noise sweep for the record. Every bench's ``minutes`` key is 25 or less. The history of the cuts is in the failure log (Run cost, fifth round).
 
 .. list-table:: Cuts measured and not taken (schematic, tt)
    :header-rows: 1

@@ -254,7 +254,7 @@ Calibrating loop
      - The sign-off costs 276 CPU-minutes, so a 2-core machine needs at least 138 minutes against CI's 120, and two benches allowed 30 and 40 minutes.
      - CI cannot land on 2 cores
      - Pump samples lock at the nominal design's oscillator gains, the loop bench runs its ten-cycle run first, the osc sweep runs at the default reltol with shorter waits after a bit turns off, every bench's minutes key is 25 or less, and osc_trim stops after a failed search.
-     - @R9@
+     - Not met. The spec check of the sign-off run in a fresh clone of commit 34fbd7c printed 14,452 cpu_s (241 CPU-minutes) before the faults: osc 2,901 s, osc_trim 3,983, pump 3,203 over 39 runs, model 2,148, loop 1,304 (its slow run failed), drift 808 (schematic, 8 cores shared by up to eight jobs). signoff_cpu_budget stands in ``signoff/pending``.
    * - R10
      - The regulator benches load vdda with 100 ohm, which damps its output. With current sinks the output impedance peaks at 26.3 ohm at 33.5 MHz at slow.
      - costs settling margin
@@ -274,7 +274,7 @@ Calibrating loop
      - The paired reading costs about 42,000 points a code, so five codes, the Richardson pair and the noise sweep come to 30 to 65 CPU-minutes a corner.
      - breaks CI time
      - Five codes, the half-step pair at tt only, and the noise sweep only after a search that passes (``make trim-full`` for the record).
-     - @P2@
+     - Not met. osc_trim printed 1,424, 1,112 and 1,447 cpu_s at tt, slow and fast in the same run, against about 750 a corner, with 326,000 to 367,000 time points a corner.
    * - P3
      - At slow L_X's Q falls to about 8.7 and the switches' channel resistance doubles, so switches sized for Q 15 at 27 C leave node E at 4.2 to 4.9.
      - the filter buys little at slow

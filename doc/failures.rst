@@ -1300,3 +1300,23 @@ The cause is the C-V curve's shape. An AC sweep of one varactor finger at 16 GHz
      - 32
 
 At fast every band now rises with vctrl, and the settle checks read at most 12.6 MHz after a window step, 53 MHz after a band bit turned on (bit 3) and 47 MHz after a tail step, against 9.6, 25.5 and 13.7 MHz at tt. The lowest frequency at fast has 68 MHz of margin to the specification's 15.6 GHz. At slow the tank holds 0.19 V at I1 as before, and the buffer 35 mV a side at 15.45 GHz.
+
+Sign-off run on the resized emitter node
+----------------------------------------
+
+The entries below come from the sign-off run in a fresh clone of commit 34fbd7c (``.ci/run``, schematic, 8 cores), the first run of the resized emitter node, the new gate filters, the comparator and the logic together.
+
+Trim rule on the resized node (eleventh attempt on trim_rule)
+   The paired readings keep one sign at every corner: +20.65, +22.22, +23.55, +24.73 and +25.63 MHz over codes 9 to 13 at tt (resonance code 11), +24.95 to +28.91 MHz over codes 2 to 6 at slow (resonance code 4), and +2.89, +2.29, +3.57, +4.76 and +5.72 MHz over codes 19 to 23 at fast (resonance code 21), where the table is not monotonic and the bench fails. The one-code signal is now 1.25 MHz (1.53 mV of vctrl) at tt, against an offset of about 20 MHz, so the varactors' amplitude-to-frequency conversion, not the tail network, sets the sign. At tt halving the step moved the reading at code 9 from +20.65 to +18.75 MHz, 1.53 of the one-code signal, so the 1 ps pair is not converged either. Cutting the varactors' conversion (varactor_conversion in ``signoff/pending``) is the open fix.
+
+Node Q unmeasured
+   The AC run printed node E's Q as 6.37, 5.40 and 7.24 at the resonance code and a least Q of 6.21, 4.91 and 7.21 over the codes at tt, slow and fast, but the row node_q has no value, because osc_trim fails at fast on its read table.
+
+Bandwidth above its limit
+   The model gave 5.606 MHz at tt against 4.5 to 5.5, with a phase margin of 60.69 deg. The work tree of 2026-12-23 01:55 UTC, before the fixed tank capacitor grew by 0.5 %, gave 4.826 MHz. The lock band and its gain moved with the tank, and the pump-current table was not regenerated with ``benches/icp_table.py`` on the present circuits. It is not mended in this round.
+
+Ten-cycle run without an operating point at slow
+   At slow the loop bench's ten-cycle deck (``loop_tr.sp``) stopped with "Transient op failed, timestep too small" on the resized node, so every loop row at slow has no value. Its cause was not looked into. tt and fast met every loop row.
+
+Run cost
+   The spec check printed 14,452 cpu_s (241 CPU-minutes) before the faults, against 150. osc_trim alone took 3,983 s, because each corner reads five pairs of about 45,000 points and the node's AC run, and the pump 3,203 s over its 39 runs.
