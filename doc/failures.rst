@@ -886,81 +886,6 @@ Trim rule on the paired reading
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The paired reading was run on the present core with ``signoff sim signoff/nakar.toml osc_trim``, schematic, phase noise estimated from impulse sensitivity and .noise: tt on the work tree of 2026-12-22 23:06 UTC (between commits f001e58 and 5155162, whose difference does not touch the figures below), slow at commit 5155162 and fast at commit 3265867, which run the same bench. Each corner is an attempt on trim_rule, numbered on from the six above.
 
-
-Emitter node
-------------
-
-The figures in this section come from ``python3 benches/lib/node_e.py --corner CORNER`` (AC at the oscillator's DC operating point with the tail at I3, band 16, vctrl 0.6 V, schematic) and from scratch transients of ``benches/osc_trim.sp``, each with its commit or work tree. Q is f (dB/df) / 2G of the node's admittance at 32 GHz.
-
-Emitter node Q below 3 with the 43 pH tail inductor
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-On commit 62dc3cb the resonance lay at code 19 (tt), 18 (slow) and 22 (fast), with Q 2.57, 1.88 and 3.32 there, 14.6, 12.3 and 16.2 ohm at 32 GHz, and a least Q over the codes of 2.28, 1.55 and 3.09. At code 0 at tt the node's conductance at 32 GHz was 41.0 mS. With the bank removed it was 39.9 mS, and with the tail inductor also lossless 26.1 mS, which is the pair's emitters at the operating point with the wire and tail loads. The inductor's series resistance gave the other 13.8 mS, because the 3 pF C_X cancels 1.66 of its 8.65 ohm at 32 GHz and leaves it a Q near 10. At slow the pair gave 23.8 mS and the inductor 18.1 mS, and at fast 26.5 and 10.8 mS. Against about 140 mS of susceptance at resonance the pair alone held Q near 5 and the inductor near 10, before the switches (Q near 5) were counted.
-
-The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 31 fF of change out of 82 fF (AC of one unit and switch alone at tt, Q 22.2 on, 15.0 at slow), and the bank now has no fixed capacitor.
-
-C_X of 10 pF made the envelope squeg
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first resize (commit 7d305b8 and the work tree of 23:24 UTC: 16.6 pH, C_X 10 pF, 72 fF units behind 220 um switches) gave Q 5.71 at tt, a least Q of 4.49 at slow and 6.79 at fast. C_X had been raised so that its reactance no longer ate the inductor's Q. The osc bench (``signoff sim signoff/nakar.toml osc --corner tt``) then stopped at band 13 with "frequency does not rise with vctrl", and its settle checks read -174 MHz after the start and up to -327 MHz after a window step. A transient of band 13 at code 16 and tt, with vctrl stepped from 0.45 to 0.6 V, showed the tank envelope swinging between 0.18 and 1.89 V with a period near 1.5 ns and no decay. Nodes E and T form one capacitance at envelope frequencies, 1.8 pF at E with the new bank plus C_X. With 3 pF the same run settled at 0.90 V within about 2 ns, 4 pF rang for about 3 ns and 5 pF still rang by 10 % after 5 ns. C_X is back at 3 pF and the inductor is 20.8 pH.
-
-Bank span on the 3 pF C_X
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With 3 pF in series with the inductor, the branch's reactance falls faster with frequency than an inductor's, so a code moves the resonance about 0.6 times as far as the same step would with a large C_X, while a change of L_X moves it fully. With 72 fF units behind 220 um switches (work tree of 23:42 UTC) 32.8 GHz at slow and 31.2 GHz at fast lay 23.4 codes apart, and with 83 fF units behind 253 um switches 24.1 codes, because a larger unit behind a switch of the same Q adds off capacitance in proportion to its span. With 240 um switches, which still give Q 15 at slow, they lie 22.6 codes apart (work tree of 23:50 UTC, identical in circuit to commit 7a474af). L_X sets the centre, with 32.8 GHz at slow on code 4.1 and 31.2 GHz at fast on code 26.7, so four codes are spare at either end. This leaves 32 GHz at tt on code 12.7 rather than near 16, because fast needs about 14 codes above that point and slow about 8.5 below it.
-
-The node's impedance at its resonance is now lower than before (10.8 ohm at tt against 14.6), because its conductance is larger with the smaller inductor, while its Q is higher. It is not mended, since the inductor's Q of 11.9, the 3 pF C_X and the pair's emitter conductance bound both figures together.
-
-Slow recovery of the trim switches' drains
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-An off drain of bit 4 now carries 16 units of 144 fF of switch and 83 fF of MIM, about 3.6 pF behind the 21 kohm bias, so it returns to 0.6 V with a time constant near 76 ns against about 4 ns before. The logic's 512 ns between decisions covers this, but a bench that reads within nanoseconds of a code change reads a bank whose off drains are still near 0 V. A scratch transient at tt (band 20, vctrl 0.659 V, work tree of 00:16 UTC identical in circuit to commit 93b2223, 1 ps step) stepped the codes 4, 8, 12, 16, 20 and 24 in turn, each read at I1 and at I2 after 3 ns of settling, and gave f(I2) - f(I1) of +0.40, +5.49, +16.23, +60.97, +27.56 and +27.39 MHz, positive at every code and not monotonic, while the AC resonance lies at code 13. These readings fall inside the drains' recovery and the tail's ringing, so they show neither the rule's zero nor its one-code signal. The drain bias keeps its 21 kohm, and no precharge of the trim drains was tried.
-
-Osc bench stopped at fast with the resized node
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. The cause was squegging in the upper bands, described next.
-
-Envelope squegging in the upper bands at fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A scratch transient at fast of the bench's own deck and sources (band 8 at 0.85 and then 0.35 V, then band 24 through the stair, code 16, I3, work tree of 00:50 UTC identical in circuit to commit 0ea2cc8, schematic) showed band 8 squegging without decay for 10 ns. The tank's differential amplitude swung between 0.87 and 1.8 V with a period near 1 ns, and the frequency read within a quarter of a nanosecond moved by up to 300 MHz. Band 24 on its own settled at 1.13 V within about 2 ns and rose monotonically from 16.12 to 16.52 GHz. In the bench, band 24 is entered from band 8 as bit 4 turns on, so its first reads fell inside the recovery from squegging, and the same squegging scattered the gains of bands 0 to 18 (707 to 1387 MHz/V). With the larger bank the node is mostly capacitive at twice the carrier in the upper bands, which likely drives the pair deeper into class C there.
-
-The candidates were tried in scratch transients at fast (band 8 at 0.35 V for 6 ns, then band 0 at 0.35 and 0.85 V for 6 ns each, code 16, I3, schematic, work tree of 00:55 to 01:10 UTC). A candidate that cut the loop gain was also run at slow (band 17 at I3 for 1.6 ns, then I1 at 0.45 V for 6 ns), where the present circuit holds 0.15 V at I1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Fast, band 8 and band 0
-     - Slow, I1
-   * - base coupling 4.0 by 4.0 um (about 26 fF)
-     - band 8 settled, band 0 squegged between 1.13 and 1.81 V
-     - not run
-   * - C_X 1.8 pF with 26.3 pH
-     - band 8 settled, band 0 squegged between 1.23 and 1.72 V
-     - not run
-   * - base coupling 3.5 by 3.5 um (about 20 fF)
-     - both settled within about 1.5 ns
-     - the tank died out
-   * - 26 fF coupling with C_X 1.8 pF and 26.3 pH
-     - both settled within about 2 ns
-     - the tank died out
-   * - rppd of 50 ohm and 20 pF in series from T to ground
-     - both squegged, with a period near 2 ns
-     - not run
-   * - the same with 100 ohm
-     - band 8 settled, band 0 squegged
-     - not run
-   * - base divider ten times stiffer
-     - both squegged
-     - not run
-   * - C_X 1.2 pF with 33.1 pH
-     - both settled within about 2.5 ns, band 0 at 1.41 V
-     - not run
-
-Every change to the base coupling that stopped the squegging also stopped the slow corner at I1, so the coupling stays at 33 fF. C_X is now 1.2 pF, which lowers the capacitance on the E and T nodes that the tail current must discharge while the pair is cut off. The tail inductor is 30.9 pH with 0.506 ohm for the same Q of 11.9, to keep the branch's reactance and to centre the resonance (commit 3707989). ``python3 benches/lib/node_e.py --corner CORNER`` on that commit gave:
-
 .. list-table::
    :header-rows: 1
 
@@ -1136,30 +1061,6 @@ Varactor conversion not cut by the gate bias
 
 The shift f(I2) - f(I1) was read with osc_trim's ``reading()`` (I2, I1, I2, I1 after a 4.5 ns start, 2.2 ns of settling a segment, 1 ps step) at C_S code 16 in the band that the band search picks for 16 GHz, from a script outside the repository. The 1 ps step leaves a trapezoid error of a few MHz, the same before and after, and the two I1 readings of each run differ by 0.2 to 1.1 MHz. The table gives the shift in MHz on commit 62dc3cb, and on commit dfc55e0 with the lowest tap 0.12 V lower (0.68 V at -40 C, same slope, the attempt). The new filters alone do not move it (-18.0 MHz at tt and 0.45 V on commit dfc55e0).
 
-     - Code for 32 GHz
-     - Q there
-     - Least Q over the codes
-     - Resonance at code 0 and 31
-   * - tt
-     - 11
-     - 6.49
-     - 6.31
-     - 33.86 and 29.97 GHz
-   * - slow
-     - 4
-     - 5.27
-     - 4.82
-     - 32.82 and 28.97 GHz
-   * - fast
-     - 22
-     - 7.85
-     - 7.80
-     - 35.01 and 31.21 GHz
-
-The corners move the resonance by about 6.5 % at one code, so 32.8 GHz at slow and 31.2 GHz at fast now sit on the end codes, with none spare. The switches are unchanged, and their Q at slow was not rerun.
-
-On commit 3707989, ``signoff sim signoff/nakar.toml osc --corner CORNER`` (schematic) gave:
-
 .. list-table::
    :header-rows: 1
 
@@ -1273,6 +1174,113 @@ Six to eight other jobs shared the machine's eight cores during these runs, and 
 With fixed MIM capacitors of the varactors' average capacitance at 0.6 V in their place, the tail network alone gives +5.4 MHz at tt, so the varactors' share there was about -1.5 MHz before and +5.8 MHz with the attempt. The attempt only moves the lowest group's negative lobe down the window (fast at 0.45 V went from -20.8 to -31.1 MHz) and cost about a quarter of the control gain in a describing-function estimate, so it was not kept, and the taps are unchanged.
 
 The cause is the C-V curve's shape. An AC sweep of one varactor finger at 16 GHz (rfmode=1, channel at 0.6 V, tt) rises from 1.7 to 4.2 fF/um between a gate-to-channel voltage of 0.36 and 0.56 V and then creeps to 5.3 fF/um by 1.9 V. Averaged over the gate swing (about 0.12 V at I1 and 0.22 V at I2 on the lowest group, from a 0.20 and 0.36 V swing of each tank side), a group biased below the knee gives a strong negative shift, and one above it a weak positive shift. The lowest group's knee lies near vctrl 0.3 V, so it is below the knee over the whole window, and a scan of the upper taps by 50 mV either way moved the estimate at 0.6 V by at most 1.6 MHz. Biasing the lowest group at its knee at 0.6 V needs about 1.1 V on its gate, against the 0.8 V held at -40 C for its gate-to-bulk peak. A smaller gate swing on that group or a gate that tolerates the higher bias is needed, and the conversion stays as it was.
+
+
+
+Emitter node
+------------
+
+The figures in this section come from ``python3 benches/lib/node_e.py --corner CORNER`` (AC at the oscillator's DC operating point with the tail at I3, band 16, vctrl 0.6 V, schematic) and from scratch transients of ``benches/osc_trim.sp``, each with its commit or work tree. Q is f (dB/df) / 2G of the node's admittance at 32 GHz.
+
+Emitter node Q below 3 with the 43 pH tail inductor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 62dc3cb the resonance lay at code 19 (tt), 18 (slow) and 22 (fast), with Q 2.57, 1.88 and 3.32 there, 14.6, 12.3 and 16.2 ohm at 32 GHz, and a least Q over the codes of 2.28, 1.55 and 3.09. At code 0 at tt the node's conductance at 32 GHz was 41.0 mS. With the bank removed it was 39.9 mS, and with the tail inductor also lossless 26.1 mS, which is the pair's emitters at the operating point with the wire and tail loads. The inductor's series resistance gave the other 13.8 mS, because the 3 pF C_X cancels 1.66 of its 8.65 ohm at 32 GHz and leaves it a Q near 10. At slow the pair gave 23.8 mS and the inductor 18.1 mS, and at fast 26.5 and 10.8 mS. Against about 140 mS of susceptance at resonance the pair alone held Q near 5 and the inductor near 10, before the switches (Q near 5) were counted.
+
+The node's Q goes roughly as 1 / (G_pair X + 1 / Q_LX + bank share / Q_switch), where X is the reactance of the inductor branch at 32 GHz, so the inductor was made smaller and the bank larger. The switches are sized for Q 15 at slow, which with their off capacitance leaves a unit 31 fF of change out of 82 fF (AC of one unit and switch alone at tt, Q 22.2 on, 15.0 at slow), and the bank now has no fixed capacitor.
+
+C_X of 10 pF made the envelope squeg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first resize (commit 7d305b8 and the work tree of 23:24 UTC: 16.6 pH, C_X 10 pF, 72 fF units behind 220 um switches) gave Q 5.71 at tt, a least Q of 4.49 at slow and 6.79 at fast. C_X had been raised so that its reactance no longer ate the inductor's Q. The osc bench (``signoff sim signoff/nakar.toml osc --corner tt``) then stopped at band 13 with "frequency does not rise with vctrl", and its settle checks read -174 MHz after the start and up to -327 MHz after a window step. A transient of band 13 at code 16 and tt, with vctrl stepped from 0.45 to 0.6 V, showed the tank envelope swinging between 0.18 and 1.89 V with a period near 1.5 ns and no decay. Nodes E and T form one capacitance at envelope frequencies, 1.8 pF at E with the new bank plus C_X. With 3 pF the same run settled at 0.90 V within about 2 ns, 4 pF rang for about 3 ns and 5 pF still rang by 10 % after 5 ns. C_X is back at 3 pF and the inductor is 20.8 pH.
+
+Bank span on the 3 pF C_X
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 3 pF in series with the inductor, the branch's reactance falls faster with frequency than an inductor's, so a code moves the resonance about 0.6 times as far as the same step would with a large C_X, while a change of L_X moves it fully. With 72 fF units behind 220 um switches (work tree of 23:42 UTC) 32.8 GHz at slow and 31.2 GHz at fast lay 23.4 codes apart, and with 83 fF units behind 253 um switches 24.1 codes, because a larger unit behind a switch of the same Q adds off capacitance in proportion to its span. With 240 um switches, which still give Q 15 at slow, they lie 22.6 codes apart (work tree of 23:50 UTC, identical in circuit to commit 7a474af). L_X sets the centre, with 32.8 GHz at slow on code 4.1 and 31.2 GHz at fast on code 26.7, so four codes are spare at either end. This leaves 32 GHz at tt on code 12.7 rather than near 16, because fast needs about 14 codes above that point and slow about 8.5 below it.
+
+The node's impedance at its resonance is now lower than before (10.8 ohm at tt against 14.6), because its conductance is larger with the smaller inductor, while its Q is higher. It is not mended, since the inductor's Q of 11.9, the 3 pF C_X and the pair's emitter conductance bound both figures together.
+
+Slow recovery of the trim switches' drains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An off drain of bit 4 now carries 16 units of 144 fF of switch and 83 fF of MIM, about 3.6 pF behind the 21 kohm bias, so it returns to 0.6 V with a time constant near 76 ns against about 4 ns before. The logic's 512 ns between decisions covers this, but a bench that reads within nanoseconds of a code change reads a bank whose off drains are still near 0 V. A scratch transient at tt (band 20, vctrl 0.659 V, work tree of 00:16 UTC identical in circuit to commit 93b2223, 1 ps step) stepped the codes 4, 8, 12, 16, 20 and 24 in turn, each read at I1 and at I2 after 3 ns of settling, and gave f(I2) - f(I1) of +0.40, +5.49, +16.23, +60.97, +27.56 and +27.39 MHz, positive at every code and not monotonic, while the AC resonance lies at code 13. These readings fall inside the drains' recovery and the tail's ringing, so they show neither the rule's zero nor its one-code signal. The drain bias keeps its 21 kohm, and no precharge of the trim drains was tried.
+
+Osc bench stopped at fast with the resized node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 7a474af, ``signoff sim signoff/nakar.toml osc`` met range_low, range_high, band_overlap, osc_device_limits and trim_divide_ratio at tt (14.777 and 18.659 GHz, 194.5 %, 0.167 V, 32) and at slow (14.119 and 17.938 GHz, 162.9 %, 0.2339 V, 32). At fast it stopped at band 24 with "frequency does not rise with vctrl (16.0355 to 16.5080 GHz)", so it printed none of those rows. Its settle checks read up to -266 MHz after a window step and -173 MHz after band bit 4 turned on, against at most 50 and 61 MHz at tt. The same bench on the circuit of commit 62dc3cb at fast (the three circuit files checked out into the work tree for the run's start, ``--out build/signoff/osc_fast_old``) read at most 14 MHz after a window step and 48 MHz after any band bit, and band 24 rose from 16.0358 to 16.3955 GHz. The larger capacitance at the emitter node (about 1.8 pF on the 3 pF C_X, against about 0.6 pF) is the likely cause, since the envelope rings longer after a step, but a transient of band 24 at code 16 and fast with the stair's control steps and 0.3 ns settles alone (work tree of 00:33 UTC) rose monotonically from 16195 to 16531 MHz, so the failure was not reproduced outside the bench's band sequence. The cause was squegging in the upper bands, described next.
+
+Envelope squegging in the upper bands at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch transient at fast of the bench's own deck and sources (band 8 at 0.85 and then 0.35 V, then band 24 through the stair, code 16, I3, work tree of 00:50 UTC identical in circuit to commit 0ea2cc8, schematic) showed band 8 squegging without decay for 10 ns. The tank's differential amplitude swung between 0.87 and 1.8 V with a period near 1 ns, and the frequency read within a quarter of a nanosecond moved by up to 300 MHz. Band 24 on its own settled at 1.13 V within about 2 ns and rose monotonically from 16.12 to 16.52 GHz. In the bench, band 24 is entered from band 8 as bit 4 turns on, so its first reads fell inside the recovery from squegging, and the same squegging scattered the gains of bands 0 to 18 (707 to 1387 MHz/V). With the larger bank the node is mostly capacitive at twice the carrier in the upper bands, which likely drives the pair deeper into class C there.
+
+The candidates were tried in scratch transients at fast (band 8 at 0.35 V for 6 ns, then band 0 at 0.35 and 0.85 V for 6 ns each, code 16, I3, schematic, work tree of 00:55 to 01:10 UTC). A candidate that cut the loop gain was also run at slow (band 17 at I3 for 1.6 ns, then I1 at 0.45 V for 6 ns), where the present circuit holds 0.15 V at I1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Fast, band 8 and band 0
+     - Slow, I1
+   * - base coupling 4.0 by 4.0 um (about 26 fF)
+     - band 8 settled, band 0 squegged between 1.13 and 1.81 V
+     - not run
+   * - C_X 1.8 pF with 26.3 pH
+     - band 8 settled, band 0 squegged between 1.23 and 1.72 V
+     - not run
+   * - base coupling 3.5 by 3.5 um (about 20 fF)
+     - both settled within about 1.5 ns
+     - the tank died out
+   * - 26 fF coupling with C_X 1.8 pF and 26.3 pH
+     - both settled within about 2 ns
+     - the tank died out
+   * - rppd of 50 ohm and 20 pF in series from T to ground
+     - both squegged, with a period near 2 ns
+     - not run
+   * - the same with 100 ohm
+     - band 8 settled, band 0 squegged
+     - not run
+   * - base divider ten times stiffer
+     - both squegged
+     - not run
+   * - C_X 1.2 pF with 33.1 pH
+     - both settled within about 2.5 ns, band 0 at 1.41 V
+     - not run
+
+Every change to the base coupling that stopped the squegging also stopped the slow corner at I1, so the coupling stays at 33 fF. C_X is now 1.2 pF, which lowers the capacitance on the E and T nodes that the tail current must discharge while the pair is cut off. The tail inductor is 30.9 pH with 0.506 ohm for the same Q of 11.9, to keep the branch's reactance and to centre the resonance (commit 3707989). ``python3 benches/lib/node_e.py --corner CORNER`` on that commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code for 32 GHz
+     - Q there
+     - Least Q over the codes
+     - Resonance at code 0 and 31
+   * - tt
+     - 11
+     - 6.49
+     - 6.31
+     - 33.86 and 29.97 GHz
+   * - slow
+     - 4
+     - 5.27
+     - 4.82
+     - 32.82 and 28.97 GHz
+   * - fast
+     - 22
+     - 7.85
+     - 7.80
+     - 35.01 and 31.21 GHz
+
+The corners move the resonance by about 6.5 % at one code, so 32.8 GHz at slow and 31.2 GHz at fast now sit on the end codes, with none spare. The switches are unchanged, and their Q at slow was not rerun.
+
+On commit 3707989, ``signoff sim signoff/nakar.toml osc --corner CORNER`` (schematic) gave:
+
+.. list-table::
+   :header-rows: 1
 
    * - Row
      - tt
