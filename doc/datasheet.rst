@@ -1664,7 +1664,7 @@ Each bench prints cpu_s, the processor time of the bench and of every process it
      - 4 s
      - 0 %
 
-The spec check printed 14,452 CPU-seconds (241 CPU-minutes) before the planted faults, against the project's budget of 150 CPU-minutes, so the budget stands in ``signoff/pending``. The shares that the architecture sets are osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes, and the run took 48, 66, 53, 22 without its slow corner, 36, 13 and under 1. A pump sample locks its phase-domain oscillator at the nominal design's gains and load, held in ``benches/pump.py``, so its cost is the two locks of 28 reference cycles. osc_trim reads five pairs of about 45,000 time points a corner and stops after a search that finds no rule code, and ``make trim-full`` runs its phase-noise sweep for the record. Every bench's ``minutes`` key is 25 or less. The history of the cuts is in the failure log (Run cost, fifth round).
+The spec check printed 14,452 CPU-seconds, and the fault check 1,140 more (control pin 416 s, filter resistor 623 s, equaliser 98 s, trim sign 4 s), 15,592 CPU-seconds (260 CPU-minutes) in all against the project's budget of 150 CPU-minutes, so the budget stands in ``signoff/pending``. The shares that the architecture sets are osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes, and the run took 48, 66, 53, 22 without its slow corner, 36, 13 and 19 (the faults and the logic). A pump sample locks its phase-domain oscillator at the nominal design's gains and load, held in ``benches/pump.py``, so its cost is the two locks of 28 reference cycles. osc_trim reads five pairs of about 45,000 time points a corner and stops after a search that finds no rule code, and ``make trim-full`` runs its phase-noise sweep for the record. Every bench's ``minutes`` key is 25 or less. The history of the cuts is in the failure log (Run cost, fifth round).
 
 .. list-table:: Cuts measured and not taken (schematic, tt)
    :header-rows: 1

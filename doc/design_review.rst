@@ -254,7 +254,7 @@ Calibrating loop
      - The sign-off costs 276 CPU-minutes, so a 2-core machine needs at least 138 minutes against CI's 120, and two benches allowed 30 and 40 minutes.
      - CI cannot land on 2 cores
      - Pump samples lock at the nominal design's oscillator gains, the loop bench runs its ten-cycle run first, the osc sweep runs at the default reltol with shorter waits after a bit turns off, every bench's minutes key is 25 or less, and osc_trim stops after a failed search.
-     - Not met. The spec check of the sign-off run in a fresh clone of commit 34fbd7c printed 14,452 cpu_s (241 CPU-minutes) before the faults: osc 2,901 s, osc_trim 3,983, pump 3,203 over 39 runs, model 2,148, loop 1,304 (its slow run failed), drift 808 (schematic, 8 cores shared by up to eight jobs). signoff_cpu_budget stands in ``signoff/pending``.
+     - Not met. The spec check of the sign-off run in a fresh clone of commit 34fbd7c printed 14,452 cpu_s, and 15,592 (260 CPU-minutes) with its four faults: osc 2,901 s, osc_trim 3,983, pump 3,203 over 39 runs, model 2,148, loop 1,304 (its slow run failed), drift 808 (schematic, 8 cores shared by up to eight jobs). signoff_cpu_budget stands in ``signoff/pending``.
    * - R10
      - The regulator benches load vdda with 100 ohm, which damps its output. With current sinks the output impedance peaks at 26.3 ohm at 33.5 MHz at slow.
      - costs settling margin

@@ -47,7 +47,7 @@ Every figure comes from ngspice 45 on the schematics (kit junction areas and est
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 27, 0 | - | - | logic bench on the loop model, Icarus reset test |
 | flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | - | - | none |
 
-Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget (the spec check took 241 CPU-minutes before the faults, against the project's 150). The loop rows at slow have no value because the ten-cycle deck found no operating point there, and the bandwidth at tt is above its limit because the pump-current table was not regenerated after the tank changed. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget (the run took 260 CPU-minutes with its four planted faults, against the project's 150; each fault failed its row). The loop rows at slow have no value because the ten-cycle deck found no operating point there, and the bandwidth at tt is above its limit because the pump-current table was not regenerated after the tank changed. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
