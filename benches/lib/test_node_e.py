@@ -5,32 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import node_e  # noqa: E402
-from bench import ROOT, BenchError  # noqa: E402
+from bench import ROOT  # noqa: E402
+from checks import check, close, fails, report  # noqa: E402
 
 CASES = ROOT / "tests/cases/node_e"
-failures = []
-count = 0
-
-
-def check(name, condition):
-    global count
-    count += 1
-    if not condition:
-        failures.append(name)
-
-
-def close(name, value, expected, tolerance):
-    check(f"{name}: {value!r} against {expected!r}", abs(value - expected) <= tolerance * abs(expected))
-
-
-def fails(name, action, text=""):
-    try:
-        action()
-    except BenchError as error:
-        check(name, text in str(error))
-        return
-    check(name + " (no failure)", False)
-
 
 # a parallel tank of 100 ohm and 50 pH resonating at 30 GHz
 frequencies, impedances = node_e.columns(CASES / "rlc.txt")
@@ -77,7 +55,4 @@ check("code below and above twice the carrier", node_e.summary([(1, 32.4e9, 5, 1
 check("code above and below twice the carrier", node_e.summary([(1, 31.6e9, 5, 1), (2, 32.3e9, 5, 1)])["code"] == 2)
 fails("no codes", lambda: node_e.summary([]), "no C_S code")
 
-for name in failures:
-    print(f"# failed: {name}")
-print(f"{count - len(failures)} passed, {len(failures)} failed")
-sys.exit(1 if failures else 0)
+report()

@@ -8,31 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import phase_noise as pn  # noqa: E402
 from bench import ROOT, BenchError  # noqa: E402
 import osc_trim  # noqa: E402
+from checks import check, close, fails, report  # noqa: E402
 
 CASES = ROOT / "tests/cases/trim"
-failures = []
-count = 0
-
-
-def check(name, condition):
-    global count
-    count += 1
-    if not condition:
-        failures.append(name)
-
-
-def close(name, value, expected, tolerance):
-    check(f"{name}: {value!r} against {expected!r}", abs(value - expected) <= tolerance * abs(expected))
-
-
-def fails(name, action, text=""):
-    try:
-        action()
-    except BenchError as error:
-        check(name, text in str(error))
-        return
-    check(name + " (no failure)", False)
-
 
 # waveform files
 columns = pn.read_columns(CASES / "wave.txt")
@@ -278,7 +256,4 @@ fails("a point that fails at every share stops the bench",
       lambda: pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held"), "operating point")
 pn.noise_runs = saved
 
-for name in failures:
-    print(f"# failed: {name}")
-print(f"{count - len(failures)} passed, {len(failures)} failed")
-sys.exit(1 if failures else 0)
+report()
