@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import ROOT, BenchError, Corner, fail, ngspice, pwl  # noqa: E402
+from bench import ROOT, BenchError, Corner, bias_point, fail, ngspice, pwl, regulator_nodeset  # noqa: E402
 from phase_noise import read_columns, subcircuit  # noqa: E402
 
 CARRIER = 16e9
@@ -85,7 +85,7 @@ def stepped(segments, key):
     return pwl(points)
 
 
-def deck(corner, groups, segments, stop):
+def deck(corner, groups, segments, stop, nodeset):
     probes = " ".join(f"i(v.xb.vs{g}p)" for g in groups)
     gates = " ".join(f"v(xb.gate{'' if g == 'a' else g}p) v(xb.vgate{'' if g == 'a' else g})" for g in groups)
     return f"""varactor branch driven at the carrier
@@ -105,6 +105,7 @@ vamp amp 0 {stepped(segments, "amplitude")}
 vctrl vctrl 0 {stepped(segments, "vctrl")}
 bcolp colp 0 v=v(vdda)+v(amp)*sin({2 * math.pi * CARRIER}*time)
 bcoln coln 0 v=v(vdda)-v(amp)*sin({2 * math.pi * CARRIER}*time)
+{nodeset}
 
 .options method=trap maxord=2 reltol=1e-5
 .tran {STEP} {stop} 0 {STEP}
@@ -138,12 +139,16 @@ def fundamental(times, values, begin, stop):
 
 
 def effective(columns, segment, group):
+    key = "" if group == "a" else group
+    for name in ("time", "v(colp)", "v(vdda)", f"i(v.xb.vs{group}p)", f"v(xb.gate{key}p)"):
+        if name not in columns:
+            raise BenchError(f"the waveform has no {name}")
     times = columns["time"]
     drive = [a - b for a, b in zip(columns["v(colp)"], columns["v(vdda)"])]
     voltage = fundamental(times, drive, segment["begin"], segment["stop"])
     # the sense current flows out of the source into the branch
     current = fundamental(times, columns[f"i(v.xb.vs{group}p)"], segment["begin"], segment["stop"])
-    gate = fundamental(times, columns[f"v(xb.gate{'' if group == 'a' else group}p)"], segment["begin"], segment["stop"])
+    gate = fundamental(times, columns[f"v(xb.gate{key}p)"], segment["begin"], segment["stop"])
     omega = 2 * math.pi * CARRIER
     return (current / voltage).imag / omega, (current / gate).imag / omega, (current / gate).real
 
@@ -181,8 +186,10 @@ def main():
     cells = "".join((ROOT / f"circuits/{cell}.spice").read_text() + "\n" for cell in ("bandgap", "ldo"))
     (rundir / "cells.spice").write_text(cells + text)
 
+    corner.rundir = rundir
+    nodeset = regulator_nodeset(bias_point(corner))
     segments, stop = plan(args.vctrl, args.amplitude)
-    (rundir / "branch.sp").write_text(deck(corner, groups, segments, stop))
+    (rundir / "branch.sp").write_text(deck(corner, groups, segments, stop, nodeset))
     ngspice(rundir, rundir / "branch.sp", "branch")
     columns = read_columns(rundir / "branch_wave.txt")
 
