@@ -44,6 +44,7 @@ def main():
     parser.add_argument("--fixed", nargs="*", default=None, help="group=farads, varactors replaced by capacitors")
     parser.add_argument("--shift", nargs="*", default=[])
     parser.add_argument("--length", nargs="*", default=[])
+    parser.add_argument("--add", nargs="*", default=[], help="lines added to the oscillator core")
     parser.add_argument("--tag", default="pair")
     args = parser.parse_args()
 
@@ -59,6 +60,8 @@ def main():
     oscillator = pn.Oscillator(corner)
     if args.fixed is not None:
         oscillator.text = fixed(oscillator.text, dict(i.split("=") for i in args.fixed))
+    if args.add:
+        oscillator.text = oscillator.text.replace(".ends vco_core_trim", "\n".join(args.add) + "\n.ends vco_core_trim", 1)
     pn.ngspice = lambda rundir, deck, tag: bench.ngspice(rundir, "varactor_pair.sp", tag)
 
     waves = {}

@@ -1328,3 +1328,80 @@ Ten-cycle run without an operating point at slow
 
 Run cost
    The spec check printed 14,452 cpu_s (241 CPU-minutes) before the faults, against 150. osc_trim alone took 3,983 s, because each corner reads five pairs of about 45,000 points and the node's AC run, and the pump 3,203 s over its 39 runs.
+
+Varactor conversion against the rest of the oscillator
+------------------------------------------------------
+
+The figures in this section are schematic, from the circuits of commit 523b075, and come from two exploratory decks. ``benches/varactor_conversion.py`` drives each tank side of the three varactor groups and their gate bias (with the bandgap and regulator) at 16 GHz with a given amplitude and reads every group's capacitance at the carrier. A change of that capacitance is turned into a frequency shift with the 494.7 fF a side that resonates with the 0.4 nH coil. Near 0.62 V at tt this gives 745 MHz/V at I1, against the 822 MHz/V that osc_trim tuned. ``benches/varactor_pair.py`` runs osc_trim's stepped and held pair (I3 for 1 ns, I1 for 1 ns, then I2 or I1, read 6 to 8 ns after the step at 1 ps) at the band, code and vctrl that osc_trim read at node E's resonance code in the sign-off run of commit 34fbd7c. It runs once with the varactors and once with each varactor replaced by a capacitor and a resistor of its own admittance at I1 from the driven deck, so that the tank keeps its frequency and amplitude. The difference of the two is the varactors' share, and the run with fixed capacitors gives the rest of the oscillator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band, code, vctrl
+     - Tank side at I1 and I2 (V)
+     - f(I2) - f(I1) (MHz)
+     - with fixed capacitors (MHz)
+     - varactor share (MHz)
+     - driven deck (MHz)
+   * - tt, 19, 11, 0.629 V
+     - 0.202, 0.364
+     - +23.17
+     - +27.04
+     - -3.87
+     - -3.95
+   * - same at 0.5 ps
+     - 0.202, 0.364
+     - +21.39
+     - +26.40
+     - -5.00
+     -
+   * - tt, 19, 11, 0.45 V
+     - 0.199, 0.357
+     - -2.55
+     - +25.26
+     - -27.81
+     - -27.20
+   * - slow, 12, 4, 0.633 V
+     - 0.099, 0.246
+     - +25.71
+     - +31.03
+     - -5.32
+     - -1.82
+   * - fast, 27, 21, 0.609 V
+     - 0.279, 0.484
+     - +3.68
+     - +20.17
+     - -16.49
+     - -22.96
+
+The varactors' share is negative wherever it was read, and the rest of the oscillator gives +20 to +31 MHz at the resonance code. The varactors therefore do not set the positive sign of the trim reading. They pull it toward zero, and cutting their conversion alone would raise the readings to about the column with fixed capacitors. With fixed capacitors at tt the rest reads +9.46 MHz at code 0 and +30.13 MHz at code 31, so it keeps one sign over the whole bank. Its source was not found. A run with 100 pF on node E did not settle within the read (halves of -111 and -285 MHz) and was not used. Fixed capacitors without the resistors raised the tank by 17 % and read +23.83 MHz at tt, which is why the resistors were added.
+
+The reading at one code moves by 25.7 MHz between 0.45 and 0.63 V at tt, about 20 one-code signals, because the lowest group's conversion follows vctrl. The attempts below moved the taps in the driven deck with a series source between each divider and its filter, at tt with the tank at 0.202 and 0.364 V. The taps are given at tt. The gain is the least over the control window at I1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Taps (V)
+     - Shift at 0.45, 0.55, 0.65, 0.75 V (MHz)
+     - Largest from 0.45 to 0.75 V (MHz)
+     - Least gain (MHz/V)
+   * - 0.776, 1.070, 1.136 (present)
+     - -29.22, -20.44, -5.91, -14.11
+     - 29.2
+     - 356
+   * - 1.026, 1.070, 1.136 (first attempt, the lowest group's knee at the read vctrl)
+     - +11.02, +13.88, -25.27, -42.78
+     - 42.8
+     - 292
+   * - 1.026, 0.821, 1.284 (second attempt, the middle group's negative lobe under the lowest group's positive one)
+     - +4.30, -0.52, -24.87, -28.11
+     - 28.1
+     - 438
+   * - 0.576, 0.971, 1.235 (third attempt, knees spread to about 0.18, 0.5 and 0.8 V)
+     - -5.23, -0.61, -11.53, -1.95
+     - 11.5
+     - 291
+
+No attempt cut the conversion by four over the re-centring window, and the third, the best at 2.5 times, let the gain fall to 291 MHz/V from 0.35 to 0.45 V and to 318 MHz/V from 0.65 to 0.75 V. Slow and fast were not run for the attempts, because each failed at tt. The taps in ``circuits/vco_core.spice`` are unchanged.
+
+The cause is the shape of each group's conversion along vctrl. A group gives a deep negative lobe over about 0.3 V above its knee and a shallow positive lobe below it, and the two lobes have about equal area, because averaging the capacitance over the swing keeps its integral over the gate voltage. A tap only slides the lobes along vctrl, so a group that adds gain inside the window also brings its negative lobe into it. The sum cancels only where the whole C-V curve is close to straight over the swing, which needs knees spread well past both ends of the window. A knee above 0.85 V needs a tap near 1.35 V at tt, and the gate would then pass 1.45 V at fast and -40 C. Three groups at staggered taps leave a ripple of the size measured above.
