@@ -45,6 +45,8 @@ def main():
     parser.add_argument("--shift", nargs="*", default=[])
     parser.add_argument("--length", nargs="*", default=[])
     parser.add_argument("--add", nargs="*", default=[], help="lines added to the oscillator core")
+    parser.add_argument("--replace", nargs="*", default=[], help="old=>new, text replaced in the oscillator")
+    parser.add_argument("--deck", default="varactor_pair.sp")
     parser.add_argument("--tag", default="pair")
     args = parser.parse_args()
 
@@ -60,9 +62,14 @@ def main():
     oscillator = pn.Oscillator(corner)
     if args.fixed is not None:
         oscillator.text = fixed(oscillator.text, dict(i.split("=") for i in args.fixed))
+    for item in args.replace:
+        old, new = item.split("=>")
+        if oscillator.text.count(old) != 1:
+            raise BenchError(f"{old!r} is not found exactly once")
+        oscillator.text = oscillator.text.replace(old, new)
     if args.add:
         oscillator.text = oscillator.text.replace(".ends vco_core_trim", "\n".join(args.add) + "\n.ends vco_core_trim", 1)
-    pn.ngspice = lambda rundir, deck, tag: bench.ngspice(rundir, "varactor_pair.sp", tag)
+    pn.ngspice = lambda rundir, deck, tag: bench.ngspice(rundir, args.deck, tag)
 
     waves = {}
     segment = None
