@@ -1374,7 +1374,7 @@ The figures in this section are schematic, from the circuits of commit 523b075, 
      - -16.49
      - -22.96
 
-The varactors' share is negative wherever it was read, and the rest of the oscillator gives +20 to +31 MHz at the resonance code. The varactors therefore do not set the positive sign of the trim reading. They pull it toward zero, and cutting their conversion alone would raise the readings to about the column with fixed capacitors. With fixed capacitors at tt the rest reads +9.46 MHz at code 0 and +30.13 MHz at code 31, so it keeps one sign over the whole bank. Its source was not found. With fixed capacitors at tt and code 11 it read +27.43 MHz with the pair's self-heating off (selft=0), +27.57 MHz without the buffer, dividers and serializer load, and +21.09 MHz with a series 0.2 nH and 123.7 fF from node E to ground that shorts the node at 32 GHz. With node E shorted at twice each band's frequency the same way it read +17.52 MHz in band 31 (14.90 GHz, no bank bit off), +21.09 MHz in band 19 and +22.50 MHz in band 16 (16.30 GHz, four bits off), against +10.01 and +32.39 MHz in bands 31 and 16 without the short. So neither the tail network, the loads, the self-heating nor the off bank bits carry most of it, and +17 to +23 MHz lies in the pair and its base network. A run with 100 pF on node E did not settle within the read (halves of -111 and -285 MHz) and was not used. Fixed capacitors without the resistors raised the tank by 17 % and read +23.83 MHz at tt, which is why the resistors were added.
+The varactors' share is negative wherever it was read, and the rest of the oscillator gives +20 to +31 MHz at the resonance code. The varactors therefore do not set the positive sign of the trim reading. They pull it toward zero, and cutting their conversion alone would raise the readings to about the column with fixed capacitors. With fixed capacitors at tt the rest reads +9.46 MHz at code 0 and +30.13 MHz at code 31, so it keeps one sign over the whole bank. Its source was not found. With fixed capacitors at tt and code 11 it read +27.43 MHz with the pair's self-heating off (selft=0), +27.57 MHz without the buffer, dividers and serializer load, and +21.09 MHz with a series 0.2 nH and 123.7 fF from node E to ground that shorts the node at 32 GHz. With node E shorted at twice each band's frequency the same way it read +17.52 MHz in band 31 (14.90 GHz, no bank bit off), +21.09 MHz in band 19 and +22.50 MHz in band 16 (16.30 GHz, four bits off), against +10.01 and +32.39 MHz in bands 31 and 16 without the short. So neither the tail network, the loads, the self-heating nor the off bank bits carry most of it, and +17 to +23 MHz lies in the pair and its base network. With the short in band 19 and the base bias resistors doubled to 1.2 kohm it read +20.99 MHz, so the base bias's phase does not set it either. A run with 100 pF on node E did not settle within the read (halves of -111 and -285 MHz) and was not used. Fixed capacitors without the resistors raised the tank by 17 % and read +23.83 MHz at tt, which is why the resistors were added.
 
 The reading at one code moves by 25.7 MHz between 0.45 and 0.63 V at tt, about 20 one-code signals, because the lowest group's conversion follows vctrl. The attempts below moved the taps in the driven deck with a series source between each divider and its filter, at tt with the tank at 0.202 and 0.364 V. The taps are given at tt. The gain is the least over the control window at I1.
 
