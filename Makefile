@@ -47,7 +47,8 @@ UNIT_TESTS := \
 	"python3 benches/lib/test_node_e.py" \
 	"python3 benches/pump.py --test" \
 	"python3 benches/icp_table.py --test" \
-	"python3 benches/test_osc.py"
+	"python3 benches/test_osc.py" \
+	"python3 benches/test_varactor_conversion.py"
 
 unit-tests: build/bin/test_measure build/bin/test_model build/bin/nakar_model
 	@status=0; : > build/unit.log; \
