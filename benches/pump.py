@@ -24,17 +24,23 @@ OSC_RAMP = 0.3e-9
 OSC_SETTLE = 0.2e-9
 OSC_WINDOW = 0.6e-9
 
-# at each window end: a charge balance with vctrl held, then the loop started at the balanced phase
+# at each window end: a charge balance with vctrl held at two phases, then the loop started free near its own lock
 LOCK_V = (0.4, 0.8)
 # the first reference edge, placed so that fb sits low at the operating point for any start phase near lock
 TREF = 0.75e-9
-BALANCE_CYCLES = (2, 4)
-# the balanced phase misses the free loop's by up to about 5 ps, so eight cycles settle before the read window
-LOCK_CYCLES = 28
-LAST = 20
+# the detector opens a quarter period before the first reference edge, with both inputs low
+TEN = TREF - 0.25 * PERIOD
+# a balance reads two cycles at phase 0, steps the phase, skips a cycle and reads two more; cycles count from TREF
+BALANCE_FIRST = (0.5, 2.5)
+BALANCE_STEP_AT = 2.75
+BALANCE_SECOND = (3.5, 5.5)
 # the balance needs the finer step, because its charge sets the start and a few fC move it by several ps
 BALANCE_STEP = 20e-12
 MAX_STEP = 40e-12
+# two cycles settle the ripple on the filter's second capacitor, then eight are read, so that each half of the
+# window holds one whole period of ref_div4, whose clock moves the charge of a cycle by about 0.2 fC
+LOCK_CYCLES = 10
+LAST = 8
 # the mean error may move by this much between the two halves of the read window
 SETTLED_PS = 3.0
 
@@ -57,6 +63,15 @@ SAMPLE_OSCILLATOR = {
     "fast": {"kvco": (856.6e6, 1214e6), "load": 364.3e-15},
 }
 GAIN_MATCH = 0.1
+
+# the nominal runs' balanced phase at each window end (low, high), where the balance takes its second phase, and
+# the shift from it to the free loop's lock, in cycles of fref; the free loop's vctrl ripple adds up charge that
+# the held balance does not see, so a loop started at the balanced phase drifts for about a hundred cycles
+LOCK_START = {
+    "tt": {"trial": (-0.0066, -0.0102), "shift": (0.0010, 0.0021)},
+    "slow": {"trial": (-0.0055, -0.0147), "shift": (0.0012, 0.0026)},
+    "fast": {"trial": (-0.0065, -0.0087), "shift": (0.0007, 0.0017)},
+}
 
 CASES = ROOT / "tests/cases/pump"
 
@@ -263,41 +278,55 @@ def balanced_phase(points, nominal):
     return nearest[0] - nearest[1] / nominal, False
 
 
-def lock_end(corner, side, vlock, kvco, load, code):
+def lock_start(corner):
+    """The balance's second phase and the shift to the free loop's lock at each window end, for the corner."""
+    if corner.name not in LOCK_START:
+        raise BenchError(f"no lock start phases for corner {corner.name}")
+    entry = LOCK_START[corner.name]
+    return list(zip(entry["trial"], entry["shift"]))
+
+
+def charge_windows(wave):
+    """Net charge per cycle into held vctrl over each of a balance run's two windows."""
+    charges = []
+    for first, last in (BALANCE_FIRST, BALANCE_SECOND):
+        power = measure("power", wave, "--supply", "clamp=1:i(vclamp)", "--from", TREF + first * PERIOD,
+                        "--to", TREF + last * PERIOD)
+        charges.append(-power["power_clamp_mw"] * 1e-3 * PERIOD)
+    return charges
+
+
+def lock_end(corner, side, vlock, kvco, load, code, trial, shift):
     """Static error and ripple at fref, locked at vlock from the phase that balances the pump's charge."""
-    common = {**icp_bits(code), "f0": TARGET, "fref": design.FREF, "tref": TREF, "ten": TREF + 0.5 * PERIOD,
+    common = {**icp_bits(code), "f0": TARGET, "fref": design.FREF, "tref": TREF, "ten": TEN,
               "v0": vlock, "kvco": kvco, "cvar": load}
 
     # net charge per cycle into vctrl, held at vlock, with the feedback at the fitted frequency
-    start, stop = (TREF + cycles * PERIOD - 0.5 * PERIOD for cycles in BALANCE_CYCLES)
-
-    def balance(theta, tag):
-        wave = pump_run(corner, {**common, "rclamp": 10.0, "theta0": theta, "tmax": BALANCE_STEP,
-                                 "tstop": stop + 0.1e-9}, tag)
-        power = measure("power", wave, "--supply", "clamp=1:i(vclamp)", "--from", start, "--to", stop)
-        return -power["power_clamp_mw"] * 1e-3 * PERIOD
+    def balance(theta, step, tag):
+        wave = pump_run(corner, {**common, "rclamp": 10.0, "theta0": theta, "tstep": TREF + BALANCE_STEP_AT * PERIOD,
+                                 "step": step, "tmax": BALANCE_STEP,
+                                 "tstop": TREF + BALANCE_SECOND[1] * PERIOD + 0.1e-9}, tag)
+        return charge_windows(wave)
 
     # up charge means the feedback lags, and a larger phase moves its edge earlier
     nominal = -design.ICP_PER_CODE[code] / design.FREF
-    charge = balance(0.0, f"balance_{side}")
-    points = [(0.0, charge)]
-    theta, _ = balanced_phase(points, nominal)
-    points.append((theta, balance(theta, f"balance_{side}_2")))
+    charge, second = balance(0.0, trial, f"balance_{side}")
+    points = [(0.0, charge), (trial, second)]
     theta, measured = balanced_phase(points, nominal)
     if not measured:
-        points.append((theta, balance(theta, f"balance_{side}_3")))
+        points.append((theta, balance(theta, 0.0, f"balance_{side}_2")[0]))
         theta, _ = balanced_phase(points, nominal)
 
-    tstop = TREF + (LOCK_CYCLES + 0.25) * PERIOD
-    wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta, "tmax": MAX_STEP, "tstop": tstop},
-                    f"lock_{side}")
+    end = TREF + (LOCK_CYCLES - 0.25) * PERIOD
+    tstop = end + 0.05e-9
+    wave = pump_run(corner, {**common, "rclamp": 1e12, "theta0": theta + shift, "tstep": tstop, "step": 0.0,
+                             "tmax": MAX_STEP, "tstop": tstop}, f"lock_{side}")
     threshold = corner.vdd / 2
     whole = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST)
     half = measure("phase", wave, "v(refb)", "v(fb)", "--threshold", threshold, "--last", LAST // 2)
     error = whole["phase_error_last_mean_ps"]
     drift = settle_drift(error, half["phase_error_last_mean_ps"])
     columns = read_columns(wave, ["v(vctrl)"])
-    end = TREF + (LOCK_CYCLES - 0.25) * PERIOD
     ripple = tone_amplitude(columns["time"], columns["v(vctrl)"], design.FREF, end - LAST * PERIOD, end)
     return {"error_ps": error, "drift_ps": drift, "ripple": ripple, "balance_fc": charge * 1e15}
 
@@ -446,6 +475,33 @@ def self_test():
     check("bracket in the other order", theta * 1e3, (-0.00289 - 1.390 * 0.00271 / 1.6) * 1e3, 1e-9)
     must_fail("no balance", lambda: balanced_phase([], nominal))
 
+    class Unlisted:
+        name = "ss_cold"
+
+        @classmethod
+        def named(cls, name):
+            corner = cls()
+            corner.name = name
+            return corner
+
+    must_fail("sample at a corner without gains", lambda: sample_gains(Unlisted()))
+
+    # 1 uA held through the first window and 3 uA through the second give 2 and 6 fC a cycle of 2 ns
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "clamp.txt"
+        rows = [(index * 10e-12, 1e-6 if index * 10e-12 < TREF + BALANCE_STEP_AT * PERIOD else 3e-6)
+                for index in range(int((TREF + BALANCE_SECOND[1] * PERIOD) / 10e-12) + 2)]
+        path.write_text("time i(vclamp)\n" + "".join(f"{a:.12e} {b:.12e}\n" for a, b in rows))
+        first, second = charge_windows(path)
+    check("charge of the first window", first * 1e15, 2.0, 0.01)
+    check("charge of the second window", second * 1e15, 6.0, 0.01)
+    must_fail("balance without clamp current", lambda: charge_windows(CASES / "no_vctrl.txt"))
+
+    start = lock_start(Unlisted.named("tt"))
+    check("trial phase of the high end at tt", start[1][0], LOCK_START["tt"]["trial"][1], 0)
+    check("shift of the low end at tt", start[0][1], LOCK_START["tt"]["shift"][0], 0)
+    must_fail("lock start at a corner without phases", lambda: lock_start(Unlisted()))
+
     entry = {"kvco": (600e6, 900e6), "load": 400e-15}
     check("gains within the table", len(stale_gains([630e6, 860e6], 420e-15, entry)), 0, 0)
     check("low gain doubled", len(stale_gains([1200e6, 900e6], 400e-15, entry)), 1, 0)
@@ -453,10 +509,6 @@ def self_test():
     check("load halved", len(stale_gains([600e6, 900e6], 200e-15, entry)), 1, 0)
     check("no load", len(stale_gains([600e6, 900e6], 0.0, entry)), 1, 0)
 
-    class Unlisted:
-        name = "ss_cold"
-
-    must_fail("sample at a corner without gains", lambda: sample_gains(Unlisted()))
 
     bias = {"bias_vbg": 1.2034}
     check("regulator at its own point", regulator_start(CASES / "regulator_up.txt", bias)[1], 2.5071358, 1e-9)
@@ -510,8 +562,8 @@ def main():
             if stale:
                 raise BenchError("the samples' oscillator table in pump.py is out of date: " + ", ".join(stale))
         code = icp_code(TOP_BAND)
-        locks = [lock_end(corner, side, vlock, kvco, load, code)
-                 for side, vlock, kvco in zip(("low", "high"), LOCK_V, kvcos)]
+        locks = [lock_end(corner, side, vlock, kvco, load, code, trial, shift)
+                 for side, vlock, kvco, (trial, shift) in zip(("low", "high"), LOCK_V, kvcos, lock_start(corner))]
 
         for side, kvco, lock in zip(("low", "high"), kvcos, locks):
             if not sample:

@@ -46,7 +46,7 @@ rsel1 high cmp_sel1 1k
 xcmp clk_ctrl cmp_sample cmp_sel0 cmp_sel1 vctrl vdda cmp_out vdd 0 cmp
 ccmp_out cmp_out 0 5f
 
-xosc vctrl fb vdd 0 osc_divider_pd f0={f0} v0={v0} kvco={kvco} fref={fref} tref={tref} tdiv=0 cvar={cvar}
+xosc vctrl fb vdd 0 osc_divider_pd f0={f0} v0={v0} kvco={kvco} fref={fref} tref={tref} tdiv=0 cvar={cvar} tstep={tstep} step={step}
 
 * vctrl held at v0 through rclamp for the charge balance, or left free with rclamp at 1 tohm
 vclamp clamp 0 {v0}
