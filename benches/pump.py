@@ -68,9 +68,9 @@ GAIN_MATCH = 0.1
 # the shift from it to the free loop's lock, in cycles of fref; the free loop's vctrl ripple adds up charge that
 # the held balance does not see, so a loop started at the balanced phase drifts for about a hundred cycles
 LOCK_START = {
-    "tt": {"trial": (-0.0066, -0.0102), "shift": (0.0010, 0.0021)},
-    "slow": {"trial": (-0.0055, -0.0147), "shift": (0.0012, 0.0026)},
-    "fast": {"trial": (-0.0065, -0.0087), "shift": (0.0007, 0.0017)},
+    "tt": {"trial": (-0.0064, -0.0104), "shift": (0.0010, 0.0021)},
+    "slow": {"trial": (-0.0055, -0.0138), "shift": (0.0012, 0.0026)},
+    "fast": {"trial": (-0.0059, -0.0097), "shift": (0.0007, 0.0032)},
 }
 
 CASES = ROOT / "tests/cases/pump"
