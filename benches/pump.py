@@ -64,9 +64,11 @@ SAMPLE_OSCILLATOR = {
 }
 GAIN_MATCH = 0.1
 
-# the nominal runs' balanced phase at each window end (low, high), where the balance takes its second phase, and
-# the shift from it to the free loop's lock, in cycles of fref; the free loop's vctrl ripple adds up charge that
-# the held balance does not see, so a loop started at the balanced phase drifts for about a hundred cycles
+# the nominal runs' balanced phase at each window end (low, high), where a balance takes its second reading, and
+# the shift from there to the free loop's lock, in cycles of fref
+# the free loop's vctrl ripple changes the pump's net charge, which the held balance does not see, so a loop started
+# at the balanced phase was still moving after thirty cycles. The shifts come from hand runs of the nominal design,
+# and a stale shift shows only weakly in the eight-cycle settling check.
 LOCK_START = {
     "tt": {"trial": (-0.0064, -0.0104), "shift": (0.0010, 0.0021)},
     "slow": {"trial": (-0.0055, -0.0138), "shift": (0.0012, 0.0026)},
@@ -508,7 +510,6 @@ def self_test():
     check("gains swapped", len(stale_gains([900e6, 600e6], 400e-15, entry)), 2, 0)
     check("load halved", len(stale_gains([600e6, 900e6], 200e-15, entry)), 1, 0)
     check("no load", len(stale_gains([600e6, 900e6], 0.0, entry)), 1, 0)
-
 
     bias = {"bias_vbg": 1.2034}
     check("regulator at its own point", regulator_start(CASES / "regulator_up.txt", bias)[1], 2.5071358, 1e-9)

@@ -15,7 +15,7 @@ rref ref_src ref 50
 * the logic's outputs, behind their drive resistance
 vhigh high 0 {vdd}
 vlow low 0 0
-* the detector opens mid-period, with both inputs low
+* the detector opens before the first reference edge, with both inputs low
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 50p} {vdd})
 ren en_src en 1k
 rrst high rst_n 1k
@@ -46,7 +46,9 @@ rsel1 high cmp_sel1 1k
 xcmp clk_ctrl cmp_sample cmp_sel0 cmp_sel1 vctrl vdda cmp_out vdd 0 cmp
 ccmp_out cmp_out 0 5f
 
-xosc vctrl fb vdd 0 osc_divider_pd f0={f0} v0={v0} kvco={kvco} fref={fref} tref={tref} tdiv=0 cvar={cvar} tstep={tstep} step={step}
+* the balance steps the phase by step cycles at tstep
+xosc vctrl fb vdd 0 osc_divider_pd f0={f0} v0={v0} kvco={kvco} fref={fref} tref={tref} tdiv=0 cvar={cvar}
++ tstep={tstep} step={step}
 
 * vctrl held at v0 through rclamp for the charge balance, or left free with rclamp at 1 tohm
 vclamp clamp 0 {v0}
