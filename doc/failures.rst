@@ -1328,3 +1328,23 @@ Ten-cycle run without an operating point at slow
 
 Run cost
    The spec check printed 14,452 cpu_s (241 CPU-minutes) before the faults, against 150. osc_trim alone took 3,983 s, because each corner reads five pairs of about 45,000 points and the node's AC run, and the pump 3,203 s over its 39 runs.
+
+Pump bench cost cut
+-------------------
+
+The entries below come from hand runs of ``benches/pump_lock.sp`` in the pump bench's run folders and from ``signoff sim`` runs of the pump bench on the work tree of 2026-12-23 04:10 to 05:05 UTC (schematic, phase-domain oscillator). The bench now takes both balance readings of a window end in one run, opens the detector before the first reference edge and reads eight cycles after two.
+
+Lock started at the balanced phase
+   With the old start the free loop was still moving after 28 cycles. At tt, high end, the error went from 6.89 ps at the first edge to 1.69 ps at the last, and the mean of vctrl rose by 1.9 mV over ten cycles and fell again. The free loop's vctrl ripple, which the held balance removes, changes the pump's net charge, so the free lock lies 0.0007 to 0.0032 cycles of fref above the balanced phase. The lock run now starts at the balanced phase plus a shift per corner and window end, taken from hand runs that hold the nominal error flat over ten cycles (2.0 ps at tt, high end). With the shift, settle_drift_ps read 0.07 to 0.61 ps over the 36 mismatch samples at tt, slow and fast, and 0.16, 0.24 and 0.41 ps in the nominal runs.
+
+Shift at fast, high end, from the old settling figures
+   The first shifts were scaled from the old runs' settle_drift_ps. At fast, high end, 0.0017 cycles left the error falling from 5.73 to 4.81 ps over ten cycles with the mean of vctrl rising by 1.1 mV, while the eight-cycle settling figure read only -0.21 ps. Hand runs at 0.0025 and 0.0032 cycles gave a flat error at 0.0032 (2.1 to 3.0 ps), which the table now holds. A shift that is wrong by this much is not caught by the settling row with the shorter window, so the table must be taken again whenever the pump, filter or oscillator changes.
+
+Balance with the filter's mid node held
+   Holding the mid node through 10 ohm instead of vctrl, so that the balance would see the free ripple, did not hold the phase. The mean of vctrl relaxed through the zero resistor and the second capacitor over several cycles, and the error moved from 1.69 to 2.11 ps over nine cycles at tt, high end. It was dropped.
+
+Coarser lock step or looser tolerances
+   A 100 ps step limit cut the lock run's time points by 12 %, and trtol=14 or reltol=2e-3 by about 22 %, but single cycles then read up to 3 ps off their neighbours (8.22 against 6.08 and 5.50 ps at tt, high end, with trtol=14), and 0.6 ps with the 100 ps limit. The lock keeps its 40 ps limit and the tolerances of the deck.
+
+Charge of a balance halved
+   The first version of the two-window balance divided each window's mean current by its two cycles, so balance_low_fc read -1.654 fC at tt against -3.358 fC before. The mean current times one period is already the charge per cycle. It was corrected, and ``python3 benches/pump.py --test`` now checks 2 and 6 fC from 1 and 3 uA held in the two windows.
