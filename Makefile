@@ -50,7 +50,7 @@ UNIT_TESTS := \
 	"python3 benches/test_osc.py" \
 	"python3 benches/test_varactor_conversion.py"
 
-unit-tests: build/bin/test_measure build/bin/test_model build/bin/nakar_model
+unit-tests: build/bin/test_measure build/bin/test_model build/bin/nakar_model build/bin/nakar_measure
 	@status=0; : > build/unit.log; \
 	for test in $(UNIT_TESTS); do \
 	  $$test > build/unit.part 2>&1 || status=1; \
