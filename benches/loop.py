@@ -145,8 +145,9 @@ def fit_oscillator(corner):
     return {"band": band, "v0": v0, "kvco": kvco, "coarse": coarse, "load": load, "start_charge": start}
 
 
-def operating_point(corner, deck, forced):
-    """Writes the .nodeset file that the deck includes, from its operating point with the nodes forced as given.
+def operating_point(corner, deck, forced, regulator_first=False):
+    """Writes the .nodeset file that the deck includes, from its operating point with the nodes forced as given,
+    and returns the node voltages.
 
     ngspice's operating point with vctrl and the filter held by .ic fails at some lock voltages with the
     pump's replica loop and the comparator, while the same point with vctrl driven by a source converges.
@@ -169,23 +170,31 @@ def operating_point(corner, deck, forced):
         text = text.replace("rshunt=1e9", "rshunt=1e8")
     else:
         text = re.sub(r"(?m)^(\.options .*)$", r"\1 rshunt=1e8", text, count=1)
-    text = re.sub(r"v\((xtop\.)?(vctrl|xlf\.mid)\)=\{(vctrl0|vctrl_start)\}\s*", "", text)
-    op_deck = corner.rundir / f"{stem}_op.sp"
-    op_deck.write_text(text)
+    # ngspice's op takes no .ic, and the start's .ic may name parameters that are written after this run
+    text = re.sub(r"(?m)^\.ic .*$", "", text)
     (corner.rundir / f"{stem}_nodeset.spice").write_text("")
-    try:
-        log = ngspice(corner.rundir, str(op_deck), f"{stem}_op")
-    except BenchError as error:
-        if not unsolved(error):
-            raise
-        # the settling deck's operating point can fail from the plain start (tt, once the bandgap's
-        # single-emitter side became four hbts), so a second try starts the regulator from the bias deck's values
-        prefix = "xtop." if re.search(r"(?m)^xtop\s", text) else ""
-        start = regulator_nodeset(corner.bias, prefix)
-        text = re.sub(r"(?m)^(\.options .*)$", lambda match: match.group(1) + "\n" + start, text, count=1)
-        op_deck.write_text(text)
-        print(f"# {stem}: operating point retried from the regulator's bias values after: {error}")
-        log = ngspice(corner.rundir, str(op_deck), f"{stem}_op_retry")
+    prefix = "xtop." if re.search(r"(?m)^xtop\s", text) else ""
+    regulator = re.sub(r"(?m)^(\.options .*)$",
+                       lambda match: match.group(1) + "\n" + regulator_nodeset(corner.bias, prefix), text, count=1)
+
+    # the settling deck's plain start fails at tt (since the bandgap's single-emitter side became four hbts),
+    # and only after about a minute of gmin and source stepping, so that deck starts from the regulator's
+    # bias values first
+    starts = [("", text), ("regulator", regulator)]
+    if regulator_first:
+        starts.reverse()
+    op_deck = corner.rundir / f"{stem}_op.sp"
+    for attempt, (start, content) in enumerate(starts):
+        op_deck.write_text(content)
+        tag = f"{stem}_op" + (f"_{start}" if start else "")
+        try:
+            log = ngspice(corner.rundir, str(op_deck), tag)
+            break
+        except BenchError as error:
+            if not unsolved(error) or attempt == len(starts) - 1:
+                raise
+            print(f"# {stem}: operating point retried from the other start after: {error}")
+
     nodes = [(name, value) for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)
              if "#" not in name and not name.startswith("vforce")]
     if len(nodes) < 20:
@@ -193,6 +202,7 @@ def operating_point(corner, deck, forced):
     lines = [".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes[k:k + 8])
              for k in range(0, len(nodes), 8)]
     (corner.rundir / f"{stem}_nodeset.spice").write_text("\n".join(lines) + "\n")
+    return {name: float(value) for name, value in nodes}
 
 
 def transistor_params(corner, fit, tref, ten, tstop):
@@ -201,6 +211,16 @@ def transistor_params(corner, fit, tref, ten, tstop):
     return {**band_bits(fit["band"]), **icp_bits(fit["icp_code"]), **CMP_IDLE, **corner.bias, "fref": design.FREF,
             "tref": tref, "ten": ten, "vctrl0": fit["v0"], "vctrl_start": fit["v0"] + fit["start_charge"] / design.C2,
             "tstop": tstop}
+
+
+def transistor_start(corner, deck, params, fit):
+    """The deck's parameters and nodeset, with the oscillator's base bias from its own operating point."""
+    write_params(corner.rundir, "tr_params.spice", params)
+    nodes = operating_point(corner, deck, {"xtop.vctrl": fit["v0"]})
+    bases = [nodes.get(f"xtop.xvco.xcore.base{side}") for side in "pn"]
+    if None in bases:
+        raise BenchError(f"the operating point of {deck} printed no oscillator base voltages")
+    write_params(corner.rundir, "tr_params.spice", {**params, "base0": sum(bases) / 2})
 
 
 def period_figures(wave, fb_edges, delay):
@@ -251,9 +271,8 @@ def probe(corner, fit):
     # still starting: at slow that edge came 62 ps late, a whole oscillator cycle, and the first count was 31
     search = TR_ENABLE + 0.4 * PERIOD
     tstop = search + (TR_CYCLES + 2) * PERIOD + TR_TAIL
-    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, 1.0, 1.0, tstop))
     probe_top(corner)
-    operating_point(corner, "loop_probe.sp", {"xtop.vctrl": fit["v0"]})
+    transistor_start(corner, "loop_probe.sp", transistor_params(corner, fit, 1.0, 1.0, tstop), fit)
     ngspice(corner.rundir, "loop_probe.sp", "tr_probe")
     wave = corner.rundir / "probe_wave.txt"
     threshold = corner.vdd / 2
@@ -313,7 +332,7 @@ def settling_run(corner, fit, probed):
         "tmax": SETTLE_MAX_STEP,
     })
     # the feedback phase is an integrator, so it is held as well
-    operating_point(corner, "loop_settle.sp", {"vctrl": fit["v0"], "xosc.theta": theta0})
+    operating_point(corner, "loop_settle.sp", {"vctrl": fit["v0"], "xosc.theta": theta0}, regulator_first=True)
     ngspice(corner.rundir, "loop_settle.sp", "settle")
     return {**settle_figures(corner, tstep, tstop), **settle_blocks(corner, tref, tstop)}
 
@@ -428,8 +447,7 @@ def transistor_run(corner, fit, probed, refbuf):
     tref, ten = start_times(probed["first_fb"], refbuf, TR_LEAD)
     # ten feedback periods as the probe ran them, which differ from the reference's where the oscillator is off
     tstop = probed["first_fb"] + probed["span"]
-    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, tstop + TR_TAIL))
-    operating_point(corner, "loop_tr.sp", {"xtop.vctrl": fit["v0"]})
+    transistor_start(corner, "loop_tr.sp", transistor_params(corner, fit, tref, ten, tstop + TR_TAIL), fit)
     ngspice(corner.rundir, "loop_tr.sp", "tr")
     wave = corner.rundir / "tr_wave.txt"
     threshold = corner.vdd / 2
@@ -456,8 +474,7 @@ def transistor_correction(corner, fit, tr, settle):
 def single_run(corner, fit, probed, refbuf):
     """The whole transistor loop from a phase error until it settles."""
     tref, ten = start_times(probed["first_fb"], refbuf, SINGLE_LEAD)
-    write_params(corner.rundir, "tr_params.spice", transistor_params(corner, fit, tref, ten, SINGLE_TSTOP))
-    operating_point(corner, "loop_tr.sp", {"xtop.vctrl": fit["v0"]})
+    transistor_start(corner, "loop_tr.sp", transistor_params(corner, fit, tref, ten, SINGLE_TSTOP), fit)
     steps_before = COST["steps"]
     seconds_before = COST["seconds"]
     ngspice(corner.rundir, "loop_tr.sp", "single")

@@ -74,7 +74,9 @@ ikick2 xtop.xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 * no .ic on the regulator: one from the bias deck held its core 5 mV off this deck's own point, which moved the pump bias for the whole run (twice the current at fast)
-.ic v(xtop.vctrl)={vctrl_start} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)=1.71 v(xtop.xvco.xcore.basen)=1.69
+* the oscillator starts from 20 mV across its bases about their own bias point (base0, from the operating point)
+* at slow the bases sit near 1.64 V, and a fixed 1.71/1.69 V start left no operating point for the transient
+.ic v(xtop.vctrl)={vctrl_start} v(xtop.xlf.mid)={vctrl0} v(xtop.xvco.xcore.basep)={base0 + 10m} v(xtop.xvco.xcore.basen)={base0 - 10m}
 * the solution with vctrl driven by a source, as a start for the operating point
 .include loop_tr_nodeset.spice
 * dynamic TSPC nodes float at DC, so every node gets 1 Gohm to ground for the operating point
