@@ -10,7 +10,7 @@ import design  # noqa: E402
 from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice,  # noqa: E402
                    print_cost, regulator_nodeset, unsolved, write_params)
 import characterise  # noqa: E402
-from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
+from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
                          phase_errors, read_step_response, response_error)
 
 PERIOD = 1 / design.FREF
@@ -100,15 +100,7 @@ def oscillator(corner, code, vstart, vstop=None):
 def fit_oscillator(corner):
     """The band that locks nearest mid window, as re-centring leaves it, the lock voltage, and the gain and load there."""
     # a higher band code adds capacitance, so frequency falls with the code
-    low, high = 0, 31
-    seen = {}
-    while low < high:
-        code = (low + high + 1) // 2
-        seen[code] = oscillator(corner, code, MIDDLE)
-        if seen[code] >= TARGET:
-            low = code
-        else:
-            high = code - 1
+    low, seen = band_search(lambda code: oscillator(corner, code, MIDDLE), TARGET)
 
     # lock voltage of the bands on either side of the target, by a secant to the re-centring threshold
     guesses = {}

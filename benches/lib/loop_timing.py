@@ -121,3 +121,39 @@ def detector_timing(reference, feedback, up_on, up_off, down_on, down_off, perio
     if not delays:
         raise TimingError("no cycles to read the detector from")
     return sum(delays) / len(delays), sum(overlaps) / len(overlaps)
+
+
+def band_search(frequency, target, lowest=0, highest=31):
+    """The highest code whose frequency reaches target, for a frequency that falls as the code rises, with every
+    reading taken.
+
+    After the first two readings each code is read where a line in 1/f^2 through the readings nearest the
+    target crosses it, since each code adds a near-equal capacitance. Every reading lies inside the open
+    bracket, so the search ends whatever the line predicts.
+    """
+    seen = {}
+
+    def read(code):
+        seen[code] = frequency(code)
+        if not math.isfinite(seen[code]) or seen[code] <= 0:
+            raise TimingError(f"code {code} read {seen[code]!r} Hz")
+
+    first = (lowest + highest + 1) // 2
+    read(first)
+    read((first + highest + 1) // 2 if seen[first] >= target else (lowest + first) // 2)
+    while True:
+        reached = [code for code in seen if seen[code] >= target]
+        missed = [code for code in seen if seen[code] < target]
+        low = max(reached, default=lowest - 1)
+        high = min(missed, default=highest + 1)
+        if high - low <= 1:
+            return min(max(low, lowest), highest), seen
+        if low >= lowest and high <= highest:
+            near = (low, high)
+        else:
+            near = tuple(sorted(seen, key=lambda code: abs(code - (low if low >= lowest else high)))[:2])
+        (a, b), (fa, fb) = near, (seen[near[0]], seen[near[1]])
+        slope = (fb ** -2 - fa ** -2) / (b - a)
+        guess = a + (target ** -2 - fa ** -2) / slope if slope > 0 else (low + high) / 2
+        code = math.floor(guess) if math.isfinite(guess) else (low + high) // 2
+        read(min(max(code if code not in seen else code + 1, low + 1), high - 1))

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import (ROOT, THERMAL_NAN, BenchError, check_log, cpu_seconds, merge_repeated_times, ngspice,  # noqa: E402
                    regulator_nodeset, unique_subcircuits, unsolved)
-from loop_timing import (TimingError, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
+from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
                          phase_errors, read_step_response, response_error)
 
 CASES = ROOT / "tests/cases/loop"
@@ -226,6 +226,45 @@ def _():
     except KeyError:
         return
     raise AssertionError("a missing regulator value was accepted")
+
+
+# band search
+def tank(capacitance):
+    return lambda code: 1 / (2 * math.pi * math.sqrt(0.1e-9 * capacitance(code)))
+
+
+def exhaustive(frequency, target):
+    return max((code for code in range(32) if frequency(code) >= target), default=0)
+
+
+@case("band search finds the highest band that reaches the target in at most four readings")
+def _():
+    frequency = tank(lambda code: 600e-15 + 10e-15 * code)
+    for code in range(32):
+        target = frequency(code) * 0.999
+        reads = []
+        found, seen = band_search(lambda c: reads.append(c) or frequency(c), target)
+        assert found == code, (code, found)
+        assert len(reads) <= 4 and len(set(reads)) == len(reads), reads
+        assert sorted(seen) == sorted(reads)
+        if code < 31:
+            assert code in seen and code + 1 in seen, (code, sorted(seen))
+
+
+@case("band search on an uneven bank agrees with reading every band, off the bank's ends too")
+def _():
+    # bit 4 of this bank is 40 % large and bit 2 10 % small
+    weights = (10e-15, 20e-15, 36e-15, 80e-15, 224e-15)
+    frequency = tank(lambda code: 500e-15 + sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+    for target in [frequency(code) * 1.0005 for code in range(32)] + [frequency(0) * 1.2, frequency(31) * 0.8]:
+        found, _ = band_search(frequency, target)
+        assert found == exhaustive(frequency, target), (target, found)
+
+
+@case("band search fails on a garbled reading")
+def _():
+    raises(TimingError, band_search, lambda code: math.nan, 16e9)
+    raises(TimingError, band_search, lambda code: -1.0, 16e9)
 
 
 failed = [(name, reason) for name, reason in results if reason]
