@@ -10,8 +10,8 @@ import design  # noqa: E402
 from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice,  # noqa: E402
                    print_cost, regulator_nodeset, unsolved, write_params)
 import characterise  # noqa: E402
-from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
-                         phase_errors, read_step_response, response_error)
+from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio,  # noqa: E402
+                         period_frequency, phase_errors, read_step_response, response_error)
 
 PERIOD = 1 / design.FREF
 TARGET = design.RATIO * design.FREF

@@ -1275,15 +1275,15 @@ Loop bench
 
 The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition. The ten-cycle run is made before the settling run and prints tr_gain_ratio first. When tr_gain_ratio lies outside 0.25 to 4, the loop is broken on the oscillator side, so the bench prints the ten-cycle figures and stops with exit code 0 without the settling run.
 
-The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A binary search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
+The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. After codes 16 and 24 (or 8) it reads the code where a line in 1/f² through the readings nearest the target crosses 16.0 GHz, and then the code next to it, which takes four runs on a bank of near-equal steps against five for a binary search. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
 
 The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
 
-A probe run of the top level without its reference path, detector, comparator and band-count divider (``benches/loop_probe.sp``) gives the first feedback edge after 1.8 ns, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. Leaving those blocks out costs the probe about 40 % of the whole top level's time a point. The reference buffer's delay is read from ``benches/loop_refbuf.sp``. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold, tail_pre and gate_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Every deck's operating point is solved first with vctrl forced at the lock voltage and 100 Mohm on every node, and handed to ngspice as .nodeset, because the whole top level has no operating point by gmin or source stepping with 1 Gohm alone. The run itself keeps 1 Gohm, which the varactor bias filters' 2 Mohm nodes need. The regulator starts from that nodeset too, with no .ic on the bandgap, because an .ic taken from another deck held the pump's bias 5 mV off for the whole run.
+A probe run of the top level without its reference path, detector, comparator and band-count divider (``benches/loop_probe.sp``) gives the first feedback edge after 1.8 ns, the divider delay (followed back stage by stage from a feedback edge), the drift of the feedback frequency and the time that ten feedback periods take. Leaving those blocks out costs the probe about 40 % of the whole top level's time a point. The reference buffer's delay is read from ``benches/loop_refbuf.sp``. The ten-cycle run then starts with the buffered reference 100 ps ahead of the first feedback edge and the detector opening half a period earlier, with the comparator idle and hold, tail_pre and gate_pre low. tr_divide_ratio counts oscillator cycles in each feedback cycle. tr_correction_ratio is the change of the charge-weighted control voltage over the ten cycles against what the code's pump current and C1 + C2 predict from the measured phase errors, counted from the settled error of the settling run. tr_gain_ratio is the change of the feedback frequency from the first two to the last two feedback periods, less the same change in the probe run, over Kvco/32 times the change of the mean vctrl over the same periods, less the probe's. Pairs of periods are used because the feedback period alternates by about 1.5 ps from one cycle to the next. Power is averaged over the ten cycles. Every deck's operating point is solved first with vctrl forced at the lock voltage and 100 Mohm on every node, and handed to ngspice as .nodeset, because the whole top level has no operating point by gmin or source stepping with 1 Gohm alone. The run itself keeps 1 Gohm, which the varactor bias filters' 2 Mohm nodes need. The regulator starts from that nodeset too, with no .ic on the bandgap, because an .ic taken from another deck held the pump's bias 5 mV off for the whole run. The oscillator in the probe and ten-cycle decks starts from 20 mV across its bases, set about the base bias of the deck's own operating point (1.680 V at tt and 1.639 V at slow). A fixed start of 1.71 and 1.69 V left the ten-cycle deck at slow with no transient operating point.
 
 When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
 
-The probe skips the first feedback edge after 1.8 ns and measures from the next one, because the converter and the TSPC stage are still starting when the divider gives its first output. At slow that edge came 62 ps late, a whole oscillator cycle, and a count window that began there read 31. The ten-cycle run therefore starts with the buffered reference 100 ps ahead of the second feedback edge, and its count, correction and gain windows begin one feedback cycle after the divider's first output. The probe and the ten-cycle decks run at ngspice's default reltol of 1e-3, which on the ten-cycle run at slow gave the correction ratio within 0.003 % and every feedback period within 0.04 ps of a run at 1e-4. When the source-driven operating point of a deck fails, it is tried once more with the regulator-alone run's values as a .nodeset, and the bench says so in its output.
+The probe skips the first feedback edge after 1.8 ns and measures from the next one, because the converter and the TSPC stage are still starting when the divider gives its first output. At slow that edge came 62 ps late, a whole oscillator cycle, and a count window that began there read 31. The ten-cycle run therefore starts with the buffered reference 100 ps ahead of the second feedback edge, and its count, correction and gain windows begin one feedback cycle after the divider's first output. The probe and the ten-cycle decks run at ngspice's default reltol of 1e-3, which on the ten-cycle run at slow gave the correction ratio within 0.003 % and every feedback period within 0.04 ps of a run at 1e-4. The settling deck's source-driven operating point starts from the regulator-alone run's values as a .nodeset, because its plain start failed at tt, and only after about a minute of gmin and source stepping. The other decks start plain. When the first start fails, the other is tried, and the bench says so in its output.
 
 .. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, work tree of 2026-12-22, 15:01 to 15:24 UTC (schematic, settling run with the phase-domain oscillator)
    :header-rows: 1

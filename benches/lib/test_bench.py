@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import (ROOT, THERMAL_NAN, BenchError, check_log, cpu_seconds, merge_repeated_times, ngspice,  # noqa: E402
                    regulator_nodeset, unique_subcircuits, unsolved)
-from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio, period_frequency,  # noqa: E402
-                         phase_errors, read_step_response, response_error)
+from loop_timing import (TimingError, band_search, chain_delay, detector_timing, gain_ratio,  # noqa: E402
+                         period_frequency, phase_errors, read_step_response, response_error)
 
 CASES = ROOT / "tests/cases/loop"
 results = []
