@@ -169,9 +169,9 @@ def operating_point(corner, deck, forced, regulator_first=False):
     regulator = re.sub(r"(?m)^(\.options .*)$",
                        lambda match: match.group(1) + "\n" + regulator_nodeset(corner.bias, prefix), text, count=1)
 
-    # the settling deck's plain start fails at tt (since the bandgap's single-emitter side became four hbts),
-    # and only after about a minute of gmin and source stepping, so that deck starts from the regulator's
-    # bias values first
+    # the settling deck's plain start has failed at tt (once the bandgap's single-emitter side became four hbts,
+    # and again with pump code 3), and only after about a minute of gmin and source stepping, so that deck
+    # starts from the regulator's bias values first
     starts = [("", text), ("regulator", regulator)]
     if regulator_first:
         starts.reverse()

@@ -1283,7 +1283,7 @@ A probe run of the top level without its reference path, detector, comparator an
 
 When ``build/bin/nakar_model`` exists, the bench also measures the pump's up and down current at the lock voltage and the filter's R, C1 and C2 at the corner. These, the fitted gain, the varactor load with a 20 fF wire estimate and the divider delay go into a parameter file whose other entries are the typical set of ``tests/cases/model/typical.params``, which a phase step with held codes does not read. ``nakar_model step`` then gives the response to the same 100 ps step in the same band. model_error_pct is the largest difference of the two responses over the 100 reference cycles after the step, as a share of the step, with the model's own static error taken off.
 
-The probe skips the first feedback edge after 1.8 ns and measures from the next one, because the converter and the TSPC stage are still starting when the divider gives its first output. At slow that edge came 62 ps late, a whole oscillator cycle, and a count window that began there read 31. The ten-cycle run therefore starts with the buffered reference 100 ps ahead of the second feedback edge, and its count, correction and gain windows begin one feedback cycle after the divider's first output. The probe and the ten-cycle decks run at ngspice's default reltol of 1e-3, which on the ten-cycle run at slow gave the correction ratio within 0.003 % and every feedback period within 0.04 ps of a run at 1e-4. The settling deck's source-driven operating point starts from the regulator-alone run's values as a .nodeset, because its plain start failed at tt, and only after about a minute of gmin and source stepping. The other decks start plain. When the first start fails, the other is tried, and the bench says so in its output.
+The probe skips the first feedback edge after 1.8 ns and measures from the next one, because the converter and the TSPC stage are still starting when the divider gives its first output. At slow that edge came 62 ps late, a whole oscillator cycle, and a count window that began there read 31. The ten-cycle run therefore starts with the buffered reference 100 ps ahead of the second feedback edge, and its count, correction and gain windows begin one feedback cycle after the divider's first output. The probe and the ten-cycle decks run at ngspice's default reltol of 1e-3, which on the ten-cycle run at slow gave the correction ratio within 0.003 % and every feedback period within 0.04 ps of a run at 1e-4. The settling deck's source-driven operating point starts from the regulator-alone run's values as a .nodeset, because its plain start failed at tt in the sign-off run of commit 34fbd7c, and only after about a minute of gmin and source stepping. The other decks start plain. When the first start fails, the other is tried, and the bench says so in its output.
 
 .. list-table:: Loop bench, ``signoff sim signoff/nakar.toml loop --corner C``, work tree of 2026-12-22, 15:01 to 15:24 UTC (schematic, settling run with the phase-domain oscillator)
    :header-rows: 1

@@ -1336,10 +1336,13 @@ Ten-cycle run without an operating point at slow
    The probe and ten-cycle decks started the oscillator with an .ic of 1.71 and 1.69 V on its bases. Their operating point puts the bases at 1.680 V at tt, 1.693 V at fast and 1.639 V at slow, so at slow both were held 51 and 71 mV above their bias. The ten-cycle deck's transient operating point then failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient op, with NaN in the temperature of the bandgap's hbts (70 s on a copy of the slow folder of the sign-off run of commit 34fbd7c). On the same copy it converged with the two base entries left out, and with 1.6493 and 1.6293 V. The failure lies before the first time step, so the run's timing from ``loop_refbuf.sp`` played no part. Both decks now start 10 mV above and below the base bias of their own operating point. On commit 7f72322 the bench at slow met every loop row (schematic) with tr_gain_ratio 1.16, tr_correction_ratio 0.9746, settle_error_ps 21.6 ps and model_error_pct 5.326 %. Both decks still need dynamic gmin stepping for their transient operating point at slow.
 
 Settling deck's operating point
-   In the sign-off run of commit 34fbd7c the settling deck's plain start failed at tt after 61 s, and the start from the regulator-alone run's values then converged in 2 s. That start now comes first for this deck, and it converged at tt, slow and fast on commits 7f72322 and 7947599.
+   In the sign-off run of commit 34fbd7c the settling deck's plain start failed at tt after 61 s, and the start from the regulator-alone run's values then converged in 2 s. That start now comes first for this deck, and it converged at tt, slow and fast on commits 7f72322 and 7947599. With the pump code of commit 523b075 (2 at tt) the plain start converged at tt as well, so the order saves time only where the plain start fails.
 
 Settling run at a 40 ps step
    On a copy of the tt folder of the same sign-off run, a 40 ps step limit in place of 20 ps cut the settling run from 15,752 to 10,806 points, but its transient time rose from 99 to 108 s with other jobs beside it, and settle_error_ps moved from 15.85 to 14.42 ps. The limit stays at 20 ps.
 
 Sparse solver
    KLU in place of Sparse 1.3 took 46.8 s against 43.4 s over the first 4 ns of the ten-cycle deck at tt. In a 1.5 ns run of that deck, loading the matrix took 18.1 s of 21.9 s, mostly in the PSP103 model, and factoring took 2.4 s, so the solver is not where the time goes.
+
+Run cost above its share
+   The bench's points are set by its runs. The probe and the ten-cycle run take about 20,800 and 20,300 points at the architecture's 1.25 ps step, over ten reference cycles and the 4 to 5 ns before them in which the oscillator and dividers start, and the settling run about 15,700 at its 20 ps limit. The band search now takes four fit runs in place of five, about 2,000 points fewer. With other jobs on the machine, the bench printed cpu_s 591 at tt (73,454 points, commit 1aa93f1), 653 at slow (73,758, commit 7f72322, still with five search runs) and 762 at fast (76,203, commit 7947599), against 631 at tt (75,394) on commit 523b075 and 597 at tt and 707 at fast in the sign-off run of commit 34fbd7c. The planted open control pin printed 473 (57,883 points) at tt, against 416. The ten-cycle run took 11.6 ms a point at tt in that sign-off run and 13.9 ms in the run on commit 1aa93f1. The loop's share of 25 CPU-minutes over three corners is not met, and no cut was found that keeps every row's runs and about halves their points.
