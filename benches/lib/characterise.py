@@ -36,14 +36,14 @@ TAIL_READ = 0.4e-9
 # settled I1 to I2 step: a stepped and a held run from one shared start, read as the slope of their phase
 # difference at the trim bench's step; both start at I3 to build the swing quickly and sit at I1 before the step
 PAIR_STEP = 1e-12
-PAIR_START = 1.5e-9
+PAIR_START = 1.0e-9
 PAIR_LOW = 1.0e-9
 # the base bias (3.3 ns) and the pair's self-heating (5 ns) settle after the tail step
 PAIR_SETTLE = 15e-9
-# after a code or control change, a read at tt starting 1 to 2 ns later lay up to 0.24 MHz from one 10 ns later,
-# and one starting 6 ns later within 0.05 MHz
-PAIR_CHANGE_SETTLE = 6e-9
-PAIR_READ = 1.5e-9
+# after a code or control change the difference at tt stayed within 0.1 MHz from 2.5 ns on, apart from the
+# regulator's slow drift after the tail step (about 0.05 MHz/ns), which no read of this length settles
+PAIR_CHANGE_SETTLE = 3e-9
+PAIR_READ = 1.0e-9
 STEP_VCTRL = design.WINDOW
 STEP_SPREAD = 2
 # the two runs are one until the step, so their phase difference there stays flat far below a code's signal
