@@ -1328,3 +1328,47 @@ Ten-cycle run without an operating point at slow
 
 Run cost
    The spec check printed 14,452 cpu_s (241 CPU-minutes) before the faults, against 150. osc_trim alone took 3,983 s, because each corner reads five pairs of about 45,000 points and the node's AC run, and the pump 3,203 s over its 39 runs.
+
+Model bench run cost, sixth round
+---------------------------------
+
+The figures in this section come from ``signoff sim signoff/nakar.toml model --corner CORNER -j 1`` (schematic), on commit 523b075 before the change and commit 9a9a0aa after it, with other jobs sharing the machine's eight cores. This round aimed at 250 cpu_s a corner or less. Before the change it took 760.5 cpu_s and 161,819 time points at tt, of which the step pair took 361 s of transient time in two runs of 41,560 points at 1 ps, the bands 101 s (23,484 points), the tail run 59 s (15,452 points) and the jitter's phase-noise runs 92 s.
+
+Extrapolated first read of the pair
+   The first read was to be taken a few nanoseconds after the tail step and fitted to its settled value. In the waves of the tt run before the change, the difference of the two runs falls from 11.60 MHz 2.5 ns after the step to 11.12 MHz near 7 ns, and then rises by about 0.07 MHz/ns up to the end of the read at 16.4 ns. In a scratch fit on those waves (not kept), a single exponential fitted from 3, 4 or 5 ns after the step up to 8 to 12 ns gave anything from 11.11 to 12.78 MHz, depending on the window, against 11.76 MHz read 15 ns after the step. Such a fit cannot stand in for a settled reading, so the first read keeps its 15 ns settle.
+
+Shorter band read
+   A band read of 0.2 ns in place of 0.25 ns saved 1,280 points (about 5 s) at tt. It moved the band readings by up to 2.5 MHz, lock_vctrl_v from 0.5637 to 0.566 V and bandwidth_mhz from 4.825 to 4.836, and the model's cold start at 500 MHz then ended in band 18 at 0.566 V in place of band 19 at 0.659 V. The band read was put back to 0.25 ns.
+
+Solver settings
+   KLU ran a 3 ns piece of the pair deck 14 % faster, but its operating point printed a singular-matrix warning (xbg.xq2b), which voids a run. A Newton tolerance of 1e-3 in place of 1e-4 was 13 % faster on the same piece. Its effect on the readings was not measured, so it was not used.
+
+What was kept
+   The pair starts at I3 for 1 ns, as osc_trim's pairs do, and after each code or control change it settles for 3 ns and reads for 1 ns (1.5 ns, 6 ns and 1.5 ns before). Each pair run fell to 30,060 points. The four step readings (codes either side of the resonance code at 0.35 and 0.85 V) moved by -0.013, +0.160, -0.181 and -0.178 MHz at tt, by -0.071, -0.345, +0.811 and +0.591 MHz at slow and by -0.001, -0.012, +0.092 and +0.039 MHz at fast. These moves come from the slow drift after the tail step that no read of this length settles, and at every corner every figure that the bench prints was unchanged. The loop figures do not use the step table, and every cold start failed calibration and ended on the same band and on code 16 before and after. The runs printed:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - cpu_s before
+        - cpu_s after
+        - time_steps before
+        - time_steps after
+      * - tt
+        - 760.5
+        - 625.7
+        - 161,819
+        - 138,819
+      * - slow
+        - 788.2
+        - 681.1
+        - 154,627
+        - 131,627
+      * - fast
+        - 868.8
+        - 766.2
+        - 164,864
+        - 141,864
+
+Share not met
+   The aim of 250 cpu_s a corner is not met. Without the pairs the bench spent about 400 cpu_s at tt after the change, in the bands, the tail run, the jitter's phase-noise runs (25,502 points), the divider chain, the comparator and the detector (11,250 points), and the operating points, AC and noise runs. No cut of the pair alone can reach the share. Halving the rest needs the bands and the tail run read sooner after each change, which moves their readings by megahertz (in the waves of the tt run before the change, a 0.25 ns window in place of 0.4 ns moved the tail run's I1 readings by up to 3.1 MHz and its I3 reading at code 8 by 11.4 MHz), or fewer bands read, which was dropped before (Bands from the bank bits alone). The planted filter-resistor fault reruns this bench at tt and was not run here.
