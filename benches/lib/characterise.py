@@ -41,7 +41,7 @@ PAIR_LOW = 1.0e-9
 # the base bias (3.3 ns) and the pair's self-heating (5 ns) settle after the tail step
 PAIR_SETTLE = 15e-9
 # after a code or control change the difference at tt stayed within 0.1 MHz from 2.5 ns on, apart from the
-# regulator's slow drift after the tail step (about 0.05 MHz/ns), which no read of this length settles
+# slow drift that follows the tail step (about 0.05 MHz/ns), which no read of this length settles
 PAIR_CHANGE_SETTLE = 3e-9
 PAIR_READ = 1.0e-9
 STEP_VCTRL = design.WINDOW
