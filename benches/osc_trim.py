@@ -49,6 +49,11 @@ PAIR_LOW = 1.0e-9
 # moving the reading by about 0.1 MHz a nanosecond at 15 ns; the drift check judges what it leaves
 PAIR_SETTLE = 15e-9
 PAIR_WINDOW = 3e-9
+# only the middle code's pair runs the whole settle; the others end 4 ns after the step, and their readings are
+# carried to the read window by the middle pair's own change between the two windows, because on the 20 ns pairs
+# of commit 34fbd7c that change agreed between codes to within 0.061 of the one-code signal at every corner
+SHORT_SETTLE = 2.5e-9
+SHORT_WINDOW = 1.5e-9
 READ_CODES = (-2, -1, 0, 1, 2)
 DRIFT_SHARE = 0.1
 CONVERGENCE_SHARE = 0.1
@@ -61,9 +66,9 @@ SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
 # bound on the nominal time points (length over step) of all transients of a corner: band search and calibration
-# about 65,000, the five pairs 200,000, the half-step pair 80,000 (tt only), the df/dI sweep 48,000 and the kicked
+# about 65,000, the five pairs 88,000, the half-step pair 24,000 (tt only), the df/dI sweep 48,000 and the kicked
 # runs 65,000 (97,000 at tt), so a run that goes astray fails here and not at signoff's time limit
-POINT_LIMIT = 500_000
+POINT_LIMIT = 340_000
 
 SPREAD_CODES = (0, 16, 31)
 HALF_CHECK_CODE = 16
@@ -266,9 +271,18 @@ def pair_plans(band, code, vctrl, settle, window):
     return plans
 
 
+def window_reading(waves, begin, stop, name):
+    figures = measure("slope", waves["stepped"], waves["held"], "v(tankp)-v(tankn)",
+                      "--from", begin, "--to", stop - 2 / TARGET)
+    if figures["slips"]:
+        raise BenchError(f"{name}: the stepped and held runs slip {figures['slips']:g} cycles against each other")
+    return dict(difference=figures["slope_hz"], first=figures["first_half_hz"], second=figures["second_half_hz"],
+                a1=figures["held_hz"])
+
+
 def reading(oscillator, bias, band, code, vctrl, step, name, settle=None, window=None):
     """f(I2) - f(I1) at one held code and control voltage, as the slope of the phase difference of a stepped
-    and a held run from one shared start."""
+    and a held run from one shared start. Every pair is also read over the short window (early)."""
     settle = PAIR_SETTLE if settle is None else settle
     window = PAIR_WINDOW if window is None else window
     plans = pair_plans(band, code, vctrl, settle, window)
@@ -277,14 +291,38 @@ def reading(oscillator, bias, band, code, vctrl, step, name, settle=None, window
                 for key, (plan, _) in plans.items()}
         waves = {key: job.result() for key, job in jobs.items()}
     segment = plans["held"][1]
-    figures = measure("slope", waves["stepped"], waves["held"], "v(tankp)-v(tankn)",
-                      "--from", segment["begin"], "--to", segment["stop"] - 2 / TARGET)
-    if figures["slips"]:
-        raise BenchError(f"{name}: the stepped and held runs slip {figures['slips']:g} cycles against each other")
-    start = shared_start(waves, segment["start"])
-    return dict(code=code, band=band, vctrl=vctrl, step=step, difference=figures["slope_hz"],
-                first=figures["first_half_hz"], second=figures["second_half_hz"], a1=figures["held_hz"],
-                drift=figures["second_half_hz"] - figures["first_half_hz"], start=start, waves=waves)
+    result = dict(code=code, band=band, vctrl=vctrl, step=step, settle=settle,
+                  start=shared_start(waves, segment["start"]), waves=waves)
+    result.update(window_reading(waves, segment["begin"], segment["stop"], name))
+    result["drift"] = result["second"] - result["first"]
+    early_begin = segment["start"] + SHORT_SETTLE
+    if abs(early_begin - segment["begin"]) < 1e-15:
+        result["early"] = {key: result[key] for key in ("difference", "first", "second", "a1")}
+    else:
+        result["early"] = window_reading(waves, early_begin, early_begin + SHORT_WINDOW, name)
+    return result
+
+
+def carried(short, reference):
+    """A short pair's reading moved to the reference pair's read window by the reference's own change from
+    the short window, for f(I2) - f(I1), its halves and the held frequency. mismatch is how much more the short
+    pair's reading changes between its window's halves than the reference's does over the same window."""
+    values = [short["early"][key] for key in ("difference", "first", "second", "a1")]
+    values += [reference[key] for key in ("difference", "first", "second", "a1")]
+    values += [reference["early"][key] for key in ("difference", "first", "second", "a1")]
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"a reading to carry at code {short.get('code')} is not finite")
+    if reference["settle"] <= SHORT_SETTLE or reference["step"] != short["step"]:
+        raise BenchError(f"code {reference.get('code')} has no settled reading at the same step to carry code "
+                         f"{short.get('code')} by")
+    difference = short["early"]["difference"] + reference["difference"] - reference["early"]["difference"]
+    first = difference + reference["first"] - reference["difference"]
+    second = difference + reference["second"] - reference["difference"]
+    mismatch = ((short["early"]["second"] - short["early"]["first"])
+                - (reference["early"]["second"] - reference["early"]["first"]))
+    return dict(difference=difference, first=first, second=second, drift=second - first,
+                a1=short["early"]["a1"] + reference["a1"] - reference["early"]["a1"], mismatch=mismatch,
+                carried_by=reference["code"])
 
 
 def shared_start(waves, step_time):
@@ -564,18 +602,31 @@ def main():
             return recentre(calibration, "I1", band, code)
 
         # the read table at I1, each pair where re-centring leaves the loop
-        table = []
-        for code in read_codes(resonance["code"]):
+        codes = read_codes(resonance["code"])
+        middle = codes[len(codes) // 2]
+        readings = {}
+        for code in [middle] + [c for c in codes if c != middle]:
             placed = place_low(code)
             if placed is None:
                 raise BenchError(f"re-centring finds no band for code {code} at I1")
             at, vctrl = placed
-            result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"pair_cs{code:02d}")
+            if code == middle:
+                result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"pair_cs{code:02d}")
+            else:
+                result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"pair_cs{code:02d}",
+                                 SHORT_SETTLE, SHORT_WINDOW)
+                result.update(carried(result, readings[middle]))
             learn(calibration, "I1", at, code, vctrl, result["a1"])
-            table.append(result)
-            print(f"# pair at code {code}, band {at}, vctrl {vctrl:.4f} V: I1 {result['a1'] / 1e6:.3f} MHz, "
-                  f"f(I2) - f(I1) {result['difference'] / 1e6:+.4f} MHz, halves {result['first'] / 1e6:+.4f} and "
-                  f"{result['second'] / 1e6:+.4f} MHz, runs apart by {result['start'] * 1e15:.3g} fs before the step")
+            readings[code] = result
+        table = [readings[code] for code in codes]
+        for result in table:
+            how = (f"read {SHORT_SETTLE * 1e9:g} to {(SHORT_SETTLE + SHORT_WINDOW) * 1e9:g} ns after the step and "
+                   f"carried by code {result['carried_by']}" if "carried_by" in result else
+                   f"read {PAIR_SETTLE * 1e9:g} to {(PAIR_SETTLE + PAIR_WINDOW) * 1e9:g} ns after the step")
+            print(f"# pair at code {result['code']}, band {result['band']}, vctrl {result['vctrl']:.4f} V: "
+                  f"I1 {result['a1'] / 1e6:.3f} MHz, f(I2) - f(I1) {result['difference'] / 1e6:+.4f} MHz, "
+                  f"halves {result['first'] / 1e6:+.4f} and {result['second'] / 1e6:+.4f} MHz, "
+                  f"runs apart by {result['start'] * 1e15:.3g} fs before the step, {how}")
         worst = max(abs((r["a1"] - TARGET) / gain(calibration, "I1", r["vctrl"])) for r in table)
         print(f"# the I1 runs sit within {worst * 1e3:.1f} mV of the vctrl that holds {TARGET / 1e9:g} GHz")
         lsb = one_code_signal(table)
@@ -612,16 +663,25 @@ def main():
             print(f"reading_drift_lsb = {drift:.3g}")
             if drift >= DRIFT_SHARE:
                 problems.append(f"a reading moves by {drift:.2f} of the one-code signal between its window's halves")
+            mismatch = max(abs(r["mismatch"]) for r in table if "mismatch" in r) / lsb
+            print(f"# the carried readings change between their short window's halves by up to {mismatch:.3g} of the "
+                  f"one-code signal more than code {middle}'s does")
+            if mismatch >= DRIFT_SHARE:
+                problems.append(f"a carried reading settles unlike code {middle}'s by {mismatch:.2f} of the one-code "
+                                f"signal")
 
         # one pair at half the step, at the rule's code or the table's nearest to the zero
         if corner.name in HALF_STEP_CORNERS and lsb and lsb > 0:
             full = next((r for r in table if r["code"] == rule), None) or min(table, key=lambda r: abs(r["difference"]))
+            # both steps are compared over the short window, so the half-step pair is a short one too; on the
+            # 20 ns pairs of commit 34fbd7c the change read 1.534 of the one-code signal there and 1.527 at 15 ns
             half = reading(oscillator, bias, full["band"], full["code"], full["vctrl"], TRIM_STEP / 2,
-                           f"pair_cs{full['code']:02d}_half_step")
-            moved = abs(half["difference"] - full["difference"]) / lsb
-            extrapolated = (4 * half["difference"] - full["difference"]) / 3
+                           f"pair_cs{full['code']:02d}_half_step", SHORT_SETTLE, SHORT_WINDOW)
+            change = half["early"]["difference"] - full["early"]["difference"]
+            moved = abs(change) / lsb
+            extrapolated = full["difference"] + 4 * change / 3
             print(f"# at code {full['code']}: f(I2) - f(I1) {full['difference'] / 1e6:+.4f} MHz at "
-                  f"{TRIM_STEP * 1e12:g} ps, {half['difference'] / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps, "
+                  f"{TRIM_STEP * 1e12:g} ps, {(full['difference'] + change) / 1e6:+.4f} MHz at {TRIM_STEP * 0.5e12:g} ps, "
                   f"{extrapolated / 1e6:+.4f} MHz extrapolated to a zero step")
             print(f"half_step_change_lsb = {moved:.3g}")
             if moved >= CONVERGENCE_SHARE:
