@@ -307,9 +307,11 @@ def carried(short, reference):
     """A short pair's reading moved to the reference pair's read window by the reference's own change from
     the short window, for f(I2) - f(I1), its halves and the held frequency. mismatch is how much more the short
     pair's reading changes between its window's halves than the reference's does over the same window."""
-    values = [short["early"][key] for key in ("difference", "first", "second", "a1")]
-    values += [reference[key] for key in ("difference", "first", "second", "a1")]
-    values += [reference["early"][key] for key in ("difference", "first", "second", "a1")]
+    keys = ("difference", "first", "second", "a1")
+    if any(key not in pair.get("early", {}) for pair in (short, reference) for key in keys):
+        raise BenchError(f"a reading to carry at code {short.get('code')} has no short window")
+    values = [short["early"][key] for key in keys]
+    values += [reference[key] for key in keys] + [reference["early"][key] for key in keys]
     if not all(math.isfinite(value) for value in values):
         raise BenchError(f"a reading to carry at code {short.get('code')} is not finite")
     if reference["settle"] <= SHORT_SETTLE or reference["step"] != short["step"]:

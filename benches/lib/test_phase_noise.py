@@ -177,9 +177,44 @@ check(f"the pair starts alike ({[s['tsel'] for s in stepped.segments]}, {[s['tse
 slope_call = next(c for c in calls if c[0] == "slope")
 check("the stepped run is given first", slope_call[1:3] == ("fake_stepped", "fake_held"))
 close("the window opens after the settle", slope_call[5], held.segments[2]["start"] + osc_trim.PAIR_SETTLE, 1e-18)
+early_call = [c for c in calls if c[0] == "slope"][1]
+close("a settled pair is read over the short window too", early_call[5],
+      held.segments[2]["start"] + osc_trim.SHORT_SETTLE, 1e-18)
+close("the short window ends two cycles early", early_call[7],
+      held.segments[2]["start"] + osc_trim.SHORT_SETTLE + osc_trim.SHORT_WINDOW - 2 / osc_trim.TARGET, 1e-18)
 close("f(I2) - f(I1) is the slope", result["difference"], -2e6, 1e-12)
 close("drift is the second half less the first", result["drift"], -0.2e6, 1e-9)
 fails("a slip between the runs", lambda: fake_reading(dict(slope_figures, slips=1)), "slip")
+
+# a short pair carried to the read window by a settled pair's change between the windows
+def read(difference, first, second, a1):
+    return dict(difference=difference, first=first, second=second, a1=a1)
+
+
+settled = dict(code=11, step=1e-12, settle=osc_trim.PAIR_SETTLE, early=read(20e6, 19.8e6, 20.1e6, 15.990e9),
+               **read(23e6, 22.9e6, 23.2e6, 16.000e9))
+short = dict(code=13, step=1e-12, settle=osc_trim.SHORT_SETTLE, early=read(25e6, 24.7e6, 25.1e6, 16.002e9))
+result = osc_trim.carried(short, settled)
+close("carried reading adds the settled pair's rise", result["difference"], 28e6, 1e-12)
+close("carried halves keep the settled pair's spread", result["first"], 27.9e6, 1e-12)
+close("carried drift is the settled pair's", result["drift"], 0.3e6, 1e-9)
+close("carried held frequency", result["a1"], 16.012e9, 1e-12)
+close("mismatch of the halves' change", result["mismatch"], 0.1e6, 1e-9)
+check("carried from the settled code", result["carried_by"] == 11)
+falling = dict(settled, **read(17e6, 17.2e6, 16.9e6, 15.980e9))
+result = osc_trim.carried(short, falling)
+close("a settled pair that falls carries the reading down", result["difference"], 22e6, 1e-12)
+close("a settled pair that falls carries its held frequency down", result["a1"], 15.992e9, 1e-12)
+close("drift of the falling pair", result["drift"], -0.3e6, 1e-9)
+shallow = dict(short, early=read(25e6, 24.9e6, 25.1e6, 16.002e9))
+close("a short pair that rises less than the settled one", osc_trim.carried(shallow, settled)["mismatch"], -0.1e6, 1e-9)
+fails("a short pair cannot carry another", lambda: osc_trim.carried(short, dict(short, **short["early"])),
+      "no settled reading")
+fails("a settled pair at another step", lambda: osc_trim.carried(dict(short, step=0.5e-12), settled),
+      "no settled reading")
+fails("a reading that is not finite",
+      lambda: osc_trim.carried(dict(short, early=read(float("nan"), 1, 2, 3)), settled), "not finite")
+fails("a short pair without its window", lambda: osc_trim.carried({"code": 13, "step": 1e-12}, settled), "no short window")
 
 # the I3 curve's window ends, added to every copy of the curve
 saved = osc_trim.hold_run
