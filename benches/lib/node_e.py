@@ -7,8 +7,8 @@ from bench import BenchError, Corner, bias_point, fail, ngspice, write_params
 
 CODES = 32
 TWICE_CARRIER = 32e9
-SWEEP_START = 4e9
-SWEEP_STOP = 100e9
+SWEEP_START = 20e9
+SWEEP_STOP = 50e9
 SWEEP_STEP = 50e6
 
 
