@@ -625,9 +625,9 @@ Tail trim and phase-noise estimate
 
 The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre and gate_pre are held low, as the sequencer leaves them after the bias wait, and iptat is fed by the bandgap as in the top level. The bench also runs the AC run of node E (see Emitter node).
 
-A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The reading is taken 15 ns after the step over 3 ns. The measure's unit tests use tones with known steps.
+A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The pair of the table's middle code (the resonance code away from the ends of the bank) is read 15 ns after the step over 3 ns. The pairs of the other four codes end 4 ns after the step and are read from 2.5 to 4 ns after it. Each of these readings, with its halves and the held run's frequency, is then moved by the change that the middle code's pair shows between the two windows. On the 20 ns pairs of the sign-off run of commit 34fbd7c that change agreed between codes to within 0.061 of the one-code signal at every corner. The bench prints how much more a moved reading changes between its window's halves than the middle code's pair does over the same window, and fails when that reaches 0.1 of the one-code signal. The measure's unit tests use tones with known steps.
 
-The bench reads the resonance code and two codes either side. Where that table of f(I2) - f(I1) is monotonic, the logic's search is replayed on it and gives the rule code. A table that is not monotonic fails the bench, and a table whose sign never changes prints no rule code. The pair at 0.5 ps is run at tt only. The phase-noise sweep (every code, at 100 kHz and 1 MHz, by source, with the spread over the codes) runs after a search that passes, or with ``make trim-full``.
+The bench reads the resonance code and two codes either side. Where that table of f(I2) - f(I1) is monotonic, the logic's search is replayed on it and gives the rule code. A table that is not monotonic fails the bench, and a table whose sign never changes prints no rule code. The pair at 0.5 ps is run at tt only, over the short window, and is compared with the 1 ps pair of its code over the same window. The phase-noise sweep (every code, at 100 kHz and 1 MHz, by source, with the spread over the codes) runs after a search that passes, or with ``make trim-full``.
 
 Phase noise per code adds five sources at 100 kHz. The tail's low-frequency current noise acts through df/dI at I3, and the varactor gate nodes (gatep, gaten, vgate) act through half the control gain each. The tank sides and the pair's noise into the emitter node are cyclostationary white sources weighted by the kick responses at each bias point, and the tail's own noise near 2 f0 and 4 f0 acts through the emitter node's harmonic terms. Noise into the tank and into the emitter node is taken as uncorrelated. Base flicker and supply noise are not in the estimate.
 
