@@ -49,9 +49,9 @@ PAIR_LOW = 1.0e-9
 # moving the reading by about 0.1 MHz a nanosecond at 15 ns; the drift check judges what it leaves
 PAIR_SETTLE = 15e-9
 PAIR_WINDOW = 3e-9
-# only the middle code's pair runs the whole settle; the others end 4 ns after the step, and their readings are
-# carried to the read window by the middle pair's own change between the two windows, because on the 20 ns pairs
-# of commit 34fbd7c that change agreed between codes to within 0.061 of the one-code signal at every corner
+# only the middle code's pair runs the whole settle. The others end 4 ns after the step and are carried to the read
+# window by the middle pair's own change between the two windows, which agreed between codes to within 0.061 of the
+# one-code signal at every corner on the 20 ns pairs of commit 34fbd7c
 SHORT_SETTLE = 2.5e-9
 SHORT_WINDOW = 1.5e-9
 READ_CODES = (-2, -1, 0, 1, 2)
@@ -675,8 +675,8 @@ def main():
         # one pair at half the step, at the rule's code or the table's nearest to the zero
         if corner.name in HALF_STEP_CORNERS and lsb and lsb > 0:
             full = next((r for r in table if r["code"] == rule), None) or min(table, key=lambda r: abs(r["difference"]))
-            # both steps are compared over the short window, so the half-step pair is a short one too; on the
-            # 20 ns pairs of commit 34fbd7c the change read 1.534 of the one-code signal there and 1.527 at 15 ns
+            # the two steps are compared over the short window. On the 20 ns pairs of commit 34fbd7c the change
+            # read 1.534 of the one-code signal there and 1.527 at 15 ns
             half = reading(oscillator, bias, full["band"], full["code"], full["vctrl"], TRIM_STEP / 2,
                            f"pair_cs{full['code']:02d}_half_step", SHORT_SETTLE, SHORT_WINDOW)
             change = half["early"]["difference"] - full["early"]["difference"]
