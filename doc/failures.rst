@@ -1342,4 +1342,4 @@ Readings carried by the middle code
 
    The middle code is now read first, before any reading has added a point to the I1 tuning curve, so every code is read at another control voltage than before, and the tables moved. At tt the table went from +20.652, +22.215, +23.547, +24.729 and +25.630 MHz over codes 9 to 13 to +20.714, +22.093, +23.496, +24.653 and +25.529 MHz, so one_code_signal_mhz went from 1.247 to 1.219. At slow codes 2 to 6 went from +24.953, +25.945, +27.238, +28.177 and +28.910 MHz to +24.640, +25.987, +27.622, +28.131 and +28.890 MHz (one_code_signal_mhz 1.015 to 1.064). At fast the reading follows vctrl closely (code 21, the middle code, read 2.12 MHz higher at 7.6 mV more), and codes 19 to 23 went from +2.894, +2.291, +3.570, +4.762 and +5.724 MHz to +0.052, +1.015, +5.690, +3.528 and +4.558 MHz. That table is still not monotonic and the bench still fails there.
 
-   With the node run still swept from 4 to 100 GHz (commit 373e575) the bench took 811, 629 and 830 cpu_s at tt, slow and fast. With the narrower node run (commit 97ec4cc) it took 756, 597 and 832 cpu_s, 2,185 in all against 3,983 before, one ngspice run at a time (``OSC_TRIM_SLOTS=1``) on the shared machine. That is still 85 cpu_s over the bench's share of 2,100. A 1 ns early window instead of 1.5 ns would save about 55 cpu_s over the three corners and carried the 15 ns readings within 0.072 of the one-code signal on the waves above. It was not run.
+   With the node run still swept from 4 to 100 GHz (commit 373e575) the bench took 811, 629 and 830 cpu_s at tt, slow and fast. With the narrower node run (commit 97ec4cc) it took 756, 597 and 832 cpu_s, 2,185 in all against 3,983 before, one ngspice run at a time (``OSC_TRIM_SLOTS=1``) on the shared machine. That lies within osc_trim's share of 38 CPU-minutes (2,280 cpu_s) in NAKAR architecture, Verification, but 85 cpu_s above 2,100, and the whole sign-off still needs every bench at about half its cost. A 1 ns early window instead of 1.5 ns would save about 55 cpu_s over the three corners and carried the 15 ns readings within 0.072 of the one-code signal on the waves above. It was not run.
