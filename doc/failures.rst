@@ -1338,8 +1338,8 @@ Fitted settling
    A slope plus one exponential was fitted to the phase difference of every pair from 0.5 ns after the step to 4, 6 or 8 ns after it, and the fitted slope was compared with the reading 15 to 18 ns after the step. It lay 0.48 to 0.79 MHz below that reading at tt, 1.67 to 1.89 MHz below at slow and 0.02 to 0.21 MHz above at fast, which is 0.4 to 1.9 of the one-code signal, and the best time constant sat at the lower end of the search (0.2 ns) for every pair. After the first 2 ns the difference does not approach a value exponentially. It rings near 50 MHz by about 0.5 MHz at tt and fast, and at slow it still rises by about 0.17 MHz a nanosecond 17 ns after the step. The fit was not used.
 
 Readings carried by the middle code
-   On the same waves, the change of a reading from a window 2.5 to 4 ns after the step to the window 15 to 18 ns after it was nearly the same at the five codes of a corner. Carrying each code's early reading by the middle code's change gave its 15 ns reading within 0.041, 0.036 and 0.061 of the one-code signal at tt, slow and fast, and the held runs' frequencies changed alike to within 0.11 MHz. A 0.5 ps pair read over the early window moved by 1.534 of the one-code signal against the 1 ps pair, and by 1.527 at 15 ns. The bench therefore runs the 20 ns pair at the middle code only, ends the other four pairs and the 0.5 ps pair 4 ns after the step, and carries them. The AC run of node E is now swept from 20 to 50 GHz on the same 50 MHz grid, and every line that the bench printed at tt stayed the same.
+   On the same waves, the change of a reading from a window 2.5 to 4 ns after the step to the window 15 to 18 ns after it was nearly the same at the five codes of a corner. Carrying each code's early reading by the middle code's change gave its 15 ns reading within 0.041, 0.036 and 0.061 of the one-code signal at tt, slow and fast, and the held runs' frequencies changed alike to within 0.11 MHz. A 0.5 ps pair read over the early window moved by 1.534 of the one-code signal against the 1 ps pair, and by 1.527 at 15 ns. The bench therefore runs the 20 ns pair at the middle code only, ends the other four pairs and the 0.5 ps pair 4 ns after the step, and carries them. The AC run of node E is now swept from 20 to 50 GHz on the same 50 MHz grid, and every line that the bench printed at tt, slow and fast stayed the same.
 
    The middle code is now read first, before any reading has added a point to the I1 tuning curve, so every code is read at another control voltage than before, and the tables moved. At tt the table went from +20.652, +22.215, +23.547, +24.729 and +25.630 MHz over codes 9 to 13 to +20.714, +22.093, +23.496, +24.653 and +25.529 MHz, so one_code_signal_mhz went from 1.247 to 1.219. At slow codes 2 to 6 went from +24.953, +25.945, +27.238, +28.177 and +28.910 MHz to +24.640, +25.987, +27.622, +28.131 and +28.890 MHz (one_code_signal_mhz 1.015 to 1.064). At fast the reading follows vctrl closely (code 21, the middle code, read 2.12 MHz higher at 7.6 mV more), and codes 19 to 23 went from +2.894, +2.291, +3.570, +4.762 and +5.724 MHz to +0.052, +1.015, +5.690, +3.528 and +4.558 MHz. That table is still not monotonic and the bench still fails there.
 
-   With the node run still swept from 4 to 100 GHz (commit 373e575) the bench took 811, 629 and 830 cpu_s at tt, slow and fast. With the narrower node run (commit 97ec4cc) it took 756, 597 and 832 cpu_s, 2,185 in all against 3,983 before, one ngspice run at a time (``OSC_TRIM_SLOTS=1``) on the shared machine. That lies within osc_trim's share of 38 CPU-minutes (2,280 cpu_s) in NAKAR architecture, Verification, but 85 cpu_s above 2,100, and the whole sign-off still needs every bench at about half its cost. A 1 ns early window instead of 1.5 ns would save about 55 cpu_s over the three corners and carried the 15 ns readings within 0.072 of the one-code signal on the waves above. It was not run.
+   With the node run still swept from 4 to 100 GHz (commit 373e575) the bench took 811, 629 and 830 cpu_s at tt, slow and fast. With the narrower node run (commits 97ec4cc to 6aa1846, which differ in comments and documents only) it took 756, 597 and 832 cpu_s, 2,185 in all against 3,983 before, one ngspice run at a time (``OSC_TRIM_SLOTS=1``) on the shared machine. That lies within osc_trim's share of 38 CPU-minutes (2,280 cpu_s) in NAKAR architecture, Verification, but 85 cpu_s above 2,100, and the whole sign-off still needs every bench at about half its cost. A 1 ns early window instead of 1.5 ns would save about 55 cpu_s over the three corners and carried the 15 ns readings within 0.072 of the one-code signal on the waves above. It was not run.
