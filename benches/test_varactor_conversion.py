@@ -66,7 +66,8 @@ def main():
     except BenchError:
         pass
 
-    print("test_varactor_conversion: " + ("failed" if failures else "passed"))
+    cases = 5
+    print(f"{cases - failures} passed, {failures} failed")
     return 1 if failures else 0
 
 
