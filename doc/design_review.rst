@@ -40,7 +40,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
    * - O2, B4
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
-     - A PFD of true single-phase latches, a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that locks from the zero-charge phase and reads the last 40 ns.
+     - A PFD of true single-phase latches, a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that starts the loop near its settled phase and reads eight reference cycles after two.
      - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 367dfc0, with the bandgap's small side split against HBT mismatch and a finer charge tolerance in the lock run, every sample gave a value and the worst were 13.1, 23.0 and 11.2 ps at tt, slow and fast, so the row is met with a thin margin at slow. The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
@@ -218,7 +218,7 @@ Calibrating loop
    * - R2
      - The trim bench read f(I2) - f(I1) 2.2 ns after each tail step, while the base bias and the pair's self-heating still moved, and the time-step error did not cancel between readings.
      - row unmeasurable
-     - Each reading is a stepped and a held run from one shared start at a fixed 1 ps step, read 15 ns after the step as the slope of their phase difference (``nakar_measure slope``), at the AC resonance code and two codes either side. The logic's search is replayed on that table where it is monotonic, and a 0.5 ps pair runs at tt.
+     - Each reading is a stepped and a held run from one shared start at a fixed 1 ps step, read as the slope of their phase difference (``nakar_measure slope``), at the AC resonance code and two codes either side. The resonance code's pair is read 15 ns after the step, and the other four are read 2.5 to 4 ns after it and moved by the change that the resonance code's pair shows between the two windows. The logic's search is replayed on that table where it is monotonic, and a 0.5 ps pair runs at tt.
      - The slope reading's unit tests (tones with known steps of either sign, unequal steps, a missing file, a garbled line and too few crossings) in ``make test``. osc_trim at every corner: on the core of this tree the five-code table keeps one sign at every corner, so trim_rule stands in ``signoff/pending`` (Design failures, Trim reading from stepped and held pairs).
    * - R3
      - One code moves vctrl by 4.5 mV at tt and 0.85 mV at slow, while the comparator erred by 5 to 10 mV in trim mode at ss_cold, and the logic bench's comparator had 0.34 mV of offset.
