@@ -67,7 +67,7 @@ GAIN_MATCH = 0.1
 # the nominal runs' balanced phase at each window end (low, high), where a balance takes its second reading, and
 # the shift from there to the free loop's lock, in cycles of fref
 # the free loop's vctrl ripple changes the pump's net charge, which the held balance does not see, so a loop started
-# at the balanced phase was still moving after thirty cycles. The shifts come from hand runs of the nominal design,
+# at the balanced phase was still moving after thirty cycles. The shifts come from longer runs of the nominal design,
 # and a stale shift shows only weakly in the eight-cycle settling check.
 LOCK_START = {
     "tt": {"trial": (-0.0064, -0.0104), "shift": (0.0010, 0.0021)},

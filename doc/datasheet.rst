@@ -570,7 +570,7 @@ Oscillator bench
 
 The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.0 ps. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 1.5, 2.0, 2.5, 4.0 and 8.0 ns after bits 0 to 4 turn off, 1.4 ns after a step across the window and 0.3 ns after a 60 mV step. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the 1.0 ps bound, so the step mostly sits at the bound, and read 1.5 to 4.5 MHz lower than the default tolerance in hand runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read.
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the 1.0 ps bound, so the step mostly sits at the bound, and read 1.5 to 4.5 MHz lower than the default tolerance in standalone runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up about 8 mV of the 50 mV vdda step). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
@@ -695,7 +695,7 @@ The three-group varactor places its knee inside the window, which gives the lock
 Regulator
 ---------
 
-The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of four npn13G2 of Nx=1 on one side and eight of Nx=4 on the other (an area ratio of 8, and four devices on the small side because the kit draws 10 % area mismatch per instance whatever Nx) sits at the device's zero-slope point near 1.03 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The collector mirror and the base driver's follower are sized so that the mirror stays saturated down to vddh 3.135 V at 125 C, which keeps the change of vbg between vddh 3.1 and 3.2 V at or below 1.0 mV at every corner and crossing (hand DC sweeps). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
+The bandgap (``circuits/bandgap.spice``) is an HBT Brokaw cell on vddh. Its core of four npn13G2 of Nx=1 on one side and eight of Nx=4 on the other (an area ratio of 8, and four devices on the small side because the kit draws 10 % area mismatch per instance whatever Nx) sits at the device's zero-slope point near 1.03 V, and a resistive tap lifts the output to 1.2 V behind a 20 kohm and 5.4 pF filter (corner near 1.5 MHz). The collector mirror and the base driver's follower are sized so that the mirror stays saturated down to vddh 3.135 V at 125 C, which keeps the change of vbg between vddh 3.1 and 3.2 V at or below 1.0 mV at every corner and crossing (standalone DC sweeps). The cell also sinks the pump's bias current (ibias) and sources a PTAT current (iptat), a copy of the core's collector current through an sg13_hv_pmos mirror, which the oscillator turns into the falling slope of its varactor gate bias.
 
 The LDO (``circuits/ldo.spice``) makes vdda from vddh with an sg13_hv_pmos pass device of 2720/0.4 um and a cascoded NMOS error amplifier with a 300 uA tail. The Miller capacitor (86 pF) returns vdda to the cascode source, so the pass gate follows vddh through the pass device's own gate capacitance. A 6.3 pF capacitor from vddh to the same cascode source lifts the gate slightly more than vddh, which offsets the ripple that the pass device's output conductance passes at 10 MHz. The output carries 375 pF of cap_cmim, and the 150 uA feedback divider is the minimum load.
 
@@ -925,9 +925,9 @@ The ratio of iptat at 125 C to that at -40 C is 1.71 at tt, 1.71 at slow and 1.7
 
 The ripple budget is held at 10 MHz, where the rejection is at least 23.8 dB against the 20 dB budgeted. Below 10 MHz the loop gain is small and the rejection falls to 8 to 13 dB near 1 MHz. The specification's ripple_jitter row needs the regulator-and-oscillator ripple run in the model bench, which is not built, and it stands in ``signoff/pending``.
 
-The loop's crossover, measured by hand with the feedback broken at the amplifier's input and not part of any bench, lies at 0.58, 0.99 and 1.58 MHz at slow, tt and fast with a phase margin near 98 degrees. The output impedance, from a hand AC run with the same load, peaks at 18 to 22 ohm between 30 and 60 MHz at the seven conditions. With the 30 mA that the pass device is sized for and vddh at 3.1 V, vdda is 2.5064 V at slow and 2.5214 V at slow_mos_fast_passives (hand DC sweeps).
+The loop's crossover, measured in a standalone run with the feedback broken at the amplifier's input and not part of any bench, lies at 0.58, 0.99 and 1.58 MHz at slow, tt and fast with a phase margin near 98 degrees. The output impedance, from a standalone AC run with the same load, peaks at 18 to 22 ohm between 30 and 60 MHz at the seven conditions. With the 30 mA that the pass device is sized for and vddh at 3.1 V, vdda is 2.5064 V at slow and 2.5214 V at slow_mos_fast_passives (standalone DC sweeps).
 
-The regulator is meant to run with its load. With only the divider as load (vdda 100 kohm to ground), ``benches/ldo_start.sp`` run by hand settles within 2 % in 2.22, 2.18 and 2.13 us at tt, slow and fast and peaks at 2.580, 2.513 and 2.585 V, and the loop keeps its phase margin, but the output impedance peaks at 64 to 118 ohm near 10 MHz.
+The regulator is meant to run with its load. With only the divider as load (vdda 100 kohm to ground), ``benches/ldo_start.sp`` run on its own settles within 2 % in 2.22, 2.18 and 2.13 us at tt, slow and fast and peaks at 2.580, 2.513 and 2.585 V, and the loop keeps its phase margin, but the output impedance peaks at 64 to 118 ohm near 10 MHz.
 
 The osc bench was run once at tt on these circuits (``signoff sim signoff/nakar.toml osc --corner tt --out build/signoff/regulator``). Its first transient, which visits every band on the regulator, ran to the end with vdda between 2.451 and 2.511 V, the low end being the bench's own 50 mV step of vdda. The bench then stopped at signoff's 20-minute limit under the load of the other jobs, so it printed no figure.
 
@@ -1173,7 +1173,7 @@ Only the nominal run makes the oscillator run. A mismatch sample skips it and lo
      - 856.6 / 1214
      - 364.3
 
-Two or three balances are taken at each window end: a third when the first two neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (hand runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
+Two or three balances are taken at each window end: a third when the first two neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
 
 .. list-table:: Pump bench with 12 mismatch samples, ``signoff sim signoff/nakar.toml pump --corner C --samples 12``, work tree of 2026-12-22 afternoon, every sample with its own oscillator run (schematic with the phase-domain oscillator)
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases S1 to S5, each worked by hand and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The calibrating loop of the third landing was reviewed in the same way (R1 to R11), and so was the plan revised after it (P1 to P5), in the second table. The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
+The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases S1 to S5, each worked out analytically and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The calibrating loop of the third landing was reviewed in the same way (R1 to R11), and so was the plan revised after it (P1 to P5), in the second table. The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
 
 .. list-table::
    :header-rows: 1

@@ -953,7 +953,7 @@ The goal is 1 mV. None of the changes above aimed at the window mode except the 
 Run cost, fifth round
 ---------------------
 
-The entries below come from the work on the sign-off's CPU budget on the work tree of 2026-12-22 from 23:00 UTC. Every figure is from schematic simulation with ``signoff sim signoff/nakar.toml BENCH --corner C`` or from hand runs of a bench's own deck in a copy of its run folder, with 5 to 10 jobs on the 8 cores, so every cpu_s carries the machine's load.
+The entries below come from the work on the sign-off's CPU budget on the work tree of 2026-12-22 from 23:00 UTC. Every figure is from schematic simulation with ``signoff sim signoff/nakar.toml BENCH --corner C`` or from standalone runs of a bench's own deck in a copy of its run folder, with 5 to 10 jobs on the 8 cores, so every cpu_s carries the machine's load.
 
 Pump samples still above their share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -963,7 +963,7 @@ A mismatch sample now locks its phase-domain oscillator at the nominal design's 
 Coarser pump lock runs moved the static error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The high-end lock of the nominal run at tt was repeated by hand in a copy of its folder. It read 3.40 ps over the last 20 cycles with 3,261 time points. With trtol 25 it took 2,011 points and read 4.29 ps, with trtol 12 2,598 points and 1.93 ps, and with a 60 ps step limit 3,017 points and 3.74 ps. Each moves the error by more than the 0.4 ps that the bench's step is known to carry, so the lock runs keep the default trtol and the 40 ps limit. The error falls from 6.9 to 1.8 ps over the 28 cycles, with the time constant of about 31 cycles recorded earlier, so fewer cycles would change the figure as well. Storing only the written vectors gave an identical waveform and no measurable change in time (28.2 s of user time without, 32.8 s with, on a loaded machine), and it was kept.
+The high-end lock of the nominal run at tt was repeated in a copy of its folder. It read 3.40 ps over the last 20 cycles with 3,261 time points. With trtol 25 it took 2,011 points and read 4.29 ps, with trtol 12 2,598 points and 1.93 ps, and with a 60 ps step limit 3,017 points and 3.74 ps. Each moves the error by more than the 0.4 ps that the bench's step is known to carry, so the lock runs keep the default trtol and the 40 ps limit. The error falls from 6.9 to 1.8 ps over the 28 cycles, with the time constant of about 31 cycles recorded earlier, so fewer cycles would change the figure as well. Storing only the written vectors gave an identical waveform and no measurable change in time (28.2 s of user time without, 32.8 s with, on a loaded machine), and it was kept.
 
 Control-pin fault behind the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1409,10 +1409,10 @@ The cause is the shape of each group's conversion along vctrl. A group gives a d
 Pump bench cost cut
 -------------------
 
-The entries below come from hand runs of ``benches/pump_lock.sp`` in the pump bench's run folders and from ``signoff sim`` runs of the pump bench on the work tree of 2026-12-23 04:10 to 05:05 UTC (schematic, phase-domain oscillator). The bench now takes both balance readings of a window end in one run, opens the detector before the first reference edge and reads eight cycles after two.
+The entries below come from standalone runs of ``benches/pump_lock.sp`` in the pump bench's run folders and from ``signoff sim`` runs of the pump bench on the work tree of 2026-12-23 04:10 to 05:05 UTC (schematic, phase-domain oscillator). The bench now takes both balance readings of a window end in one run, opens the detector before the first reference edge and reads eight cycles after two.
 
 Lock started at the balanced phase
-   With the old start the free loop was still moving after 28 cycles. At tt, high end, the error went from 6.89 ps at the first edge to 1.69 ps at the last, and the mean of vctrl rose by 1.9 mV over ten cycles and fell again. The free loop's vctrl ripple, which the held balance removes, changes the pump's net charge, so the free lock lies 0.0007 to 0.0032 cycles of fref above the balanced phase. The lock run now starts at the balanced phase plus a shift per corner and window end, taken from hand runs that hold the nominal error flat over ten cycles (2.0 ps at tt, high end). With the shift, settle_drift_ps read 0.07 to 0.61 ps over the 36 mismatch samples at tt, slow and fast, and 0.16, 0.24 and 0.41 ps in the nominal runs.
+   With the old start the free loop was still moving after 28 cycles. At tt, high end, the error went from 6.89 ps at the first edge to 1.69 ps at the last, and the mean of vctrl rose by 1.9 mV over ten cycles and fell again. The free loop's vctrl ripple, which the held balance removes, changes the pump's net charge, so the free lock lies 0.0007 to 0.0032 cycles of fref above the balanced phase. The lock run now starts at the balanced phase plus a shift per corner and window end, taken from standalone runs that hold the nominal error flat over ten cycles (2.0 ps at tt, high end). With the shift, settle_drift_ps read 0.07 to 0.61 ps over the 36 mismatch samples at tt, slow and fast, and 0.16, 0.24 and 0.41 ps in the nominal runs.
 
 Shift at fast, high end, from the old settling figures
    The first shifts were scaled from the old runs' settle_drift_ps. At fast, high end, 0.0017 cycles left the error falling from 5.73 to 4.81 ps over ten cycles with the mean of vctrl rising by 1.1 mV, while the eight-cycle settling figure read only -0.21 ps. Hand runs at 0.0025 and 0.0032 cycles gave a flat error at 0.0032 (2.1 to 3.0 ps), which the table now holds. A shift that is wrong by this much is not caught by the settling row with the shorter window, so the table must be taken again whenever the pump, filter or oscillator changes.
