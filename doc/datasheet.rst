@@ -1153,7 +1153,7 @@ The DC up-down mismatch over 8 mismatch seeds at slow was at most 2.8 % in a scr
 Pump bench
 ~~~~~~~~~~
 
-``benches/pump.py`` runs the reference buffer, detector, pump, filter, ref_div4 and the idle comparator as they are connected in the top level, on the bandgap and regulator, around the phase-domain oscillator and divider of ``benches/lib/osc_divider_pd.spice``. One oscillator run in the top band (band 0, the least fixed capacitance) steps vctrl through 0.35, 0.45, 0.75 and 0.85 V on the real oscillator with its buffer, dividers and output load, and gives the gain at each window end and the oscillator's load on vctrl for the phase-domain block. At 0.4 and 0.8 V two short runs with vctrl held give the net charge per cycle at two feedback phases, and the loop is then started free at the phase where the secant through them gives zero charge. It runs 28 reference cycles, and the static error is the mean over the last 20 (40 ns). A run fails when that mean moves by more than 3 ps between the two halves of the window. The pump code is the top band's. The spur is 20 log10(Kvco A / (2 fref)) at the end with the larger gain, where A is the ripple of vctrl at fref over the same 40 ns. ``python3 benches/pump.py --test`` checks the tone, spur and worst-of code on known signals and garbled inputs.
+``benches/pump.py`` runs the reference buffer, detector, pump, filter, ref_div4 and the idle comparator as they are connected in the top level, on the bandgap and regulator, around the phase-domain oscillator and divider of ``benches/lib/osc_divider_pd.spice``. One oscillator run in the top band (band 0, the least fixed capacitance) steps vctrl through 0.35, 0.45, 0.75 and 0.85 V on the real oscillator with its buffer, dividers and output load, and gives the gain at each window end and the oscillator's load on vctrl for the phase-domain block. At 0.4 and 0.8 V one run with vctrl held gives the net charge per cycle at two feedback phases (two cycles at each, with a phase step between them), and the loop is then started free at the phase where the secant through them gives zero charge, moved by a shift per corner and window end (``LOCK_START``). The shift accounts for the free loop's vctrl ripple, which changes the pump's net charge and which the held balance does not see, and it was taken from longer runs of the nominal design. The lock runs ten reference cycles, and the static error is the mean over the last eight (16 ns), so that each half of the window holds one whole period of ref_div4. A run fails when that mean moves by more than 3 ps between the two halves of the window. Over eight cycles this check sees only a start that is far from lock, so the shifts must be taken again whenever the pump, filter or oscillator changes. The pump code is the top band's. The spur is 20 log10(Kvco A / (2 fref)) at the end with the larger gain, where A is the ripple of vctrl at fref over the same 16 ns. ``python3 benches/pump.py --test`` checks the tone, spur and worst-of code on known signals and garbled inputs.
 
 Only the nominal run makes the oscillator run. A mismatch sample skips it and locks its phase-domain oscillator at the nominal design's gains and load at the corner, which ``benches/pump.py`` holds in a table taken from the nominal runs. The nominal run stops when its own gains or load differ from the table by more than 10 %, so the table must be taken again whenever the oscillator changes.
 
@@ -1173,7 +1173,7 @@ Only the nominal run makes the oscillator run. A mismatch sample skips it and lo
      - 856.6 / 1214
      - 364.3
 
-Two or three balances are taken at each window end: a third when the first two neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
+A further balance run is taken at a window end when the first two readings neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails, and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
 
 .. list-table:: Pump bench with 12 mismatch samples, ``signoff sim signoff/nakar.toml pump --corner C --samples 12``, work tree of 2026-12-22 afternoon, every sample with its own oscillator run (schematic with the phase-domain oscillator)
    :header-rows: 1
