@@ -48,9 +48,9 @@ ON_SETTLE = 1.2e-9
 TAIL_SEGMENT = 2.0e-9
 TAIL_SETTLE = 1.2e-9
 EDGE = 20e-12
-# trtol 25 lets the sweep's step sit at its 1 ps bound, a third fewer time points, and reads 1.5 to 4.5 mhz below
-# the default of 7 at fast and -40 c (the default itself reads 6.5 to 8 mhz below a 0.5 ps bound); the divide
-# count keeps the default, because its chain stalled once at a longer step
+# trtol 25 lets the sweep's step sit at its bound, a third fewer time points, and read 1.5 to 4.5 mhz below the
+# default of 7 at fast and -40 c at a 1 ps bound (the default itself read 6.5 to 8 mhz below a 0.5 ps bound); the
+# divide count keeps the default, because its chain stalled once at a longer step
 SWEEP_OPTIONS = ".options trtol=25\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
@@ -59,7 +59,8 @@ PUSH_STEP = -0.05
 # the base bias follows vdda with a 3.3 ns time constant, which the vdda step mostly waits out
 PUSH_VDD_SETTLE = 2.0e-9
 PUSH_VDDA_SETTLE = 5.0e-9
-STEP = 1e-12
+# 50 steps a cycle at 16 ghz
+STEP = 1.25e-12
 # the count runs through the tail step itself
 RATIO_SETTLE = 0.5e-9
 # four feedback edges at 2 ns give three whole counts
