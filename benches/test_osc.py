@@ -69,6 +69,12 @@ def _():
     raises(KeyError, osc.local_gain, curve)
 
 
+@case("step bound holds 50 points a cycle at 16 GHz")
+def _():
+    assert 1 / (16e9 * osc.STEP) >= 50
+    assert 1 / (16e9 * 2 * osc.STEP) < 50
+
+
 @case("crossing interpolates on the measured curve")
 def _():
     curve = {0.35: 15.8e9, 0.6: 16.0e9, 0.85: 16.4e9}
