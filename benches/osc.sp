@@ -55,9 +55,7 @@ vload load_bias 0 0.6
 * start-up
 * the regulator is guided to its own operating point, which a large deck can miss
 * an .ic in place of the nodeset and the kicks made the operating point fail with the tspc dividers in the deck
-* klu finds a singular matrix at the ldo's cascode bias in the first iteration unless that node is guided near
-* its 2.9 v as well
-.nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda_reg)={bias_vdda} v(xldo.ncas)=2.9
+.nodeset v(xbg.core)={bias_core} v(vbg)={bias_vbg} v(vdda_reg)={bias_vdda}
 
 * a noiseless run holds the tank and the divider latches balanced, so each gets a 3 fc kick
 ikickb xvco.xcore.basep 0 pulse(0 100u 0 10p 10p 20p 1)
@@ -65,9 +63,7 @@ ikick1 xdiv1.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 * the default reltol of 1e-3 took about a sixth fewer newton iterations than 1e-4 on the divider-chain deck and
 * moved settled reads by 0.01 mhz
-* klu takes about a third less factor and solve time than the sparse solver, 7 % of the transient, and read the
-* same frequencies to 0.01 mhz
-.options method=trap maxord=2 klu
+.options method=trap maxord=2
 .tran {tstep} {tstop} 0 {tstep}
 
 * run and write the tank, control and every device net
