@@ -1328,3 +1328,20 @@ Ten-cycle run without an operating point at slow
 
 Run cost
    The spec check printed 14,452 cpu_s (241 CPU-minutes) before the faults, against 150. osc_trim alone took 3,983 s, because each corner reads five pairs of about 45,000 points and the node's AC run, and the pump 3,203 s over its 39 runs.
+
+Osc and drift bench cost, sixth round
+-------------------------------------
+
+The entries below come from ``signoff sim`` runs of the osc and drift benches (schematic, one ngspice at a time, up to eight jobs on the machine) on the work of commit 523b075, against the spec check of the sign-off run in a fresh clone of commit 34fbd7c, which printed 880, 874 and 1,147 cpu_s for osc and 276, 283 and 249 cpu_s for drift at tt, slow and fast.
+
+Step bound of 1.25 ps
+   The sweep, the coarse run, the divide count and the drift runs now take a 1.25 ps step bound in place of 1 ps, 50 steps a cycle at 16 GHz. The step still sits at its bound, so each run takes a fifth fewer time points. At tt the osc bench fell from 220,165 to 176,356 time points and from 899 to 671 cpu_s (run of commit 523b075 and of commit ed632af), and the drift bench from 62,528 to 50,078 time points and from 258 to 202 cpu_s. The trapezoidal rule reads a 16 GHz tank about 8 MHz lower at 1.25 ps than at 1 ps, so every band end moved down by 4 to 10 MHz: range_low read 14.72 GHz against 14.725, range_high 18.485 against 18.495, band_overlap 190.7 % against 190.8, soa_margin_v 0.1937 against 0.1927 V and trim_divide_ratio 32 at tt, and temperature_hold 0.1377 against 0.1313 V. At slow and fast the osc bench printed 680 and 944 cpu_s (174,556 and 170,974 time points), range_low 14.055 and 15.456 GHz, range_high 17.796 and 19.175 GHz, band_overlap 148.1 and 214.4 %, soa_margin_v 0.2518 and 0.1415 V and trim_divide_ratio 32, and the drift bench 196 and 217 cpu_s. The divide count kept ngspice's default truncation tolerance and counted 32 in every segment at all three corners. temperature_hold rose to 0.1074 V at slow and 0.1967 V at fast, against 0.075 and 0.164 V, because the lower reads tip a near tie between two bands. At fast and 1 ps, 16.4 GHz locks at -40 C in band 23 at 0.651 V and needs 0.686 V at 125 C (a rerun of the drift bench at 1 ps with this tree, 0.1638 V), while at 1.25 ps band 22 at 0.547 V lies nearer 0.6 V and needs 0.586 V. The slow case was not rerun at 1 ps.
+
+KLU voids the oscillator runs
+   With ``.options klu`` the oscillator deck's operating point printed "singular matrix: check node xldo.ncas" at tt before gmin stepping recovered, and the bench voids any run with that message. A 1 Gohm rshunt on every node did not remove it. A nodeset of 2.9 V on that node did, and at tt the solver took about a third less factor and solve time (7 % of the transient on the coarse run) and read every figure of the bench as with the sparse solver. At slow the same deck then stopped on "singular matrix: check node xvco.xcore.restleg", so the sparse solver was restored.
+
+Looser Newton tolerances took no fewer iterations
+   On the 9.25 ns coarse run at tt and a 1 ps bound, vntol 1e-5 with abstol 1e-10 took 3.51 Newton iterations a time point and reltol 3e-3 took 3.43, against 3.57 at the defaults. Three quarters of the transient time goes to loading the devices, so the tolerances were left at the defaults.
+
+Shares not met
+   The osc bench stays above its 450 cpu_s a corner and the drift bench above its 150. At the 1.25 ps bound the osc sweep is 170 ns long, of which the band switches take about 48 ns, the window steps 22 ns, the stair's settles 34 ns, the reads 40 ns and the trim bank, supply and tail segments 25 ns, and the divide count is 40 ns of the whole chain at about 1.5 times the sweep's cost a point. The reads cannot be shorter than 0.25 ns (Read window too short for the slowest band), nor the count window than 8.5 ns (A shorter count window cannot be measured), and the settle checks still read up to 33 MHz of movement after a band bit turns on and 10 MHz after a window step. Halving the bench needs shorter settles, which move the band ends, or fewer stair bands, which take the local-gain check that caught squegging at fast away from some bands, so neither was made. The drift bench is three runs of 62 ns in all, whose settles read up to 8 MHz of movement after a control step, and fewer candidate bands were already dropped (Fewer drift bands moved the lock voltages).
