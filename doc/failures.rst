@@ -1487,3 +1487,88 @@ What was kept
 
 Share not met
    The aim of 250 cpu_s a corner is not met. Without the pairs the bench spent about 400 cpu_s at tt after the change, in the bands, the tail run, the jitter's phase-noise runs (25,502 points), the divider chain, the comparator and the detector (11,250 points), and the operating points, AC and noise runs. No cut of the pair alone can reach the share. Halving the rest needs the bands and the tail run read sooner after each change, which moves their readings by megahertz (in the waves of the tt run before the change, a 0.25 ns window in place of 0.4 ns moved the tail run's I1 readings by up to 3.1 MHz and its I3 reading at code 8 by 11.4 MHz), or fewer bands read, which was dropped before (Bands from the bank bits alone). The planted filter-resistor fault reruns this bench at tt and was not run here.
+
+Offset of the tail-step reading in the cross-coupled pair
+---------------------------------------------------------
+
+The figures in this section are schematic, from the circuits of commit eeccc07 at tt, band 19, code 11 and vctrl 0.629 V. Every run is a stepped and held pair of ``benches/varactor_pair.py`` (I3 for 1 ns, I1 for 1 ns, then I2 or I1, read 6 to 8 ns after the step at 1 ps). Every run has the varactors replaced by capacitors and resistors of their admittance at I1 (26.19 fF and 2,069 ohm, 57.61 fF and 420 ohm, 95.29 fF and 174 ohm), and node E shorted at twice the carrier by a series 0.2 nH and 123.7 fF to ground, so that the figure is the rest of the oscillator without the tail filter (Varactor conversion against the rest of the oscillator). I1 is 2.0 mA and I2 3.5 mA, and the tank side swings 0.211 V at I1 and 0.383 V at I2.
+
+Every substitution below is diagnostic only. The pair's two npn13G2 instances were pointed at a renamed copy of the kit's npn13G2 subcircuit with one or more model parameters changed, written under the build folder together with a copy of ``benches/varactor_pair.sp`` that includes it. Neither file is committed and ``circuits/vco_core.spice`` is unchanged. The copy with no parameter changed read +21.093 MHz, the same as the earlier run on the kit's own subcircuit (+21.09 MHz), so the copy itself moves nothing (the circuits are the same at commits 523b075 and eeccc07). Each pair took 57 to 82 s of transient time on one ngspice process, and the two halves of every read agreed within 0.11 MHz. Read from the waves of the unchanged run with a scratch script, the 3rd harmonic of the differential tank voltage is 0.17 % of the fundamental at I1 and 0.19 % at I2 in that run, and Groszkowski's relation gives -0.065 and -0.089 MHz from the 2nd to 7th harmonics, so the harmonic content carries -0.02 MHz of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the pair (diagnostic)
+     - Held f(I1) (MHz)
+     - f(I2) - f(I1) (MHz)
+     - Share of the changed effect (MHz)
+   * - none
+     - 15,991.25
+     - +21.09
+     -
+   * - tf halved
+     - 16,023.54
+     - +25.64
+     - -4.55 (half of it)
+   * - tf = 0, no diffusion charge
+     - 16,058.02
+     - +30.91
+     - -9.81
+   * - me = 0, base-emitter depletion charge linear
+     - 16,007.06
+     - +18.81
+     - +2.29
+   * - mc = 0, base-collector depletion charge linear
+     - 15,974.77
+     - +22.15
+     - -1.06
+   * - ms = 0, collector-substrate charge linear
+     - 15,977.77
+     - +21.56
+     - -0.47
+   * - me, mc and ms = 0 together
+     - 15,976.86
+     - +20.40
+     - +0.70
+   * - tr = 0, no saturation charge
+     - 15,991.25
+     - +21.09
+     - 0.00
+   * - rbx, rbi and rbp halved
+     - 16,012.44
+     - +20.39
+     - +0.70 (half of it)
+   * - ikf ten times, no high injection
+     - 15,991.65
+     - +18.09
+     - +3.00
+   * - vef and ver infinite, no Early effect
+     - 15,986.93
+     - +21.66
+     - -0.57
+   * - ibei and iben a tenth, ten times the current gain
+     - 15,987.05
+     - +19.39
+     - +1.71 (nine tenths of it)
+   * - xccp and xccn 4 um (26 fF)
+     - 16,047.82
+     - +19.41
+     -
+   * - xccp and xccn 5 um (41 fF)
+     - 15,943.47
+     - +21.76
+     -
+   * - Nx = 3 in place of 2
+     - 15,879.19
+     - +26.40
+     -
+   * - tf, cje, cbeo, cbco, cjc, cjep and cjcp = 0, no device charge
+     - 16,478.30
+     - +16.11
+     - +4.98
+
+The pair's own charges do not carry the offset. The diffusion charge (tau_F gm) has the opposite sign. It lowers the carrier as the tail current grows and pulls the reading from +30.9 to +21.1 MHz, linearly in tau_F. The depletion charges of the three junctions together give +0.7 MHz, saturation charge nothing, base resistance about +1.4 MHz and base current about +1.9 MHz (both scaled linearly from the partial changes) and high injection +3.0 MHz. The earlier runs gave +0.4 MHz for self-heating and about zero for the base bias resistors. The base coupling moves the reading by 2.4 MHz from 26 to 41 fF, with the tank at 0.203 and 0.216 V at I1, so it is a weak lever, and 40 fF already let the top bands squeg at fast. A pair with every device charge removed still read +16.1 MHz (0.98 parts in 1,000 of its 16.48 GHz, against 1.32 for the kit's device, with the node-E short 3 % below its twice-carrier there), so most of the offset comes from the pair's large-signal conduction and not from a capacitance of the device. Of that part, high injection, base current and base resistance account for about 6 MHz. The remaining 10 MHz or so was not traced to one element. It is left to the harmonic currents of the switching pair in the linear network around it (the base coupling, the collectors' common mode and node E away from twice the carrier), which were not separated here. A pair with Nx = 3 read 5.3 MHz more than with Nx = 2, so a larger device does not help either.
+
+To cancel +21 MHz at tt, the carrier must fall by 0.13 % between I1 and I2, which needs 1.3 fF more on each tank side at I2 than at I1 (of the 494.7 fF that resonate with the coil). A capacitance that falls with the tail current adds to the offset. The cancelling element must grow with the tail current, as the pair's diffusion charge does. The proposed change is a fourth MOS varactor group on each tank side (sg13_lv_nmos, rfmode=1, behind its own coupling capacitor, like the three tuning groups), whose source and drain are driven from a level that falls with the tail setting instead of from vctrl. At the tuning groups' slope near 0.63 V (745 to 822 MHz/V) the offset equals 26 to 28 mV of vctrl. A group with an eighth of the tuning gain (about 100 MHz/V) needs its level to fall by about 0.21 V from I1 to I2, which a resistor of about 14 kohm gives with a replica of the tail legs at 1 % (15 uA between I1 and I2). These figures are estimates from the tuning slope and were not simulated.
+
+The costs are estimated as follows, none of them simulated. The group's coupling capacitor and varactor add about 3 fF to each side, which lowers every band by about 0.3 % and Kvco by about 1 %, within the band bank's margin of four codes and the 320 MHz/V that the trim needs. The group converts amplitude to frequency like the tuning groups, by 1 to 3 MHz over the step at an eighth of their size, and its share follows its level. Noise on its level reaches the carrier at its gain, and 14 kohm alone (15 nV/sqrt(Hz)) at 100 MHz/V gives about -100 dBc/Hz at 100 kHz, so the level must be held at I3 through a filter as large as the varactor bias filters (2 Mohm and 100 pF) and bypassed only while the trim steps the tail. The gate must stay within the sg13_lv_nmos oxide limit with the tank's 2.5 V common mode behind its coupling capacitor, as the tuning groups' gates do. The offset does not track the corners exactly (with fixed capacitors and without the node-E short it read +31.0 MHz at slow, +27.0 at tt and +20.2 at fast), so a fixed step leaves about 5 MHz, four codes at 1.25 MHz a code, for the register code offset. A dummy junction whose diffusion charge grows with a replica current was rejected, because at the pair's tau_F it would need about 2.2 times the tail current.
