@@ -1566,9 +1566,13 @@ Every substitution below is diagnostic only. The pair's two npn13G2 instances we
      - 16,478.30
      - +16.11
      - +4.98
+   * - as above, with ikf ten times, ibei and iben a tenth and rbx, rbi and rbp = 0
+     - 16,477.02
+     - +12.15 (halves +10.94 and +8.20, not settled)
+     -
 
-The pair's own charges do not carry the offset. The diffusion charge (tau_F gm) has the opposite sign. It lowers the carrier as the tail current grows and pulls the reading from +30.9 to +21.1 MHz, linearly in tau_F. The depletion charges of the three junctions together give +0.7 MHz, saturation charge nothing, base resistance about +1.4 MHz and base current about +1.9 MHz (both scaled linearly from the partial changes) and high injection +3.0 MHz. The earlier runs gave +0.4 MHz for self-heating and about zero for the base bias resistors. The base coupling moves the reading by 2.4 MHz from 26 to 41 fF, with the tank at 0.203 and 0.216 V at I1, so it is a weak lever, and 40 fF already let the top bands squeg at fast. A pair with every device charge removed still read +16.1 MHz (0.98 parts in 1,000 of its 16.48 GHz, against 1.32 for the kit's device, with the node-E short 3 % below its twice-carrier there), so most of the offset comes from the pair's large-signal conduction and not from a capacitance of the device. Of that part, high injection, base current and base resistance account for about 6 MHz. The remaining 10 MHz or so was not traced to one element. It is left to the harmonic currents of the switching pair in the linear network around it (the base coupling, the collectors' common mode and node E away from twice the carrier), which were not separated here. A pair with Nx = 3 read 5.3 MHz more than with Nx = 2, so a larger device does not help either.
+The pair's own charges do not carry the offset. The diffusion charge (tau_F gm) has the opposite sign. It lowers the carrier as the tail current grows and pulls the reading from +30.9 to +21.1 MHz, linearly in tau_F. The depletion charges of the three junctions together give +0.7 MHz, saturation charge nothing, base resistance about +1.4 MHz and base current about +1.9 MHz (both scaled linearly from the partial changes) and high injection +3.0 MHz. The earlier runs gave +0.4 MHz for self-heating and about zero for the base bias resistors. The base coupling moves the reading by 2.4 MHz from 26 to 41 fF, with the tank at 0.203 and 0.216 V at I1, so it is a weak lever, and 40 fF already let the top bands squeg at fast. A pair with every device charge removed still read +16.1 MHz (0.98 parts in 1,000 of its 16.48 GHz, against 1.32 for the kit's device, with the node-E short 3 % below its twice-carrier there), so most of the offset comes from the pair's large-signal conduction and not from a capacitance of the device. Of that part, high injection, base current and base resistance account for about 6 MHz. The remaining 10 MHz or so was not traced to one element. The last run removed high injection and base resistance as well and cut the base current to a tenth, with re and rc kept. It did not settle within the read (its halves differ by 2.7 MHz), so its figure is not used, but every part of its read stayed between +8 and +12 MHz. The rest is therefore left to the harmonic currents of the switching pair in the linear network around it (the base coupling, the collectors' common mode and node E away from twice the carrier), which were not separated here. A pair with Nx = 3 read 5.3 MHz more than with Nx = 2, so a larger device does not help either.
 
-To cancel +21 MHz at tt, the carrier must fall by 0.13 % between I1 and I2, which needs 1.3 fF more on each tank side at I2 than at I1 (of the 494.7 fF that resonate with the coil). A capacitance that falls with the tail current adds to the offset. The cancelling element must grow with the tail current, as the pair's diffusion charge does. The proposed change is a fourth MOS varactor group on each tank side (sg13_lv_nmos, rfmode=1, behind its own coupling capacitor, like the three tuning groups), whose source and drain are driven from a level that falls with the tail setting instead of from vctrl. At the tuning groups' slope near 0.63 V (745 to 822 MHz/V) the offset equals 26 to 28 mV of vctrl. A group with an eighth of the tuning gain (about 100 MHz/V) needs its level to fall by about 0.21 V from I1 to I2, which a resistor of about 14 kohm gives with a replica of the tail legs at 1 % (15 uA between I1 and I2). These figures are estimates from the tuning slope and were not simulated.
+With the varactors in place the reading at this code was +23.17 MHz, so the cancelling element must give about -21 to -23 MHz at tt. To cancel +21 MHz, the carrier must fall by 0.13 % between I1 and I2, which needs 1.3 fF more on each tank side at I2 than at I1 (of the 494.7 fF that resonate with the coil). A capacitance that falls with the tail current adds to the offset. The cancelling element must grow with the tail current, as the pair's diffusion charge does. The proposed change is a fourth MOS varactor group on each tank side (sg13_lv_nmos, rfmode=1, behind its own coupling capacitor, like the three tuning groups), whose source and drain are driven from a level that falls with the tail setting instead of from vctrl. At the tuning groups' slope near 0.63 V (745 to 822 MHz/V) the offset equals 26 to 28 mV of vctrl. A group with an eighth of the tuning gain (about 100 MHz/V) needs its level to fall by about 0.21 V from I1 to I2, which a resistor of about 14 kohm gives with a replica of the tail legs at 1 % (15 uA between I1 and I2). These figures are estimates from the tuning slope and were not simulated.
 
 The costs are estimated as follows, none of them simulated. The group's coupling capacitor and varactor add about 3 fF to each side, which lowers every band by about 0.3 % and Kvco by about 1 %, within the band bank's margin of four codes and the 320 MHz/V that the trim needs. The group converts amplitude to frequency like the tuning groups, by 1 to 3 MHz over the step at an eighth of their size, and its share follows its level. Noise on its level reaches the carrier at its gain, and 14 kohm alone (15 nV/sqrt(Hz)) at 100 MHz/V gives about -100 dBc/Hz at 100 kHz, so the level must be held at I3 through a filter as large as the varactor bias filters (2 Mohm and 100 pF) and bypassed only while the trim steps the tail. The gate must stay within the sg13_lv_nmos oxide limit with the tank's 2.5 V common mode behind its coupling capacitor, as the tuning groups' gates do. The offset does not track the corners exactly (with fixed capacitors and without the node-E short it read +31.0 MHz at slow, +27.0 at tt and +20.2 at fast), so a fixed step leaves about 5 MHz, four codes at 1.25 MHz a code, for the register code offset. A dummy junction whose diffusion charge grows with a replica current was rejected, because at the pair's tau_F it would need about 2.2 times the tail current.
