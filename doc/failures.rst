@@ -1608,3 +1608,49 @@ The pair's own charges do not carry the offset. The diffusion charge (tau_F gm) 
 With the varactors in place the reading at this code was +23.17 MHz, so the cancelling element must give about -21 to -23 MHz at tt. To cancel +21 MHz, the carrier must fall by 0.13 % between I1 and I2, which needs 1.3 fF more on each tank side at I2 than at I1 (of the 494.7 fF that resonate with the coil). A capacitance that falls with the tail current adds to the offset. The cancelling element must grow with the tail current, as the pair's diffusion charge does. The proposed change is a fourth MOS varactor group on each tank side (sg13_lv_nmos, rfmode=1, behind its own coupling capacitor, like the three tuning groups), whose source and drain are driven from a level that falls with the tail setting instead of from vctrl. At the tuning groups' slope near 0.63 V (745 to 822 MHz/V) the offset equals 26 to 28 mV of vctrl. A group with an eighth of the tuning gain (about 100 MHz/V) needs its level to fall by about 0.21 V from I1 to I2, which a resistor of about 14 kohm gives with a replica of the tail legs at 1 % (15 uA between I1 and I2). These figures are estimates from the tuning slope and were not simulated.
 
 The costs are estimated as follows, none of them simulated. The group's coupling capacitor and varactor add about 3 fF to each side, which lowers every band by about 0.3 % and Kvco by about 1 %, within the band bank's margin of four codes and the 320 MHz/V that the trim needs. The group converts amplitude to frequency like the tuning groups, by 1 to 3 MHz over the step at an eighth of their size, and its share follows its level. Noise on its level reaches the carrier at its gain, and 14 kohm alone (15 nV/sqrt(Hz)) at 100 MHz/V gives about -100 dBc/Hz at 100 kHz, so the level must be held at I3 through a filter as large as the varactor bias filters (2 Mohm and 100 pF) and bypassed only while the trim steps the tail. The gate must stay within the sg13_lv_nmos oxide limit with the tank's 2.5 V common mode behind its coupling capacitor, as the tuning groups' gates do. The offset does not track the corners exactly (with fixed capacitors and without the node-E short it read +31.0 MHz at slow, +27.0 at tt and +20.2 at fast), so a fixed step leaves about 5 MHz, four codes at 1.25 MHz a code, for the register code offset. A dummy junction whose diffusion charge grows with a replica current was rejected, because at the pair's tau_F it would need about 2.2 times the tail current.
+
+Sign-off run of commit 837a8e0
+------------------------------
+
+``.ci/run`` in a fresh clone of commit 837a8e0 (empty HOME, 8 cores) ended SIGNOFF OPEN. The spec check passed 26 of 36 items in 1,759 s of wall time, and the fault check passed 4 of 4 in 588 s. Every failure stood in ``signoff/pending``. The unit tests gave 416 passed and 0 failed. Against the run of commit 34fbd7c, bandwidth at tt is met again (4.825 MHz with the regenerated pump-current table), and the loop rows at slow are met with the oscillator started about the deck's own base bias. No row met in that run was lost.
+
+Run cost, sixth round
+   The run summed 12,971 cpu_s (216 CPU-minutes) against the project's 150. The shares are below, with the architecture's in CPU-minutes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt / slow / fast (cpu_s)
+        - Sum (CPU-minutes)
+        - Share (CPU-minutes)
+      * - osc
+        - 730 / 722 / 1,040
+        - 41.5
+        - 25
+      * - osc_trim
+        - 725 / 625 / 935
+        - 38.1
+        - 38
+      * - pump, nominal and 12 samples
+        - 570 / 622 / 655
+        - 30.8
+        - 28
+      * - loop
+        - 692 / 701 / 869
+        - 37.7
+        - 25
+      * - model
+        - 676 / 788 / 831
+        - 38.3
+        - 15
+      * - drift
+        - 216 / 219 / 208
+        - 10.7
+        - 8
+      * - faults and logic
+        - control pin 480, filter resistor 586, equaliser 74, trim sign 3, logic 5
+        - 19.1
+        - 6
+
+   The step bound of 1.25 ps in the osc and drift decks, the short neighbour pairs of osc_trim, the pump's single balance run and ten-cycle lock, and the model's shorter pair timing took 2,621 cpu_s off the run of commit 34fbd7c, while the loop bench's slow corner, which had failed early in that run, added about 700. osc_trim is within its share and the pump nearly so. The model bench costs about 400 cpu_s a corner without its step table (bands, tail, phase-noise and block runs), and the loop bench's probe and ten-cycle runs are fixed at about 20,000 time points each by the 1.25 ps step and the ten cycles. The two faults that rerun the loop and model benches cost three times the faults' share on their own, so they would need rows on short benches. The budget stands in ``signoff/pending``.
