@@ -1653,4 +1653,4 @@ Run cost, sixth round
         - 19.1
         - 6
 
-   The step bound of 1.25 ps in the osc and drift decks, the short neighbour pairs of osc_trim, the pump's single balance run and ten-cycle lock, and the model's shorter pair timing took 2,621 cpu_s off the run of commit 34fbd7c, while the loop bench's slow corner, which had failed early in that run, added about 700. osc_trim is within its share and the pump nearly so. The model bench costs about 400 cpu_s a corner without its step table (bands, tail, phase-noise and block runs), and the loop bench's probe and ten-cycle runs are fixed at about 20,000 time points each by the 1.25 ps step and the ten cycles. The two faults that rerun the loop and model benches cost three times the faults' share on their own, so they would need rows on short benches. The budget stands in ``signoff/pending``.
+   The step bound of 1.25 ps in the osc and drift decks, the short neighbour pairs of osc_trim, the pump's single balance run and ten-cycle lock, and the model's shorter pair timing made the run 2,621 cpu_s cheaper than that of commit 34fbd7c, although the loop bench's slow corner, which had failed early there, added about 700. osc_trim is within its share and the pump nearly so. The model bench costs about 400 cpu_s a corner without its step table (bands, tail, phase-noise and block runs), and the loop bench's probe and ten-cycle runs are fixed at about 20,000 time points each by the 1.25 ps step and the ten cycles. The two faults that rerun the loop and model benches cost three times the faults' share on their own, so they would need rows on short benches. The budget stands in ``signoff/pending``.
