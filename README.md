@@ -16,38 +16,38 @@ Every analog block is a hand-written ngspice subcircuit in `circuits/`, one bloc
 
 ## Results
 
-Every figure comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. All are from the sign-off run (`.ci/run`, read from `build/signoff/nakar/spec/values.csv` and the benches' logs) in a fresh clone of commit 34fbd7c. A dash marks a row held at tt alone. Jitter and phase noise are estimates from simulated impulse sensitivity and .noise.
+Every figure comes from ngspice 45 on the schematics (kit junction areas and estimated wire loads, nothing extracted) or from the C++ loop model fed by them, as the run column says. All are from the sign-off run in a fresh clone of commit 837a8e0 (`.ci/run` with an empty HOME on 8 cores, read from `build/signoff/nakar/report.json`, `build/signoff/nakar/spec/values.csv` and the benches' logs), which ended `SIGNOFF OPEN`. A dash marks a row held at tt alone. Jitter and phase noise are estimates from simulated impulse sensitivity and .noise.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 15.6 | 14.725 | 14.059 | 15.463 | osc bench, schematic |
-| range_high (GHz) | at least 16.4 | 18.495 | 17.805 | 19.185 | osc bench, schematic |
-| band_overlap (% of the local step) | at least 30 | 190.8 | 148.4 | 214.8 | osc bench, schematic |
-| osc_device_limits (V of margin) | at least 0 (project row) | 0.193 | 0.252 | 0.141 | osc bench, schematic |
+| range_low (GHz) | at most 15.6 | 14.72 | 14.055 | 15.456 | osc bench, schematic |
+| range_high (GHz) | at least 16.4 | 18.485 | 17.796 | 19.175 | osc bench, schematic |
+| band_overlap (% of the local step) | at least 30 | 190.7 | 148.1 | 214.4 | osc bench, schematic |
+| osc_device_limits (V of margin) | at least 0 (project row) | 0.1937 | 0.2518 | 0.1415 | osc bench, schematic |
 | trim_divide_ratio | exactly 32 (project row) | 32 | 32 | 32 | osc bench, schematic |
-| temperature_hold (V of margin) | at least 0 | 0.131 | 0.075 | 0.164 | drift bench, schematic |
+| temperature_hold (V of margin) | at least 0 | 0.1377 | 0.1074 | 0.1967 | drift bench, schematic |
 | trim_rule (dB) | at most 1.0 | **no value** | **no value** | **no value** | osc_trim bench, schematic, estimate |
-| node_q at the resonance code | at least 4 (project row) | **6.37, no value** | **5.40, no value** | **7.24, no value** | osc_trim bench, schematic (the bench fails at fast, so no corner is judged) |
-| ref_spur (dBc) | at most -40 | -58.0 | -57.6 | -57.3 | pump bench, schematic with phase-domain oscillator |
-| static_phase_error, worst of 12 samples (ps) | at most 25 | 13.3 | 22.7 | 10.8 | pump bench, schematic with phase-domain oscillator |
-| pump_settled (ps) | at most 3 (project row) | 2.09 | 2.69 | 1.75 | pump bench, schematic with phase-domain oscillator |
-| jitter, jitter_stretch (ps rms) | at most 1.5, at most 1.0 (stretch) | 0.358 | 0.470 | 0.300 | model bench, model, estimate |
+| node_q at the resonance code | at least 4 (project row) | **6.369, no value** | **5.397, no value** | **7.242, no value** | osc_trim bench, schematic (the bench fails at fast, so no corner is judged) |
+| ref_spur (dBc) | at most -40 | -57.94 | -57.47 | -57.2 | pump bench, schematic with phase-domain oscillator |
+| static_phase_error, worst of 12 samples (ps) | at most 25 | 12.12 | 22.85 | 10.37 | pump bench, schematic with phase-domain oscillator |
+| pump_settled (ps) | at most 3 (project row) | 0.1561 | 0.2362 | 0.4096 | pump bench, schematic with phase-domain oscillator |
+| jitter, jitter_stretch (ps rms) | at most 1.5, at most 1.0 (stretch) | 0.3325 | 0.4698 | 0.3195 | model bench, model, estimate |
 | ripple_jitter (ps) | at most 1.0 | **not built** | **not built** | **not built** | none |
 | calibration (references that fail) | 0 (project row) | **3** | **3** | **3** | model bench, model |
 | cold_start (us) | at most 40 | **no value** | **no value** | **no value** | model bench, model (no figure where calibration fails) |
-| bandwidth (MHz) | 4.5 to 5.5 | **5.606** | - | - | model bench, model |
-| phase_margin (deg) | at least 60 | 60.69 | - | - | model bench, model |
-| peaking (dB) | at most 2 (stretch) | 1.25 | 1.01 | 1.31 | model bench, model |
-| lock_settle, lock_tt_settle (ps) | at most 25 | 15.9 | **no value** | 12.2 | loop bench settling run, schematic with phase-domain oscillator |
-| lock_count, lock_tt_count | exactly 32 | 32 | **no value** | 32 | loop bench ten-cycle run, schematic |
-| lock_correction, lock_tt_correction | 0.5 to 2 | 1.12 | **no value** | 1.29 | loop bench ten-cycle run, schematic |
-| lock_gain, lock_tt_gain | 0.5 to 2 (project rows) | 1.09 | **no value** | 1.15 | loop bench ten-cycle run and probe, schematic |
-| model_agreement (% of the step) | at most 20 | 6.2 | **no value** | 5.9 | loop bench, model against schematic |
-| power (mW) | at most 120 | 101.7 | - | - | loop bench ten-cycle run, schematic |
+| bandwidth (MHz) | 4.5 to 5.5 | 4.825 | - | - | model bench, model |
+| phase_margin (deg) | at least 60 | 61.69 | - | - | model bench, model |
+| peaking (dB) | at most 2 (stretch) | 1.376 | 1.012 | 1.232 | model bench, model |
+| lock_settle, lock_tt_settle (ps) | at most 25 | 16.45 | 21.6 | 12.11 | loop bench settling run, schematic with phase-domain oscillator |
+| lock_count, lock_tt_count | exactly 32 | 32 | 32 | 32 | loop bench ten-cycle run, schematic |
+| lock_correction, lock_tt_correction | 0.5 to 2 | 1.102 | 0.9746 | 1.297 | loop bench ten-cycle run, schematic |
+| lock_gain, lock_tt_gain | 0.5 to 2 (project rows) | 1.086 | 1.16 | 1.156 | loop bench ten-cycle run and probe, schematic |
+| model_agreement (% of the step) | at most 20 | 5.996 | 5.326 | 5.553 | loop bench, model against schematic |
+| power (mW) | at most 120 | 101.6 | - | - | loop bench ten-cycle run, schematic |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 27, 0 | - | - | logic bench on the loop model, Icarus reset test |
 | flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | - | - | none |
 
-Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget (the run took 260 CPU-minutes with its four planted faults, against the project's 150; each fault failed its row). The loop rows at slow have no value because the ten-cycle deck found no operating point there, and the bandwidth at tt is above its limit because the pump-current table was not regenerated after the tank changed. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget. The run took 12,971 CPU-seconds (216 CPU-minutes) with its four planted faults, against the project's 150 CPU-minutes, and each fault failed its row. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
