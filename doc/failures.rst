@@ -1654,3 +1654,38 @@ Run cost, sixth round
         - 6
 
    The step bound of 1.25 ps in the osc and drift decks, the short neighbour pairs of osc_trim, the pump's single balance run and ten-cycle lock, and the model's shorter pair timing made the run 2,621 cpu_s cheaper than that of commit 34fbd7c, although the loop bench's slow corner, which had failed early there, added about 700. osc_trim is within its share and the pump nearly so. The model bench costs about 400 cpu_s a corner without its step table (bands, tail, phase-noise and block runs), and the loop bench's probe and ten-cycle runs are fixed at about 20,000 time points each by the 1.25 ps step and the ten cycles. The two faults that rerun the loop and model benches cost three times the faults' share on their own, so they would need rows on short benches. The budget stands in ``signoff/pending``.
+
+Placement of the trim pairs at fast
+-----------------------------------
+
+In the sign-off run of commit 837a8e0 the fast table (codes 19 to 23) was not monotonic, and the resonance code's pair sat 12 mV above its neighbours. The figures below are schematic. They come from that run's log and waves, read with ``nakar_measure``, and from ``signoff sim signoff/nakar.toml osc_trim --corner fast -j 1`` on commit 6a10397.
+
+The reading follows vctrl at about 280 MHz/V at fast, because code 21's 15 ns reading was +3.570 MHz at 0.609 V in the run of commit 34fbd7c and +5.690 MHz at 0.6168 V in that of commit 837a8e0. With the local gain of code 16's I1 curve (750 to 761 MHz/V) the pairs' I1 of +5.9 to +20.6 MHz above 16 GHz put them 7.8 to 27.4 mV above the vctrl that holds it. The table's straight trend is 1.15 MHz a code, and code 21 lay 2.72 MHz above it and the others 0.59 to 0.80 MHz below it. Placement accounts for 1.98 MHz of code 21's departure and 0.36 to 0.60 MHz of the others'. Moved to one vctrl (0.6047 V) the table reads -0.53, +0.99, +2.31, +3.53 and +4.59 MHz, monotonic and within 0.15 MHz of its trend. The table of commit 34fbd7c was not analysed, because its log was not at hand.
+
+At equal vctrl the held runs' I1 rises from 16,004.3 to 16,020.6 MHz over codes 19 to 23, about 4 MHz a code, while the calibration's code shifts at I1 give only +0.86 MHz from code 16 to code 24. The calibration steps the code every 1.6 ns in one transient and interpolates five codes, so it misses this rise near node E's resonance. The bench now runs two held runs at the middle code and the one above it, alike to a pair's held run up to the end of its short window, and places every pair from the two nearest codes already read, through the local gain of the I1 tuning runs. The middle pair is read first, then codes 22, 20, 23 and 19. The two runs add 12,000 nominal time points, so the bench's bound went from 340,000 to 352,000.
+
+.. list-table:: Fast, band 27 (schematic)
+   :header-rows: 1
+
+   * - Code
+     - Commit 837a8e0, vctrl (V), I1 (MHz), f(I2) - f(I1) (MHz)
+     - Commit 6a10397, vctrl (V), I1 (MHz), f(I2) - f(I1) (MHz)
+   * - 19
+     - 0.6068, 16,005.901, +0.0517
+     - 0.5917, 15,998.056, -4.5348
+   * - 20
+     - 0.6048, 16,009.764, +1.0148
+     - 0.5895, 16,001.969, -3.5815
+   * - 21
+     - 0.6168, 16,020.377, +5.6895
+     - 0.5917, 16,007.084, -1.6244
+   * - 22
+     - 0.6047, 16,017.507, +3.5278
+     - 0.5850, 16,007.585, -2.3399
+   * - 23
+     - 0.6046, 16,020.553, +4.5583
+     - 0.5672, 16,001.800, -5.7841
+
+The held runs read 16,019.111 MHz at code 21 and 16,022.709 MHz at code 22 (0.6168 and 0.6165 V). Every I1 now lies within -1.9 to +7.6 MHz of 16 GHz, and the bench prints 10.4 mV against 35.6 mV before. The table is still not monotonic, and the bench still fails at fast. Code 21 moved by -7.31 MHz for -25.1 mV (291 MHz/V), which confirms the reading's slope. Its I1 moved by 13.3 MHz over the same step, a gain of 530 MHz/V against the 761 MHz/V of code 16's curve, and that is why codes 21 and 22 still sit 7 MHz high. Taken to the vctrl for 16 GHz at first order (291 MHz/V for the reading and 530 MHz/V for I1), the table would read -3.47, -4.66, -5.52, -6.51 and -6.77 MHz. That is an estimate and was not run. It falls by about 0.8 MHz a code and keeps one sign, because the vctrl that holds 16 GHz falls by about 8 mV a code, so a table placed exactly would still give no rule code at fast.
+
+The run took 1,162 cpu_s and 207,742 time steps against 935 cpu_s and 191,477 steps in the sign-off run. The two held runs took 37.8 and 33.6 s of transient time. The calibration transient, the same in both runs, took 152.6 s here against 107.1 and 114.0 s in two earlier runs of the bench on this machine, so most of the rest is the load of the shared machine. Slow was not run, and a secant gain from the middle code's two placements was not tried.
