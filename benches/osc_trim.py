@@ -55,10 +55,6 @@ PAIR_WINDOW = 3e-9
 SHORT_SETTLE = 2.5e-9
 SHORT_WINDOW = 1.5e-9
 READ_CODES = (-2, -1, 0, 1, 2)
-# the calibration's code shifts at I1 miss a rise of about 4 MHz a code near node E's resonance at fast, so the
-# table is placed from held runs at the middle code and the one above it, alike to a pair's held run up to the end
-# of its short window, and from every pair once read
-PLACE_CODES = (0, 1)
 DRIFT_SHARE = 0.1
 CONVERGENCE_SHARE = 0.1
 
@@ -70,10 +66,9 @@ SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
 # bound on the nominal time points (length over step) of all transients of a corner: band search and calibration
-# about 65,000, the two placing held runs 12,000, the five pairs 88,000, the half-step pair 24,000 (tt only), the
-# df/dI sweep 48,000 and the kicked runs 65,000 (97,000 at tt), so a run that goes astray fails here and not at
-# signoff's time limit
-POINT_LIMIT = 352_000
+# about 65,000, the five pairs 88,000, the half-step pair 24,000 (tt only), the df/dI sweep 48,000 and the kicked
+# runs 65,000 (97,000 at tt), so a run that goes astray fails here and not at signoff's time limit
+POINT_LIMIT = 340_000
 
 SPREAD_CODES = (0, 16, 31)
 HALF_CHECK_CODE = 16
@@ -274,32 +269,6 @@ def pair_plans(band, code, vctrl, settle, window):
         segment = plan.hold(settle + window, settle, band, code, tail, vctrl)
         plans[name] = (plan, segment)
     return plans
-
-
-def held_early(oscillator, bias, band, code, vctrl, name):
-    """The held frequency over a short pair's read window, from a pair's held run ended there."""
-    plan, segment = pair_plans(band, code, vctrl, SHORT_SETTLE, SHORT_WINDOW)["held"]
-    wave = pn.transient(oscillator, bias, plan, TRIM_STEP, name)
-    return pn.frequency(wave, segment["begin"], segment["stop"] - 2 / TARGET)
-
-
-def table_vctrl(points, code, gain, target):
-    """Control voltage that puts the held frequency on target at a code, from held readings (code, vctrl,
-    frequency) in one band. Each code read gives its own voltage through the local gain, a later reading of a code
-    replacing an earlier one, and the voltage is taken linear in the code through the two nearest codes."""
-    held = {}
-    for read, vctrl, frequency in points:
-        local = gain(vctrl)
-        if not (math.isfinite(vctrl) and math.isfinite(frequency) and math.isfinite(local)) or local <= 0:
-            raise BenchError(f"the held reading at code {read} cannot place code {code}")
-        held[read] = vctrl - (frequency - target) / local
-    if not held:
-        raise BenchError(f"no held reading to place code {code}")
-    nearest = sorted(held, key=lambda read: (abs(read - code), read))[:2]
-    if len(nearest) == 1:
-        return held[nearest[0]]
-    low, high = nearest
-    return held[low] + (code - low) * (held[high] - held[low]) / (high - low)
 
 
 def window_reading(waves, begin, stop, name):
@@ -634,36 +603,15 @@ def main():
         def place_low(code):
             return recentre(calibration, "I1", band, code)
 
-        # the read table at I1, each pair in the band where re-centring leaves the loop and at the vctrl that
-        # holds the target there
+        # the read table at I1, each pair where re-centring leaves the loop
         codes = read_codes(resonance["code"])
         middle = codes[len(codes) // 2]
-        order = [middle] + sorted((c for c in codes if c != middle), key=lambda c: (abs(c - middle), -c))
-        first = {}
-        for code in (middle + offset for offset in PLACE_CODES):
-            first[code] = place_low(code)
-            if first[code] is None:
-                raise BenchError(f"re-centring finds no band for code {code} at I1")
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {code: pool.submit(held_early, oscillator, bias, at, code, vctrl, f"place_cs{code:02d}")
-                    for code, (at, vctrl) in first.items()}
-            held = [(first[code][0], code, first[code][1], job.result()) for code, job in jobs.items()]
-        for at, code, vctrl, frequency in held:
-            print(f"# held run at code {code}, band {at}, vctrl {vctrl:.4f} V: I1 {frequency / 1e6:.3f} MHz "
-                  f"{SHORT_SETTLE * 1e9:g} to {(SHORT_SETTLE + SHORT_WINDOW) * 1e9:g} ns after the step")
         readings = {}
-        for code in order:
+        for code in [middle] + [c for c in codes if c != middle]:
             placed = place_low(code)
             if placed is None:
                 raise BenchError(f"re-centring finds no band for code {code} at I1")
-            at = placed[0]
-            # the short pairs are read early and carried by the middle pair's own change of I1
-            carry = readings[middle]["a1"] - readings[middle]["early"]["a1"] if middle in readings else 0.0
-            vctrl = table_vctrl([(c, v, f) for b, c, v, f in held if b == at], code,
-                                lambda v: tuned_gain(calibration, "I1", v), TARGET - carry) \
-                if any(b == at for b, _, _, _ in held) else placed[1]
-            if not WINDOW[0] <= vctrl <= WINDOW[1]:
-                raise BenchError(f"code {code} holds {TARGET / 1e9:g} GHz at I1 only at vctrl {vctrl:.3f} V")
+            at, vctrl = placed
             if code == middle:
                 result = reading(oscillator, bias, at, code, vctrl, TRIM_STEP, f"pair_cs{code:02d}")
             else:
@@ -671,7 +619,6 @@ def main():
                                  SHORT_SETTLE, SHORT_WINDOW)
                 result.update(carried(result, readings[middle]))
             learn(calibration, "I1", at, code, vctrl, result["a1"])
-            held.append((at, code, vctrl, result["early"]["a1"]))
             readings[code] = result
         table = [readings[code] for code in codes]
         for result in table:

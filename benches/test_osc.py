@@ -292,30 +292,6 @@ def _():
     raises(osc_trim.BenchError, osc_trim.drift_share, readings, None)
 
 
-@case("table placement puts each code on target through the gain, linear in the code")
-def _():
-    gain = lambda vctrl: 800e6
-    target = 16e9
-    # code 21 runs 20 MHz high at 0.62 V and code 22 24 MHz high at 0.61 V
-    points = [(21, 0.62, target + 20e6), (22, 0.61, target + 24e6)]
-    close(osc_trim.table_vctrl(points, 21, gain, target), 0.595, 1e-12)
-    close(osc_trim.table_vctrl(points, 22, gain, target), 0.58, 1e-12)
-    close(osc_trim.table_vctrl(points, 23, gain, target), 0.565, 1e-12)
-    close(osc_trim.table_vctrl(points, 19, gain, target), 0.625, 1e-12)
-    close(osc_trim.table_vctrl(points[::-1], 19, gain, target), 0.625, 1e-12)
-    close(osc_trim.table_vctrl(points[:1], 23, gain, target), 0.595, 1e-12)
-    close(osc_trim.table_vctrl([(21, 0.60, target - 8e6)], 21, gain, target), 0.61, 1e-12)
-    # a later reading of a code replaces the earlier one, and the two nearest codes are used
-    later = points + [(21, 0.595, target + 1e6), (19, 0.7, target)]
-    close(osc_trim.table_vctrl(later, 20, gain, target), (0.7 + 0.59375) / 2, 1e-12)
-    close(osc_trim.table_vctrl(later, 22, gain, target), 0.58, 1e-12)
-    close(osc_trim.table_vctrl(points, 21, lambda vctrl: 400e6 if vctrl > 0.615 else 800e6, target), 0.57, 1e-12)
-    raises(osc_trim.BenchError, osc_trim.table_vctrl, [], 21, gain, target)
-    raises(osc_trim.BenchError, osc_trim.table_vctrl, [(21, 0.62, float("nan"))], 21, gain, target)
-    raises(osc_trim.BenchError, osc_trim.table_vctrl, [(21, 0.62, target)], 21, lambda vctrl: 0.0, target)
-    raises(osc_trim.BenchError, osc_trim.table_vctrl, [(21, 0.62, target)], 21, lambda vctrl: -800e6, target)
-
-
 failed = [(name, error) for name, error in results if error]
 for name, error in results:
     print(f"{'FAIL' if error else 'ok'}  {name}" + (f": {error}" if error else ""))

@@ -1691,3 +1691,5 @@ The held runs read 16,019.111 MHz at code 21 and 16,022.709 MHz at code 22 (0.61
 The run took 1,162 cpu_s and 207,742 time steps against 935 cpu_s and 191,477 steps in the sign-off run. The two held runs took 37.8 and 33.6 s of transient time. The calibration transient, the same in both runs, took 152.6 s here against 107.1 and 114.0 s in two earlier runs of the bench on this machine, so most of the rest is the load of the shared machine. At tt on the same commit the held runs read 15,989.071 and 15,991.451 MHz at codes 11 and 12 (0.6165 and 0.6164 V), and the pairs' I1 lay within -0.68 to +1.20 MHz of 16 GHz, against -10.4 to +6.9 MHz in the sign-off run. The table went from +20.714, +22.093, +23.496, +24.653 and +25.529 MHz to +20.480, +22.178, +23.511, +24.788 and +25.695 MHz (vctrl 0.6234 to 0.6345 V), still of one sign, so no rule code. one_code_signal_mhz went from 1.219 to 1.304, vctrl_per_lsb_mv from 1.543 to 1.596, reading_drift_lsb from 0.0891 to 0.0786 and half_step_change_lsb from 1.53 to 1.42, and node_q stayed at 6.369. The run took 837.1 cpu_s and 202,317 time steps against 725.3 cpu_s and 189,482 steps, the two held runs 25.7 and 21.6 s of transient time, and the calibration transient 91.3 s against 85.7 s in the sign-off run.
 
 Slow was not run, and a secant gain from the middle code's two placements was not tried.
+
+The placement from held runs was withdrawn after these runs and the bench is back on the sign-off run's placement, because it did not make the fast table monotonic, cost about 100 cpu_s more a corner against a budget already missed, and had not been run at slow.
