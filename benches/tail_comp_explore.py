@@ -122,6 +122,8 @@ def main():
     parser.add_argument("--top", type=float, default=18.07, help="upper divider length (um)")
     parser.add_argument("--bottom", type=float, default=9.53, help="lower divider length (um)")
     parser.add_argument("--replica", type=float, default=1 / 40, help="replica leg over a tail leg")
+    parser.add_argument("--step", type=float, default=1e-12)
+    parser.add_argument("--fixed-side", type=float, default=None, help="xcfix side (um), 4.42 in the core")
     parser.add_argument("--hold", type=float, default=None, help="one run held at I3 for this long (s)")
     parser.add_argument("--bare", action="store_true", help="the held run without the compensator")
     parser.add_argument("--tag", required=True)
@@ -136,8 +138,12 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "tail_comp.spice").write_text(lines)
     command = [sys.executable, str(ROOT / "benches/varactor_pair.py"), args.corner, "--band", str(args.band),
-               "--code", str(args.code), "--vctrl", str(args.vctrl), "--deck", "tail_comp_explore.sp",
-               "--tag", args.tag, "--add", *[line for line in lines.splitlines() if line.strip()]]
+               "--code", str(args.code), "--vctrl", str(args.vctrl), "--step", str(args.step),
+               "--deck", "tail_comp_explore.sp", "--tag", args.tag,
+               "--add", *[line for line in lines.splitlines() if line.strip()]]
+    if args.fixed_side is not None:
+        command += ["--replace", f"xcfix colp coln cap_cmim w=4.42u l=4.42u=>"
+                    f"xcfix colp coln cap_cmim w={args.fixed_side}u l={args.fixed_side}u"]
     result = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     if result.returncode != 0:
@@ -145,7 +151,8 @@ def main():
         sys.exit(result.returncode)
 
     print(f"# compensator width {args.width} coupling {args.coupling} top {args.top} bottom {args.bottom} "
-          f"replica {args.replica:g} divider {SHEET * args.top:.0f}/{SHEET * args.bottom:.0f} ohm")
+          f"replica {args.replica:g} xcfix side {args.fixed_side or 4.42} "
+          f"divider {SHEET * args.top:.0f}/{SHEET * args.bottom:.0f} ohm")
     for name in ("stepped", "held"):
         wave = columns(rundir / f"{args.tag}_{name}" / "trim_wave.txt")
         time = wave["time"]
