@@ -1654,3 +1654,134 @@ Run cost, sixth round
         - 6
 
    The step bound of 1.25 ps in the osc and drift decks, the short neighbour pairs of osc_trim, the pump's single balance run and ten-cycle lock, and the model's shorter pair timing made the run 2,621 cpu_s cheaper than that of commit 34fbd7c, although the loop bench's slow corner, which had failed early there, added about 700. osc_trim is within its share and the pump nearly so. The model bench costs about 400 cpu_s a corner without its step table (bands, tail, phase-noise and block runs), and the loop bench's probe and ten-cycle runs are fixed at about 20,000 time points each by the 1.25 ps step and the ten cycles. The two faults that rerun the loop and model benches cost three times the faults' share on their own, so they would need rows on short benches. The budget stands in ``signoff/pending``.
+
+Tail-step compensator prototype
+-------------------------------
+
+The figures in this section are schematic, from the circuits of commit e8c7b92, and come from ``benches/tail_comp_explore.py`` and ``benches/tail_comp_explore.sp`` as committed in 24be2b3 and extended (time step and xcfix options) in the commit that adds this section. The compensator text is the same in both. The script adds a fourth varactor group to the copy of the core that ``benches/varactor_pair.py`` writes into each run folder under build/, and runs that bench's stepped and held pair (I3 for 1 ns, I1 for 1 ns, then I2 or I1, read 6 to 8 ns after the step at 1 ps) with the real varactors. The circuit is a scratch copy and is not in ``circuits/vco_core.spice``, which is unchanged. The rows without a group are ``benches/varactor_pair.py`` on the unchanged core. The two halves of every read agreed within 0.11 MHz. Each pair took 79 to 163 s of transient time on one ngspice process, and each 8 ns run held at I3 took 44 to 61 s.
+
+On each tank side a cap_cmim couples the tank to the gate of an sg13_lv_nmos varactor (rfmode=1, l=0.25 um, one finger a micron of width), whose gate is biased from the middle group's tap (vgateb, 1.070 V at tt) through 10 kohm. The two varactors share one channel node with 200 fF to ground. The level on that node comes from a divider on vdda (9.3 and 4.9 kohm, 0.87 V from 3.2 kohm) less a replica of the tail legs at a fortieth of a leg (sg13_hv_nmos 1 um wide on tailgate, 20 kohm degeneration and switches on the same tsel bits, 8, 6 and 2 legs as the three tail groups), so it falls as the tail setting rises. While tsel is 11 (I3) the channel node sits on the level through 2 Mohm rhigh and 100 pF. Whenever tsel is not 11, a NAND gate and an inverter on the tsel bits switch the channel node straight to the level through a transmission gate and take the filter off, which then holds the I3 level. No pin is added, and pre and gate_pre are not used. In every read the channel followed the level within 0.2 mV. The level read 0.686, 0.552 and 0.507 V at I1, I2 and I3 at tt, 0.700, 0.574 and 0.525 V at slow and 0.670, 0.526 and 0.477 V at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band, code, vctrl
+     - Varactor width and coupling capacitor
+     - f(I2) - f(I1) (MHz)
+     - Held f(I1) (MHz)
+     - Tank side at I1 and I2 (V)
+   * - tt, 19, 11, 0.629 V
+     - none
+     - +23.183
+     - 16,000.028
+     - 0.202, 0.364
+   * - tt, 19, 11, 0.629 V
+     - 1 um, 1.41 um (about 3.5 fF)
+     - +17.865
+     - 15,974.365
+     - 0.201, 0.363
+   * - tt, 19, 11, 0.629 V
+     - 2 um, 2.05 um (about 7 fF)
+     - +10.682
+     - 15,953.298
+     - 0.200, 0.361
+   * - tt, 19, 11, 0.629 V
+     - 4 um, 2.95 um (about 14 fF)
+     - -0.283
+     - 15,915.340
+     - 0.198, 0.358
+   * - tt, 19, 11, 0.629 V
+     - 6 um, 3.65 um (about 21 fF)
+     - -13.153
+     - 15,877.087
+     - 0.196, 0.355
+   * - tt, 19, 9, 0.629 V
+     - 4 um
+     - -3.396
+     - 15,909.794
+     - 0.198, 0.358
+   * - tt, 19, 13, 0.629 V
+     - 4 um
+     - +2.281
+     - 15,919.829
+     - 0.198, 0.359
+   * - tt, 19, 11, 0.629 V, 0.5 ps
+     - 4 um
+     - -2.047
+     - 15,923.889
+     - 0.198, 0.358
+   * - tt, 19, 11, 0.515 V
+     - 4 um
+     - -21.795
+     - 15,848.062
+     - 0.198, 0.355
+   * - tt, 19, 11, 0.629 V, xcfix 4.215 um
+     - 4 um
+     - +1.602
+     - 16,002.566
+     - 0.199, 0.360
+   * - slow, 12, 4, 0.633 V
+     - none
+     - +25.687
+     - 16,003.501
+     - 0.099, 0.246
+   * - slow, 12, 4, 0.633 V
+     - 1 um
+     - +20.418
+     - 15,978.348
+     - 0.097, 0.244
+   * - slow, 12, 4, 0.633 V
+     - 4 um
+     - +1.277
+     - 15,925.134
+     - 0.093, 0.240
+   * - slow, 12, 2, 0.633 V
+     - 4 um
+     - -1.524
+     - 15,924.298
+     - 0.093, 0.239
+   * - slow, 12, 6, 0.633 V
+     - 4 um
+     - +3.168
+     - 15,925.532
+     - 0.093, 0.240
+   * - fast, 27, 21, 0.609 V
+     - none
+     - +3.622
+     - 16,015.766
+     - 0.279, 0.484
+   * - fast, 27, 21, 0.609 V
+     - 1 um
+     - -0.483
+     - 15,988.474
+     - 0.278, 0.482
+   * - fast, 27, 21, 0.609 V
+     - 4 um
+     - -14.688
+     - 15,921.424
+     - 0.275, 0.478
+   * - fast, 27, 19, 0.609 V
+     - 4 um
+     - -17.436
+     - 15,912.256
+     - 0.275, 0.480
+   * - fast, 27, 23, 0.609 V
+     - 4 um
+     - -12.052
+     - 15,929.098
+     - 0.275, 0.477
+   * - fast, 27, 31, 0.609 V
+     - 4 um
+     - -5.805
+     - 15,944.973
+     - 0.276, 0.480
+
+At tt the 4 um group cancels the pair's offset. Code 11 reads -0.28 MHz against +23.18 MHz without it, and the reading changes sign between codes 11 and 13 (near code 11.2 by linear interpolation) with a one-code signal of 1.42 MHz. The reading falls about linearly with the group's size. At slow the same group reads +1.28 MHz at code 4 and changes sign between codes 2 and 4 (near code 3.1), with 1.17 MHz a code. At fast it reads -14.69 MHz at code 21, and -17.44 to -5.81 MHz from code 19 up to code 31, the end of the bank, so the trim would see no zero there. The group's share is -23.5, -24.4 and -18.3 MHz at tt, slow and fast, which follows the pair's offset with fixed capacitors (+27.0, +31.0 and +20.2 MHz, Varactor conversion against the rest of the oscillator). At fast the tuning varactors' own share (-16.5 MHz there) already cancels most of that offset, and the group adds to it. Scaled linearly from the 4 um rows, a reading within 2.5 MHz of zero (about two codes) needs a group of 0.88 to 1.09 times the 4 um size at tt, 0.95 to 1.15 at slow and 0.06 to 0.33 at fast. The 1 um group confirms this (+17.87, +20.42 and -0.48 MHz). No single size gives the trim a zero at all three corners, and at fast the 4 um group moves the trim from a reading that barely changes sign to one that never does.
+
+The 0.5 ps pair at tt moved the 4 um reading by -1.76 MHz, as much as it moved the reading without the group (-1.78 MHz, Varactor conversion against the rest of the oscillator), so the Richardson estimate is -2.6 MHz, about two codes. Because the group lowers the carrier, the loop would lock band 19 about 0.11 V higher on vctrl (an estimate at 745 MHz/V), close to the 0.75 V re-centring threshold, where the varactors' conversion differs. The run at 0.515 V moved vctrl the other way (the carrier fell to 15,848.1 MHz) and read -21.80 MHz, so the reading moves by about 0.19 MHz a millivolt there. With xcfix cut from 4.42 to 4.215 um (about 2.7 fF less between the sides) the carrier at I1 came back to 16,002.6 MHz at 0.629 V and code 11 read +1.60 MHz.
+
+Without the xcfix cut the carrier at I1 falls by 84.7, 78.4 and 94.3 MHz at tt, slow and fast (0.53, 0.49 and 0.59 %), which is 5.3, 4.9 and 5.9 fF on each side over the tank's 494.7 fF. In 8 ns runs held at I3 (read over the last 4 ns) the carrier fell from 16,023.6 to 15,911.3 MHz at tt and from 16,014.1 to 15,898.4 MHz at fast, 7.0 and 7.2 fF a side, because the lower level at I3 holds the group deeper in inversion. The tank side fell from 0.424 to 0.418 V at tt and from 0.570 to 0.565 V at fast. The group does not tune with vctrl, so Kvco falls with the added capacitance as C^-1.5. This estimate, from the carrier shifts and not from a gain run, gives -1.6 % at I1 and -2.1 % at I3 at tt and -1.8 % at I1 at fast, well above the 320 MHz/V that the trim needs. With xcfix cut the loss at I1 is about zero and at I3 about 0.5 %. The group further costs a 100 pF MIM and a 2 Mohm rhigh like one gate-bias filter, about 0.2 mA from vdda in the divider and replica (estimated from the resistor values), and 30 small devices.
+
+The gate of the 4 um group (to bulk at 0 V, the larger of its two terminal differences) peaked at 1.230 V at I2 and 1.250 V at I3 at tt, and at 1.274 V at I2 and 1.298 V at I3 at fast and -40 C. Gate to channel stayed between 0.25 and 0.82 V in those reads and never fell below +0.04 V in any run. In the first 0.1 ns of every run, while the tank rings down from its start (up to 0.99 V on a side at fast), the gate reached 1.388 V at tt and 1.471 V at fast. That is under 1.5 V but only 29 mV from it, and it comes from the bench's start. The tuning groups see the same start (the middle group 1.336 V at fast).
+
+Not run or not checked: the noise of the level and of the replica at I3 (no .noise run) and the phase-noise estimate, the crossings (ss_cold and the others), mismatch of the replica and of the two varactors, temperatures other than each corner's own, the real trim sequence with its 1.6 us decisions and the filter's recovery when I3 is restored, the precharge of the level filter at start-up (its 200 us time constant is not covered by gate_pre), the group's conversion over the rest of the control window, the osc, osc_trim, loop and model benches, and the sign-off. The terminal voltages of the replica, decode and switch devices were not checked against their limits. The codes 9 and 13, 2 and 6, and 19, 23 and 31 were read at the resonance code's vctrl, where osc_trim would move vctrl with the code.
