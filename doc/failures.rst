@@ -1780,7 +1780,7 @@ At tt the 4 um group cancels the pair's offset. Code 11 reads -0.28 MHz against 
 
 The 0.5 ps pair at tt moved the 4 um reading by -1.76 MHz, as much as it moved the reading without the group (-1.78 MHz, Varactor conversion against the rest of the oscillator), so the Richardson estimate is -2.6 MHz, about two codes. Because the group lowers the carrier, the loop would lock band 19 about 0.11 V higher on vctrl (an estimate at 745 MHz/V), close to the 0.75 V re-centring threshold, where the varactors' conversion differs. The run at 0.515 V moved vctrl the other way (the carrier fell to 15,848.1 MHz) and read -21.80 MHz, so the reading moves by about 0.19 MHz a millivolt there. With xcfix cut from 4.42 to 4.215 um (about 2.7 fF less between the sides) the carrier at I1 came back to 16,002.6 MHz at 0.629 V and code 11 read +1.60 MHz.
 
-Without the xcfix cut the carrier at I1 falls by 84.7, 78.4 and 94.3 MHz at tt, slow and fast (0.53, 0.49 and 0.59 %), which is 5.3, 4.9 and 5.9 fF on each side over the tank's 494.7 fF. In 8 ns runs held at I3 (read over the last 4 ns) the carrier fell from 16,023.6 to 15,911.3 MHz at tt and from 16,014.1 to 15,898.4 MHz at fast, 7.0 and 7.2 fF a side, because the lower level at I3 holds the group deeper in inversion. The tank side fell from 0.424 to 0.418 V at tt and from 0.570 to 0.565 V at fast. The group does not tune with vctrl, so Kvco falls with the added capacitance as C^-1.5. This estimate, from the carrier shifts and not from a gain run, gives -1.6 % at I1 and -2.1 % at I3 at tt and -1.8 % at I1 at fast, well above the 320 MHz/V that the trim needs. With xcfix cut the loss at I1 is about zero and at I3 about 0.5 %. The group further costs a 100 pF MIM and a 2 Mohm rhigh like one gate-bias filter, about 0.2 mA from vdda in the divider and replica (estimated from the resistor values), and 30 small devices.
+Without the xcfix cut the carrier at I1 falls by 84.7, 78.4 and 94.3 MHz at tt, slow and fast (0.53, 0.49 and 0.59 %), which is 5.3, 4.9 and 5.9 fF on each side over the tank's 494.7 fF. In 8 ns runs held at I3 (read over the last 4 ns) the carrier fell from 16,023.6 to 15,911.3 MHz at tt and from 16,014.1 to 15,898.4 MHz at fast, 7.0 and 7.2 fF a side, because the lower level at I3 holds the group deeper in inversion. The tank side fell from 0.424 to 0.418 V at tt and from 0.570 to 0.565 V at fast. The group does not tune with vctrl, so Kvco falls with the added capacitance as C^-1.5. This estimate, from the carrier shifts and not from a gain run, gives -1.6 % at I1 and -2.1 % at I3 at tt and -1.8 % at I1 at fast. At tt that takes the least gain over the window at I1 from 356 to about 350 MHz/V (Varactor conversion against the rest of the oscillator), still above the 320 MHz/V that the trim needs. With xcfix cut the loss at I1 is about zero and at I3 about 0.5 %. The group further costs a 100 pF MIM and a 2 Mohm rhigh like one gate-bias filter, about 0.2 mA from vdda in the divider and replica (estimated from the resistor values), and 30 small devices.
 
 The gate of the 4 um group (to bulk at 0 V, the larger of its two terminal differences) peaked at 1.230 V at I2 and 1.250 V at I3 at tt, and at 1.274 V at I2 and 1.298 V at I3 at fast and -40 C. Gate to channel stayed between 0.25 and 0.82 V in those reads and never fell below +0.04 V in any run. In the first 0.1 ns of every run, while the tank rings down from its start (up to 0.99 V on a side at fast), the gate reached 1.388 V at tt and 1.471 V at fast. That is under 1.5 V but only 29 mV from it, and it comes from the bench's start. The tuning groups see the same start (the middle group 1.336 V at fast).
 
