@@ -1957,6 +1957,6 @@ Each bench prints cpu_s, the processor time of the bench and of every process it
      - **216.2**
      - 150
 
-The spec check printed 11,828 CPU-seconds (197.1 CPU-minutes) and the fault check 1,143 more, 12,971 CPU-seconds or 216.2 CPU-minutes in all. That is over the project's budget of 150 CPU-minutes by 66.2 CPU-minutes, so the budget is not met and stands in ``signoff/pending`` (signoff_cpu_budget). Bold marks a bench above its share. osc_trim is 5 cpu_s above its share of 2,280 s and the pump bench 166 s above its 1,680 s, while the model bench takes 2.6 times its share and the faults and logic 3.2 times theirs. The largest single run was the osc bench at fast (1,040 cpu_s and 1,102 transient seconds), which ended within the bench's 25-minute limit. The run took 39.5 minutes of wall time, from 06:07:03 to 06:46:33 UTC on 2026-12-23 by its console log, of which the spec check took 1,759 s and the fault check 588 s by the report. The rest went to the build and the unit tests (416 passed, 0 failed).
+The spec check printed 11,828 CPU-seconds (197.1 CPU-minutes) and the fault check 1,143 more, 12,971 CPU-seconds or 216.2 CPU-minutes in all. That is over the project's budget of 150 CPU-minutes by 66.2 CPU-minutes, so the budget is not met and stands in ``signoff/pending`` (signoff_cpu_budget). Bold marks a bench above its share. osc_trim is 5 cpu_s above its share of 2,280 s and the pump bench 166 s above its 1,680 s, while the model bench takes 2.6 times its share and the faults and logic 3.2 times theirs. The largest single run was the osc bench at fast (1,040 cpu_s and 1,102 transient seconds), which ended within the bench's 25-minute limit. The run took 39.5 minutes of wall time, from 06:07:03 to 06:46:33 UTC on 2026-12-23 by its console log, of which the spec check took 1,759 s and the fault check 588 s by the report. The rest went to the build and the unit tests (416 passed, 0 failed). A second clean-clone run, of commit c64a590, whose benches, circuits and configuration are those of commit 837a8e0, printed the same figures and summed 11,847 cpu_s (197.4 CPU-minutes), so the sum moves by about 9 % between runs of the same tree on this machine.
 
 Most of the cost goes to transient runs of the LC oscillator on transistors at a 1 or 1.25 ps step. The osc, model, osc_trim and loop benches, which run the oscillator core over tens of nanoseconds at every corner, take 9,334 cpu_s, 72 % of the whole. In the osc bench at tt the band sweep takes 540 of its 782 transient seconds and the divide count through the whole divider chain 218. The model bench at tt spends 269 of its 595 transient seconds in the stepped and held pair of its tail step table and 111 in the band run, and osc_trim at tt 209 s in the middle code's 18 ns pair, 233 s in the four shorter pairs, 82 s in the half-step pair and about 200 s in calibration and tuning. The loop bench's ten-cycle run on the whole top level takes 298 to 426 transient seconds a corner. The pump bench's 36 mismatch samples take 1,653 cpu_s at 38 to 57 s each, and the faults are almost all in the open control pin (a loop bench at tt without the settling run) and the filter resistor (a model bench at tt). The cuts made and those measured and not taken are recorded in Design failures (Run cost of the oscillator benches, Run cost, fifth round, Run cost over the model's share, Pump bench cost cut, Loop bench start at slow and run cost, Model bench run cost, sixth round, Shorter trim readings, and Osc and drift bench cost, sixth round).
