@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-import argparse
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from varactor_pair import pair_parser  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 READ_BEGIN = 8e-9
@@ -112,11 +114,7 @@ def held_at_i3(args, lines):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("corner")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--code", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
+    parser = pair_parser()
     parser.add_argument("--width", type=float, default=4.0, help="varactor width (um), one finger a micron")
     parser.add_argument("--coupling", type=float, default=2.95, help="coupling capacitor side (um)")
     parser.add_argument("--top", type=float, default=18.07, help="upper divider length (um)")

@@ -32,12 +32,18 @@ def fixed(text, values):
     return text
 
 
-def main():
+def pair_parser():
+    """The corner and the operating point that every pair run is read at."""
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
+    return parser
+
+
+def main():
+    parser = pair_parser()
     parser.add_argument("--settle", type=float, default=6e-9)
     parser.add_argument("--window", type=float, default=2e-9)
     parser.add_argument("--step", type=float, default=1e-12)
