@@ -284,7 +284,7 @@ Calibrating loop
      - The one-code signal can grow only about five times, while the comparator erred by 5 to 10 mV at ss_cold, and a smaller varactor share of the swing would cut Kvco.
      - calibration fails at slow and cold
      - A comparator error of about 1 mV everywhere, and the varactors' conversion cut by a symmetric gate bias.
-     - The comparator's trim error is 0.61 to 0.87 mV at every corner and crossing (R3). The symmetric bias is not met: the lowest group sits below its C-V knee over the whole window, and its knee needs about 1.1 V on the gate against the 0.8 V held at -40 C (Design failures, Varactor gate bias, fifth round). Three gate-bias attempts on a driven varactor deck did not cut the conversion without taking the gain below 320 MHz/V. With fixed capacitors in the varactors' place the tail-step reading is still +27.0 MHz at tt, and the varactors' share is negative, so the offset sits in the cross-coupled pair and not in the varactors (Design failures, Varactor conversion against the rest of the oscillator, and Offset of the tail-step reading in the cross-coupled pair). A compensating varactor group whose level falls with the tail setting gave a zero at tt and slow on a scratch copy of the core, and none at fast (Design failures, Tail-step compensator prototype). It is not in the circuits.
+     - The comparator's trim error is 0.61 to 0.87 mV at every corner and crossing (R3). The symmetric bias is not met: the lowest group sits below its C-V knee over the whole window, and its knee needs about 1.1 V on the gate against the 0.8 V held at -40 C (Design failures, Varactor gate bias, fifth round). Three gate-bias attempts on a driven varactor deck did not cut the conversion without taking the gain below 320 MHz/V. With fixed capacitors in the varactors' place the tail-step reading is still +27.0 MHz at tt (schematic, stepped and held pair on commit 523b075), and the varactors' share is negative, so the offset sits in the cross-coupled pair and not in the varactors (Design failures, Varactor conversion against the rest of the oscillator, and Offset of the tail-step reading in the cross-coupled pair). A compensating varactor group whose level falls with the tail setting gave a zero at tt and slow on a scratch copy of the core, and none at fast (Design failures, Tail-step compensator prototype). It is not in the circuits.
    * - P5
      - A restart set the search's step back to 8, so the worst sequence that the limits allow took about 52 us against 40.
      - misses cold_start

@@ -1429,6 +1429,8 @@ Charge of a balance halved
 Loop bench start at slow and run cost
 -------------------------------------
 
+The entries below are schematic, from ``signoff sim signoff/nakar.toml loop`` runs on commits 523b075 to 7947599 and from copies of the loop bench's run folders of the sign-off run of commit 34fbd7c.
+
 Ten-cycle run without an operating point at slow
    The probe and ten-cycle decks started the oscillator with an .ic of 1.71 and 1.69 V on its bases. Their operating point puts the bases at 1.680 V at tt, 1.693 V at fast and 1.639 V at slow, so at slow both were held 51 and 71 mV above their bias. The ten-cycle deck's transient operating point then failed through dynamic gmin stepping, true gmin stepping, source stepping and the transient op, with NaN in the temperature of the bandgap's hbts (70 s on a copy of the slow folder of the sign-off run of commit 34fbd7c). On the same copy it converged with the two base entries left out, and with 1.6493 and 1.6293 V. The failure lies before the first time step, so the run's timing from ``loop_refbuf.sp`` played no part. Both decks now start 10 mV above and below the base bias of their own operating point. On commit 7f72322 the bench at slow met every loop row (schematic) with tr_gain_ratio 1.16, tr_correction_ratio 0.9746, settle_error_ps 21.6 ps and model_error_pct 5.326 %. Both decks still need dynamic gmin stepping for their transient operating point at slow.
 
@@ -1612,7 +1614,7 @@ The costs are estimated as follows, none of them simulated. The group's coupling
 Sign-off run of commit 837a8e0
 ------------------------------
 
-``.ci/run`` in a fresh clone of commit 837a8e0 (empty HOME, 8 cores) ended SIGNOFF OPEN. The spec check passed 26 of 36 items in 1,759 s of wall time, and the fault check passed 4 of 4 in 588 s. Every failure stood in ``signoff/pending``. The unit tests gave 416 passed and 0 failed. Against the run of commit 34fbd7c, bandwidth at tt is met again (4.825 MHz with the regenerated pump-current table), and the loop rows at slow are met with the oscillator started about the deck's own base bias. No row met in that run was lost.
+``.ci/run`` in a fresh clone of commit 837a8e0 (empty HOME, 8 cores) ended SIGNOFF OPEN. The spec check passed 26 of 36 items in 1,759 s of wall time, and the fault check passed 4 of 4 in 588 s. Every failure stood in ``signoff/pending``. The unit tests gave 416 passed and 0 failed. Against the run of commit 34fbd7c, bandwidth at tt is met again (4.825 MHz from the loop model with the regenerated pump-current table), and the loop rows at slow are met on the schematic with the oscillator started about the deck's own base bias. No row met in that run was lost.
 
 Run cost, sixth round
    The run summed 12,971 cpu_s (216 CPU-minutes) against the project's 150. The shares are below, with the architecture's in CPU-minutes.
