@@ -1312,7 +1312,7 @@ The nominal runs of the sign-off run of commit 837a8e0 read the same gains and l
 
 A further balance run is taken at a window end when the first two readings neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails (in the sign-off run of commit 837a8e0, slow sample 9 and fast sample 12), and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
 
-.. list-table:: Pump bench with 12 mismatch samples a corner, sign-off run in a fresh clone of commit 837a8e0 (schematic with the phase-domain oscillator)
+.. list-table:: Pump bench with 12 mismatch samples a corner (top band's pump code, fb without tspc_div8's load), sign-off run in a fresh clone of commit 837a8e0 (schematic with the phase-domain oscillator)
    :header-rows: 1
 
    * - Figure
@@ -1356,7 +1356,7 @@ A further balance run is taken at a window end when the first two readings neith
      - 57 and 565
      - 76 and 579
 
-The static error is positive when the feedback lags. signoff judges static_phase_error on the 36 samples, and the worst, sample 2 at slow (low window end), reads 22.85 ps against the specification's 25 ps, a thin margin. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. It is judged at the nominal run only. The samples print their own settle_drift_ps, and no sample of this run exceeded 0.62 ps, but over the eight read cycles the check sees only a start that is far from lock (see above).
+The static error is positive when the feedback lags. signoff judges static_phase_error on the 36 samples, and the worst, sample 2 at slow (low window end), reads 22.85 ps at the top band's pump code with no tspc_div8 load on fb. With that load and the lock band's pump code the static error at slow fails the specification's 25 ps, so the row is not met. The settling check is the project row pump_settled, which holds the change of the static error between the two halves of the read window (settle_drift_ps, the worse window end) at 3 ps or less, because the error and spur of a loop that has not settled do not hold. It is judged at the nominal run only. The samples print their own settle_drift_ps, and no sample of this run exceeded 0.62 ps, but over the eight read cycles the check sees only a start that is far from lock (see above).
 
 With the equaliser's inputs swapped (``tests/faults/cp_equaliser_swap.patch``) the fault check of the same sign-off run read a static error of -748.8 and +754.1 ps at the two window ends at tt, a settle drift of 40.37 ps and a reference spur of -37.38 dBc, so the project row ref_spur_tt, which holds ref_spur at tt alone, failed as it must. The fault is aimed at that row so that it costs one run (74 cpu_s).
 

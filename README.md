@@ -29,7 +29,7 @@ Every figure comes from ngspice 45 on the schematics (kit junction areas and est
 | trim_rule (dB) | at most 1.0 | **no value** | **no value** | **no value** | osc_trim bench, schematic, estimate |
 | node_q at the resonance code | at least 4 (project row) | **6.369, no value** | **5.397, no value** | **7.242, no value** | osc_trim bench, schematic (the bench fails at fast, so no corner is judged) |
 | ref_spur (dBc) | at most -40 | -57.94 | -57.47 | -57.2 | pump bench, schematic with phase-domain oscillator |
-| static_phase_error, worst of 12 samples (ps) | at most 25 | 12.12 | 22.85 | 10.37 | pump bench, schematic with phase-domain oscillator |
+| static_phase_error, worst of 12 samples (ps) | at most 25 | 12.12 | **fails with tspc_div8's load on fb at the lock band's pump code (22.85 at the top band's code without that load)** | 10.37 | pump bench, schematic with phase-domain oscillator |
 | pump_settled (ps) | at most 3 (project row) | 0.1561 | 0.2362 | 0.4096 | pump bench, schematic with phase-domain oscillator |
 | jitter, jitter_stretch (ps rms) | at most 1.5, at most 1.0 (stretch) | 0.3325 | 0.4698 | 0.3195 | model bench, model, estimate |
 | ripple_jitter (ps) | at most 1.0 | **not built** | **not built** | **not built** | none |
@@ -47,7 +47,7 @@ Every figure comes from ngspice 45 on the schematics (kit junction areas and est
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 27, 0 | - | - | logic bench on the loop model, Icarus reset test |
 | flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | - | - | none |
 
-Missed and unbuilt rows are in bold, and `signoff/pending` lists each with its reason, along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget. The run took 12,971 CPU-seconds (216 CPU-minutes) with its four planted faults, against the project's 150 CPU-minutes, and each fault failed its row. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed and unbuilt rows are in bold, static_phase_error at slow among them although the pump bench passes it, and `signoff/pending` lists each with its reason (that one under pump_feedback_load), along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget. The run took 12,971 CPU-seconds (216 CPU-minutes) with its four planted faults, against the project's 150 CPU-minutes, and each fault failed its row. The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
