@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases S1 to S5, each worked out analytically and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The calibrating loop of the third landing was reviewed in the same way (R1 to R12), and so was the plan revised after it (P1 to P5), in the second table. The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
+The architecture was reviewed before any circuit was drawn, from three sides: ordinary operation (O), limits, errors and mode changes (L), and budgets (B). Every finding was accepted and the plan was changed. A second reading of the plan added the cases S1 to S5, each worked out analytically and then, where a part existed, by the shortest simulation that could show it. The first loop as landed was then reviewed from its netlists, benches and run folders (F1 to F14), and the plan as revised after it was read once more (A1 to A5). The calibrating loop of the third landing was reviewed in the same way (R1 to R11), and so was the plan revised after it (P1 to P5), in the second table. The last column names the run or test that now covers each fix, or says plainly that the fix is not met or not built, in which case the item stands in ``signoff/pending``. The figures are from the runs named in the datasheet, on the schematics or the loop model as the datasheet says.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit was drawn, from three sides: or
      - Kit flip-flops reset in 0.24 ns at typical and 0.46 ns at slow, so the PFD overlap is 0.35 to 0.6 ns. With 6% pump mismatch the static phase error is 28 to 40 ps. A 200 ns pump run has not settled.
      - misses static_phase_error
      - A PFD of true single-phase latches, a cascoded pump of long units with an equaliser and a replica loop, and a pump bench that starts the loop near its settled phase and reads eight reference cycles after two.
-     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 367dfc0, with the bandgap's small side split against HBT mismatch and a finer charge tolerance in the lock run, every sample gave a value and the worst were 13.1, 23.0 and 11.2 ps at tt, slow and fast, so the pump bench passes the row at slow with a thin margin, which does not carry to the chip (R12). The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
+     - Pump bench with 12 mismatch samples at 0.4 and 0.8 V. In the sign-off run of commit 1b70294, before the detector change of commit 24e6ebe, the worst static error was 8.27 ps at tt, 14.79 ps at slow and 8.25 ps at fast. In the sign-off run of commit 367dfc0, with the bandgap's small side split against HBT mismatch and a finer charge tolerance in the lock run, every sample gave a value and the worst were 13.1, 23.0 and 11.2 ps at tt, slow and fast, so the pump bench passes the row at slow with a thin margin, which does not carry to the chip (R6). The overlap is 288 ps at slow and 286 ps at the ss_cold crossing on the work tree of 06:40 to 06:57 UTC (pfd_overlap_crossings in ``signoff/pending``).
    * - O4
      - Trapezoidal integration shifts an LC oscillator's frequency by (wh)^2/12. Runs at I1 and I2 with different steps do not cancel that error, which exceeds the one-LSB signal. A noiseless logic bench also passes a failing trim.
      - row unmeasurable
@@ -236,10 +236,10 @@ Calibrating loop
      - The model bench reads a stepped and a held pair at two codes either side of the AC resonance and at 0.35 and 0.85 V, and the model interpolates the step in code and vctrl.
      - Model unit tests on a known step table, a decision outside the table and garbled files. Project row calibration (model.cal_failures): not met, 3, 3 and 2 failed references at tt, slow and fast, because the step keeps one sign over the codes read (``signoff/pending``).
    * - R6
-     - The pump bench drives the feedback net without tspc_div8's load and at the top band's pump code, while the 16 GHz lock bands use codes 3 and 4. The static error at slow moves from -11.3 to -19.5 ps with both.
+     - The pump bench drives the feedback net without tspc_div8's load and at the top band's pump code, while the 16 GHz lock bands use codes 3 and 4. The nominal static error at slow moves from -11.3 to -19.5 ps with both (figure carried from the review of the calibrating loop, whose run and kind are not recorded here).
      - misses static_phase_error
      - Load the feedback net as the top level does, buffer tspc_div8, read the error at the lock bands' pump code.
-     - Not built. It is repaired with the drawn core, when the pump bench is rebuilt on the extracted oscillator.
+     - Not built, so static_phase_error is not met at slow although the pump bench passes it. It is repaired with the drawn core, when the pump bench is rebuilt on the extracted oscillator.
    * - R7
      - pump_settled is judged on the nominal runs only, and two slow samples drift by 3.02 and 3.33 ps against 3.
      - a validity check skipped
@@ -265,11 +265,6 @@ Calibrating loop
      - figures no run reproduces
      - Regenerate every table from one clean-clone sign-off run named by commit, and move the history to the failure log.
      - Not done. It is repaired when the datasheet is regenerated on the drawn core.
-   * - R12
-     - static_phase_error was given as met at slow under R6's bench condition.
-     - a met row that is unmet
-     - State it as failing at the chip's feedback load and pump code.
-     - Not met; README, datasheet and pending say so.
    * - P1
      - A 100 pF gate filter precharged by the tail's 0.1 us pulse settles too slowly, and the pulse after each tsel change then moves every gate by 3 to 6 mV between the comparator's two samples.
      - blocks calibration

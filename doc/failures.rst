@@ -1826,3 +1826,16 @@ Without the xcfix cut the carrier at I1 falls by 84.7, 78.4 and 94.3 MHz at tt, 
 The gate of the 4 um group (to bulk at 0 V, the larger of its two terminal differences) peaked at 1.230 V at I2 and 1.250 V at I3 at tt, and at 1.274 V at I2 and 1.298 V at I3 at fast and -40 C. Gate to channel stayed between 0.25 and 0.82 V in those reads and never fell below +0.04 V in any run. In the first 0.1 ns of every run, while the tank rings down from its start (up to 0.99 V on a side at fast), the gate reached 1.388 V at tt and 1.471 V at fast. That is under 1.5 V but only 29 mV from it, and it comes from the bench's start. The tuning groups see the same start (the middle group 1.336 V at fast).
 
 Not run or not checked: the noise of the level and of the replica at I3 (no .noise run) and the phase-noise estimate, the crossings (ss_cold and the others), mismatch of the replica and of the two varactors, temperatures other than each corner's own, the real trim sequence with its 1.6 us decisions and the filter's recovery when I3 is restored, the precharge of the level filter at start-up (its 200 us time constant is not covered by gate_pre), the group's conversion over the rest of the control window, the osc, osc_trim, loop and model benches, and the sign-off. The terminal voltages of the replica, decode and switch devices were not checked against their limits. The codes 9 and 13, 2 and 6, and 19, 23 and 31 were read at the resonance code's vctrl, where osc_trim would move vctrl with the code.
+
+Static error at the chip's feedback load
+----------------------------------------
+
+Static error with tspc_div8 on fb at the lock band's pump code
+   The pump bench drives fb without tspc_div8's load and reads the static error at the top band's pump code, and
+   it passes static_phase_error at every corner. Standalone schematic runs at slow with the kit's mismatch, on the
+   circuits of commit 24aa709, with fb driven by an sg13g2_buf_2 and loaded by tspc_div8 and the top level's fb
+   wire, at the 16 GHz lock band and its pump code, put the static error of some samples over the specification's
+   25 ps. Each of the two differences alone raises the error, and together they raise it most. Those runs were not
+   committed and were not rerun for this entry. Not fixed: tspc_div8 needs a buffer of its own so that it does not
+   load the detector's input, and the pump bench has to read the error at the lock bands' codes
+   (pump_feedback_load in ``signoff/pending``).
