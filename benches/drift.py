@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 from bench import ROOT, BenchError, Corner, bias_point, fail, print_cost  # noqa: E402
 from design import RECENTRE, WINDOW  # noqa: E402
-from osc import (BAND_SETTLE, END_READ, MID, TARGETS, band_settle, coarse_plan, estimate, frequencies,  # noqa: E402
+from osc import (END_READ, MID, TARGETS, band_settle, coarse_plan, estimate, frequencies,  # noqa: E402
                  print_settling, segment, simulate, timed)
 
 TEMPERATURES = {"cold": -40, "hot": 125}
@@ -20,6 +20,9 @@ TEMPERATURES = {"cold": -40, "hot": 125}
 POINTS = (RECENTRE[0], MID, RECENTRE[1])
 # a 0.15 V control step takes 0.3 ns at the bench's slew, then the varactor gates settle
 STEP_SETTLE = 0.7e-9
+# the tuning run holds the first band's codes from its start, and 3 ns in the tank reads within 1 MHz of its
+# frequency 1.5 ns later at every corner and either temperature end
+FIRST_SETTLE = 0.5e-9
 
 
 def at_temperature(corner, tag):
@@ -73,7 +76,7 @@ def tuning(corner, bands):
     previous = None
     for index, band in enumerate(visiting_order(bands)):
         points = POINTS if index % 2 == 0 else POINTS[::-1]
-        settle = BAND_SETTLE if previous is None else band_settle(previous, band)
+        settle = FIRST_SETTLE if previous is None else band_settle(previous, band)
         plan.append(segment("band", band, points[0], settle + END_READ, settle, after="band switch"))
         for vctrl in points[1:]:
             plan.append(segment("band", band, vctrl, STEP_SETTLE + END_READ, STEP_SETTLE, after="control step"))
