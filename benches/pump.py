@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import design  # noqa: E402
-from bench import (COST, ROOT, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost,  # noqa: E402
-                   regulator_nodeset, unsolved, write_params)
+from bench import (COST, ROOT, TRANSIENT_START, BenchError, Corner, bias_point, fail, measure, ngspice,  # noqa: E402
+                   print_cost, regulator_nodeset, unsolved, write_params)
 
 PERIOD = 1 / design.FREF
 TARGET = design.RATIO * design.FREF
@@ -76,6 +76,8 @@ LOCK_START = {
 }
 
 CASES = ROOT / "tests/cases/pump"
+# nodes that the lock deck starts by .ic, which a reused solution must not set
+LOCK_IC_NODES = ("vctrl", "xlf.mid", "xosc.theta")
 
 
 def band_bits(code):
@@ -239,20 +241,52 @@ def regulator_start(path, bias):
     return vbg, vdda
 
 
+def start_solution(log):
+    """Node voltages of a run's initial transient solution, less the nodes that the lock deck sets by .ic."""
+    start = log.find(TRANSIENT_START)
+    if start < 0:
+        return {}
+    solution = {}
+    for line in log[start:].splitlines()[1:]:
+        words = line.split()
+        if words and words[0].startswith("No. of Data Rows"):
+            break
+        if len(words) != 2 or "#" in words[0] or words[0] in ("Node", "----"):
+            continue
+        try:
+            solution[words[0]] = float(words[1])
+        except ValueError:
+            continue
+    return {node: value for node, value in solution.items() if node.lower() not in LOCK_IC_NODES}
+
+
 def pump_run(corner, params, tag):
     write_params(corner.rundir, "pump_params.spice", {**corner.bias, **params})
     guide = corner.rundir / "pump_guide.spice"
-    guide.write_text("\n")
-    try:
-        ngspice(corner.rundir, "pump_lock.sp", tag)
-    except BenchError as error:
-        if not unsolved(error):
-            raise
-        # the same run with the regulator led towards the bias deck's point, checked below like the first
-        guide.write_text(regulator_nodeset(corner.bias) + "\n")
-        ngspice(corner.rundir, "pump_lock.sp", f"{tag}_guided")
+    reused = getattr(corner, "start", {})
+    log = None
+
+    # the last run's solution starts the operating point, which saves its gmin stepping, and a run that fails
+    # from it is made again from the operating point alone
+    if reused:
+        guide.write_text("".join(f".nodeset v({node})={value:.8g}\n" for node, value in reused.items()))
+        try:
+            log = ngspice(corner.rundir, "pump_lock.sp", tag)
+        except BenchError:
+            log = None
+    if log is None:
+        guide.write_text("\n")
+        try:
+            log = ngspice(corner.rundir, "pump_lock.sp", f"{tag}_alone" if reused else tag)
+        except BenchError as error:
+            if not unsolved(error):
+                raise
+            # the same run with the regulator led towards the bias deck's point, checked below like the first
+            guide.write_text(regulator_nodeset(corner.bias) + "\n")
+            log = ngspice(corner.rundir, "pump_lock.sp", f"{tag}_guided")
     wave = corner.rundir / "pump_wave.txt"
     regulator_start(wave, corner.bias)
+    corner.start = start_solution(log)
     return wave
 
 
@@ -517,6 +551,16 @@ def self_test():
     must_fail("bandgap 12 mV off", lambda: regulator_start(CASES / "regulator_up.txt", {"bias_vbg": 1.2154}))
     must_fail("vdda high", lambda: regulator_start(CASES / "vdda_high.txt", bias))
     must_fail("no regulator columns", lambda: regulator_start(CASES / "no_vctrl.txt", bias))
+
+    log = ("Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n--------------------------\n\n"
+           "Node                                   Voltage\n----                                   -------\n"
+           "vdd                                    1.19994\nvctrl                                      0.8\n"
+           "xosc.theta                         -0.00823708\nxrdiv.xff1.net7                        1.15724\n"
+           "vclamp#branch                                0\n\n\nNo. of Data Rows : 973\nvdd 7\n")
+    solution = start_solution(log)
+    check("start nodes, less .ic nodes and branches", len(solution), 2, 0)
+    check("start voltage of a divider node", solution.get("xrdiv.xff1.net7", 0.0), 1.15724, 0)
+    check("no start from a log without a transient", len(start_solution("Note: op failed\n")), 0, 0)
 
     must_fail("missing file", lambda: read_columns(CASES / "absent.txt", ["v(vctrl)"]))
     must_fail("garbled row", lambda: read_columns(CASES / "garbled.txt", ["v(vctrl)"]))

@@ -68,8 +68,9 @@ xwire_vctrl vctrl 0 cparasitic c=20f
 xwire_fb fb 0 cparasitic c=10f
 
 * started at the lock voltage
-* the regulator's nodeset from the bias deck, whose LDO draws other mismatch, is in pump_guide.spice only when the
-* unguided operating point fails, because each way ends in NaN at some slow samples
+* pump_guide.spice holds the previous run's solution as a nodeset, or nothing, or the regulator's nodeset from the
+* bias deck, whose LDO draws other mismatch, only when the unguided operating point fails, because each way ends in
+* NaN at some slow samples
 .ic v(vctrl)={v0} v(xlf.mid)={v0} v(xosc.theta)={theta0}
 .include pump_guide.spice
 * ten times the default gmin, because at fast the operating point failed for some start phases without it
