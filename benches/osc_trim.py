@@ -2,15 +2,17 @@
 import argparse
 import math
 import os
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import bench  # noqa: E402
 import node_e  # noqa: E402
 import phase_noise as pn  # noqa: E402
-from bench import BenchError, Corner, bias_point, fail, measure, print_cost  # noqa: E402
+from bench import ROOT, BenchError, Corner, bias_point, fail, measure, ngspice, print_cost, write_params  # noqa: E402
 from design import FREF, RATIO, RECENTRE, WINDOW  # noqa: E402
 
 TARGET = RATIO * FREF
@@ -54,6 +56,9 @@ PAIR_WINDOW = 3e-9
 # one-code signal at every corner on the 20 ns pairs of commit 34fbd7c
 SHORT_SETTLE = 2.5e-9
 SHORT_WINDOW = 1.5e-9
+# both runs of a pair resume from one snapshot taken this long before the tail step, and their crossings in
+# that time still show that they start alike
+SPLIT_LEAD = 0.25e-9
 READ_CODES = (-2, -1, 0, 1, 2)
 DRIFT_SHARE = 0.1
 CONVERGENCE_SHARE = 0.1
@@ -66,7 +71,7 @@ SWEEP_SETTLE = 0.6e-9
 SWEEP_READ = 0.3e-9
 
 # bound on the nominal time points (length over step) of all transients of a corner: band search and calibration
-# about 65,000, the five pairs 88,000, the half-step pair 24,000 (tt only), the df/dI sweep 48,000 and the kicked
+# about 65,000, the five pairs 79,000, the half-step pair 20,500 (tt only), the df/dI sweep 48,000 and the kicked
 # runs 65,000 (97,000 at tt), so a run that goes astray fails here and not at signoff's time limit
 POINT_LIMIT = 340_000
 
@@ -271,6 +276,125 @@ def pair_plans(band, code, vctrl, settle, window):
     return plans
 
 
+COST_LOCK = threading.Lock()
+
+
+def plan_points(points, name):
+    with pn.PLANNED_LOCK:
+        if pn.POINT_LIMIT is not None and pn.PLANNED["points"] + points > pn.POINT_LIMIT:
+            raise BenchError(f"{name}: the transients would pass {pn.POINT_LIMIT} time points "
+                             f"({pn.PLANNED['points']} planned before this run of {points})")
+        pn.PLANNED["points"] += points
+
+
+def deck_parts():
+    """osc_trim.sp as a circuit without its control block, the control block, and the vectors it writes."""
+    text = (ROOT / "benches/osc_trim.sp").read_text()
+    control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$\n?", text)
+    vectors = re.search(r"(?im)^wrdata\s+trim_wave\.txt\s+(.+)$", text)
+    if not control or not vectors or len(re.findall(r"(?im)^run\s*$", control.group(0))) != 1:
+        raise BenchError("osc_trim.sp has no control block with one run line and its wrdata line")
+    return text[:control.start()] + text[control.end():], control.group(0), vectors.group(1).strip()
+
+
+def cost_of(log):
+    seconds = re.search(r"Transient analysis time = (\S+)", log)
+    steps = re.search(r"Transient timepoints = (\d+)", log)
+    if not seconds or not steps:
+        raise BenchError("a resumed run or its common part printed no transient time or time points")
+    return float(seconds.group(1)), int(steps.group(1))
+
+
+def wave_rows(path):
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    return lines[0], lines[1:]
+
+
+def split_runs(oscillator, bias, common, plans, step, split, name):
+    """Runs whose sources agree up to split. The common plan runs to split once and saves the simulator's state,
+    and each run of plans (folder name to plan) resumes from that state with its own sources; each waveform is
+    the common part followed by the run's own."""
+    circuit, control, vectors = deck_parts()
+    if not 0 < split < common.end or any(abs(plan.end - common.end) > 1e-18 for plan in plans.values()):
+        raise BenchError(f"{name}: the runs do not share a start before {split:g} s")
+    if not circuit.rstrip().lower().endswith("\n.end"):
+        raise BenchError("osc_trim.sp does not end with .end")
+    vdd, has_pre = oscillator.corner.vdd, oscillator.has_pre
+
+    # the common part, stopped at split and saved
+    start = oscillator.folder(f"{name}_start")
+    snapshot = start / "start.snap"
+    plan_points(int(split / step), name)
+    (start / "trim_sources.spice").write_text(common.sources(vdd, has_pre))
+    stopped = control.replace("\nrun\n", f"\nstop when time > {split:.12g}\nrun\nsnsave {snapshot.name}\n", 1)
+    stopped = stopped.replace("wrdata trim_wave.txt", "wrdata start_wave.txt")
+    deck = start / "osc_trim_start.sp"
+    deck.write_text(circuit.rstrip()[:-len(".end")] + stopped + ".end\n")
+    for attempt, tank_start in enumerate(pn.TANK_STARTS):
+        params = {**bias, "tstep": step, "tstop": common.end, "tank_start": tank_start}
+        write_params(start, "trim_params.spice", params)
+        snapshot.unlink(missing_ok=True)
+        try:
+            with pn.SLOTS:
+                log = ngspice(start, deck, f"{name}_start")
+            break
+        except BenchError as error:
+            if not any(text in str(error) for text in pn.OP_FAILURES) or attempt == len(pn.TANK_STARTS) - 1:
+                raise
+    header, shared = wave_rows(start / "start_wave.txt")
+    last = float(shared[-1].split()[0])
+    if "condition met" not in log or not snapshot.exists() or not split <= last < split + 10 * step:
+        raise BenchError(f"{name}: the common part did not stop at {split:g} s and save its state")
+    shared_cost = cost_of(log)
+
+    def resume(folder):
+        plan = plans[folder]
+        rundir = oscillator.folder(folder)
+        (rundir / "trim_sources.spice").write_text(plan.sources(vdd, has_pre))
+        write_params(rundir, "trim_params.spice", params)
+        (rundir / "osc_trim_circuit.sp").write_text(circuit)
+        script = rundir / "osc_trim_resume.sp"
+        # snload refuses to load beside a circuit, and ngspice takes a deck without one for a script only by the
+        # word script in its title
+        script.write_text("* script: a run resumed from its common part\n.control\n"
+                          f"snload osc_trim_circuit.sp {snapshot}\nresume\nrusage trantime tranpoints\n"
+                          f"set wr_singlescale\nset wr_vecnames\nwrdata resumed_wave.txt {vectors}\nquit\n.endc\n")
+        plan_points(int((plan.end - split) / step), folder)
+        with pn.SLOTS:
+            log = ngspice(rundir, script, folder)
+        # the snapshot carries the common part's counts, and the resumed run has no operating point for the
+        # log check to place the limiter's message against, so both are handled here
+        if bench.THERMAL_NAN in log:
+            raise BenchError(f"{folder}: the thermal limiter received NaN in the resumed transient")
+        cost_of(log)
+        with COST_LOCK:
+            bench.COST["seconds"] -= shared_cost[0]
+            bench.COST["steps"] -= shared_cost[1]
+        own_header, own = wave_rows(rundir / "resumed_wave.txt")
+        if own_header.split() != header.split() or float(own[0].split()[0]) <= last:
+            raise BenchError(f"{folder}: the resumed waveform does not follow the common part")
+        wave = rundir / "trim_wave.txt"
+        wave.write_text("\n".join([header] + shared + own) + "\n")
+        return wave
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {folder: pool.submit(resume, folder) for folder in plans}
+        return {folder: job.result() for folder, job in jobs.items()}
+
+
+def split_pair(oscillator, bias, plans, step, name):
+    """The stepped and the held run of a pair from one saved state shortly before the tail step."""
+    held, stepped = plans["held"][0], plans["stepped"][0]
+    vdd, has_pre = oscillator.corner.vdd, oscillator.has_pre
+    if stepped.sources(vdd, has_pre) == held.sources(vdd, has_pre):
+        raise BenchError(f"{name}: the stepped and held plans are alike")
+    split = plans["held"][1]["start"] - SPLIT_LEAD
+    waves = split_runs(oscillator, bias, held, {f"{name}_stepped": stepped, f"{name}_held": held}, step, split, name)
+    return {key: waves[f"{name}_{key}"] for key in ("stepped", "held")}
+
+
 def window_reading(waves, begin, stop, name):
     figures = measure("slope", waves["stepped"], waves["held"], "v(tankp)-v(tankn)",
                       "--from", begin, "--to", stop - 2 / TARGET)
@@ -286,11 +410,8 @@ def reading(oscillator, bias, band, code, vctrl, step, name, settle=None, window
     settle = PAIR_SETTLE if settle is None else settle
     window = PAIR_WINDOW if window is None else window
     plans = pair_plans(band, code, vctrl, settle, window)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {key: pool.submit(pn.transient, oscillator, bias, plan, step, f"{name}_{key}")
-                for key, (plan, _) in plans.items()}
-        waves = {key: job.result() for key, job in jobs.items()}
     segment = plans["held"][1]
+    waves = split_pair(oscillator, bias, plans, step, name)
     result = dict(code=code, band=band, vctrl=vctrl, step=step, settle=settle,
                   start=shared_start(waves, segment["start"]), waves=waves)
     result.update(window_reading(waves, segment["begin"], segment["stop"], name))
