@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 from bench import (COST, BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost,  # noqa: E402
                    pwl, write_params)
 from design import RATIO, RECENTRE, WINDOW  # noqa: E402
-from devices import difference, flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
+from devices import flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
 
 MID = (WINDOW[0] + WINDOW[1]) / 2
 CS_MID = 16
@@ -52,6 +52,11 @@ EDGE = 20e-12
 # default of 7 at fast and -40 c at a 1 ps bound (the default itself read 6.5 to 8 mhz below a 0.5 ps bound); the
 # divide count keeps the default, because its chain stalled once at a longer step
 SWEEP_OPTIONS = ".options trtol=25\n"
+# klu takes up to a fifth less time a point than the sparse solver and moves the tank by microvolts. Both
+# solvers fail the direct operating point of these decks and go on to gmin stepping, where klu can log a singular
+# matrix (at slow it does), so the direct try is skipped and the sparse solver runs wherever klu's operating point
+# logs one
+KLU = ".options klu noopiter\n"
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
 TARGETS = (15.6e9, 16.0e9, 16.4e9)
 # supply steps downwards keep every rail inside its range
@@ -234,30 +239,93 @@ def checked_devices(corner, chain):
     return dict(devices=devices, pairs=pairs, npn_ce=npn_ce, nets=nets)
 
 
-def simulate(corner, plan, stop, tag, nets, bias, chain=LOAD_CHAIN, step=STEP, options=SWEEP_OPTIONS):
+def klu_solves(corner, tag):
+    """Whether the deck as written finds its operating point with klu and no singular matrix in the log."""
+    (corner.rundir / "osc_control.spice").write_text(".control\nop\nquit\n.endc\n")
+    try:
+        ngspice(corner.rundir, "osc.sp", f"osc_{tag}_klu_op")
+    except BenchError as error:
+        if "singular matrix" not in str(error):
+            raise
+        return False
+    return True
+
+
+def simulate(corner, plan, stop, tag, checked, bias, chain=LOAD_CHAIN, step=STEP, options=SWEEP_OPTIONS,
+             klu=False):
+    """Runs the plan and writes the tank file. With checked devices, ngspice also reduces every checked terminal
+    pair to its peak from START on, and the tank file carries both rails."""
     (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
-    (corner.rundir / "osc_chain.spice").write_text(chain + options)
     write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop, "tstep": step})
+    if klu:
+        (corner.rundir / "osc_chain.spice").write_text(chain + options + KLU)
+        klu = klu_solves(corner, tag)
+        if not klu:
+            print(f"# {tag}: klu logs a singular matrix in the operating point, so the sparse solver runs")
+    (corner.rundir / "osc_chain.spice").write_text(chain + options + (KLU if klu else ""))
     wave = corner.rundir / f"osc_{tag}_tank.txt"
-    nets_wave = corner.rundir / f"osc_{tag}_nets.txt"
-    for old in (wave, nets_wave):
-        old.unlink(missing_ok=True)
-    signals = "v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)" + (" v(fb)" if chain == FULL_CHAIN else "")
-    net_signals = " ".join(f"v({n})" for n in nets)
-    kept = " ".join(dict.fromkeys((signals + " " + net_signals).split()))
-    # storing only the written vectors saves transient time and changes no value
+    wave.unlink(missing_ok=True)
+    signals = ("v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)" + (" v(vdd) v(vdda)" if checked else "")
+               + (" v(fb)" if chain == FULL_CHAIN else ""))
+    nets = " ".join(f"v({n})" for n in checked["nets"]) if checked else ""
+    kept = " ".join(dict.fromkeys((signals + " " + nets).split()))
+    # storing only the vectors used saves transient time and changes no value
     control = (f".control\nsave {kept}\nrun\nset wr_singlescale\nset wr_vecnames\n"
                f"rusage trantime tranpoints\nwrdata {wave.name} {signals}\n")
-    if nets:
-        control += f"wrdata {nets_wave.name} {net_signals}\n"
+    if checked:
+        control += peak_control(checked, START)
     (corner.rundir / "osc_control.spice").write_text(control + "quit\n.endc\n")
     spent = COST["seconds"]
-    ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
-    for path in (wave, nets_wave) if nets else (wave,):
-        if not path.exists():
-            raise BenchError(f"ngspice wrote no {path.name}")
+    try:
+        log = ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
+    except BenchError as error:
+        if not (klu and "singular matrix" in str(error)):
+            raise
+        print(f"# {tag}: klu logged a singular matrix in the transient, so it runs again with the sparse solver")
+        (corner.rundir / "osc_chain.spice").write_text(chain + options)
+        log = ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
+    if not wave.exists():
+        raise BenchError(f"ngspice wrote no {wave.name}")
     print_segment_cost(tag, plan, stop, wave, COST["seconds"] - spent)
-    return wave, nets_wave
+    return wave, (device_peaks(log, checked, f"osc_{tag}.log") if checked else None)
+
+
+def node_difference(a, b):
+    """An ngspice expression for v(a) - v(b), either node possibly ground."""
+    if a == "0":
+        return f"-v({b})"
+    return f"v({a})" if b == "0" else f"v({a})-v({b})"
+
+
+def peak_control(checked, start):
+    """Control lines that print the largest magnitude of every checked pair and the largest collector-emitter
+    voltage of every npn, over the samples from start on."""
+    lines = [f"let inside = time ge {start:.6g}", "let outside = 1 - inside"]
+    for k, (_, _, a, b, _) in enumerate(checked["pairs"]):
+        lines += [f"let peak_{k} = vecmax(abs({node_difference(a, b)}) * inside)", f"print peak_{k}"]
+    # before start each sample reads -1 kV, below any collector-emitter voltage
+    for k, (_, c, e) in enumerate(checked["npn_ce"]):
+        lines += [f"let vce_{k} = vecmax(({node_difference(c, e)}) * inside - 1e3 * outside)", f"print vce_{k}"]
+    return "\n".join(lines) + "\n"
+
+
+def device_peaks(log, checked, source):
+    """The peaks that peak_control printed, in the order of checked; a missing or unreadable one fails."""
+    printed = dict(re.findall(r"^((?:peak|vce)_\d+) = (\S+)\s*$", log, re.M))
+    peaks = {}
+    for kind, count in (("peak", len(checked["pairs"])), ("vce", len(checked["npn_ce"]))):
+        values = []
+        for k in range(count):
+            text = printed.get(f"{kind}_{k}")
+            try:
+                value = float(text)
+            except (TypeError, ValueError):
+                raise BenchError(f"{source} printed no number for {kind}_{k}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{source}: {kind}_{k} is {text}")
+            values.append(value)
+        peaks[kind] = values
+    return peaks
 
 
 def segment_cost(plan, stop, times, seconds):
@@ -387,17 +455,11 @@ def device_margins(runs):
     """Least margin to a device limit and the largest npn collector-emitter voltage over the runs."""
     worst = None
     vce = None
-    for checked, wave in runs:
-        signals = [(name, pair, difference(a, b) if a != "0" else difference(b, a), limit)
-                   for name, pair, a, b, limit in checked["pairs"]]
-        npn_signals = [difference(c, e) if e != "0" else f"v({c})" for _, c, e in checked["npn_ce"]]
-        figures = measure("extremes", wave, *[s for _, _, s, _ in signals], "--from", START)
-        for k, (name, pair, signal, limit) in enumerate(signals, 1):
-            peak = max(figures[f"max_{k}"], -figures[f"min_{k}"])
+    for checked, peaks in runs:
+        for (name, pair, _, _, limit), peak in zip(checked["pairs"], peaks["peak"], strict=True):
             if worst is None or limit - peak < worst[0]:
                 worst = (limit - peak, name, pair, peak, limit)
-        figures = measure("extremes", wave, *npn_signals, "--from", START)
-        peak = max(figures[f"max_{k}"] for k in range(1, len(npn_signals) + 1))
+        peak = max(peaks["vce"])
         vce = peak if vce is None else max(vce, peak)
     return worst, vce
 
@@ -418,7 +480,7 @@ def main():
 
         # bands where the loop can lock, from three bands at mid window
         plan, stop = coarse_plan()
-        wave, _ = simulate(corner, plan, stop, "coarse", [], bias)
+        wave, _ = simulate(corner, plan, stop, "coarse", None, bias, klu=True)
         frequencies(plan, wave)
         coarse = {s["band"]: s["freq"] for s in plan}
         stair_set = stair_bands(coarse)
@@ -427,7 +489,7 @@ def main():
 
         # band sweep, trim bank, pushing and tail settings
         plan, stop = sweep_plan(stair_set)
-        wave, sweep_nets = simulate(corner, plan, stop, "sweep", sweep_devices["nets"], bias)
+        wave, sweep_peaks = simulate(corner, plan, stop, "sweep", sweep_devices, bias, klu=True)
         frequencies(plan, wave)
         print_settling(plan)
 
@@ -492,7 +554,7 @@ def main():
         nominal = next(s for s in plan if s["kind"] == "cs" and s["cs"] == CS_MID)
         for kind, name in (("push_vdda", "vdda"), ("push_vdd", "vdd")):
             stepped_segment = next(s for s in plan if s["kind"] == kind)
-            change = supply(sweep_nets, name, stepped_segment) - supply(sweep_nets, name, nominal)
+            change = supply(wave, name, stepped_segment) - supply(wave, name, nominal)
             if abs(change) < abs(PUSH_STEP) / 2:
                 raise BenchError(f"the {name} step moved the rail by only {1e3 * change:.1f} mV")
             pushing = (stepped_segment["freq"] - nominal["freq"]) / change
@@ -514,8 +576,8 @@ def main():
               f"band {worst}, table in osc_bands.csv")
         print(f"kvco_spread = {spreads[worst]:.4g}")
         carrier, stop = carrier_plan(locks)
-        carrier_wave, carrier_nets = simulate(corner, carrier, stop, "carrier", carrier_devices["nets"], bias,
-                                              FULL_CHAIN, options="")
+        carrier_wave, carrier_peaks = simulate(corner, carrier, stop, "carrier", carrier_devices, bias,
+                                               FULL_CHAIN, options="", klu=True)
         frequencies(carrier, carrier_wave)
 
         counts = []
@@ -532,7 +594,7 @@ def main():
         print(f"trim_divide_ratio = {max(counts, key=lambda count: abs(count - RATIO))}")
 
         # every device over both runs
-        worst, vce = device_margins(((sweep_devices, sweep_nets), (carrier_devices, carrier_nets)))
+        worst, vce = device_margins(((sweep_devices, sweep_peaks), (carrier_devices, carrier_peaks)))
         print(f"# tightest device: {worst[1]} {worst[2]} reaches {worst[3]:.3f} V of {worst[4]} V")
         print(f"soa_margin_v = {worst[0]:.4g}")
         print(f"npn_vce_max_v = {vce:.4g}")

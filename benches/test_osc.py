@@ -211,6 +211,39 @@ def _():
     raises(osc.BenchError, osc.segment_cost, plan[::-1], 5e-9, times, 1.0)
 
 
+CHECKED = dict(pairs=[("xm1", "gb", "g", "b", 1.5), ("xq1", "be", "0", "e", 1.6)], npn_ce=[("xq1", "c", "0")])
+
+
+@case("device peaks are reduced inside ngspice from the start on")
+def _():
+    assert osc.node_difference("a", "b") == "v(a)-v(b)"
+    assert osc.node_difference("a", "0") == "v(a)" and osc.node_difference("0", "b") == "-v(b)"
+    lines = osc.peak_control(CHECKED, 2.5e-9).splitlines()
+    assert lines[0] == "let inside = time ge 2.5e-09", lines
+    assert "let peak_0 = vecmax(abs(v(g)-v(b)) * inside)" in lines and "print peak_0" in lines
+    assert "let peak_1 = vecmax(abs(-v(e)) * inside)" in lines
+    assert "let vce_0 = vecmax((v(c)) * inside - 1e3 * outside)" in lines and "print vce_0" in lines
+
+
+@case("device peaks read every printed value and fail on a missing one")
+def _():
+    log = "peak_0 = 1.3061234567e+00\npeak_1 = 8.5e-01\nvce_0 = 2.0951e+00\n"
+    peaks = osc.device_peaks(log, CHECKED, "osc_sweep.log")
+    assert peaks == dict(peak=[1.3061234567, 0.85], vce=[2.0951]), peaks
+    raises(BenchError, osc.device_peaks, log.replace("peak_1", "peak_7"), CHECKED, "osc_sweep.log")
+    raises(BenchError, osc.device_peaks, log.replace("8.5e-01", "nan"), CHECKED, "osc_sweep.log")
+    raises(BenchError, osc.device_peaks, log.replace("2.0951e+00", "garbled"), CHECKED, "osc_sweep.log")
+
+
+@case("device margins take the tightest pair and the largest npn voltage over both runs")
+def _():
+    worst, vce = osc.device_margins([(CHECKED, dict(peak=[1.3, 0.9], vce=[2.0])),
+                                     (CHECKED, dict(peak=[1.1, 1.45], vce=[2.1]))])
+    close(worst[0], 0.15, 1e-12)
+    assert worst[1:3] == ("xq1", "be") and vce == 2.1, (worst, vce)
+    raises(ValueError, osc.device_margins, [(CHECKED, dict(peak=[1.3], vce=[2.0]))])
+
+
 # the trim search replayed on a read table
 
 def rising_table(zero, codes=range(14, 19), per_code=2e6):
