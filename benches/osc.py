@@ -4,10 +4,11 @@ import bisect
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
-from bench import (COST, BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost,  # noqa: E402
+from bench import (BenchError, Corner, bias_point, fail, kit_cells, measure, ngspice, print_cost,  # noqa: E402
                    pwl, write_params)
 from design import RATIO, RECENTRE, WINDOW  # noqa: E402
 from devices import flatten, terminal_pairs, KIT_DEVICES, NPN_VCE_MAX  # noqa: E402
@@ -194,6 +195,16 @@ def carrier_plan(locks):
     return timed(plan)
 
 
+def early_locks(coarse):
+    """Bands for the targets from the coarse estimate, rounded to the nearest code, as lock_points gives them
+    without a crossing."""
+    return {t: (min(31, max(0, math.floor(estimate(coarse, t) + 0.5))), None) for t in TARGETS}
+
+
+def carrier_bands(locks):
+    return tuple(locks[t][0] for t in (TARGETS[0], TARGETS[-1]))
+
+
 def stepped(plan, level, slew=None):
     """Piecewise-linear source that holds level(segment) through each segment."""
     points = [(0.0, level(plan[0]))]
@@ -239,11 +250,24 @@ def checked_devices(corner, chain):
     return dict(devices=devices, pairs=pairs, npn_ce=npn_ce, nets=nets)
 
 
-def klu_solves(corner, tag):
+def deck(corner, tag):
+    """A copy of osc.sp in the run folder that includes the run's own sources, parameters, chain and control."""
+    text = (Path(__file__).resolve().parent / "osc.sp").read_text()
+    for part in ("sources", "params", "chain", "control"):
+        include = f".include osc_{part}.spice"
+        if text.count(include) != 1:
+            raise BenchError(f"osc.sp does not hold exactly one {include}")
+        text = text.replace(include, f".include osc_{tag}_{part}.spice")
+    path = corner.rundir / f"osc_{tag}.sp"
+    path.write_text(text)
+    return path
+
+
+def klu_solves(corner, tag, path):
     """Whether the deck as written finds its operating point with klu and no singular matrix in the log."""
-    (corner.rundir / "osc_control.spice").write_text(".control\nop\nquit\n.endc\n")
+    (corner.rundir / f"osc_{tag}_control.spice").write_text(".control\nop\nquit\n.endc\n")
     try:
-        ngspice(corner.rundir, "osc.sp", f"osc_{tag}_klu_op")
+        ngspice(corner.rundir, path, f"osc_{tag}_klu_op")
     except BenchError as error:
         if "singular matrix" not in str(error):
             raise
@@ -251,18 +275,36 @@ def klu_solves(corner, tag):
     return True
 
 
-def simulate(corner, plan, stop, tag, checked, bias, chain=LOAD_CHAIN, step=STEP, options=SWEEP_OPTIONS,
+def simulate(*args, **settings):
+    """Runs the plan, prints its notes and segment cost, and returns the tank file and the device peaks."""
+    run = run_plan(*args, **settings)
+    report(run)
+    return run["wave"], run["peaks"]
+
+
+def measured_run(*args, **settings):
+    """A run that prints nothing and measures its segments, so that runs can go side by side."""
+    run = run_plan(*args, **settings)
+    frequencies(run["plan"], run["wave"])
+    return run
+
+
+def run_plan(corner, plan, stop, tag, checked, bias, chain=LOAD_CHAIN, step=STEP, options=SWEEP_OPTIONS,
              klu=False):
-    """Runs the plan and writes the tank file. With checked devices, ngspice also reduces every checked terminal
-    pair to its peak from START on, and the tank file carries both rails."""
-    (corner.rundir / "osc_sources.spice").write_text(sources(plan, corner.vdd))
-    write_params(corner.rundir, "osc_params.spice", {**bias, "tstop": stop, "tstep": step})
+    """Runs the plan from its own files. With checked devices, ngspice also reduces every checked terminal pair
+    to its peak from START on, and the tank file carries both rails. The notes and the segment cost are
+    returned, not printed."""
+    path = deck(corner, tag)
+    notes = []
+    (corner.rundir / f"osc_{tag}_sources.spice").write_text(sources(plan, corner.vdd))
+    write_params(corner.rundir, f"osc_{tag}_params.spice", {**bias, "tstop": stop, "tstep": step})
+    chain_file = corner.rundir / f"osc_{tag}_chain.spice"
     if klu:
-        (corner.rundir / "osc_chain.spice").write_text(chain + options + KLU)
-        klu = klu_solves(corner, tag)
+        chain_file.write_text(chain + options + KLU)
+        klu = klu_solves(corner, tag, path)
         if not klu:
-            print(f"# {tag}: klu logs a singular matrix in the operating point, so the sparse solver runs")
-    (corner.rundir / "osc_chain.spice").write_text(chain + options + (KLU if klu else ""))
+            notes.append(f"# {tag}: klu logs a singular matrix in the operating point, so the sparse solver runs")
+    chain_file.write_text(chain + options + (KLU if klu else ""))
     wave = corner.rundir / f"osc_{tag}_tank.txt"
     wave.unlink(missing_ok=True)
     signals = ("v(tankp) v(tankn) v(vctrl) v(bufp) v(bufn)" + (" v(vdd) v(vdda)" if checked else "")
@@ -274,20 +316,27 @@ def simulate(corner, plan, stop, tag, checked, bias, chain=LOAD_CHAIN, step=STEP
                f"rusage trantime tranpoints\nwrdata {wave.name} {signals}\n")
     if checked:
         control += peak_control(checked, START)
-    (corner.rundir / "osc_control.spice").write_text(control + "quit\n.endc\n")
-    spent = COST["seconds"]
+    (corner.rundir / f"osc_{tag}_control.spice").write_text(control + "quit\n.endc\n")
     try:
-        log = ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
+        log = ngspice(corner.rundir, path, f"osc_{tag}")
     except BenchError as error:
         if not (klu and "singular matrix" in str(error)):
             raise
-        print(f"# {tag}: klu logged a singular matrix in the transient, so it runs again with the sparse solver")
-        (corner.rundir / "osc_chain.spice").write_text(chain + options)
-        log = ngspice(corner.rundir, "osc.sp", f"osc_{tag}")
+        notes.append(f"# {tag}: klu logged a singular matrix in the transient, so it runs again with the sparse "
+                     "solver")
+        chain_file.write_text(chain + options)
+        log = ngspice(corner.rundir, path, f"osc_{tag}")
     if not wave.exists():
         raise BenchError(f"ngspice wrote no {wave.name}")
-    print_segment_cost(tag, plan, stop, wave, COST["seconds"] - spent)
-    return wave, (device_peaks(log, checked, f"osc_{tag}.log") if checked else None)
+    seconds = re.search(r"Transient analysis time = (\S+)", log)
+    if not seconds:
+        raise BenchError(f"osc_{tag}.log holds no transient analysis time")
+    with open(wave) as source:
+        source.readline()
+        times = [float(row.split(None, 1)[0]) for row in source]
+    cost = segment_cost(plan, stop, times, float(seconds.group(1)))
+    peaks = device_peaks(log, checked, f"osc_{tag}.log") if checked else None
+    return dict(tag=tag, plan=plan, wave=wave, peaks=peaks, notes=notes, cost=cost)
 
 
 def node_difference(a, b):
@@ -349,12 +398,12 @@ def segment_cost(plan, stop, times, seconds):
     return table
 
 
-def print_segment_cost(tag, plan, stop, wave, seconds):
-    with open(wave) as source:
-        source.readline()
-        times = [float(row.split(None, 1)[0]) for row in source]
-    for (kind, part), (length, points, spent) in segment_cost(plan, stop, times, seconds).items():
-        print(f"# cost of {tag} {kind} {part}: {length * 1e9:.1f} ns, {points} points, {spent:.0f} s")
+def report(run):
+    """Prints a run's notes and its segment cost."""
+    for note in run["notes"]:
+        print(note)
+    for (kind, part), (length, points, spent) in run["cost"].items():
+        print(f"# cost of {run['tag']} {kind} {part}: {length * 1e9:.1f} ns, {points} points, {spent:.0f} s")
 
 
 def sliced(wave, plan, lead=0.0):
@@ -487,98 +536,116 @@ def main():
         print("# coarse: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in coarse.items())
               + f" at {MID:.2f} V, local gain read in bands {min(stair_set)} to {max(stair_set)}")
 
-        # band sweep, trim bank, pushing and tail settings
-        plan, stop = sweep_plan(stair_set)
-        wave, sweep_peaks = simulate(corner, plan, stop, "sweep", sweep_devices, bias, klu=True)
-        frequencies(plan, wave)
-        print_settling(plan)
+        # the carrier at the coarse estimate's bands goes beside the sweep, and serves if the sweep finds the
+        # same bands
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            guess = early_locks(coarse)
+            early_plan, early_stop = carrier_plan(guess)
+            early = pool.submit(measured_run, corner, early_plan, early_stop, "carrier_early", carrier_devices, bias,
+                                FULL_CHAIN, options="", klu=True)
 
-        bands = [s for s in plan if s["kind"] == "band"]
-        curve = {b: {s["vctrl"]: s["freq"] for s in bands if s["band"] == b} for b in range(32)}
-        low = {b: curve[b][WINDOW[0]] for b in range(32)}
-        high = {b: curve[b][WINDOW[1]] for b in range(32)}
-        kvco = {b: (high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)}
-        local = {b: local_gain(curve[b]) for b in sorted(stair_set)}
-        unread = [math.nan] * len(KVCO_POINTS)
-        with open(corner.rundir / "osc_bands.csv", "w") as table:
-            table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v,"
-                        + ",".join(f"kvco_{v:.2f}_hz_per_v" for v in KVCO_POINTS) + "\n")
+            # band sweep, trim bank, pushing and tail settings
+            plan, stop = sweep_plan(stair_set)
+            sweep = measured_run(corner, plan, stop, "sweep", sweep_devices, bias, klu=True)
+            report(sweep)
+            wave = sweep["wave"]
+            print_settling(plan)
+
+            bands = [s for s in plan if s["kind"] == "band"]
+            curve = {b: {s["vctrl"]: s["freq"] for s in bands if s["band"] == b} for b in range(32)}
+            low = {b: curve[b][WINDOW[0]] for b in range(32)}
+            high = {b: curve[b][WINDOW[1]] for b in range(32)}
+            kvco = {b: (high[b] - low[b]) / (WINDOW[1] - WINDOW[0]) for b in range(32)}
+            local = {b: local_gain(curve[b]) for b in sorted(stair_set)}
+            unread = [math.nan] * len(KVCO_POINTS)
+            with open(corner.rundir / "osc_bands.csv", "w") as table:
+                table.write("band,f_low_hz,f_high_hz,kvco_hz_per_v,"
+                            + ",".join(f"kvco_{v:.2f}_hz_per_v" for v in KVCO_POINTS) + "\n")
+                for band in range(32):
+                    table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e},"
+                                + ",".join(f"{k:.6e}" for k in local.get(band, unread)) + "\n")
             for band in range(32):
-                table.write(f"{band},{low[band]:.6e},{high[band]:.6e},{kvco[band]:.6e},"
-                            + ",".join(f"{k:.6e}" for k in local.get(band, unread)) + "\n")
-        for band in range(32):
-            if high[band] <= low[band] or (band in local and min(local[band]) <= 0):
-                raise BenchError(f"band {band}: frequency does not rise with vctrl "
-                                 f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
-            print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz, "
-                  f"{kvco[band] / 1e6:.0f} MHz/V over the window"
-                  + (", " + " / ".join(f"{k / 1e6:.0f}" for k in local[band]) + " MHz/V at "
-                     + " / ".join(f"{v:.2f}" for v in KVCO_POINTS) + " V" if band in local else ""))
+                if high[band] <= low[band] or (band in local and min(local[band]) <= 0):
+                    raise BenchError(f"band {band}: frequency does not rise with vctrl "
+                                     f"({low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz)")
+                print(f"# band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz, "
+                      f"{kvco[band] / 1e6:.0f} MHz/V over the window"
+                      + (", " + " / ".join(f"{k / 1e6:.0f}" for k in local[band]) + " MHz/V at "
+                         + " / ".join(f"{v:.2f}" for v in KVCO_POINTS) + " V" if band in local else ""))
 
-        # adjacent bands, a higher code sits lower
-        overlaps = []
-        steps = []
-        for band in range(31):
-            step = ((low[band] - low[band + 1]) + (high[band] - high[band + 1])) / 2
-            if step <= 0:
-                raise BenchError(f"bands {band} and {band + 1} are not in order")
-            steps.append(step)
-            overlaps.append(100 * (high[band + 1] - low[band]) / step)
-        print(f"fmin_ghz = {min(low.values()) / 1e9:.5g}")
-        print(f"fmax_ghz = {max(high.values()) / 1e9:.5g}")
-        print(f"overlap_pct = {min(overlaps):.4g}")
-        print(f"band_step_min_mhz = {min(steps) / 1e6:.4g}")
-        print(f"band_step_max_mhz = {max(steps) / 1e6:.4g}")
-        print(f"kvco_min_mhz_per_v = {min(kvco.values()) / 1e6:.4g}")
-        print(f"kvco_max_mhz_per_v = {max(kvco.values()) / 1e6:.4g}")
+            # adjacent bands, a higher code sits lower
+            overlaps = []
+            steps = []
+            for band in range(31):
+                step = ((low[band] - low[band + 1]) + (high[band] - high[band + 1])) / 2
+                if step <= 0:
+                    raise BenchError(f"bands {band} and {band + 1} are not in order")
+                steps.append(step)
+                overlaps.append(100 * (high[band + 1] - low[band]) / step)
+            print(f"fmin_ghz = {min(low.values()) / 1e9:.5g}")
+            print(f"fmax_ghz = {max(high.values()) / 1e9:.5g}")
+            print(f"overlap_pct = {min(overlaps):.4g}")
+            print(f"band_step_min_mhz = {min(steps) / 1e6:.4g}")
+            print(f"band_step_max_mhz = {max(steps) / 1e6:.4g}")
+            print(f"kvco_min_mhz_per_v = {min(kvco.values()) / 1e6:.4g}")
+            print(f"kvco_max_mhz_per_v = {max(kvco.values()) / 1e6:.4g}")
 
-        # trim bank and tail settings at band 16, mid window
-        cs = {s["cs"]: s["freq"] for s in plan if s["kind"] == "cs"}
-        print(f"dfdcs_mhz_per_lsb = {(cs[31] - cs[0]) / 31 / 1e6:.4g}")
-        tail = {s["name"]: s for s in plan if s["kind"] == "tail"}
-        print(f"tail_shift_i1_mhz = {(tail['I1']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
-        print(f"tail_shift_i2_mhz = {(tail['I2']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
-        for name in ("I1", "I2", "I3"):
-            print(f"tank_diff_amplitude_{name.lower()}_v = {tail[name]['amplitude']:.4g}")
-            print(f"buffer_side_amplitude_{name.lower()}_v = {tail[name]['buffer']:.4g}")
+            # trim bank and tail settings at band 16, mid window
+            cs = {s["cs"]: s["freq"] for s in plan if s["kind"] == "cs"}
+            print(f"dfdcs_mhz_per_lsb = {(cs[31] - cs[0]) / 31 / 1e6:.4g}")
+            tail = {s["name"]: s for s in plan if s["kind"] == "tail"}
+            print(f"tail_shift_i1_mhz = {(tail['I1']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
+            print(f"tail_shift_i2_mhz = {(tail['I2']['freq'] - tail['I3']['freq']) / 1e6:.4g}")
+            for name in ("I1", "I2", "I3"):
+                print(f"tank_diff_amplitude_{name.lower()}_v = {tail[name]['amplitude']:.4g}")
+                print(f"buffer_side_amplitude_{name.lower()}_v = {tail[name]['buffer']:.4g}")
 
-        # parasitic modes and squegging show as uneven periods or a moving envelope
-        print(f"period_spread_max_ps = {max(s['spread'] for s in plan) * 1e12:.4g}")
-        steady = [s for s in plan if s["kind"] in ("band", "cs")]
-        print(f"envelope_change_max_pct = {100 * max(s['amplitude_change'] for s in steady):.4g}")
-        # the tail settings change the bias, so their envelope is still moving after the settle time
-        for name in ("I1", "I2", "I3"):
-            print(f"envelope_change_{name.lower()}_pct = {100 * tail[name]['amplitude_change']:.4g}")
+            # parasitic modes and squegging show as uneven periods or a moving envelope
+            print(f"period_spread_max_ps = {max(s['spread'] for s in plan) * 1e12:.4g}")
+            steady = [s for s in plan if s["kind"] in ("band", "cs")]
+            print(f"envelope_change_max_pct = {100 * max(s['amplitude_change'] for s in steady):.4g}")
+            # the tail settings change the bias, so their envelope is still moving after the settle time
+            for name in ("I1", "I2", "I3"):
+                print(f"envelope_change_{name.lower()}_pct = {100 * tail[name]['amplitude_change']:.4g}")
 
-        # pushing, 5 ns after a step down of vdda and 2 ns after one of vdd, against the last trim bank segment
-        nominal = next(s for s in plan if s["kind"] == "cs" and s["cs"] == CS_MID)
-        for kind, name in (("push_vdda", "vdda"), ("push_vdd", "vdd")):
-            stepped_segment = next(s for s in plan if s["kind"] == kind)
-            change = supply(wave, name, stepped_segment) - supply(wave, name, nominal)
-            if abs(change) < abs(PUSH_STEP) / 2:
-                raise BenchError(f"the {name} step moved the rail by only {1e3 * change:.1f} mV")
-            pushing = (stepped_segment["freq"] - nominal["freq"]) / change
-            print(f"# {name} moved by {1e3 * change:.1f} mV")
-            print(f"pushing_{name}_mhz_per_v = {pushing / 1e6:.4g}")
+            # pushing, 5 ns after a step down of vdda and 2 ns after one of vdd, against the last trim bank segment
+            nominal = next(s for s in plan if s["kind"] == "cs" and s["cs"] == CS_MID)
+            for kind, name in (("push_vdda", "vdda"), ("push_vdd", "vdd")):
+                stepped_segment = next(s for s in plan if s["kind"] == kind)
+                change = supply(wave, name, stepped_segment) - supply(wave, name, nominal)
+                if abs(change) < abs(PUSH_STEP) / 2:
+                    raise BenchError(f"the {name} step moved the rail by only {1e3 * change:.1f} mV")
+                pushing = (stepped_segment["freq"] - nominal["freq"]) / change
+                print(f"# {name} moved by {1e3 * change:.1f} mV")
+                print(f"pushing_{name}_mhz_per_v = {pushing / 1e6:.4g}")
 
-        # divide count near the range ends
-        locks = lock_points({b: curve[b] for b in local})
-        for target, (band, vctrl) in locks.items():
-            print(f"# {target / 1e9:.1f} GHz: band {band} at vctrl {vctrl:.3f} V on its measured curve")
-        band16, _ = locks[16.0e9]
-        print(f"band_16ghz = {band16}")
-        print(f"kvco_16ghz_mhz_per_v = {kvco[band16] / 1e6:.4g}")
-        for vctrl, gain in zip(KVCO_POINTS, local[band16]):
-            print(f"kvco_16ghz_{round(100 * vctrl):03d}_mhz_per_v = {gain / 1e6:.4g}")
-        spreads = {b: max(local[b]) / min(local[b]) for b in local}
-        worst = max(spreads, key=spreads.get)
-        print(f"# largest local gain over least at {', '.join(f'{v:.2f}' for v in KVCO_POINTS)} V: "
-              f"band {worst}, table in osc_bands.csv")
-        print(f"kvco_spread = {spreads[worst]:.4g}")
-        carrier, stop = carrier_plan(locks)
-        carrier_wave, carrier_peaks = simulate(corner, carrier, stop, "carrier", carrier_devices, bias,
-                                               FULL_CHAIN, options="", klu=True)
-        frequencies(carrier, carrier_wave)
+            # divide count near the range ends
+            locks = lock_points({b: curve[b] for b in local})
+            for target, (band, vctrl) in locks.items():
+                print(f"# {target / 1e9:.1f} GHz: band {band} at vctrl {vctrl:.3f} V on its measured curve")
+            band16, _ = locks[16.0e9]
+            print(f"band_16ghz = {band16}")
+            print(f"kvco_16ghz_mhz_per_v = {kvco[band16] / 1e6:.4g}")
+            for vctrl, gain in zip(KVCO_POINTS, local[band16]):
+                print(f"kvco_16ghz_{round(100 * vctrl):03d}_mhz_per_v = {gain / 1e6:.4g}")
+            spreads = {b: max(local[b]) / min(local[b]) for b in local}
+            worst = max(spreads, key=spreads.get)
+            print(f"# largest local gain over least at {', '.join(f'{v:.2f}' for v in KVCO_POINTS)} V: "
+                  f"band {worst}, table in osc_bands.csv")
+            print(f"kvco_spread = {spreads[worst]:.4g}")
+            carrier_run = early.result()
+            if carrier_bands(guess) == carrier_bands(locks):
+                carrier = early_plan
+                print("# carrier: the run at the coarse estimate's bands "
+                      + " and ".join(map(str, carrier_bands(guess))) + " is used")
+            else:
+                print("# carrier: the coarse estimate's bands " + " and ".join(map(str, carrier_bands(guess)))
+                      + " are not the sweep's, so it runs again")
+                carrier, stop = carrier_plan(locks)
+                carrier_run = measured_run(corner, carrier, stop, "carrier", carrier_devices, bias, FULL_CHAIN,
+                                           options="", klu=True)
+            report(carrier_run)
+            carrier_wave = carrier_run["wave"]
 
         counts = []
         for entry in (s for s in carrier if s["kind"] == "ratio"):
@@ -594,7 +661,7 @@ def main():
         print(f"trim_divide_ratio = {max(counts, key=lambda count: abs(count - RATIO))}")
 
         # every device over both runs
-        worst, vce = device_margins(((sweep_devices, sweep_peaks), (carrier_devices, carrier_peaks)))
+        worst, vce = device_margins(((sweep_devices, sweep["peaks"]), (carrier_devices, carrier_run["peaks"])))
         print(f"# tightest device: {worst[1]} {worst[2]} reaches {worst[3]:.3f} V of {worst[4]} V")
         print(f"soa_margin_v = {worst[0]:.4g}")
         print(f"npn_vce_max_v = {vce:.4g}")

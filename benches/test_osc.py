@@ -186,6 +186,31 @@ def _():
     close(full_stop - stop, saved, 1e-15)
 
 
+@case("early carrier serves only at the sweep's bands")
+def _():
+    guess = osc.early_locks(COARSE)
+    for target, (band, _) in guess.items():
+        assert band == int(osc.estimate(COARSE, target) + 0.5), (target, band)
+    assert osc.early_locks({0: 19.08e9, 16: 17.04e9, 31: 15.7e9})[15.6e9][0] == 31
+    locks = {target: (band, 0.6) for target, (band, _) in guess.items()}
+    assert osc.carrier_bands(guess) == osc.carrier_bands(locks)
+    locks[16.0e9] = (locks[16.0e9][0] + 1, 0.6)
+    assert osc.carrier_bands(guess) == osc.carrier_bands(locks)
+    locks[16.4e9] = (locks[16.4e9][0] + 1, 0.6)
+    assert osc.carrier_bands(guess) != osc.carrier_bands(locks)
+    early, _ = osc.carrier_plan(guess)
+    assert {s["band"] for s in early} == set(osc.carrier_bands(guess))
+
+
+@case("each run gets its own deck and files")
+def _():
+    with tempfile.TemporaryDirectory() as folder:
+        corner = type("Corner", (), {"rundir": Path(folder)})()
+        text = osc.deck(corner, "carrier_early").read_text()
+        for part in ("sources", "params", "chain", "control"):
+            assert f".include osc_carrier_early_{part}.spice" in text and f".include osc_{part}.spice" not in text
+
+
 @case("lock points need both neighbours read")
 def _():
     curves = {b: {v: 17e9 - 0.1e9 * b + 0.8e9 * (v - 0.6) for v in osc.STAIR} for b in range(32)}
