@@ -267,6 +267,7 @@ def detector_timing(corner):
             "xlf vctrl 0 loop_filter",
             "vh hold 0 0.6\nrh hold vctrl 10",
             ".ic v(vctrl)=0.6 v(xlf.mid)=0.6",
+            saved(["v(vdd)", "v(refin)", "v(refb)", "v(fb)", "v(upb)", "v(dn)"]),
             # the second edge with a 5 ps ceiling reads within 0.1 ps of the third with 2 ps
             ".control", "set noaskquit", "option method=trap", "tran 2p 4.4n 0 5p", "rusage trantime tranpoints",
             "let h = v(vdd)[0]/2", "let lo = v(vdd)[0]*0.2", "let hi = v(vdd)[0]*0.8"]
@@ -320,6 +321,7 @@ def comparator_thresholds(corner):
                                               "vctrl": "vctrl", "vdda": "vdda", "out": "out", "vdd": "vdd",
                                               "vss": "0"}),
             "xload outb out vdd 0 sg13g2_inv_1",
+            saved(["v(vdd)", "v(vctrl)", "v(out)"]),
             ".control", "set noaskquit", "option method=trap", f"tran 20p {t1 + span:.4g} 0 50p",
             "rusage trantime tranpoints", "let h = v(vdd)[0]/2",
             f"meas tran t_low when v(out)=$&h rise=1 from={t0:.4g}",
@@ -432,11 +434,25 @@ def oscillator_deck(corner, title, segments, waves, keep=None, step=STEP):
             "* a loose truncation tolerance holds the step at its maximum, so that the trapezoidal frequency error",
             "* is the known one that the bench takes out",
             ".options method=trap maxord=2 reltol=1e-4 rshunt=1e9 trtol=1000",
+            saved(signal for signals in waves.values() for signal in signals),
             f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
             ".control", "run", "rusage trantime tranpoints", "set wr_singlescale", "set wr_vecnames"]
     deck += [f"wrdata {name} " + " ".join(signals) for name, signals in waves.items()]
     deck += ["quit", ".endc", ".end"]
     return "\n".join(deck) + "\n"
+
+
+def saved(signals):
+    """A .save line for the vectors that a deck writes or measures; the rest of the circuit is not stored."""
+    vectors = []
+    for signal in signals:
+        match = re.fullmatch(r"([vi])\((\S+)\)", signal)
+        if not match:
+            raise BenchError(f"{signal} is not a node voltage or a source current")
+        vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
+        if vector not in vectors:
+            vectors.append(vector)
+    return ".save " + " ".join(vectors)
 
 
 def stepped(segments, level):
@@ -879,12 +895,13 @@ def jitter_figures(corner, params, cold):
     # the decks of this bench run one after another; the module's semaphore is made at import, so it is
     # replaced rather than its worker count
     phase_noise.SLOTS = threading.BoundedSemaphore(1)
+    phase_noise.SAVE_WRITTEN_ONLY = True
     band, code, vctrl = int(cold["cold_band_500"]), int(cold["cold_trim_500"]), cold["cold_vctrl_500_v"]
     bias = bias_point(corner)
     # the control gain comes from the model's curve, which agreed with two held runs within 2 % at tt
     kvco = cold["cold_kvco_500_mhz_per_v"] * 1e6
     result = phase_noise.phase_noise(corner, bias, band, code, vctrl, offsets=JITTER_OFFSETS, name="jitter",
-                                     kvco_hz_per_v=kvco)
+                                     kvco_hz_per_v=kvco, held_in_kicked=True)
     sources = [name for name in result["sources"] if name != "total"]
     table = corner.rundir / "oscillator_phase_noise.txt"
     lines = [f"# band {band}, C_S code {code}, vctrl {vctrl:.4f} V: estimate from impulse sensitivity and .noise",

@@ -41,6 +41,11 @@ OFFSETS = (1e4, 1e5, 1e6, 1e7)
 KVCO_SPAN = 0.03
 # sets the kick spacing only; the kick phases are measured
 NOMINAL = 16e9
+# held runs for df/dI and the control gain, read over their last nanosecond
+HELD_LENGTH = 3.0e-9
+HELD_SETTLE = 2.0e-9
+# a bench may keep only the vectors that osc_trim.sp writes, which spares storing every node at each step
+SAVE_WRITTEN_ONLY = False
 
 
 def subcircuit(text, name):
@@ -221,7 +226,10 @@ def transient(oscillator, bias, plan, step, name):
                              f"({PLANNED['points']} planned before this run of {points})")
         PLANNED["points"] += points
     rundir = oscillator.folder(name)
-    (rundir / "trim_sources.spice").write_text(plan.sources(oscillator.corner.vdd, oscillator.has_pre))
+    sources = plan.sources(oscillator.corner.vdd, oscillator.has_pre)
+    if SAVE_WRITTEN_ONLY:
+        sources += written_vectors(ROOT / "benches/osc_trim.sp")
+    (rundir / "trim_sources.spice").write_text(sources)
     wave = rundir / "trim_wave.txt"
     for attempt, start in enumerate(TANK_STARTS):
         write_params(rundir, "trim_params.spice", {**bias, "tstep": step, "tstop": plan.end, "tank_start": start})
@@ -238,6 +246,22 @@ def transient(oscillator, bias, plan, step, name):
     if not wave.exists():
         raise BenchError(f"{name}: ngspice wrote no waveform")
     return wave
+
+
+def written_vectors(deck):
+    """A .save line for the vectors that the deck's wrdata lines write."""
+    vectors = []
+    for signals in re.findall(r"(?im)^\s*wrdata\s+\S+\s+(.*)$", deck.read_text()):
+        for signal in signals.split():
+            match = re.fullmatch(r"([vi])\((\S+)\)", signal)
+            if not match:
+                raise BenchError(f"{deck.name} writes {signal}, which is not a node voltage or a source current")
+            vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
+            if vector not in vectors:
+                vectors.append(vector)
+    if not vectors:
+        raise BenchError(f"{deck.name} writes no vectors")
+    return ".save " + " ".join(vectors) + "\n"
 
 
 def frequency(wave, begin, end):
@@ -632,14 +656,24 @@ def sensitivity_run(oscillator, bias, band, code, vctrl, period, name, step=ISF_
     results, drift = isf_from_crossings(edges, kicked["kicks"], kicked["spacing"], reference_end, final_begin)
     carrier = frequency(wave, segment["begin"], reference_end)
     points = bias_points(wave, segment["begin"], 1 / carrier, BIAS_POINTS)
-    return dict(results=results, drift=drift, carrier=carrier, points=points, wave=wave)
+    return dict(results=results, drift=drift, carrier=carrier, points=points, wave=wave,
+                first_kick=reference_end, step=step)
 
 
 def held_frequency(oscillator, bias, band, code, vctrl, name):
     plan = Plan()
-    segment = plan.hold(3.0e-9, 2.0e-9, band, code, "I3", vctrl)
+    segment = plan.hold(HELD_LENGTH, HELD_SETTLE, band, code, "I3", vctrl)
     wave = transient(oscillator, bias, plan, ISF_STEP, name)
     return frequency(wave, segment["begin"], segment["stop"]), average_current(wave, segment["begin"], segment["stop"])
+
+
+def held_from_kicked(run):
+    """The held reading at I3 from the start of a kicked run at the same codes, which is the held run itself
+    until the first kick: same sources, step and start."""
+    if run["first_kick"] <= HELD_LENGTH or run["step"] != ISF_STEP:
+        raise BenchError("the kicked run is kicked or stepped differently within the held run's length")
+    return (frequency(run["wave"], HELD_SETTLE, HELD_LENGTH),
+            average_current(run["wave"], HELD_SETTLE, HELD_LENGTH))
 
 
 def tail_gain(oscillator16, oscillator15, bias, band, code, vctrl, name):
@@ -664,21 +698,30 @@ def average_current(wave, begin, end):
     return total / (end - begin)
 
 
-def phase_noise(corner, bias, band, code, vctrl, offsets=OFFSETS, name="phase_noise", kvco_hz_per_v=None):
+def phase_noise(corner, bias, band, code, vctrl, offsets=OFFSETS, name="phase_noise", kvco_hz_per_v=None,
+                held_in_kicked=False):
     """Phase noise of the oscillator at I3 for one band, C_S code and control voltage at the corner, by source,
     in dBc/Hz at each offset. An estimate from impulse sensitivity and .noise, never a noise transient.
-    A caller that has measured the control gain at vctrl passes it in kvco_hz_per_v."""
+    A caller that has measured the control gain at vctrl passes it in kvco_hz_per_v. With held_in_kicked the
+    16-leg reading of df/dI comes from the kicked run's unkicked start instead of a run of its own."""
     oscillator = Oscillator(corner)
     fifteen = Oscillator(corner, i3_legs=15)
     with ThreadPoolExecutor(max_workers=4) as pool:
-        gain = pool.submit(tail_gain, oscillator, fifteen, bias, band, code, vctrl, f"{name}_dfdi")
+        if held_in_kicked:
+            legs15 = pool.submit(held_frequency, fifteen, bias, band, code, vctrl, f"{name}_dfdi_legs15")
+        else:
+            gain = pool.submit(tail_gain, oscillator, fifteen, bias, band, code, vctrl, f"{name}_dfdi")
         if kvco_hz_per_v is None:
             # the control gain from two held runs, because the varactor gate takes nanoseconds to follow a step
             below = pool.submit(held_frequency, oscillator, bias, band, code, vctrl - KVCO_SPAN, f"{name}_kvco_low")
             above = pool.submit(held_frequency, oscillator, bias, band, code, vctrl + KVCO_SPAN, f"{name}_kvco_high")
         low = pool.submit(low_frequency_noise, oscillator, bias, band, code, vctrl, f"{name}_low")
         run = pool.submit(sensitivity_run, oscillator, bias, band, code, vctrl, 1 / NOMINAL, f"{name}_isf").result()
-        dfdi, f16, i16 = gain.result()
+        if held_in_kicked:
+            (f16, i16), (f15, i15) = held_from_kicked(run), legs15.result()
+            dfdi = (f16 - f15) / (i16 - i15)
+        else:
+            dfdi, f16, i16 = gain.result()
         if kvco_hz_per_v is None:
             kvco = (above.result()[0] - below.result()[0]) / (2 * KVCO_SPAN)
         else:
