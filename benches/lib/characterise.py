@@ -43,7 +43,8 @@ PAIR_SETTLE = 15e-9
 # after a code or control change the difference at tt stayed within 0.1 MHz from 2.5 ns on, apart from the
 # slow drift that follows the tail step (about 0.05 MHz/ns), which no read of this length settles
 PAIR_CHANGE_SETTLE = 3e-9
-PAIR_READ = 1.0e-9
+# a half-nanosecond read of the difference lies within 0.07 MHz of a full one, about the spread between its halves
+PAIR_READ = 0.5e-9
 STEP_VCTRL = design.WINDOW
 STEP_SPREAD = 2
 # the two runs are one until the step, so their phase difference there stays flat far below a code's signal
@@ -446,7 +447,7 @@ def saved(signals):
     """A .save line for the vectors that a deck writes or measures; the rest of the circuit is not stored."""
     vectors = []
     for signal in signals:
-        match = re.fullmatch(r"([vi])\((\S+)\)", signal)
+        match = re.fullmatch(r"([vi])\(([^()\s]+)\)", signal)
         if not match:
             raise BenchError(f"{signal} is not a node voltage or a source current")
         vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"

@@ -253,7 +253,7 @@ def written_vectors(deck):
     vectors = []
     for signals in re.findall(r"(?im)^\s*wrdata\s+\S+\s+(.*)$", deck.read_text()):
         for signal in signals.split():
-            match = re.fullmatch(r"([vi])\((\S+)\)", signal)
+            match = re.fullmatch(r"([vi])\(([^()\s]+)\)", signal)
             if not match:
                 raise BenchError(f"{deck.name} writes {signal}, which is not a node voltage or a source current")
             vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"

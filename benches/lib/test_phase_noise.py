@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -290,5 +291,31 @@ pn.noise_runs = lambda *args, **kwargs: (_ for _ in ()).throw(BenchError("The op
 fails("a point that fails at every share stops the bench",
       lambda: pn.held_noise(None, {}, 19, 16, 0.6, points, 16e9, "held"), "operating point")
 pn.noise_runs = saved
+
+# vectors kept by a deck's wrdata lines, and the held reading from a kicked run's start
+check("osc_trim.sp keeps the vectors that it writes", pn.written_vectors(ROOT / "benches/osc_trim.sp") ==
+      ".save tankp tankn emit basep basen v.xvco.vtailsense#branch\n")
+with tempfile.TemporaryDirectory() as folder:
+    deck = Path(folder) / "deck.sp"
+    deck.write_text("title\n.control\nwrdata out.txt v(a) v(a)-v(b)\n.endc\n")
+    fails("an expression is not a vector to keep", lambda: pn.written_vectors(deck), "not a node voltage")
+    deck.write_text("title\n.end\n")
+    fails("a deck that writes nothing keeps nothing", lambda: pn.written_vectors(deck), "no vectors")
+
+    wave = Path(folder) / "trim_wave.txt"
+    step = pn.ISF_STEP / 4
+    rows = ["time v(tankp) v(tankn) i(v.xvco.vtailsense)"]
+    for k in range(round(3.5e-9 / step) + 1):
+        t = k * step
+        swing = 0.4 * math.sin(2 * math.pi * 16e9 * t)
+        rows.append(f"{t:.6e} {2.5 + swing:.9f} {2.5 - swing:.9f} {4e-3 + 1e-6 * (t > 2e-9):.9e}")
+    wave.write_text("\n".join(rows) + "\n")
+    frequency, current = pn.held_from_kicked(dict(wave=wave, first_kick=3.4e-9, step=pn.ISF_STEP))
+    close("held frequency from the kicked run's start", frequency, 16e9, 1e6)
+    close("held tail current from the kicked run's start", current, 4.001e-3, 1e-6)
+    fails("a kick inside the held window", lambda: pn.held_from_kicked(dict(wave=wave, first_kick=2.9e-9,
+                                                                           step=pn.ISF_STEP)), "kicked")
+    fails("another step than the held run's", lambda: pn.held_from_kicked(dict(wave=wave, first_kick=3.4e-9,
+                                                                               step=2 * pn.ISF_STEP)), "stepped")
 
 report()
