@@ -3,6 +3,7 @@ import re
 import statistics
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import design
 import node_e
@@ -553,9 +554,6 @@ def divider_delay(corner, wave, begin, end):
     div2 = last(either("div2p", "div2n"), 0, div3, 4 / carrier)
     div1 = last(either("div1p", "div1n"), 0, div2, 2 / carrier)
     tank = last(either("tankp", "tankn"), 0, div1, 1 / carrier)
-    print(f"# divider stages: {(div1 - tank) * 1e12:.1f}, {(div2 - div1) * 1e12:.1f}, {(div3 - div2) * 1e12:.1f}, "
-          f"{(clk2g - div3) * 1e12:.1f}, {(fb - clk2g) * 1e12:.1f} ps")
-
     # the converter's output edge and its input slope at the crossing, for its jitter
     low = measure("edges", wave, "v(clk2g)", "--count", 1, "--threshold", 0.2 * corner.vdd, "--from", begin)
     high = measure("edges", wave, "v(clk2g)", "--count", 1, "--threshold", 0.8 * corner.vdd,
@@ -568,7 +566,12 @@ def divider_delay(corner, wave, begin, end):
     climb = above["edge_1_s"] - below["edge_1_s"]
     if not (0 < rise < 0.5e-9 and 0 < climb < 0.25e-9):
         raise BenchError(f"clk2g rises in {rise * 1e12:.1f} ps and the divider's crossing takes {climb * 1e12:.1f} ps")
-    return {"divider_delay_s": fb - tank, "converter_rise_s": rise, "converter_input_slew": 2 * SLOPE_SPAN / climb}
+    return {"divider_delay_s": fb - tank, "converter_rise_s": rise, "converter_input_slew": 2 * SLOPE_SPAN / climb,
+            "stage_delays_s": [div1 - tank, div2 - div1, div3 - div2, clk2g - div3, fb - clk2g]}
+
+
+def print_stages(chain):
+    print("# divider stages: " + ", ".join(f"{delay * 1e12:.1f}" for delay in chain["stage_delays_s"]) + " ps")
 
 
 def tail_table(corner, band, icp):
@@ -649,23 +652,31 @@ def pair_slope(waves, segment):
     return figures
 
 
-def step_table(corner, bias, band, icp, vctrl):
-    """f(I2) - f(I1) two codes either side of node E's resonance code, at both ends of the control window, each
-    the slope of the phase difference of two runs from one shared start after the tail step has settled."""
-    resonance = node_e.node_e(corner, bias, band, vctrl, name="node_e")
+def step_codes(resonance, band, vctrl):
+    """Trim codes two either side of node E's resonance code, for the step table."""
     centre = resonance["code"]
     print(f"# node E resonates at twice the carrier at C_S code {centre} (band {band}, {vctrl:.3f} V, I3), "
           f"Q {resonance['q']:.3g}, {resonance['ohm']:.3g} ohm")
-    codes = sorted({min(max(centre + offset, 0), 31) for offset in (-STEP_SPREAD, STEP_SPREAD)})
-    waves = {}
-    for stepped in (True, False):
-        name = "pair_stepped" if stepped else "pair_held"
-        segments = pair_segments(band, icp, codes, stepped)
-        run(corner, name, oscillator_deck(corner, f"NAKAR oscillator in band {band}, tail "
-                                          f"{'stepped from I1 to I2' if stepped else 'held at I1'}, codes "
-                                          f"{', '.join(map(str, codes))}", segments,
-                                          {f"{name}_wave.txt": ["v(tankp)", "v(tankn)"]}, OSC_BLOCKS, PAIR_STEP))
-        waves[stepped] = corner.rundir / f"{name}_wave.txt"
+    return sorted({min(max(centre + offset, 0), 31) for offset in (-STEP_SPREAD, STEP_SPREAD)})
+
+
+def pair_run(corner, band, icp, codes, stepped):
+    """The stepped or the held run of a step pair; returns its segments and waveform file."""
+    name = "pair_stepped" if stepped else "pair_held"
+    segments = pair_segments(band, icp, codes, stepped)
+    run(corner, name, oscillator_deck(corner, f"NAKAR oscillator in band {band}, tail "
+                                      f"{'stepped from I1 to I2' if stepped else 'held at I1'}, codes "
+                                      f"{', '.join(map(str, codes))}", segments,
+                                      {f"{name}_wave.txt": ["v(tankp)", "v(tankn)"]}, OSC_BLOCKS, PAIR_STEP))
+    return segments, corner.rundir / f"{name}_wave.txt"
+
+
+def step_table(codes, pairs):
+    """f(I2) - f(I1) at the codes, at both ends of the control window, each the slope of the phase difference
+    of the pair's two runs from one shared start after the tail step has settled. pairs holds each run's
+    segments and waveform, stepped (True) and held (False)."""
+    waves = {stepped: wave for stepped, (_, wave) in pairs.items()}
+    segments = pairs[False][0]
 
     # before the step both runs are one, so any slope there is the reading's own error
     step_time = next(s for s in segments if s["name"] == "step")["start"]
@@ -694,10 +705,10 @@ def step_table(corner, bias, band, icp, vctrl):
 
 # noise
 
-def noise(corner, bias, icp_code, vctrl, timing, chain):
-    """Pump current noise with both switches on, and the edge jitter of the reference buffer and the converter:
+def noise_deck(corner, bias, icp_code, vctrl, timing, chain):
+    """Pump current noise with both switches on, and the edge noise of the reference buffer and the converter:
     noise referred to the input up to 0.35 over the output rise time (the converter's from the low edge of its
-    pass band), over the input slope at the crossing."""
+    pass band)."""
     netlist = corner.netlist
     buffer_band = 0.35 / timing["reference_rise_s"]
     converter_band = 0.35 / chain["converter_rise_s"]
@@ -735,7 +746,12 @@ def noise(corner, bias, icp_code, vctrl, timing, chain):
              "destroy all", f"noise v(convout) vconvp dec 20 $low {converter_band:.4g}", "setplot noise2",
              "let n = inoise_total", "echo converter_noise_v = $&n",
              "quit", ".endc", ".end"]
-    log = run(corner, "noise", "\n".join(deck) + "\n")
+    return "\n".join(deck) + "\n"
+
+
+def noise_figures(log, timing, chain):
+    """The pump noise at the model's offsets, and each edge's input noise over its input slope at the crossing
+    as jitter."""
     spectrum = rows(log, "noise")
     impedance = rows(log, "impedance")
     if len(spectrum) < 2 or [round(a[0]) for a in spectrum] != [round(b[0]) for b in impedance]:
@@ -804,29 +820,53 @@ def characterise(corner):
     if not temperature:
         raise BenchError("the corner's header holds no .temp")
     values = {"ratio": design.RATIO, "temperature_k": float(temperature.group(1)) + 273.15}
-    timing = detector_timing(corner)
-    values.update({k: timing[k] for k in ("pfd_delay_s", "pfd_overlap_s")})
-    pump = pump_currents(corner)
-    values.update({k: v for k, v in pump.items() if k != "hold_v"})
-    values["icp_code"] = icp
-    values.update(filter_values(corner))
 
-    hold = oscillator_bands(corner, icp)
-    band = lock_band(hold)
-    tail, curve, load = tail_table(corner, band, icp[band])
-    vctrl = lock_vctrl(curve)
-    values.update(band_table(hold, curve))
-    values["vctrl_load_f"] = load + vctrl_side_load(corner)
-    values.update(tail)
-    values.update(step_table(corner, bias, band, icp[band], vctrl))
-    chain = divider_chain(corner, band, vctrl, icp[band])
-    values["divider_delay_s"] = chain["divider_delay_s"]
-    values.update(comparator_thresholds(corner))
-    values["hold_v"] = pump["hold_v"]
-    values["window_low_v"], values["window_high_v"] = design.WINDOW
-    values.update(noise(corner, bias, icp[band], vctrl, timing, chain))
-    values["reference_source_dbc_per_hz"] = REFERENCE_SOURCE_DBC
-    values["ldo_start_s"] = regulator_start(corner)
+    # two runs at a time, each queued behind the longest one that it does not need, and each with its own files
+    pool = ThreadPoolExecutor(max_workers=2)
+    try:
+        bands = pool.submit(oscillator_bands, corner, icp)
+        timing = pool.submit(detector_timing, corner)
+        pump = pool.submit(pump_currents, corner)
+        filters = pool.submit(filter_values, corner)
+        comparator = pool.submit(comparator_thresholds, corner)
+        side_load = pool.submit(vctrl_side_load, corner)
+        start = pool.submit(regulator_start, corner)
+
+        timing = timing.result()
+        values.update({k: timing[k] for k in ("pfd_delay_s", "pfd_overlap_s")})
+        pump = pump.result()
+        values.update({k: v for k, v in pump.items() if k != "hold_v"})
+        values["icp_code"] = icp
+        values.update(filters.result())
+
+        hold = bands.result()
+        band = lock_band(hold)
+        tail, curve, load = pool.submit(tail_table, corner, band, icp[band]).result()
+        vctrl = lock_vctrl(curve)
+        values.update(band_table(hold, curve))
+        values["vctrl_load_f"] = load + side_load.result()
+        values.update(tail)
+
+        # the chain runs beside node E's run, and the pump noise behind the chain
+        resonance = pool.submit(node_e.node_e, corner, bias, band, vctrl, name="node_e")
+        chain = pool.submit(divider_chain, corner, band, vctrl, icp[band])
+        codes = step_codes(resonance.result(), band, vctrl)
+        pairs = {stepped: pool.submit(pair_run, corner, band, icp[band], codes, stepped)
+                 for stepped in (True, False)}
+        chain = chain.result()
+        noise = pool.submit(run, corner, "noise", noise_deck(corner, bias, icp[band], vctrl, timing, chain))
+
+        values.update(step_table(codes, {stepped: pair.result() for stepped, pair in pairs.items()}))
+        print_stages(chain)
+        values["divider_delay_s"] = chain["divider_delay_s"]
+        values.update(comparator.result())
+        values["hold_v"] = pump["hold_v"]
+        values["window_low_v"], values["window_high_v"] = design.WINDOW
+        values.update(noise_figures(noise.result(), timing, chain))
+        values["reference_source_dbc_per_hz"] = REFERENCE_SOURCE_DBC
+        values["ldo_start_s"] = start.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     path = corner.rundir / "model.params"
     write_parameters(path, corner, values, [
@@ -893,9 +933,9 @@ def jitter_figures(corner, params, cold):
         return
     import phase_noise
 
-    # the decks of this bench run one after another; the module's semaphore is made at import, so it is
-    # replaced rather than its worker count
-    phase_noise.SLOTS = threading.BoundedSemaphore(1)
+    # two decks of this bench at a time; the module's semaphore is made at import, so it is replaced rather
+    # than its worker count
+    phase_noise.SLOTS = threading.BoundedSemaphore(2)
     phase_noise.SAVE_WRITTEN_ONLY = True
     band, code, vctrl = int(cold["cold_band_500"]), int(cold["cold_trim_500"]), cold["cold_vctrl_500_v"]
     bias = bias_point(corner)
