@@ -33,8 +33,12 @@ trim-full: all
 plots:
 	python3 doc/plots.py $(MODEL_RUN) --osc $(OSC_RUN) --state "$(STATE)"
 
+# half the processors, because on these machines a 37 s ngspice run took 39 s with three others beside it and 52 s
+# with seven, and the longest benches then come near their 25-minute time-out
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -ge 4 ]; then echo $$((n / 2)); else echo $$n; fi)
+
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 # the unit tests run last, and their summed count closes the log
 test: signoff unit-tests

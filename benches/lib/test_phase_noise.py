@@ -158,14 +158,15 @@ fails("drift without a one-code signal", lambda: osc_trim.drift_share([dict(drif
 def fake_reading(figures):
     plans = {}
     calls = []
-    saved = pn.transient, osc_trim.measure
-    pn.transient = lambda oscillator, bias, plan, step, name: plans.setdefault(name, plan) and name
+    saved = osc_trim.split_pair, osc_trim.measure
+    osc_trim.split_pair = lambda oscillator, bias, pair, step, name: {
+        key: plans.setdefault(f"{name}_{key}", pair[key][0]) and f"{name}_{key}" for key in ("stepped", "held")}
     osc_trim.measure = lambda *args: calls.append(args) or (
         figures if args[0] == "slope" else {f"edge_{k + 1}_s": 1.2e-9 + k * 62.5e-12 for k in range(12)})
     try:
         return osc_trim.reading(None, {}, 19, 16, 0.55, osc_trim.TRIM_STEP, "fake"), plans, calls
     finally:
-        pn.transient, osc_trim.measure = saved
+        osc_trim.split_pair, osc_trim.measure = saved
 
 
 slope_figures = dict(slope_hz=-2e6, first_half_hz=-1.9e6, second_half_hz=-2.1e6, held_hz=16e9, crossings=47,
