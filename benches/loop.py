@@ -23,6 +23,8 @@ OSC_WINDOW = 1.0e-9
 OSC_RAMP = 0.5e-9
 OSC_SETTLE = 0.2e-9
 FIT_V = 0.03
+# the band that the typical corner locks in, where the band search starts
+FIRST_BAND = 18
 
 # settling run: lock, then a phase step of the feedback
 SETTLE_STEP_S = 100e-12
@@ -100,7 +102,7 @@ def oscillator(corner, code, vstart, vstop=None):
 def fit_oscillator(corner):
     """The band that locks nearest mid window, as re-centring leaves it, the lock voltage, and the gain and load there."""
     # a higher band code adds capacitance, so frequency falls with the code
-    low, seen = band_search(lambda code: oscillator(corner, code, MIDDLE), TARGET)
+    low, seen = band_search(lambda code: oscillator(corner, code, MIDDLE), TARGET, first=FIRST_BAND)
 
     # lock voltage of the bands on either side of the target, by a secant to the re-centring threshold
     guesses = {}

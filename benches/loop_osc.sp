@@ -81,12 +81,12 @@ ikick2 xdiv2.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 .control
 * only the written vectors are stored
-save v(tankp) v(tankn) v(vctrl) i(vctrl)
+save v(tankp) v(tankn) i(vctrl)
 run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata osc_wave.txt v(tankp) v(tankn) v(vctrl) i(vctrl)
+wrdata osc_wave.txt v(tankp) v(tankn) i(vctrl)
 quit
 .endc
 .end

@@ -85,12 +85,12 @@ ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 .control
 * only the written vectors are stored
-save v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g)
+save v(xtop.fb) v(xtop.vctrl) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g)
 run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata probe_wave.txt v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g)
+wrdata probe_wave.txt v(xtop.fb) v(xtop.vctrl) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g)
 quit
 .endc
 .end

@@ -71,12 +71,12 @@ xwire_fb fb 0 cparasitic c=10f
 
 .control
 * only the written vectors are stored
-save v(refb) v(fb) v(vctrl) v(upb) v(dn) v(vdd)
+save v(refb) v(fb) v(upb) v(dn) v(vdd)
 run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata settle_wave.txt v(refb) v(fb) v(vctrl) v(upb) v(dn) v(vdd)
+wrdata settle_wave.txt v(refb) v(fb) v(upb) v(dn) v(vdd)
 quit
 .endc
 .end

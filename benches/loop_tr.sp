@@ -86,12 +86,12 @@ ikick3 xtop.xdiv3.mp 0 pulse(0 100u 0 10p 10p 20p 1)
 
 .control
 * only the written vectors are stored
-save v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g) i(vvddh) i(vvdd)
+save v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) i(vvddh) i(vvdd)
 run
 rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata tr_wave.txt v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) v(xtop.div1p) v(xtop.div1n) v(xtop.div2p) v(xtop.div2n) v(xtop.div3p) v(xtop.div3n) v(xtop.clk2g) i(vvddh) i(vvdd)
+wrdata tr_wave.txt v(xtop.refb) v(xtop.fb) v(xtop.vctrl) v(xtop.xlf.mid) v(xtop.tankp) v(xtop.tankn) i(vvddh) i(vvdd)
 quit
 .endc
 .end

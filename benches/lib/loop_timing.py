@@ -123,13 +123,15 @@ def detector_timing(reference, feedback, up_on, up_off, down_on, down_off, perio
     return sum(delays) / len(delays), sum(overlaps) / len(overlaps)
 
 
-def band_search(frequency, target, lowest=0, highest=31):
+def band_search(frequency, target, lowest=0, highest=31, first=None):
     """The highest code whose frequency reaches target, for a frequency that falls as the code rises, with every
     reading taken.
 
-    After the first two readings each code is read where a line in 1/f^2 through the readings nearest the
-    target crosses it, since each code adds a near-equal capacitance. Every reading lies inside the open
-    bracket, so the search ends whatever the line predicts.
+    Without a first code the search reads the middle code and then the middle of the half that holds the
+    target. A first code is read with its neighbour towards the target, so a first code that is the answer
+    takes two readings. After the first two readings each code is read where a line in 1/f^2 through the
+    readings nearest the target crosses it, since each code adds a near-equal capacitance. Every reading lies
+    inside the open bracket, so the search ends whatever the line predicts.
     """
     seen = {}
 
@@ -138,9 +140,17 @@ def band_search(frequency, target, lowest=0, highest=31):
         if not math.isfinite(seen[code]) or seen[code] <= 0:
             raise TimingError(f"code {code} read {seen[code]!r} Hz")
 
-    first = (lowest + highest + 1) // 2
-    read(first)
-    read((first + highest + 1) // 2 if seen[first] >= target else (lowest + first) // 2)
+    if first is None:
+        first = (lowest + highest + 1) // 2
+        read(first)
+        read((first + highest + 1) // 2 if seen[first] >= target else (lowest + first) // 2)
+    else:
+        if not lowest <= first <= highest:
+            raise TimingError(f"first code {first} lies outside {lowest} to {highest}")
+        read(first)
+        neighbour = first + 1 if seen[first] >= target else first - 1
+        if lowest <= neighbour <= highest:
+            read(neighbour)
     while True:
         reached = [code for code in seen if seen[code] >= target]
         missed = [code for code in seen if seen[code] < target]

@@ -261,6 +261,28 @@ def _():
         assert found == exhaustive(frequency, target), (target, found)
 
 
+@case("band search from a first code takes two readings at that code and agrees with reading every band")
+def _():
+    frequency = tank(lambda code: 600e-15 + 10e-15 * code)
+    for first in (0, 18, 31):
+        for code in range(32):
+            target = frequency(code) * 0.999
+            reads = []
+            found, seen = band_search(lambda c: reads.append(c) or frequency(c), target, first=first)
+            assert found == code, (first, code, found)
+            assert len(set(reads)) == len(reads) and len(reads) <= 4, (first, code, reads)
+            if code == first:
+                assert len(reads) <= 2, (first, reads)
+            if code < 31:
+                assert code in seen and code + 1 in seen, (first, code, sorted(seen))
+    weights = (10e-15, 20e-15, 36e-15, 80e-15, 224e-15)
+    uneven = tank(lambda code: 500e-15 + sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+    for target in [uneven(code) * 1.0005 for code in range(32)] + [uneven(0) * 1.2, uneven(31) * 0.8]:
+        found, _ = band_search(uneven, target, first=18)
+        assert found == exhaustive(uneven, target), (target, found)
+    raises(TimingError, band_search, uneven, 16e9, 0, 31, 32)
+
+
 @case("band search fails on a garbled reading")
 def _():
     raises(TimingError, band_search, lambda code: math.nan, 16e9)
