@@ -3,6 +3,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
@@ -77,12 +78,22 @@ def oscillator(corner, code, vstart, vstop=None):
     charge that vctrl took while the oscillation started."""
     tramp = OSC_START + OSC_WINDOW
     tstop = tramp if vstop is None else tramp + OSC_RAMP + OSC_SETTLE + OSC_WINDOW
-    write_params(corner.rundir, "osc_params.spice", {
+    tag = f"osc_b{code}_v{vstart:.3f}" + ("" if vstop is None else f"_{vstop:.3f}")
+
+    # each run gets its own parameter and waveform files, so that two runs can share the folder at once
+    text = (ROOT / "benches/loop_osc.sp").read_text()
+    for old, new in ((".include osc_params.spice", f".include {tag}_params.spice"),
+                     ("wrdata osc_wave.txt", f"wrdata {tag}_wave.txt")):
+        if text.count(old) != 1:
+            raise BenchError(f"loop_osc.sp does not hold exactly one {old!r}")
+        text = text.replace(old, new)
+    deck = corner.rundir / f"{tag}.sp"
+    deck.write_text(text)
+    write_params(corner.rundir, f"{tag}_params.spice", {
         **band_bits(code), **corner.bias, "cs_mid": 1, "vstart": vstart,
         "vstop": vstart if vstop is None else vstop, "tramp": tramp, "ramp": OSC_RAMP, "tstop": tstop})
-    tag = f"osc_b{code}_v{vstart:.3f}" + ("" if vstop is None else f"_{vstop:.3f}")
-    ngspice(corner.rundir, "loop_osc.sp", tag)
-    wave = corner.rundir / "osc_wave.txt"
+    ngspice(corner.rundir, str(deck), tag)
+    wave = corner.rundir / f"{tag}_wave.txt"
     first = measure("freq", wave, "v(tankp)-v(tankn)", "--from", OSC_START, "--to", tramp)["freq_hz"]
     if vstop is None:
         return first
@@ -99,19 +110,30 @@ def oscillator(corner, code, vstart, vstop=None):
     return first, second, charge / (vstop - vstart), start
 
 
-def fit_oscillator(corner):
-    """The band that locks nearest mid window, as re-centring leaves it, the lock voltage, and the gain and load there."""
+def fit_oscillator(corner, pool):
+    """The band that locks nearest mid window, as re-centring leaves it, the lock voltage, and the gain and load there.
+
+    Every run goes through pool, which bounds the ngspice runs at once.
+    """
+    def run(*args):
+        return pool.submit(oscillator, corner, *args).result()
+
     # a higher band code adds capacitance, so frequency falls with the code
-    low, seen = band_search(lambda code: oscillator(corner, code, MIDDLE), TARGET, first=FIRST_BAND)
+    low, seen = band_search(lambda code: run(code, MIDDLE), TARGET, first=FIRST_BAND)
 
     # lock voltage of the bands on either side of the target, by a secant to the re-centring threshold
-    guesses = {}
-    for band, edge in ((low, design.RECENTRE[0]), (low + 1, design.RECENTRE[1])):
-        if band > 31:
-            continue
+    sides = [(band, edge) for band, edge in ((low, design.RECENTRE[0]), (low + 1, design.RECENTRE[1])) if band <= 31]
+    jobs = {}
+    for band, edge in sides:
         if band not in seen:
-            seen[band] = oscillator(corner, band, MIDDLE)
-        slope = (seen[band] - oscillator(corner, band, edge)) / (MIDDLE - edge)
+            jobs[band, MIDDLE] = pool.submit(oscillator, corner, band, MIDDLE)
+        jobs[band, edge] = pool.submit(oscillator, corner, band, edge)
+    readings = {key: job.result() for key, job in jobs.items()}
+    guesses = {}
+    for band, edge in sides:
+        if band not in seen:
+            seen[band] = readings[band, MIDDLE]
+        slope = (seen[band] - readings[band, edge]) / (MIDDLE - edge)
         if slope <= 0:
             raise BenchError(f"oscillator gain is not positive in band {band}: {slope / 1e6:.1f} MHz/V")
         guesses[band] = (MIDDLE + (TARGET - seen[band]) / slope, slope)
@@ -122,7 +144,7 @@ def fit_oscillator(corner):
 
     # the gain and load by a symmetric difference around the lock voltage, once more if the lock lies outside it
     for _ in range(2):
-        below, above, load, start = oscillator(corner, band, guess - FIT_V, guess + FIT_V)
+        below, above, load, start = run(band, guess - FIT_V, guess + FIT_V)
         kvco = (above - below) / (2 * FIT_V)
         if kvco <= 0:
             raise BenchError(f"oscillator gain is not positive around {guess:.3f} V in band {band}")
@@ -484,10 +506,21 @@ def single_run(corner, fit, probed, refbuf):
     print(f"single_ms_per_step = {1e3 * seconds / steps:.4g}")
 
 
+def settle_and_compare(corner, fit, probed):
+    """The settling run, and the model's error against it where the model is built."""
+    settle = settling_run(corner, fit, probed)
+    return settle, model_comparison(corner, fit, probed, settle) if MODEL.exists() else None
+
+
 def loop_part(corner, single):
     corner.write_cells(["benches/lib/osc_divider_pd.spice"])
     corner.bias = bias_point(corner)
-    fit = fit_oscillator(corner)
+
+    # at most two ngspice runs at once, in every pool below
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        refbuf_job = None if single else pool.submit(reference_delay, corner)
+        fit = fit_oscillator(corner, pool)
+        refbuf = None if single else refbuf_job.result()
     fit["icp_code"] = design.ICP_TABLE[fit["band"]]
     print(f"# band {fit['band']}, vctrl {fit['v0']:.4f} V for {TARGET / 1e9:g} GHz, "
           f"Kvco {fit['kvco'] / 1e6:.1f} MHz/V, pump code {fit['icp_code']}")
@@ -497,24 +530,32 @@ def loop_part(corner, single):
         single_run(corner, fit, probed, settle["refbuf"])
         return
 
-    # the ten-cycle run comes before the settling run, because a loop whose oscillator does not follow vctrl
-    # makes the settling run and the model comparison meaningless
-    refbuf = reference_delay(corner)
-    tr = transistor_run(corner, fit, probed, refbuf)
-    print(f"tr_gain_ratio = {tr['gain']:.4g}")
-    print(f"tr_divide_ratio = {tr['ratio']:.0f}")
-    print(f"power_mw = {tr['power']['power_mw']:.4g}")
-    print(f"power_vddh_mw = {tr['power']['power_vddh_mw']:.4g}")
-    print(f"power_vdd_mw = {tr['power']['power_vdd_mw']:.4g}")
-    # the bench ends without an error here, because signoff counts a failed run as an error and not as a missed
-    # row, and the rows of the settling run and the model comparison stay unmeasured, which fails them
-    if not BROKEN_GAIN[0] < tr["gain"] < BROKEN_GAIN[1]:
-        print(f"# the gain ratio of {tr['gain']:.3g} shows an oscillator that does not follow vctrl, so the settling "
-              f"run and the model comparison were not run")
-        print_cost()
-        return
+    # the settling run and the model comparison need nothing from the ten-cycle run, so they go beside it,
+    # and the ten-cycle run is submitted first as the longest
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tr_job = pool.submit(transistor_run, corner, fit, probed, refbuf)
+        settle_job = pool.submit(settle_and_compare, corner, fit, probed)
+        tr = tr_job.result()
+        print(f"tr_gain_ratio = {tr['gain']:.4g}")
+        print(f"tr_divide_ratio = {tr['ratio']:.0f}")
+        print(f"power_mw = {tr['power']['power_mw']:.4g}")
+        print(f"power_vddh_mw = {tr['power']['power_vddh_mw']:.4g}")
+        print(f"power_vdd_mw = {tr['power']['power_vdd_mw']:.4g}")
 
-    settle = settling_run(corner, fit, probed)
+        # the bench ends without an error here, because signoff counts a failed run as an error and not as a
+        # missed row, and the rows of the settling run and the model comparison stay unmeasured, which fails them.
+        # with an oscillator that does not follow vctrl neither of those is used, so a failure of theirs is dropped
+        if not BROKEN_GAIN[0] < tr["gain"] < BROKEN_GAIN[1]:
+            try:
+                settle_job.result()
+            except (BenchError, TimingError):
+                pass
+            print(f"# the gain ratio of {tr['gain']:.3g} shows an oscillator that does not follow vctrl, so the "
+                  f"settling run and the model comparison were discarded")
+            print_cost()
+            return
+        settle, model_error = settle_job.result()
+
     print(f"settle_error_ps = {settle['phase_error_last_max_ps']:.4g}")
     print(f"settle_lock_error_ps = {settle['lock_s'] * 1e12:.4g}")
     print(f"settle_first_error_ps = {settle['response'][0] * 1e12:.4g}")
@@ -522,8 +563,8 @@ def loop_part(corner, single):
     print(f"settle_pfd_overlap_ps = {settle['pfd_overlap'] * 1e12:.4g}")
     print(f"refbuf_delay_ps = {settle['refbuf'] * 1e12:.4g}")
     print(f"# the ten-cycle run was timed with a buffer delay of {refbuf * 1e12:.2f} ps from its own deck")
-    if MODEL.exists():
-        print(f"model_error_pct = {100 * model_comparison(corner, fit, probed, settle):.4g}")
+    if model_error is not None:
+        print(f"model_error_pct = {100 * model_error:.4g}")
 
     # the settled error of the same detector and pump is the lock point that the correction counts from
     correction = transistor_correction(corner, fit, tr, settle)

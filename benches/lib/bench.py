@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,6 +24,8 @@ class BenchError(Exception):
 
 # transient seconds and time points of every run, for each bench's own cost lines
 COST = {"seconds": 0.0, "steps": 0}
+# benches that run decks from several threads add to COST under this lock
+COST_LOCK = threading.Lock()
 
 
 def fail(message):
@@ -223,8 +226,9 @@ def ngspice(rundir, deck, tag):
     seconds = re.search(r"Transient analysis time = (\S+)", content)
     steps = re.search(r"Transient timepoints = (\d+)", content)
     if seconds and steps:
-        COST["seconds"] += float(seconds.group(1))
-        COST["steps"] += int(steps.group(1))
+        with COST_LOCK:
+            COST["seconds"] += float(seconds.group(1))
+            COST["steps"] += int(steps.group(1))
     return content
 
 
