@@ -589,7 +589,7 @@ Oscillator bench
 
 The osc bench (``benches/osc.py``, deck ``benches/osc.sp``) runs the oscillator on the regulator with vco_buf, the first two cml_div2 stages and out_buf into 50 fF a side, at a maximum step of 1.25 ps, 50 steps a carrier cycle. One transient visits every band at both ends of the control window, in Gray-code order with the control voltage stepping up and down on alternate bands, then C_S codes 0, 31 and 16 in band 16, a 50 mV step down of vdda and of vdd, and the three tail settings with pre high. In the bands within three of the coarse estimates for 15.6 and 16.4 GHz it also reads vctrl 30 mV either side of 0.45, 0.6 and 0.75 V, which gives the local gain there by symmetric difference. The bench waits 1.2 ns after a band bit turns on, 1.5, 2.0, 2.5, 4.0 and 8.0 ns after bits 0 to 4 turn off, 1.4 ns after a step across the window and 0.3 ns after each step of 60 to 90 mV on the way across it. vctrl slews at 0.5 V/ns at most. A second transient carries the whole divider chain (three cml_div2, cml2cmos and tspc_div4, loaded by tspc_div8 and a kit flip-flop) and counts oscillator cycles per feedback cycle at I1 and I2 in the bands for 15.6 and 16.4 GHz. vctrl is set there to the re-centring threshold on the side of each target (0.45 V for 15.6 GHz and 0.75 V for 16.4 GHz), because the trim discards readings outside the thresholds. The device-limit check reads every pair of terminals of every device of the oscillator, vco_buf, the three cml_div2 stages and out_buf over both transients.
 
-A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the step bound, so the step mostly sits at the bound. At the earlier 1.0 ps bound this read 1.5 to 4.5 MHz lower than the default tolerance in standalone runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read.
+A first run of 9.25 ns reads bands 0, 16 and 31 at 0.6 V and estimates the bands for 15.6 and 16.4 GHz from the tank capacitance (1/f^2) between them. Bands outside three of those estimates are read at the window ends only, and their local-gain columns in ``osc_bands.csv`` hold nan, and the bench fails when a lock band has a neighbour without the eight-point read. The sweep and the first run use a truncation tolerance of 25 under the step bound, so the step mostly sits at the bound. At the earlier 1.0 ps bound this read 1.5 to 4.5 MHz lower than the default tolerance in standalone runs at fast and -40 C (work tree of 2026-12-22 afternoon, schematic). The sweep and the divide count keep ngspice's default reltol. Each run prints its cost by kind of segment and, for every segment with a settle of 0.5 ns or more, the frequency change over the last 0.25 ns before its read. ngspice reduces every checked terminal pair to its peak from 2.5 ns on, so no node waveform is written. The runs use the KLU solver, except where its operating point logs a singular matrix (at slow), where they use the sparse solver, and a transient that logs one with KLU is made again with the sparse solver. The divide count starts beside the sweep at the bands that the first run estimates for 15.6 and 16.4 GHz, and is made again after the sweep when the sweep's lock bands differ.
 
 Pushing is read 5 ns after the vdda step and 2 ns after the vdd step, against the C_S code 16 segment before them, and divided by the measured change of the rail (the regulator takes up 2.7 to 7.6 mV of the 50 mV vdda step at the three corners of the sign-off run). The logic levels of the codes follow the vdd step. The gate, tail and switch-drain biases are filtered, so these figures stand for ripple near 10 MHz and not for slow supply changes.
 
@@ -716,7 +716,7 @@ Tail trim and phase-noise estimate
 
 The oscillator runs on the regulator with vco_buf, two cml_div2 stages, out_buf into 50 fF a side and the loop filter on vctrl. Codes and tail settings are driven through 1 kohm. pre and gate_pre are held low, as the sequencer leaves them after the bias wait, and iptat is fed by the bandgap as in the top level. The bench also runs the AC run of node E (see Emitter node).
 
-A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The pair of the table's middle code (the resonance code away from the ends of the bank) is read 15 ns after the step over 3 ns. The pairs of the other four codes end 4 ns after the step and are read from 2.5 to 4 ns after it. Each of these readings, with its halves and the held run's frequency, is then moved by the change that the middle code's pair shows between the two windows. On the 20 ns pairs of the sign-off run of commit 34fbd7c that change agreed between codes to within 0.061 of the one-code signal at every corner. The bench prints the largest change of a reading between its window's halves (reading_drift_lsb) and how much more a moved reading changes there than the middle code's pair does over the same window, both in units of the one-code signal. When either reaches 0.1, the bench prints no rule_penalty_db. The measure's unit tests use tones with known steps.
+A reading is a pair of runs at a 1 ps step. Both start at I3 for 1 ns and go to I1 for 1 ns, and then one is stepped to I2 while the other is held at I1. The shared part runs once, up to 0.25 ns before the step, and ngspice saves its state there, from which the stepped and the held run resume with their own tail sources. ``nakar_measure slope STEPPED HELD SIGNAL --from T1 --to T2`` gives the frequency difference as the least-squares slope of the unwrapped phase difference of the two runs, taken from their zero crossings, together with the slopes of the window's two halves. The pair of the table's middle code (the resonance code away from the ends of the bank) is read 15 ns after the step over 3 ns. The pairs of the other four codes end 4 ns after the step and are read from 2.5 to 4 ns after it. Each of these readings, with its halves and the held run's frequency, is then moved by the change that the middle code's pair shows between the two windows. On the 20 ns pairs of the sign-off run of commit 34fbd7c that change agreed between codes to within 0.061 of the one-code signal at every corner. The bench prints the largest change of a reading between its window's halves (reading_drift_lsb) and how much more a moved reading changes there than the middle code's pair does over the same window, both in units of the one-code signal. When either reaches 0.1, the bench prints no rule_penalty_db. The measure's unit tests use tones with known steps.
 
 The bench reads the resonance code and two codes either side. Where that table of f(I2) - f(I1) is monotonic, the logic's search is replayed on it and gives the rule code. A table that is not monotonic fails the bench, which then exits with an error, and a table whose sign never changes prints no rule code. Where the table gives no zero, the one-code signal is its least-squares trend. The pair at 0.5 ps is run at tt only, over the short window, and is compared with the 1 ps pair of its code over the same window, and a change of 0.1 of the one-code signal or more also withholds rule_penalty_db. The phase-noise sweep (every code, at 100 kHz and 1 MHz, by source, with the spread over the codes) runs only when the search gives a rule code and no check has withheld the figure, or with ``make trim-full``.
 
@@ -795,7 +795,7 @@ Bold marks a check that withholds rule_penalty_db. No corner prints a rule code,
 Temperature drift
 -----------------
 
-The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from bands 0, 16 and 31 read at 0.6 V and -40 C, extrapolating past the outer ones when a target lies beyond them, measures the two bands around each estimate at 0.45, 0.6 and 0.75 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
+The drift bench (``benches/drift.py``, the osc bench's deck) takes the corner's process and supplies and rewrites the temperature to -40 and 125 C. It finds the bands near 15.6, 16.0 and 16.4 GHz from bands 0, 16 and 31 read at 0.6 V and -40 C, extrapolating past the outer ones when a target lies beyond them, measures the two bands around each estimate at 0.45, 0.6 and 0.75 V at both temperatures, locks each target in the band whose control voltage lies nearest 0.6 V, and reads the control voltage that the same band needs at the other temperature. Each tuning run reads its first band 3 ns after its start, where the tank reads within 1 MHz of its frequency 1.5 ns later at every corner and temperature end. C_S is held at code 16 and the tail at I3. window_margin_v is the least distance of that voltage to the nearer window edge, negative outside. The phase-noise penalty of the held C_S code at the far temperature is not computed yet.
 
 .. list-table:: drift bench, sign-off run in a fresh clone of commit 837a8e0 (schematic)
    :header-rows: 1
@@ -1310,7 +1310,7 @@ Only the nominal run makes the oscillator run. A mismatch sample skips it and lo
 
 The nominal runs of the sign-off run of commit 837a8e0 read the same gains and loads to the printed digit.
 
-A further balance run is taken at a window end when the first two readings neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run starts its regulator unguided and is repeated with the regulator-alone run's nodeset only if its operating point fails (in the sign-off run of commit 837a8e0, slow sample 9 and fast sample 12), and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
+A further balance run is taken at a window end when the first two readings neither bracket zero nor show a slope within a factor 2 of the pump's own current, because at fast sample 7 the charge curve has a flat stretch of about 6 ps next to its zero. Every lock and balance run after the first starts its operating point from the last run's solution (less the nodes that the deck sets by .ic), and one whose start fails is made again unguided, and then with the regulator-alone run's nodeset only if its operating point still fails (in the sign-off run of commit 837a8e0, slow sample 9 and fast sample 12), and the bench stops if vbg at the start of any run is more than 10 mV from the regulator-alone run or vdda lies outside 2.4 to 2.6 V. The lock runs use a 40 ps step limit and a charge tolerance of 1e-15 C, ten times finer than ngspice's default. The net charge of a cycle is the difference of two pulses near 1 fC, and at the default tolerance the static error at the high end at tt read 1.34 ps, against 3.44 ps at 1e-15 C and 3.8 to 3.9 ps at a 10 ps step or at 1e-16 C (standalone runs on the tree of 2026-12-22 afternoon). The bench's static error therefore carries an uncertainty of about 0.4 ps from the step.
 
 .. list-table:: Pump bench with 12 mismatch samples a corner (top band's pump code, fb without tspc_div8's load), sign-off run in a fresh clone of commit 837a8e0 (schematic with the phase-domain oscillator)
    :header-rows: 1
@@ -1395,7 +1395,7 @@ The loop model (``model/loop``) is an event-driven C++20 simulator of the whole 
    * - icp_code
      - ICP_TABLE in ``rtl/nakar_icp_table.svh``
 
-The band and curve decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The tail step pairs run at 1 ps. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
+The band and curve decks run at a fixed 1.25 ps step (trtol 1000), at which the trapezoidal rule runs an LC tank slow by a known amount (21 MHz at 16 GHz) that the bench takes out. All bands are read at the hold level (0.6 V), where the band search reads them. The tail step pairs run at 1 ps, and each step reading is the slope over 0.5 ns after its settle. Independent decks run two at a time, and every deck stores only the vectors that it writes or measures. The 16-leg held reading of the jitter run is the first part of the kicked run, which is the same deck up to its first kick. The curve of every other band follows from the lock band's, with 1/f^2 taken as the tank capacitance, so that the varactor adds the same capacitance at a given control voltage in every band. The model's lock band is the band just above 16 GHz at the hold level, which locks below 0.6 V.
 
 ``build/bin/nakar_model MODE PARAMS`` prints ``name = number`` lines.
 
@@ -1510,7 +1510,7 @@ Loop bench
 
 The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition. The ten-cycle run is made before the settling run and prints tr_gain_ratio first. When tr_gain_ratio lies outside 0.25 to 4, the loop is broken on the oscillator side, so the bench prints the ten-cycle figures and stops with exit code 0 without the settling run.
 
-The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. After codes 16 and 24 (or 8) it reads the code where a line in 1/f² through the readings nearest the target crosses 16.0 GHz, and then, inside the bracket that is left, the code next to it. On a bank of near-equal steps this takes four runs against five for a binary search, and it took four at every corner of the sign-off run of commit 837a8e0. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
+The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. It reads code 18, where the typical corner locks, and its neighbour towards the target, and then, while the bracket holds more than one code, the code where a line in 1/f² through the readings nearest the target crosses 16.0 GHz. At tt this takes two runs, and at slow and fast four. Independent runs go two at a time: the reference buffer beside the first fit run, the two fit runs of the band edges together, and after the probe the ten-cycle run beside the settling run and the model comparison, whose figures are discarded when the ten-cycle gain ratio shows an oscillator that does not follow vctrl. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
 
 The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
 
@@ -1881,7 +1881,7 @@ The range 15.6 to 16.4 GHz is covered at every crossing. The device figures stay
 Run cost
 --------
 
-Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes. NAKAR architecture (Verification) shares that budget as osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes.
+Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes. NAKAR architecture (Verification) shares that budget as osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes. ``make signoff`` gives signoff half the processors where there are four or more, because eight runs side by side on 8 processors each took 1.4 times the CPU time of one alone, against 1.05 times with four. The osc, model and loop benches run independent ngspice runs two at a time and osc_trim up to four, which shortens their wall time and not their cpu_s.
 
 .. list-table:: cpu_s of the sign-off run in a fresh clone of commit 837a8e0 (schematic, 8 cores, up to eight jobs side by side), the sum of every cpu_s line under ``build/signoff/nakar/spec`` and ``build/signoff/nakar/faults``
    :header-rows: 1
@@ -1959,4 +1959,4 @@ Each bench prints cpu_s, the processor time of the bench and of every process it
 
 The spec check printed 11,828 CPU-seconds (197.1 CPU-minutes) and the fault check 1,143 more, 12,971 CPU-seconds or 216.2 CPU-minutes in all. That is over the project's budget of 150 CPU-minutes by 66.2 CPU-minutes, so the budget is not met and stands in ``signoff/pending`` (signoff_cpu_budget). Bold marks a bench above its share. osc_trim is 5 cpu_s above its share of 2,280 s and the pump bench 166 s above its 1,680 s, while the model bench takes 2.6 times its share and the faults and logic 3.2 times theirs. The largest single run was the osc bench at fast (1,040 cpu_s and 1,102 transient seconds), which ended within the bench's 25-minute limit. The run took 39.5 minutes of wall time, from 06:07:03 to 06:46:33 UTC on 2026-12-23 by its console log, of which the spec check took 1,759 s and the fault check 588 s by the report. The rest went to the build and the unit tests (416 passed, 0 failed). A second clean-clone run, of commit c64a590, whose benches, circuits and configuration are those of commit 837a8e0, printed the same figures and summed 11,847 cpu_s (197.4 CPU-minutes), so the sum moves by about 9 % between runs of the same tree on this machine.
 
-Most of the cost goes to transient runs of the LC oscillator on transistors at a 1 or 1.25 ps step. The osc, model, osc_trim and loop benches, which run the oscillator core over tens of nanoseconds at every corner, take 9,334 cpu_s, 72 % of the whole. In the osc bench at tt the band sweep takes 540 of its 782 transient seconds and the divide count through the whole divider chain 218. The model bench at tt spends 269 of its 595 transient seconds in the stepped and held pair of its tail step table and 111 in the band run, and osc_trim at tt 209 s in the middle code's 18 ns pair, 233 s in the four shorter pairs, 82 s in the half-step pair and about 200 s in calibration and tuning. The loop bench's ten-cycle run on the whole top level takes 298 to 426 transient seconds a corner. The pump bench's 36 mismatch samples take 1,653 cpu_s at 38 to 57 s each, and the faults are almost all in the open control pin (a loop bench at tt without the settling run) and the filter resistor (a model bench at tt). The cuts made and those measured and not taken are recorded in Design failures (Run cost of the oscillator benches, Run cost, fifth round, Run cost over the model's share, Pump bench cost cut, Loop bench start at slow and run cost, Model bench run cost, sixth round, Shorter trim readings, and Osc and drift bench cost, sixth round).
+Most of the cost goes to transient runs of the LC oscillator on transistors at a 1 or 1.25 ps step. The osc, model, osc_trim and loop benches, which run the oscillator core over tens of nanoseconds at every corner, take 9,334 cpu_s, 72 % of the whole. In the osc bench at tt the band sweep takes 540 of its 782 transient seconds and the divide count through the whole divider chain 218. The model bench at tt spends 269 of its 595 transient seconds in the stepped and held pair of its tail step table and 111 in the band run, and osc_trim at tt 209 s in the middle code's 18 ns pair, 233 s in the four shorter pairs, 82 s in the half-step pair and about 200 s in calibration and tuning. The loop bench's ten-cycle run on the whole top level takes 298 to 426 transient seconds a corner. The pump bench's 36 mismatch samples take 1,653 cpu_s at 38 to 57 s each, and the faults are almost all in the open control pin (a loop bench at tt without the settling run) and the filter resistor (a model bench at tt). The cuts made and those measured and not taken are recorded in Design failures (Run cost of the oscillator benches, Run cost, fifth round, Run cost over the model's share, Pump bench cost cut, Loop bench start at slow and run cost, Model bench run cost, sixth round, Shorter trim readings, Osc and drift bench cost, sixth round, and Bench time-outs on slower machines).
