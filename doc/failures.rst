@@ -1849,7 +1849,7 @@ Side-by-side jobs
    The same 37 s ngspice run (the pump bench's oscillator deck at tt) took 38.6 s of CPU time each with four copies side by side on this 8-processor machine, 45.5 s with six and 52 s with eight. With eight jobs, every bench ran 1.4 times slower than alone, which is what brought the longest ones to their time-out. ``make signoff`` now gives signoff half the processors (``SIGNOFF_JOBS``, four here, and every processor where there are fewer than four).
 
 Cheaper runs kept
-   The osc bench reduces each checked device pair to its peak inside ngspice in place of writing 305 MB of node waveforms, and runs its decks with the KLU solver wherever their operating point logs no singular matrix with it (every run at tt, none at slow), and otherwise with the sparse solver. osc_trim runs the shared start of each reading pair once and resumes the stepped and the held run from ngspice's saved state 0.25 ns before the tail step. The model bench stores only the vectors that each deck writes or measures, takes the 16-leg held reading from the first part of the kicked run, which is the same deck up to its first kick, and reads each step pair over 0.5 ns in place of 1 ns. The loop bench's band search starts at band 18, where the typical corner locks, and its decks save only the nets that are read. Each pump run after the first starts its operating point from the last run's solution. The drift bench reads the first band of each tuning run 3 ns into the run in place of 4.5 ns.
+   The osc bench reduces each checked device pair to its peak inside ngspice in place of writing 305 MB of node waveforms, and runs its decks with the KLU solver wherever their operating point logs no singular matrix with it (at tt and fast, and at no run at slow), and otherwise with the sparse solver. osc_trim runs the shared start of each reading pair once and resumes the stepped and the held run from ngspice's saved state 0.25 ns before the tail step. The model bench stores only the vectors that each deck writes or measures, takes the 16-leg held reading from the first part of the kicked run, which is the same deck up to its first kick, and reads each step pair over 0.5 ns in place of 1 ns. The loop bench's band search starts at band 18, where the typical corner locks, and its decks save only the nets that are read. Each pump run after the first starts its operating point from the last run's solution. The drift bench reads the first band of each tuning run 3 ns into the run in place of 4.5 ns.
 
 Figures moved by the cheaper runs
    At tt every figure that a row reads was unchanged, except these. drift: window_margin_v 0.1377 to 0.1380 V, and band reads by up to 0.7 MHz. pump: static_error_high_ps 2.273 to 2.224 and settle_drift_ps 0.156 to 0.316 ps, within the bench's 0.4 ps from the step, and at slow the low end's static error -11.90 to -11.98 ps. osc_trim: the pair readings by 0.4 to 19 kHz (at most 0.016 of the one-code signal), one_code_signal_mhz 1.219 to 1.217 and reading_drift_lsb 0.0891 to 0.0789. model: the four step readings by -0.064 to +0.039 MHz, no printed figure. osc: envelope_change_i3_pct 0.06911 to 0.06909.
