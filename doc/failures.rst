@@ -1861,4 +1861,4 @@ Tried and dropped
    The osc sweep in two parts side by side, the second from its own start at band 30, moved pushing_vdda_mhz_per_v from 5.915 to 4.664 MHz/V, kvco_16ghz_045_mhz_per_v from 725.8 to 752.3 MHz/V and tail_shift_i1_mhz from -17.39 to -17.67 MHz, although the segments concerned follow about 80 ns of the same plan, so the state of the slow bias filters carries through the whole sweep. The same first-band cut in the drift bench's coarse run moved band 16 by 1.0 MHz, while the candidate bands come from the whole part of estimates 0.016 to 0.025 of a band from a boundary. A pump lock step of 80 ps moved the low end's static error by 0.32 ps, a balance step of 40 ps moved the second charge by 0.37 fC, and one settling cycle in place of two doubled the drift at slow. The model's chain at 2.5 ps moved the converter's rise at slow from 71 to 78 ps, and a 200 ps comparator step moved both thresholds by one ramp step (4 mV). The loop's settling run at a 50 ps limit moved settle_first_error_ps from 97.1 to 108.8 ps. KLU logged singular matrices in the operating points of the loop, pump and osc_trim decks, and looser Newton tolerances cut the iterations by under 10 % in every bench.
 
 Sign-off run of commit 1dbf732
-   ``.ci/run`` in a fresh clone of commit 1dbf732 (empty HOME, 8 processors, four jobs side by side) ended SIGNOFF OPEN in 89 minutes. The spec check passed 26 of 36 items, the same as the run of commit 837a8e0, and every failure stood in ``signoff/pending``. The fault check passed 4 of 4, and the unit tests gave 432 passed and 0 failed. No command passed its time-out. The longest were osc at fast (1,695 cpu_s, 19 minutes), osc_trim at fast (1,609 cpu_s, 20 minutes) and loop at fast (1,344 cpu_s, 18 minutes). Against the run of commit d098e6c, every figure that both runs printed was the same except static_phase_error on 14 of the 36 samples (by at most 0.11 ps), pump_settled (0.156 to 0.316 ps at tt, 0.236 to 0.303 ps at slow) and temperature_hold (0.1377 to 0.138 V at tt, 0.1967 to 0.1972 V at fast). The run summed 21,859 cpu_s (364 CPU-minutes): osc 4,343, osc_trim 4,206, model 3,479, loop 3,462, pump 3,026 over 39 runs, drift 1,206, the four faults 2,131 and logic 6. On this machine the benches are at about a third of the cost that the project's 150 CPU-minutes allow, and the budget stands in ``signoff/pending``.
+   ``.ci/run`` in a fresh clone of commit 1dbf732 (empty HOME, 8 processors, four jobs side by side) ended SIGNOFF OPEN in 89 minutes. The spec check passed 26 of 36 items, the same as the run of commit 837a8e0, and every failure stood in ``signoff/pending``. The fault check passed 4 of 4, and the unit tests gave 432 passed and 0 failed. No command passed its time-out. The longest were osc at fast (1,695 cpu_s, 19 minutes), osc_trim at fast (1,609 cpu_s, 20 minutes) and loop at fast (1,344 cpu_s, 18 minutes). Against the run of commit d098e6c, every figure that both runs printed was the same except static_phase_error on 14 of the 36 samples (by at most 0.11 ps), pump_settled (0.156 to 0.316 ps at tt, 0.236 to 0.303 ps at slow) and temperature_hold (0.1377 to 0.138 V at tt, 0.1967 to 0.1972 V at fast). The run summed 21,859 cpu_s (364 CPU-minutes): osc 4,343, osc_trim 4,206, model 3,479, loop 3,462, pump 3,026 over 39 runs, drift 1,206, the four faults 2,131 and logic 6. On this machine the sign-off costs about 2.4 times the project's 150 CPU-minutes, and the budget stands in ``signoff/pending``.
