@@ -28,6 +28,21 @@ COST = {"seconds": 0.0, "steps": 0}
 COST_LOCK = threading.Lock()
 
 
+def save_line(signals, what):
+    """A .save line for the named node voltages and source currents, so that nothing else is stored."""
+    vectors = []
+    for signal in signals:
+        match = re.fullmatch(r"([vi])\(([^()\s]+)\)", signal)
+        if not match:
+            raise BenchError(f"{what} keeps {signal}, which is not a node voltage or a source current")
+        vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
+        if vector not in vectors:
+            vectors.append(vector)
+    if not vectors:
+        raise BenchError(f"{what} keeps no vectors")
+    return ".save " + " ".join(vectors)
+
+
 def fail(message):
     print(f"{Path(sys.argv[0]).name}: {message}", file=sys.stderr)
     sys.exit(1)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import design
 import node_e
-from bench import ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl
+from bench import ROOT, BenchError, bias_point, measure, ngspice, print_cost, pwl, save_line
 
 MODEL = ROOT / "build/bin/nakar_model"
 
@@ -446,15 +446,7 @@ def oscillator_deck(corner, title, segments, waves, keep=None, step=STEP):
 
 def saved(signals):
     """A .save line for the vectors that a deck writes or measures; the rest of the circuit is not stored."""
-    vectors = []
-    for signal in signals:
-        match = re.fullmatch(r"([vi])\(([^()\s]+)\)", signal)
-        if not match:
-            raise BenchError(f"{signal} is not a node voltage or a source current")
-        vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
-        if vector not in vectors:
-            vectors.append(vector)
-    return ".save " + " ".join(vectors)
+    return save_line(list(signals), "a block deck")
 
 
 def stepped(segments, level):

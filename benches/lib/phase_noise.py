@@ -6,7 +6,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import bench
-from bench import ROOT, BenchError, kit_cells, measure, ngspice, pwl, unsolved, write_params
+from bench import ROOT, BenchError, kit_cells, measure, ngspice, pwl, save_line, unsolved, write_params
 
 EDGE = 20e-12
 TSEL = {"I1": 1, "I2": 2, "I3": 3}
@@ -250,18 +250,9 @@ def transient(oscillator, bias, plan, step, name):
 
 def written_vectors(deck):
     """A .save line for the vectors that the deck's wrdata lines write."""
-    vectors = []
-    for signals in re.findall(r"(?im)^\s*wrdata\s+\S+\s+(.*)$", deck.read_text()):
-        for signal in signals.split():
-            match = re.fullmatch(r"([vi])\(([^()\s]+)\)", signal)
-            if not match:
-                raise BenchError(f"{deck.name} writes {signal}, which is not a node voltage or a source current")
-            vector = match.group(2) if match.group(1) == "v" else f"{match.group(2)}#branch"
-            if vector not in vectors:
-                vectors.append(vector)
-    if not vectors:
-        raise BenchError(f"{deck.name} writes no vectors")
-    return ".save " + " ".join(vectors) + "\n"
+    signals = [signal for line in re.findall(r"(?im)^\s*wrdata\s+\S+\s+(.*)$", deck.read_text())
+               for signal in line.split()]
+    return save_line(signals, deck.name) + "\n"
 
 
 def frequency(wave, begin, end):
