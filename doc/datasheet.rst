@@ -1510,7 +1510,7 @@ Loop bench
 
 The loop bench (``python3 benches/loop.py --part loop``, the sign-off bench loop) shows the closed loop at each corner in two runs, as the specification allows where the whole transistor loop would take too long. The settling run closes the transistor reference buffer, ref_div4, PFD, pump, filter and comparator around a phase-domain oscillator and divider fitted at the corner. The ten-cycle run is the whole top level (``circuits/nakar.spice``) on transistors, on its own regulator, started near lock. Note that both runs start near lock, so they show settling and not acquisition. The ten-cycle run is made before the settling run and prints tr_gain_ratio first. When tr_gain_ratio lies outside 0.25 to 4, the loop is broken on the oscillator side, so the bench prints the ten-cycle figures and stops with exit code 0 without the settling run.
 
-The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. It reads code 18, where the typical corner locks, and its neighbour towards the target, and then, while the bracket holds more than one code, the code where a line in 1/f² through the readings nearest the target crosses 16.0 GHz. At tt this takes two runs, and at slow and fast four. Independent runs go two at a time: the reference buffer beside the first fit run, the two fit runs of the band edges together, and after the probe the ten-cycle run beside the settling run and the model comparison, whose figures are discarded when the ten-cycle gain ratio shows an oscillator that does not follow vctrl. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
+The fit runs the transistor oscillator on the regulator with vco_buf, two dividers and out_buf into the serializer's load, with vctrl driven through 100 ohm, which stands in for C2 at the carrier. A search on the band code at 0.6 V finds the two bands on either side of 16.0 GHz. It reads code 18, where the typical corner locks, and its neighbour towards the target, and then, while the bracket holds more than one code, the code where a line in 1/f² through the readings nearest the target crosses 16.0 GHz. In the sign-off run of commit 1dbf732 (schematic) this took two runs at tt and four at slow and fast. Independent runs go two at a time: the reference buffer beside the first fit run, the two fit runs of the band edges together, and after the probe the ten-cycle run beside the settling run and the model comparison, whose figures are discarded when the ten-cycle gain ratio shows an oscillator that does not follow vctrl. Each is given a secant to the nearer re-centring threshold, and the band whose lock voltage lies nearer 0.6 V is kept, as re-centring would keep it. One more run ramps vctrl from 30 mV below to 30 mV above the estimated lock voltage and gives the oscillator gain as a symmetric difference, the lock voltage by interpolation, and the varactor load on vctrl as the charge drawn on the ramp. The pump code is the band's entry of ICP_TABLE.
 
 The phase-domain block (``benches/lib/osc_divider_pd.spice``) integrates (f0 + Kvco (vctrl - v0)) / 32 - fref into the feedback phase and loads vctrl with the measured varactor capacitance. The measured divider delay reaches the phase through a first-order all-pass, so that the loop sees it as a delay. The regulator in the settling deck carries 100 ohm (about 25 mA) in place of the blocks it feeds in the top level. The run starts at the lock point, and after 20 reference cycles the feedback phase steps back by 100 ps, spread over 100 ps in mid cycle. The run lasts 120 cycles more at a maximum step of 20 ps. settle_error_ps is the largest phase error over the last 20 reference cycles.
 
@@ -1881,7 +1881,7 @@ The range 15.6 to 16.4 GHz is covered at every crossing. The device figures stay
 Run cost
 --------
 
-Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes. NAKAR architecture (Verification) shares that budget as osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes. ``make signoff`` gives signoff half the processors where there are four or more, because eight runs side by side on 8 processors each took 1.4 times the CPU time of one alone, against 1.05 times with four. The osc, model and loop benches run independent ngspice runs two at a time and osc_trim up to four, which shortens their wall time and not their cpu_s.
+Each bench prints cpu_s, the processor time of the bench and of every process it waits for (the ngspice runs with their operating points, noise runs and failed tries, the loop model and the measurement tool), together with its transient seconds (transient_s) and time points (time_steps). The whole sign-off, samples and faults included, must stay within the project's budget of 150 CPU-minutes, with no job over 25 minutes. NAKAR architecture (Verification) shares that budget as osc 25, osc_trim 38, pump 28, loop 25, model 15, drift 8, faults and logic 6 and the flow 5 CPU-minutes. ``make signoff`` gives signoff half the processors where there are four or more, because eight copies of the pump bench's oscillator deck at tt (schematic) side by side on 8 processors each took 1.4 times the CPU time of one alone, against 1.05 times with four (Design failures, Bench time-outs on slower machines). The osc, model and loop benches run independent ngspice runs two at a time and osc_trim up to four, which shortens their wall time and not their cpu_s.
 
 .. list-table:: cpu_s of the sign-off run in a fresh clone of commit 837a8e0 (schematic, 8 cores, up to eight jobs side by side), the sum of every cpu_s line under ``build/signoff/nakar/spec`` and ``build/signoff/nakar/faults``
    :header-rows: 1

@@ -1846,7 +1846,7 @@ Bench time-outs on slower machines
 ``.ci/run`` in a fresh clone of commit d098e6c (empty HOME, 8 cores) ended SIGNOFF FAIL after about 75 minutes, with no circuit or bench changed since the sign-off run of commit 837a8e0. The osc bench passed its 25-minute time-out at tt, slow and fast, the model bench at slow and fast, the loop bench at fast and osc_trim at fast, so range_low, range_high, band_overlap, osc_device_limits, trim_divide_ratio, jitter and the loop rows at fast had no value. The machine took about 2.4 to 2.8 times the CPU time of the one behind the run of commit 837a8e0 for the same runs (drift at tt 526 cpu_s against 216, the pump's nominal run at tt 118 against 60). The entries below come from ``signoff sim`` runs of one bench at tt on the work of this round (schematic, other benches running beside them), against that run's folders.
 
 Side-by-side jobs
-   The same 37 s ngspice run (the pump bench's oscillator deck at tt) took 38.6 s of CPU time each with four copies side by side on this 8-processor machine, 45.5 s with six and 52 s with eight. With eight jobs, every bench ran 1.4 times slower than alone, which is what brought the longest ones to their time-out. ``make signoff`` now gives signoff half the processors (``SIGNOFF_JOBS``, four here, and every processor where there are fewer than four).
+   The same 37 s ngspice run (the pump bench's oscillator deck at tt, schematic, copied from the run folder of commit d098e6c) took 38.6 s of CPU time each with four copies side by side on this 8-processor machine, 45.5 s with six and 52 s with eight. With eight jobs, every bench ran 1.4 times slower than alone, which is what brought the longest ones to their time-out. ``make signoff`` now gives signoff half the processors (``SIGNOFF_JOBS``, four here, and every processor where there are fewer than four).
 
 Cheaper runs kept
    The osc bench reduces each checked device pair to its peak inside ngspice in place of writing 305 MB of node waveforms, and runs its decks with the KLU solver wherever their operating point logs no singular matrix with it (at tt and fast, and at no run at slow), and otherwise with the sparse solver. osc_trim runs the shared start of each reading pair once and resumes the stepped and the held run from ngspice's saved state 0.25 ns before the tail step. The model bench stores only the vectors that each deck writes or measures, takes the 16-leg held reading from the first part of the kicked run, which is the same deck up to its first kick, and reads each step pair over 0.5 ns in place of 1 ns. The loop bench's band search starts at band 18, where the typical corner locks, and its decks save only the nets that are read. Each pump run after the first starts its operating point from the last run's solution. The drift bench reads the first band of each tuning run 3 ns into the run in place of 4.5 ns.
@@ -1861,4 +1861,4 @@ Tried and dropped
    The osc sweep in two parts side by side, the second from its own start at band 30, moved pushing_vdda_mhz_per_v from 5.915 to 4.664 MHz/V, kvco_16ghz_045_mhz_per_v from 725.8 to 752.3 MHz/V and tail_shift_i1_mhz from -17.39 to -17.67 MHz, although the segments concerned follow about 80 ns of the same plan, so the state of the slow bias filters carries through the whole sweep. The same first-band cut in the drift bench's coarse run moved band 16 by 1.0 MHz, while the candidate bands come from the whole part of estimates 0.016 to 0.025 of a band from a boundary. A pump lock step of 80 ps moved the low end's static error by 0.32 ps, a balance step of 40 ps moved the second charge by 0.37 fC, and one settling cycle in place of two doubled the drift at slow. The model's chain at 2.5 ps moved the converter's rise at slow from 71 to 78 ps, and a 200 ps comparator step moved both thresholds by one ramp step (4 mV). The loop's settling run at a 50 ps limit moved settle_first_error_ps from 97.1 to 108.8 ps. KLU logged singular matrices in the operating points of the loop, pump and osc_trim decks, and looser Newton tolerances cut the iterations by under 10 % in every bench.
 
 Sign-off run of commit 1dbf732
-   ``.ci/run`` in a fresh clone of commit 1dbf732 (empty HOME, 8 processors, four jobs side by side) ended SIGNOFF OPEN in 89 minutes. The spec check passed 26 of 36 items, the same as the run of commit 837a8e0, and every failure stood in ``signoff/pending``. The fault check passed 4 of 4, and the unit tests gave 432 passed and 0 failed. No command passed its time-out. The longest were osc at fast (1,695 cpu_s, 19 minutes), osc_trim at fast (1,609 cpu_s, 20 minutes) and loop at fast (1,344 cpu_s, 18 minutes). Against the run of commit d098e6c, every figure that both runs printed was the same except static_phase_error on 14 of the 36 samples (by at most 0.11 ps), pump_settled (0.156 to 0.316 ps at tt, 0.236 to 0.303 ps at slow) and temperature_hold (0.1377 to 0.138 V at tt, 0.1967 to 0.1972 V at fast). The run summed 21,859 cpu_s (364 CPU-minutes): osc 4,343, osc_trim 4,206, model 3,479, loop 3,462, pump 3,026 over 39 runs, drift 1,206, the four faults 2,131 and logic 6. On this machine the sign-off costs about 2.4 times the project's 150 CPU-minutes, and the budget stands in ``signoff/pending``.
+   ``.ci/run`` in a fresh clone of commit 1dbf732 (empty HOME, 8 processors, four jobs side by side) ended SIGNOFF OPEN in 89 minutes (schematic, with the loop model). The spec check passed 26 of 36 items, the same as the run of commit 837a8e0, and every failure stood in ``signoff/pending``. The fault check passed 4 of 4, and the unit tests gave 432 passed and 0 failed. No command passed its time-out. The longest were osc at fast (1,695 cpu_s, 19 minutes), osc_trim at fast (1,609 cpu_s, 20 minutes) and loop at fast (1,344 cpu_s, 18 minutes). Against the run of commit d098e6c, every figure that both runs printed was the same except static_phase_error on 14 of the 36 samples (by at most 0.11 ps), pump_settled (0.156 to 0.316 ps at tt, 0.236 to 0.303 ps at slow) and temperature_hold (0.1377 to 0.138 V at tt, 0.1967 to 0.1972 V at fast). The run summed 21,859 cpu_s (364 CPU-minutes): osc 4,343, osc_trim 4,206, model 3,479, loop 3,462, pump 3,026 over 39 runs, drift 1,206, the four faults 2,131 and logic 6. On this machine the sign-off costs about 2.4 times the project's 150 CPU-minutes, and the budget stands in ``signoff/pending``.

@@ -47,7 +47,7 @@ Every figure comes from ngspice 45 on the schematics (kit junction areas and est
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 27, 0 | - | - | logic bench on the loop model, Icarus reset test |
 | flow_violations, setup and hold slack | 0, at least 0 ns | **flow not set up** | - | - | none |
 
-Missed and unbuilt rows are in bold, static_phase_error at slow among them although the pump bench passes it, and `signoff/pending` lists each with its reason (that one under pump_feedback_load), along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget. The run took 12,971 CPU-seconds (216 CPU-minutes) with its four planted faults, against the project's 150 CPU-minutes, and each fault failed its row. The sign-off run of commit 1dbf732, with cheaper benches and four jobs side by side, met the same rows on a machine that takes about 2.5 times the CPU time for the same runs, in 89 minutes and 21,859 CPU-seconds (364 CPU-minutes). The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
+Missed and unbuilt rows are in bold, static_phase_error at slow among them although the pump bench passes it, and `signoff/pending` lists each with its reason (that one under pump_feedback_load), along with the open parts: the drawn oscillator core, the comparator's window resolution, the PFD's reset overlap at slow, the varactors' amplitude-to-frequency conversion, the pump bench's feedback loading and its settling check on every sample, the drift bench's phase-noise penalty of the held code, and the CPU budget. The run took 12,971 CPU-seconds (216 CPU-minutes) with its four planted faults, against the project's 150 CPU-minutes, and each fault failed its row. The sign-off run of commit 1dbf732, with cheaper benches and four jobs side by side, met the same rows (schematic and model) on a machine that takes about 2.5 times the CPU time for the same runs, in 89 minutes and 21,859 CPU-seconds (364 CPU-minutes). The datasheet (`doc/datasheet.rst`) holds the block figures with their runs, the register map, the start-up sequence, the corner crossings and the cost of each bench.
 
 ## Running it
 
